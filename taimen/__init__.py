@@ -1,0 +1,1 @@
+"""Taimen measurement and bench support."""

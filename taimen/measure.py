@@ -1,0 +1,115 @@
+"""Loop figures from transient waveforms: TDC error, lock error, spur, duty and power."""
+
+import numpy as np
+
+from taimen.waveform import WaveformError, crossings
+
+TDC_LOCK_COUNT = 8
+
+
+def _finite(name, array, least=1):
+    array = np.asarray(array, dtype=float)
+    if array.size < least:
+        raise WaveformError(f"{name}: {array.size} values, need {least} at least")
+    if not np.all(np.isfinite(array)):
+        raise WaveformError(f"{name}: holds a value that is not finite")
+    return array
+
+
+def sample(time, value, at):
+    """Values of a waveform at the given times, by linear interpolation."""
+    time = _finite("time", time, 2)
+    value = _finite("value", value, 2)
+    at = _finite("sample times", at)
+    if at.min() < time[0] or at.max() > time[-1]:
+        raise WaveformError("a sample time lies outside the waveform")
+    return np.interp(at, time, value)
+
+
+def tdc_errors(time, bits, sample_times, vdd):
+    """TDC error e = ones(q) - 8 at each sample time.
+
+    bits lists the q waveforms from q[0] to q[15]; a bit reads high above
+    half the supply.
+    """
+    if len(bits) != 16:
+        raise WaveformError(f"expected 16 TDC bits, got {len(bits)}")
+    ones = np.zeros(len(np.atleast_1d(sample_times)), dtype=int)
+    for bit in bits:
+        ones += sample(time, bit, sample_times) > 0.5 * vdd
+    return ones - TDC_LOCK_COUNT
+
+
+def lock_error(errors, windows):
+    """Largest abs(e) over the cycle windows, each a (first, stop) pair."""
+    errors = np.asarray(errors)
+    worst = None
+    for first, stop in windows:
+        if first < 0 or stop > errors.size or stop <= first:
+            raise WaveformError(
+                f"window {first}..{stop} does not fit {errors.size} cycles")
+        value = int(np.max(np.abs(errors[first:stop])))
+        worst = value if worst is None else max(worst, value)
+    if worst is None:
+        raise WaveformError("no window given")
+    return worst
+
+
+def reference_spur(edges, ratio, harmonic=1):
+    """Level of the tone at the reference offset in the phase of a clock, in dBc.
+
+    edges are the clock's rising edge times over a whole number of reference
+    cycles (ratio edges a cycle). The phase deviation is taken at each edge
+    against a straight-line fit, and its component at harmonic/ratio of the
+    edge rate gives the peak phase deviation theta; each sideband then lies
+    at 20*log10(theta/2) below the carrier.
+    """
+    edges = _finite("edges", edges, 2 * ratio + 1)
+    count = edges.size - 1
+    if count % ratio:
+        raise WaveformError(
+            f"{count} periods is not a whole number of reference cycles at N = {ratio}")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("edge times are not increasing")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    theta = -2.0 * np.pi * (edges - (intercept + slope * index)) / slope
+    theta = theta[:-1]
+    phasor = np.exp(-2j * np.pi * harmonic * np.arange(count) / ratio)
+    amplitude = 2.0 * np.abs(np.sum(theta * phasor)) / count
+    if amplitude == 0.0:
+        return -np.inf
+    return 20.0 * np.log10(amplitude / 2.0)
+
+
+def duty_cycle(time, value, level):
+    """High time as a share of the period, in percent, over whole periods."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if rises.size < 2:
+        raise WaveformError(f"{rises.size} rising edges, need two at least")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise WaveformError("rising and falling edges do not alternate")
+    high = falls - rises[:-1]
+    period = np.diff(rises)
+    return 100.0 * np.sum(high) / np.sum(period)
+
+
+def average_power(time, current, volts, start, stop):
+    """Power drawn from a supply over start..stop, in watts.
+
+    current is the ngspice branch current of the supply's voltage source,
+    negative while the source delivers power.
+    """
+    time = _finite("time", time, 2)
+    current = _finite("current", current, 2)
+    if time.shape != current.shape:
+        raise WaveformError("time and current differ in length")
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"window {start}..{stop} lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    charge = np.trapezoid(values, grid)
+    return -volts * charge / (stop - start)

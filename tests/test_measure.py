@@ -1,0 +1,141 @@
+import numpy as np
+import pytest
+
+from taimen.measure import (average_power, duty_cycle, lock_error, reference_spur,
+                            sample, tdc_errors)
+from taimen.waveform import WaveformError, crossings
+
+VDD = 1.8
+
+
+def square(period, duty, cycles, step=1e-12, edge=20e-12):
+    time = np.arange(0.0, cycles * period, step)
+    phase = (time % period) / period
+    value = np.where(phase < duty, VDD, 0.0)
+    # finite edges, so crossings interpolate
+    kernel = np.ones(int(edge / step)) / int(edge / step)
+    return time, np.convolve(value, kernel, mode="same")
+
+
+# CROSSINGS
+def test_crossings_interpolate_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert np.allclose(crossings(time, value, 0.25, "rise"), [0.25, 2.25])
+    assert np.allclose(crossings(time, value, 0.25, "fall"), [1.75])
+
+
+def test_crossings_refuse_nan():
+    with pytest.raises(WaveformError):
+        crossings([0.0, 1.0], [0.0, np.nan], 0.5)
+
+
+# TDC ERROR AND LOCK ERROR
+def tdc_bits(ones_per_sample):
+    time = np.arange(len(ones_per_sample), dtype=float)
+    bits = [np.array([VDD if ones > index else 0.0 for ones in ones_per_sample])
+            for index in range(16)]
+    return time, bits
+
+
+def test_tdc_errors_count_ones_about_eight():
+    time, bits = tdc_bits([8, 12, 3, 16, 0])
+    assert list(tdc_errors(time, bits, time, VDD)) == [0, 4, -5, 8, -8]
+
+
+def test_tdc_errors_need_sixteen_bits():
+    time, bits = tdc_bits([8, 8])
+    with pytest.raises(WaveformError):
+        tdc_errors(time, bits[:15], time, VDD)
+
+
+def test_lock_error_takes_worst_window_in_either_order():
+    first_worse = np.array([0, 3, -1, 0, 1, -1])
+    second_worse = np.array([0, 1, 0, 0, -3, 1])
+    windows = [(0, 3), (3, 6)]
+    assert lock_error(first_worse, windows) == 3
+    assert lock_error(second_worse, windows) == 3
+    assert lock_error(np.array([0, -2, 0, 1]), [(0, 2), (2, 4)]) == 2
+
+
+def test_lock_error_refuses_short_record():
+    with pytest.raises(WaveformError):
+        lock_error(np.zeros(100), [(60, 100), (180, 220)])
+
+
+def test_sample_refuses_times_outside():
+    with pytest.raises(WaveformError):
+        sample([0.0, 1.0], [0.0, 1.0], [2.0])
+
+
+# SPUR
+def edges_with_tone(ratio, cycles, deviation_rad, harmonic=1, frequency=1.2e9):
+    period = 1.0 / frequency
+    index = np.arange(ratio * cycles + 1)
+    theta = deviation_rad * np.sin(2 * np.pi * harmonic * index / ratio + 0.3)
+    return index * period - theta * period / (2 * np.pi) + 1e-9
+
+
+def test_spur_of_known_tone():
+    edges = edges_with_tone(12, 60, 0.02)
+    assert reference_spur(edges, 12) == pytest.approx(20 * np.log10(0.01), abs=0.05)
+
+
+def test_spur_ignores_frequency_offset():
+    edges = edges_with_tone(12, 60, 0.002)
+    ramped = edges * (1 + 1e-3)
+    assert reference_spur(ramped, 12) == pytest.approx(-60.0, abs=0.1)
+
+
+def test_spur_tells_harmonics_apart():
+    edges = edges_with_tone(12, 60, 0.02, harmonic=2)
+    assert reference_spur(edges, 12, harmonic=1) < -100
+    assert reference_spur(edges, 12, harmonic=2) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_refuses_partial_cycles():
+    with pytest.raises(WaveformError):
+        reference_spur(edges_with_tone(12, 60, 0.02)[:-5], 12)
+
+
+def test_spur_refuses_unordered_edges():
+    edges = edges_with_tone(12, 10, 0.0)
+    edges[[3, 4]] = edges[[4, 3]]
+    with pytest.raises(WaveformError):
+        reference_spur(edges, 12)
+
+
+# DUTY
+def test_duty_of_known_square():
+    time, value = square(1e-9, 0.40, 20)
+    assert duty_cycle(time, value, VDD / 2) == pytest.approx(40.0, abs=0.2)
+
+
+def test_duty_not_swapped():
+    time, value = square(1e-9, 0.40, 20)
+    assert duty_cycle(time, VDD - value, VDD / 2) == pytest.approx(60.0, abs=0.2)
+
+
+def test_duty_refuses_flat_line():
+    with pytest.raises(WaveformError):
+        duty_cycle(np.linspace(0, 1e-9, 100), np.zeros(100), VDD / 2)
+
+
+# POWER
+def test_power_of_constant_current():
+    time = np.linspace(0.0, 100e-9, 1001)
+    current = np.full_like(time, -1e-3)
+    assert average_power(time, current, 1.8, 10e-9, 90e-9) == pytest.approx(1.8e-3)
+
+
+def test_power_averages_over_window_only():
+    time = np.linspace(0.0, 100e-9, 1001)
+    current = np.where(time < 50e-9, -2e-3, -1e-3)
+    assert average_power(time, current, 1.8, 60e-9, 100e-9) == pytest.approx(1.8e-3)
+    assert average_power(time, current, 1.8, 0.0, 100e-9) == pytest.approx(2.7e-3, rel=1e-3)
+
+
+def test_power_refuses_window_outside():
+    time = np.linspace(0.0, 100e-9, 11)
+    with pytest.raises(WaveformError):
+        average_power(time, -np.ones_like(time), 1.8, 50e-9, 200e-9)
