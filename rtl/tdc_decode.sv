@@ -1,0 +1,37 @@
+// Thermometer-to-error decode of the TDC word.
+module tdc_decode (
+  input  logic [15:0]       q,
+  output logic signed [4:0] error,     // TDC steps, -8 to +8
+  output logic              sat_early, // fb ahead of every tap
+  output logic              sat_late   // fb behind every tap
+);
+
+  logic [4:0] ones;
+  logic       falling_edge;
+
+  // Ones count as a balanced tree, which is shorter than a running sum
+  // and ignores bubbles.
+  logic [1:0] pairs [8];
+  logic [2:0] quads [4];
+  logic [3:0] octets [2];
+
+  always_comb begin
+    for (int i = 0; i < 8; i++)
+      pairs[i] = {1'b0, q[2 * i]} + {1'b0, q[2 * i + 1]};
+    for (int i = 0; i < 4; i++)
+      quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++)
+      octets[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    ones = {1'b0, octets[0]} + {1'b0, octets[1]};
+  end
+
+  // A low first tap under a high later tap means the falling reference edge
+  // has entered the line, so fb is over half a period late. It reads as late
+  // saturation whatever the ones count.
+  assign falling_edge = !q[0] && (q[15:1] != '0);
+
+  assign sat_late  = falling_edge || (ones == 5'd16);
+  assign sat_early = !falling_edge && (ones == 5'd0);
+  assign error     = sat_late ? 5'sd8 : 5'($signed({1'b0, ones}) - 6'sd8);
+
+endmodule

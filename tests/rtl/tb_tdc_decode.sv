@@ -1,0 +1,49 @@
+`timescale 1ns / 1ps
+
+module tb_tdc_decode;
+  `include "checks.svh"
+
+  logic [15:0]       q;
+  logic signed [4:0] error;
+  logic              sat_early;
+  logic              sat_late;
+
+  tdc_decode dut (.q(q), .error(error), .sat_early(sat_early), .sat_late(sat_late));
+
+  function automatic logic [15:0] thermometer_word(int ones);
+    return 16'((17'd1 << ones) - 17'd1);
+  endfunction
+
+  initial begin
+    // EVERY ONES COUNT
+    for (int ones = 0; ones <= 16; ones++) begin
+      q = thermometer_word(ones);
+      #1;
+      `CHECK(error === 5'(ones - 8), $sformatf("ones %0d gave error %0d", ones, error))
+      `CHECK(sat_early === (ones == 0), $sformatf("ones %0d sat_early %b", ones, sat_early))
+      `CHECK(sat_late === (ones == 16), $sformatf("ones %0d sat_late %b", ones, sat_late))
+    end
+
+    // BUBBLE IN THE LINE
+    q = 16'b0000_0000_1101_1111;
+    #1;
+    `CHECK(error === -5'sd1 && !sat_early && !sat_late, $sformatf("bubble gave %0d", error))
+
+    // LEADING ZEROS
+    foreach (q[i]) begin
+      if (i == 0) continue;
+      q = 16'hffff << i;
+      #1;
+      `CHECK(sat_late === 1'b1 && sat_early === 1'b0, $sformatf("leading zeros %b not late", q))
+      `CHECK(error === 5'sd8, $sformatf("leading zeros %b gave %0d", q, error))
+    end
+    q = 16'b0000_0000_0011_0000;
+    #1;
+    `CHECK(sat_late === 1'b1 && error === 5'sd8, "falling edge inside the line not saturated")
+    q = 16'b1000_0000_0000_0000;
+    #1;
+    `CHECK(sat_late === 1'b1 && error === 5'sd8, "lone last tap not saturated")
+
+    `FINISH("tdc_decode")
+  end
+endmodule
