@@ -13,8 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from taimen import measure  # noqa: E402
-from taimen.waveform import WaveformError, crossings, read_raw  # noqa: E402
+from taimen import measure, tdc_sweep  # noqa: E402
+from taimen.waveform import WaveformError, crossings, read_raw, read_wrdata  # noqa: E402
 
 REF_HZ = 100e6
 REF_PERIOD = 1.0 / REF_HZ
@@ -71,6 +71,10 @@ class Corner:
         for path in (self.header, self.netlist, COSIM):
             if not Path(path).is_file():
                 raise BenchError(f"missing {path}")
+        # ivlng hangs at time 0 on a build whose ports no longer match the deck
+        newest = max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv"))
+        if COSIM.stat().st_mtime < newest:
+            raise BenchError(f"{COSIM} is older than the RTL: run make first")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
         self.cpu_seconds = 0.0
@@ -82,13 +86,15 @@ class Corner:
             f".include {self.netlist}",
             f".include {KIT_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
             f".include {ROOT / 'spice' / 'taimen_analog.spice'}",
-            ".options method=trap",
+            ".options method=trap bypass=1",
         ])
 
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\n")
+        # the kit's settings, as signoff runs its own decks, and one thread
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
                                 capture_output=True, text=True)
@@ -98,8 +104,8 @@ class Corner:
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
         failed = result.returncode != 0 or any(
             marker in result.stdout + result.stderr
-            for marker in ("Error:", "error:", "FATAL", "Simulation interrupted",
-                           "Timestep too small"))
+            for marker in ("Error:", "error:", "FATAL", "Timestep too small",
+                           "can not be reused"))
         if failed:
             raise BenchError(f"ngspice run {name} failed, see {self.folder / (name + '.log')}")
         return result.stdout, seconds
@@ -140,7 +146,10 @@ def logic_drivers(digital, vdd):
         lines.append(f"xdrive_{name} an_{name} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     lines += [
         ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-        f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} t_rise=60p t_fall=60p)",
+        # An unknown output, before reset reaches the logic at 0.3 ns, reads low at the
+        # macro, so the operating point has the bias on and the DCO parked.
+        f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd:g} "
+        "t_rise=60p t_fall=60p)",
     ]
     return "\n".join(lines)
 
@@ -154,64 +163,60 @@ def logic_receivers(nets):
     return "\n".join(lines)
 
 
-def reference_pwl(rises, vdd):
-    points = [(0.0, 0.0)]
-    for index, rise in enumerate(rises[:-1]):
-        fall = rise + 0.5 * (rises[index + 1] - rise)
-        for edge, low, high in ((rise, 0.0, vdd), (fall, vdd, 0.0)):
-            points.append((edge - REF_EDGE / 1.6, low))
-            points.append((edge + REF_EDGE / 1.6, high))
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"vref ref_source 0 pwl({text})\nrref ref_source ref {REF_SOURCE_OHMS}"
-
-
-def control_pwl(name, node, level_changes, vdd):
-    """A bench control bit: list of (time, level) in order, starting low at 0."""
-    points = [(0.0, 0.0)]
-    for time, level in level_changes:
-        points.append((time - 50e-12, points[-1][1]))
-        points.append((time + 50e-12, vdd * level))
-    text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return f"v{name} {node} 0 pwl({text})"
-
-
 # PRESETS AT THE CORNER
-def dco_sweep(corner, segments, name, segment_time=12e-9, settle=4e-9):
-    """DCO frequency at each (band, fine) in one transient, the macro loading it as in the loop."""
+def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e-9,
+              lead=20e-9):
+    """DCO frequency at each (band, fine) in one transient.
+
+    With macro False, clk carries the clock-pin charge of its next stages as
+    capacitors, as in the dco bench, which moved band 0 by 0.05% against the
+    real cells. With macro True the whole macro runs, its reference held low.
+    The first code is held through a lead-in while the bias starts.
+    """
     vdd = corner.vdd
-    stop = segment_time * len(segments)
-    sources = [supplies(vdd), "vref_source ref 0 0", macro_instance()]
+    stop = lead + segment_time * len(segments)
+    lines = [corner.preamble(f"* DCO presets {name}"), supplies(vdd)]
+    if macro:
+        lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS)]
+        statics = (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
+                   ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1))
+        clock = "xana.clk"
+    else:
+        lines += ["xbias vdda vssa bias_pd iref beta_bias",
+                  wrap(["xdco vdda vssa iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
+                       + ["clk dco_core"]),
+                  "* clk's loads in the loop: wire, divider, counter, retimer, output buffer",
+                  "Cw_clk clk 0 15f", "Cdivider clk 0 3.2f", "Ccounter clk 0 7.4f",
+                  "Cretimer clk 0 3f", "Coutput clk 0 6f"]
+        statics = (("bias_pd", 0), ("dco_en", 1))
+        clock = "clk"
     for bit, net in enumerate(bus("coarse", 5)):
-        level = [(index * segment_time, (band >> (5 - bit)) & 1)
+        level = [(lead * bool(index) + index * segment_time, (band >> (5 - bit)) & 1)
                  for index, (band, _) in enumerate(segments)]
-        sources.append(code_source(net, level, vdd))
+        lines.append(code_source(net, level, vdd))
     for bit in range(31):
-        level = [(index * segment_time, int(fine > bit))
+        level = [(lead * bool(index) + index * segment_time, int(fine > bit))
                  for index, (_, fine) in enumerate(segments)]
-        sources.append(code_source(f"fine_th_{bit}", level, vdd))
-    for net, value in (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
-                       ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1)):
-        sources.append(code_source(net, [(0.0, value)], vdd))
-    step = 1.0 / (2.2e9 * STEPS_PER_PERIOD)
-    deck = "\n".join([
-        corner.preamble(f"* DCO presets {name}"),
-        *sources,
-        logic_receivers(MACRO_OUTPUTS),
+        lines.append(code_source(f"fine_th_{bit}", level, vdd))
+    for net, value in statics:
+        lines.append(code_source(net, [(0.0, value)], vdd))
+    step = 1.0 / (2.0e9 * STEPS_PER_PERIOD)
+    lines += [
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        ".save v(xana.clk)",
+        f".save v({clock})",
         ".control",
         "run",
-        f"write {name}.raw v(xana.clk)",
+        f"write {name}.raw v({clock})",
         ".endc",
         ".end",
-    ])
-    corner.run(name, deck)
+    ]
+    corner.run(name, "\n".join(lines))
     data = read_raw(corner.folder / f"{name}.raw")
-    edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
+    edges = crossings(data["time"], data[f"v({clock})"], 0.5 * vdd, "rise")
     frequencies = []
     for index, code in enumerate(segments):
-        start = index * segment_time + settle
-        inside = edges[(edges > start) & (edges < (index + 1) * segment_time)]
+        start = lead + index * segment_time + settle
+        inside = edges[(edges > start) & (edges < lead + (index + 1) * segment_time)]
         if inside.size < 4:
             raise BenchError(f"DCO gave {inside.size} edges at band {code[0]} fine {code[1]}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
@@ -220,72 +225,81 @@ def dco_sweep(corner, segments, name, segment_time=12e-9, settle=4e-9):
 
 def code_source(net, level_changes, vdd):
     """A code bit from a source through a kit inverter, as the logic drives it."""
-    name = net
     inverted = [(time, 1 - level) for time, level in level_changes]
     points = [(0.0, vdd * inverted[0][1])]
     for time, level in inverted[1:]:
         points.append((time, points[-1][1]))
         points.append((time + 80e-12, vdd * level))
     text = " ".join(f"{time:.6e} {value:g}" for time, value in points)
-    return (f"vcode_{name} an_{name} 0 pwl({text})\n"
-            f"xdrive_{name} an_{name} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
+    return (f"vcode_{net} an_{net} 0 pwl({text})\n"
+            f"xdrive_{net} an_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
 
 
 def find_presets(corner, target_hz):
-    coarse_bands = list(range(0, 64, 8)) + [63]
-    survey = dco_sweep(corner, [(band, 16) for band in coarse_bands], "preset_survey")
+    """Band and fine code for target_hz, as stored presets would hold them, and Kdco there."""
+    survey_bands = [0, 16, 32, 48, 63]
+    survey = dco_sweep(corner, [(band, 16) for band in survey_bands], "preset_survey")
     if not np.all(np.diff(survey) > 0):
         raise BenchError(f"DCO survey is not monotonic: {survey}")
-    guess = int(round(np.interp(target_hz, survey, coarse_bands)))
-    bands = [band for band in range(guess - 2, guess + 3) if 0 <= band <= 63]
-    codes = [(band, fine) for band in bands for fine in (0, 8, 16, 24, 31)]
-    table = dco_sweep(corner, codes, "preset_bands").reshape(len(bands), 5)
-    fines = np.array([0, 8, 16, 24, 31])
+    if not survey[0] < target_hz < survey[-1]:
+        raise BenchError(f"{target_hz / 1e9:.3f} GHz lies outside {survey[0] / 1e9:.3f} "
+                         f"to {survey[-1] / 1e9:.3f} GHz")
+    guess = int(round(np.interp(target_hz, survey, survey_bands)))
+    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
+    fines = np.array([0, 16, 31])
+    codes = [(band, fine) for band in bands for fine in fines]
+    table = dco_sweep(corner, codes, "preset_bands").reshape(len(bands), len(fines))
     best = None
     for row, band in enumerate(bands):
-        if not (table[row, 0] <= target_hz <= table[row, -1]):
-            continue
         if not np.all(np.diff(table[row]) > 0):
             raise BenchError(f"band {band} is not monotonic: {table[row]}")
+        if not table[row, 0] <= target_hz <= table[row, -1]:
+            continue
         fine = float(np.interp(target_hz, table[row], fines))
         if best is None or abs(fine - 16) < abs(best[1] - 16):
-            slot = min(int(np.searchsorted(fines, fine)), 4)
-            slot = max(slot, 1)
+            slot = 1 if fine <= 16 else 2
             gain = (table[row, slot] - table[row, slot - 1]) / (fines[slot] - fines[slot - 1])
             best = (band, fine, gain)
     if best is None:
         raise BenchError(f"no band near {target_hz / 1e9:.3f} GHz holds it: {table}")
-    return best
+
+    # a preset 0.1% off leaves the phase error over one step through the bench,
+    # so the last points come from the whole macro, one code apart
+    band, fine, _ = best
+    first = int(min(max(np.floor(fine) - 2, 0), 26))
+    fines = np.arange(first, first + 6)
+    near = dco_sweep(corner, [(band, code) for code in fines], "preset_macro", macro=True)
+    if not np.all(np.diff(near) > 0) or not near[0] <= target_hz <= near[-1]:
+        raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
+                         f"which does not hold {target_hz / 1e9:.3f} GHz")
+    fine = float(np.interp(target_hz, near, fines))
+    slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
+    gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
+    return band, fine, gain
 
 
 def tdc_characterise(corner):
+    """TDC step and the fb-to-ref offset at the middle of count 8, from the tdc bench's deck."""
     deck = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
-    body = [line for line in deck[1:] if not line.lower().startswith((".lib", ".include"))]
-    text = "\n".join([corner.preamble("* TDC characterisation").replace(
-        ".options method=trap", ".options method=trap\n.param vdd=" + str(corner.vdd))] + body)
-    output, _ = corner.run("tdc", text)
-    figures = parse_figures(output)
-    for key in ("tdc_step_ps", "tdc_mid_ps"):
-        if key not in figures:
-            raise BenchError(f"TDC run printed no {key}")
-    return figures["tdc_step_ps"] * 1e-12, figures["tdc_mid_ps"] * 1e-12
-
-
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if not equals or " " in name.strip():
-            continue
-        try:
-            figures[name.strip()] = float(value.split()[0])
-        except (ValueError, IndexError):
-            continue
-    return figures
+    # the header supplies the models, the cells and vdd
+    body = [line for line in deck[1:]
+            if not line.lower().startswith((".lib", ".include", ".param vdd"))]
+    corner.run("tdc", "\n".join([corner.preamble("* TDC characterisation")] + body))
+    time, waves = read_wrdata(corner.folder / tdc_sweep.DEFAULT_FILE, tdc_sweep.NAMES)
+    result = tdc_sweep.figures(time, waves, 0.5 * corner.vdd)
+    return result["tdc_step_ps"] * 1e-12, result["tdc_mid_ps"] * 1e-12
 
 
 # CLOSED LOOP
-def loop_deck(corner, name, presets, rises, hold_release, trace):
+def loop_deck(corner, presets, cycles_after_close, middle):
+    """The whole loop in one run.
+
+    The loop is held open through the sequencer's load, settle and align. At
+    cycle SHIFT_CYCLE - 1 the run stops, reads where fb now lands and moves
+    the reference so that fb trails it by the TDC's middle plus PHASE_STEP.
+    The loop closes at CLOSE_CYCLE, and the reference steps in frequency
+    STEP_CYCLE cycles later.
+    """
     vdd = corner.vdd
     band, fine, khat = presets
     inputs = ["ckr", "rst_n", "hold"] + bus("q", 15) + bus("count", 9)
@@ -293,20 +307,35 @@ def loop_deck(corner, name, presets, rises, hold_release, trace):
     cosim_in = [digital[net] for net in reversed(inputs_by_index())]
     cosim_out = [digital[net] for net in reversed(outputs_by_index())]
     args = [str(COSIM), f"+ratio={RATIO}", f"+coarse={band}", f"+fine16={int(round(fine * 16))}",
-            f"+khat256={int(round(khat * 256))}", f"+trace=./{trace}"]
-    stop = rises[-1] + 0.5 * REF_PERIOD
+            f"+khat256={int(round(khat * 256))}", "+trace=./loop_trace.txt"]
+    first = 2e-9
+    width = 0.5 * REF_PERIOD - REF_EDGE
+    stop_shift = first + (SHIFT_CYCLE - 1) * REF_PERIOD + 6e-9
+    step_width = 0.5 * REF_PERIOD / (1 + FREQUENCY_STEP) - REF_EDGE
+    step_period = REF_PERIOD / (1 + FREQUENCY_STEP)
+    after_shift = CLOSE_CYCLE + STEP_CYCLE - SHIFT_CYCLE
+    if cycles_after_close > STEP_CYCLE:
+        stop = (first + (CLOSE_CYCLE + STEP_CYCLE) * REF_PERIOD
+                + (cycles_after_close - STEP_CYCLE + 0.6) * step_period)
+    else:
+        stop = first + (CLOSE_CYCLE + cycles_after_close + 0.6) * REF_PERIOD
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
-    saved = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)",
+    saved = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)", "v(hold)",
               "i(vvdda)", "i(vvddd)"] + [f"v({net})" for net in bus("q", 15)])
     lines = [
-        corner.preamble(f"* Taimen loop {name}"),
+        corner.preamble("* Taimen loop"),
         supplies(vdd),
-        reference_pwl(rises, vdd),
+        f"vref ref_source 0 pulse(0 {vdd} {first:.6e} {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
+        f"{REF_PERIOD:.6e})",
+        f"rref ref_source ref {REF_SOURCE_OHMS}",
         "Cpad ref 0 300f",
-        control_pwl("rst_n", "rst_n", [(rises[RESET_RELEASE] + 0.5 * REF_PERIOD, 1)], vdd),
-        control_pwl("hold", "hold", [(1e-9, 1)] + ([(hold_release, 0)] if hold_release else []), vdd),
+        # the logic's outputs take their reset values on the falling edge
+        f"vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 "
+        f"{first + (RESET_RELEASE + 0.5) * REF_PERIOD:.6e} 0 "
+        f"{first + (RESET_RELEASE + 0.5) * REF_PERIOD + 1e-10:.6e} {vdd})",
+        f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
         macro_instance(),
-        logic_receivers(["ckr"] + bus("q", 15) + bus("count", 9)),
+        logic_receivers(["ckr"] + bus("q", 15) + bus("count", 9) + ["wdclk"]),
         "* LOGIC",
         wrap([f"adc_in [{' '.join(inputs)}]", f"[{' '.join(digital[n] for n in inputs)}]",
               "logic_adc"]),
@@ -319,8 +348,41 @@ def loop_deck(corner, name, presets, rises, hold_release, trace):
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         ".save " + " ".join(saved),
         ".control",
+        f"stop when time = {stop_shift:.6e}",
         "run",
-        f"write {name}.raw " + " ".join(saved),
+        "* where fb lands after align, and the reference pin's delay",
+        f"meas tran fb_first when v(xana.fb)={0.5 * vdd:g} rise=1 td={stop_shift - 20e-9:.6e}",
+        f"meas tran fb_second when v(xana.fb)={0.5 * vdd:g} rise=2 td={stop_shift - 20e-9:.6e}",
+        f"meas tran ref_pin when v(ref)={0.5 * vdd:g} rise=1 td={stop_shift - 7e-9:.6e}",
+        f"let pin_delay = ref_pin - {stop_shift - 6e-9:.6e}",
+        "let fb_period = fb_second - fb_first",
+        "let fb_next = fb_second",
+        f"while fb_next < {stop_shift + 3e-9 + middle + PHASE_STEP:.6e}",
+        "  let fb_next = fb_next + fb_period",
+        "end",
+        "* fb's own drift until the loop closes is kept",
+        f"let shift_td = fb_next - {middle + PHASE_STEP:.6e} - pin_delay"
+        f" + {CLOSE_CYCLE - SHIFT_CYCLE} * (fb_period - {REF_PERIOD:.6e})",
+        f"let hold_td = shift_td + {(CLOSE_CYCLE - SHIFT_CYCLE - 1) * REF_PERIOD + 0.5 * REF_PERIOD:.6e}",
+        f"let step_stop = shift_td + {after_shift * REF_PERIOD - 3e-9:.6e}",
+        f"let step_td = shift_td + {after_shift * REF_PERIOD:.6e}",
+        "echo shift fb_period $&fb_period pin_delay $&pin_delay shift_td $&shift_td",
+        f"alter @vref[pulse] = [ 0 {vdd} $&shift_td {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
+        f"{REF_PERIOD:.6e} ]",
+        f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
+    ]
+    # a resume after the end would start a new run, so stop for the step only inside the run
+    if cycles_after_close > STEP_CYCLE:
+        lines += [
+            "stop when time = $&step_stop",
+            "resume",
+            f"alter @vref[pulse] = [ 0 {vdd} $&step_td {REF_EDGE:g} {REF_EDGE:g} "
+            f"{step_width:.6e} {step_period:.6e} ]",
+        ]
+    lines += [
+        "resume",
+        "rusage all",
+        "write loop.raw " + " ".join(saved),
         ".endc",
         ".end",
     ]
@@ -338,72 +400,33 @@ def outputs_by_index():
             + ["restart", "cnt_en", "cnt_clr", "dco_en", "bias_pd"])
 
 
-def reference_rises(first, count, shift=0.0, step_cycle=None):
-    """Rising edge times of the reference, cycle 0 at first."""
-    rises = []
-    time = first
-    for cycle in range(count):
-        if cycle == SHIFT_CYCLE:
-            time += shift
-        rises.append(time)
-        period = REF_PERIOD
-        if step_cycle is not None and cycle >= step_cycle:
-            period = REF_PERIOD / (1.0 + FREQUENCY_STEP)
-        time += period
-    return np.array(rises)
-
-
 def edges_of(data, vector, vdd, edge="rise"):
     return crossings(data["time"], data[vector], 0.5 * vdd, edge)
 
 
 def run_loop(corner, cycles_after_close):
-    target = RATIO * REF_HZ
-    presets_dco = find_presets(corner, target)
-    band, fine, gain_hz = presets_dco
+    band, fine, gain_hz = find_presets(corner, RATIO * REF_HZ)
     step, middle = tdc_characterise(corner)
     khat = gain_hz * REF_PERIOD ** 2 / step
-    presets = (band, fine, khat)
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine:.4f}")
     print(f"kdco_loop_mhz = {gain_hz / 1e6:.4f}")
     print(f"tdc_step_loop_ps = {step * 1e12:.3f}")
+    print(f"tdc_mid_loop_ps = {middle * 1e12:.3f}")
     print(f"khat = {khat:.4f}")
-
-    # pre-roll, loop held, to find where fb lands after align
-    total = CLOSE_CYCLE + cycles_after_close + 1
-    first = 2e-9
-    rises = reference_rises(first, CLOSE_CYCLE + 2)
-    deck = loop_deck(corner, "preroll", presets, rises, None, "preroll_trace.txt")
-    corner.run("preroll", deck)
-    data = read_raw(corner.folder / "preroll.raw")
-    ref_edges = edges_of(data, "v(ref)", corner.vdd)
-    fb_edges = edges_of(data, "v(xana.fb)", corner.vdd)
-    restart_ends = edges_of(data, "v(restart)", corner.vdd, "fall")
-    if restart_ends.size != 1 or restart_ends[0] > ref_edges[SHIFT_CYCLE - 1]:
-        raise BenchError(f"the sequencer's restart did not end before cycle {SHIFT_CYCLE - 1}")
-    landing = fb_edges[np.argmin(np.abs(fb_edges - ref_edges[SHIFT_CYCLE - 1] - middle))]
-    after = fb_edges[fb_edges > ref_edges[SHIFT_CYCLE - 1] + 0.5 * REF_PERIOD]
-    if after.size < 2:
-        raise BenchError("fb stopped after align")
-    period_fb = after[1] - after[0]
-    print(f"align_offset_ps = {(landing - ref_edges[SHIFT_CYCLE - 1] - middle) * 1e12:.1f}")
-    # reference pin delay: source edge to the pin crossing
-    pin_delay = ref_edges[SHIFT_CYCLE - 1] - rises[SHIFT_CYCLE - 1]
-    next_fb = after[0]
-    while next_fb < rises[SHIFT_CYCLE] - 0.5 * REF_PERIOD:
-        next_fb += period_fb
-    wanted = next_fb - middle - PHASE_STEP - pin_delay
-    shift = wanted - rises[SHIFT_CYCLE]
-    if abs(shift) > 0.5 * REF_PERIOD:
-        shift -= np.round(shift / period_fb) * period_fb
-    rises = reference_rises(first, total, shift, CLOSE_CYCLE + STEP_CYCLE)
-    hold_release = rises[CLOSE_CYCLE - 1] + 0.5 * REF_PERIOD
-    deck = loop_deck(corner, "loop", presets, rises, hold_release, "loop_trace.txt")
+    deck = loop_deck(corner, (band, fine, khat), cycles_after_close, middle)
     _, seconds = corner.run("loop", deck)
+    data = read_raw(corner.folder / "loop.raw")
+    ref_edges = edges_of(data, "v(ref)", corner.vdd)
+    restart_ends = edges_of(data, "v(restart)", corner.vdd, "fall")
+    if restart_ends.size != 1 or restart_ends[0] > ref_edges[SHIFT_CYCLE - 2]:
+        raise BenchError(f"the sequencer's restart did not end before cycle {SHIFT_CYCLE - 2}")
+    hold_ends = edges_of(data, "v(hold)", corner.vdd, "fall")
+    if hold_ends.size != 1 or not ref_edges[CLOSE_CYCLE - 1] < hold_ends[0] < ref_edges[CLOSE_CYCLE]:
+        raise BenchError("the loop did not close in the cycle before CLOSE_CYCLE")
     print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"loop_s_per_cycle = {seconds / (total + 1):.2f}")
-    return analyse(corner, read_raw(corner.folder / "loop.raw"), cycles_after_close)
+    print(f"loop_s_per_cycle = {seconds / (CLOSE_CYCLE + cycles_after_close):.2f}")
+    return analyse(corner, data, cycles_after_close)
 
 
 def analyse(corner, data, cycles_after_close):
@@ -453,7 +476,7 @@ def main():
     try:
         corner = Corner(args)
         figures = run_loop(corner, args.cycles)
-    except (BenchError, WaveformError) as error:
+    except (BenchError, WaveformError, tdc_sweep.SweepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

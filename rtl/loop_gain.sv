@@ -13,8 +13,8 @@ module loop_gain (
 
   localparam int QUOTIENT_BITS = 18;
 
-  localparam logic [12:0] ALPHA = 13'd4915;  // 0.075 as u0.16
-  localparam logic [10:0] BETA  = 11'd629;   // 6.0e-4 as u0.20
+  localparam logic [12:0] ALPHA = 13'd4588;  // 0.070 as u0.16
+  localparam logic [10:0] BETA  = 11'd1468;  // 1.4e-3 as u0.20
 
   // Kp = ALPHA*N*2^8/khat and Ki = BETA*N*2^6/khat, one quotient bit a
   // cycle in each lane. A quotient that needs a 19th bit saturates.

@@ -4,8 +4,8 @@ import sys
 import numpy as np
 
 REFERENCE_HZ = 100e6
-ALPHA = 0.075
-BETA = 6.0e-4
+ALPHA = 0.07
+BETA = 1.4e-3
 HALF_POWER_DB = -10.0 * np.log10(2.0)
 CODE_SCALE = 2.0 ** 18  # filter sum, fine codes at 18 fractional bits
 
@@ -170,6 +170,43 @@ def sweep_delay(impulse, drift, delays):
     figures = [loop_figures(impulse, drift, delay) for delay in delays]
     bandwidths = [bandwidth for bandwidth, _ in figures]
     return min(bandwidths), max(bandwidths), max(peak for _, peak in figures)
+
+
+# QUANTISED TIME-DOMAIN LOOP
+
+def bench_errors(alpha, beta, delay, drift, phase=3.75, step=0.375, fraction=0.37,
+                 cycles=220, step_cycle=100):
+    """TDC errors of the quantised loop through the loop bench's stimulus.
+
+    The loop starts on its exact code (whole part 19, the given fraction) with
+    the reference early by phase steps, and the reference drifts by step TDC
+    steps a cycle from step_cycle on (a 0.1% step is 0.375 steps at tt). drift
+    is G, TDC steps a cycle per fine code. The filter, its saturation freeze,
+    the four-bit sigma-delta and the clamp follow the RTL; a code lands delay
+    cycles after its sample.
+    """
+    if not (np.isfinite(delay) and 0.0 <= delay <= 8.0) or drift <= 0:
+        raise LoopError("delay must lie in 0 to 8 cycles and drift be positive")
+    kp, ki = alpha / drift, beta / drift
+    whole = int(np.floor(delay))
+    part = delay - whole
+    exact = 19.0 + fraction
+    integrator, residue, error_phase = exact, 0.0, phase
+    landed = [exact] * (whole + 3)
+    errors = []
+    for cycle in range(cycles):
+        error = int(np.clip(np.floor(error_phase + 0.5), -8, 8))
+        errors.append(error)
+        if abs(error) < 8:
+            integrator += ki * error
+        code = np.floor(np.clip(integrator + kp * error, 0.0, 31.0) * 16) / 16
+        residue += code - np.floor(code)
+        carry = 1 if residue >= 1 else 0
+        residue -= carry
+        landed.append(np.floor(code) + carry)
+        applied = (1 - part) * landed[-1 - whole] + part * landed[-2 - whole]
+        error_phase += (step if cycle >= step_cycle else 0.0) - drift * (applied - exact)
+    return np.array(errors)
 
 
 # REPORT

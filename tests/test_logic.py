@@ -54,10 +54,10 @@ def test_rtl_compiles_clean_for_cosim(tmp_path):
 
 
 # R1: Z-DOMAIN LOOP FROM THE RTL
-# Known answers from taimen.loop_z for the ideal filter (alpha 0.075, beta
-# 6e-4) with codes landing 3.2 to 3.45 cycles after their sample: 1.927 to
-# 1.992 MHz with 0.73 to 0.74 dB at nominal gain, 1.433 MHz at 0.8 and
-# 2.821 MHz at 1.25. The RTL's rounded gains read up to 0.011 MHz low at
+# Known answers from taimen.loop_z for the ideal filter (alpha 0.07, beta
+# 1.4e-3) with codes landing 3.2 to 3.45 cycles after their sample: 1.975 to
+# 2.027 MHz with 1.75 to 1.79 dB at nominal gain, 1.527 MHz at 0.8 and
+# 2.743 MHz at 1.25. The RTL's rounded gains read up to 0.011 MHz low at
 # nominal gain and 0.017 MHz low at 1.25 (N = 8, K_hat = 10), so 0.015 and
 # 0.025 MHz are allowed. Kp off by 2 moves the bandwidth by 0.9 MHz or more,
 # Ki off by 2 moves it by 0.08 MHz or more and the peaking by 0.3 dB, and a
@@ -83,14 +83,14 @@ def test_rtl_loop_response(response_bench, tmp_path, ratio, khat256):
     assert impulse[4] * drift == pytest.approx(loop_z.BETA, rel=0.01)
 
     low, high, peak = loop_z.sweep_delay(impulse, drift, EDGE_DELAYS)
-    assert low / 1e6 == pytest.approx(1.927, abs=0.015)
-    assert high / 1e6 == pytest.approx(1.992, abs=0.015)
-    assert 0.65 < peak < 0.85
+    assert low / 1e6 == pytest.approx(1.975, abs=0.015)
+    assert high / 1e6 == pytest.approx(2.027, abs=0.015)
+    assert 1.65 < peak < 1.90
 
     slow_low, _, _ = loop_z.sweep_delay(impulse, 0.8 * drift, EDGE_DELAYS)
     _, fast_high, _ = loop_z.sweep_delay(impulse, 1.25 * drift, EDGE_DELAYS)
-    assert slow_low / 1e6 == pytest.approx(1.433, abs=0.025)
-    assert fast_high / 1e6 == pytest.approx(2.821, abs=0.025)
+    assert slow_low / 1e6 == pytest.approx(1.527, abs=0.025)
+    assert fast_high / 1e6 == pytest.approx(2.743, abs=0.025)
 
 
 def test_response_bench_needs_its_arguments(response_bench):
@@ -193,5 +193,5 @@ def test_cosim_bits_in_ngspice(tmp_path):
     assert moved[0][0] * 1e-9 == pytest.approx(figures["restart_rise"] + 10e-9, abs=1e-9)
     integrators = [row[4] for row in rows if row[0] >= moved[0][0]]
     steps = [later - earlier for earlier, later in zip(integrators, integrators[1:])]
-    # Ki = 6e-4 * 11 / 5, six steps a cycle
-    assert all(step == pytest.approx(6 * 6e-4 * 11 / 5, rel=0.01) for step in steps)
+    # Ki = 1.4e-3 * 11 / 5, six steps a cycle
+    assert all(step == pytest.approx(6 * 1.4e-3 * 11 / 5, rel=0.01) for step in steps)

@@ -39,10 +39,10 @@ def test_impulse_from_codes_scales_and_keeps_sign():
 
 
 # KNOWN ANSWERS OF THE LOOP
-# Ideal filter with alpha = 0.075 and beta = 6e-4, computed here from the
+# Ideal filter with alpha = 0.07 and beta = 1.4e-3, computed here from the
 # sampled loop with the code landing 3.2 to 3.45 cycles after its sample:
-# 1.927 to 1.992 MHz and 0.73 to 0.74 dB at nominal gain, 1.433 MHz at 0.8
-# (delay 3.2) and 2.821 MHz at 1.25 (delay 3.45).
+# 1.975 to 2.027 MHz and 1.75 to 1.79 dB at nominal gain, 1.527 MHz at 0.8
+# (delay 3.2) and 2.743 MHz at 1.25 (delay 3.45).
 
 def ideal_sweep(gain):
     return loop_z.sweep_delay(loop_z.pi_impulse(loop_z.ALPHA, loop_z.BETA), gain, DELAYS)
@@ -50,24 +50,24 @@ def ideal_sweep(gain):
 
 def test_nominal_gain():
     low, high, peak = ideal_sweep(1.0)
-    assert low / 1e6 == pytest.approx(1.927, abs=0.003)
-    assert high / 1e6 == pytest.approx(1.992, abs=0.003)
-    assert 0.70 < peak < 0.78
+    assert low / 1e6 == pytest.approx(1.975, abs=0.003)
+    assert high / 1e6 == pytest.approx(2.027, abs=0.003)
+    assert 1.72 < peak < 1.82
 
 
 def test_gain_error_ends():
     low, _, _ = ideal_sweep(0.8)
     _, high, _ = ideal_sweep(1.25)
-    assert low / 1e6 == pytest.approx(1.433, abs=0.003)
-    assert high / 1e6 == pytest.approx(2.821, abs=0.003)
+    assert low / 1e6 == pytest.approx(1.527, abs=0.003)
+    assert high / 1e6 == pytest.approx(2.743, abs=0.003)
 
 
 def test_each_delay_alone():
     impulse = loop_z.pi_impulse(loop_z.ALPHA, loop_z.BETA)
     early, _ = loop_z.loop_figures(impulse, 1.0, 3.2)
     late, _ = loop_z.loop_figures(impulse, 1.0, 3.45)
-    assert early / 1e6 == pytest.approx(1.927, abs=0.003)
-    assert late / 1e6 == pytest.approx(1.992, abs=0.003)
+    assert early / 1e6 == pytest.approx(1.975, abs=0.003)
+    assert late / 1e6 == pytest.approx(2.027, abs=0.003)
 
 
 def test_pipeline_zeros_equal_whole_cycles_of_delay():
@@ -86,7 +86,7 @@ def test_doubled_proportional_gain_is_caught():
 def test_halved_integral_gain_is_caught():
     impulse = loop_z.pi_impulse(loop_z.ALPHA, loop_z.BETA / 2)
     bandwidth, peak = loop_z.loop_figures(impulse, 1.0, 3.3)
-    assert bandwidth < 1.91e6 and peak < 0.5
+    assert bandwidth < 1.9e6 and peak < 1.2
 
 
 def test_sign_error_is_unstable():
@@ -173,7 +173,7 @@ def test_missing_response_file_raises(tmp_path):
 def test_main_prints_the_table(capsys):
     assert loop_z.main(["--gains", "1.0", "--delays", "3.2"]) == 0
     lines = capsys.readouterr().out.split("\n")
-    assert lines[1].split()[:3] == ["1.00", "3.20", "1.927"]
+    assert lines[1].split()[:3] == ["1.00", "3.20", "1.975"]
 
 
 def test_main_fails_on_a_garbled_file(tmp_path, capsys):
@@ -181,3 +181,33 @@ def test_main_fails_on_a_garbled_file(tmp_path, capsys):
     path.write_text("# ratio 8 khat256 1280 amplitude 4\n1\nnot a number\n")
     assert loop_z.main(["--response", str(path)]) != 0
     assert capsys.readouterr().out == ""
+
+
+# BENCH STIMULUS, QUANTISED
+# Largest error over cycles 60 to 99 and 180 to 219, as the loop bench takes it.
+
+def bench_lock_error(alpha, beta, delay, drift, fraction):
+    errors = loop_z.bench_errors(alpha, beta, delay, drift, fraction=fraction)
+    return max(np.abs(errors[60:100]).max(), np.abs(errors[180:220]).max())
+
+
+@pytest.mark.parametrize("delay", [3.2, 3.45])
+@pytest.mark.parametrize("drift", [0.50, 0.56])
+def test_chosen_gains_hold_one_step_through_the_bench(delay, drift):
+    worst = max(bench_lock_error(loop_z.ALPHA, loop_z.BETA, delay, drift, fraction)
+                for fraction in (0.0, 0.37, 0.5, 0.8))
+    assert worst == 1
+
+
+def test_slow_integrator_misses_the_bench():
+    assert bench_lock_error(0.075, 6.0e-4, 3.3, 0.53, 0.37) >= 3
+
+
+def test_bench_errors_start_at_the_phase_step():
+    errors = loop_z.bench_errors(loop_z.ALPHA, loop_z.BETA, 3.3, 0.53)
+    assert errors[0] == 4 and errors.size == 220
+
+
+def test_bench_errors_refuse_a_bad_drift():
+    with pytest.raises(loop_z.LoopError):
+        loop_z.bench_errors(loop_z.ALPHA, loop_z.BETA, 3.3, -0.5)

@@ -35,14 +35,14 @@ module tb_loop_gain;
   endtask
 
   function automatic longint expected_kp(int n, int k);
-    longint dividend = longint'(4915) * n * 256;
+    longint dividend = longint'(4588) * n * 256;
     if ((dividend >> 18) >= k)
       return (1 << 18) - 1;
     return dividend / k;
   endfunction
 
   function automatic longint expected_ki(int n, int k);
-    longint dividend = longint'(629) * n * 64;
+    longint dividend = longint'(1468) * n * 64;
     if ((dividend >> 18) >= k)
       return (1 << 18) - 1;
     return dividend / k;
@@ -82,9 +82,9 @@ module tb_loop_gain;
     // GAINS AGAINST THE REAL FORMULA
     kp_real = kp / 65536.0;
     ki_real = ki / 262144.0;
-    `CHECK(kp_real > 0.999 * 0.075 * 12 / 5.0 && kp_real < 1.001 * 0.075 * 12 / 5.0,
+    `CHECK(kp_real > 0.999 * 0.07 * 12 / 5.0 && kp_real < 1.001 * 0.07 * 12 / 5.0,
            $sformatf("Kp %f at N 12 and K_hat 5", kp_real))
-    `CHECK(ki_real > 0.997 * 6.0e-4 * 12 / 5.0 && ki_real < 1.003 * 6.0e-4 * 12 / 5.0,
+    `CHECK(ki_real > 0.997 * 1.4e-3 * 12 / 5.0 && ki_real < 1.003 * 1.4e-3 * 12 / 5.0,
            $sformatf("Ki %f at N 12 and K_hat 5", ki_real))
 
     // RESTART WHILE BUSY
