@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(wildcard rtl/*.sv)
 COSIM := build/logic/taimen_cosim.vvp
 
-.PHONY: all build netlists logic loop test check clean
+.PHONY: all build netlists logic loop loop-step test check clean
 
 all: build loop
 
@@ -36,6 +36,10 @@ $(COSIM): $(RTL)
 # MAIN JOB
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
+
+# the loop with the 0.1% reference step 60 cycles after the close, 220 cycles in all
+loop-step: build
+	TAIMEN_LOOP_CYCLES=220 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_step
 
 test: build
 	$(PYTHON) -m pytest -q tests

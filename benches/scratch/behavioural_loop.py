@@ -6,6 +6,7 @@ then to swap in each block's transistors one at a time.
 """
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -49,7 +50,7 @@ def main():
     header = folder / "header.spice"
     temperature = {"tt": 27, "ss": 125, "ff": -40}[args.corner]
     vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[args.corner]
-    header.write_text(f".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice {args.corner}\n"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {args.corner}\n"
                       f".temp {temperature}\n.param vdd={vdd}\n")
     parts = []
     for cell in bench.CELLS:

@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Datasheet plots from bench run folders: DCO tuning curves and the loop's lock transient."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dco_post  # noqa: E402
+import matplotlib  # noqa: E402
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+OUT = ROOT / "doc" / "img"
+
+
+def tuning(runs, vdd_of):
+    """Band 0 to 63 at fine 0 and 31, one pair of curves a run."""
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
+    for label, folder in runs:
+        time, data = dco_post.read_wrdata(Path(folder) / dco_post.DATA_FILE, dco_post.COLUMNS)
+        segments = dco_post.schedule()
+        frequencies = dco_post.segment_frequencies(time, data["clk"], vdd_of[label], segments)
+        table = dco_post.band_table(frequencies, segments)
+        bands = np.arange(dco_post.BANDS)
+        low = np.array([table[band][0] for band in bands]) / 1e9
+        high = np.array([table[band][1] for band in bands]) / 1e9
+        line, = axis.plot(bands, low, lw=1, label=f"{label}, fine 0")
+        axis.plot(bands, high, lw=1, ls="--", color=line.get_color(), label=f"{label}, fine 31")
+    axis.axhspan(0.8, 1.2, color="0.9", zorder=0)
+    axis.set_xlabel("band (coarse code)")
+    axis.set_ylabel("DCO frequency (GHz)")
+    axis.set_title("DCO tuning, schematic, dco bench")
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "dco_tuning.png")
+
+
+def lock(folder, corner):
+    """TDC error and fine code over the run, from the logic's trace, with the close marked."""
+    folder = Path(folder)
+    trace = np.loadtxt(folder / "loop_trace.txt", comments="#", ndmin=2)
+    cycles = np.arange(trace.shape[0])
+    closed = np.flatnonzero(trace[:, 5] == 3)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=110, sharex=True)
+    top.step(cycles, trace[:, 1], where="post", lw=1)
+    top.set_ylabel("TDC error e (steps)")
+    top.set_title(f"Closed loop on transistors, {corner}, N = 12 (loop bench, schematic)")
+    top.grid(alpha=0.3)
+    bottom.step(cycles, trace[:, 3], where="post", lw=1, label="fine code")
+    bottom.step(cycles, trace[:, 4], where="post", lw=1, ls="--", label="integrator")
+    bottom.set_xlabel("logic cycle from the first traced sample")
+    bottom.set_ylabel("fine code")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    if closed.size:
+        for axis in (top, bottom):
+            axis.axvline(closed[0], color="0.5", ls=":")
+    figure.tight_layout()
+    figure.savefig(OUT / "lock_transient.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dco", nargs="+", metavar="LABEL=FOLDER:VDD",
+                        help="dco bench run folders, for example tt=build/...:1.8")
+    parser.add_argument("--loop", help="loop bench run folder")
+    parser.add_argument("--loop-corner", default="tt")
+    args = parser.parse_args()
+    OUT.mkdir(exist_ok=True)
+    if args.dco:
+        runs, vdd_of = [], {}
+        for item in args.dco:
+            label, _, rest = item.partition("=")
+            folder, _, vdd = rest.rpartition(":")
+            runs.append((label, folder))
+            vdd_of[label] = float(vdd)
+        tuning(runs, vdd_of)
+    if args.loop:
+        lock(args.loop, args.loop_corner)
+
+
+if __name__ == "__main__":
+    main()

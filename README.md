@@ -1,0 +1,65 @@
+# Taimen
+
+Taimen is an integer-N all-digital PLL for SKY130, the general clock generator of a system on chip. It multiplies a 100 MHz reference by N = 8 to 12 to give 0.8 to 1.2 GHz, with a loop bandwidth near 2 MHz, from 1.8 V ±5% over −40 to 125 °C.
+
+It starts open-loop from stored presets. The sequencer loads a band code, a fine code and a loop gain with the loop open, restarts the divider so that its next edge lands in the TDC's window, and closes the loop. A stale or corrupt preset is meant to fall back to a binary band search by frequency counting; that path, the frequency check and the gain trim are not built yet (see Status).
+
+## Block diagram
+
+```
+ref ──┬──────────────► tdc ──q[15:0]──────────►┌──────────────────────────────┐
+      │                 ▲ fb                   │ taimen_logic (ckr domain)    │
+      └─► retimer ──ckr─┼─────────────────────►│  tdc_decode ► pi_filter      │
+            ▲ clk       │                      │  sigma_delta ► thermometer   │
+beta_bias ─iref─► dco_core ◄──┼──coarse[5:0]───│  sequencer, loop_gain        │
+            │ clk   ◄───┼──fine_th[30:0]───────│                              │
+            ├─► divider ┘──fb──► watchdog_divider ──wdclk──►                  │
+            ├─► edge_counter ──count[9:0]─────►│                              │
+            └─► output_buffer ──► clk_out       └──────────────────────────────┘
+```
+
+The eight leaf cells are xschem schematics in cells/, joined by hand in spice/taimen_analog.spice. The logic is synthesisable SystemVerilog in rtl/. Every logic output reaches the macro through a kit standard cell.
+
+## Results
+
+All figures come from the schematic with estimated wire loads; nothing is extracted from a layout yet, and the model is not built. The block rows come from the block benches (`signoff sim signoff/taimen.toml BENCH --corner C`), and the closed loop's figures at each corner are in doc/notes/loop.md, from the loop bench.
+
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
+|---|---|---|---|---|---|
+| DCO band 0, fine 0 | 0.466 GHz | 0.430 GHz | 0.524 GHz | ≤ 0.8 GHz | dco |
+| DCO band 63, fine 31 | 2.052 GHz | 1.652 GHz | 2.558 GHz | ≥ 1.2 GHz | dco |
+| Least band overlap | 0.453 | 0.457 | 0.451 | ≥ 0.25 | dco |
+| DCO gain near 1.2 GHz | 1.73 MHz/code | 1.14 MHz/code | 2.73 MHz/code | | dco |
+| TDC step | 26.7 ps | 35.2 ps | 21.9 ps | | tdc |
+| Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | 0 | divider |
+| Output rise, 20 to 80% into 200 fF | 58 ps | 70 ps | 48 ps | ≤ 100 ps | output_buffer |
+
+The DCO rows hold at -40, 27 and 125 °C at every corner (doc/notes/dco_core.md). The z-domain loop of the RTL filter gives 1.975 to 2.027 MHz of bandwidth with 1.75 to 1.79 dB of peaking at nominal gain (`python3 -m taimen.loop_z`, tests/test_loop_z.py); the model's bandwidth rows after gain trim are not built.
+
+Not met or not built: lock from presets and by fallback, bandwidth after trim, jitter, the model's agreement, the logic's power and the flow. Each stands in signoff/pending with its reason.
+
+## Set-up and use
+
+Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools and the SKY130 PDK under PDK_ROOT):
+
+```
+./setup.sh        # apt and pip packages, and HOME's .xschem
+make build        # netlists of the leaf cells and the logic's d_cosim build
+```
+
+`make` runs the main job, the closed loop on transistors at the typical corner (about an hour and a half of CPU time on this machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, which takes two to three hours on eight cores, because the closed loop on transistors runs at every corner. `make loop-step` runs the loop at tt with a 0.1% reference step, 220 cycles after the close, and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | leaf cells, xschem |
+| spice/ | the macro's top level, hand-written SPICE |
+| rtl/ | the logic, SystemVerilog |
+| benches/ | ngspice benches and the loop bench script |
+| taimen/ | measurement code the benches use |
+| tests/ | pytest and Icarus tests; tests/cases holds inputs written here |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review and design notes |
