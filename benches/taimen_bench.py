@@ -89,9 +89,11 @@ class Corner:
             f".include {self.netlist}",
             f".include {KIT_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
             f".include {ROOT / 'spice' / 'taimen_analog.spice'}",
-            # no bypass: with it the whole macro's operating point ends in gmin
-            # stepping at a false solution (code lines at mid-supply, 0.4 A drawn)
-            ".options method=trap",
+            # No bypass: with it the whole macro's operating point ends in gmin
+            # stepping at a false solution (code lines at mid-supply, 0.4 A drawn).
+            # 1 GOhm from every node lets the operating point converge at ff and
+            # -40 C, where the dynamic and latch nodes float; it draws 2 nA at most
+            ".options method=trap rshunt=1e9",
         ])
 
     def run(self, name, deck):
@@ -119,6 +121,7 @@ class Corner:
 # MACRO AROUND THE LOGIC PINS
 MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + bus("p", 2)
                 + ["restart", "cnt_en", "cnt_clr"])
+RESET_HIGH = ("dco_en", "cnt_clr")   # logic outputs that leave reset high
 MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 
@@ -129,6 +132,16 @@ def macro_instance():
         wrap(["xana"] + ports + ["taimen_analog"]),
         "Cload clk_out 0 200f",
     ])
+
+
+def ring_kick(node):
+    """One 50 uA, 50 ps pulse into a ring node at 1.5 ns.
+
+    A noiseless simulation can hold the ring at its DC balance point once the
+    operating point has found it, so this stands in for the noise that starts
+    a real ring.
+    """
+    return f"ikick 0 {node} pulse(0 50u 1.5n 20p 20p 50p 1)"
 
 
 def supplies(vdd):
@@ -146,14 +159,19 @@ def logic_drivers(digital, vdd):
     lines = ["* LOGIC OUTPUT CELLS"]
     for net in MACRO_INPUTS:
         name = net
+        bridge = "logic_dac_set" if net in RESET_HIGH else "logic_dac"
         lines.append(f"ainv_{name} {digital[net]} dn_{name} logic_not")
-        lines.append(f"abridge_{name} [dn_{name}] [an_{name}] logic_dac")
+        lines.append(f"abridge_{name} [dn_{name}] [an_{name}] {bridge}")
         lines.append(f"xdrive_{name} an_{name} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     lines += [
         ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-        # An unknown output, before reset reaches the logic at 0.3 ns, reads low at the
-        # macro, so the operating point has the bias on and the DCO parked.
+        # An unknown output, before the logic starts, reads at the macro as its
+        # reset value, so the operating point has the bias on and the DCO running.
+        # Raising dco_en later kicks the bank line down by 160 mV, which takes
+        # hundreds of ns to recover.
         f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd:g} "
+        "t_rise=60p t_fall=60p)",
+        f".model logic_dac_set dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 "
         "t_rise=60p t_fall=60p)",
     ]
     return "\n".join(lines)
@@ -182,7 +200,8 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
     stop = lead + segment_time * len(segments)
     lines = [corner.preamble(f"* DCO presets {name}"), supplies(vdd)]
     if macro:
-        lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS)]
+        lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS),
+                  ring_kick("xana.xdco.n1")]
         statics = (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
                    ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1))
         clock = "xana.clk"
@@ -192,7 +211,7 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
                        + ["clk dco_core"]),
                   "* clk's loads in the loop: wire, divider, counter, retimer, output buffer",
                   "Cw_clk clk 0 15f", "Cdivider clk 0 3.2f", "Ccounter clk 0 7.4f",
-                  "Cretimer clk 0 3f", "Coutput clk 0 6f"]
+                  "Cretimer clk 0 3f", "Coutput clk 0 6f", ring_kick("xdco.n1")]
         statics = (("bias_pd", 0), ("dco_en", 1))
         clock = "clk"
     for bit, net in enumerate(bus("coarse", 5)):
@@ -340,6 +359,7 @@ def loop_deck(corner, presets, cycles_after_close, middle):
         f"{first + (RESET_RELEASE + 0.5) * REF_PERIOD + 1e-10:.6e} {vdd})",
         f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
         macro_instance(),
+        ring_kick("xana.xdco.n1"),
         logic_receivers(["ckr"] + bus("q", 15) + bus("count", 9) + ["wdclk"]),
         "* LOGIC",
         wrap([f"adc_in [{' '.join(inputs)}]", f"[{' '.join(digital[n] for n in inputs)}]",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
+The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13, and R14 to R16 come from the block and loop runs. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and calculation, with small 
      - Align lands fb outside the TDC, which saturates and winds up the integrator, so preset lock takes 1.6 to 4.9 µs.
      - high
      - First count N − k with k measured on transistors, integrator frozen while saturated, an open-loop slide before closing.
-     - Partly covered: the freeze is tested in the logic tests, k is measured by the divider check, and the loop bench prints where fb lands after align at each corner. Planned: the slide, and preset_lock over 16 align phases.
+     - Partly covered: the freeze is tested in the logic tests, k is measured by the divider check, and the loop bench logs where fb lands after align at each corner (loop.log). Planned: the slide, and preset_lock over 16 align phases.
    * - R5
      - Whole-code rounding at large G sweeps the phase 2 to 3 steps, so abs(e) = 2 shows in lock.
      - high
@@ -87,3 +87,8 @@ The plan was reviewed before design work by reading and calculation, with small 
      - high
      - Not fixed yet. The choices are a fine unit that scales with the band current, or the binary sub-LSB fine DAC that R5 names as the fallback.
      - Partly covered: the loop bench runs at ff with the DCO as it is (row lock_corners). Planned: the fine unit or the sub-LSB DAC, and model runs at N = 8.
+   * - R16
+     - Found in the transistor loop. The presets come from a whole-macro run 24 to 92 ns after its start, and the loop settled 0.11, 0.40 and about 0.10 codes above them at tt, ss and ff (0.02 to 0.04% in frequency). With the integrator's time constant of about 50 cycles (Kp/Ki), such an offset adds a static phase error of the offset over Kp to the bench's 100 ps phase step, so after the close the error stood at three steps for about ten cycles at tt and ss and at five steps for nine cycles at ff, and came within one step 15 to 25 cycles after the close.
+     - medium
+     - The slide of R6 reads the residual drift before the loop closes and corrects the integrator, which covers a stored preset that is slightly off as well as this bench error. The preset run also needs a settle of several bank-line time constants.
+     - Partly covered: the loop bench shows the error at each corner (rows lock_tt and lock_corners). Planned: the slide, and a longer settle in the preset run.

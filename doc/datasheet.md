@@ -38,7 +38,16 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The figures of the loop bench at each corner (lock error, reference spur, output duty and analog power) are given in doc/notes/loop.md.
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. From the loop bench (`signoff sim signoff/taimen.toml loop --corner C`, schematic):
+
+| Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Limit |
+|---|---|---|---|---|
+| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | not finished | ≤ 1 step |
+| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | not finished | ≤ -30 dBc |
+| Output duty, closed loop | 46.8% | 48.7% | not finished | 45 to 55% (stretch) |
+| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | not finished | 9 mW with the logic |
+
+The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open.
 
 ## Blocks
 
@@ -60,6 +69,10 @@ The loop locks at N = 12 from presets measured at the same corner, with the logi
 ![DCO tuning at the three corners](img/dco_tuning.png)
 
 The plots in doc/img are written by doc/plots.py from the benches' run folders. The DCO rows are from `signoff sim signoff/taimen.toml dco` at each corner and temperature; the others are from the block benches of the same names (doc/notes). Over the eight mismatch samples of the dco bench at tt the least overlap was 0.391.
+
+## Start-up
+
+dco_en must be high and the bias running before the presets are loaded. From a cold bias the DCO's bank line takes 0.3 to 0.6 us to charge, and raising dco_en with the bias running kicks that line down by about 160 mV, from which it takes hundreds of ns to recover (loop bench scratch runs, schematic). The logic holds dco_en high from reset, so neither happens in normal operation once the supply is up.
 
 ## Not yet given
 
