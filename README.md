@@ -26,10 +26,10 @@ All figures come from the schematic with estimated wire loads; nothing is extrac
 
 | Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | not finished | ≤ 1 step | loop |
-| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | not finished | ≤ -30 dBc | loop |
-| Output duty, closed loop | 46.8% | 48.7% | not finished | 45 to 55% (stretch) | loop |
-| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | not finished | 9 mW with the logic | loop |
+| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step | loop |
+| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc | loop |
+| Output duty, closed loop | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) | loop |
+| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic | loop |
 | DCO band 0, fine 0 | 0.466 GHz | 0.430 GHz | 0.524 GHz | ≤ 0.8 GHz | dco |
 | DCO band 63, fine 31 | 2.052 GHz | 1.652 GHz | 2.558 GHz | ≥ 1.2 GHz | dco |
 | Least band overlap | 0.453 | 0.457 | 0.451 | ≥ 0.25 | dco |
@@ -51,7 +51,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop on transistors at the typical corner (about two hours of CPU time on this machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, which takes about two hours on eight cores, because the closed loop on transistors runs at every corner (97 CPU minutes at ss). `make loop-step` runs the loop at tt with a 0.1% reference step, 220 cycles after the close, and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
+`make` runs the main job, the closed loop on transistors at the typical corner (about two hours of CPU time on this machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, which takes about two hours on eight cores, because the closed loop on transistors runs at every corner (97 to 140 CPU minutes a corner). `make loop-step` runs the loop at tt with a 0.1% reference step, 220 cycles after the close, and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 

@@ -42,10 +42,10 @@ The loop locks at N = 12 from presets measured at the same corner, with the logi
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Limit |
 |---|---|---|---|---|
-| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | not finished | ≤ 1 step |
-| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | not finished | ≤ -30 dBc |
-| Output duty, closed loop | 46.8% | 48.7% | not finished | 45 to 55% (stretch) |
-| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | not finished | 9 mW with the logic |
+| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step |
+| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc |
+| Output duty, closed loop | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) |
+| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic |
 
 The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open.
 

@@ -24,14 +24,12 @@ From the schematic with estimated wire loads, run with `signoff sim signoff/taim
 | DCO gain at the preset (MHz/code) | 1.717 | 1.133 | 2.770 |
 | TDC step (ps) | 26.7 | 35.2 | 21.3 |
 | K̂ (TDC steps a cycle per code, times N) | 6.44 | 3.22 | 12.99 |
-| lock_err_steps | 1 | 1 | not finished |
-| spur_dbc | -71.5 | -76.7 | not finished |
-| duty_pct | 46.8 | 48.7 | not finished |
-| power_analog_mw | 2.56 | 2.40 | not finished |
-| loop_s_per_cycle | 67.3 | 52.8 | not finished |
-| bench_cpu_s | 7221 | 5835 | not finished |
-
-The ff run had reached cycle 48 after the close when these notes were written, so its figures are not given here. The logic's trace of that run (loop_trace.txt) shows the error at 0 or -1 from cycle 26 after the close on.
+| lock_err_steps | 1 | 1 | 1 |
+| spur_dbc | -71.5 | -76.7 | -73.5 |
+| duty_pct | 46.8 | 48.7 | 45.7 |
+| power_analog_mw | 2.56 | 2.40 | 2.78 |
+| loop_s_per_cycle | 67.3 | 52.8 | 79.8 |
+| bench_cpu_s | 7221 | 5835 | 8417 |
 
 After the close the error stood at three steps for about ten cycles at tt and ss and at five steps for nine cycles at ff, and came within one step 15 to 25 cycles after the close (design review, R16).
 
@@ -58,4 +56,4 @@ The loop was first closed in scratch runs (benches/scratch/behavioural_loop.py, 
 
 ## Cost
 
-A reference cycle of the whole loop takes 67 CPU seconds at tt and 53 at ss without bypass, with three loop runs sharing the machine (loop_s_per_cycle above); with bypass it had taken 30 to 45 seconds. A ten-cycle timing run at ss and 125 °C reached cycle 39 in 25 minutes before it was stopped. The signed-off run is therefore 94 cycles from reset. It takes 120 CPU minutes at tt and 97 at ss in all, within the bench's limit of 300 minutes in signoff/taimen.toml, and well over the 30 minutes that CI aims at.
+A reference cycle of the whole loop takes 67 CPU seconds at tt, 53 at ss and 80 at ff without bypass, with three loop runs sharing the machine (loop_s_per_cycle above); with bypass it had taken 30 to 45 seconds. A ten-cycle timing run at ss and 125 °C reached cycle 39 in 25 minutes before it was stopped. The signed-off run is therefore 94 cycles from reset. It takes 120 CPU minutes at tt, 97 at ss and 140 at ff in all, within the bench's limit of 300 minutes in signoff/taimen.toml, and well over the 30 minutes that CI aims at.
