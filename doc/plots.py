@@ -44,11 +44,15 @@ def tuning(runs, vdd_of):
 
 
 def lock(folder, corner):
-    """TDC error and fine code over the run, from the logic's trace, with the close marked."""
+    """TDC error and fine code over the run, from the logic's trace.
+
+    The dotted line marks where the sequencer enters track; the loop is held
+    open until the bench's CLOSE_CYCLE, a few cycles later.
+    """
     folder = Path(folder)
     trace = np.loadtxt(folder / "loop_trace.txt", comments="#", ndmin=2)
     cycles = np.arange(trace.shape[0])
-    closed = np.flatnonzero(trace[:, 5] == 3)
+    tracking = np.flatnonzero(trace[:, 5] == 3)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=110, sharex=True)
     top.step(cycles, trace[:, 1], where="post", lw=1)
     top.set_ylabel("TDC error e (steps)")
@@ -60,9 +64,9 @@ def lock(folder, corner):
     bottom.set_ylabel("fine code")
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
-    if closed.size:
+    if tracking.size:
         for axis in (top, bottom):
-            axis.axvline(closed[0], color="0.5", ls=":")
+            axis.axvline(tracking[0], color="0.5", ls=":")
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png")
 
