@@ -5,13 +5,15 @@ CONFIG := signoff/taimen.toml
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(wildcard rtl/*.sv)
+MODEL_SOURCES := $(wildcard model/*.sv)
 COSIM := build/logic/taimen_cosim.vvp
+MODEL := build/model/loop_model.vvp
 
-.PHONY: all build netlists logic loop loop-step test check clean
+.PHONY: all build netlists logic model loop loop-long test check clean
 
 all: build loop
 
-build: netlists logic
+build: netlists logic model
 
 netlists: $(NETLISTS)
 
@@ -33,13 +35,19 @@ $(COSIM): $(RTL)
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -s taimen_cosim $(RTL)
 
+model: $(MODEL)
+
+$(MODEL): $(MODEL_SOURCES) $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ -s loop_model $(MODEL_SOURCES) $(filter-out rtl/taimen_cosim.sv,$(RTL))
+
 # MAIN JOB
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
 
-# the loop with the 0.1% reference step 60 cycles after the close, 220 cycles in all
-loop-step: build
-	TAIMEN_LOOP_CYCLES=220 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_step
+# the transistor run held 60 cycles after the close, the one-run form (about two hours)
+loop-long: build
+	TAIMEN_LOOP_CYCLES=60 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_long
 
 test: build
 	$(PYTHON) -m pytest -q tests

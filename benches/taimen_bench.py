@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Taimen loop bench: presets at the corner, then the whole loop on transistors with the logic in d_cosim."""
+"""Taimen loop bench: presets at the corner, the settling run on the fitted model, and the loop on transistors."""
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -22,20 +23,28 @@ RATIO = 12
 REF_EDGE = 100e-12          # 10-90% edge of the reference source
 REF_SOURCE_OHMS = 50.0
 PHASE_STEP = 100e-12        # reference early by this much when the loop closes
-FREQUENCY_STEP = 1e-3       # relative reference step
-# The signed-off run ends 60 cycles after the loop closes and holds the lock
-# over its last 30; the 0.1% reference step at STEP_CYCLE runs only with
-# --cycles above it (the model's settling after it takes about 100 cycles)
-STEP_CYCLE = 60
-END_CYCLE = 60
-LOCK_WINDOWS = [(END_CYCLE - 30, END_CYCLE)]
-SPUR_CYCLES = 30
-RESET_RELEASE = 2           # reference cycle at which rst_n rises
+FREQUENCY_STEP = 1e-3       # relative reference step of the settling run
+# The whole loop on transistors costs 50 to 80 CPU-s a reference cycle, so it
+# settles in two runs. The settling run closes the logic around the real-number
+# models fitted here, takes the frequency step STEP_CYCLE cycles after the close
+# and ends END_CYCLE cycles after it; lock is held 30 cycles after the phase step
+# and 90 after the frequency step. The transistor run closes with the same phase
+# step and runs TRANSISTOR_CYCLES cycles.
+STEP_CYCLE = 100
+END_CYCLE = 220
+LOCK_WINDOWS = [(30, STEP_CYCLE), (STEP_CYCLE + 90, END_CYCLE)]
+TRANSISTOR_CYCLES = 10
+HELD_CYCLES = 16            # before the close, the code holding the preset
+CORRECTION_FROM = 4         # first closed cycle whose code has seen the filter
+SETTLING_FIGURES = ("lock_err_steps", "settle_err_close", "settle_step_err_max")
+TRANSISTOR_LOCK_WINDOW = (30, 60)  # with --cycles 60 or more
+RESET_RELEASE = 0           # reference cycle after which rst_n rises
 CLOSE_CYCLE = 34            # reference cycle whose TDC sample is the first one used closed
 SHIFT_CYCLE = CLOSE_CYCLE - 3
 STEPS_PER_PERIOD = 50
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "logic" / "taimen_cosim.vvp"
+MODEL = ROOT / "build" / "model" / "loop_model.vvp"
 CELLS = ["beta_bias", "dco_core", "divider", "edge_counter", "tdc", "retimer",
          "watchdog_divider", "output_buffer"]
 
@@ -71,16 +80,22 @@ class Corner:
         self.netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
         if not self.header or not self.netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist) are needed")
-        for path in (self.header, self.netlist, COSIM):
+        for path in (self.header, self.netlist, COSIM, MODEL):
             if not Path(path).is_file():
                 raise BenchError(f"missing {path}")
         # ivlng hangs at time 0 on a build whose ports no longer match the deck
-        newest = max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv"))
-        if COSIM.stat().st_mtime < newest:
-            raise BenchError(f"{COSIM} is older than the RTL: run make first")
+        sources = list((ROOT / "rtl").glob("*.sv")) + list((ROOT / "model").glob("*.sv"))
+        newest = max(path.stat().st_mtime for path in sources)
+        for build in (COSIM, MODEL):
+            if build.stat().st_mtime < newest:
+                raise BenchError(f"{build} is older than its sources: run make first")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
         self.cpu_seconds = 0.0
+        self.lock = threading.Lock()
+        # the kit's settings, as signoff runs its own decks, and one thread a run
+        (self.folder / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
 
     def preamble(self, title):
         return "\n".join([
@@ -99,29 +114,31 @@ class Corner:
     def run(self, name, deck):
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
-        # the kit's settings, as signoff runs its own decks, and one thread
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=self.folder,
-                                capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-        self.cpu_seconds += seconds
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        failed = result.returncode != 0 or any(
-            marker in result.stdout + result.stderr
+        log = self.folder / f"{name}.log"
+        # The CPU time is the child's own, since two runs may overlap
+        with open(log, "w") as output:
+            process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder,
+                                       stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        seconds = usage.ru_utime + usage.ru_stime
+        with self.lock:
+            self.cpu_seconds += seconds
+        text = log.read_text(errors="replace")
+        failed = process.returncode != 0 or any(
+            marker in text
             for marker in ("Error:", "error:", "FATAL", "Timestep too small",
                            "can not be reused"))
         if failed:
-            raise BenchError(f"ngspice run {name} failed, see {self.folder / (name + '.log')}")
-        return result.stdout, seconds
+            raise BenchError(f"ngspice run {name} failed, see {log}")
+        return text, seconds
 
 
 # MACRO AROUND THE LOGIC PINS
 MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + bus("p", 2)
                 + ["restart", "cnt_en", "cnt_clr"])
 RESET_HIGH = ("dco_en", "cnt_clr")   # logic outputs that leave reset high
+
 MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 
@@ -165,10 +182,10 @@ def logic_drivers(digital, vdd):
         lines.append(f"xdrive_{name} an_{name} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     lines += [
         ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-        # An unknown output, before the logic starts, reads at the macro as its
-        # reset value, so the operating point has the bias on and the DCO running.
-        # Raising dco_en later kicks the bank line down by 160 mV, which takes
-        # hundreds of ns to recover.
+        # An unknown output, before the logic starts, reads at the macro as the
+        # reset value of dco_en and cnt_clr and as low elsewhere, so the operating
+        # point has the bias on and the DCO running. Raising dco_en later kicks
+        # the bank line down by 160 mV, which takes hundreds of ns to recover.
         f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd:g} "
         "t_rise=60p t_fall=60p)",
         f".model logic_dac_set dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 "
@@ -299,7 +316,7 @@ def find_presets(corner, target_hz):
     fine = float(np.interp(target_hz, near, fines))
     slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
     gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
-    return band, fine, gain
+    return band, fine, gain, (fines, near)
 
 
 def tdc_characterise(corner):
@@ -321,8 +338,7 @@ def loop_deck(corner, presets, cycles_after_close, middle):
     The loop is held open through the sequencer's load, settle and align. At
     cycle SHIFT_CYCLE - 1 the run stops, reads where fb now lands and moves
     the reference so that fb trails it by the TDC's middle plus PHASE_STEP.
-    The loop closes at CLOSE_CYCLE, and the reference steps in frequency
-    STEP_CYCLE cycles later.
+    The loop closes at CLOSE_CYCLE.
     """
     vdd = corner.vdd
     band, fine, khat = presets
@@ -335,17 +351,10 @@ def loop_deck(corner, presets, cycles_after_close, middle):
     first = 2e-9
     width = 0.5 * REF_PERIOD - REF_EDGE
     stop_shift = first + (SHIFT_CYCLE - 1) * REF_PERIOD + 6e-9
-    step_width = 0.5 * REF_PERIOD / (1 + FREQUENCY_STEP) - REF_EDGE
-    step_period = REF_PERIOD / (1 + FREQUENCY_STEP)
-    after_shift = CLOSE_CYCLE + STEP_CYCLE - SHIFT_CYCLE
-    if cycles_after_close > STEP_CYCLE:
-        stop = (first + (CLOSE_CYCLE + STEP_CYCLE) * REF_PERIOD
-                + (cycles_after_close - STEP_CYCLE + 2.0) * step_period)
-    else:
-        stop = first + (CLOSE_CYCLE + cycles_after_close + 2.0) * REF_PERIOD
+    stop = first + (CLOSE_CYCLE + cycles_after_close + 2.0) * REF_PERIOD
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     saved = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)", "v(hold)",
-              "i(vvdda)", "i(vvddd)"] + [f"v({net})" for net in bus("q", 15)])
+              "i(vvdda)", "i(vvddd)"] + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30)])
     lines = [
         corner.preamble("* Taimen loop"),
         supplies(vdd),
@@ -389,21 +398,11 @@ def loop_deck(corner, presets, cycles_after_close, middle):
         f"let shift_td = fb_next - {middle + PHASE_STEP:.6e} - pin_delay"
         f" + {CLOSE_CYCLE - SHIFT_CYCLE} * (fb_period - {REF_PERIOD:.6e})",
         f"let hold_td = shift_td + {(CLOSE_CYCLE - SHIFT_CYCLE - 1) * REF_PERIOD + 0.5 * REF_PERIOD:.6e}",
-        f"let step_stop = shift_td + {after_shift * REF_PERIOD - 3e-9:.6e}",
-        f"let step_td = shift_td + {after_shift * REF_PERIOD:.6e}",
         "echo shift fb_period $&fb_period pin_delay $&pin_delay shift_td $&shift_td",
         f"alter @vref[pulse] = [ 0 {vdd} $&shift_td {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
         f"{REF_PERIOD:.6e} ]",
         f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
     ]
-    # a resume after the end would start a new run, so stop for the step only inside the run
-    if cycles_after_close > STEP_CYCLE:
-        lines += [
-            "stop when time = $&step_stop",
-            "resume",
-            f"alter @vref[pulse] = [ 0 {vdd} $&step_td {REF_EDGE:g} {REF_EDGE:g} "
-            f"{step_width:.6e} {step_period:.6e} ]",
-        ]
     lines += [
         "resume",
         "rusage all",
@@ -430,8 +429,11 @@ def edges_of(data, vector, vdd, edge="rise"):
 
 
 def run_loop(corner, cycles_after_close):
-    band, fine, gain_hz = find_presets(corner, RATIO * REF_HZ)
-    step, middle = tdc_characterise(corner)
+    # the TDC deck runs beside the preset runs, one more core for a few minutes
+    with ThreadPoolExecutor(2) as pool:
+        tdc = pool.submit(tdc_characterise, corner)
+        band, fine, gain_hz, table = find_presets(corner, RATIO * REF_HZ)
+        step, middle = tdc.result()
     khat = gain_hz * REF_PERIOD ** 2 / step
     print(f"preset_band = {band}")
     print(f"preset_fine = {fine:.4f}")
@@ -439,7 +441,58 @@ def run_loop(corner, cycles_after_close):
     print(f"tdc_step_loop_ps = {step * 1e12:.3f}")
     print(f"tdc_mid_loop_ps = {middle * 1e12:.3f}")
     print(f"khat = {khat:.4f}")
-    deck = loop_deck(corner, (band, fine, khat), cycles_after_close, middle)
+    presets = (band, fine, khat)
+    figures = settling_run(corner, presets, table, step, middle)
+    figures.update(transistor_run(corner, presets, cycles_after_close, middle))
+    return figures
+
+
+# SETTLING RUN
+def settling_run(corner, presets, table, step, middle):
+    """The logic RTL around the real-number models, fitted at this corner, in Icarus.
+
+    The DCO takes the whole-macro points one fine code apart in the preset
+    band, and the TDC the step and middle of the TDC deck. The run closes with
+    the transistor run's phase step and then takes the frequency step.
+    """
+    band, fine, khat = presets
+    codes, hertz = table
+    lines = [f"band {band}"] + [f"{int(code)} {value:.6f}" for code, value in zip(codes, hertz)]
+    (corner.folder / "dco_table.txt").write_text("\n".join(lines) + "\n")
+    record = corner.folder / "settling.txt"
+    command = ["vvp", "-n", str(MODEL), f"+ratio={RATIO}", f"+coarse={band}",
+               f"+fine16={int(round(fine * 16))}", f"+khat256={int(round(khat * 256))}",
+               "+dco_table=dco_table.txt", f"+tdc_step_ps={step * 1e12:.4f}",
+               f"+tdc_mid_ps={middle * 1e12:.4f}", f"+reset_release={RESET_RELEASE}",
+               f"+shift_cycle={SHIFT_CYCLE}", f"+close_cycle={CLOSE_CYCLE}",
+               f"+step_cycle={STEP_CYCLE}", f"+end_cycle={END_CYCLE}",
+               f"+phase_step_ps={PHASE_STEP * 1e12:g}", f"+frequency_step={FREQUENCY_STEP:g}",
+               f"+record={record.name}"]
+    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
+    (corner.folder / "settling.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"settling run failed, see {corner.folder / 'settling.log'}")
+    rows = [line.split() for line in record.read_text().splitlines()
+            if line and not line.startswith("#")]
+    cycles = [int(row[0]) for row in rows]
+    if cycles != list(range(CLOSE_CYCLE, CLOSE_CYCLE + END_CYCLE + 1)):
+        raise BenchError(f"settling record holds cycles {cycles[:1]} to {cycles[-1:]}, "
+                         f"not {CLOSE_CYCLE} to {CLOSE_CYCLE + END_CYCLE}")
+    if int(rows[0][4]) != 3:
+        raise BenchError(f"the sequencer was in state {rows[0][4]}, not track, at the close")
+    errors = np.array([int(row[1]) for row in rows]) - measure.TDC_LOCK_COUNT
+    np.savetxt(corner.folder / "settling_errors.txt", errors, fmt="%d")
+    after = np.abs(errors[STEP_CYCLE:END_CYCLE])
+    return {
+        "lock_err_steps": measure.lock_error(errors, LOCK_WINDOWS),
+        "settle_err_close": int(errors[0]),
+        "settle_step_err_max": int(np.max(after)),
+    }
+
+
+# TRANSISTOR RUN
+def transistor_run(corner, presets, cycles_after_close, middle):
+    deck = loop_deck(corner, presets, cycles_after_close, middle)
     _, seconds = corner.run("loop", deck)
     data = read_raw(corner.folder / "loop.raw")
     ref_edges = edges_of(data, "v(ref)", corner.vdd)
@@ -449,18 +502,24 @@ def run_loop(corner, cycles_after_close):
     hold_ends = edges_of(data, "v(hold)", corner.vdd, "fall")
     if hold_ends.size != 1 or not ref_edges[CLOSE_CYCLE - 1] < hold_ends[0] < ref_edges[CLOSE_CYCLE]:
         raise BenchError("the loop did not close in the cycle before CLOSE_CYCLE")
-    print(f"loop_cpu_s = {seconds:.1f}")
-    print(f"loop_s_per_cycle = {seconds / (CLOSE_CYCLE + cycles_after_close):.2f}")
-    return analyse(corner, data, cycles_after_close)
+    figures = analyse(corner, data, cycles_after_close)
+    figures["loop_cpu_s"] = round(seconds, 1)
+    figures["loop_s_per_cycle"] = round(seconds / (CLOSE_CYCLE + cycles_after_close), 2)
+    return figures
 
 
 def analyse(corner, data, cycles_after_close):
     vdd = corner.vdd
     ref_edges = edges_of(data, "v(ref)", vdd)
     ckr_edges = edges_of(data, "v(ckr)", vdd)
+    fb_edges = edges_of(data, "v(xana.fb)", vdd)
+    clk_edges = edges_of(data, "v(xana.clk)", vdd)
+    closed = ref_edges[CLOSE_CYCLE:CLOSE_CYCLE + cycles_after_close + 1]
+    if closed.size != cycles_after_close + 1:
+        raise BenchError(f"{closed.size} reference edges after the close, "
+                         f"expected {cycles_after_close + 1}")
     samples = []
-    for cycle in range(cycles_after_close):
-        reference = ref_edges[CLOSE_CYCLE + cycle]
+    for cycle, reference in enumerate(closed[:-1]):
         later = ckr_edges[ckr_edges > reference]
         if later.size == 0 or later[0] - reference > 0.5 * REF_PERIOD:
             raise BenchError(f"no ckr edge after reference cycle {cycle}")
@@ -468,36 +527,52 @@ def analyse(corner, data, cycles_after_close):
     bits = [data[f"v(q_{index})"] for index in range(16)]
     errors = measure.tdc_errors(data["time"], bits, np.array(samples), vdd)
     np.savetxt(corner.folder / "tdc_errors.txt", errors, fmt="%d")
-    figures = {}
-    if cycles_after_close > STEP_CYCLE:
-        figures["step_err_max"] = int(np.max(np.abs(errors[STEP_CYCLE:])))
-        figures["step_err_last40"] = int(np.max(np.abs(errors[max(STEP_CYCLE, errors.size - 40):])))
-    if cycles_after_close >= END_CYCLE:
-        figures["lock_err_steps"] = measure.lock_error(errors, LOCK_WINDOWS)
-        start = ref_edges[CLOSE_CYCLE + END_CYCLE - SPUR_CYCLES]
-        stop = ref_edges[CLOSE_CYCLE + END_CYCLE]
-        clk = edges_of(data, "v(xana.clk)", vdd)
-        clk = clk[clk >= start][:SPUR_CYCLES * RATIO + 1]
-        figures["spur_dbc"] = measure.reference_spur(clk, RATIO)
-        window = (data["time"] >= start) & (data["time"] <= stop)
-        figures["duty_pct"] = measure.duty_cycle(data["time"][window],
-                                                 data["v(clk_out)"][window], 0.5 * vdd)
-        power = (measure.average_power(data["time"], data["i(vvdda)"], vdd, start, stop)
-                 + measure.average_power(data["time"], data["i(vvddd)"], vdd, start, stop))
-        figures["power_analog_mw"] = power * 1e3
-    else:
-        figures["short_err_max"] = int(np.max(np.abs(errors)))
+
+    # Right count and right sign. The correction is the fine code on the macro's
+    # code lines after the pipeline delay less its mean over the cycles before
+    # the close, when the code held the preset, signed so that it is positive
+    # when it moves fb toward the TDC's middle (the DCO's gain is positive, as
+    # the preset runs check). The DCO is still settling from its start at the
+    # close, so its frequency or fb's phase would mix that drift in.
+    counts = measure.edges_per_period(fb_edges[(fb_edges > closed[0]) & (fb_edges < closed[-1])],
+                                      clk_edges)
+    if errors[0] == 0:
+        raise BenchError("no TDC error at the close, so no correction to judge")
+    lines = [data[f"v({net})"] for net in bus("fine_th", 30)]
+    held = ref_edges[CLOSE_CYCLE - HELD_CYCLES + 1:CLOSE_CYCLE + 1] - 1e-9
+    acting = closed[CORRECTION_FROM + 1:] - 1e-9
+    before = measure.ones_count(data["time"], lines, held, vdd).mean()
+    after = measure.ones_count(data["time"], lines, acting, vdd).mean()
+    figures = {
+        "count_errors": int(np.count_nonzero(counts != RATIO)),
+        "correction_codes": round(float(np.sign(errors[0]) * (after - before)), 4),
+        "tr_err_close": int(errors[0]),
+        "tr_err_last": int(errors[-1]),
+    }
+    if cycles_after_close >= TRANSISTOR_LOCK_WINDOW[1]:
+        figures["transistor_lock_err_steps"] = measure.lock_error(errors, [TRANSISTOR_LOCK_WINDOW])
+
+    # output over the closed cycles
+    start, stop = closed[0], closed[-1]
+    clk = clk_edges[clk_edges >= start][:cycles_after_close * RATIO + 1]
+    figures["spur_dbc"] = measure.reference_spur(clk, RATIO)
+    window = (data["time"] >= start) & (data["time"] <= stop)
+    figures["duty_pct"] = measure.duty_cycle(data["time"][window], data["v(clk_out)"][window],
+                                             0.5 * vdd)
+    power = (measure.average_power(data["time"], data["i(vvdda)"], vdd, start, stop)
+             + measure.average_power(data["time"], data["i(vvddd)"], vdd, start, stop))
+    figures["power_analog_mw"] = power * 1e3
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["loop"])
-    # make loop-step sets the longer run through the environment, since signoff
+    # make loop-long sets the longer run through the environment, since signoff
     # runs the bench's command line as the configuration gives it
     parser.add_argument("--cycles", type=int,
-                        default=int(os.environ.get("TAIMEN_LOOP_CYCLES", END_CYCLE)),
-                        help="reference cycles after the loop closes")
+                        default=int(os.environ.get("TAIMEN_LOOP_CYCLES", TRANSISTOR_CYCLES)),
+                        help="reference cycles of the transistor run after the loop closes")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--header", help="model header outside signoff")
     parser.add_argument("--netlist", help="cell netlist outside signoff")
@@ -510,6 +585,10 @@ def main():
     except (BenchError, WaveformError, tdc_sweep.SweepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
+    print("settling run, real-number models fitted at this corner: "
+          + ", ".join(name for name in figures if name in SETTLING_FIGURES))
+    print("transistor run, every leaf cell on transistors and the logic in d_cosim: "
+          + ", ".join(name for name in figures if name not in SETTLING_FIGURES))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bench_cpu_s = {corner.cpu_seconds:.1f}")

@@ -60,8 +60,8 @@ The plan was reviewed before design work by reading and calculation, with small 
    * - R10
      - The transistor loop takes 14 to 29 minutes, near the run limit, and CI time was undercounted.
      - medium
-     - The loop starts from presets near lock and the signed-off run ends 60 cycles after the close, 94 cycles from reset; the bench prints its CPU time, and its minutes come from those figures.
-     - Partly covered: a timing run at ss was stopped at cycle 39 after 25 minutes (doc/notes/loop.md); the corners' loop_cpu_s set the limit. CI takes well over the 30 minutes that a run may take by default.
+     - Measured: 50 to 80 CPU seconds a reference cycle on transistors, so the one-run form took 97 to 140 CPU minutes a corner and CI ran past its two hours. The loop bench now takes the specification's two-run form: a settling run on the loop model fitted at the corner, and a transistor run from the presets that closes at cycle 34 and runs ten closed cycles, with rows for the right count (loop_count) and the sign of the correction (loop_correction).
+     - Partly covered: the bench prints loop_cpu_s and bench_cpu_s at every corner, and its minutes come from them. The transistor run still takes over 30 minutes a corner, because the sequencer's start and the shift take 34 cycles (doc/notes/loop.md).
    * - R11
      - A preset 0.5% slow passes the ±2-count check, align leaves fb 400 ps late, and the drift matches the slide's 2 steps a cycle, so the TDC stays saturated with no timeout.
      - high
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reading and calculation, with small 
      - The DCO's gain is above the plan's 1 to 1.5 MHz a code: 1.73 at tt near 1.2 GHz, 2.9 at ff and about 5 in the low bands at ff, so G reaches nearly 3 at N = 8 against the planned 0.1 to 1.3. A one-code dither then sweeps the phase nearly three TDC steps, beyond what the sigma-delta of R5 was sized for.
      - high
      - Not fixed yet. The choices are a fine unit that scales with the band current, or the binary sub-LSB fine DAC that R5 names as the fallback.
-     - Partly covered: the loop bench runs at ff with the DCO as it is (row lock_corners). Planned: the fine unit or the sub-LSB DAC, and model runs at N = 8.
+     - Partly covered: the loop bench runs at ff with the DCO as it is (row lock_corners). Scratch runs of the loop model at ff, N = 12, undershoot to -2 steps 30 to 60 cycles after the 100 ps phase step in 11 of 15 presets and TDC steps (doc/notes/model.md). Planned: the fine unit or the sub-LSB DAC, and model runs at N = 8.
    * - R16
      - Found in the transistor loop. The presets come from a whole-macro run 24 to 92 ns after its start, and the loop settled 0.11, 0.40 and about 0.10 codes above them at tt, ss and ff (0.02 to 0.04% in frequency). With the integrator's time constant of about 50 cycles (Kp/Ki), such an offset adds a static phase error of the offset over Kp to the bench's 100 ps phase step, so after the close the error stood at three steps for about ten cycles at tt and ss and at five steps for nine cycles at ff, and came within one step 15 to 25 cycles after the close.
      - medium

@@ -1,4 +1,4 @@
-"""Loop figures from transient waveforms: TDC error, lock error, spur, duty and power."""
+"""Loop figures from transient waveforms: TDC error, codes, lock error, edge counts, spur, duty and power."""
 
 import numpy as np
 
@@ -26,6 +26,16 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
+def ones_count(time, bits, sample_times, vdd):
+    """How many of the bit waveforms are above half the supply at each sample time."""
+    if len(bits) == 0:
+        raise WaveformError("no bits given")
+    ones = np.zeros(len(np.atleast_1d(sample_times)), dtype=int)
+    for bit in bits:
+        ones += sample(time, bit, sample_times) > 0.5 * vdd
+    return ones
+
+
 def tdc_errors(time, bits, sample_times, vdd):
     """TDC error e = ones(q) - 8 at each sample time.
 
@@ -34,10 +44,7 @@ def tdc_errors(time, bits, sample_times, vdd):
     """
     if len(bits) != 16:
         raise WaveformError(f"expected 16 TDC bits, got {len(bits)}")
-    ones = np.zeros(len(np.atleast_1d(sample_times)), dtype=int)
-    for bit in bits:
-        ones += sample(time, bit, sample_times) > 0.5 * vdd
-    return ones - TDC_LOCK_COUNT
+    return ones_count(time, bits, sample_times, vdd) - TDC_LOCK_COUNT
 
 
 def lock_error(errors, windows):
@@ -53,6 +60,18 @@ def lock_error(errors, windows):
     if worst is None:
         raise WaveformError("no window given")
     return worst
+
+
+def edges_per_period(fb_edges, clock_edges):
+    """Clock rising edges inside each fb period, counted after each fb edge up to the next."""
+    fb_edges = _finite("fb edges", fb_edges, 2)
+    clock_edges = _finite("clock edges", clock_edges, 2)
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise WaveformError("edge times are not increasing")
+    if clock_edges[0] > fb_edges[0] or clock_edges[-1] < fb_edges[-1]:
+        raise WaveformError("the clock record does not span the fb edges")
+    below = np.searchsorted(clock_edges, fb_edges, side="right")
+    return np.diff(below)
 
 
 def reference_spur(edges, ratio, harmonic=1):

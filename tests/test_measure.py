@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from taimen.measure import (average_power, duty_cycle, lock_error, reference_spur,
-                            sample, tdc_errors)
+from taimen.measure import (average_power, duty_cycle, edges_per_period, lock_error, ones_count,
+                            reference_spur, sample, tdc_errors)
 from taimen.waveform import WaveformError, crossings
 
 VDD = 1.8
@@ -66,6 +66,36 @@ def test_lock_error_refuses_short_record():
 def test_sample_refuses_times_outside():
     with pytest.raises(WaveformError):
         sample([0.0, 1.0], [0.0, 1.0], [2.0])
+
+
+# FB TIMING
+def test_ones_count_reads_each_sample():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    rising = np.array([0.0, 0.0, VDD, VDD])
+    falling = np.array([VDD, VDD, 0.0, 0.0])
+    assert list(ones_count(time, [rising, falling, rising], [0.5, 2.5], VDD)) == [1, 2]
+
+
+def test_ones_count_refuses_no_bits():
+    with pytest.raises(WaveformError):
+        ones_count([0.0, 1.0], [], [0.5], VDD)
+
+
+def test_edges_per_period_counts_each_period():
+    clock = np.arange(60) * 0.8e-9 + 0.05e-9
+    fb = clock[[2, 14, 26, 37]] + 0.15e-9
+    assert list(edges_per_period(fb, clock)) == [12, 12, 11]
+
+
+def test_edges_per_period_refuses_short_clock_record():
+    clock = np.arange(20) * 0.8e-9
+    with pytest.raises(WaveformError):
+        edges_per_period([1e-9, 30e-9], clock)
+
+
+def test_edges_per_period_refuses_missing_input():
+    with pytest.raises(WaveformError):
+        edges_per_period([], np.arange(10) * 1e-9)
 
 
 # SPUR

@@ -40,7 +40,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder")
     parser.add_argument("--behavioural", default="dco_core,divider,tdc,retimer")
-    parser.add_argument("--cycles", type=int, default=bench.END_CYCLE)
+    parser.add_argument("--cycles", type=int, default=bench.TRANSISTOR_CYCLES)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     folder = Path(args.folder).resolve()

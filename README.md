@@ -22,14 +22,10 @@ The eight leaf cells are xschem schematics in cells/, joined by hand in spice/ta
 
 ## Results
 
-All figures come from the schematic with estimated wire loads; nothing is extracted from a layout yet, and the model is not built. The block rows come from the block benches (`signoff sim signoff/taimen.toml BENCH --corner C`), and the closed loop's figures at each corner are in doc/notes/loop.md, from the loop bench.
+All figures come from the schematic with estimated wire loads; nothing is extracted from a layout yet. The block rows come from the block benches (`signoff sim signoff/taimen.toml BENCH --corner C`).
 
 | Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
 |---|---|---|---|---|---|
-| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step | loop |
-| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc | loop |
-| Output duty, closed loop | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) | loop |
-| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic | loop |
 | DCO band 0, fine 0 | 0.466 GHz | 0.430 GHz | 0.524 GHz | ≤ 0.8 GHz | dco |
 | DCO band 63, fine 31 | 2.052 GHz | 1.652 GHz | 2.558 GHz | ≥ 1.2 GHz | dco |
 | Least band overlap | 0.453 | 0.457 | 0.451 | ≥ 0.25 | dco |
@@ -38,9 +34,18 @@ All figures come from the schematic with estimated wire loads; nothing is extrac
 | Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | 0 | divider |
 | Output rise, 20 to 80% into 200 fF | 58 ps | 70 ps | 48 ps | ≤ 100 ps | output_buffer |
 
+The closed loop runs in two parts at each corner (doc/notes/loop.md), because a reference cycle of the whole macro on transistors costs 50 to 80 CPU seconds. The settling run closes the logic RTL around the loop model fitted at the corner (doc/notes/model.md), and the transistor run closes the loop on every leaf cell from the presets and runs ten cycles. CI runs this bench at every corner, and `signoff run` prints its figures in build/signoff/taimen/spec/table.md. Before the two-run form, the loop ran as one transient on transistors at every corner, 60 cycles after the close (doc/notes/loop.md, an earlier version of the bench):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step |
+| Reference spur over the same 30 cycles | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc |
+| Output duty | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) |
+| Analog power at 1.2 GHz | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic |
+
 The DCO rows hold at -40, 27 and 125 °C at every corner (doc/notes/dco_core.md). The z-domain loop of the RTL filter gives 1.975 to 2.027 MHz of bandwidth with 1.75 to 1.79 dB of peaking at nominal gain (`python3 -m taimen.loop_z`, tests/test_loop_z.py); the model's bandwidth rows after gain trim are not built.
 
-Not met or not built: lock from presets and by fallback, bandwidth after trim, jitter, the model's agreement, the logic's power and the flow. Each stands in signoff/pending with its reason.
+Not met or not built: lock at ff in the settling run, lock from presets and by fallback, bandwidth after trim, jitter, the model's agreement with the transistors, the logic's power and the flow. Each stands in signoff/pending with its reason.
 
 ## Set-up and use
 
@@ -51,7 +56,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop on transistors at the typical corner (about two hours of CPU time on this machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, which takes about two hours on eight cores, because the closed loop on transistors runs at every corner (97 to 140 CPU minutes a corner). `make loop-step` runs the loop at tt with a 0.1% reference step, 220 cycles after the close, and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
+`make` runs the main job, the closed loop at the typical corner: presets, the settling run on the model and the transistor run (about an hour of CPU time on this machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, which takes well over an hour on eight cores, set by the loop bench at ff. `make loop-long` runs the transistor run with 60 closed cycles at tt (about two hours), and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
@@ -62,6 +67,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | cells/ | leaf cells, xschem |
 | spice/ | the macro's top level, hand-written SPICE |
 | rtl/ | the logic, SystemVerilog |
+| model/ | the loop model: real-number DCO, divider, TDC and retimer around the logic, SystemVerilog |
 | benches/ | ngspice benches and the loop bench script |
 | taimen/ | measurement code the benches use |
 | tests/ | pytest and Icarus tests; tests/cases holds inputs written here |

@@ -38,7 +38,9 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. From the loop bench (`signoff sim signoff/taimen.toml loop --corner C`, schematic):
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The bench runs it in two parts (doc/notes/loop.md): a settling run on the loop model fitted at the corner, and ten closed cycles with every leaf cell on transistors (schematic). `signoff run` prints its figures for every corner in build/signoff/taimen/spec/table.md.
+
+An earlier version of the bench ran the loop as one transient on transistors, 60 cycles after the close, at every corner (schematic):
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Limit |
 |---|---|---|---|---|
@@ -47,7 +49,7 @@ The loop locks at N = 12 from presets measured at the same corner, with the logi
 | Output duty, closed loop | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) |
 | Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic |
 
-The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open.
+The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. At ff the loop model's response to the 100 ps phase step dips to -2 steps once on the tail of its overshoot, so lock at every corner is open (design review, R15).
 
 ## Blocks
 
