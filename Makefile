@@ -52,8 +52,13 @@ loop-long: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# Every run of the spec rows at once (17 dco runs and 3 loop runs fill the
+# first 20 places), so that the loop runs, the longest and last in the rows'
+# order, do not wait for a free core.
+SIGNOFF_JOBS := 20
+
 check: test
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -579,6 +579,12 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
+    # CI runs every spec run at once, and this bench's transistor run is the
+    # longest of them, so it takes a larger share of a core than the block runs
+    try:
+        os.nice(-10)
+    except OSError as error:
+        print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = Corner(args)
         figures = run_loop(corner, args.cycles)

@@ -67,4 +67,4 @@ The loop was first closed in scratch runs (benches/scratch/behavioural_loop.py, 
 
 ## Cost
 
-A reference cycle of the whole loop on transistors takes 67 CPU seconds at tt, 53 at ss and 80 at ff without bypass, with three loop runs sharing the machine (one-run form above); with bypass it had taken 30 to 45 seconds. In scratch runs of the first 80 ns at tt, a 33 ps step limit in place of 16.7 ps saved 11%, `.options bypass=1` changed nothing, and KLU could not be used, because ngspice falls back to Sparse 1.3 with the XSPICE code models. A ten-cycle timing run at ss and 125 °C reached cycle 39 in 25 minutes before it was stopped. The transistor run is 46 cycles from reset, of which 34 go to the sequencer's start and the shift, and the settling run takes seconds.
+A reference cycle of the whole loop on transistors takes 67 CPU seconds at tt, 53 at ss and 80 at ff without bypass, with three loop runs sharing the machine (one-run form above); with bypass it had taken 30 to 45 seconds. In scratch runs of the first 80 ns at tt, a 33 ps step limit in place of 16.7 ps saved 11%, `.options bypass=1` changed nothing, and KLU could not be used, because ngspice falls back to Sparse 1.3 with the XSPICE code models. A ten-cycle timing run at ss and 125 °C reached cycle 39 in 25 minutes before it was stopped. The transistor run is 46 cycles from reset, of which 34 go to the sequencer's start and the shift, and the settling run takes seconds. In CI, `signoff run -j 20` starts the 17 dco runs and the 3 loop runs together, and the loop bench raises its own scheduling priority (nice -10), because its runs come last in the rows' order and set CI's length.
