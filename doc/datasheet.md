@@ -38,7 +38,20 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The bench runs it in two parts (doc/notes/loop.md): a settling run on the loop model fitted at the corner, and ten closed cycles with every leaf cell on transistors (schematic). `signoff run` prints its figures for every corner in build/signoff/taimen/spec/table.md.
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The bench runs it in two parts (doc/notes/loop.md): a settling run on the loop model fitted at the corner, and ten closed cycles with every leaf cell on transistors. From the schematic, in a run of `.ci/run` on a clean clone:
+
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
+|---|---|---|---|---|---|
+| Lock error, cycles 30 to 59 and 190 to 219 after the close | 1 step | 1 step | 2 steps | ≤ 1 step | settling (model) |
+| TDC error at the close, 100 ps phase step | 5 | 3 | 5 | | settling (model) |
+| Largest error after the 0.1% frequency step | 4 | 3 | 6 | | settling (model) |
+| fb periods that are not N = 12 | 0 | 0 | 0 | 0 | transistor |
+| Fine-code correction toward lock | 0.48 codes | 0.90 codes | 0.40 codes | ≥ 1/16 code | transistor |
+| TDC error at the close and ten cycles later | 3, 3 | 3, 3 | 5, 3 | | transistor |
+| Reference spur, ten closed cycles | -58.8 dBc | -64.5 dBc | -60.6 dBc | ≤ -30 dBc | transistor |
+| Output duty | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) | transistor |
+| Analog power at 1.2 GHz | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic | transistor |
+| CPU of the transistor run / of the whole bench | 50 / 66 min | 40 / 57 min | 60 / 77 min | | |
 
 An earlier version of the bench ran the loop as one transient on transistors, 60 cycles after the close, at every corner (schematic):
 

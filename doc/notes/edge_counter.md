@@ -32,7 +32,7 @@ All figures come from the schematic with estimated wire loads, run with benches/
 | ff, 1.89 V | -40 °C | 0 | 0 | 2.0 | 6.7 |
 | ff, 1.89 V | 125 °C | 0 | 0 | 2.0 | 14.6 |
 
-count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above the highest DCO frequency of every corner. The tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. ss at -40 °C and tt at 125 °C were not run.
+count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above the highest DCO frequency of every corner. The tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. ss at -40 °C and tt at 125 °C were not run here. CI's first run at ss and -40 °C counted 72 of the 192 edges of the 3 GHz window (row counter_fast, in signoff/pending); the 800 MHz window counted right there, and the DCO's highest frequency at that point is 1.573 GHz.
 
 ## Open points
 

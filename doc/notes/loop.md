@@ -16,7 +16,25 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 
 ## Results
 
-The two-run form's figures at every corner are printed by `signoff run` (build/signoff/taimen/spec/table.md).
+From the schematic with estimated wire loads, in the run of `.ci/run` on a clean clone that first ran the two-run form at every corner (`signoff run -j 20`, eight cores):
+
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C |
+|---|---|---|---|
+| Preset band, fine code | 17, 18.22 | 26, 11.95 | 10, 14.92 |
+| DCO gain at the preset (MHz/code) | 1.717 | 1.133 | 2.770 |
+| TDC step, middle (ps) | 26.7, 282.6 | 35.2, 385.0 | 21.3, 225.7 |
+| lock_err_steps (settling run) | 1 | 1 | 2 |
+| settle_err_close, settle_step_err_max (settling run) | 5, 4 | 3, 3 | 5, 6 |
+| count_errors | 0 | 0 | 0 |
+| correction_codes | 0.479 | 0.896 | 0.396 |
+| tr_err_close, tr_err_last | 3, 3 | 3, 3 | 5, 3 |
+| spur_dbc | -58.8 | -64.5 | -60.6 |
+| duty_pct | 46.8 | 48.7 | 45.7 |
+| power_analog_mw | 2.56 | 2.40 | 2.78 |
+| loop_s_per_cycle | 68.5 | 54.9 | 81.8 |
+| loop_cpu_s, bench_cpu_s | 3014, 3975 | 2413, 3393 | 3601, 4625 |
+
+At ff the settling run's error dips to -2 at cycles 47 and 48 after the close, on the tail of the phase step's overshoot, so lock_corners fails there and stands in signoff/pending. The settling run's -1 plateau after the overshoot matches the one-run transistor record below, which stayed at -1 from cycle 36 to 51 without reaching -2. At ss the TDC error stays at 3 through the ten closed cycles on transistors while the code has moved 0.9 codes, because the DCO is still settling from its start (see the failures below).
 
 ### One-run form
 
@@ -60,6 +78,8 @@ After the close the error stood at three steps for about ten cycles at tt and ss
 - The first measure of the correction was fb's delay after the reference edge at the close less its mean over the last three closed cycles. Applied to the one-run transistor records it gave +17.9 ps at tt, +0.4 ps at ss and +32.5 ps at ff. Cause of the small ss figure: the DCO is still settling from its start when the loop closes (it runs 615 MHz slow 40 ns into the run and comes within 1 MHz only after about 30 cycles, from a ring that starts at the operating point), so fb's phase and the DCO's frequency both carry that drift, one against the correction and one with it. Fix: the correction is read on the code lines, which the drift does not reach. Holding the code lines at the preset codes from the operating point did not shorten the DCO's start (a scratch run of the first 60 ns at tt: the first edges came at about 50 ns, 631 MHz slow).
 
 - The first full transistor run of the two-run form at tt moved the reference at cycle 26 and closed at 30, and the TDC read -8 from the close on. Cause: the divider's restart rose at 263.7 ns, three cycles later than the loop model gives, because the DCO's slow start delays the first ckr edge to 49.5 ns, so fb's period was taken from the old count and the restart then moved fb by 7 ns. The bench's own check stopped the run (restart did not end before cycle 25). Fix: the shift at cycle 31 and the close at 34, as in the one-run form, where the restart ended about 16 ns before the check's edge at tt.
+
+- In that first CI run with `-j 20` and the loop bench at raised priority, the 17 dco runs shared the five other cores, took over 30 minutes of wall time each and were stopped at the dco bench's default limit, so the dco rows gave no value. Fix: the dco bench's minutes set to 60 in signoff/taimen.toml. Its CPU time is 10 to 12 minutes a run.
 
 ## Blocks swapped one at a time
 
