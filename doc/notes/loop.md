@@ -79,7 +79,7 @@ After the close the error stood at three steps for about ten cycles at tt and ss
 
 - The first full transistor run of the two-run form at tt moved the reference at cycle 26 and closed at 30, and the TDC read -8 from the close on. Cause: the divider's restart rose at 263.7 ns, three cycles later than the loop model gives, because the DCO's slow start delays the first ckr edge to 49.5 ns, so fb's period was taken from the old count and the restart then moved fb by 7 ns. The bench's own check stopped the run (restart did not end before cycle 25). Fix: the shift at cycle 31 and the close at 34, as in the one-run form, where the restart ended about 16 ns before the check's edge at tt.
 
-- In that first CI run with `-j 20` and the loop bench at raised priority, the 17 dco runs shared the five other cores, took over 30 minutes of wall time each and were stopped at the dco bench's default limit, so the dco rows gave no value. Fix: the dco bench's minutes set to 60 in signoff/taimen.toml. Its CPU time is 10 to 12 minutes a run.
+- In that first CI run with `-j 20` and the loop bench at raised priority, the 17 dco runs shared the five other cores, took over 30 minutes of wall time each and were stopped at the dco bench's default limit, so the dco rows gave no value. Fix: the dco bench's minutes set to 120 in signoff/taimen.toml. Its CPU time is 10 to 12 minutes a run alone, and in the second CI run, beside the other runs, it had reached 14 CPU minutes after 51 minutes of wall time, so 60 minutes was too short as well.
 
 ## Blocks swapped one at a time
 
