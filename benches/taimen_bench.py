@@ -205,16 +205,16 @@ def logic_receivers(nets):
 
 # PRESETS AT THE CORNER
 def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e-9,
-              lead=20e-9):
+              settle_first=20e-9):
     """DCO frequency at each (band, fine) in one transient.
 
     With macro False, clk carries the clock-pin charge of its next stages as
     capacitors, as in the dco bench, which moved band 0 by 0.05% against the
     real cells. With macro True the whole macro runs, its reference held low.
-    The first code is held through a lead-in while the bias starts.
+    The first code is held for settle_first while the bias starts.
     """
     vdd = corner.vdd
-    stop = lead + segment_time * len(segments)
+    stop = settle_first + segment_time * len(segments)
     lines = [corner.preamble(f"* DCO presets {name}"), supplies(vdd)]
     if macro:
         lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS),
@@ -232,11 +232,11 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
         statics = (("bias_pd", 0), ("dco_en", 1))
         clock = "clk"
     for bit, net in enumerate(bus("coarse", 5)):
-        level = [(lead * bool(index) + index * segment_time, (band >> (5 - bit)) & 1)
+        level = [(settle_first * bool(index) + index * segment_time, (band >> (5 - bit)) & 1)
                  for index, (band, _) in enumerate(segments)]
         lines.append(code_source(net, level, vdd))
     for bit in range(31):
-        level = [(lead * bool(index) + index * segment_time, int(fine > bit))
+        level = [(settle_first * bool(index) + index * segment_time, int(fine > bit))
                  for index, (_, fine) in enumerate(segments)]
         lines.append(code_source(f"fine_th_{bit}", level, vdd))
     for net, value in statics:
@@ -256,8 +256,8 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
     edges = crossings(data["time"], data[f"v({clock})"], 0.5 * vdd, "rise")
     frequencies = []
     for index, code in enumerate(segments):
-        start = lead + index * segment_time + settle
-        inside = edges[(edges > start) & (edges < lead + (index + 1) * segment_time)]
+        start = settle_first + index * segment_time + settle
+        inside = edges[(edges > start) & (edges < settle_first + (index + 1) * segment_time)]
         if inside.size < 4:
             raise BenchError(f"DCO gave {inside.size} edges at band {code[0]} fine {code[1]}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))

@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 804 390 0 1 {name=l21 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 764 360 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 804 330 0 1 {name=l23 sig_type=std_logic lab=split_b}
 C {devices/lab_pin.sym} 804 360 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {Three lead-in stages so the lines reach tap 0 in step} 0 540 0 0 0.3 0.3 {}
+T {Three entry stages so the lines reach tap 0 in step} 0 540 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 229 630 0 0 {name=MPREAN[2:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 249 600 0 1 {name=l25 sig_type=std_logic lab=tap_a[0],pre_a2,pre_a1}
 C {devices/lab_pin.sym} 209 630 0 0 {name=l26 sig_type=std_logic lab=pre_a2,pre_a1,split_a}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1650 660 0 1 {name=l37 sig_type=std_logic lab=tap_b[0],p
 C {devices/lab_pin.sym} 1610 630 0 0 {name=l38 sig_type=std_logic lab=pre_b2,pre_b1,split_b}
 C {devices/lab_pin.sym} 1650 600 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1650 630 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {Weak cross-coupled inverters on the lead-in} 0 810 0 0 0.3 0.3 {}
+T {Weak cross-coupled inverters on the entry stages} 0 810 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 157 900 0 0 {name=MPREXAN[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 177 870 0 1 {name=l41 sig_type=std_logic lab=pre_b2,pre_b1}
 C {devices/lab_pin.sym} 137 900 0 0 {name=l42 sig_type=std_logic lab=pre_a2,pre_a1}

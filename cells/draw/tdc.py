@@ -22,11 +22,11 @@ def build():
     sheet.mos("MPASSN", NFET_LVT, "ref_b", "vdd", "split_b", LINE_N)
     sheet.mos("MPASSP", PFET, "ref_b", "vss", "split_b", LINE_P)
 
-    sheet.group("Three lead-in stages so the lines reach tap 0 in step")
+    sheet.group("Three entry stages so the lines reach tap 0 in step")
     inverter(sheet, "PREA", "pre_a2,pre_a1,split_a", "tap_a[0],pre_a2,pre_a1", LINE_N, LINE_P, bus="[2:0]")
     inverter(sheet, "PREB", "pre_b2,pre_b1,split_b", "tap_b[0],pre_b2,pre_b1", LINE_N, LINE_P, bus="[2:0]")
 
-    sheet.group("Weak cross-coupled inverters on the lead-in")
+    sheet.group("Weak cross-coupled inverters on the entry stages")
     inverter(sheet, "PREXA", "pre_a2,pre_a1", "pre_b2,pre_b1", 0.42, 0.42, bus="[1:0]")
     inverter(sheet, "PREXB", "pre_b2,pre_b1", "pre_a2,pre_a1", 0.42, 0.42, bus="[1:0]")
 

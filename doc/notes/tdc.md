@@ -15,7 +15,7 @@ q[i] is high when the rising reference edge had passed tap i at the rising edge 
 
 ## Design
 
-- Split. ref drives one small inverter. Its output feeds the true line through an inverter and the complement line through an always-on pass gate of the same size, which has about the same delay. Three lead-in stages with weak cross-coupled inverters bring the two copies into step before tap 0. With three lead-in stages tap 0 of line a is the inverted copy, so bit i takes the rising tap from line a when i is odd and from line b when i is even.
+- Split. ref drives one small inverter. Its output feeds the true line through an inverter and the complement line through an always-on pass gate of the same size, which has about the same delay. Three entry stages with weak cross-coupled inverters bring the two copies into step before tap 0. With three entry stages tap 0 of line a is the inverted copy, so bit i takes the rising tap from line a when i is odd and from line b when i is even.
 - Lines. Each step is one inverter (nfet_01v8_lvt 1.0 um, pfet_01v8 2.4 um). Every tap pair carries two cross-coupled 0.42 um NMOS pull-downs. These hold the crossing of the two taps at about 0.83 V at every tap and corner, whichever line is a few ps early. Without them, a few ps of skew between the lines moves the crossing level up at even taps and down at odd ones, and the decision time of the sense amplifier follows that level. The last nodes carry a dummy gate.
 - The step is 27 ps at tt, 35 ps at ss and 22 ps at ff. The line load is mostly gate capacitance of the next stage and the pull-downs, which varies less over corners than the drive, so the slow-to-fast ratio is 1.6 rather than the 2.7 that the plan assumed.
 - Sample clock. Two inverters (1/2 um, then 4/8 um) drive the net sample across all 16 sense amplifiers (Cw_sample 15 fF for about 100 um of wire). fb to sample takes about 93 ps at tt.
@@ -63,7 +63,7 @@ A scratch run at ss, 125 °C with fb high for 0.22 ns gave the same counts as th
 - Two inverters per step would have kept every tap the same polarity, but gave 45 ps per step and let the two lines drift apart (scratch line deck, tt, 27 °C). Dropped.
 - The StrongARM lost decisions near a transition, leaving one output at 0.3 to 0.6 V and q unchanged (scratch deck, tt, 27 °C, offsets 250 to 262 ps). The always-on bridge between the input drains fixed it.
 - Resolve took 585 ps at tt with a four-inverter fb buffer (142 ps to the sense amplifiers) and an inverter behind the SR latch (benches/tdc.sp, tt, 27 °C). Two buffer stages, the bridge and q from the set NAND brought it to 243 ps.
-- With three lead-in stages the first assignment of inputs read every count inverted (benches/tdc.sp, ss and ff). The rising tap is now chosen by the parity of the bit.
+- With three entry stages the first assignment of inputs read every count inverted (benches/tdc.sp, ss and ff). The rising tap is now chosen by the parity of the bit.
 - In the bench, ngspice's default tolerances placed the slow corner's transitions 30 to 45 ps late and made the step 10% high. The 10 ps step limit fixed it and doubled the CPU time.
 - A .meas with param= printed its value and then "failed" on a second pass (ngspice reports insertnumber fails), which signoff counts as a failed measure. Power is computed in the control block instead.
 
