@@ -24,11 +24,6 @@ build/cells/%.spice: cells/%.sch
 	  -o build/cells -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 
-# schematics from their scripts
-.PHONY: schematics
-schematics:
-	@for cell in $(CELLS); do $(PYTHON) cells/draw/$$cell.py || exit 1; done
-
 logic: $(COSIM)
 
 $(COSIM): $(RTL)

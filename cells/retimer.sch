@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/draw/retimer.py. Edit the script, not this schematic.} -400 -160 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ref}

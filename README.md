@@ -71,7 +71,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: presets, the settling run on the model and the transistor run (66 CPU minutes in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority. `make loop-long` runs the transistor run with 60 closed cycles at tt (about two hours), and `make schematics` writes the leaf-cell schematics again from their scripts in cells/draw/.
+`make` runs the main job, the closed loop at the typical corner: presets, the settling run on the model and the transistor run (66 CPU minutes in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority. `make loop-long` runs the transistor run with 60 closed cycles at tt (about two hours).
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
