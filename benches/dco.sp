@@ -11,7 +11,7 @@ Ren en_src en 1k
 
 * DEVICES UNDER TEST
 Xbias vdda 0 pd iref beta_bias
-Xdco vdda 0 iref en coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 clk dco_core
+Xdco vdda 0 iref en coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 sub2 sub1 sub0 clk dco_core
 Cw_iref iref 0 10f
 
 * CLOCK LOAD
@@ -205,6 +205,10 @@ Rfine27 fine_src fine27 1000
 Rfine28 fine_src fine28 1000
 Rfine29 fine_src fine29 1000
 Rfine30 fine_src fine30 1000
+Vsub sub_src 0 0
+Rsub0 sub_src sub0 1000
+Rsub1 sub_src sub1 1000
+Rsub2 sub_src sub2 1000
 
 * Start the ring from a known state rather than its metastable point.
 .ic v(xdco.n1)=0

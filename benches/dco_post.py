@@ -82,7 +82,7 @@ def deck():
         "* DEVICES UNDER TEST",
         "Xbias vdda 0 pd iref beta_bias",
         "Xdco vdda 0 iref en " + " ".join(f"coarse{bit}" for bit in range(5, -1, -1)) + " "
-        + " ".join(f"fine{index}" for index in range(FINE_TOP - 1, -1, -1)) + " clk dco_core",
+        + " ".join(f"fine{index}" for index in range(FINE_TOP - 1, -1, -1)) + " sub2 sub1 sub0 clk dco_core",
         "Cw_iref iref 0 10f",
         "",
         "* CLOCK LOAD",
@@ -107,6 +107,9 @@ def deck():
     out += ["Vfine fine_src 0 pwl("] + _pwl(fine_levels, segments) + ["+ )"]
     for index in range(FINE_TOP):
         out.append(f"Rfine{index} fine_src fine{index} {SOURCE_OHMS:g}")
+    out.append("Vsub sub_src 0 0")
+    for index in range(3):
+        out.append(f"Rsub{index} sub_src sub{index} {SOURCE_OHMS:g}")
     out += [
         "",
         "* Start the ring from a known state rather than its metastable point.",

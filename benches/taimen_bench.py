@@ -143,12 +143,13 @@ MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 
 def macro_instance():
-    ports = (["vdda", "vssa", "vddd", "vssd", "ref", "clk_out"] + MACRO_INPUTS
-             + MACRO_OUTPUTS)
+    # the sub-LSB fine cells are held off until the logic drives them
+    inputs = MACRO_INPUTS[:MACRO_INPUTS.index("p_2")] + bus("fine_sub", 2) + MACRO_INPUTS[MACRO_INPUTS.index("p_2"):]
+    ports = ["vdda", "vssa", "vddd", "vssd", "ref", "clk_out"] + inputs + MACRO_OUTPUTS
     return "\n".join([
         wrap(["xana"] + ports + ["taimen_analog"]),
         "Cload clk_out 0 200f",
-    ])
+    ] + [f"vhold_{net} {net} 0 0" for net in bus("fine_sub", 2)])
 
 
 def ring_kick(node):
@@ -225,7 +226,8 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
     else:
         lines += ["xbias vdda vssa bias_pd iref beta_bias",
                   wrap(["xdco vdda vssa iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
-                       + ["clk dco_core"]),
+                       + bus("fine_sub", 2) + ["clk dco_core"]),
+                  "\n".join(f"vhold_{net} {net} 0 0" for net in bus("fine_sub", 2)),
                   "* clk's loads in the loop: wire, divider, counter, retimer, output buffer",
                   "Cw_clk clk 0 15f", "Cdivider clk 0 3.2f", "Ccounter clk 0 7.4f",
                   "Cretimer clk 0 3f", "Coutput clk 0 6f", ring_kick("xdco.n1")]

@@ -10,7 +10,8 @@ C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=iref}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=en}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=coarse[5:0]}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=fine_th[30:0]}
-C {devices/opin.sym} -400 240 0 0 {name=p7 lab=clk}
+C {devices/ipin.sym} -400 240 0 0 {name=p8 lab=fine_sub[2:0]}
+C {devices/opin.sym} -400 280 0 0 {name=p7 lab=clk}
 T {ENABLE} 0 0 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 58 90 0 0 {name=MENP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 78 120 0 1 {name=l1 sig_type=std_logic lab=enb}
@@ -252,6 +253,55 @@ C {devices/lab_pin.sym} 1535 1650 0 1 {name=l172 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1735 1620 0 0 {name=Cw_fine_th[30:0] m=1 value=4f}
 C {devices/lab_pin.sym} 1735 1590 0 1 {name=l173 sig_type=std_logic lab=fine_th[30:0]}
 C {devices/lab_pin.sym} 1735 1650 0 1 {name=l174 sig_type=std_logic lab=vss}
+T {SUB-LSB CELLS} 2000 1530 0 0 0.3 0.3 {}
+T {fine_sub[2], [1] and [0] add 1/2, 1/4 and 1/8 of a unit. First cut: the unit lengthened 2, 4 and 8 times.} 2000 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2085 1620 0 0 {name=MS2 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2105 1590 0 1 {name=l901 sig_type=std_logic lab=ds[2]}
+C {devices/lab_pin.sym} 2065 1620 0 0 {name=l902 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2105 1650 0 1 {name=l903 sig_type=std_logic lab=bgnd}
+C {devices/lab_pin.sym} 2105 1620 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {Half unit} 2065 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2285 1620 0 0 {name=MS1 W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2305 1590 0 1 {name=l905 sig_type=std_logic lab=ds[1]}
+C {devices/lab_pin.sym} 2265 1620 0 0 {name=l906 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2305 1650 0 1 {name=l907 sig_type=std_logic lab=bgnd}
+C {devices/lab_pin.sym} 2305 1620 0 1 {name=l908 sig_type=std_logic lab=vss}
+T {Quarter unit} 2265 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2485 1620 0 0 {name=MS0A W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2505 1590 0 1 {name=l909 sig_type=std_logic lab=ds[0]}
+C {devices/lab_pin.sym} 2465 1620 0 0 {name=l910 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2505 1650 0 1 {name=l911 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 2505 1620 0 1 {name=l912 sig_type=std_logic lab=vss}
+T {Eighth unit, two in series, since no model bin is longer than 20 um} 2465 1670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2685 1620 0 0 {name=MS0B W=0.42 L=16 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2705 1590 0 1 {name=l931 sig_type=std_logic lab=sm0}
+C {devices/lab_pin.sym} 2665 1620 0 0 {name=l932 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2705 1650 0 1 {name=l933 sig_type=std_logic lab=bgnd}
+C {devices/lab_pin.sym} 2705 1620 0 1 {name=l934 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2085 1780 0 0 {name=MSON[2:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2105 1750 0 1 {name=l913 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 2065 1780 0 0 {name=l914 sig_type=std_logic lab=fine_sub[2:0]}
+C {devices/lab_pin.sym} 2105 1810 0 1 {name=l915 sig_type=std_logic lab=ds[2:0]}
+C {devices/lab_pin.sym} 2105 1780 0 1 {name=l916 sig_type=std_logic lab=vss}
+T {Steered as the fine cells} 2065 1830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2285 1780 0 0 {name=MSOFF[2:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2305 1750 0 1 {name=l917 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2265 1780 0 0 {name=l918 sig_type=std_logic lab=subb[2:0]}
+C {devices/lab_pin.sym} 2305 1810 0 1 {name=l919 sig_type=std_logic lab=ds[2:0]}
+C {devices/lab_pin.sym} 2305 1780 0 1 {name=l920 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2485 1780 0 0 {name=MSIP[2:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2505 1810 0 1 {name=l921 sig_type=std_logic lab=subb[2:0]}
+C {devices/lab_pin.sym} 2465 1780 0 0 {name=l922 sig_type=std_logic lab=fine_sub[2:0]}
+C {devices/lab_pin.sym} 2505 1750 0 1 {name=l923 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2505 1780 0 1 {name=l924 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2685 1780 0 0 {name=MSIN[2:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2705 1750 0 1 {name=l925 sig_type=std_logic lab=subb[2:0]}
+C {devices/lab_pin.sym} 2665 1780 0 0 {name=l926 sig_type=std_logic lab=fine_sub[2:0]}
+C {devices/lab_pin.sym} 2705 1810 0 1 {name=l927 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2705 1780 0 1 {name=l928 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 2885 1780 0 0 {name=Cw_fine_sub[2:0] m=1 value=4f}
+C {devices/lab_pin.sym} 2885 1750 0 1 {name=l929 sig_type=std_logic lab=fine_sub[2:0]}
+C {devices/lab_pin.sym} 2885 1810 0 1 {name=l930 sig_type=std_logic lab=vss}
 T {RING SUPPLY} 0 1800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 67 1890 0 0 {name=MBP W=4 L=0.35 nf=1 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 87 1920 0 1 {name=l175 sig_type=std_logic lab=vbp}
