@@ -15,7 +15,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
-import taimen_bench as bench  # noqa: E402
+from taimen import loop_bench as bench  # noqa: E402
 
 STUBS = {
     "beta_bias": "vdd vss pd iref\nrstub iref vdd 90k",
