@@ -170,8 +170,10 @@ def flag_clear_ns(events, after_ns):
 def phase_transfer(trace, frequency_hz, first_ns, periods=None):
     """Complex gain from reference edge phase to fb edge phase at frequency_hz.
 
-    Both phases are taken against the reference's straight-line grid over
-    the cycles from first_ns on, cut to a whole number of modulation periods.
+    Over the cycles from first_ns on, cut to a whole number of modulation
+    periods, each edge sequence is fitted by least squares with an offset, a
+    drift and the sinusoid, so neither the grid nor fb's own drift takes part
+    of the sinusoid.
     """
     reference = trace["ref_ns"]
     feedback = trace["fb_ns"]
@@ -191,15 +193,15 @@ def phase_transfer(trace, frequency_hz, first_ns, periods=None):
     fb = feedback[cycles]
     if not np.all(np.isfinite(fb)):
         raise TraceError("an fb edge is missing in the response window")
-    index = cycles.astype(float)
-    slope, intercept = np.polyfit(index, times, 1)
-    grid = intercept + slope * index
-    phasor = np.exp(-2j * np.pi * frequency_hz * times * 1e-9)
-    reference_part = np.sum((times - grid) * phasor)
-    feedback_part = np.sum((fb - np.mean(fb - grid) - grid) * phasor)
+    angle = 2 * np.pi * frequency_hz * times * 1e-9
+    index = cycles - cycles[0]
+    basis = np.column_stack([np.ones(index.size), index, np.cos(angle), np.sin(angle)])
+    (_, _, ref_cos, ref_sin), *_ = np.linalg.lstsq(basis, times, rcond=None)
+    (_, _, fb_cos, fb_sin), *_ = np.linalg.lstsq(basis, fb, rcond=None)
+    reference_part = complex(ref_cos, -ref_sin)
     if abs(reference_part) == 0:
         raise TraceError(f"no reference modulation at {frequency_hz:g} Hz")
-    return feedback_part / reference_part
+    return complex(fb_cos, -fb_sin) / reference_part
 
 
 def bandwidth_hz(frequencies, gains_db):

@@ -243,3 +243,11 @@ def test_response_without_a_crossing_fails():
         trace.bandwidth_hz(sweep, [-30.0, -35.0, -40.0])
     with pytest.raises(TraceError):
         trace.peaking_db(sweep, [0.5, float("nan"), -4.0])
+
+
+def test_phase_transfer_ignores_fb_drift(tmp_path):
+    columns = modulated(tmp_path, 1.0e6, 0.8 * np.exp(-0.5j))
+    # fb still pulling in: 0.2 ps a cycle of drift on top of the response
+    columns["fb_ns"] = columns["fb_ns"] + 2e-4 * np.arange(columns["fb_ns"].size)
+    gain = trace.phase_transfer(columns, 1.0e6, first_ns=1000.0)
+    assert abs(gain) == pytest.approx(0.8, rel=0.01)

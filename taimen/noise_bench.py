@@ -1,0 +1,173 @@
+"""Noise bench: seeded DCO and reference noise through the quantised model after trim, and the integrated jitter."""
+
+import argparse
+import importlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from taimen import fit, jitter, trace
+from taimen.fit import BenchError
+from taimen.model_bench import MODEL, TRACK, Model, preset_args, pulled_in, trimmed_state
+from taimen.waveform import WaveformError
+
+RATIO = 12
+BAND = (10e3, 50e6)
+RECORD_CYCLES = 20000         # 200 us, two periods of the band's lower end
+SETTLE_NS = 2000.0            # after the last saturated reading
+PULL_IN_NS = 1500.0
+COLD_STOP_NS = 17000.0
+SEED = 20240                  # source k takes SEED + k
+REFERENCE_SEED = SEED + 99
+NOISE_MARGIN = 1.05           # more periods in a noise file than the run can use
+
+# Reference profile: a 100 MHz crystal oscillator, phase noise in dBc/Hz
+REFERENCE_PROFILE = ((1e3, -120.0), (10e3, -140.0), (100e3, -150.0), (1e6, -155.0),
+                     (50e6, -155.0))
+
+
+# NOISE FILES
+def dco_deviations(offsets, psd, carrier_hz, run_ns, seed):
+    count = int(run_ns * 1e-9 * carrier_hz * NOISE_MARGIN) + 1000
+    return jitter.period_noise(offsets, psd, carrier_hz, count, seed)
+
+
+def reference_deviations(run_ns, seed):
+    """Edge time deviations in s of the reference, from its phase-noise profile."""
+    offsets = np.array([point[0] for point in REFERENCE_PROFILE])
+    phase_psd = 2 * 10 ** (np.array([point[1] for point in REFERENCE_PROFILE]) / 10)
+    # phase S_phi(f) in rad2/Hz is frequency noise f^2 S_phi(f)
+    frequency_psd = offsets ** 2 * phase_psd
+    rate = 1e8
+    count = int(run_ns * 1e-9 * rate) + 100
+    periods = jitter.period_noise(offsets, frequency_psd, rate, count, seed)
+    return np.cumsum(periods)
+
+
+def psd_table(corner, carrier_hz, folder, given=None):
+    """The DCO's frequency-noise table at this corner, from taimen.dco_noise unless one is given."""
+    path = folder / "dco_noise_psd.txt"
+    if given is not None:
+        path.write_text(Path(given).read_text())
+    else:
+        try:
+            source = importlib.import_module("taimen.dco_noise")
+        except ImportError as error:
+            raise BenchError("taimen.dco_noise, which gives the DCO's noise table, is not there") from error
+        if not hasattr(source, "write_psd_table"):
+            raise BenchError("taimen.dco_noise has no write_psd_table(corner, carrier_hz, path)")
+        source.write_psd_table(corner, carrier_hz, path)
+    carrier, offsets, sources = jitter.read_psd_table(path)
+    if abs(carrier / carrier_hz - 1) > 0.02:
+        raise BenchError(f"the noise table is for {carrier / 1e9:.4f} GHz, the run is at "
+                         f"{carrier_hz / 1e9:.4f} GHz")
+    return carrier, offsets, sources
+
+
+# RUNS
+def record_jitter(run_trace):
+    """Integrated jitter in s of the fb edges over RECORD_CYCLES after the loop settles."""
+    start = pulled_in(run_trace)
+    if np.any(run_trace["state"][start:] != TRACK) or np.any(run_trace["sat"][start:]):
+        raise BenchError("the loop left track or saturated after it pulled in")
+    first = int(np.searchsorted(run_trace["ref_ns"], run_trace["ref_ns"][start] + SETTLE_NS))
+    window = slice(first, first + RECORD_CYCLES)
+    if first + RECORD_CYCLES > run_trace["ref_ns"].size:
+        raise BenchError(f"the run holds {run_trace['ref_ns'].size - first} settled cycles, "
+                         f"not {RECORD_CYCLES}")
+    return jitter.integrated_jitter(run_trace["fb_ns"][window] * 1e-9, *BAND), window
+
+
+def check_reference(run_trace, window, deviations):
+    """The model must have moved its reference edges by the noise file."""
+    edges = run_trace["ref_ns"][window] * 1e-9
+    error, _ = jitter.time_error(edges)
+    expected = np.std(deviations[:edges.size] - np.mean(deviations[:edges.size]))
+    if not 0.5 * expected < np.std(error) < 2.0 * expected + 1e-15:
+        raise BenchError("the model's reference edges do not carry the +ref_noise file "
+                         f"({np.std(error) * 1e15:.0f} fs rms against {expected * 1e15:.0f} fs)")
+
+
+def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
+    corner_fit = fit.fit_corner(corner, stored=False)
+    folder = corner.folder / "model"
+    folder.mkdir(exist_ok=True)
+    model = Model(folder, corner_fit.plusargs(folder), model_path)
+    carrier_hz = RATIO * 1e8
+    carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path)
+
+    # trimmed state from a cold start, noiseless
+    coarse, fine128, khat = corner_fit.preset(RATIO)
+    cold_trace, _ = model.run("noise_cold", COLD_STOP_NS,
+                              **preset_args(RATIO, coarse, fine128, khat, valid=0))
+    coarse, fine128, khat = trimmed_state(cold_trace)
+    log(f"trimmed at N = {RATIO}: band {coarse}, fine {fine128 / 128:.4f}, K-hat {khat:.3f}")
+
+    # noise files, one a source with its own seed, and their sums
+    run_ns = PULL_IN_NS + SETTLE_NS + (RECORD_CYCLES + 200) * 10.0
+    names = list(sources)
+    periods = {name: dco_deviations(offsets, sources[name], carrier, run_ns, SEED + index)
+               for index, name in enumerate(names)}
+    reference = reference_deviations(run_ns, REFERENCE_SEED)
+    cases = {"all": (sum(periods.values()), reference)}
+    for name in names:
+        cases[f"dco_{name}"] = (periods[name], None)
+    cases["reference"] = (None, reference)
+    cases["none"] = (None, None)
+
+    base = preset_args(RATIO, coarse, fine128, khat, mode=2)
+    results = {}
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {}
+        for case, (dco, ref) in cases.items():
+            extra = {}
+            if dco is not None:
+                jitter.write_noise(folder / f"{case}.dco_noise", dco)
+                extra["dco_noise"] = f"{case}.dco_noise"
+            if ref is not None:
+                jitter.write_noise(folder / f"{case}.ref_noise", ref)
+                extra["ref_noise"] = f"{case}.ref_noise"
+            jobs[case] = pool.submit(model.run, f"noise_{case}", run_ns, **base, **extra)
+        for case, job in jobs.items():
+            run_trace, _ = job.result()
+            value, window = record_jitter(run_trace)
+            if cases[case][1] is not None:
+                check_reference(run_trace, window, cases[case][1])
+            results[case] = value
+
+    figures = {"jitter_ps": results["all"] * 1e12}
+    for name in names:
+        figures[f"jitter_dco_{name}_ps"] = results[f"dco_{name}"] * 1e12
+    figures["jitter_reference_ps"] = results["reference"] * 1e12
+    figures["quantisation_floor_ps"] = results["none"] * 1e12
+    figures["block_cpu_s"] = round(corner.cpu_seconds, 1)
+    figures["model_cpu_s"] = round(model.cpu_seconds, 1)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", help="run folder outside signoff")
+    parser.add_argument("--header", help="model header outside signoff")
+    parser.add_argument("--netlist", help="cell netlist outside signoff")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--corner")
+    parser.add_argument("--model", default=str(MODEL), help="model image")
+    parser.add_argument("--psd", help="DCO noise table to use in place of taimen.dco_noise")
+    args = parser.parse_args(argv)
+    try:
+        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner)
+        figures = run_bench(corner, Path(args.model), args.psd)
+    except (BenchError, WaveformError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+    print("from the behavioural model with seeded noise, an estimate: jitter_ps and its breakdown "
+          "by source (each source alone); quantisation_floor_ps is the noiseless run's TDC and "
+          "code quantisation, which is deterministic and not random jitter")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bench_cpu_s = {corner.cpu_seconds + figures['model_cpu_s']:.1f}")
+    return 0

@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from taimen import fit
+from taimen.fit import BenchError
+
+
+def ring(x):
+    """A concave tuning curve like the DCO's, 0.47 to 2.05 GHz over the table."""
+    root = np.sqrt(np.asarray(x, dtype=float) + 60.0) - np.sqrt(60.0)
+    return 0.47e9 + 1.58e9 * root / (np.sqrt(1099.0) - np.sqrt(60.0))
+
+
+# DCO TABLE
+def test_table_through_the_points_follows_a_smooth_curve():
+    points = fit.DCO_POINTS
+    table = fit.dco_table(points, ring(fit.table_x(points)))
+    rows = np.arange(fit.TABLE_ROWS)
+    assert table.size == 1040 and np.all(np.diff(table) > 0)
+    # exact at the points, and within 0.1% between them
+    assert table[fit.table_x(points).astype(int)] == pytest.approx(ring(fit.table_x(points)))
+    assert np.max(np.abs(table / ring(rows) - 1)) < 1e-3
+    # the slope, which sets K-hat, within 3% over the range the loop uses
+    slope = np.diff(table)[80:700]
+    assert np.max(np.abs(slope / np.diff(ring(rows))[80:700] - 1)) < 0.03
+
+
+def test_table_refuses_a_falling_curve():
+    points = fit.DCO_POINTS
+    hertz = ring(fit.table_x(points))
+    hertz[10] = hertz[11] * 1.001
+    with pytest.raises(BenchError):
+        fit.dco_table(points, hertz)
+
+
+def test_table_needs_both_ends():
+    points = fit.DCO_POINTS[:-1]
+    with pytest.raises(BenchError):
+        fit.dco_table(points, ring(fit.table_x(points)))
+
+
+def test_table_round_trip(tmp_path):
+    table = fit.dco_table(fit.DCO_POINTS, ring(fit.table_x(fit.DCO_POINTS)))
+    fit.write_table(tmp_path / "t.txt", table, 125)
+    temp, again = fit.read_table(tmp_path / "t.txt")
+    assert temp == 125 and again == pytest.approx(table, rel=1e-9)
+    (tmp_path / "t.txt").write_text("temp_c 27\n0 1e9\n")
+    with pytest.raises(BenchError):
+        fit.read_table(tmp_path / "t.txt")
+
+
+def test_points_are_taken_in_order_of_x():
+    x = fit.table_x(fit.DCO_POINTS)
+    assert np.all(np.diff(x) > 0) and x[0] == 0 and x[-1] == 1039
+    assert 28 <= len(fit.DCO_POINTS) <= 32
+
+
+# PRESETS
+def test_presets_on_a_straight_table():
+    # 0.5 GHz at x = 0 and 1 MHz a unit: 1.2 GHz is x = 700, band 43 fine 12
+    table = 0.5e9 + 1e6 * np.arange(fit.TABLE_ROWS)
+    coarse, fine128, khat = fit.presets(table, 1.2e9, 25e-12)
+    assert 16 * coarse + fine128 / 128 == pytest.approx(700.0)
+    assert 8 <= fine128 / 128 < 24
+    # K-hat = Kdco Tref^2 / step = 1e6 * 1e-16 / 25e-12
+    assert khat == pytest.approx(4.0)
+    with pytest.raises(BenchError):
+        fit.presets(table, 3e9, 25e-12)
+
+
+def test_presets_keep_the_band_with_the_code_nearest_the_middle():
+    table = 0.5e9 + 1e6 * np.arange(fit.TABLE_ROWS)
+    for target in (0.8e9, 0.9e9, 1.05e9, 1.2e9):
+        coarse, fine128, _ = fit.presets(table, target, 25e-12)
+        assert 8 <= fine128 / 128 < 24
+
+
+# DAC LAG
+def lagged_edges(tau, before=1.36e9, after=1.384e9, moment=100e-9, stop=130e-9, step=1e-13):
+    """Rising edges of a clock whose frequency follows a first-order lag after moment."""
+    time = np.arange(80e-9, stop, step)
+    frequency = np.where(time < moment, before,
+                         after + (before - after) * np.exp(-np.clip(time - moment, 0, None) / tau))
+    phase = np.cumsum(frequency) * step
+    cycles = np.floor(phase)
+    return time[np.nonzero(np.diff(cycles))[0] + 1]
+
+
+@pytest.mark.parametrize("tau", [0.8e-9, 1.6e-9])
+def test_fit_lag_finds_the_time_constant(tau):
+    value, before, after = fit.fit_lag(100e-9, lagged_edges(tau))
+    assert value == pytest.approx(tau, rel=0.1)
+    assert before == pytest.approx(1.36e9, rel=1e-3)
+    assert after == pytest.approx(1.384e9, rel=1e-3)
+
+
+def test_fit_lag_of_a_falling_step():
+    value, before, after = fit.fit_lag(100e-9, lagged_edges(1.2e-9, before=1.384e9, after=1.36e9))
+    assert value == pytest.approx(1.2e-9, rel=0.1)
+    assert after < before
+
+
+def test_fit_lag_refuses_a_step_that_did_not_move():
+    with pytest.raises(BenchError):
+        fit.fit_lag(100e-9, lagged_edges(1e-9, after=1.36e9))
+    with pytest.raises(BenchError):
+        fit.fit_lag(100e-9, lagged_edges(1e-9)[:3])
+
+
+# TDC
+def test_line_through_transitions():
+    steps = 26.7e-12 * np.arange(16) + 80e-12
+    quantised = np.round(steps / 12e-12) * 12e-12
+    line, residual = fit.line_thresholds(quantised)
+    assert line[0] == pytest.approx(80e-12, abs=3e-12)
+    assert np.diff(line) == pytest.approx(26.7e-12, rel=0.02)
+    assert residual <= 6.1e-12
+
+
+def test_thresholds_file(tmp_path):
+    fit.write_thresholds(tmp_path / "th.txt", 1e-12 * (100 + 25 * np.arange(16)))
+    values = [float(line) for line in (tmp_path / "th.txt").read_text().splitlines()
+              if not line.startswith("#")]
+    assert values[0] == 100.0 and values[-1] == 475.0 and len(values) == 16
+
+
+# CODE SOURCES
+def test_code_source_edges_only_where_the_level_changes():
+    text = fit.code_source("coarse_0", [(0.0, 1), (10e-9, 1), (20e-9, 0)], 1.8)
+    source = text.splitlines()[0]
+    # the inverter drives the pin, so the source is low while the code is 1
+    assert source == "vcode_coarse_0 an_coarse_0 0 pwl(0.0p 0 20000.0p 0 20080.0p 1.8)"
+    assert "sky130_fd_sc_hd__inv_1" in text.splitlines()[1]

@@ -1,0 +1,87 @@
+import math
+
+import numpy as np
+import pytest
+
+from taimen import model_bench
+from taimen.fit import BenchError
+
+
+
+def columns(errors, states, coarse=17, khat=1603, fb=None):
+    count = len(errors)
+    ref = 25.0 + 10.0 * np.arange(count)
+    return {"cycle": np.arange(count), "ref_ns": ref,
+            "fb_ns": ref + 0.3 if fb is None else np.asarray(fb, dtype=float),
+            "e": np.asarray(errors), "sat": (np.abs(errors) == 8).astype(int),
+            "state": np.asarray(states), "locked": np.zeros(count, dtype=int),
+            "ref_lost": np.zeros(count, dtype=int), "cal_fail": np.zeros(count, dtype=int),
+            "check_failed": np.zeros(count, dtype=int), "coarse": np.full(count, coarse),
+            "fine128": np.full(count, 2347), "khat256": np.full(count, khat)}
+
+
+def test_worst_in_both_orders_and_a_missing_lock_wins():
+    assert model_bench.worst([1.2, 0.8]) == 1.2
+    assert model_bench.worst([0.8, 1.2]) == 1.2
+    assert math.isinf(model_bench.worst([0.8, math.inf, 1.2]))
+
+
+def test_corrupt_band_lies_sixteen_bands_away():
+    for band in (0, 5, 17, 26, 47, 63):
+        assert abs(model_bench.corrupt(band) - band) == 16
+
+
+def test_direct_saturation_counts_from_the_close():
+    errors = np.array([8] * 7 + [8] * 30 + [-8] * 4 + [1] * 300)
+    states = np.array([1] * 7 + [9] * 334)
+    assert model_bench.direct_saturation(columns(errors, states)) == 34
+
+
+def test_direct_close_with_no_saturation_reads_zero():
+    # a design that needs no frequency check would read 0 here and fail stale_direct
+    errors = np.array([0] * 7 + [1, 0, -1] * 100)
+    states = np.array([1] * 7 + [9] * 300)
+    assert model_bench.direct_saturation(columns(errors, states)) == 0
+
+
+def test_trimmed_state_from_the_end_of_track():
+    states = np.array([8] * 100 + [9] * 50)
+    band, fine128, khat = model_bench.trimmed_state(columns([0] * 150, states, coarse=5, khat=2460))
+    assert (band, fine128) == (5, 2347) and khat == pytest.approx(9.609375)
+    with pytest.raises(BenchError):
+        model_bench.trimmed_state(columns([0] * 150, np.array([9] * 140 + [8] * 10)))
+
+
+def test_pm_gain_of_a_loop_that_follows():
+    count = 800
+    ref = 25.0 + 10.0 * np.arange(count)
+    modulation = 0.08 * np.sin(2 * np.pi * 1e6 * ref * 1e-9)
+    run = columns([0] * count, [9] * count, fb=ref + 0.3 + 0.5 * modulation)
+    run["ref_ns"] = ref + modulation
+    assert model_bench.pm_gain_db(run, 1e6) == pytest.approx(20 * math.log10(0.5), abs=0.05)
+
+
+def test_pm_gain_refuses_a_saturated_window():
+    count = 800
+    errors = np.zeros(count, dtype=int)
+    errors[500] = 8
+    with pytest.raises(BenchError):
+        model_bench.pm_gain_db(columns(errors, [9] * count), 1e6)
+
+
+def test_temperature_end_from_the_locked_corners(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      '[[corner]]\nname = "ss"\nprocess = "ss"\nvdd = 1.71\ntemp = 125\n')
+
+    class Corner:
+        def __init__(self, name, temp):
+            self.name, self.temp = name, temp
+
+    assert not model_bench.at_temperature_end(Corner("tt", 27.0), limits)
+    assert model_bench.at_temperature_end(Corner("tt", 125.0), limits)
+    assert not model_bench.at_temperature_end(Corner("ss", 125.0), limits)
+    assert model_bench.at_temperature_end(Corner("ss", -40.0), limits)
+    assert not model_bench.at_temperature_end(Corner("scratch", -40.0), limits)
+    with pytest.raises(BenchError):
+        model_bench.at_temperature_end(Corner("tt", 27.0), tmp_path / "none.toml")
