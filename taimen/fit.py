@@ -26,24 +26,29 @@ DCO_BANDS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16, 18, 21, 24, 27, 30, 34, 
              50, 54, 58, 63)
 DCO_POINTS = sorted([(0, 0), (1, 0), (33, 0), (49, 0)] + [(band, 31) for band in DCO_BANDS],
                     key=lambda point: 16 * point[0] + point[1])
-DCO_SETTLE = 3e-9                 # after each code change
+# The table at 27 C serves the stored presets alone, so it takes every other point
+STORED_POINTS = DCO_POINTS[::2] + DCO_POINTS[-1:]
+DCO_SETTLE = 2e-9                 # after each code change; the step settles in 1.5 ns at tt
 DCO_FIRST = 20e-9                 # bias and ring start
-DCO_PERIODS = 3                   # counted at the slowest corner's frequency
+DCO_PERIODS = 2                   # counted at the slowest corner's frequency
+DCO_WINDOW = 3e-9                 # and this long at least
 DCO_STEP = 20e-12                 # 42 steps a period at 1.2 GHz
 
 # DAC step at the end of the run-temperature sweep: fine 8 to 24 and back in band 24
 DAC_BAND = 24
 DAC_CODES = (8, 24, 8)
-DAC_HOLD = 12e-9
+DAC_HOLD = 10e-9
 DAC_MONITOR = "fine_th_8"        # the one line that the step toggles
 
-# TDC walk: 12 ps a sample, ending TDC_AFTER samples after the last transition
-TDC_WALK = 12e-12
-TDC_SAMPLES = 60
+# TDC walk: 16 ps a sample, ending TDC_AFTER samples after the last transition
+TDC_WALK = 16e-12
+TDC_SAMPLES = 45
 TDC_AFTER = 3
 
 DIVIDER_RATIO = 12
-DIVIDER_RESTART = 30              # clock periods before restart rises
+DIVIDER_RESTART = 12              # clock periods before restart rises
+
+RETIMER_EDGES = 6
 
 # The rows divider_ratios_fast and counter_fast hold both blocks to 3 GHz
 LIMIT_HZ = 3e9
@@ -167,7 +172,7 @@ def dco_schedule(points, dac=False):
     """(band, fine, start, end) of each segment; the DAC step segments follow when dac is set."""
     segments, time = [], DCO_FIRST
     for band, fine in points:
-        length = DCO_SETTLE + DCO_PERIODS / slowest_hz(band)
+        length = DCO_SETTLE + max(DCO_PERIODS / slowest_hz(band), DCO_WINDOW)
         segments.append((band, fine, time, time + length))
         time += length
     if dac:
@@ -311,6 +316,12 @@ def dco_table(points, frequencies):
     return table
 
 
+def write_points(path, points, frequencies, temp):
+    lines = [f"# band fine hertz, DCO at {temp:g} C"]
+    lines += [f"{band} {fine} {hertz:.1f}" for (band, fine), hertz in zip(points, frequencies)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_table(path, table, temp):
     lines = [f"# DCO frequency against x = 16*coarse + fine, fitted at {temp:g} C",
              f"temp_c {temp:g}"]
@@ -335,43 +346,26 @@ def read_table(path):
 
 
 # DAC SETTLING
-def lag_mean(start, end, moment, before, after, tau):
-    """Mean frequency over [start, end] of a first-order lag from before to after at moment."""
-    a = np.maximum(start - moment, 0.0)
-    b = np.maximum(end - moment, 0.0)
-    settled = tau * (np.exp(-a / tau) - np.exp(-b / tau))
-    return after + (before - after) * ((a - (start - moment)) + settled) / (end - start)
-
-
 def fit_lag(moment, edges, before_count=4, tail=4):
-    """Time constant of the first-order lag that best gives the periods after a code step."""
+    """Time constant of the first-order lag that loses the same phase as the step did.
+
+    A lag from f0 to f1 loses (f1 - f0) tau cycles against a step taken at
+    once, so tau is the phase that the edges lost by the end of the record
+    over (f1 - f0). The period in which the code lands is kicked away from
+    both frequencies by the switch gates, and that phase is part of tau.
+    """
     edges = np.asarray(edges)
     prior = edges[edges < moment]
     later = edges[edges > moment]
     if prior.size < before_count + 1 or later.size < 2 * tail:
         raise BenchError("too few DCO periods around the DAC step")
-    before = (before_count) / (prior[-1] - prior[-1 - before_count])
+    before = before_count / (prior[-1] - prior[-1 - before_count])
     after = tail / (later[-1] - later[-1 - tail])
-    starts = np.concatenate(([prior[-1]], later[:-1]))
-    ends = later
-    measured = 1.0 / (ends - starts)
     if abs(after - before) < 1e-4 * before:
         raise BenchError("the DAC step did not move the frequency")
-    taus = np.geomspace(5e-12, 20e-9, 400)
-    costs = [np.sum((lag_mean(starts, ends, moment, before, after, tau) - measured) ** 2)
-             for tau in taus]
-    best = int(np.argmin(costs))
-    low, high = taus[max(best - 1, 0)], taus[min(best + 1, taus.size - 1)]
-    for _ in range(40):
-        middle = np.sqrt(low * high)
-        left, right = np.sqrt(low * middle), np.sqrt(middle * high)
-        cost_left = np.sum((lag_mean(starts, ends, moment, before, after, left) - measured) ** 2)
-        cost_right = np.sum((lag_mean(starts, ends, moment, before, after, right) - measured) ** 2)
-        if cost_left < cost_right:
-            high = middle
-        else:
-            low = middle
-    return float(np.sqrt(low * high)), before, after
+    at_once = before * (moment - prior[-1]) + after * (later[-1] - moment)
+    lost = at_once - later.size
+    return float(lost / (after - before)), before, after
 
 
 # TDC
@@ -484,7 +478,7 @@ def retimer_delay(corner):
     vdd = corner.vdd
     period = 1.0 / 1.2e9
     ref_period = 4e-9 + period / 12
-    stop = 5e-9 + 14 * ref_period
+    stop = 5e-9 + RETIMER_EDGES * ref_period
     lines = [
         corner.preamble("* retimer delay"), f"vvdd vdd 0 {vdd:g}", f"vdut vdut 0 {vdd:g}",
         clock_source("clk", period, 0.0, vdd),
@@ -581,7 +575,7 @@ def fit_corner(corner, stored=True):
     def run_stored():
         if not stored or abs(corner.temp - STORED_TEMP) < 0.5:
             return None
-        return dco_run(corner, DCO_POINTS, STORED_TEMP, "dco_points_27")[0]
+        return dco_run(corner, STORED_POINTS, STORED_TEMP, "dco_points_27")[0]
 
     with ThreadPoolExecutor(2) as pool:
         jobs = {"dco": pool.submit(run_dco), "tdc": pool.submit(tdc_thresholds, corner),
@@ -590,7 +584,11 @@ def fit_corner(corner, stored=True):
         results = {name: job.result() for name, job in jobs.items()}
 
     table = dco_table(DCO_POINTS, results["dco"])
-    stored = table if results["stored"] is None else dco_table(DCO_POINTS, results["stored"])
+    stored = table if results["stored"] is None else dco_table(STORED_POINTS, results["stored"])
+    write_points(corner.folder / "dco_points.txt", DCO_POINTS, results["dco"], corner.temp)
+    if results["stored"] is not None:
+        write_points(corner.folder / "dco_points_27.txt", STORED_POINTS, results["stored"],
+                     STORED_TEMP)
     taus = [fit_lag(moment, edges)[0] for moment, edges in dac_steps]
     thresholds, transitions, residual = results["tdc"]
     k, delay = results["divider"]

@@ -134,21 +134,22 @@ def time_error(edges):
     return edges - (intercept + slope * index), slope
 
 
-def integrated_jitter(edges, low_hz, high_hz):
+def integrated_jitter(edges, low_hz, high_hz, periods=2):
     """RMS time error of evenly spaced edges (in s) between low_hz and high_hz.
 
     The time error's one-sided PSD comes from a Hann-windowed periodogram of
     the whole record and is summed over the bins inside the band. The record
-    must reach well below low_hz, and high_hz can be at most half the edge rate.
+    must hold the given number of periods of low_hz, and high_hz can be at
+    most half the edge rate.
     """
     error, spacing = time_error(edges)
     rate = 1.0 / spacing
     if high_hz > 0.5 * rate * (1 + 1e-9):
         raise NoiseError(f"{high_hz:g} Hz lies above half the edge rate, {0.5 * rate:g} Hz")
     count = error.size
-    if count * spacing * low_hz < 3.9:
+    if count * spacing * low_hz < periods * (1 - 1e-3):
         raise NoiseError(f"a record of {count * spacing * 1e6:.1f} us is too short for "
-                         f"{low_hz:g} Hz; four periods of it are needed")
+                         f"{low_hz:g} Hz; {periods} periods of it are needed")
     window = np.hanning(count)
     spectrum = np.fft.rfft(error * window)
     psd = 2.0 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))

@@ -43,7 +43,7 @@ RELOCK_STOPS = (4000.0, 17000.0)     # after the reference returns
 # the 100 cycles that follow the lock window
 LOCK_ERR_POSITIONS = 20
 LOCK_ERR_CYCLES = 100
-LOCK_ERR_STOPS = (3000.0, 4500.0)
+LOCK_ERR_STOPS = (3600.0, 5000.0)
 
 # Each point fits two modulation periods and 2 us at least. The quantised loop
 # scatters a one-period fit by up to 0.25 dB about a long run's figure, two

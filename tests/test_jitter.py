@@ -123,7 +123,7 @@ def test_integrated_jitter_refuses_what_it_cannot_judge():
     with pytest.raises(NoiseError):
         jitter.integrated_jitter(edges_with(error), 10e3, 80e6)       # above half the rate
     with pytest.raises(NoiseError):
-        jitter.integrated_jitter(edges_with(error[:2000]), 10e3, 50e6)  # record too short
+        jitter.integrated_jitter(edges_with(error[:19000]), 10e3, 50e6)  # record too short
     broken = edges_with(error)
     broken[100] = np.nan
     with pytest.raises(NoiseError):
