@@ -144,7 +144,7 @@ def integrated_jitter(edges, low_hz, high_hz, periods=2):
     """
     error, spacing = time_error(edges)
     rate = 1.0 / spacing
-    if high_hz > 0.5 * rate * (1 + 1e-9):
+    if high_hz > 0.5 * rate * (1 + 1e-6):
         raise NoiseError(f"{high_hz:g} Hz lies above half the edge rate, {0.5 * rate:g} Hz")
     count = error.size
     if count * spacing * low_hz < periods * (1 - 1e-3):

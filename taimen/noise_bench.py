@@ -16,6 +16,7 @@ from taimen.waveform import WaveformError
 RATIO = 12
 BAND = (10e3, 50e6)
 RECORD_CYCLES = 20000         # 200 us, two periods of the band's lower end
+SOURCE_CYCLES = 10000         # one period, for each source alone
 SETTLE_NS = 2000.0            # after the last saturated reading
 PULL_IN_NS = 1500.0
 COLD_STOP_NS = 17000.0
@@ -67,17 +68,18 @@ def psd_table(corner, carrier_hz, folder, given=None):
 
 
 # RUNS
-def record_jitter(run_trace):
-    """Integrated jitter in s of the fb edges over RECORD_CYCLES after the loop settles."""
+def record_jitter(run_trace, cycles=RECORD_CYCLES):
+    """Integrated jitter in s of the fb edges over the given cycles after the loop settles."""
     start = pulled_in(run_trace)
     if np.any(run_trace["state"][start:] != TRACK) or np.any(run_trace["sat"][start:]):
         raise BenchError("the loop left track or saturated after it pulled in")
     first = int(np.searchsorted(run_trace["ref_ns"], run_trace["ref_ns"][start] + SETTLE_NS))
-    window = slice(first, first + RECORD_CYCLES)
-    if first + RECORD_CYCLES > run_trace["ref_ns"].size:
+    window = slice(first, first + cycles)
+    if first + cycles > run_trace["ref_ns"].size:
         raise BenchError(f"the run holds {run_trace['ref_ns'].size - first} settled cycles, "
-                         f"not {RECORD_CYCLES}")
-    return jitter.integrated_jitter(run_trace["fb_ns"][window] * 1e-9, *BAND), window
+                         f"not {cycles}")
+    periods = cycles * 10e-9 * BAND[0]
+    return jitter.integrated_jitter(run_trace["fb_ns"][window] * 1e-9, *BAND, periods), window
 
 
 def check_reference(run_trace, window, deviations):
@@ -107,6 +109,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
 
     # noise files, one a source with its own seed, and their sums
     run_ns = PULL_IN_NS + SETTLE_NS + (RECORD_CYCLES + 200) * 10.0
+    source_ns = PULL_IN_NS + SETTLE_NS + (SOURCE_CYCLES + 200) * 10.0
     names = list(sources)
     periods = {name: dco_deviations(offsets, sources[name], carrier, run_ns, SEED + index)
                for index, name in enumerate(names)}
@@ -129,10 +132,12 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
             if ref is not None:
                 jitter.write_noise(folder / f"{case}.ref_noise", ref)
                 extra["ref_noise"] = f"{case}.ref_noise"
-            jobs[case] = pool.submit(model.run, f"noise_{case}", run_ns, **base, **extra)
+            stop = run_ns if case == "all" else source_ns
+            jobs[case] = pool.submit(model.run, f"noise_{case}", stop, **base, **extra)
         for case, job in jobs.items():
             run_trace, _ = job.result()
-            value, window = record_jitter(run_trace)
+            value, window = record_jitter(run_trace,
+                                          RECORD_CYCLES if case == "all" else SOURCE_CYCLES)
             if cases[case][1] is not None:
                 check_reference(run_trace, window, cases[case][1])
             results[case] = value

@@ -45,3 +45,47 @@ def test_dco_noise_file_outlasts_the_run():
     carrier, offsets, sources = 1.2e9, [1e3, 1e8], [50.0, 50.0]
     deviations = noise_bench.dco_deviations(offsets, sources, carrier, 10e3, seed=5)
     assert deviations.size > 10e-6 * carrier * 1.04
+
+
+def locked(cycles, fb_error=None, ref_error=None, sat_at=None):
+    ref = 25.0 + 10.0 * np.arange(cycles)
+    fb = ref + 0.3
+    if fb_error is not None:
+        fb = fb + fb_error
+    if ref_error is not None:
+        ref = ref + ref_error
+        fb = fb + ref_error
+    states = np.full(cycles, 9)
+    states[:8] = 1
+    sat = np.zeros(cycles, dtype=int)
+    sat[8:40] = 1
+    if sat_at is not None:
+        sat[sat_at] = 1
+    return {"ref_ns": ref, "fb_ns": fb, "state": states, "sat": sat,
+            "e": np.where(sat == 1, 8, 0)}
+
+
+def test_record_jitter_of_a_known_wander():
+    cycles = 21000
+    moments = 10e-9 * np.arange(cycles)
+    wander = 0.012 * np.sin(2 * np.pi * 1.5e6 * moments)      # 12 ps in ns
+    value, _ = noise_bench.record_jitter(locked(cycles, fb_error=wander))
+    assert value == pytest.approx(12e-12 / np.sqrt(2), rel=0.02)
+
+
+def test_record_jitter_refuses_a_loop_that_loses_lock():
+    with pytest.raises(BenchError):
+        noise_bench.record_jitter(locked(21000, sat_at=15000))
+    with pytest.raises(BenchError):
+        noise_bench.record_jitter(locked(15000))
+
+
+def test_reference_noise_that_the_model_ignores_fails():
+    cycles = 21000
+    deviations = noise_bench.reference_deviations(cycles * 10.0, seed=2)
+    carried = locked(cycles, ref_error=deviations[:cycles] * 1e9)
+    _, window = noise_bench.record_jitter(carried)
+    noise_bench.check_reference(carried, window, deviations)
+    ignored = locked(cycles)
+    with pytest.raises(BenchError):
+        noise_bench.check_reference(ignored, window, deviations)
