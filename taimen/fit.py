@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import divider, tdc_sweep
-from taimen.waveform import WaveformError, crossings, read_raw, read_wrdata
+from taimen.waveform import crossings, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"

@@ -112,10 +112,12 @@ def preset_args(ratio, coarse, fine128, khat, mode=0, valid=1):
 
 
 def lock_us(model, name, stops, start_ns=RESET_NS, after_ns=None, **scenario):
-    """Lock time in us, run again to the longer stop when the shorter shows no lock; inf if none."""
+    """Lock time in us, run again to the longer stop when the shorter shows no lock; inf if none.
+
+    The stops count from after_ns when it is given.
+    """
     for stop in stops:
-        stop_ns = stop + (after_ns or 0.0) if after_ns is not None else stop
-        run_trace, events = model.run(name, stop_ns, **scenario)
+        run_trace, events = model.run(name, stop + (after_ns or 0.0), **scenario)
         try:
             return trace.lock_time_ns(run_trace, start_ns, after_ns) * 1e-3, run_trace, events
         except trace.NoLock:

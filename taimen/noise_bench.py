@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from taimen import fit, jitter, trace
+from taimen import fit, jitter
 from taimen.fit import BenchError
 from taimen.model_bench import MODEL, TRACK, Model, preset_args, pulled_in, trimmed_state
 from taimen.waveform import WaveformError
