@@ -57,9 +57,6 @@ PM_FREQUENCIES = (0.45e6, 0.7e6, 1.0e6, 1.4e6, 1.8e6, 2.2e6, 2.7e6, 3.4e6)
 KHAT_FACTORS = (0.9, 1.1)
 KHAT_FREQUENCIES = (0.7e6, 1.0e6, 1.8e6, 2.2e6, 2.7e6)
 TRIMMED_CYCLES = 20         # of track at the end of the cold start, for its codes
-MODEL_FIGURES = ("preset_lock_us", "cold_lock_us", "corrupt_lock_us", "stale_lock_us",
-                 "direct_sat_cycles", "refloss_flag_us", "refloss_relock_us", "bw_n8_mhz",
-                 "bw_n12_mhz", "peak_n8_db", "peak_n12_db", "lock_err_steps")
 
 
 class ModelError(BenchError):
@@ -107,8 +104,12 @@ class Model:
 
 
 def preset_args(ratio, coarse, fine128, khat, mode=0, valid=1):
+    khat256 = round(khat * 256)
+    if not 0 <= coarse <= 63 or not 0 <= fine128 <= 4095 or not 1 <= khat256 <= 65535:
+        raise BenchError(f"preset band {coarse}, fine {fine128 / 128:.3f}, K-hat {khat:.3f} "
+                         "does not fit the preset registers")
     return {"ratio": ratio, "mode": mode, "preset_valid": valid, "preset_coarse": coarse,
-            "preset_fine128": fine128, "preset_khat256": max(1, min(65535, round(khat * 256)))}
+            "preset_fine128": fine128, "preset_khat256": khat256}
 
 
 def lock_us(model, name, stops, start_ns=RESET_NS, after_ns=None, **scenario):
@@ -283,8 +284,23 @@ def trimmed_state(run_trace):
 
 # BENCH
 def worst(values):
+    """The largest value; no lock (inf) or no value (nan) anywhere wins."""
     values = list(values)
+    for value in values:
+        if math.isnan(value):
+            return value
     return math.inf if any(math.isinf(value) for value in values) else max(values)
+
+
+def failing_as_nan(log, name, compute, *args, pair=False):
+    """compute(*args), or nan where the design gives no figure; a model run that fails still stops the bench."""
+    try:
+        return compute(*args)
+    except ModelError:
+        raise
+    except (BenchError, WaveformError) as error:
+        log(f"{name}: no figure, {error}")
+        return (math.nan, math.nan) if pair else math.nan
 
 
 def run_bench(corner, model_path=MODEL, log=print):
@@ -328,12 +344,14 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
         # STALE PRESETS
         kinds = ("stale",) if stale_only else ("cold", "corrupt", "stale")
         fallbacks = scenarios.fallbacks(kinds)
-        direct = {ratio: pool.submit(scenarios.direct, ratio) for ratio in RATIOS}
+        direct = {ratio: pool.submit(failing_as_nan, log, f"direct close at N = {ratio}",
+                                     scenarios.direct, ratio) for ratio in RATIOS}
         for kind in kinds:
             figures[f"{kind}_lock_us"] = worst(fallbacks[(kind, ratio)][0] for ratio in RATIOS)
             log(f"{kind} lock: " + ", ".join(f"N = {ratio} {fallbacks[(kind, ratio)][0]:.3f} us"
                                             for ratio in RATIOS))
-        figures["direct_sat_cycles"] = min(job.result() for job in direct.values())
+        counts = [job.result() for job in direct.values()]
+        figures["direct_sat_cycles"] = math.nan if any(map(math.isnan, counts)) else min(counts)
         log("direct close on the 27 C preset, saturated cycles in 200: "
             + ", ".join(f"N = {ratio} {job.result()}" for ratio, job in direct.items()))
         if stale_only:
@@ -354,16 +372,18 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
                 locks[("offset", ratio, counts)] for ratio in RATIOS)
 
         # REFERENCE LOSS
-        flag, relock = scenarios.refloss()
+        flag, relock = failing_as_nan(log, "reference loss", scenarios.refloss, pair=True)
         figures["refloss_flag_us"] = flag
         figures["refloss_relock_us"] = relock
 
         # LOOP RESPONSE
         for ratio in RATIOS:
+            figures[f"bw_n{ratio}_mhz"] = figures[f"peak_n{ratio}_db"] = math.nan
             lock_time, cold_trace, _ = fallbacks[("cold", ratio)]
-            if math.isinf(lock_time):
-                raise BenchError(f"no trimmed state at N = {ratio}: the cold start did not lock")
-            coarse, fine128, khat = trimmed_state(cold_trace)
+            trimmed = failing_as_nan(log, f"trimmed state at N = {ratio}", trimmed_state, cold_trace)
+            if not isinstance(trimmed, tuple):
+                continue
+            coarse, fine128, khat = trimmed
             log(f"trimmed at N = {ratio}: band {coarse}, fine {fine128 / 128:.4f}, K-hat {khat:.3f} "
                 f"(preset K-hat {scenarios.presets[ratio][2]:.3f})")
             sweeps = {1.0: scenarios.response(ratio, coarse, fine128, khat)}
@@ -372,13 +392,17 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
                                                     KHAT_FREQUENCIES, f"_k{round(factor * 100)}")
             for factor, jobs in sweeps.items():
                 frequencies = PM_FREQUENCIES if factor == 1.0 else KHAT_FREQUENCIES
-                response = gains(jobs, frequencies)
                 name = f"n{ratio}" if factor == 1.0 else f"n{ratio}_khat{round(factor * 100)}"
-                figures[f"bw_{name}_mhz"] = trace.bandwidth_hz(frequencies, response) / 1e6
-                figures[f"peak_{name}_db"] = trace.peaking_db(frequencies, response)
+                response = failing_as_nan(log, f"response {name}", gains, jobs, frequencies)
+                if not isinstance(response, np.ndarray):
+                    figures[f"bw_{name}_mhz"] = figures[f"peak_{name}_db"] = math.nan
+                    continue
                 log(f"response at N = {ratio}, K-hat x {factor:g}: " + ", ".join(
                     f"{frequency / 1e6:g} MHz {gain:+.2f} dB"
                     for frequency, gain in zip(frequencies, response)))
+                figures[f"bw_{name}_mhz"] = failing_as_nan(
+                    log, f"bandwidth {name}", trace.bandwidth_hz, frequencies, response) / 1e6
+                figures[f"peak_{name}_db"] = trace.peaking_db(frequencies, response)
 
         # LOCK ERROR
         errors = {ratio: scenarios.lock_error(ratio) for ratio in RATIOS}
@@ -432,8 +456,9 @@ def main(argv=None):
     print("from the behavioural model, fitted to this corner's block runs: "
           + ", ".join(name for name in figures if not name.endswith(("cpu_s", "runs"))))
     for name, value in figures.items():
-        if isinstance(value, float) and math.isinf(value):
-            print(f"{name} = inf (no lock within the run)")
+        if isinstance(value, float) and not math.isfinite(value):
+            # signoff reads inf and nan as no value, so the row fails
+            print(f"{name} = {value}")
         elif isinstance(value, float):
             print(f"{name} = {value:.4g}")
         else:

@@ -24,6 +24,21 @@ def test_worst_in_both_orders_and_a_missing_lock_wins():
     assert model_bench.worst([1.2, 0.8]) == 1.2
     assert model_bench.worst([0.8, 1.2]) == 1.2
     assert math.isinf(model_bench.worst([0.8, math.inf, 1.2]))
+    assert math.isnan(model_bench.worst([0.8, math.inf, math.nan]))
+
+
+def test_analysis_that_finds_no_figure_gives_nan():
+    def no_crossing():
+        raise model_bench.trace.TraceError("the response never falls to -3 dB")
+
+    def stopped():
+        raise model_bench.ModelError("model run failed")
+
+    notes = []
+    assert math.isnan(model_bench.failing_as_nan(notes.append, "bw", no_crossing))
+    assert notes and "no figure" in notes[0]
+    with pytest.raises(model_bench.ModelError):
+        model_bench.failing_as_nan(notes.append, "run", stopped)
 
 
 def test_corrupt_band_lies_sixteen_bands_away():
@@ -85,3 +100,13 @@ def test_temperature_end_from_the_locked_corners(tmp_path):
     assert not model_bench.at_temperature_end(Corner("scratch", -40.0), limits)
     with pytest.raises(BenchError):
         model_bench.at_temperature_end(Corner("tt", 27.0), tmp_path / "none.toml")
+
+
+def test_preset_that_does_not_fit_its_registers_is_refused():
+    assert model_bench.preset_args(12, 17, 2347, 6.26)["preset_khat256"] == 1603
+    with pytest.raises(BenchError):
+        model_bench.preset_args(12, 64, 2347, 6.26)
+    with pytest.raises(BenchError):
+        model_bench.preset_args(12, 17, 4096, 6.26)
+    with pytest.raises(BenchError):
+        model_bench.preset_args(12, 17, 2347, 300.0)
