@@ -235,7 +235,8 @@ def dco_run(corner, points, temp, name, dac=False):
     frequencies = []
     for band, fine, start, end in segments[:len(points)]:
         inside = edges[(edges > start + DCO_SETTLE) & (edges < end)]
-        if inside.size < 3:
+        # a window of two periods at the slowest corner holds one whole period at least
+        if inside.size < 2:
             raise BenchError(f"DCO gave {inside.size} edges at band {band} fine {fine}")
         period = (inside[-1] - inside[0]) / (inside.size - 1)
         if end - inside[-1] > 2.5 * period:
