@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (model/) closes the logic of rtl/ around real-number models of the DCO, divider, TDC and retimer, in Icarus. The loop bench builds its parameters at each corner from its own transistor runs and uses it for the settling run, because the whole loop on transistors costs 50 to 80 CPU seconds a reference cycle (doc/notes/loop.md). It is the first part of the behavioural model. The start-up scenarios, the band search and the comparison with the transistors are not built.
+The loop model (model/) closes the logic of rtl/ around real-number models of the DCO, divider, TDC and retimer, in Icarus. The loop bench builds its parameters at each corner from its own transistor runs and uses it for the settling run, because the whole loop on transistors costs 50 to 80 CPU seconds a reference cycle (doc/notes/loop.md). The fit, the model bench and the noise bench below are written for the behavioural model top `taimen_model`, which replaces it.
 
 ## Blocks
 
@@ -25,3 +25,129 @@ The DCO stops the run with an error when the fine code leaves its table, the ban
 ## Check against the quantised z-domain loop
 
 Before the first bench run, the model was run alone with a linear DCO table and the tt, ss and ff presets of the one-run transistor loop (Kdco 1.71, 1.13 and 2.77 MHz a code, TDC steps of 26.7, 35 and 21.3 ps). The phase step of 100 ps settled to one step within 15 to 21 cycles. At ff the response undershot to -2 steps between 30 and 60 cycles after the close in 11 of 15 runs that varied the preset by up to two sixteenths of a code and the TDC step by ±4% (-3 in one), and the error stayed within one step from 90 cycles after the frequency step at every corner. These were scratch runs, not rows.
+
+## Fit at the corner
+
+taimen/fit.py fits the model at the corner that signoff gives. Each block runs on transistors in a short ngspice deck of its own, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two decks at a time. Codes and control levels reach the cells through sky130_fd_sc_hd__inv_1 drivers with 80 ps source edges, clocks through sky130_fd_sc_hd__clkbuf_4, and each block drives its next stage.
+
+| Block | Run | Parameter | CPU at tt, ss (s) |
+|---|---|---|---|
+| DCO and bias | 30 codes in one transient at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 102 to 160, 114 |
+| DCO and bias | 16 of those codes at 27 °C, where the run is at another temperature | the stored table of the stale presets | none, 59 |
+| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 90 to 136, 128 |
+| divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 26 |
+| retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 8 to 16 |
+
+The CPU times were taken on the shared machine with a load average of 6 to 8, and they move by up to half with the load.
+
+- DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. The run takes them in order of x = 16·coarse + fine, so each code step is small, allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
+- DAC lag. A first-order lag from f0 to f1 loses (f1 − f0)·τ cycles against a step taken at once, so τ is the phase that the edges lost by the end of a 10 ns record over f1 − f0. On transistors the frequency settles within about 1.5 ns of the code edge, but the period in which the code lands is kicked away from both frequencies by the switch gates (752 ps against 735 ps before and 723 ps after, for fine 8 to 24 at tt), and that kick holds most of the lost phase. The bench takes the larger τ of the rising and falling step.
+- TDC. The walk is 16 ps a sample, so each transition is placed within ±8 ps. The 16 thresholds are the straight line through the 16 transitions, and the bench prints the largest distance of a transition from it. The tdc notes show that the transitions scatter about their line by the walk's quantisation and no more.
+- Divider and retimer. taimen.divider reads k and the clk-to-fb delay. The retimer's delay is from the rising clk edge that makes ckr to ckr, the median over the reference edges.
+- Limits. `+divider_max_ghz` and `+counter_max_ghz` are 3 GHz, the frequency that the rows divider_ratios_fast and counter_fast hold both blocks to at every corner. The bench does not simulate them. counter_fast fails at ss and −40 °C, where the model's counter limit is therefore not shown; the DCO's top band there is 1.57 GHz.
+
+Presets are found in the fitted table, as the factory calibration would find them. The band is the one that holds the target with its fine code nearest 16, the fine code keeps 7 fractional bits, and K̂ = Kdco·Tref²/step, with Kdco the table's slope at the preset and the step the mean of the thresholds'. Stored presets at 27 °C come the same way from the 27 °C table.
+
+### How well 30 points serve
+
+A scratch run at tt and 27 °C took every band at fine 0 and fine 31, 128 codes in order of x, with the bench's settle, window and time step (411 CPU-s). The table through the bench's 30 points, taken from the same run, gives the 128 frequencies within 0.22% (0.034% rms). The largest errors lie at fine 0 in bands 2 to 6, where a band step is worth a little more than 16 fine units, so that no single curve of x holds both ends of those bands; from x = 64 to 600 the error is at most 0.12%. Each band's fine-code gain, (f(b, 31) − f(b, 0))/31, is within 3% of the table's (1.2% rms). The presets that the table gives for 0.8 and 1.2 GHz differ from the 30-point ones by 0.02 codes and 1% of K̂ when the table takes the 16 points of the 27 °C run instead.
+
+## Model bench
+
+taimen/model_bench.py is bench `model`. It runs the block runs and fit above, writes the parameter files into the run folder, and runs taimen_model in Icarus, two runs at a time, at N = 8 and 12. Each figure is the worse of the two ratios. A lock time runs from the sequencer's start (rst_n rising at 20 ns, supplies and bias up) to the reference edge of the first cycle from which abs(e) ≤ 1 holds for 100 cycles. A cycle without an fb edge breaks the hold. A run that shows no such cycle is run again longer, and if it still shows none the figure is printed as inf. A scenario whose analysis finds no figure (the flag never rises, the loop saturates under modulation, the response never falls to −3 dB) prints nan, and the other figures still print. signoff reads both as no value, so the row fails. A model run that stops with $fatal, or an ngspice run that fails, stops the bench with a non-zero exit.
+
+| Figure | Scenario |
+|---|---|
+| preset_lock_us | mode 0, same-corner presets, worst of 16 runs with the reference's first edge 0 to 15/16 of a DCO period late |
+| preset_lock_minus2_us to preset_lock_plus2_us | one run each with the preset's frequency 1 or 2 counts of the check's window off (1/(N·W) a count), printed beside preset_lock |
+| cold_lock_us | preset not valid, so the search runs from band 32 |
+| corrupt_lock_us | the preset's band with bit 4 flipped, 16 bands away |
+| stale_lock_us | codes and K̂ from the 27 °C table, run at the corner's temperature |
+| direct_sat_cycles | mode 2 on the 27 °C codes, saturated readings in the 200 cycles from the first cycle in track |
+| refloss_flag_us, refloss_relock_us | N = 12, locked from a preset, reference stopped low at 3 µs for 5 µs; the flag delay runs from the last reference edge to ref_lost rising in the event log, and the relock time from the reference's return |
+| bw_n8_mhz, bw_n12_mhz, peak_n8_db, peak_n12_db | reference phase modulation 3 TDC steps deep at 0.45 to 3.4 MHz, mode 2 on the band, code and K̂ that the cold start's trim left in track |
+| bw_nN_khat90/110, peak_nN_khat90/110 | the same at 0.7 to 2.7 MHz with K̂ forced to 0.9 and 1.1 of the trimmed value |
+| lock_err_steps | mode 0, 20 reference frequencies that put the lock code at (k + 0.5)/20 of a code, each with its own preset, largest abs(e) over the 100 cycles after the lock window; 2000 locked cycles in all at each ratio |
+
+- The response of each run is fitted by least squares, over whole modulation periods from 0.5 µs after the TDC first reads unsaturated for 100 cycles, with an offset, a drift and the sinusoid, both for the reference edges and for fb's. The gain is the ratio of the two sinusoids. Each point holds two periods and 2 µs at least. Against a 39 µs run at tt, N = 12, two-period fits scattered by 0.06 dB at 0.7 MHz and 0.26 dB at 2.2 MHz. The bandwidth is the −3 dB crossing, interpolated in log frequency, and the peaking the largest gain, refined by a parabola in log frequency about an inner maximum.
+- The trimmed state is the cold start's last 20 cycles in track. Mode 2 on that state skips the check and the slide, so it closes within 25 cycles and pulls in from saturation in about 1 µs; the modulation runs from the start.
+- At a temperature other than the corner's own (the temperature ends of the stale rows, read from signoff/taimen.limits.toml), only the stale and direct scenarios run, since no other model row is judged there. A `signoff sim` with `--at temp=T` off the corner's own temperature therefore prints those figures alone, and signoff lists the other rows as not measured there.
+
+## Noise bench
+
+taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at the corner (no 27 °C table), finds the trimmed state from a noiseless cold start at N = 12, and then runs mode 2 on that state with seeded noise, for 20,000 cycles after the loop settles in the run with every source and 10,000 in each run of the breakdown:
+
+| Run | DCO noise | Reference noise | Figure |
+|---|---|---|---|
+| all | every source, summed | the profile below | jitter_ps |
+| one for each DCO source | that source alone | none | jitter_dco_SOURCE_ps |
+| reference | none | the profile | jitter_reference_ps |
+| none | none | none | quantisation_floor_ps |
+
+The jitter is the RMS time error of the fb edges against their straight line, from a Hann-windowed periodogram of the record summed from 10 kHz to 50 MHz, half the reference rate. The record starts 2 µs after the TDC first reads unsaturated for 100 cycles, and holds two periods of 10 kHz in the run with every source and one in the breakdown. fb's edges are the DCO's every N-th edge, so the figure is the output's absolute jitter sampled at the reference rate. Every figure is an estimate from the model and is printed as one. The noiseless run's figure is the TDC and code quantisation of a loop that limit-cycles, which is deterministic, and it is printed as quantisation_floor_ps, never as random jitter.
+
+The DCO's noise table comes from taimen.dco_noise, through `write_psd_table(corner, carrier_hz, path)`, in this format:
+
+```
+# comments
+carrier_hz 1.2e9
+units Hz2/Hz
+offset_hz thermal flicker ...
+1e3 632 6.32e8
+1e6 632 632
+```
+
+Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses any other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
+
+The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE` (an extension of the interface, below). The bench checks that the trace's reference edges carry it.
+
+## Extensions of the interface
+
+| Plusarg | Meaning |
+|---|---|
+| `+ref_noise=FILE` | one number a line, in fs, added to successive reference rising edges; the run stops with $fatal if the file runs out |
+
+## Results
+
+Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. tt is the run of `signoff sim signoff/taimen.toml model --corner tt -j 1 --samples 0`; ss is `signoff sim signoff/taimen.toml model --corner ss -j 1 --samples 0` (its 125 °C runs; the run at −40 °C failed and was repeated after the fix noted below, with `--at temp=-40`); ff is `python3 benches/taimen_bench.py model` outside signoff with signoff's ff header and cell netlist. All three used the model image of the logic of that time (its `taimen_model` top with `+ref_noise` added, built by hand into build/model), before the model reached this branch.
+
+| Figure | tt, 27 °C | ss, 125 °C | ff, −40 °C | Limit |
+|---|---|---|---|---|
+| preset_lock_us | 1.715 | 1.405 | 1.706 | 2 (stretch 1) |
+| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 1.23, 0.89, 1.15, 1.60 | 1.62, 1.11, 1.10, 1.56 | |
+| cold_lock_us | 9.90 | 9.65 | 9.92 | 15 |
+| corrupt_lock_us | 9.95 | 9.86 | 10.43 | 15 |
+| stale_lock_us, at −40 and 125 °C | 9.90, 9.73 | 9.72, 10.28 | 10.42 (−40) | 15 |
+| direct_sat_cycles at 125 °C | 191 | 190 | | 10 at least |
+| refloss_flag_us | 0.420 | 0.420 | 0.420 | 1 |
+| refloss_relock_us | 0.785 | 1.235 | 0.995 | 15 |
+| bw_n8_mhz, bw_n12_mhz | 2.02, 1.95 | 2.09, 2.04 | 2.01, 2.10 | 1.5 to 2.5 |
+| peak_n8_db, peak_n12_db | 1.90, 1.66 | 1.62, 1.53 | 1.88, 1.66 | 2 |
+| bandwidth, K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.09, 2.048K | 2.35, 1.77 | |
+| bandwidth, K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.16, 1.67 | 2.09, 2.0412K | 2.39, 1.81 | |
+| peaking, K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.48, 1.62 | 2.05, 1.72 | |
+| peaking, K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.56, 1.55 | 1.44, 1.47 | 1.47, 1.73 | |
+| lock_err_steps | 1 | 1 | 1 | 1 |
+| CPU of the corner's own run (s): blocks, model | 262, 429 | 295, 420 | 308, 400 | |
+| CPU at each temperature end (s) | 338 (−40), 288 (125) | 295, 420END | | |
+
+Every row is met at the three corners, except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so acquire pulls in the last step, and it takes 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C, and at tt, 27 °C, where they are the same-corner presets, still 62, because mode 2 closes with no slide. The peaking with K̂ forced 10% off does not follow K̂ in order at every corner, and the differences are within the sweep's scatter of about 0.2 dB.
+
+The noise bench ran once, at ss and 125 °C outside signoff, with the synthetic noise table of doc/notes/model.md's format (white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, not a simulation result) in place of taimen.dco_noise, which is not on this branch. It gave jitter_ps = 12.7 (an estimate), 9.2 ps from the white source alone, 12.7 ps from the flicker source alone, 9.3 ps with the reference alone, and a quantisation floor of 9.3 ps, which is the noiseless loop's limit cycle and not random jitter. These figures show the bench working; they say nothing about the DCO's own noise.
+
+## Limits of the model bench
+
+- The DAC lag is first order. It gives the phase that a code step costs, which is mostly the switch kick, and not the shape of the frequency within the first two periods.
+- The TDC thresholds lie on a line. A transition's own offset from it is below the walk's resolution.
+- The divider's and counter's limits are the rows' 3 GHz and are not simulated by this bench.
+- lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
+- The phase-modulation figures scatter by about 0.1 dB and 1% with the modulation's phase against the loop's limit cycle.
+
+## Failures met
+
+- The DCO run stopped at a PWL corner with a 2e-23 s step ("Timestep too small", tt, 16 ps limit). `.options minbreak=1e-15` fixed it, and every deck of the fit sets it.
+- A first-order lag fitted by least squares to each period's frequency gave τ near 1.9 ns at tt, and a frequency within 20% of its step 3 ns after it, while the transistors settle within about 1.5 ns. The fit now matches the phase lost, which the loop sees, and the DCO run allows 2 ns after a step.
+- Phase-modulation gains taken by projecting each edge sequence on the sinusoid, after a straight line through the reference edges, swung by up to 6 dB from one period to the next and were biased by 0.5 to 2 dB with two periods (tt, N = 8 and 12). The straight line takes part of the sinusoid over a few periods. The joint fit of offset, drift and sinusoid removed the bias and most of the scatter.
+- The DCO at ss counted two edges in band 63's window of two periods at the slowest corner's frequency, and at ss and −40 °C two in band 1's. The window is now 3 ns at least, and a point is read from one whole period, which a window of two periods at the slowest corner always holds.
+- 20 ps in place of 10 ps of time step in the TDC deck moved the transitions by up to 9 ps at tt, so the TDC keeps 10 ps. In the DCO deck 20 ps moved the frequency by −0.09% at 1.19 GHz and −0.32% at 2.05 GHz and the fine-code gain by 0.4% against 10 ps (scratch runs at tt), and the DCO takes 20 ps.
+- Bypass after the operating point made the DCO deck 40% faster but moved its frequencies by up to 0.37%, unevenly from code to code (scratch run at tt), so it is not used.
