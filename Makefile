@@ -7,7 +7,8 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 RTL := $(wildcard rtl/*.sv)
 MODEL_SOURCES := $(wildcard model/*.sv)
 COSIM := build/logic/taimen_cosim.vvp
-MODEL := build/model/loop_model.vvp
+MODEL := build/model/taimen_model.vvp
+LOGIC_RTL := $(filter-out rtl/taimen_cosim.sv,$(RTL))
 
 .PHONY: all build netlists logic model loop loop-long test check clean
 
@@ -32,9 +33,9 @@ $(COSIM): $(RTL)
 
 model: $(MODEL)
 
-$(MODEL): $(MODEL_SOURCES) $(RTL)
+$(MODEL): $(MODEL_SOURCES) $(LOGIC_RTL)
 	@mkdir -p build/model
-	iverilog -g2012 -o $@ -s loop_model $(MODEL_SOURCES) $(filter-out rtl/taimen_cosim.sv,$(RTL))
+	iverilog -g2012 -o $@ -s taimen_model $(MODEL_SOURCES) $(LOGIC_RTL)
 
 # MAIN JOB
 loop: build

@@ -1,76 +1,183 @@
-// Real-number DCO: frequency from a table fitted to the whole macro at the run's corner.
+// Real-number DCO: frequency from the fitted table over every band, with the DAC's first-order lag.
 `timescale 1ns / 1fs
 
 module dco_model (
   input  logic        enable,
   input  logic [5:0]  coarse,
   input  logic [30:0] fine_th,
+  input  logic [2:0]  fine_sub,
   output logic        clk
 );
 
-  localparam int MAX_POINTS = 32;
+  localparam int ROWS = 1040;
 
-  int  band;
-  int  points;
-  int  codes [MAX_POINTS];
-  real hertz [MAX_POINTS];
+  real hertz [ROWS];
+  real table_temp;
+  real run_temp;
+  real tau_ns;
+  real unit_error;
+  real divider_max_hz;
+  real counter_max_hz;
+  real jitter_fs [$];
+  bit  noisy;
+  real frequency_now;      // lagged
+  real last_x;
 
-  // TABLE
-  // One band, fine codes one apart: "band B" then "code hertz" lines.
-  initial begin
-    string path;
+  // TABLE AND LIMITS
+  function automatic void read_table(input string path);
     int    file;
-    int    code;
+    int    rows;
+    int    row;
     real   value;
+    string line;
+    bit    have_temp;
 
-    if (!$value$plusargs("dco_table=%s", path))
-      $fatal(1, "dco_model: +dco_table=FILE is required");
     file = $fopen(path, "r");
     if (file == 0)
       $fatal(1, "dco_model: cannot open %s", path);
-    if ($fscanf(file, "band %d\n", band) != 1)
-      $fatal(1, "dco_model: %s does not start with a band line", path);
-    points = 0;
-    while ($fscanf(file, "%d %f\n", code, value) == 2) begin
-      if (points == MAX_POINTS)
-        $fatal(1, "dco_model: more than %0d points in %s", MAX_POINTS, path);
-      if (points > 0 && (code != codes[points - 1] + 1 || value <= hertz[points - 1]))
-        $fatal(1, "dco_model: codes must rise by one and frequency with them (%s)", path);
-      codes[points] = code;
-      hertz[points] = value;
-      points++;
+    rows = 0;
+    have_temp = 0;
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n")
+        continue;
+      if (!have_temp) begin
+        if ($sscanf(line, "temp_c %f", table_temp) != 1)
+          $fatal(1, "dco_model: %s must give temp_c before its rows", path);
+        have_temp = 1;
+      end else begin
+        if ($sscanf(line, "%d %f", row, value) != 2)
+          $fatal(1, "dco_model: unreadable line in %s: %s", path, line);
+        if (rows == ROWS || row != rows)
+          $fatal(1, "dco_model: %s row %0d where row %0d was due", path, row, rows);
+        if (rows > 0 && !(value > hertz[rows - 1]))
+          $fatal(1, "dco_model: %s frequency does not rise at row %0d", path, row);
+        hertz[rows] = value;
+        rows++;
+      end
     end
     $fclose(file);
-    if (points < 2)
-      $fatal(1, "dco_model: %s holds fewer than two points", path);
+    if (rows != ROWS)
+      $fatal(1, "dco_model: %s holds %0d rows, not %0d", path, rows, ROWS);
+  endfunction
+
+  function automatic void read_noise(input string path);
+    int    file;
+    real   value;
+    string line;
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "dco_model: cannot open %s", path);
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n")
+        continue;
+      if ($sscanf(line, "%f", value) != 1)
+        $fatal(1, "dco_model: unreadable line in %s: %s", path, line);
+      jitter_fs.push_back(value);
+    end
+    $fclose(file);
+  endfunction
+
+  initial begin
+    string path;
+    real   limit_ghz;
+    real   tau_ps;
+
+    if (!$value$plusargs("dco_table=%s", path))
+      $fatal(1, "dco_model: +dco_table=FILE is required");
+    read_table(path);
+    if (!$value$plusargs("temp_c=%f", run_temp))
+      $fatal(1, "dco_model: +temp_c=T is required");
+    if (run_temp > table_temp + 0.5 || run_temp < table_temp - 0.5)
+      $fatal(1, "dco_model: run at %.1f C on a table measured at %.1f C", run_temp, table_temp);
+    if (!$value$plusargs("dac_tau_ps=%f", tau_ps) || tau_ps < 0.0)
+      $fatal(1, "dco_model: +dac_tau_ps=T with T >= 0 is required");
+    tau_ns = tau_ps * 1e-3;
+    if (!$value$plusargs("divider_max_ghz=%f", limit_ghz) || limit_ghz <= 0.0)
+      $fatal(1, "dco_model: +divider_max_ghz=F is required");
+    divider_max_hz = limit_ghz * 1e9;
+    if (!$value$plusargs("counter_max_ghz=%f", limit_ghz) || limit_ghz <= 0.0)
+      $fatal(1, "dco_model: +counter_max_ghz=F is required");
+    counter_max_hz = limit_ghz * 1e9;
+    if (!$value$plusargs("band_unit_error=%f", unit_error))
+      unit_error = 0.0;
+    if (unit_error <= -16.0)
+      $fatal(1, "dco_model: +band_unit_error=%f leaves no band step", unit_error);
+    noisy = $value$plusargs("dco_noise=%s", path);
+    if (noisy)
+      read_noise(path);
   end
 
   // FREQUENCY
-  // The fit holds only inside the table, so a code outside it stops the run.
-  function automatic real frequency(input logic [5:0] band_code, input logic [30:0] cells);
-    int ones;
-
-    if ($isunknown(band_code) || $isunknown(cells))
+  // x = (16 + E) coarse + ones + sub/8, linear between rows and beyond the
+  // last one along its segment.
+  function automatic real code_position(input logic [5:0] band, input logic [30:0] cells,
+                                        input logic [2:0] sub);
+    if ((^{band, cells, sub}) === 1'bx)
       $fatal(1, "dco_model: unknown code at %0t", $realtime);
     if ((cells & (cells + 31'd1)) != 0)
-      $fatal(1, "dco_model: fine code %b is not a thermometer code", cells);
-    if (band_code != band)
-      $fatal(1, "dco_model: band %0d, but the table holds band %0d", band_code, band);
-    ones = $countones(cells);
-    if (ones < codes[0] || ones > codes[points - 1])
-      $fatal(1, "dco_model: fine code %0d outside the fitted %0d to %0d at %0t", ones, codes[0],
-             codes[points - 1], $realtime);
-    return hertz[ones - codes[0]];
+      $fatal(1, "dco_model: fine code %b is not a thermometer code at %0t", cells, $realtime);
+    return (16.0 + unit_error) * band + $countones(cells) + sub / 8.0;
+  endfunction
+
+  function automatic real frequency_at(input real x);
+    int index;
+    index = $rtoi(x);
+    if (index >= ROWS - 1)
+      return hertz[ROWS - 1] + (x - (ROWS - 1)) * (hertz[ROWS - 1] - hertz[ROWS - 2]);
+    return hertz[index] + (x - index) * (hertz[index + 1] - hertz[index]);
+  endfunction
+
+  function automatic void check_limits(input real value);
+    if (value > divider_max_hz)
+      $fatal(1, "dco_model: %.4f GHz at %0t is above the divider's %.4f GHz", value * 1e-9,
+             $realtime, divider_max_hz * 1e-9);
+    if (value > counter_max_hz)
+      $fatal(1, "dco_model: %.4f GHz at %0t is above the counter's %.4f GHz", value * 1e-9,
+             $realtime, counter_max_hz * 1e-9);
   endfunction
 
   // OSCILLATOR
-  // Each half period takes the code present at its start.
+  // Each half period takes the code present at its start. The frequency
+  // approaches the code's own with the DAC's time constant, taken at the
+  // middle of the half period.
   initial begin
+    real target;
+    real middle;
+    real half_ns;
+    real guess_ns;
+    real jitter_ns;
+    bit  high;
+
     clk = 1'b0;
-    wait (enable === 1'b1 && !$isunknown(fine_th) && !$isunknown(coarse));
+    wait ((^{coarse, fine_th, fine_sub}) !== 1'bx);
+    last_x = code_position(coarse, fine_th, fine_sub);
+    frequency_now = frequency_at(last_x);
+    high = 1'b0;
     forever begin
-      #(0.5e9 / frequency(coarse, fine_th));
-      clk = !clk;
+      if (enable !== 1'b1) begin
+        clk = 1'b0;
+        wait (enable === 1'b1);
+      end
+      last_x = code_position(coarse, fine_th, fine_sub);
+      target = frequency_at(last_x);
+      guess_ns = 0.5e9 / frequency_now;
+      middle = (tau_ns > 0.0) ? target + (frequency_now - target) * $exp(-0.5 * guess_ns / tau_ns)
+                              : target;
+      check_limits(middle);
+      half_ns = 0.5e9 / middle;
+      frequency_now = (tau_ns > 0.0) ? target + (frequency_now - target) * $exp(-half_ns / tau_ns)
+                                     : target;
+      // noise lengthens each whole period, added to its low half
+      if (noisy && !high) begin
+        if (jitter_fs.size() == 0)
+          $fatal(1, "dco_model: the noise file ran out at %0t", $realtime);
+        jitter_ns = jitter_fs.pop_front() * 1e-6;
+        half_ns += jitter_ns;
+      end
+      #(half_ns);
+      high = !high;
+      clk = high;
     end
   end
 

@@ -1,18 +1,22 @@
 // Retimer model: ckr follows the reference through one falling-edge and two rising-edge flops on clk.
 `timescale 1ns / 1fs
 
-module retimer_model #(
-  parameter real DELAY_NS = 0.1  // clk to ckr
-) (
+module retimer_model (
   input  logic ref_clk,
   input  logic clk,
   output logic ckr
 );
 
+  real  delay_ns;     // clk edge to ckr
   logic first;
   logic second;
 
   initial begin
+    real delay_ps;
+
+    if (!$value$plusargs("retimer_delay_ps=%f", delay_ps) || delay_ps < 0.0)
+      $fatal(1, "retimer_model: +retimer_delay_ps=D is required");
+    delay_ns = delay_ps * 1e-3;
     first  = 1'b0;
     second = 1'b0;
     ckr    = 1'b0;
@@ -22,7 +26,7 @@ module retimer_model #(
 
   always @(posedge clk) begin
     second <= first;
-    ckr    <= #(DELAY_NS) second;
+    ckr    <= #(delay_ns) second;
   end
 
 endmodule

@@ -1,53 +1,98 @@
-// Flash TDC model: q[i] is the reference as tap i saw it at fb's rising edge.
+// Flash TDC model: tap i reads the reference as it stood th_i before fb's rising edge.
 `timescale 1ns / 1fs
 
-module tdc_model #(
-  parameter real RESOLVE_NS = 0.3  // bits settle inside 0.41 ns at ss
-) (
+module tdc_model (
   input  logic        ref_clk,
   input  logic        fb,
   output logic [15:0] q
 );
 
-  real step_ns;
-  real middle_ns;
-  real last_rise;
-  real last_fall;
+  localparam real RESOLVE_NS = 0.3;  // bits settle inside 0.41 ns at ss
+  localparam int  HISTORY    = 8;
 
-  // Uniform taps: count 8 is centred on the fitted middle
+  real threshold_ns [16];
+  real edge_time [HISTORY];
+  bit  edge_level [HISTORY];
+  int  newest;
+  real word_fb_time;                 // fb edge of the word now on q
+
   initial begin
-    real step_ps;
-    real middle_ps;
+    string path;
+    string line;
+    int    file;
+    int    taps;
+    real   value;
 
-    if (!$value$plusargs("tdc_step_ps=%f", step_ps) || step_ps <= 0.0)
-      $fatal(1, "tdc_model: +tdc_step_ps=S with S > 0 is required");
-    if (!$value$plusargs("tdc_mid_ps=%f", middle_ps) || middle_ps <= 0.0)
-      $fatal(1, "tdc_model: +tdc_mid_ps=M with M > 0 is required");
-    step_ns   = step_ps * 1e-3;
-    middle_ns = middle_ps * 1e-3;
-    last_rise = -1.0e9;
-    last_fall = -1.0e9 + 1.0;
+    if (!$value$plusargs("tdc_thresholds=%s", path))
+      $fatal(1, "tdc_model: +tdc_thresholds=FILE is required");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "tdc_model: cannot open %s", path);
+    taps = 0;
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n")
+        continue;
+      if ($sscanf(line, "%f", value) != 1)
+        $fatal(1, "tdc_model: unreadable line in %s: %s", path, line);
+      if (taps == 16)
+        $fatal(1, "tdc_model: %s holds more than 16 thresholds", path);
+      if (taps > 0 && !(value * 1e-3 > threshold_ns[taps - 1]))
+        $fatal(1, "tdc_model: thresholds in %s must rise", path);
+      threshold_ns[taps] = value * 1e-3;
+      taps++;
+    end
+    $fclose(file);
+    if (taps != 16)
+      $fatal(1, "tdc_model: %s holds %0d thresholds, not 16", path, taps);
+    for (int i = 0; i < HISTORY; i++) begin
+      edge_time[i] = -1.0e9;
+      edge_level[i] = 1'b0;
+    end
+    newest = 0;
+    word_fb_time = -1.0;
     q = 16'h00ff;
   end
 
-  always @(posedge ref_clk) last_rise = $realtime;
-  always @(negedge ref_clk) last_fall = $realtime;
+  always @(ref_clk) begin
+    newest = (newest + 1) % HISTORY;
+    edge_time[newest] = $realtime;
+    edge_level[newest] = (ref_clk === 1'b1);
+  end
 
-  // Tap i delays the reference by middle + (i - 7.5) steps. A tap whose
-  // delayed copy has already fallen reads low, as the lines do when the
-  // falling edge is inside them.
+  function automatic bit level_at(input real moment);
+    bit level;
+    bit found;
+    int slot;
+
+    level = 1'b0;
+    found = 1'b0;
+    for (int age = 0; age < HISTORY; age++) begin
+      slot = (newest - age + HISTORY) % HISTORY;
+      if (!found && edge_time[slot] <= moment) begin
+        level = edge_level[slot];
+        found = 1'b1;
+      end
+    end
+    return level;
+  endfunction
+
+  // The model covers the whole reference period, so a saturated word is a
+  // result here: all zeros early, all ones late, and the falling edge inside
+  // the line past half a period.
   always @(posedge fb) begin
     logic [15:0] word;
     real         seen;
 
-    for (int i = 0; i < 16; i++) begin
-      seen = $realtime - (middle_ns + (i - 7.5) * step_ns);
-      if (last_fall > last_rise)
-        word[i] = seen >= last_rise && seen < last_fall;
-      else
-        word[i] = seen >= last_rise;
-    end
-    q <= #(RESOLVE_NS) word;
+    seen = $realtime;
+    for (int i = 0; i < 16; i++)
+      word[i] = level_at(seen - threshold_ns[i]);
+    fork
+      begin
+        #(RESOLVE_NS);
+        q = word;
+        word_fb_time = seen;
+      end
+    join_none
   end
 
 endmodule

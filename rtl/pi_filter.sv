@@ -1,41 +1,47 @@
-// PI loop filter from TDC error to fine code operands, in two register stages.
+// PI loop filter from TDC error to fine code operands, with the sequencer's offsets and corrections.
 module pi_filter (
-  input  logic               clk,
-  input  logic               rst_n,
-  input  logic               preset,        // load integrator and code
-  input  logic [8:0]         preset_code,   // u5.4
-  input  logic               run,           // loop closed
-  input  logic [3:0]         magnitude,     // TDC steps, 0 to 8, from the decode register
-  input  logic               negative,
-  input  logic               saturated,
-  input  logic [17:0]        kp,            // u2.16
-  input  logic [17:0]        ki,            // u0.18
-  input  logic [20:0]        kpi,           // Kp + Ki, u3.18
-  input  logic [8:0]         code,          // u5.4, last code taken by the modulator
-  output logic [13:0]        code_base,     // u6.8, to the modulator
-  output logic [13:0]        step,          // u6.8, magnitude of the code step
-  output logic               step_negative,
-  output logic [22:0]        integrator     // u5.18
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        load,                 // integrator and code to load_code
+  input  logic [11:0] load_code,            // u5.7
+  input  logic        run,                  // loop closed
+  input  logic [3:0]  magnitude,            // TDC steps, 0 to 8, from the decode register
+  input  logic        negative,
+  input  logic        sat_early,
+  input  logic        sat_late,
+  input  logic [17:0] kp,                   // u2.16
+  input  logic [17:0] ki,                   // u0.18
+  input  logic [20:0] kpi,                  // Kp + Ki, u3.18
+  input  logic        slide,                // offset toward the TDC window, none once inside
+  input  logic [13:0] offset,               // u6.8, code offset while the loop is open
+  input  logic        offset_negative,
+  input  logic        correct,              // correction replaces this cycle's integral step
+  input  logic [22:0] correction,           // u5.18
+  input  logic        correction_negative,
+  output logic [13:0] code_base,            // u6.8, to the modulator
+  output logic [13:0] step,                 // u6.8, magnitude of the code step
+  output logic        step_negative,
+  output logic [22:0] integrator            // u5.18
 );
 
-  localparam logic [8:0] CODE_MAX = 9'd496;  // 31.0
+  localparam logic [22:0] INTEGRATOR_MAX = {5'd31, 3'b111, 15'd0};  // 31.875
 
-  logic [8:0]  preset_clamped;
+  logic        saturated;
   logic [16:0] code_gain;         // u3.14
   logic [19:0] code_product;      // u6.14
   logic [20:0] integral_product;  // u3.18
   logic [13:0] step_magnitude;    // u6.8
-  logic [20:0] integral_step;     // u3.18, magnitude
   logic        product_negative;
+  logic [22:0] integral_step;     // u5.18, magnitude
+  logic        integral_negative;
   logic [24:0] integral_term;
   logic [24:0] integrator_sum;    // s6.18
   logic        integrator_low;
   logic        integrator_high;
-  logic [12:0] integrator_code;   // u5.8
   logic [22:0] integrator_inside;
   logic [22:0] integrator_next;
 
-  assign preset_clamped = (preset_code > CODE_MAX) ? CODE_MAX : preset_code;
+  assign saturated = sat_early || sat_late;
 
   // PRODUCT STAGE
   // The code takes this sample's integral step through Kp + Ki, and only Kp
@@ -56,24 +62,40 @@ module pi_filter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step_magnitude   <= '0;
-      integral_step    <= '0;
-      product_negative <= 1'b0;
+      step_magnitude    <= '0;
+      product_negative  <= 1'b0;
+      integral_step     <= '0;
+      integral_negative <= 1'b0;
     end else begin
-      step_magnitude   <= code_product[19:6];
-      integral_step    <= integral_product;
-      product_negative <= negative;
+      if (run) begin
+        step_magnitude   <= code_product[19:6];
+        product_negative <= negative;
+      end else if (slide) begin
+        step_magnitude   <= saturated ? offset : '0;
+        product_negative <= sat_early;
+      end else begin
+        step_magnitude   <= offset;
+        product_negative <= offset_negative;
+      end
+
+      if (correct) begin
+        integral_step     <= correction;
+        integral_negative <= correction_negative;
+      end else begin
+        integral_step     <= run ? 23'(integral_product) : '0;
+        integral_negative <= run && negative;
+      end
     end
   end
 
   // INTEGRATOR
   // A negative step enters inverted with a carry in.
-  assign integral_term = product_negative ? ~{4'd0, integral_step} : {4'd0, integral_step};
+  assign integral_term = integral_negative ? ~{2'd0, integral_step} : {2'd0, integral_step};
 
   prefix_adder #(.WIDTH(25)) integral_adder (
     .a         ({2'b00, integrator}),
     .b         (integral_term),
-    .carry_in  (product_negative),
+    .carry_in  (integral_negative),
     .sum       (integrator_sum),
     .carry_out ()
   );
@@ -81,17 +103,15 @@ module pi_filter (
   assign integrator_inside = integrator_sum[22:0];
   assign integrator_low    = integrator_sum[24];
   assign integrator_high   = !integrator_sum[24]
-                             && (integrator_sum[23] || (integrator_sum[22:18] == 5'd31 && integrator_sum[17:0] != '0));
+                             && (integrator_sum[23] || integrator_inside > INTEGRATOR_MAX);
 
   always_comb begin
-    if (preset)
-      integrator_next = {preset_clamped, 14'd0};
-    else if (!run)
-      integrator_next = integrator;
+    if (load)
+      integrator_next = {load_code, 11'd0};
     else if (integrator_low)
       integrator_next = '0;
     else if (integrator_high)
-      integrator_next = {5'd31, 18'd0};
+      integrator_next = INTEGRATOR_MAX;
     else
       integrator_next = integrator_inside;
   end
@@ -104,18 +124,8 @@ module pi_filter (
   end
 
   // CODE OPERANDS
-  assign integrator_code = integrator[22:10];
-
-  always_comb begin
-    if (preset)
-      code_base = {1'b0, preset_clamped, 4'd0};
-    else if (run)
-      code_base = {1'b0, integrator_code};
-    else
-      code_base = {1'b0, code, 4'd0};
-  end
-
-  assign step          = (run && !preset) ? step_magnitude : '0;
-  assign step_negative = run && !preset && product_negative;
+  assign code_base     = load ? {1'b0, load_code, 1'b0} : {1'b0, integrator[22:10]};
+  assign step          = load ? '0 : step_magnitude;
+  assign step_negative = !load && product_negative;
 
 endmodule

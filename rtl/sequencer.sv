@@ -1,73 +1,777 @@
-// Start-up sequencer: load, settle, align, then the closed loop.
+// Start-up sequencer: preset check, band search, slide, acquire, gain trim, track and hold.
 module sequencer (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       gains_ready,
-  output logic [3:0] state,
-  output logic       load,     // presets to DCO, filter and gain divider
-  output logic       run,      // loop closed
-  output logic       restart,  // divider restart, one cycle high
-  output logic       cnt_en,
-  output logic       cnt_clr,
-  output logic       dco_en,
-  output logic       bias_pd
+  input  logic              clk,
+  input  logic              rst_n,
+
+  // settings
+  input  logic [1:0]        mode,           // 0 preset with check, 1 search, 2 direct
+  input  logic [3:0]        ratio,          // N, 8 to 15
+  input  logic              preset_valid,
+  input  logic [5:0]        preset_coarse,
+  input  logic [11:0]       preset_fine,    // u5.7
+  input  logic [15:0]       preset_khat,    // u8.8
+
+  // loop
+  input  logic signed [4:0] error,          // decode register
+  input  logic              sat_early,
+  input  logic              sat_late,
+  input  logic [11:0]       integrator_code, // u5.7
+  input  logic [17:0]       kg,             // N/K_hat, u5.13
+  input  logic              gains_ready,
+  input  logic              gains_soon,
+  input  logic              locked,
+  input  logic              lost,
+  input  logic              ref_lost,       // synchronised
+
+  // frequency check
+  input  logic              window_done,
+  input  logic [10:0]       window_count,
+  output logic              window_start,
+  output logic              window_abort,
+  output logic [5:0]        window,
+
+  output logic [3:0]        state,
+  output logic [5:0]        band,           // coarse code, taken with load
+  output logic              load,
+  output logic [11:0]       load_code,      // u5.7
+  output logic              run,
+  output logic              slide,
+  output logic [13:0]       offset,         // u6.8
+  output logic              offset_negative,
+  output logic              correct,
+  output logic [22:0]       correction,     // u5.18
+  output logic              correction_negative,
+  output logic              restart,
+  output logic              gains_start,
+  output logic [15:0]       khat,           // u8.8, in use
+  output logic              detect_enable,
+  output logic              cal_fail,
+  output logic              check_failed,
+  output logic [10:0]       last_count
 );
 
-  localparam logic [3:0] LOAD   = 4'd0;
-  localparam logic [3:0] SETTLE = 4'd1;
-  localparam logic [3:0] ALIGN  = 4'd2;
-  localparam logic [3:0] TRACK  = 4'd3;
+  // STATES
+  localparam logic [3:0] LOAD    = 4'd0;
+  localparam logic [3:0] SETTLE  = 4'd1;
+  localparam logic [3:0] CHECK   = 4'd2;
+  localparam logic [3:0] ALIGN   = 4'd3;
+  localparam logic [3:0] SLIDE   = 4'd4;
+  localparam logic [3:0] ACQUIRE = 4'd5;
+  localparam logic [3:0] COARSE  = 4'd6;
+  localparam logic [3:0] FINE    = 4'd7;
+  localparam logic [3:0] TRIM    = 4'd8;
+  localparam logic [3:0] TRACK   = 4'd9;
+  localparam logic [3:0] HOP     = 4'd10;
+  localparam logic [3:0] HOLD    = 4'd11;
+  localparam logic [3:0] FAIL    = 4'd12;
 
-  localparam logic [1:0] SETTLE_LAST = 2'd2;  // three cycles at least
-  localparam logic [1:0] ALIGN_LAST  = 2'd2;  // three cycles in all
+  localparam logic [1:0] MODE_SEARCH = 2'd1;
+  localparam logic [1:0] MODE_DIRECT = 2'd2;
 
-  logic [1:0] step;
+  localparam int SETTLE_CYCLES   = 2;    // the window's clear cycle adds one
+  localparam int SLIDE_TIMEOUT   = 48;
+  localparam int ACQUIRE_TIMEOUT = 200;
+  localparam int SEARCHES_MAX    = 3;    // the first and two after a loss
+  localparam int TRIM_ATTEMPTS   = 6;
+  localparam int TRIM_END        = 36;   // cycles of one trim pass
+  localparam int TRIM_GAP        = 24;   // closed-loop cycles between passes, at least
 
-  // load and run are flops of their own because the code stage, the
-  // longest path at the slow corner, starts at them.
+  localparam logic [15:0] KHAT_DEFAULT = 16'd2048;  // 8.0
+  localparam logic [11:0] CODE_MAX     = 12'd4080;  // 31.875
+  localparam logic [11:0] FINE_START   = 12'd1024;  // 8.0, coarse search
+  localparam logic [11:0] COLD_CODE    = 12'd2048;  // 16.0
+  localparam logic [5:0]  COLD_BAND    = 6'd32;
+
+  // WINDOW AND TARGET
+  // W = ceil(384/N), so that N*W is 384 to 392 and one count is about 0.26%.
+  logic [5:0]  window_cycles;
+  logic [10:0] target;
+
+  always_comb begin
+    case (ratio)
+      4'd9:    {window_cycles, target} = {6'd43, 11'd387};
+      4'd10:   {window_cycles, target} = {6'd39, 11'd390};
+      4'd11:   {window_cycles, target} = {6'd35, 11'd385};
+      4'd12:   {window_cycles, target} = {6'd32, 11'd384};
+      4'd13:   {window_cycles, target} = {6'd30, 11'd390};
+      4'd14:   {window_cycles, target} = {6'd28, 11'd392};
+      4'd15:   {window_cycles, target} = {6'd26, 11'd390};
+      default: {window_cycles, target} = {6'd48, 11'd384};
+    endcase
+  end
+
+  assign window = window_cycles;
+
+  logic signed [11:0] count_error;
+  logic               count_passes;
+  logic               count_keep;
+
+  assign count_error  = $signed({1'b0, window_count}) - $signed({1'b0, target});
+  assign count_passes = count_error >= -12'sd2 && count_error <= 12'sd2;
+  assign count_keep   = window_count <= target;
+
+  // ROOM TO THE NEARER RAIL
+  logic [11:0] room;           // u5.7
+  logic [12:0] kg_code;        // Kg as u5.8
+  logic [14:0] fast_offset;    // 4 Kg, u7.8
+  logic [13:0] room_offset;    // u6.8
+
+  assign room        = (integrator_code < CODE_MAX - integrator_code) ? integrator_code
+                                                                       : CODE_MAX - integrator_code;
+  assign kg_code     = kg[17:5];
+  assign fast_offset = {kg_code, 2'b00};
+  assign room_offset = {1'b0, room, 1'b0};
+
+  // Trim steps are Kg >> shift with the shift at least one and the step
+  // within the room.
+  logic [2:0] room_shift;
+
+  always_comb begin
+    room_shift = 3'd5;
+    for (int shift = 4; shift >= 1; shift--)
+      if ((14'(kg_code) >> shift) <= room_offset)
+        room_shift = 3'(shift);
+  end
+
+  // SHARED MULTIPLIER
+  logic        multiply_start;
+  logic [23:0] multiplicand;
+  logic [7:0]  multiplier;
+  logic [31:0] product;
+  logic        multiply_done;
+
+  serial_multiplier product_unit (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .start        (multiply_start),
+    .multiplicand (multiplicand),
+    .multiplier   (multiplier),
+    .product      (product),
+    .done         (multiply_done)
+  );
+
+  // Kg times a count or drift (u10.13) to a correction (u5.18), divided by
+  // 1, 2 or 4 cycles.
+  function automatic logic [22:0] to_correction(input logic [31:0] value, input logic [1:0] halvings);
+    logic [31:0] scaled;
+    scaled = (value << 5) >> halvings;
+    return (scaled[31:23] != '0) ? '1 : scaled[22:0];
+  endfunction
+
+  // REGISTERS
+  logic [7:0]         step;           // cycles in the state or its part
+  logic [2:0]         part;
+  logic [5:0]         slide_cycles;
+  logic [1:0]         searches;
+  logic               need_trim;
+  logic               band_moved;
+  logic               coarse_ran;
+  logic [2:0]         bit_index;
+  logic [5:0]         band_result;
+  logic [4:0]         fine_result;
+  logic [10:0]        count_before;   // coarse step five
+  logic [10:0]        band_counts;    // counts between the last two coarse steps
+  logic signed [4:0]  first_error;
+  logic signed [4:0]  error_one;
+  logic signed [4:0]  error_two;
+  logic [1:0]         speed_shift;
+  logic               drift_pending;
+  logic [1:0]         drift_halvings;
+  logic               drift_negative;
+  logic [2:0]         trim_passes;    // valid passes
+  logic [2:0]         trim_attempts;
+  logic [2:0]         trim_shift;
+  logic [1:0]         trim_retries;
+  logic signed [9:0]  trim_sum;
+  logic               trim_saturated;
+  logic [15:0]        trim_first;     // estimate of the second valid pass
+  logic               khat_pending;
+
+  logic               saturated;
+  logic [13:0]        trim_step;
+
+  assign saturated = sat_early || sat_late;
+  assign trim_step = 14'(kg_code) >> trim_shift;
+
+  // SAMPLE WEIGHTS OF A TRIM PASS
+  // The code steps down for 8 cycles, up for 16 and down for 8. Samples on the
+  // three ramps, clear of the pipeline's partial cycles, are summed with
+  // weights that cancel a constant drift, so the sum is 128 times the phase
+  // moved a cycle by one step.
+  logic signed [2:0] trim_weight;
+
+  always_comb begin
+    if (step >= 8'd4 && step <= 8'd7)
+      trim_weight = -3'sd2;
+    else if (step >= 8'd8 && step <= 8'd11)
+      trim_weight = 3'sd2;
+    else if (step >= 8'd12 && step <= 8'd19)
+      trim_weight = 3'sd1;
+    else if (step >= 8'd20 && step <= 8'd27)
+      trim_weight = -3'sd1;
+    else if (step >= 8'd28 && step <= 8'd31)
+      trim_weight = -3'sd2;
+    else if (step >= 8'd32 && step <= 8'd35)
+      trim_weight = 3'sd2;
+    else
+      trim_weight = 3'sd0;
+  end
+
+  logic        trim_down;
+
+  // offset for the next cycle of a trim pass
+  assign trim_down = (step + 8'd1 < 8'd8) || (step + 8'd1 >= 8'd24);
+
+  // NEXT SEARCH
+  // A search past the limit parks the loop with cal_fail.
+  task automatic begin_search(input logic coarse_too);
+    run           <= 1'b0;
+    slide         <= 1'b0;
+    offset        <= '0;
+    detect_enable <= 1'b0;
+    drift_pending <= 1'b0;
+    if (searches == 2'(SEARCHES_MAX)) begin
+      state    <= FAIL;
+      cal_fail <= 1'b1;
+    end else begin
+      searches    <= searches + 2'd1;
+      band_moved  <= 1'b0;
+      part        <= '0;
+      step        <= '0;
+      coarse_ran  <= coarse_too;
+      if (coarse_too) begin
+        state       <= COARSE;
+        bit_index   <= 3'd5;
+        band_result <= '0;
+      end else begin
+        state       <= FINE;
+        bit_index   <= 3'd4;
+        fine_result <= '0;
+      end
+    end
+  endtask
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state   <= LOAD;
-      step    <= '0;
-      restart <= 1'b0;
-      load    <= 1'b1;
-      run     <= 1'b0;
+      state               <= LOAD;
+      step                <= '0;
+      part                <= '0;
+      band                <= COLD_BAND;
+      load                <= 1'b0;
+      load_code           <= COLD_CODE;
+      run                 <= 1'b0;
+      slide               <= 1'b0;
+      offset              <= '0;
+      offset_negative     <= 1'b0;
+      correct             <= 1'b0;
+      correction          <= '0;
+      correction_negative <= 1'b0;
+      restart             <= 1'b0;
+      gains_start         <= 1'b0;
+      khat                <= KHAT_DEFAULT;
+      detect_enable       <= 1'b0;
+      cal_fail            <= 1'b0;
+      check_failed        <= 1'b0;
+      last_count          <= '0;
+      window_start        <= 1'b0;
+      window_abort        <= 1'b0;
+      slide_cycles        <= '0;
+      searches            <= '0;
+      need_trim           <= 1'b0;
+      band_moved          <= 1'b0;
+      coarse_ran          <= 1'b0;
+      bit_index           <= '0;
+      band_result         <= '0;
+      fine_result         <= '0;
+      count_before        <= '0;
+      band_counts         <= '0;
+      first_error         <= '0;
+      error_one           <= '0;
+      error_two           <= '0;
+      speed_shift         <= '0;
+      drift_pending       <= 1'b0;
+      drift_halvings      <= '0;
+      drift_negative      <= 1'b0;
+      trim_passes         <= '0;
+      trim_attempts       <= '0;
+      trim_shift          <= 3'd1;
+      trim_retries        <= '0;
+      trim_sum            <= '0;
+      trim_saturated      <= 1'b0;
+      trim_first          <= '0;
+      khat_pending        <= 1'b0;
+      multiply_start      <= 1'b0;
+      multiplicand        <= '0;
+      multiplier          <= '0;
     end else begin
-      case (state)
-        LOAD: begin
-          state <= SETTLE;
-          step  <= '0;
-          load  <= 1'b0;
-        end
-        SETTLE: begin
-          if (step != SETTLE_LAST)
-            step <= step + 2'd1;
-          else if (gains_ready) begin
-            state   <= ALIGN;
-            step    <= '0;
-            restart <= 1'b1;
+      // one-cycle strobes
+      load           <= 1'b0;
+      correct        <= 1'b0;
+      restart        <= 1'b0;
+      gains_start    <= 1'b0;
+      window_start   <= 1'b0;
+      window_abort   <= 1'b0;
+      multiply_start <= 1'b0;
+
+      // A drift correction lands when its product is ready, in any closed state
+      if (drift_pending && multiply_done) begin
+        drift_pending       <= 1'b0;
+        correct             <= 1'b1;
+        correction          <= to_correction(product, drift_halvings);
+        correction_negative <= drift_negative;
+      end
+
+      if (ref_lost && state != FAIL && state != HOLD) begin
+        // HOLD ON REFERENCE LOSS
+        // ckr stops with the reference, so this is seen once it is back. The
+        // window in progress is discarded and the codes stay on the integrator.
+        state            <= HOLD;
+        run              <= 1'b0;
+        slide            <= 1'b0;
+        offset           <= '0;
+        detect_enable    <= 1'b0;
+        drift_pending    <= 1'b0;
+        khat_pending     <= 1'b0;
+        window_abort     <= 1'b1;
+        correct          <= 1'b0;
+      end else begin
+        case (state)
+          LOAD: begin
+            // Direct mode closes on the preset whatever its valid bit says
+            if (preset_valid || mode == MODE_DIRECT) begin
+              band      <= preset_coarse;
+              load_code <= preset_fine > CODE_MAX ? CODE_MAX : preset_fine;
+              khat      <= preset_khat;
+            end else begin
+              band      <= COLD_BAND;
+              load_code <= COLD_CODE;
+              khat      <= KHAT_DEFAULT;
+            end
+            load        <= 1'b1;
+            gains_start <= 1'b1;
+            step        <= '0;
+            if (mode == MODE_SEARCH || (mode != MODE_DIRECT && !preset_valid))
+              begin_search(1'b1);
+            else
+              state <= SETTLE;
           end
-        end
-        ALIGN: begin
-          restart <= 1'b0;
-          step    <= step + 2'd1;
-          if (step == ALIGN_LAST) begin
-            state <= TRACK;
-            run   <= 1'b1;
+
+          SETTLE: begin
+            step <= step + 8'd1;
+            if (mode == MODE_DIRECT) begin
+              // the gains are ready as align ends
+              if (step >= 8'(SETTLE_CYCLES) && gains_soon) begin
+                state   <= ALIGN;
+                step    <= '0;
+                restart <= 1'b1;
+              end
+            end else if (step >= 8'(SETTLE_CYCLES)) begin
+              state        <= CHECK;
+              step         <= '0;
+              window_start <= 1'b1;
+            end
           end
-        end
-        default: begin
-          state <= TRACK;
-          run   <= 1'b1;
-        end
-      endcase
+
+          CHECK: begin
+            if (window_done) begin
+              last_count <= window_count;
+              if (count_passes && gains_ready) begin
+                // The count error moves the integrator through K_hat, one count
+                // standing for about one TDC step a cycle.
+                correct             <= count_error != '0;
+                correction          <= to_correction(32'(kg) << (count_error == 12'sd2 || count_error == -12'sd2), 2'd0);
+                correction_negative <= count_error > 0;
+                state               <= ALIGN;
+                step                <= '0;
+                restart             <= 1'b1;
+              end else begin
+                check_failed <= 1'b1;
+                begin_search(1'b1);
+              end
+            end
+          end
+
+          ALIGN: begin
+            // fb's first edge after restart reaches the decode two cycles on
+            step <= step + 8'd1;
+            if (step >= 8'd1) begin
+              step <= '0;
+              if (mode == MODE_DIRECT) begin
+                if (gains_ready) begin
+                  state         <= TRACK;
+                  run           <= 1'b1;
+                  detect_enable <= 1'b1;
+                end
+              end else begin
+                state        <= SLIDE;
+                part         <= '0;
+                slide_cycles <= '0;
+                speed_shift  <= '0;
+                slide        <= 1'b1;
+                offset       <= fast_offset[14:13] != '0 || fast_offset[13:0] > room_offset
+                                ? room_offset : fast_offset[13:0];
+              end
+            end
+          end
+
+          SLIDE: begin
+            slide_cycles <= slide_cycles + 6'd1;
+            step         <= step + 8'd1;
+            if (slide_cycles == 6'(SLIDE_TIMEOUT - 1)) begin
+              begin_search(1'b0);
+            end else if (part == 3'd0) begin
+              // APPROACH: the filter steps the code toward the window while
+              // saturated and stops at the first reading inside it.
+              if (!saturated) begin
+                slide  <= 1'b0;
+                offset <= '0;
+                part   <= 3'd1;
+                step   <= 8'd1;
+              end
+            end else begin
+              // MEASURE: step k sees the reading k samples after the first one
+              // inside, and from the fourth on no offset is left in flight.
+              case (step)
+                8'd4: begin
+                  first_error <= error;
+                  if (saturated) begin
+                    // overshot: approach again at half the speed
+                    part        <= 3'd0;
+                    slide       <= 1'b1;
+                    speed_shift <= speed_shift + 2'd1;
+                    offset      <= (fast_offset[14:13] != '0 || fast_offset[13:0] > room_offset
+                                    ? room_offset : fast_offset[13:0]) >> (speed_shift + 2'd1);
+                  end
+                end
+                8'd5: begin
+                  error_one <= error;
+                  if (saturated) begin
+                    state         <= ACQUIRE;
+                    step          <= '0;
+                    run           <= 1'b1;
+                    detect_enable <= 1'b1;
+                  end
+                end
+                8'd6: begin
+                  error_two <= error;
+                  if (saturated) begin
+                    state <= ACQUIRE;
+                    step  <= '0;
+                    run   <= 1'b1;
+                    detect_enable <= 1'b1;
+                    start_drift(error_one, 2'd0);
+                  end
+                end
+                8'd8: begin
+                  state         <= ACQUIRE;
+                  step          <= '0;
+                  run           <= 1'b1;
+                  detect_enable <= 1'b1;
+                  if (saturated)
+                    start_drift(error_two, 2'd1);
+                  else
+                    start_drift(error, 2'd2);
+                end
+                default: ;
+              endcase
+            end
+          end
+
+          ACQUIRE: begin
+            step <= step + 8'd1;
+            if (locked) begin
+              step <= '0;
+              if (need_trim) begin
+                state          <= TRIM;
+                part           <= '0;
+                trim_passes    <= '0;
+                trim_attempts  <= '0;
+                trim_retries   <= '0;
+              end else begin
+                state <= TRACK;
+              end
+            end else if (step == 8'(ACQUIRE_TIMEOUT - 1)) begin
+              begin_search(1'b1);
+            end
+          end
+
+          COARSE, FINE: begin
+            // SEARCH: each step loads a code, settles and counts one window
+            step <= step + 8'd1;
+            case (part)
+              3'd0: begin
+                load <= 1'b1;
+                if (state == COARSE) begin
+                  band      <= band_result | (6'd1 << bit_index);
+                  load_code <= FINE_START;
+                end else begin
+                  load_code <= {fine_result | (5'd1 << bit_index), 7'd0};
+                end
+                part <= 3'd1;
+                step <= '0;
+              end
+              3'd1: begin
+                if (step >= 8'(SETTLE_CYCLES - 1)) begin
+                  window_start <= 1'b1;
+                  part         <= 3'd2;
+                end
+              end
+              3'd2: begin
+                if (window_done) begin
+                  last_count <= window_count;
+                  part       <= 3'd0;
+                  if (state == COARSE) begin
+                    if (count_keep)
+                      band_result <= band_result | (6'd1 << bit_index);
+                    if (bit_index == 3'd1)
+                      count_before <= window_count;
+                    if (bit_index == 3'd0) begin
+                      band_counts <= window_count > count_before ? window_count - count_before
+                                                                 : count_before - window_count;
+                      band        <= band_result | (count_keep ? 6'd1 : 6'd0);
+                      state       <= FINE;
+                      bit_index   <= 3'd4;
+                      fine_result <= '0;
+                    end else begin
+                      bit_index <= bit_index - 3'd1;
+                    end
+                  end else begin
+                    if (count_keep)
+                      fine_result <= fine_result | (5'd1 << bit_index);
+                    if (bit_index == 3'd0)
+                      part <= 3'd3;
+                    else
+                      bit_index <= bit_index - 3'd1;
+                  end
+                end
+              end
+              3'd3: begin
+                // FINE RESULT: a rail moves one band and searches again once
+                if (!band_moved && fine_result <= 5'd2 && band != 6'd0) begin
+                  band_moved  <= 1'b1;
+                  band        <= band - 6'd1;
+                  bit_index   <= 3'd4;
+                  fine_result <= '0;
+                  part        <= 3'd0;
+                end else if (!band_moved && fine_result >= 5'd29 && band != 6'd63) begin
+                  band_moved  <= 1'b1;
+                  band        <= band + 6'd1;
+                  bit_index   <= 3'd4;
+                  fine_result <= '0;
+                  part        <= 3'd0;
+                end else if (fine_result == 5'd0 || fine_result == 5'd31) begin
+                  state    <= FAIL;
+                  cal_fail <= 1'b1;
+                  load     <= 1'b1;
+                  load_code <= {fine_result, 7'd0};
+                end else begin
+                  load      <= 1'b1;
+                  load_code <= {fine_result, 7'd64};
+                  need_trim <= 1'b1;
+                  part      <= 3'd4;
+                  if (coarse_ran) begin
+                    // K_hat from the two adjacent bands of the coarse search,
+                    // 16 units apart, counting a TDC step as 1/375 of a period
+                    multiplicand   <= 24'(band_counts);
+                    multiplier     <= 8'(ratio);
+                    multiply_start <= 1'b1;
+                    khat_pending   <= 1'b1;
+                  end else begin
+                    gains_start <= 1'b1;
+                  end
+                end
+              end
+              default: begin
+                if (khat_pending && multiply_done) begin
+                  khat_pending <= 1'b0;
+                  if (product == '0)
+                    khat <= KHAT_DEFAULT;
+                  else
+                    khat <= (product[31:12] != '0) ? 16'hffff : {product[11:0], 4'd0};
+                  gains_start  <= 1'b1;
+                end else if (!khat_pending && !gains_start && gains_ready) begin
+                  state   <= ALIGN;
+                  step    <= '0;
+                  restart <= 1'b1;
+                end
+              end
+            endcase
+          end
+
+          TRIM: begin
+            step <= step + 8'd1;
+            case (part)
+              3'd0: begin
+                // PASS START: the step stays within the room to the nearer rail
+                run            <= 1'b0;
+                detect_enable  <= 1'b0;
+                trim_shift     <= (room_shift > 3'(1 + trim_retries)) ? room_shift : 3'(1 + trim_retries);
+                trim_sum       <= '0;
+                trim_saturated <= 1'b0;
+                part           <= 3'd1;
+                step           <= '0;
+                offset_negative <= 1'b1;
+                offset          <= '0;
+              end
+              3'd1: begin
+                // first cycle sets the step size
+                offset          <= trim_step;
+                offset_negative <= 1'b1;
+                part            <= 3'd2;
+                step            <= '0;
+              end
+              3'd2: begin
+                offset_negative <= trim_down;
+                if (step + 8'd1 >= 8'd32)
+                  offset <= '0;
+                if (step >= 8'd2 && step <= 8'd35)
+                  trim_saturated <= trim_saturated || saturated;
+                trim_sum <= trim_sum + 10'(trim_weight) * 10'(error);
+                if (step == 8'(TRIM_END)) begin
+                  trim_attempts <= trim_attempts + 3'd1;
+                  run           <= 1'b1;
+                  step          <= '0;
+                  if (trim_saturated || trim_sum < 10'sd8) begin
+                    trim_retries <= trim_retries == 2'd3 ? trim_retries : trim_retries + 2'd1;
+                    part         <= 3'd4;
+                  end else begin
+                    multiplicand     <= 24'(khat);
+                    multiplier       <= trim_sum > 10'sd255 ? 8'd255 : 8'(trim_sum);
+                    multiply_start   <= 1'b1;
+                    part             <= 3'd3;
+                  end
+                end
+              end
+              3'd3: begin
+                // K_hat times the sum over 128, scaled back by the step's shift
+                if (multiply_done) begin
+                  trim_passes      <= trim_passes + 3'd1;
+                  gains_start      <= 1'b1;
+                  step             <= '0;
+                  part             <= 3'd4;
+                  if (trim_passes == 3'd1)
+                    trim_first <= khat_estimate(product, trim_shift);
+                  if (trim_passes == 3'd2)
+                    khat <= 16'((17'(trim_first) + 17'(khat_estimate(product, trim_shift))) >> 1);
+                  else
+                    khat <= khat_estimate(product, trim_shift);
+                end
+              end
+              default: begin
+                // CLOSED GAP: the loop recentres while the gains are computed
+                if (step >= 8'(TRIM_GAP) && gains_ready && !gains_start) begin
+                  step <= '0;
+                  if (trim_passes == 3'd3 || trim_attempts == 3'(TRIM_ATTEMPTS)) begin
+                    state         <= TRACK;
+                    need_trim     <= 1'b0;
+                    detect_enable <= 1'b1;
+                  end else begin
+                    part <= 3'd0;
+                  end
+                end
+              end
+            endcase
+          end
+
+          TRACK: begin
+            run           <= 1'b1;
+            detect_enable <= 1'b1;
+            if (mode != MODE_DIRECT) begin
+              if (lost) begin
+                begin_search(1'b1);
+              end else if (integrator_code[11:7] <= 5'd2 && band != 6'd0) begin
+                // BAND HOP: one band down, the code up by 16 units
+                state         <= HOP;
+                step          <= '0;
+                run           <= 1'b0;
+                detect_enable <= 1'b0;
+                band          <= band - 6'd1;
+                load          <= 1'b1;
+                load_code     <= integrator_code + 12'd2048;
+              end else if (integrator_code[11:7] >= 5'd29 && band != 6'd63) begin
+                state         <= HOP;
+                step          <= '0;
+                run           <= 1'b0;
+                detect_enable <= 1'b0;
+                band          <= band + 6'd1;
+                load          <= 1'b1;
+                load_code     <= integrator_code - 12'd2048;
+              end
+            end
+          end
+
+          HOP: begin
+            // Four open cycles read the drift that the band step's error leaves
+            step <= step + 8'd1;
+            case (step)
+              8'd4: begin
+                first_error <= error;
+                if (saturated) begin
+                  state         <= ACQUIRE;
+                  step          <= '0;
+                  run           <= 1'b1;
+                  detect_enable <= 1'b1;
+                end
+              end
+              8'd5: error_one <= error;
+              8'd6: error_two <= error;
+              8'd8: begin
+                state         <= ACQUIRE;
+                step          <= '0;
+                run           <= 1'b1;
+                detect_enable <= 1'b1;
+                if (saturated)
+                  start_drift(error_two, 2'd1);
+                else
+                  start_drift(error, 2'd2);
+              end
+              default: ;
+            endcase
+          end
+
+          HOLD: begin
+            if (!ref_lost) begin
+              // Back to the check on the integrator's code and the K_hat in
+              // use; a slide offset or trim step is not carried.
+              state       <= SETTLE;
+              step        <= '0;
+              part        <= '0;
+              gains_start <= 1'b1;
+              load        <= 1'b1;
+              load_code   <= integrator_code;
+            end
+          end
+
+          default: begin
+            // FAIL: parked with the loop open
+            state         <= FAIL;
+            run           <= 1'b0;
+            slide         <= 1'b0;
+            offset        <= '0;
+            detect_enable <= 1'b0;
+          end
+        endcase
+      end
     end
   end
 
-  // DCO on and counter idle from reset
-  assign dco_en  = 1'b1;
-  assign bias_pd = 1'b0;
-  assign cnt_en  = 1'b0;
-  assign cnt_clr = 1'b1;
+  // Drift over 1, 2 or 4 cycles from the first reading of the measure to
+  // this one; a later fb wants a higher code.
+  task automatic start_drift(input logic signed [4:0] last, input logic [1:0] halvings);
+    logic signed [5:0] drift;
+    drift = 6'(last) - 6'(first_error);
+    multiplicand   <= 24'(kg);
+    multiplier     <= 8'(drift < 0 ? -drift : drift);
+    multiply_start <= 1'b1;
+    drift_pending  <= drift != '0;
+    drift_halvings <= halvings;
+    drift_negative <= drift < 0;
+  endtask
+
+  function automatic logic [15:0] khat_estimate(input logic [31:0] value, input logic [2:0] shift);
+    logic [31:0] scaled;
+    scaled = (value << shift) >> 7;
+    return (scaled[31:16] != '0) ? 16'hffff : scaled[15:0];
+  endfunction
 
 endmodule

@@ -1,15 +1,17 @@
-// First-order sigma-delta from a fine code with fractional bits to a whole code.
+// First-order sigma-delta from a fine code with seven fractional bits to eighths of a unit.
 module sigma_delta (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [13:0] code_base,      // u6.8
   input  logic [13:0] step,           // u6.8, magnitude
   input  logic        step_negative,
-  output logic [4:0]  whole,          // taken at the next edge
-  output logic [8:0]  code            // u5.4, last code taken
+  output logic [7:0]  dithered_code,  // u5.3, taken at the next edge
+  output logic [11:0] code            // u5.7, last code taken
 );
 
-  logic [3:0]  residue;
+  localparam logic [11:0] CODE_MAX = {5'd31, 7'b1110000};  // 31.875
+
+  logic [3:0]  residue;               // below an eighth, in 1/128
   logic [15:0] step_term;
   logic [15:0] dither_term;
   logic [15:0] sum;                   // s7.8
@@ -18,18 +20,18 @@ module sigma_delta (
   logic [15:0] dithered;              // s7.8
   logic        below;
   logic        above;
-  logic [8:0]  code_next;
+  logic [11:0] code_next;
   logic [3:0]  residue_next;
-  logic [4:0]  dithered_whole;
-  logic [3:0]  dithered_residue;
-  logic [8:0]  sum_code;
+  logic [7:0]  dithered_inside;
+  logic [3:0]  residue_inside;
+  logic [11:0] sum_code;
 
   // The code sum and the dithered sum are formed side by side so that the
-  // clamp does not sit between two carry chains. The code keeps four
-  // fractional bits and so does the residue. A negative step enters
-  // inverted, and its carry rides in the free low bit of the residue term.
+  // clamp does not sit between two carry chains. The code keeps seven
+  // fractional bits, the output three and the residue the four between. A
+  // negative step enters inverted with its carry in both adders.
   assign step_term   = step_negative ? ~{2'b00, step} : {2'b00, step};
-  assign dither_term = {8'd0, residue, 3'd0, step_negative};
+  assign dither_term = {11'd0, residue, 1'b0};
 
   prefix_adder #(.WIDTH(16)) code_adder (
     .a         ({2'b00, code_base}),
@@ -46,32 +48,32 @@ module sigma_delta (
   prefix_adder #(.WIDTH(16)) dither_adder (
     .a         (partial_sum),
     .b         (partial_carry),
-    .carry_in  (1'b0),
+    .carry_in  (step_negative),
     .sum       (dithered),
     .carry_out ()
   );
 
-  assign dithered_whole   = dithered[12:8];
-  assign dithered_residue = dithered[7:4];
-  assign sum_code         = sum[12:4];
+  assign dithered_inside = dithered[12:5];
+  assign residue_inside  = dithered[4:1];
+  assign sum_code        = sum[12:1];
 
-  // CLAMP TO 0 TO 31.0
+  // CLAMP TO 0 TO 31.875
   assign below = sum[15];
-  assign above = !sum[15] && (sum[14:13] != '0 || (sum[12:8] == 5'd31 && sum[7:0] != '0));
+  assign above = !sum[15] && (sum[14:13] != '0 || sum_code > CODE_MAX);
 
   always_comb begin
     if (below) begin
-      whole        = 5'd0;
-      code_next    = 9'd0;
-      residue_next = residue;
+      dithered_code = '0;
+      code_next     = '0;
+      residue_next  = residue;
     end else if (above) begin
-      whole        = 5'd31;
-      code_next    = 9'd496;
-      residue_next = residue;
+      dithered_code = CODE_MAX[11:4];
+      code_next     = CODE_MAX;
+      residue_next  = residue;
     end else begin
-      whole        = dithered_whole;
-      code_next    = sum_code;
-      residue_next = dithered_residue;
+      dithered_code = dithered_inside;
+      code_next     = sum_code;
+      residue_next  = residue_inside;
     end
   end
 

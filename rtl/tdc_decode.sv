@@ -25,10 +25,10 @@ module tdc_decode (
     ones = {1'b0, octets[0]} + {1'b0, octets[1]};
   end
 
-  // A low first tap under a high later tap means the falling reference edge
-  // has entered the line, so fb is over half a period late. It reads as late
-  // saturation whatever the ones count.
-  assign falling_edge = !q[0] && (q[15:1] != '0);
+  // The falling reference edge inside the line leaves the first tap low and
+  // the last one high, so fb is over half a period late. Any other word with
+  // leading zeros is a bubble and reads by its ones count.
+  assign falling_edge = !q[0] && q[15];
 
   assign sat_late  = falling_edge || (ones == 5'd16);
   assign sat_early = !falling_edge && (ones == 5'd0);
