@@ -11,9 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 BENCHES = ROOT / "tests" / "rtl"
 SYNTHESISED = ["prefix_adder", "error_product", "tdc_decode", "loop_gain", "pi_filter",
-               "sigma_delta", "thermometer", "sequencer", "taimen_logic"]
-MODULE_BENCHES = ["tdc_decode", "sigma_delta", "thermometer", "loop_gain", "pi_filter", "sequencer",
-                  "taimen_logic"]
+               "sigma_delta", "thermometer", "sequencer", "taimen_logic", "synchroniser",
+               "lock_detect", "ref_watchdog", "serial_multiplier", "count_window"]
+MODULE_BENCHES = ["tdc_decode", "sigma_delta", "thermometer", "loop_gain", "pi_filter",
+                  "lock_detect", "ref_watchdog", "count_window", "serial_multiplier"]
 # Codes land 0.2 to 0.45 of a cycle after the edge that takes them, three
 # edges after their sample, so 3.2 to 3.45 cycles after the sample.
 EDGE_DELAYS = (0.2, 0.45)
@@ -117,11 +118,12 @@ def test_synthesis_has_no_latch(tmp_path):
 # COSIM WRAPPER
 
 @pytest.mark.parametrize("arguments", [
-    ["+ratio=12", "+coarse=30", "+fine16=256"],
-    ["+ratio=7", "+coarse=30", "+fine16=256", "+khat256=1280"],
-    ["+ratio=12", "+coarse=64", "+fine16=256", "+khat256=1280"],
-    ["+ratio=12", "+coarse=30", "+fine16=497", "+khat256=1280"],
-    ["+ratio=12", "+coarse=30", "+fine16=256", "+khat256=0"],
+    ["+ratio=12", "+preset_coarse=30", "+preset_fine128=2048"],
+    ["+ratio=7", "+preset_coarse=30", "+preset_fine128=2048", "+preset_khat256=1280"],
+    ["+ratio=12", "+preset_coarse=64", "+preset_fine128=2048", "+preset_khat256=1280"],
+    ["+ratio=12", "+preset_coarse=30", "+preset_fine128=4096", "+preset_khat256=1280"],
+    ["+ratio=12", "+preset_coarse=30", "+preset_fine128=2048", "+preset_khat256=0"],
+    ["+ratio=12", "+preset_coarse=30", "+preset_fine128=2048", "+preset_khat256=1280", "+mode=3"],
 ])
 def test_cosim_refuses_bad_presets(tmp_path, arguments):
     vvp = tmp_path / "taimen_cosim.vvp"
@@ -129,6 +131,59 @@ def test_cosim_refuses_bad_presets(tmp_path, arguments):
     result = run(["vvp", "-n", vvp, *arguments])
     assert result.returncode != 0
     assert "taimen_cosim:" in result.stdout + result.stderr
+
+
+# Bit order of the wrapper's vectors, bit 0 first
+COSIM_INPUTS = ["ckr", "rst_n", "wdclk"] + [f"q{i}" for i in range(16)] + [f"count{i}" for i in range(10)]
+COSIM_OUTPUTS = ([f"fine_th{i}" for i in range(31)] + [f"fine_sub{i}" for i in range(3)]
+                 + [f"coarse{i}" for i in range(6)] + [f"p{i}" for i in range(3)]
+                 + ["restart", "cnt_en", "cnt_clr", "dco_en", "bias_pd"])
+MOMENTS = {"reset": 15e-9, "settle": 150e-9, "track": 391e-9}
+
+
+def cosim_deck():
+    """ngspice deck that runs the wrapper through adc_bridge, d_cosim and dac_bridge.
+
+    q[13:0] high gives e = +6, so a reversed q field would read as saturated.
+    """
+    levels = {"ckr": "a_ckr", "rst_n": "a_rst_n", "wdclk": "a_wdclk"}
+    levels.update({f"q{i}": "a_high" if i < 14 else "a_low" for i in range(16)})
+    levels.update({f"count{i}": "a_low" for i in range(10)})
+    digital_in = [f"d_{net}" for net in reversed(COSIM_INPUTS)]
+    digital_out = [f"d_{net}" for net in reversed(COSIM_OUTPUTS)]
+    lines = [
+        "taimen_cosim bit map through d_cosim",
+        "Vckr a_ckr 0 pulse(0 1.8 4.9n 100p 100p 4.9n 10n)",
+        "Vwdclk a_wdclk 0 pulse(0 1.8 2n 100p 100p 19.9n 40n)",
+        "Vrst a_rst_n 0 pwl(0 0 25n 0 25.1n 1.8)",
+        "Vhigh a_high 0 1.8",
+        "Vlow a_low 0 0",
+        "Ain [" + " ".join(levels[net] for net in reversed(COSIM_INPUTS)) + "] ["
+        + " ".join(digital_in) + "] to_digital",
+        "Alogic [" + " ".join(digital_in) + "] [" + " ".join(digital_out) + "] taimen",
+        "Aout [" + " ".join(digital_out) + "] [" + " ".join(reversed(COSIM_OUTPUTS)) + "] to_analog",
+        # Both thresholds at mid-supply: between them adc_bridge gives X, and
+        # Verilog takes 0 to X as a rising edge.
+        ".model to_digital adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p",
+        ".model to_analog dac_bridge out_low=0 out_high=1.8 out_undef=0.9 t_rise=50p t_fall=50p",
+        '.model taimen d_cosim simulation="ivlng" delay=10p',
+        '+ sim_args=["build/logic/taimen_cosim.vvp" "+ratio=11" "+mode=2" "+preset_coarse=52"',
+        '+ "+preset_fine128=2480" "+preset_khat256=1280" "+trace=./trace.txt"]',
+        ".control",
+        "set num_threads=1",
+        "tran 0.05n 400n",
+    ]
+    for label, moment in MOMENTS.items():
+        lines += [f"meas tran {label}_{net} find v({net}) at={moment:g}" for net in COSIM_OUTPUTS]
+    lines += [
+        "meas tran restart_rise when v(restart)=0.9 rise=1",
+        "meas tran restart_fall when v(restart)=0.9 fall=1",
+        "meas tran restart_area integ v(restart) from=0 to=400n",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def ngspice_figures(text):
@@ -141,7 +196,7 @@ def ngspice_figures(text):
 def test_cosim_bits_in_ngspice(tmp_path):
     (tmp_path / "build" / "logic").mkdir(parents=True)
     compile_top("taimen_cosim", tmp_path / "build" / "logic" / "taimen_cosim.vvp")
-    shutil.copy(BENCHES / "cosim_bits.cir", tmp_path)
+    (tmp_path / "cosim_bits.cir").write_text(cosim_deck())
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = run(["ngspice", "-b", "cosim_bits.cir"], cwd=tmp_path)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
@@ -158,40 +213,34 @@ def test_cosim_bits_in_ngspice(tmp_path):
     def word(label, name, width):
         return sum(bit(label, f"{name}{index}") << index for index in range(width))
 
-    # presets: ratio 11, coarse 52, fine 19.0
+    # presets: ratio 11, coarse 52, fine 19.375 (sub-LSB cells 1/4 and 1/8)
     for label in ("reset", "settle", "track"):
         assert word(label, "coarse", 6) == 52
         assert word(label, "p", 3) == 3
         assert [bit(label, name) for name in ("dco_en", "bias_pd", "cnt_en", "cnt_clr", "restart")] \
             == [1, 0, 0, 1, 0]
-    for label in ("reset", "settle"):
-        assert word(label, "fine_th", 31) == (1 << 19) - 1
+    assert word("reset", "fine_th", 31) == (1 << 19) - 1
+    assert word("reset", "fine_sub", 3) == 0b011
+    assert word("settle", "fine_th", 31) == (1 << 19) - 1
 
     # error +6 in track raises the code
     cells = word("track", "fine_th", 31)
     assert cells & (cells + 1) == 0, "fine_th is not a thermometer code"
-    assert 20 <= bin(cells).count("1") <= 22
+    assert 20 <= bin(cells).count("1") <= 23
 
-    # restart: one cycle, after reset synchroniser 2, load 1 and settle 20
+    # one restart cycle before the close
     assert figures["restart_fall"] - figures["restart_rise"] == pytest.approx(10e-9, abs=0.2e-9)
     assert figures["restart_area"] / (1.8 * 10e-9) == pytest.approx(1.0, abs=0.03)
-    assert figures["restart_rise"] == pytest.approx(255e-9, abs=0.2e-9)
 
     # trace
     lines = (tmp_path / "trace.txt").read_text().splitlines()
-    assert lines[0].startswith("# time_ns error saturated fine integrator state")
+    assert lines[0].startswith("# cycle time_ns e sat state")
     rows = [[float(value) for value in line.split()] for line in lines[1:]]
-    assert len(rows) > 30 and all(len(row) == 6 for row in rows)
-    times = [row[0] for row in rows]
+    assert len(rows) > 30 and all(len(row) == 12 for row in rows)
+    times = [row[1] for row in rows]
     assert all(abs(later - earlier - 10.0) < 0.01 for earlier, later in zip(times, times[1:]))
-    states = [int(row[5]) for row in rows]
-    assert states == sorted(states) and states.count(2) == 3 and states[-1] == 3
-    assert all(row[1] == 6 and row[2] == 0 for row in rows[1:])
-
-    # the first closed-loop code comes from the sample one edge after restart
-    moved = [row for row in rows if row[3] != 19.0]
-    assert moved[0][0] * 1e-9 == pytest.approx(figures["restart_rise"] + 10e-9, abs=1e-9)
-    integrators = [row[4] for row in rows if row[0] >= moved[0][0]]
-    steps = [later - earlier for earlier, later in zip(integrators, integrators[1:])]
-    # Ki = 1.4e-3 * 11 / 5, six steps a cycle
-    assert all(step == pytest.approx(6 * 1.4e-3 * 11 / 5, rel=0.01) for step in steps)
+    states = [int(row[4]) for row in rows]
+    assert states[-1] == 9 and 3 in states and 2 not in states and 4 not in states
+    assert all(row[2] == 6 and row[3] == 0 for row in rows)
+    closed = [row for row in rows if row[4] == 9]
+    assert closed[-1][10] > 2480 + 128

@@ -4,17 +4,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-MODEL = sorted((ROOT / "model").glob("*.sv"))
-RTL = [path for path in sorted((ROOT / "rtl").glob("*.sv")) if path.name != "taimen_cosim.sv"]
-BENCHES = ROOT / "tests" / "rtl"
+from taimen import logic_bench as bench
 
-# tt presets of the transistor loop: band 17, fine 18.28, 1.706 MHz a code, 26.7 ps steps
-BAND = 17
-FINE = 18.2808
-KDCO = 1.7057e6
-STEP_PS = 26.663
-MIDDLE_PS = 282.552
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "tests" / "rtl"
+BLOCKS = ["dco", "tdc", "divider", "retimer", "counter", "watchdog_divider"]
 
 
 def run(command, cwd):
@@ -22,72 +16,154 @@ def run(command, cwd):
                           text=True, timeout=600)
 
 
-def write_table(path, codes, band=BAND):
-    lines = [f"band {band}"] + [f"{code} {1.2e9 + (code - FINE) * KDCO:.3f}" for code in codes]
-    path.write_text("\n".join(lines) + "\n")
-
-
 @pytest.fixture(scope="module")
-def loop_model(tmp_path_factory):
+def model(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model")
-    output = folder / "loop_model.vvp"
-    result = run(["iverilog", "-g2012", "-o", output, "-s", "loop_model", *MODEL, *RTL], folder)
-    assert result.returncode == 0, result.stderr
-    return output
-
-
-def settle(model, folder, table_codes, end_cycle=60, band=BAND):
-    write_table(folder / "table.txt", table_codes, band)
-    khat = KDCO * 1e-16 / (STEP_PS * 1e-12)
-    return run(["vvp", "-n", model, "+ratio=12", f"+coarse={BAND}",
-                f"+fine16={round(FINE * 16)}", f"+khat256={round(khat * 256)}",
-                "+dco_table=table.txt", f"+tdc_step_ps={STEP_PS}", f"+tdc_mid_ps={MIDDLE_PS}",
-                "+reset_release=0", "+shift_cycle=27", "+close_cycle=30",
-                f"+step_cycle={end_cycle}", f"+end_cycle={end_cycle}", "+phase_step_ps=100",
-                "+frequency_step=1e-3", "+record=record.txt"], folder)
+    return bench.build_model(folder, ROOT)
 
 
 def test_model_blocks(tmp_path):
     output = tmp_path / "tb.vvp"
+    sources = [ROOT / "model" / f"{block}_model.sv" for block in BLOCKS]
     result = run(["iverilog", "-g2012", "-I", BENCHES, "-o", output, "-s", "tb_model_blocks",
-                  BENCHES / "tb_model_blocks.sv", *MODEL], tmp_path)
+                  BENCHES / "tb_model_blocks.sv", *sources], tmp_path)
     assert result.returncode == 0, result.stderr
-    # this table is 2 MHz a code from 1.2 GHz at code 18
-    (tmp_path / "table.txt").write_text(
-        "band 17\n" + "".join(f"{code} {1.2e9 + 2e6 * (code - 18):.1f}\n" for code in range(14, 22)))
-    result = run(["vvp", "-n", output, "+dco_table=table.txt", "+tdc_step_ps=25",
-                  "+tdc_mid_ps=250"], tmp_path)
+    # 1 GHz + 1 MHz a unit, thresholds 25 ps apart about 250 ps
+    (tmp_path / "dco.txt").write_text(
+        "# test table\ntemp_c 27\n" + "".join(f"{x} {1e9 + 1e6 * x:.1f}\n" for x in range(1040)))
+    (tmp_path / "tdc.txt").write_text("".join(f"{250 + (i - 7.5) * 25:.3f}\n" for i in range(16)))
+    arguments = ["+dco_table=dco.txt", "+temp_c=27", "+divider_max_ghz=5", "+counter_max_ghz=5",
+                 "+tdc_thresholds=tdc.txt", "+divider_k=3", "+divider_delay_ps=160",
+                 "+retimer_delay_ps=100"]
+    result = run(["vvp", "-n", output, "+dac_tau_ps=1000", *arguments], tmp_path)
     assert "PASS model_blocks" in result.stdout, result.stdout + result.stderr
+    # without the DAC's lag the bench must see the step at once, and fail
+    result = run(["vvp", "-n", output, "+dac_tau_ps=0", *arguments], tmp_path)
+    assert "no lag" in result.stdout
 
 
-def test_phase_step_settles_within_one_step(loop_model, tmp_path):
-    result = settle(loop_model, tmp_path, range(16, 22))
-    assert result.returncode == 0, result.stdout + result.stderr
-    record = np.loadtxt(tmp_path / "record.txt", ndmin=2)
-    assert list(record[:, 0].astype(int)) == list(range(30, 91))
-    assert np.all(record[:, 4] == 3)
-    errors = record[:, 1].astype(int) - 8
-    # 100 ps late is 3.75 steps; fb's drift from the shift to the close is
-    # taken from one dithered period, which leaves some ps either way
-    assert 3 <= errors[0] <= 4
-    assert np.max(np.abs(errors[30:60])) <= 1
-    assert record[30, 3] > FINE - 0.5
+def scenario_result(model, folder, **settings):
+    name = settings.pop("name", "run")
+    table = settings.pop("table", bench.corner("tt"))
+    ratio = settings.pop("ratio", 12)
+    stop_ns = settings.pop("stop_ns", 3000)
+    scenario = bench.Scenario(name, table, ratio, stop_ns, **settings)
+    return bench.run_scenario(model, folder, scenario)
 
 
-def test_code_outside_table_stops_the_run(loop_model, tmp_path):
-    result = settle(loop_model, tmp_path, range(19, 22))
-    assert result.returncode != 0 or "FATAL" in result.stdout + result.stderr
-    assert "outside the fitted" in result.stdout + result.stderr
+def state_sequence(result):
+    states = [int(state) for state in result.trace["state"]]
+    return [state for index, state in enumerate(states) if index == 0 or states[index - 1] != state]
 
 
-def test_wrong_band_stops_the_run(loop_model, tmp_path):
-    result = settle(loop_model, tmp_path, range(16, 22), band=BAND + 1)
-    assert "the table holds band" in result.stdout + result.stderr
+# SEQUENCER PATHS THROUGH THE MODEL
+
+def test_preset_start(model, tmp_path):
+    result = scenario_result(model, tmp_path, start_phase16=5)
+    assert state_sequence(result) == [0, 1, 2, 3, 4, 5, 9]
+    assert result.last("check_failed") == 0 and result.last("locked") == 1
+    lock = result.lock_us()
+    assert lock is not None and lock < 2.0
+    # the trace's fb edge trails the reference by the TDC's middle in lock
+    tail = slice(-100, None)
+    phase = (result.trace["fb_ns"][tail] - result.trace["ref_ns"][tail]) * 1e3
+    assert np.mean(phase) == pytest.approx(280.0, abs=15.0)
+    assert np.all(np.abs(result.trace["e"][tail]) <= 1)
 
 
-def test_missing_table_stops_the_run(loop_model, tmp_path):
-    (tmp_path / "table.txt").unlink(missing_ok=True)
-    khat = KDCO * 1e-16 / (STEP_PS * 1e-12)
-    result = run(["vvp", "-n", loop_model, "+ratio=12", f"+coarse={BAND}", "+fine16=292",
-                  f"+khat256={round(khat * 256)}", "+dco_table=table.txt"], tmp_path)
-    assert "cannot open" in result.stdout + result.stderr
+def test_direct_mode_skips_check_and_slide(model, tmp_path):
+    result = scenario_result(model, tmp_path, mode=2)
+    assert state_sequence(result) == [0, 1, 3, 9]
+    # closes as soon as the gains are ready: reset synchroniser, load, 20 cycles
+    closed = np.nonzero(result.trace["state"] == 9)[0][0]
+    assert closed <= 25
+
+
+def test_cold_start_searches_and_trims(model, tmp_path):
+    result = scenario_result(model, tmp_path, valid=0, stop_ns=12000)
+    assert state_sequence(result) == [0, 6, 7, 3, 4, 5, 8, 9]
+    target = result.scenario.preset
+    assert result.last("coarse") in (target["coarse"], target["coarse"] + 1)
+    assert result.last("khat256") / 256 == pytest.approx(target["khat"], rel=0.10)
+
+
+def test_reference_loss_holds_and_checks_again(model, tmp_path):
+    result = scenario_result(model, tmp_path, stop_ns=6000, ref_stop_ns=2500, ref_stop_len_ns=1500)
+    sequence = state_sequence(result)
+    assert sequence[:7] == [0, 1, 2, 3, 4, 5, 9]
+    assert sequence[7:] == [11, 1, 2, 3, 4, 5, 9]
+    assert bench.first_event(result.events, "ref_lost", 1, 2500) < 3500
+    assert result.last("locked") == 1
+
+
+def test_noise_lengthens_periods(model, tmp_path):
+    quiet = scenario_result(model, tmp_path / "quiet", mode=2, stop_ns=4000)
+    # 1 ps on every period asks for 0.12% more frequency, about 0.84 codes at tt
+    (tmp_path / "noise.txt").write_text("1000\n" * 6000)
+    noisy = scenario_result(model, tmp_path / "noisy", mode=2, stop_ns=4000,
+                            dco_noise=tmp_path / "noise.txt")
+    shift = (np.mean(noisy.trace["fine128"][-100:]) - np.mean(quiet.trace["fine128"][-100:])) / 128
+    assert 0.6 < shift < 1.1
+
+
+# ASSERTIONS OF THE MODEL
+
+def model_failure(model, folder, **changes):
+    try:
+        scenario_result(model, folder, **changes)
+    except bench.BenchError:
+        return (Path(folder) / "run" / "run.log").read_text()
+    return None
+
+
+def test_temperature_outside_the_fit_stops(model, tmp_path):
+    log = model_failure(model, tmp_path, temp_c=125.0)
+    assert log is not None and "measured at 27.0 C" in log
+
+
+def test_frequency_above_the_counter_limit_stops(model, tmp_path):
+    log = model_failure(model, tmp_path, valid=0, counter_max_ghz=1.5)
+    assert log is not None and "above the counter" in log
+
+
+def test_noise_file_that_runs_out_stops(model, tmp_path):
+    (tmp_path / "noise.txt").write_text("0\n" * 100)
+    log = model_failure(model, tmp_path, dco_noise=tmp_path / "noise.txt")
+    assert log is not None and "ran out" in log
+
+
+def test_missing_stop_time_stops(model, tmp_path):
+    log = model_failure(model, tmp_path, stop_ns=-1)
+    assert log is not None and "+stop_ns" in log
+
+
+@pytest.mark.parametrize("text, message", [
+    ("temp_c 27\n" + "".join(f"{x} {1e9 + 1e6 * x:.1f}\n" for x in range(1039)), "holds 1039 rows"),
+    ("".join(f"{x} {1e9 + 1e6 * x:.1f}\n" for x in range(1040)), "temp_c"),
+    ("temp_c 27\n" + "".join(f"{x} {1e9 - 1e6 * x:.1f}\n" for x in range(1040)), "does not rise"),
+    ("temp_c 27\n0 1e9\n2 1.1e9\n", "row 2 where row 1"),
+])
+def test_bad_table_stops(model, tmp_path, text, message):
+    (tmp_path / "dco.txt").write_text(text)
+    (tmp_path / "tdc.txt").write_text("".join(f"{250 + (i - 7.5) * 25:.3f}\n" for i in range(16)))
+    arguments = ["+dco_table=dco.txt", "+temp_c=27", "+dac_tau_ps=0", "+divider_max_ghz=5",
+                 "+counter_max_ghz=5", "+tdc_thresholds=tdc.txt", "+divider_k=3",
+                 "+divider_delay_ps=160", "+retimer_delay_ps=100", "+ratio=12", "+mode=0",
+                 "+preset_valid=1", "+preset_coarse=20", "+preset_fine128=2048",
+                 "+preset_khat256=1640", "+stop_ns=100", "+trace=trace.txt"]
+    result = run(["vvp", "-n", model, *arguments], tmp_path)
+    assert message in result.stdout + result.stderr
+
+
+def test_thresholds_must_be_sixteen_rising(model, tmp_path):
+    scenario = bench.Scenario("run", bench.corner("tt"), 12, 200)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    bench.write_table(folder / "dco.txt", scenario.table)
+    (folder / "tdc.txt").write_text("".join(f"{250 - i:.1f}\n" for i in range(16)))
+    result = run(["vvp", "-n", model, "+dco_table=dco.txt", "+temp_c=27", "+dac_tau_ps=0",
+                  "+divider_max_ghz=5", "+counter_max_ghz=5", "+tdc_thresholds=tdc.txt",
+                  "+divider_k=3", "+divider_delay_ps=160", "+retimer_delay_ps=100", "+ratio=12",
+                  "+mode=0", "+preset_valid=1", "+preset_coarse=20", "+preset_fine128=2048",
+                  "+preset_khat256=1640", "+stop_ns=100", "+trace=trace.txt"], folder)
+    assert "must rise" in result.stdout + result.stderr

@@ -11,10 +11,13 @@ module tb_loop_gain;
   logic [17:0] kp;
   logic [17:0] ki;
   logic [20:0] kpi;
+  logic [17:0] kg;
   logic        ready;
+  logic        soon;
+  int          soon_cycles;
 
   loop_gain dut (.clk(clk), .rst_n(rst_n), .start(start), .ratio(ratio), .khat(khat),
-                 .kp(kp), .ki(ki), .kpi(kpi), .ready(ready));
+                 .kp(kp), .ki(ki), .kpi(kpi), .kg(kg), .ready(ready), .soon(soon));
 
   always #5 clk = !clk;
 
@@ -28,7 +31,10 @@ module tb_loop_gain;
     ratio = 4'd15;
     khat  = 16'd1;
     cycles = 1;
+    soon_cycles = 0;
     while (!ready && cycles < 100) begin
+      if (soon && soon_cycles == 0)
+        soon_cycles = cycles;
       @(negedge clk);
       cycles++;
     end
@@ -43,6 +49,13 @@ module tb_loop_gain;
 
   function automatic longint expected_ki(int n, int k);
     longint dividend = longint'(1468) * n * 64;
+    if ((dividend >> 18) >= k)
+      return (1 << 18) - 1;
+    return dividend / k;
+  endfunction
+
+  function automatic longint expected_kg(int n, int k);
+    longint dividend = longint'(n) << 21;
     if ((dividend >> 18) >= k)
       return (1 << 18) - 1;
     return dividend / k;
@@ -72,12 +85,16 @@ module tb_loop_gain;
                $sformatf("N %0d khat %0d: ki %0d, expected %0d", ratios[i], khats[j], ki,
                          expected_ki(ratios[i], khats[j])))
         `CHECK(kpi == 4 * kp + ki, $sformatf("kpi %0d is not 4 kp + ki", kpi))
+        `CHECK(kg == expected_kg(ratios[i], khats[j]),
+               $sformatf("N %0d khat %0d: kg %0d, expected %0d", ratios[i], khats[j], kg,
+                         expected_kg(ratios[i], khats[j])))
       end
     end
 
     // LATENCY
     compute(12, 1280, cycles);
     `CHECK(cycles == 20, $sformatf("ready after %0d cycles, expected 20", cycles))
+    `CHECK(soon_cycles == 17, $sformatf("soon after %0d cycles, expected 17", soon_cycles))
 
     // GAINS AGAINST THE REAL FORMULA
     kp_real = kp / 65536.0;
@@ -86,6 +103,8 @@ module tb_loop_gain;
            $sformatf("Kp %f at N 12 and K_hat 5", kp_real))
     `CHECK(ki_real > 0.997 * 1.4e-3 * 12 / 5.0 && ki_real < 1.003 * 1.4e-3 * 12 / 5.0,
            $sformatf("Ki %f at N 12 and K_hat 5", ki_real))
+    `CHECK(kg / 8192.0 > 0.999 * 12 / 5.0 && kg / 8192.0 < 1.001 * 12 / 5.0,
+           $sformatf("Kg %f at N 12 and K_hat 5", kg / 8192.0))
 
     // RESTART WHILE BUSY
     ratio = 4'd8;
@@ -100,7 +119,7 @@ module tb_loop_gain;
 
     // ZERO K_HAT SATURATES
     compute(8, 0, cycles);
-    `CHECK(kp == 18'h3ffff && ki == 18'h3ffff, "zero K_hat does not saturate")
+    `CHECK(kp == 18'h3ffff && ki == 18'h3ffff && kg == 18'h3ffff, "zero K_hat does not saturate")
 
     `FINISH("loop_gain")
   end

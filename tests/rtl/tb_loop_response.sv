@@ -5,32 +5,40 @@ module tb_loop_response;
   localparam int AMPLITUDE = 7;  // impulse in TDC steps, the largest unsaturated
   localparam int LENGTH    = 48;
 
-  logic              clk = 1'b0;
-  logic              rst_n = 1'b1;
-  logic [15:0]       tdc_q = 16'h00ff;
-  logic [3:0]        ratio;
-  logic [15:0]       preset_khat;
-  logic [30:0]       fine_th;
-  logic [5:0]        coarse;
-  logic [2:0]        p;
-  logic              restart;
-  logic              cnt_en;
-  logic              cnt_clr;
-  logic              dco_en;
-  logic              bias_pd;
-  logic signed [4:0] error;
-  logic              saturated;
-  logic [8:0]        fine_code;
-  logic [22:0]       integrator;
-  logic [3:0]        state;
+  logic        clk = 1'b0;
+  logic        wdclk = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [15:0] tdc_q = 16'h00ff;
+  logic [3:0]  ratio;
+  logic [15:0] preset_khat;
+  logic [30:0] fine_th;
+  logic [5:0]  coarse;
+  logic [2:0]  fine_sub;
+  logic [2:0]  p;
+  logic        restart;
+  logic        cnt_en;
+  logic        cnt_clr;
+  logic        dco_en;
+  logic        bias_pd;
+  logic        locked;
+  logic        ref_lost;
+  logic        cal_fail;
+  logic        check_failed;
+  logic [3:0]  state;
+  logic [11:0] fine_code;
+  logic [15:0] khat;
+  logic [10:0] last_count;
 
-  taimen_logic dut (.clk(clk), .rst_n(rst_n), .hold(1'b0), .tdc_q(tdc_q), .count(10'd0),
-                    .ratio(ratio), .preset_coarse(6'd32), .preset_fine(9'd256),
-                    .preset_khat(preset_khat), .fine_th(fine_th), .coarse(coarse), .p(p),
-                    .restart(restart), .cnt_en(cnt_en), .cnt_clr(cnt_clr), .dco_en(dco_en),
-                    .bias_pd(bias_pd), .error(error), .saturated(saturated), .fine_code(fine_code),
-                    .integrator(integrator), .state(state));
+  // Direct mode closes the loop on the preset with no check or slide
+  taimen_logic dut (.ckr(clk), .rst_n(rst_n), .wdclk(wdclk), .tdc_q(tdc_q), .count(10'd0),
+                    .ratio(ratio), .mode(2'd2), .preset_valid(1'b1), .preset_coarse(6'd32),
+                    .preset_fine(12'd2048), .preset_khat(preset_khat), .bias_pd(bias_pd),
+                    .dco_en(dco_en), .coarse(coarse), .fine_th(fine_th), .fine_sub(fine_sub), .p(p),
+                    .restart(restart), .cnt_en(cnt_en), .cnt_clr(cnt_clr), .locked(locked),
+                    .ref_lost(ref_lost), .cal_fail(cal_fail), .check_failed(check_failed),
+                    .state(state), .fine_code(fine_code), .khat(khat), .last_count(last_count));
 
+  always #20 wdclk = !wdclk;
   always #5 clk = !clk;
 
   int    ratio_arg;
@@ -54,11 +62,11 @@ module tb_loop_response;
     repeat (2) @(negedge clk);
     rst_n = 1'b1;
     cycles = 0;
-    while (state != 4'd3 && cycles < 100) begin
+    while (state != 4'd9 && cycles < 100) begin
       @(negedge clk);
       cycles++;
     end
-    if (state != 4'd3)
+    if (state != 4'd9)
       $fatal(1, "tb_loop_response: loop never closed");
     repeat (2) @(negedge clk);
 
@@ -72,7 +80,7 @@ module tb_loop_response;
     for (int sample = 0; sample <= LENGTH; sample++) begin
       code_exact = longint'(dut.filter.integrator)
                    + (dut.filter.step_negative ? -1 : 1) * (longint'(dut.filter.step) << 10);
-      if (saturated || code_exact < 0 || code_exact > (31 <<< 18))
+      if (dut.sat_early || dut.sat_late || code_exact < 0 || code_exact > (31 <<< 18))
         $fatal(1, "tb_loop_response: code clamped or TDC saturated at sample %0d", sample);
       $fdisplay(file, "%0d", code_exact);
       tdc_q = (sample == 0) ? 16'((17'd1 << (8 + AMPLITUDE)) - 17'd1) : 16'h00ff;
