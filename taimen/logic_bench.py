@@ -129,7 +129,7 @@ def run_scenario(model, folder, scenario):
         "divider_delay_ps": scenario.table.divider_delay_ps, "retimer_delay_ps": 100,
         "divider_max_ghz": 12, "counter_max_ghz": 12,
         "ratio": scenario.ratio, "mode": scenario.mode, "preset_valid": scenario.valid,
-        "preset_coarse": preset["coarse"],
+        "preset_coarse": min(max(preset["coarse"], 0), 63),
         "preset_fine128": int(round(min(max(preset["fine"], 0.0), 31.99) * 128)),
         "preset_khat256": int(round(preset["khat"] * 256)), "reset_ns": RESET_NS,
         "stop_ns": scenario.stop_ns, "trace": "trace.txt", "events": "events.txt",
@@ -248,15 +248,6 @@ class Case:
         self.judge = judge
 
 
-def judge_lock(limit_us, ending_state=STATE["track"]):
-    def judge(results):
-        result = results[0]
-        lock = result.lock_us()
-        ok = lock is not None and lock <= limit_us and result.last("state") == ending_state
-        return ok, f"lock {describe(lock)}, final state {int(result.last('state'))}"
-    return judge
-
-
 def required_cases():
     tt = corner("tt")
     cases = []
@@ -359,8 +350,212 @@ def required_cases():
     return cases
 
 
+def state_before(result, moment):
+    """Sequencer state at the last ckr edge before moment."""
+    before = result.trace["state"][result.trace["ref_ns"] < moment]
+    return int(before[-1]) if before.size else None
+
+
+def judge_outage(stop_ns, length_ns, expected_state, flag_from=None):
+    """Reference stopped at stop_ns for length_ns: the flag within 1 us of the last edge (or of
+    flag_from), no hang, lock within 15 us of the return, and the state hit as intended."""
+    def judge(results):
+        result = results[0]
+        before = result.trace["ref_ns"][result.trace["ref_ns"] < stop_ns]
+        last_edge = flag_from if flag_from is not None else (before[-1] if before.size else None)
+        flag = first_event(result.events, "ref_lost", 1, last_edge if last_edge is not None else 0.0)
+        flag_us = None if flag is None or last_edge is None else (flag - last_edge) * 1e-3
+        back = stop_ns + length_ns
+        relock = result.lock_us(start_ns=back, after_ns=back)
+        state = state_before(result, stop_ns)
+        ok = (state == expected_state and flag_us is not None and flag_us <= 1.0
+              and relock is not None and relock <= 15.0 and result.last("state") == STATE["track"])
+        return ok, (f"state {state} when stopped, flag {describe(flag_us)}, lock "
+                    f"{describe(relock)} after the return")
+    return judge
+
+
+def judge_restart_without_search(stop_ns, length_ns, expected_state):
+    """A stop mid-slide or mid-trim: the check after the return passes, no search follows."""
+    def judge(results):
+        result = results[0]
+        back = stop_ns + length_ns
+        state = state_before(result, stop_ns)
+        after = result.states(back)
+        searched = bool(after & set(SEARCH_STATES))
+        relock = result.lock_us(start_ns=back, after_ns=back)
+        ok = (state == expected_state and not searched and STATE["check"] in after
+              and relock is not None and relock <= 15.0 and result.last("state") == STATE["track"])
+        return ok, (f"state {state} when stopped, searched after the return {searched}, lock "
+                    f"{describe(relock)} after the return")
+    return judge
+
+
+def judge_lock_or_cal_fail(limit_us=15.0):
+    def judge(results):
+        result = results[0]
+        lock = result.lock_us()
+        flag = first_event(result.events, "cal_fail", 1)
+        flag_us = None if flag is None else (flag - RESET_NS) * 1e-3
+        parked = flag is not None and result.last("state") == STATE["fail"]
+        ok = (lock is not None and lock <= limit_us and result.last("state") == STATE["track"]) \
+            or (flag_us is not None and flag_us <= limit_us and parked)
+        return ok, f"lock {describe(lock)}, cal_fail {describe(flag_us)}"
+    return judge
+
+
+def judge_hop(results):
+    result = results[0]
+    seen = result.states()
+    hop_rows = np.nonzero(result.trace["state"] == STATE["hop"])[0]
+    if hop_rows.size == 0:
+        return False, "no band hop"
+    hop_ns = result.trace["ref_ns"][hop_rows[0]]
+    searched = bool(result.states(hop_ns) & set(SEARCH_STATES))
+    relock = result.lock_us(start_ns=hop_ns, after_ns=hop_ns)
+    tail = np.abs(result.trace["e"][-100:]).max()
+    ok = (not searched and relock is not None and relock <= 2.0 and tail <= 1
+          and result.last("state") == STATE["track"] and STATE["hop"] in seen)
+    return ok, f"lock {describe(relock)} after the hop, searched {searched}, last 100 cycles abs(e) <= {tail:.0f}"
+
+
+def judge_long_lock(results):
+    result = results[0]
+    lock = result.lock_us()
+    if lock is None:
+        return False, "never locked"
+    start = lock * 1e3 + RESET_NS
+    after = result.trace["ref_ns"] >= start
+    cycles = int(np.count_nonzero(after))
+    worst = np.abs(result.trace["e"][after]).max()
+    raised = first_event(result.events, "ref_lost", 1) is not None
+    ok = cycles >= 2000 and worst <= 1 and not raised
+    return ok, f"{cycles} cycles after lock, largest abs(e) {worst:.0f}, ref_lost raised {raised}"
+
+
 def review_cases():
-    return []
+    cases = []
+    ff = corner("ff")
+    tt = corner("tt")
+
+    # R21, R30: presets 1 and 2 counts off at ff pass the check and lock in 2 us
+    for ratio in (8, 12):
+        window = math.ceil(384 / ratio)
+        for counts in (-2, -1, 1, 2):
+            good = preset_for(ff, ratio)
+            offset = counts * REF_HZ / window / ff.slope(good["x"])
+            preset = dict(good, fine=good["fine"] + offset)
+            name = f"count_{'plus' if counts > 0 else 'minus'}{abs(counts)}_n{ratio}_ff"
+            scenario = Scenario(name, ff, ratio, 4000, preset=preset, start_phase16=11)
+
+            def judge(results):
+                result = results[0]
+                lock = result.lock_us()
+                ok = (lock is not None and lock <= 2.0 and result.last("check_failed") == 0
+                      and result.last("state") == STATE["track"])
+                return ok, f"lock {describe(lock)}, check_failed {int(result.last('check_failed'))}"
+            cases.append(Case(name, False, [scenario], judge))
+
+    # R31: a band hop in track at ff, N = 8, with a band step 0.5 unit off
+    for error in (-0.5, 0.5):
+        # the table is shifted so that lock lies at band 2, fine 28.95, and a
+        # 0.05% frequency step then takes the code past 29
+        x_lock = ff.position(8 * REF_HZ)
+        shift = x_lock - ((16.0 + error) * 2 + 28.95)
+        preset = {"coarse": 2, "fine": 28.95, "khat": ff.khat(x_lock), "x": x_lock - shift}
+        name = f"hop_{'minus' if error < 0 else 'plus'}_half_unit_n8_ff"
+        scenario = Scenario(name, ff, 8, 6000, preset=preset, shift=shift, band_unit_error=error,
+                            freq_step=6e-4, freq_step_ns=2500)
+        cases.append(Case(name, False, [scenario], judge_hop))
+
+    # R33: the reference stops mid-slide and mid-trim
+    scenario = Scenario("stop_mid_slide_n12", tt, 12, 9000, start_phase16=8, ref_stop_ns=510,
+                        ref_stop_len_ns=3000)
+    cases.append(Case("stop_mid_slide", False, [scenario],
+                      judge_restart_without_search(510, 3000, STATE["slide"])))
+    scenario = Scenario("stop_mid_trim_n12", tt, 12, 14000, valid=0, ref_stop_ns=6300,
+                        ref_stop_len_ns=3000)
+    cases.append(Case("stop_mid_trim", False, [scenario],
+                      judge_restart_without_search(6300, 3000, STATE["trim"])))
+
+    # R3: the reference absent from power-up, stopped in the check and in the third coarse step
+    scenario = Scenario("absent_at_start_n12", tt, 12, 8000, ref_start_ns=3000)
+
+    def judge_absent(results):
+        result = results[0]
+        flag = first_event(result.events, "ref_lost", 1)
+        flag_us = None if flag is None else (flag - RESET_NS) * 1e-3
+        relock = result.lock_us(start_ns=3000, after_ns=3000)
+        ok = (flag_us is not None and flag_us <= 1.0 and relock is not None and relock <= 15.0
+              and result.last("state") == STATE["track"])
+        return ok, f"flag {describe(flag_us)} after reset, lock {describe(relock)} after the reference starts"
+    cases.append(Case("absent_at_start", False, [scenario], judge_absent))
+    scenario = Scenario("stop_in_check_n12", tt, 12, 14000, ref_stop_ns=250, ref_stop_len_ns=5000)
+    cases.append(Case("stop_in_check", False, [scenario], judge_outage(250, 5000, STATE["check"])))
+    scenario = Scenario("stop_in_coarse_n12", tt, 12, 16000, valid=0, ref_stop_ns=1000,
+                        ref_stop_len_ns=5000)
+    cases.append(Case("stop_in_third_coarse_step", False, [scenario],
+                      judge_outage(1000, 5000, STATE["coarse"])))
+
+    # R7: a target needing fine 31.5 at band 63, and one 1.5 counts above band 63
+    top = tt.hertz(1039.5)
+    needs = corner("tt", scale=12 * REF_HZ / top)
+    scenario = Scenario("fine_31_5_n12", needs, 12, 17000, valid=0)
+    cases.append(Case("target_fine_31_5", False, [scenario], judge_lock_or_cal_fail()))
+    above = corner("tt", scale=12 * REF_HZ / (tt.hertz(1039.875) * (1 + 1.5 / 384)))
+    scenario = Scenario("above_band_63_n12", above, 12, 17000, valid=0)
+
+    def judge_above(results):
+        result = results[0]
+        flag = first_event(result.events, "cal_fail", 1)
+        flag_us = None if flag is None else (flag - RESET_NS) * 1e-3
+        ok = flag_us is not None and flag_us <= 15.0 and result.last("state") == STATE["fail"]
+        return ok, f"cal_fail {describe(flag_us)}, final state {int(result.last('state'))}"
+    cases.append(Case("target_above_band_63", False, [scenario], judge_above))
+
+    # R12: trim at code 26, with a 20-unit band step
+    wide = Scenario("trim_code_26_n12", tt, 12, 15000, valid=0, shift=10.0,
+                    preset=dict(preset_for(tt, 12, 10.0)), band_unit_error=4.0)
+
+    def judge_trim(results):
+        result = results[0]
+        lock = result.lock_us()
+        table_khat = result.scenario.preset["khat"]
+        trimmed = result.last("khat256") / 256.0
+        error = trimmed / table_khat - 1.0
+        trim_rows = result.trace["state"] == STATE["trim"]
+        codes = result.trace["fine128"][trim_rows] / 128.0
+        at = float(np.median(codes)) if codes.size else float("nan")
+        ok = (lock is not None and lock <= 15.0 and abs(error) <= 0.10 and 25.0 <= at <= 27.0)
+        return ok, f"trim at code {at:.2f}, K_hat {trimmed:.3f} against {table_khat:.3f} ({error:+.1%}), lock {describe(lock)}"
+    cases.append(Case("trim_at_code_26", False, [wide], judge_trim))
+
+    # R2: 2000 locked cycles with ref_lost low
+    for ratio in (8, 12):
+        scenario = Scenario(f"long_lock_n{ratio}", tt, ratio, 23000, start_phase16=3)
+        cases.append(Case(f"long_lock_n{ratio}", False, [scenario], judge_long_lock))
+
+    # R17: 20 fractional code positions, 2000 noiseless cycles, abs(e) <= 1
+    for name in ("ff", "tt"):
+        table = corner(name)
+        for ratio in (8, 12):
+            scenarios = [Scenario(f"fraction_{name}_n{ratio}_{position:02d}", table, ratio, 23000,
+                                  shift=position / 20.0, start_phase16=position % 16)
+                         for position in range(20)]
+
+            def judge_fractions(results):
+                worst = []
+                for result in results:
+                    lock = result.lock_us()
+                    if lock is None:
+                        return False, f"{result.scenario.name} never locked"
+                    after = result.trace["ref_ns"] >= lock * 1e3 + RESET_NS
+                    if np.count_nonzero(after) < 2000:
+                        return False, f"{result.scenario.name}: fewer than 2000 cycles after lock"
+                    worst.append(np.abs(result.trace["e"][after]).max())
+                return max(worst) <= 1, f"largest abs(e) after lock {max(worst):.0f} over 20 positions"
+            cases.append(Case(f"fractions_{name}_n{ratio}", False, scenarios, judge_fractions))
+    return cases
 
 
 # RESET TEST
