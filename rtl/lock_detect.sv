@@ -46,7 +46,7 @@ module lock_detect (
                      || (rail_count == 5'(RAIL_CYCLES - 1) && rail))) begin
         locked <= 1'b0;
         lost   <= 1'b1;
-      end else if (near_count == 6'(LOCK_CYCLES - 1) && near) begin
+      end else if (!locked && near && near_count >= 6'(LOCK_CYCLES - 1)) begin
         locked <= 1'b1;
         lost   <= 1'b0;
       end

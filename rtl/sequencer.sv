@@ -111,26 +111,39 @@ module sequencer (
   assign count_keep   = window_count <= target;
 
   // ROOM TO THE NEARER RAIL
+  // Registered, a cycle behind the integrator, to keep the subtract and the
+  // compares off the offset registers' paths.
   logic [11:0] room;           // u5.7
   logic [12:0] kg_code;        // Kg as u5.8
   logic [14:0] fast_offset;    // 4 Kg, u7.8
   logic [13:0] room_offset;    // u6.8
+  logic [13:0] slide_offset;   // 4 Kg within the room
+  logic [2:0]  room_shift;     // trim steps are Kg >> shift, within the room
 
-  assign room        = (integrator_code < CODE_MAX - integrator_code) ? integrator_code
-                                                                       : CODE_MAX - integrator_code;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      room <= '0;
+    else
+      room <= (integrator_code < CODE_MAX - integrator_code) ? integrator_code
+                                                             : CODE_MAX - integrator_code;
+  end
+
   assign kg_code     = kg[17:5];
   assign fast_offset = {kg_code, 2'b00};
   assign room_offset = {1'b0, room, 1'b0};
 
-  // Trim steps are Kg >> shift with the shift at least one and the step
-  // within the room.
-  logic [2:0] room_shift;
-
-  always_comb begin
-    room_shift = 3'd5;
-    for (int shift = 4; shift >= 1; shift--)
-      if ((14'(kg_code) >> shift) <= room_offset)
-        room_shift = 3'(shift);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      slide_offset <= '0;
+      room_shift   <= 3'd5;
+    end else begin
+      slide_offset <= (fast_offset[14] || fast_offset[13:0] > room_offset) ? room_offset
+                                                                           : fast_offset[13:0];
+      room_shift <= 3'd5;
+      for (int shift = 4; shift >= 1; shift--)
+        if ((14'(kg_code) >> shift) <= room_offset)
+          room_shift <= 3'(shift);
+    end
   end
 
   // SHARED MULTIPLIER
@@ -408,8 +421,7 @@ module sequencer (
                 slide_cycles <= '0;
                 speed_shift  <= '0;
                 slide        <= 1'b1;
-                offset       <= fast_offset[14:13] != '0 || fast_offset[13:0] > room_offset
-                                ? room_offset : fast_offset[13:0];
+                offset       <= slide_offset;
               end
             end
           end
@@ -439,8 +451,7 @@ module sequencer (
                     part        <= 3'd0;
                     slide       <= 1'b1;
                     speed_shift <= speed_shift + 2'd1;
-                    offset      <= (fast_offset[14:13] != '0 || fast_offset[13:0] > room_offset
-                                    ? room_offset : fast_offset[13:0]) >> (speed_shift + 2'd1);
+                    offset      <= slide_offset >> (speed_shift + 2'd1);
                   end
                 end
                 8'd5: begin
