@@ -10,7 +10,7 @@ COSIM := build/logic/taimen_cosim.vvp
 MODEL := build/model/taimen_model.vvp
 LOGIC_RTL := $(filter-out rtl/taimen_cosim.sv,$(RTL))
 
-.PHONY: all build netlists logic model loop loop-long test check clean
+.PHONY: all build netlists logic model logic-bench loop loop-long test check clean
 
 all: build loop
 
@@ -36,6 +36,10 @@ model: $(MODEL)
 $(MODEL): $(MODEL_SOURCES) $(LOGIC_RTL)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ -s taimen_model $(MODEL_SOURCES) $(LOGIC_RTL)
+
+# the logic around the model on synthetic tables, and the reset test (about 12 CPU minutes)
+logic-bench: model
+	signoff sim $(CONFIG) logic --corner tt
 
 # MAIN JOB
 loop: build

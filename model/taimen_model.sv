@@ -257,6 +257,8 @@ module taimen_model;
   tdc_decode trace_decode (
     .q         (q),
     .error     (decoded),
+    .magnitude (),
+    .negative  (),
     .sat_early (early),
     .sat_late  (late)
   );

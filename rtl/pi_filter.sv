@@ -32,6 +32,13 @@ module pi_filter (
   logic [20:0] integral_product;  // u3.18
   logic [13:0] step_magnitude;    // u6.8
   logic        product_negative;
+  logic [20:0] integral_product_q;
+  logic        run_q;
+  logic [13:0] open_step;         // u6.8, offset while the loop is open
+  logic        open_negative;
+  logic        correct_q;
+  logic [22:0] correction_q;
+  logic        correction_negative_q;
   logic [22:0] integral_step;     // u5.18, magnitude
   logic        integral_negative;
   logic [24:0] integral_term;
@@ -60,31 +67,45 @@ module pi_filter (
     .product   (integral_product)
   );
 
+  // The products are registered as they are, and the sequencer's offset and
+  // correction beside them, so that the choice between them falls in the
+  // next stage, which has more slack than the product stage.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step_magnitude    <= '0;
-      product_negative  <= 1'b0;
-      integral_step     <= '0;
-      integral_negative <= 1'b0;
+      step_magnitude      <= '0;
+      product_negative    <= 1'b0;
+      integral_product_q  <= '0;
+      run_q               <= 1'b0;
+      open_step           <= '0;
+      open_negative       <= 1'b0;
+      correct_q           <= 1'b0;
+      correction_q        <= '0;
+      correction_negative_q <= 1'b0;
     end else begin
-      if (run) begin
-        step_magnitude   <= code_product[19:6];
-        product_negative <= negative;
-      end else if (slide) begin
-        step_magnitude   <= saturated ? offset : '0;
-        product_negative <= sat_early;
+      step_magnitude     <= code_product[19:6];
+      product_negative   <= negative;
+      integral_product_q <= integral_product;
+      run_q              <= run;
+      if (slide) begin
+        open_step     <= saturated ? offset : '0;
+        open_negative <= sat_early;
       end else begin
-        step_magnitude   <= offset;
-        product_negative <= offset_negative;
+        open_step     <= offset;
+        open_negative <= offset_negative;
       end
+      correct_q             <= correct;
+      correction_q          <= correction;
+      correction_negative_q <= correction_negative;
+    end
+  end
 
-      if (correct) begin
-        integral_step     <= correction;
-        integral_negative <= correction_negative;
-      end else begin
-        integral_step     <= run ? 23'(integral_product) : '0;
-        integral_negative <= run && negative;
-      end
+  always_comb begin
+    if (correct_q) begin
+      integral_step     = correction_q;
+      integral_negative = correction_negative_q;
+    end else begin
+      integral_step     = run_q ? 23'(integral_product_q) : '0;
+      integral_negative = run_q && product_negative;
     end
   end
 
@@ -125,7 +146,7 @@ module pi_filter (
 
   // CODE OPERANDS
   assign code_base     = load ? {1'b0, load_code, 1'b0} : {1'b0, integrator[22:10]};
-  assign step          = load ? '0 : step_magnitude;
-  assign step_negative = !load && product_negative;
+  assign step          = load ? '0 : (run_q ? step_magnitude : open_step);
+  assign step_negative = !load && (run_q ? product_negative : open_negative);
 
 endmodule

@@ -102,13 +102,24 @@ module sequencer (
 
   assign window = window_cycles;
 
+  logic [11:0]        count_difference;
   logic signed [11:0] count_error;
   logic               count_passes;
   logic               count_keep;
 
-  assign count_error  = $signed({1'b0, window_count}) - $signed({1'b0, target});
-  assign count_passes = count_error >= -12'sd2 && count_error <= 12'sd2;
-  assign count_keep   = window_count <= target;
+  prefix_adder #(.WIDTH(12)) count_subtractor (
+    .a         ({1'b0, window_count}),
+    .b         (~{1'b0, target}),
+    .carry_in  (1'b1),
+    .sum       (count_difference),
+    .carry_out ()
+  );
+
+  // -2 to 2 from the difference's bits, with no compare chain after it
+  assign count_error  = $signed(count_difference);
+  assign count_passes = (count_difference[11:2] == '0 && count_difference[1:0] != 2'd3)
+                        || (count_difference[11:2] == '1 && count_difference[1]);
+  assign count_keep   = count_difference[11] || count_difference == '0;
 
   // ROOM TO THE NEARER RAIL
   // Registered, a cycle behind the integrator, to keep the subtract and the
@@ -184,6 +195,15 @@ module sequencer (
   logic [4:0]         fine_result;
   logic [10:0]        count_before;   // coarse step five
   logic [10:0]        band_counts;    // counts between the last two coarse steps
+  logic [10:0]        counts_up;
+  logic [10:0]        counts_down;
+  logic               counts_rose;
+  logic signed [9:0]  trim_term;      // weight times reading, a cycle behind
+  logic               trim_term_negative;
+  logic [9:0]         trim_next;
+  logic [15:0]        trim_estimate;
+  logic [15:0]        trim_mean;
+  logic               trim_mean_carry;
   logic signed [4:0]  first_error;
   logic signed [4:0]  error_one;
   logic signed [4:0]  error_two;
@@ -205,6 +225,39 @@ module sequencer (
 
   assign saturated = sat_early || sat_late;
   assign trim_step = 14'(kg_code) >> trim_shift;
+
+  // ADDERS OF THE SEARCH AND TRIM
+  prefix_adder #(.WIDTH(11)) band_rise (
+    .a         (window_count),
+    .b         (~count_before),
+    .carry_in  (1'b1),
+    .sum       (counts_up),
+    .carry_out (counts_rose)
+  );
+
+  prefix_adder #(.WIDTH(11)) band_fall (
+    .a         (count_before),
+    .b         (~window_count),
+    .carry_in  (1'b1),
+    .sum       (counts_down),
+    .carry_out ()
+  );
+
+  prefix_adder #(.WIDTH(10)) trim_accumulator (
+    .a         (trim_sum),
+    .b         (trim_term_negative ? ~trim_term : trim_term),
+    .carry_in  (trim_term_negative),
+    .sum       (trim_next),
+    .carry_out ()
+  );
+
+  prefix_adder #(.WIDTH(16)) trim_average (
+    .a         (trim_first),
+    .b         (trim_estimate),
+    .carry_in  (1'b0),
+    .sum       (trim_mean),
+    .carry_out (trim_mean_carry)
+  );
 
   // SAMPLE WEIGHTS OF A TRIM PASS
   // The code steps down for 8 cycles, up for 16 and down for 8. Samples on the
@@ -298,6 +351,9 @@ module sequencer (
       fine_result         <= '0;
       count_before        <= '0;
       band_counts         <= '0;
+      trim_term           <= '0;
+      trim_term_negative  <= 1'b0;
+      trim_estimate       <= '0;
       first_error         <= '0;
       error_one           <= '0;
       error_two           <= '0;
@@ -537,8 +593,7 @@ module sequencer (
                     if (bit_index == 3'd1)
                       count_before <= window_count;
                     if (bit_index == 3'd0) begin
-                      band_counts <= window_count > count_before ? window_count - count_before
-                                                                 : count_before - window_count;
+                      band_counts <= counts_rose ? counts_up : counts_down;
                       band        <= band_result | (count_keep ? 6'd1 : 6'd0);
                       state       <= FINE;
                       bit_index   <= 3'd4;
@@ -618,6 +673,7 @@ module sequencer (
                 detect_enable  <= 1'b0;
                 trim_shift     <= (room_shift > 3'(1 + trim_retries)) ? room_shift : 3'(1 + trim_retries);
                 trim_sum       <= '0;
+                trim_term      <= '0;
                 trim_saturated <= 1'b0;
                 part           <= 3'd1;
                 step           <= '0;
@@ -637,8 +693,12 @@ module sequencer (
                   offset <= '0;
                 if (step >= 8'd2 && step <= 8'd35)
                   trim_saturated <= trim_saturated || saturated;
-                trim_sum <= trim_sum + 10'(trim_weight) * 10'(error);
-                if (step == 8'(TRIM_END)) begin
+                // the weighted reading is registered, then summed a cycle later
+                trim_term          <= (trim_weight == 3'sd2 || trim_weight == -3'sd2) ? 10'(error) <<< 1
+                                      : (trim_weight == 3'sd0 ? '0 : 10'(error));
+                trim_term_negative <= trim_weight < 0;
+                trim_sum           <= trim_next;
+                if (step == 8'(TRIM_END + 1)) begin
                   trim_attempts <= trim_attempts + 3'd1;
                   run           <= 1'b1;
                   step          <= '0;
@@ -656,17 +716,19 @@ module sequencer (
               3'd3: begin
                 // K_hat times the sum over 128, scaled back by the step's shift
                 if (multiply_done) begin
-                  trim_passes      <= trim_passes + 3'd1;
-                  gains_start      <= 1'b1;
-                  step             <= '0;
-                  part             <= 3'd4;
-                  if (trim_passes == 3'd1)
-                    trim_first <= khat_estimate(product, trim_shift);
-                  if (trim_passes == 3'd2)
-                    khat <= 16'((17'(trim_first) + 17'(khat_estimate(product, trim_shift))) >> 1);
-                  else
-                    khat <= khat_estimate(product, trim_shift);
+                  trim_estimate <= khat_estimate(product, trim_shift);
+                  part          <= 3'd5;
                 end
+              end
+              3'd5: begin
+                // the last pass gives the mean of the second and third
+                trim_passes <= trim_passes + 3'd1;
+                gains_start <= 1'b1;
+                step        <= '0;
+                part        <= 3'd4;
+                if (trim_passes == 3'd1)
+                  trim_first <= trim_estimate;
+                khat <= (trim_passes == 3'd2) ? {trim_mean_carry, trim_mean[15:1]} : trim_estimate;
               end
               default: begin
                 // CLOSED GAP: the loop recentres while the gains are computed

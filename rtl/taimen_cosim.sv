@@ -135,6 +135,8 @@ module taimen_cosim (
   tdc_decode trace_decode (
     .q         (tdc_q),
     .error     (decoded),
+    .magnitude (),
+    .negative  (),
     .sat_early (early),
     .sat_late  (late)
   );

@@ -44,6 +44,8 @@ module taimen_logic (
   logic              rst_sync_n;
   logic [15:0]       tdc_sample;
   logic signed [4:0] decoded_error;
+  logic [3:0]        decoded_magnitude;
+  logic              decoded_negative;
   logic              decoded_early;
   logic              decoded_late;
   logic signed [4:0] error;
@@ -122,6 +124,8 @@ module taimen_logic (
   tdc_decode decode (
     .q         (tdc_sample),
     .error     (decoded_error),
+    .magnitude (decoded_magnitude),
+    .negative  (decoded_negative),
     .sat_early (decoded_early),
     .sat_late  (decoded_late)
   );
@@ -135,8 +139,8 @@ module taimen_logic (
       sat_late        <= 1'b0;
     end else begin
       error           <= decoded_error;
-      error_magnitude <= 4'(decoded_error < 0 ? -decoded_error : decoded_error);
-      error_negative  <= decoded_error < 0;
+      error_magnitude <= decoded_magnitude;
+      error_negative  <= decoded_negative;
       sat_early       <= decoded_early;
       sat_late        <= decoded_late;
     end

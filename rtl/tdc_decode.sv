@@ -2,6 +2,8 @@
 module tdc_decode (
   input  logic [15:0]       q,
   output logic signed [4:0] error,     // TDC steps, -8 to +8
+  output logic [3:0]        magnitude, // abs(error), 0 to 8
+  output logic              negative,  // error below zero
   output logic              sat_early, // fb ahead of every tap
   output logic              sat_late   // fb behind every tap
 );
@@ -33,5 +35,16 @@ module tdc_decode (
   assign sat_late  = falling_edge || (ones == 5'd16);
   assign sat_early = !falling_edge && (ones == 5'd0);
   assign error     = sat_late ? 5'sd8 : 5'($signed({1'b0, ones}) - 6'sd8);
+
+  // The magnitude comes straight from the count, with no second carry chain
+  // after the subtraction: ones - 8 from eight up, 8 - ones below.
+  logic       upper;
+  logic [2:0] below_eight;
+
+  assign upper       = ones[4] || ones[3];
+  assign below_eight = 3'd0 - ones[2:0];
+  assign negative    = !sat_late && !upper;
+  assign magnitude   = sat_late ? 4'd8
+                       : (upper ? {ones[4], ones[2:0]} : {ones[2:0] == 3'd0, below_eight});
 
 endmodule

@@ -33,7 +33,8 @@ class BenchError(RuntimeError):
 # SYNTHETIC CORNERS
 # Each table is f = c (x + x0)^p over x = 16 coarse + fine, anchored so that
 # G, the drift in TDC steps a cycle per fine code, is near the first loop's:
-# 0.53 at tt and 1.2 GHz (N = 12), 2.9 at ff and 0.8 GHz (N = 8).
+# 0.53 at tt and 1.2 GHz (N = 12), 2.9 at ff and 0.8 GHz (N = 8), 0.28 at ss
+# and 1.2 GHz (N = 12).
 class Corner:
     def __init__(self, name, power, offset, anchor_x, anchor_hz, step_ps, middle_ps,
                  divider_delay_ps, temp_c=27.0, scale=1.0):
@@ -65,6 +66,9 @@ CORNERS = {
                middle_ps=280.0, divider_delay_ps=161.0),
     "ff": dict(power=1.0, offset=97.0, anchor_x=60.0, anchor_hz=0.8e9, step_ps=21.9,
                middle_ps=230.0, divider_delay_ps=127.0),
+    # G = 0.28 at 1.2 GHz, N = 12
+    "ss": dict(power=0.7, offset=312.0, anchor_x=400.0, anchor_hz=1.2e9, step_ps=35.2,
+               middle_ps=330.0, divider_delay_ps=210.0),
 }
 
 

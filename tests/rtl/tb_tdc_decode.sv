@@ -5,10 +5,20 @@ module tb_tdc_decode;
 
   logic [15:0]       q;
   logic signed [4:0] error;
+  logic [3:0]        magnitude;
+  logic              negative;
   logic              sat_early;
   logic              sat_late;
 
-  tdc_decode dut (.q(q), .error(error), .sat_early(sat_early), .sat_late(sat_late));
+  tdc_decode dut (.q(q), .error(error), .magnitude(magnitude), .negative(negative),
+                  .sat_early(sat_early), .sat_late(sat_late));
+
+  // Magnitude and sign agree with the error for every word
+  always @(q) begin
+    #0.5;
+    `CHECK(magnitude == (error < 0 ? -error : error) && negative == (error < 0),
+           $sformatf("word %b: error %0d, magnitude %0d, negative %b", q, error, magnitude, negative))
+  end
 
   function automatic logic [15:0] thermometer_word(int ones);
     return 16'((17'd1 << ones) - 17'd1);

@@ -2,7 +2,7 @@
 
 Taimen is an integer-N all-digital PLL for SKY130, the general clock generator of a system on chip. It multiplies a 100 MHz reference by N = 8 to 12 to give 0.8 to 1.2 GHz, with a loop bandwidth near 2 MHz, from 1.8 V ±5% over −40 to 125 °C.
 
-It starts open-loop from stored presets. The sequencer loads a band code, a fine code and a loop gain with the loop open, restarts the divider so that its next edge lands in the TDC's window, and closes the loop. A stale or corrupt preset is meant to fall back to a binary band search by frequency counting; that path, the frequency check and the gain trim are not built yet (see Status).
+It starts open-loop from stored presets. The sequencer loads a band code, a fine code and a loop gain with the loop open, restarts the divider so that its next edge lands in the TDC's window, and closes the loop. It first counts DCO edges over one window; a stale or corrupt preset falls back to a binary band search by frequency counting, after which the loop gain is trimmed in closed loop (doc/notes/logic.md).
 
 ## Block diagram
 
@@ -82,7 +82,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | cells/ | leaf cells, xschem |
 | spice/ | the macro's top level, hand-written SPICE |
 | rtl/ | the logic, SystemVerilog |
-| model/ | the loop model: real-number DCO, divider, TDC and retimer around the logic, SystemVerilog |
+| model/ | the behavioural model: real-number DCO, divider, TDC, retimer, edge counter and watchdog divider around the logic, SystemVerilog |
 | benches/ | ngspice benches and the loop bench script |
 | taimen/ | measurement code the benches use |
 | tests/ | pytest and Icarus tests; tests/cases holds inputs written here |
