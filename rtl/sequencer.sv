@@ -209,6 +209,7 @@ module sequencer (
   logic signed [4:0]  error_two;
   logic [1:0]         speed_shift;
   logic               drift_pending;
+  logic [4:0]         drift_magnitude; // TDC steps over the measure, 0 to 16
   logic [1:0]         drift_halvings;
   logic               drift_negative;
   logic [2:0]         trim_passes;    // valid passes
@@ -225,6 +226,27 @@ module sequencer (
 
   assign saturated = sat_early || sat_late;
   assign trim_step = 14'(kg_code) >> trim_shift;
+
+  // DRIFT TIMES KG
+  // One adder: magnitudes above 8 take 2 Kg and half the magnitude, rounded.
+  logic signed [5:0] drift_now;
+  logic              fast_drift;
+  logic              drift_large;
+  logic [18:0]       drift_gain;
+  logic [3:0]        drift_factor;
+  logic [21:0]       drift_product;  // u9.13
+
+  assign drift_now   = 6'(error) - 6'(first_error);
+  assign fast_drift  = drift_now >= 6'sd3 || drift_now <= -6'sd3;
+  assign drift_large = drift_magnitude > 5'd8;
+  assign drift_gain  = drift_large ? {kg, 1'b0} : {1'b0, kg};
+  assign drift_factor = drift_large ? 4'((drift_magnitude + 5'd1) >> 1) : 4'(drift_magnitude);
+
+  error_product #(.GAIN_WIDTH(19)) drift_multiplier (
+    .gain      (drift_gain),
+    .magnitude (drift_factor),
+    .product   (drift_product)
+  );
 
   // ADDERS OF THE SEARCH AND TRIM
   prefix_adder #(.WIDTH(11)) band_rise (
@@ -359,6 +381,7 @@ module sequencer (
       error_two           <= '0;
       speed_shift         <= '0;
       drift_pending       <= 1'b0;
+      drift_magnitude     <= '0;
       drift_halvings      <= '0;
       drift_negative      <= 1'b0;
       trim_passes         <= '0;
@@ -382,11 +405,11 @@ module sequencer (
       window_abort   <= 1'b0;
       multiply_start <= 1'b0;
 
-      // A drift correction lands when its product is ready, in any closed state
-      if (drift_pending && multiply_done) begin
+      // A drift correction lands the cycle after its measure, in any closed state
+      if (drift_pending) begin
         drift_pending       <= 1'b0;
         correct             <= 1'b1;
-        correction          <= to_correction(product, drift_halvings);
+        correction          <= to_correction(32'(drift_product), drift_halvings);
         correction_negative <= drift_negative;
       end
 
@@ -521,12 +544,17 @@ module sequencer (
                 end
                 8'd6: begin
                   error_two <= error;
-                  if (saturated) begin
-                    state <= ACQUIRE;
-                    step  <= '0;
-                    run   <= 1'b1;
+                  if (saturated || fast_drift) begin
+                    // a drift of 1.5 steps a cycle or more is taken over two
+                    // cycles, before it carries fb out of the window
+                    state         <= ACQUIRE;
+                    step          <= '0;
+                    run           <= 1'b1;
                     detect_enable <= 1'b1;
-                    start_drift(error_one, 2'd0);
+                    if (saturated)
+                      start_drift(error_one, 2'd0);
+                    else
+                      start_drift(error, 2'd1);
                   end
                 end
                 8'd8: begin
@@ -787,7 +815,19 @@ module sequencer (
                 end
               end
               8'd5: error_one <= error;
-              8'd6: error_two <= error;
+              8'd6: begin
+                error_two <= error;
+                if (saturated || fast_drift) begin
+                  state         <= ACQUIRE;
+                  step          <= '0;
+                  run           <= 1'b1;
+                  detect_enable <= 1'b1;
+                  if (saturated)
+                    start_drift(error_one, 2'd0);
+                  else
+                    start_drift(error, 2'd1);
+                end
+              end
               8'd8: begin
                 state         <= ACQUIRE;
                 step          <= '0;
@@ -833,10 +873,8 @@ module sequencer (
   task automatic start_drift(input logic signed [4:0] last, input logic [1:0] halvings);
     logic signed [5:0] drift;
     drift = 6'(last) - 6'(first_error);
-    multiplicand   <= 24'(kg);
-    multiplier     <= 8'(drift < 0 ? -drift : drift);
-    multiply_start <= 1'b1;
-    drift_pending  <= drift != '0;
+    drift_magnitude <= 5'(drift < 0 ? -drift : drift);
+    drift_pending   <= drift != '0;
     drift_halvings <= halvings;
     drift_negative <= drift < 0;
   endtask
