@@ -115,6 +115,18 @@ def test_synthesis_has_no_latch(tmp_path):
     assert "ERROR" not in result.stdout
 
 
+def test_lint_finds_no_undriven_or_multiply_driven_signal():
+    # Icarus runs an undriven net as X without a word, and synthesis folds it away
+    sources = [path for path in RTL if path.name != "taimen_cosim.sv"]
+    result = run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", "--top-module", "taimen_logic",
+                  *sources])
+    assert result.returncode == 0, result.stderr[-3000:]
+    warnings = re.findall(r"%Warning-(\w+)", result.stderr)
+    assert warnings, "verilator printed no warning at all, so the lint did not run as expected"
+    assert not {"UNDRIVEN", "MULTIDRIVEN", "LATCH"} & set(warnings), result.stderr[-3000:]
+    assert "%Error" not in result.stderr
+
+
 # COSIM WRAPPER
 
 @pytest.mark.parametrize("arguments", [

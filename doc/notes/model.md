@@ -83,3 +83,11 @@ No line is written while ckr is stopped, since ckr stops with the reference. The
 | 10 | band hop |
 | 11 | hold (reference lost) |
 | 12 | fail (cal_fail, parked) |
+
+## Run time
+
+A scenario costs about 0.4 CPU seconds per microsecond of simulated time in Icarus, most of it in the logic RTL (the DCO, divider and counter alone take about 1.4 s for 21 µs): a preset start of 3.5 µs takes about 1.5 s, a cold start of 17 µs about 7 s and 2000 locked cycles about 8 s (scratch runs on this machine, one at a time).
+
+## Verification
+
+tests/test_model.py checks the blocks in `tests/rtl/tb_model_blocks.sv` with known answers (TDC counts for fb 9 steps early to 9 late, the falling-edge word, N = 12 and one count of N − 3 after restart, fb's delay, wdclk = fb/4, the retimer's 1.5 periods plus its delay, the counter's wrap past 1023, the DCO's frequency at codes with a sub-LSB part, and the DAC lag, which the bench must miss with a time constant of zero). It runs the sequencer's paths through the model (preset start, mode 2, cold start with search and trim, a reference outage), checks that fb trails the reference by the TDC's middle in lock, that 1 ps of added period moves the locked code by 0.6 to 1.1 codes at tt, and that each assertion above stops the run.
