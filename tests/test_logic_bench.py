@@ -146,3 +146,22 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert bench.reset_test(tmp_path, copy) > 0
     assert bench.reset_test(tmp_path, ROOT) == 0
+
+
+def test_bench_catches_a_reversed_search_compare(tmp_path):
+    patch = CASES / "logic_bug_search_compare.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "model"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True,
+                             text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    (tmp_path / "run").mkdir()
+    result = subprocess.run(["python3", "-m", "taimen.logic_bench", "--folder", str(tmp_path / "run"),
+                             "--sources", str(copy), "--no-reset", "--cases",
+                             "preset_lock_n12,cold_start"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stderr
+    assert "required_passed = 1" in result.stdout
+    assert "failed cases: cold_start" in result.stdout

@@ -83,7 +83,7 @@ The sequencer (rtl/sequencer.sv) never loops: every wait has a limit, at most th
 | 11 | hold | while ref_lost | loop open, codes on the integrator |
 | 12 | fail | | cal_fail, loop open, parked |
 
-Mode 0 (the default) runs load, settle, check, align, slide, acquire and track. A failed check, an invalid preset or mode 1 runs the search. Mode 2 runs load, settle, align and track, with no check and no slide, and closes 23 cycles after reset, as soon as the gains are ready. In mode 2 track never hops and never searches, so the loop stays closed whatever it reads. Mode 3 is read as 0.
+Mode 0 (the default) runs load, settle, check, align, slide, acquire and track. A failed check, an invalid preset or mode 1 runs the search. Mode 2 runs load, settle, align and track, with no check and no slide, and closes at the 24th ckr edge after rst_n rises, as soon as the gains are ready (two cycles of reset synchroniser, load and the 20 cycles of the gain dividers, with align overlapping the last of them). In mode 2 track never hops and never searches, so the loop stays closed whatever it reads. Mode 3 is read as 0.
 
 ### Search
 
