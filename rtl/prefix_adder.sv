@@ -12,28 +12,32 @@ module prefix_adder #(
   localparam int LEVELS = $clog2(WIDTH + 1);
 
   // Position 0 holds the carry in, so position i + 1 stands for bit i and
-  // the prefix result at position i is the carry into bit i.
-  wire [LEVELS:0][WIDTH:0] generate_bits;
-  wire [LEVELS:0][WIDTH:0] propagate_bits;
+  // the prefix result at position i is the carry into bit i. The network is
+  // one process, which simulates far faster than a net for every node and
+  // synthesises to the same gates.
+  logic [WIDTH:0] generate_bits;
+  logic [WIDTH:0] propagate_bits;
+  logic [WIDTH:0] next_generate;
+  logic [WIDTH:0] next_propagate;
 
-  assign generate_bits[0]  = {a & b, carry_in};
-  assign propagate_bits[0] = {a ^ b, 1'b0};
-
-  for (genvar level = 0; level < LEVELS; level++) begin : prefix_level
-    localparam int SPAN = 1 << level;
-    for (genvar i = 0; i <= WIDTH; i++) begin : prefix_bit
-      if (i >= SPAN) begin : merge
-        assign generate_bits[level + 1][i] = generate_bits[level][i]
-            | (propagate_bits[level][i] & generate_bits[level][i - SPAN]);
-        assign propagate_bits[level + 1][i] = propagate_bits[level][i] & propagate_bits[level][i - SPAN];
-      end else begin : pass
-        assign generate_bits[level + 1][i]  = generate_bits[level][i];
-        assign propagate_bits[level + 1][i] = propagate_bits[level][i];
+  always_comb begin
+    generate_bits  = {a & b, carry_in};
+    propagate_bits = {a ^ b, 1'b0};
+    for (int level = 0; level < LEVELS; level++) begin
+      next_generate  = generate_bits;
+      next_propagate = propagate_bits;
+      for (int i = 0; i <= WIDTH; i++) begin
+        if (i >= (1 << level)) begin
+          next_generate[i]  = generate_bits[i] | (propagate_bits[i] & generate_bits[i - (1 << level)]);
+          next_propagate[i] = propagate_bits[i] & propagate_bits[i - (1 << level)];
+        end
       end
+      generate_bits  = next_generate;
+      propagate_bits = next_propagate;
     end
   end
 
-  assign sum       = (a ^ b) ^ generate_bits[LEVELS][WIDTH-1:0];
-  assign carry_out = generate_bits[LEVELS][WIDTH];
+  assign sum       = (a ^ b) ^ generate_bits[WIDTH-1:0];
+  assign carry_out = generate_bits[WIDTH];
 
 endmodule

@@ -209,6 +209,8 @@ module sequencer (
   logic signed [4:0]  error_two;
   logic [1:0]         speed_shift;
   logic               drift_pending;
+  logic               drift_ready;     // product registered
+  logic [21:0]        drift_product_q;
   logic [4:0]         drift_magnitude; // TDC steps over the measure, 0 to 16
   logic [1:0]         drift_halvings;
   logic               drift_negative;
@@ -228,19 +230,17 @@ module sequencer (
   assign trim_step = 14'(kg_code) >> trim_shift;
 
   // DRIFT TIMES KG
-  // One adder: magnitudes above 8 take 2 Kg and half the magnitude, rounded.
+  // One adder; a drift above 8 steps over the measure is taken as 8.
   logic signed [5:0] drift_now;
   logic              fast_drift;
-  logic              drift_large;
   logic [18:0]       drift_gain;
   logic [3:0]        drift_factor;
   logic [21:0]       drift_product;  // u9.13
 
-  assign drift_now   = 6'(error) - 6'(first_error);
-  assign fast_drift  = drift_now >= 6'sd3 || drift_now <= -6'sd3;
-  assign drift_large = drift_magnitude > 5'd8;
-  assign drift_gain  = drift_large ? {kg, 1'b0} : {1'b0, kg};
-  assign drift_factor = drift_large ? 4'((drift_magnitude + 5'd1) >> 1) : 4'(drift_magnitude);
+  assign drift_now    = 6'(error) - 6'(first_error);
+  assign fast_drift   = drift_now >= 6'sd3 || drift_now <= -6'sd3;
+  assign drift_gain   = {1'b0, kg};
+  assign drift_factor = drift_magnitude[4] ? 4'd8 : drift_magnitude[3:0];
 
   error_product #(.GAIN_WIDTH(19)) drift_multiplier (
     .gain      (drift_gain),
@@ -318,6 +318,7 @@ module sequencer (
     offset        <= '0;
     detect_enable <= 1'b0;
     drift_pending <= 1'b0;
+    drift_ready   <= 1'b0;
     if (searches == 2'(SEARCHES_MAX)) begin
       state    <= FAIL;
       cal_fail <= 1'b1;
@@ -381,6 +382,8 @@ module sequencer (
       error_two           <= '0;
       speed_shift         <= '0;
       drift_pending       <= 1'b0;
+      drift_ready         <= 1'b0;
+      drift_product_q     <= '0;
       drift_magnitude     <= '0;
       drift_halvings      <= '0;
       drift_negative      <= 1'b0;
@@ -405,11 +408,17 @@ module sequencer (
       window_abort   <= 1'b0;
       multiply_start <= 1'b0;
 
-      // A drift correction lands the cycle after its measure, in any closed state
+      // A drift correction lands two cycles after its measure, in any closed
+      // state: the product is registered before it is scaled.
+      drift_ready <= 1'b0;
       if (drift_pending) begin
-        drift_pending       <= 1'b0;
+        drift_pending   <= 1'b0;
+        drift_ready     <= 1'b1;
+        drift_product_q <= drift_product;
+      end
+      if (drift_ready) begin
         correct             <= 1'b1;
-        correction          <= to_correction(32'(drift_product), drift_halvings);
+        correction          <= to_correction(32'(drift_product_q), drift_halvings);
         correction_negative <= drift_negative;
       end
 
@@ -423,6 +432,7 @@ module sequencer (
         offset           <= '0;
         detect_enable    <= 1'b0;
         drift_pending    <= 1'b0;
+        drift_ready      <= 1'b0;
         khat_pending     <= 1'b0;
         window_abort     <= 1'b1;
         correct          <= 1'b0;

@@ -100,7 +100,7 @@ A slide that times out runs the fine search alone, and an acquire timeout or a l
 After align, fb lands 0.5 to 1.5 DCO periods early in the model (the retimer's first flop samples on a falling clk edge, the restart is taken at the next rising edge and the divider's count is N − 3), which is 20 to 90 TDC steps, the most at ff and 0.8 GHz. The slide works in two parts:
 
 - Approach. While the TDC reads saturated, the filter's code step is an offset of 4·Kg toward the window (4 TDC steps a cycle, or less where the room to the nearer rail is smaller). The filter applies the sign from the decode register itself, so the offset stops with the first reading inside the window without the sequencer's extra cycle. Codes already issued move fb about 3.3 cycles further, about 13 steps, which stays inside the window for drifts up to about 1.5 steps a cycle. A reading that is saturated again four samples later runs the approach again at half the speed.
-- Measure. From the fourth sample after the first reading inside, when no offset is left in flight, the readings over 4 samples give the residual drift. A drift of 1.5 steps a cycle or more is taken over 2 samples, before it carries fb out of the window, and a saturated reading cuts the measure to 2 or 1 samples. The loop closes at once, and the next cycle corrects the integrator by drift·Kg (a drift above 8 steps over the measure takes 2·Kg times half of it, rounded, to keep one adder).
+- Measure. From the fourth sample after the first reading inside, when no offset is left in flight, the readings over 4 samples give the residual drift. A drift of 1.5 steps a cycle or more is taken over 2 samples, before it carries fb out of the window, and a saturated reading cuts the measure to 2 or 1 samples. The loop closes at once, and two cycles later the integrator is corrected by drift·Kg (the product is registered once before it is scaled; a drift above 8 steps over the measure is taken as 8, to keep one adder, and the closed loop pulls in the rest).
 
 The slide's timeout is 48 cycles rather than the plan's 24, because fb has to travel up to about 90 TDC steps at 4 steps a cycle.
 
@@ -110,7 +110,7 @@ Trim runs after acquire in every search path, at whatever fine code the search a
 
 ### Track and band hop
 
-A fine code (integrator) at 2 or below or at 29 or above hops one band: band and code (±16 units) change at the same edge through one load, the loop opens, and from the fourth sample four samples (two for a fast drift) give the drift that the band step's error leaves. The loop closes at once and the integrator takes drift·Kg the next cycle. Lock is then acquired again with acquire's timeout. At band 0 or 63 there is no hop, and a code on a rail for 16 cycles is a loss of lock.
+A fine code (integrator) at 2 or below or at 29 or above hops one band: band and code (±16 units) change at the same edge through one load, the loop opens, and from the fourth sample four samples (two for a fast drift) give the drift that the band step's error leaves. The loop closes at once and the integrator takes drift·Kg two cycles later. Lock is then acquired again with acquire's timeout. At band 0 or 63 there is no hop, and a code on a rail for 16 cycles is a loss of lock.
 
 ### Reference loss
 
@@ -261,7 +261,7 @@ The synthesis check reads every RTL file except the wrapper into yosys with `rea
 
 ## Timing
 
-A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_ARGS = -noabc`, `CORNERS = slow fast` with ss_100C_1v60 and ff_n40C_1v95, a 10 ns ckr, wdclk at 16.6 ns asynchronous to it, a 5% derate by `set_timing_derate`, `tdc_q` arriving 1.1 ns before ckr, 40% utilisation) took this RTL through clock tree synthesis. The worst setup slack at the slow corner was +0.28 ns with no negative slack, on the code stage (`fine_th_q`) and the decode (`error_magnitude`); the synthesised cell area was 56,700 µm². The run was not routed, the fast corner's hold was not looked at beyond the flow's own report, and the project's flow bench has not run on this RTL.
+A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_ARGS = -noabc`, `CORNERS = slow fast` with ss_100C_1v60 and ff_n40C_1v95, a 10 ns ckr, wdclk at 16.6 ns asynchronous to it, a 5% derate by `set_timing_derate`, `tdc_q` arriving 1.1 ns before ckr, 40% utilisation) took this RTL through clock tree synthesis. The worst setup slack at the slow corner was +0.16 ns with no negative slack, on the decode (`error_magnitude`), and the worst hold slack +0.13 ns at the fast corner (reset removal); the synthesised cell area was 59,400 µm². The run was not routed, and the project's flow bench has not run on this RTL.
 
 ## Failures met
 
@@ -274,7 +274,7 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 - In Icarus 13, `$isunknown` reports any concatenation as unknown, so the benches test for X and Z with a reduction XOR or bit by bit.
 - A reset held low from time 0 by an initialiser gives the flops no edge in Icarus, so the benches assert reset after time 0. The ivlng shim drives every input from X to 0 at start, which is an edge.
 - The first model run went from track straight to a search. lock_detect's `lost` had been set during acquire, when the phase error sat at +6 for four cycles before any lock, and it was sticky. Lock is now lost only once it has been declared, and `lost` clears at the next lock (logic bench, preset_lock_n12). A later bench run showed that a count already at 32 never declared lock again after a loss on a rail; the detector now locks whenever it is not locked and the count has reached 31 with a near reading (tb_lock_detect).
-- In the scratch flow run the trim sum's multiply and add (weight times reading into a 10-bit sum, synthesised as a ripple chain) left +0.07 ns after clock tree synthesis, and the product stage, with the sequencer's offset and correction chosen after the product adder, +0.03 ns. The weighted reading is now registered and summed a cycle later through a prefix adder, the products are registered as they are with the offset and correction beside them, the choice falls in the next stage, and the decode takes the error's magnitude straight from the ones count. The worst slack became +0.28 ns.
+- In the scratch flow run the trim sum's multiply and add (weight times reading into a 10-bit sum, synthesised as a ripple chain) left +0.07 ns after clock tree synthesis, and the product stage, with the sequencer's offset and correction chosen after the product adder, +0.03 ns. The weighted reading is now registered and summed a cycle later through a prefix adder, the products are registered as they are with the offset and correction beside them, the choice falls in the next stage, and the decode takes the error's magnitude straight from the ones count. The worst slack became +0.28 ns, and +0.16 ns with the drift product below.
 - The first search and trim adders written with `-` and `+` in the sequencer were replaced by `prefix_adder` instances for the same reason. In one edit the instances were left out, and Icarus ran the undriven sums as X without a word, so the model stopped on an unknown code at 4.9 µs of a cold start; yosys' `check -assert` let it pass as well, so tests/test_logic.py now also runs Verilator's lint and fails on an undriven, multiply driven or latched signal.
-- At tt and N = 8 the first slide measured a drift of one step a cycle correctly, but its correction came through the shared serial multiplier and landed 11 cycles later, when fb had drifted 10 steps and the TDC saturated for 7 cycles (scratch sweep of 16 start phases, lock at 1.42 µs). The drift now goes through a one-adder product and lands the next cycle, and a fast drift is taken over two samples (1.36 µs there, and at most 1.47 µs over 16 phases at tt, ff and ss, N = 8 and 12).
+- At tt and N = 8 the first slide measured a drift of one step a cycle correctly, but its correction came through the shared serial multiplier and landed 11 cycles later, when fb had drifted 10 steps and the TDC saturated for 7 cycles (scratch sweep of 16 start phases, lock at 1.42 µs). The drift now goes through a one-adder product, registered once, and a fast drift is taken over two samples (1.34 µs there, and at most 1.47 µs over 16 phases at tt, ff and ss, N = 8 and 12). A first version scaled the product in the same cycle, which the scratch flow run timed at −2.65 ns on the correction register.
 - In Icarus 13 a function that returns from inside a `for` loop with a variable declared in the loop body crashed vvp (segmentation fault) in the TDC model. The search now runs to the end of the loop with a flag.

@@ -86,7 +86,7 @@ No line is written while ckr is stopped, since ckr stops with the reference. The
 
 ## Run time
 
-A scenario costs about 0.4 CPU seconds per microsecond of simulated time in Icarus, most of it in the logic RTL (the DCO, divider and counter alone take about 1.4 s for 21 µs): a preset start of 3.5 µs takes about 1.5 s, a cold start of 17 µs about 7 s and 2000 locked cycles about 8 s (scratch runs on this machine, one at a time).
+A scenario costs about 0.2 CPU seconds per microsecond of simulated time in Icarus: a preset start of 3.5 µs takes about 0.5 s, a cold start of 17 µs about 3 s and 2000 locked cycles (21 µs) about 4.6 s (scratch runs on this machine, one at a time). The DCO, divider and counter alone take about 1.4 s of the last. The prefix adders of the logic are written as one process each, which halved the time against one net per node with the same gates.
 
 ## Verification
 
