@@ -206,6 +206,32 @@ module taimen_model;
     return ref_stop_ns >= 0.0 && moment >= ref_stop_ns && moment < ref_stop_ns + ref_stop_len_ns;
   endfunction
 
+  // Optional edge noise, in fs, one number a line for successive rising edges
+  real ref_noise_fs [$];
+  bit  ref_noisy;
+
+  initial begin
+    string path;
+    string line;
+    int    file;
+    real   value;
+
+    ref_noisy = $value$plusargs("ref_noise=%s", path);
+    if (ref_noisy) begin
+      file = $fopen(path, "r");
+      if (file == 0)
+        $fatal(1, "taimen_model: cannot open %s", path);
+      while ($fgets(line, file)) begin
+        if (line.len() == 0 || line[0] == "#" || line == "\n")
+          continue;
+        if ($sscanf(line, "%f", value) != 1)
+          $fatal(1, "taimen_model: unreadable line in %s: %s", path, line);
+        ref_noise_fs.push_back(value);
+      end
+      $fclose(file);
+    end
+  end
+
   initial begin
     real nominal;
     real period;
@@ -228,6 +254,11 @@ module taimen_model;
         rise -= phase_step_ps * 1e-3;
       if (pm_amp_ps != 0.0)
         rise += pm_amp_ps * 1e-3 * $sin(2.0 * 3.141592653589793 * pm_freq_hz * nominal * 1e-9);
+      if (ref_noisy) begin
+        if (ref_noise_fs.size() == 0)
+          $fatal(1, "taimen_model: the reference noise file ran out at %0t", $realtime);
+        rise += ref_noise_fs.pop_front() * 1e-6;
+      end
       fall = rise + 0.5 * period;
       if (rise >= ref_start_ns && !stopped_at(rise)) begin
         if (rise > $realtime)

@@ -44,6 +44,7 @@ The model stops with `$fatal` outside its fit: a run temperature more than 0.5 �
 | `+stop_ns=T` | the run ends at T |
 | `+trace=FILE` | the trace below |
 | `+events=FILE` | optional event log, added after the contract's list |
+| `+ref_noise=FILE` | optional, one number a line in fs, added to successive reference rising edges; the run stops with $fatal if the file runs out. Added for the noise bench |
 
 The reference's rising edges lie on a 10 ns grid that starts at 5 ns plus the start phase. The supplies and bias are taken as up, and the DCO runs from time 0 at the codes that the logic presents in reset (the preset, or band 32 at fine 16 when the preset is not valid and the mode is not direct).
 
@@ -165,13 +166,7 @@ offset_hz thermal flicker ...
 
 Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses any other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
 
-The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE` (an extension of the interface, below). The bench checks that the trace's reference edges carry it.
-
-## Extensions of the interface
-
-| Plusarg | Meaning |
-|---|---|
-| `+ref_noise=FILE` | one number a line, in fs, added to successive reference rising edges; the run stops with $fatal if the file runs out |
+The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE`. The bench checks that the trace's reference edges carry it.
 
 ## Results
 
