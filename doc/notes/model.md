@@ -99,13 +99,13 @@ taimen/fit.py fits the model at the corner that signoff gives. Each block runs o
 
 | Block | Run | Parameter | CPU at tt, ss (s) |
 |---|---|---|---|
-| DCO and bias | 30 codes in one transient at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 102 to 160, 114 |
-| DCO and bias | 16 of those codes at 27 °C, where the run is at another temperature | the stored table of the stale presets | none, 59 |
-| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 90 to 136, 128 |
-| divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 26 |
-| retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 8 to 16 |
+| DCO and bias | 30 codes in one transient at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 95, 89 |
+| DCO and bias | 16 of those codes at 27 °C, where the run is at another temperature | the stored table of the stale presets | none, 37 |
+| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 93, 100 |
+| divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 27, 21 |
+| retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 7, 6 |
 
-The CPU times were taken on the shared machine with a load average of 6 to 8, and they move by up to half with the load.
+The CPU times are those of the tt and ss runs below, on the shared machine with a load average of 6 to 8. They moved by up to half with the load from run to run.
 
 - DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. The run takes them in order of x = 16·coarse + fine, so each code step is small, allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
 - DAC lag. A first-order lag from f0 to f1 loses (f1 − f0)·τ cycles against a step taken at once, so τ is the phase that the edges lost by the end of a 10 ns record over f1 − f0. On transistors the frequency settles within about 1.5 ns of the code edge, but the period in which the code lands is kicked away from both frequencies by the switch gates (752 ps against 735 ps before and 723 ps after, for fine 8 to 24 at tt), and that kick holds most of the lost phase. The bench takes the larger τ of the rising and falling step.
@@ -140,6 +140,10 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 - The trimmed state is the cold start's last 20 cycles in track. Mode 2 on that state skips the check and the slide, so it closes within 25 cycles and pulls in from saturation in about 1 µs; the modulation runs from the start.
 - At a temperature other than the corner's own (the temperature ends of the stale rows, read from signoff/taimen.limits.toml), only the stale and direct scenarios run, since no other model row is judged there. A `signoff sim` with `--at temp=T` off the corner's own temperature therefore prints those figures alone, and signoff lists the other rows as not measured there.
 
+### Tests of the analysis
+
+tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail preset_lock, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. With the filter's steps at zero, 8 of the 16 start phases at N = 12 still lock, in 0.65 to 0.73 µs, because the slide and the count's correction leave the integrator right. The other 8 end the slide two steps out and never lock, so only the worst over the phases catches that bug.
+
 ## Noise bench
 
 taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at the corner (no 27 °C table), finds the trimmed state from a noiseless cold start at N = 12, and then runs mode 2 on that state with seeded noise, for 20,000 cycles after the loop settles in the run with every source and 10,000 in each run of the breakdown:
@@ -170,31 +174,31 @@ The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 
 
 ## Results
 
-Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. tt is the run of `signoff sim signoff/taimen.toml model --corner tt -j 1 --samples 0`; ss is `signoff sim signoff/taimen.toml model --corner ss -j 1 --samples 0` (its 125 °C runs; the run at −40 °C failed and was repeated after the fix noted below, with `--at temp=-40`); ff is `python3 benches/taimen_bench.py model` outside signoff with signoff's ff header and cell netlist. All three used the model image of the logic of that time (its `taimen_model` top with `+ref_noise` added, built by hand into build/model), before the model reached this branch.
+Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. tt and ss are the runs of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on this branch's model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C. ff is FF_RUN.
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, −40 °C | Limit |
 |---|---|---|---|---|
-| preset_lock_us | 1.715 | 1.405 | 1.706 | 2 (stretch 1) |
-| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 1.23, 0.89, 1.15, 1.60 | 1.62, 1.11, 1.10, 1.56 | |
-| cold_lock_us | 9.90 | 9.65 | 9.92 | 15 |
-| corrupt_lock_us | 9.95 | 9.86 | 10.43 | 15 |
-| stale_lock_us, at −40 and 125 °C | 9.90, 9.73 | 9.72, 10.28 | 10.42 (−40) | 15 |
-| direct_sat_cycles at 125 °C | 191 | 190 | | 10 at least |
-| refloss_flag_us | 0.420 | 0.420 | 0.420 | 1 |
-| refloss_relock_us | 0.785 | 1.235 | 0.995 | 15 |
-| bw_n8_mhz, bw_n12_mhz | 2.02, 1.95 | 2.09, 2.04 | 2.01, 2.10 | 1.5 to 2.5 |
-| peak_n8_db, peak_n12_db | 1.90, 1.66 | 1.62, 1.53 | 1.88, 1.66 | 2 |
-| bandwidth, K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.09, 2.048K | 2.35, 1.77 | |
-| bandwidth, K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.16, 1.67 | 2.09, 2.0412K | 2.39, 1.81 | |
-| peaking, K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.48, 1.62 | 2.05, 1.72 | |
-| peaking, K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.56, 1.55 | 1.44, 1.47 | 1.47, 1.73 | |
-| lock_err_steps | 1 | 1 | 1 | 1 |
-| CPU of the corner's own run (s): blocks, model | 262, 429 | 295, 420 | 308, 400 | |
-| CPU at each temperature end (s) | 338 (−40), 288 (125) | 295, 420END | | |
+| preset_lock_us | 1.675 | 1.405 | FF_PRESET | 2 (stretch 1) |
+| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 0.81, 0.90, 1.13, 1.11 | FF_OFFSETS | |
+| cold_lock_us | 9.78 | 9.67 | FF_COLD | 15 |
+| corrupt_lock_us | 9.93 | 9.76 | FF_CORRUPT | 15 |
+| stale_lock_us at −40 and 125 °C | 9.69, 9.73 | 9.75, 10.29 | FF_STALE | 15 |
+| direct_sat_cycles at 125 °C | 191 | 190 | FF_DIRECT | 10 at least |
+| refloss_flag_us | 0.420 | 0.420 | FF_FLAG | 1 |
+| refloss_relock_us | 0.785 | 1.235 | FF_RELOCK | 15 |
+| bw_n8_mhz, bw_n12_mhz | 2.02, 2.04 | 2.11, 2.00 | FF_BW | 1.5 to 2.5 |
+| peak_n8_db, peak_n12_db | 1.90, 1.56 | 1.58, 1.56 | FF_PEAK | 2 |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.39, 1.84 | FF_BW8K | |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.28, 1.83 | 2.28, 1.81 | FF_BW12K | |
+| peaking with K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.51, 1.66 | FF_PK8K | |
+| peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.47, 1.44 | 1.47, 1.45 | FF_PK12K | |
+| lock_err_steps | 1 | 1 | FF_LOCKERR | 1 |
+| CPU at the corner's own temperature (s): blocks, model | 222, 172 | 252, 167 | FF_CPU | |
+| CPU at the other temperature ends (s) | 294 (−40), 297 (125) | 323 (−40) | FF_CPUEND | |
 
-Every row is met at the three corners, except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so acquire pulls in the last step, and it takes 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C, and at tt, 27 °C, where they are the same-corner presets, still 62, because mode 2 closes with no slide. The peaking with K̂ forced 10% off does not follow K̂ in order at every corner, and the differences are within the sweep's scatter of about 0.2 dB.
+Every row is met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within the bandwidth rows. The peaking does not follow K̂ in order everywhere, and its differences lie within the sweep's scatter of about 0.2 dB. signoff ran ss at 125 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
 
-The noise bench ran once, at ss and 125 °C outside signoff, with the synthetic noise table of doc/notes/model.md's format (white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, not a simulation result) in place of taimen.dco_noise, which is not on this branch. It gave jitter_ps = 12.7 (an estimate), 9.2 ps from the white source alone, 12.7 ps from the flicker source alone, 9.3 ps with the reference alone, and a quantisation floor of 9.3 ps, which is the noiseless loop's limit cycle and not random jitter. These figures show the bench working; they say nothing about the DCO's own noise.
+The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/taimen_bench.py noise --psd FILE` with signoff's ss header and cell netlist), with a synthetic noise table in the format above in place of taimen.dco_noise, which is not on this branch. The table has white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, which are no simulation result. It gave jitter_ps = 12.6 ps (an estimate), 9.1 ps with the white source alone, 12.5 ps with the flicker source alone, 8.8 ps with the reference alone and a quantisation floor of 9.4 ps, which is the noiseless loop's limit cycle and not random jitter. A source alone can read below the floor, because its noise breaks up the limit cycle. The run took 272 CPU-s of block runs and 204 of model runs. These figures show the bench working. They say nothing about the DCO's own noise.
 
 ## Limits of the model bench
 
@@ -202,7 +206,7 @@ The noise bench ran once, at ss and 125 °C outside signoff, with the synthetic 
 - The TDC thresholds lie on a line. A transition's own offset from it is below the walk's resolution.
 - The divider's and counter's limits are the rows' 3 GHz and are not simulated by this bench.
 - lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
-- The phase-modulation figures scatter by about 0.1 dB and 1% with the modulation's phase against the loop's limit cycle.
+- A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
 
 ## Failures met
 
