@@ -174,29 +174,29 @@ The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 
 
 ## Results
 
-Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. tt and ss are the runs of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on this branch's model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C. ff is FF_RUN.
+Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. Each column is the run of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on this branch's model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C.
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, −40 °C | Limit |
 |---|---|---|---|---|
-| preset_lock_us | 1.675 | 1.405 | FF_PRESET | 2 (stretch 1) |
-| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 0.81, 0.90, 1.13, 1.11 | FF_OFFSETS | |
-| cold_lock_us | 9.78 | 9.67 | FF_COLD | 15 |
-| corrupt_lock_us | 9.93 | 9.76 | FF_CORRUPT | 15 |
-| stale_lock_us at −40 and 125 °C | 9.69, 9.73 | 9.75, 10.29 | FF_STALE | 15 |
-| direct_sat_cycles at 125 °C | 191 | 190 | FF_DIRECT | 10 at least |
-| refloss_flag_us | 0.420 | 0.420 | FF_FLAG | 1 |
-| refloss_relock_us | 0.785 | 1.235 | FF_RELOCK | 15 |
-| bw_n8_mhz, bw_n12_mhz | 2.02, 2.04 | 2.11, 2.00 | FF_BW | 1.5 to 2.5 |
-| peak_n8_db, peak_n12_db | 1.90, 1.56 | 1.58, 1.56 | FF_PEAK | 2 |
-| bandwidth with K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.39, 1.84 | FF_BW8K | |
-| bandwidth with K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.28, 1.83 | 2.28, 1.81 | FF_BW12K | |
-| peaking with K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.51, 1.66 | FF_PK8K | |
-| peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.47, 1.44 | 1.47, 1.45 | FF_PK12K | |
-| lock_err_steps | 1 | 1 | FF_LOCKERR | 1 |
-| CPU at the corner's own temperature (s): blocks, model | 222, 172 | 252, 167 | FF_CPU | |
-| CPU at the other temperature ends (s) | 294 (−40), 297 (125) | 323 (−40) | FF_CPUEND | |
+| preset_lock_us | 1.675 | 1.405 | 1.706 | 2 (stretch 1) |
+| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 0.81, 0.90, 1.13, 1.11 | 1.54, 1.10, 1.08, 1.59 | |
+| cold_lock_us | 9.78 | 9.67 | 9.82 | 15 |
+| corrupt_lock_us | 9.93 | 9.76 | 10.36 | 15 |
+| stale_lock_us at −40 and 125 °C | 9.69, 9.73 | 9.75, 10.29 | 10.29, 10.55 | 15 |
+| direct_sat_cycles at 125 °C | 191 | 190 | 192 | 10 at least |
+| refloss_flag_us | 0.420 | 0.420 | 0.420 | 1 |
+| refloss_relock_us | 0.785 | 1.235 | 0.995 | 15 |
+| bw_n8_mhz, bw_n12_mhz | 2.02, 2.04 | 2.11, 2.00 | 1.97, 2.08 | 1.5 to 2.5 |
+| peak_n8_db, peak_n12_db | 1.90, 1.56 | 1.58, 1.56 | 1.64, 1.64 | 2 |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.39, 1.84 | 2.36, 1.78 | |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.28, 1.83 | 2.28, 1.81 | 2.38, 1.77 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.51, 1.66 | 2.05, 1.74 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.47, 1.44 | 1.47, 1.45 | 1.43, 1.68 | |
+| lock_err_steps | 1 | 1 | 1 | 1 |
+| CPU at the corner's own temperature (s): blocks, model | 222, 172 | 252, 167 | 287, 155 | |
+| CPU at the other temperature ends (s) | 294 (−40), 297 (125) | 323 (−40) | 254 (125) | |
 
-Every row is met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within the bandwidth rows. The peaking does not follow K̂ in order everywhere, and its differences lie within the sweep's scatter of about 0.2 dB. signoff ran ss at 125 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
+Every row is met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within 1.5 to 2.5 MHz. The peaking does not follow K̂ in order everywhere. With K̂ 10% low at ff and N = 8 it reads 2.05 dB, above the 2 dB that the peaking rows hold the trimmed loop to. signoff ran ss at 125 °C and ff at −40 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
 
 The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/taimen_bench.py noise --psd FILE` with signoff's ss header and cell netlist), with a synthetic noise table in the format above in place of taimen.dco_noise, which is not on this branch. The table has white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, which are no simulation result. It gave jitter_ps = 12.6 ps (an estimate), 9.1 ps with the white source alone, 12.5 ps with the flicker source alone, 8.8 ps with the reference alone and a quantisation floor of 9.4 ps, which is the noiseless loop's limit cycle and not random jitter. A source alone can read below the floor, because its noise breaks up the limit cycle. The run took 272 CPU-s of block runs and 204 of model runs. These figures show the bench working. They say nothing about the DCO's own noise.
 
