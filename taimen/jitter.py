@@ -15,9 +15,10 @@ class NoiseError(WaveformError):
 def read_psd_table(path):
     """Carrier and per-source one-sided frequency-noise PSD against offset.
 
-    The file holds '#' comments, a line 'carrier_hz F', a line 'units Hz2/Hz',
-    a line 'offset_hz NAME ...' naming the sources, and then one line of
-    numbers an offset, offsets rising.
+    The file holds '#' comments, the carrier as 'carrier_hz F' (as a comment
+    too), the units as 'units Hz2/Hz' or a comment naming Hz^2/Hz, a line
+    'offset_hz NAME ...' naming the sources, and then one line of numbers an
+    offset, offsets rising.
     """
     path = Path(path)
     try:
@@ -26,11 +27,14 @@ def read_psd_table(path):
         raise NoiseError(f"{path}: {error}") from error
     carrier, units, names, rows = None, None, None, []
     for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
+        words = line.lstrip("#").split()
+        if not words:
             continue
         if words[0] == "carrier_hz" and len(words) == 2:
             carrier = _number(words[1], path, number)
+        elif line.startswith("#"):
+            if "Hz^2/Hz" in line and units is None:
+                units = "Hz2/Hz"
         elif words[0] == "units" and len(words) == 2:
             units = words[1]
         elif words[0] == "offset_hz":

@@ -47,19 +47,27 @@ def reference_deviations(run_ns, seed):
     return np.cumsum(periods)
 
 
-def psd_table(corner, carrier_hz, folder, given=None):
-    """The DCO's frequency-noise table at this corner, from taimen.dco_noise unless one is given."""
+def psd_table(corner, carrier_hz, folder, given=None, codes=None):
+    """The DCO's frequency-noise table at this corner and codes, from taimen.dco_noise unless one is given."""
     path = folder / "dco_noise_psd.txt"
     if given is not None:
         path.write_text(Path(given).read_text())
     else:
         try:
             source = importlib.import_module("taimen.dco_noise")
+            runs = importlib.import_module("taimen.spice_run")
         except ImportError as error:
             raise BenchError("taimen.dco_noise, which gives the DCO's noise table, is not there") from error
-        if not hasattr(source, "write_psd_table"):
-            raise BenchError("taimen.dco_noise has no write_psd_table(corner, carrier_hz, path)")
-        source.write_psd_table(corner, carrier_hz, path)
+        coarse, fine128 = codes
+        noise_corner = runs.Corner(folder, corner.header, corner.netlist, corner.vdd, corner.temp,
+                                   corner.name)
+        try:
+            result = source.estimate(noise_corner, source.Codes(coarse, fine128 // 128,
+                                                                (fine128 % 128) // 16), workers=2)
+        except (source.NoiseError, runs.RunError) as error:
+            raise BenchError(f"DCO noise estimate: {error}") from error
+        source.write_table(path, result, corner.name)
+        corner.cpu_seconds += noise_corner.cpu_seconds
     carrier, offsets, sources = jitter.read_psd_table(path)
     if abs(carrier / carrier_hz - 1) > 0.02:
         raise BenchError(f"the noise table is for {carrier / 1e9:.4f} GHz, the run is at "
@@ -98,7 +106,6 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     folder.mkdir(exist_ok=True)
     model = Model(folder, corner_fit.plusargs(folder), model_path)
     carrier_hz = RATIO * 1e8
-    carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path)
 
     # trimmed state from a cold start, noiseless
     coarse, fine128, khat = corner_fit.preset(RATIO)
@@ -106,6 +113,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
                               **preset_args(RATIO, coarse, fine128, khat, valid=0))
     coarse, fine128, khat = trimmed_state(cold_trace)
     log(f"trimmed at N = {RATIO}: band {coarse}, fine {fine128 / 128:.4f}, K-hat {khat:.3f}")
+    carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path, (coarse, fine128))
 
     # noise files, one a source with its own seed, and their sums
     run_ns = PULL_IN_NS + SETTLE_NS + (RECORD_CYCLES + 200) * 10.0

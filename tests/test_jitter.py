@@ -128,3 +128,18 @@ def test_integrated_jitter_refuses_what_it_cannot_judge():
     broken[100] = np.nan
     with pytest.raises(NoiseError):
         jitter.integrated_jitter(broken, 10e3, 50e6)
+
+
+def test_read_psd_table_in_the_dco_noise_format(tmp_path):
+    text = ("# DCO frequency noise by source, an estimate from the ISF and .noise\n"
+            "# corner ss, band 26, fine 13, sub 5\n"
+            "# carrier_hz 1.200000e+09\n"
+            "# columns: offset in Hz, then each source's one-sided frequency noise in Hz^2/Hz\n"
+            "offset_hz ring_thermal ring_flicker header\n"
+            "1.000000e+03 5.0e+02 4.0e+08 1.0e-60\n"
+            "1.000000e+08 5.0e+02 4.0e+03 1.0e-60\n")
+    carrier, offsets, sources = jitter.read_psd_table(table(tmp_path / "n.txt", text))
+    assert carrier == 1.2e9 and list(offsets) == [1e3, 1e8]
+    assert list(sources) == ["ring_thermal", "ring_flicker", "header"]
+    with pytest.raises(NoiseError):
+        jitter.read_psd_table(table(tmp_path / "n.txt", text.replace("Hz^2/Hz", "dBc/Hz")))

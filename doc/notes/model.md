@@ -157,7 +157,7 @@ taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at 
 
 The jitter is the RMS time error of the fb edges against their straight line, from a Hann-windowed periodogram of the record summed from 10 kHz to 50 MHz, half the reference rate. The record starts 2 µs after the TDC first reads unsaturated for 100 cycles, and holds two periods of 10 kHz in the run with every source and one in the breakdown. fb's edges are the DCO's every N-th edge, so the figure is the output's absolute jitter sampled at the reference rate. Every figure is an estimate from the model and is printed as one. The noiseless run's figure is the TDC and code quantisation of a loop that limit-cycles, which is deterministic, and it is printed as quantisation_floor_ps, never as random jitter.
 
-The DCO's noise table comes from taimen.dco_noise, through `write_psd_table(corner, carrier_hz, path)`, in this format:
+The DCO's noise table comes from taimen.dco_noise at the trimmed state's codes (`estimate(corner, Codes(band, fine, sub))` and `write_table`, as that module stands on the DCO's branch; it is not on this branch, and the call has not run here). `--psd FILE` gives a table in its place. The bench reads this format:
 
 ```
 # comments
@@ -168,7 +168,7 @@ offset_hz thermal flicker ...
 1e6 632 632
 ```
 
-Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses any other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
+The carrier may also stand in a comment (`# carrier_hz 1.2e9`), and the units in a comment that names Hz^2/Hz, as taimen.dco_noise writes them. Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
 
 The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE`. The bench checks that the trace's reference edges carry it.
 
