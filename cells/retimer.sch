@@ -152,3 +152,14 @@ C {devices/lab_pin.sym} 404 1740 0 1 {name=l105 sig_type=std_logic lab=ckr}
 C {devices/lab_pin.sym} 364 1710 0 0 {name=l106 sig_type=std_logic lab=slave[2]}
 C {devices/lab_pin.sym} 404 1680 0 1 {name=l107 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 404 1710 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {MCLKAN, MCLKAP: minimum inverter, the only gate on clk, about 2 fF of the DCO's load} 20 140 0 0 0.2 0.2 {}
+T {MCLKBN, MCLKBP: drive clk_i, about 8 fF of pass-gate gates and wire; one size below the first cut to save power} 500 140 0 0 0.2 0.2 {}
+T {Cw_clk_b, Cw_clk_i: about 30 um of clock line across the three flops} 944 170 0 0 0.2 0.2 {}
+T {MREFAN, MREFAP, MREFBN, MREFBP: minimum, ref is a 100 MHz edge and its pin sees one small gate} 20 410 0 0 0.2 0.2 {}
+T {MMASTERN, MMASTERP: minimum pass gates, which hold each clock line near 8 fF} 150 680 0 0 0.2 0.2 {}
+T {MMASTERINVN, MMASTERINVP: minimum inverter} 980 680 0 0 0.2 0.2 {}
+T {MMASTERFBN, MMASTERFBP, MMASTERHOLDN, MMASTERHOLDP: minimum keeper and hold gate, so the node is static while clk stops} 120 950 0 0 0.2 0.2 {}
+T {MSLAVEN, MSLAVEP: minimum pass gates, as the masters} 150 1220 0 0 0.2 0.2 {}
+T {MSLAVEINVN, MSLAVEINVP: minimum inverter, drives the next master and its own keeper} 800 1220 0 0 0.2 0.2 {}
+T {MSLAVEFBN, MSLAVEFBP, MSLAVEHOLDN, MSLAVEHOLDP: minimum keeper and hold gate} 90 1490 0 0 0.2 0.2 {}
+T {MOUTN, MOUTP: 1/2 um drive about 20 fF of clock tree} 70 1760 0 0 0.2 0.2 {}

@@ -245,3 +245,17 @@ C {devices/lab_pin.sym} 2252 3300 0 1 {name=l175 sig_type=std_logic lab=stack_b[
 C {devices/lab_pin.sym} 2212 3330 0 0 {name=l176 sig_type=std_logic lab=q[15:0]}
 C {devices/lab_pin.sym} 2252 3360 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2252 3330 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {MREFN, MREFP: minimum inverter, one small gate on ref (about 2 fF)} 20 140 0 0 0.2 0.2 {}
+T {MSPLITN, MSPLITP: a line stage's size (1/2.4 um), so the true copy leaves with the line's edge} 40 410 0 0 0.2 0.2 {}
+T {MPASSN, MPASSP: the same size as the split inverter, which gives about the same delay to the complement copy} 520 410 0 0 0.2 0.2 {}
+T {MPREAN to MPREBP: entry stages at a line stage's size, so both copies reach tap 0 with the line's own edge} 180 680 0 0 0.2 0.2 {}
+T {MPREXAN to MPREXBP: minimum, weak against the entry stages they pull into step} 120 950 0 0 0.2 0.2 {}
+T {MLINEAN to MLINEBP: 1.0/2.4 um with the next stage and the cross pull-downs as load set the step, 27 ps at tt, 35 at ss, 22 at ff} 100 1220 0 0 0.2 0.2 {}
+T {MCROSSA, MCROSSB: minimum pull-downs, enough to hold every tap crossing near 0.83 V} 100 1490 0 0 0.2 0.2 {}
+T {MENDA, MENDB: a line NMOS as dummy gate, so the last taps see the load of the others} 80 1760 0 0 0.2 0.2 {}
+T {MFBN, MFBP: 1/2 um, about 5 fF on fb} 20 2030 0 0 0.2 0.2 {}
+T {MSAMPLEN, MSAMPLEP: 4/8 um drive the 16 tails and 15 fF of wire; two stages keep fb to sample near 93 ps at tt} 470 2030 0 0 0.2 0.2 {}
+T {Cw_sample: about 100 um of wire across the 16 sense amplifiers} 908 2060 0 0 0.2 0.2 {}
+T {MINA, MINB: minimum input pair, to keep the load on the lines small} 1595 2300 0 0 0.2 0.2 {}
+T {MBRIDGE: minimum, it only gives the floating low side a path to ground} 30 2570 0 0 0.2 0.2 {}
+T {MRESETA, MRESETB: minimum; the nodes precharge while fb is low, nearly the whole reference period} 50 3110 0 0 0.2 0.2 {}

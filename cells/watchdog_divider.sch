@@ -224,3 +224,12 @@ C {devices/lab_pin.sym} 332 990 0 1 {name=l168 sig_type=std_logic lab=vdd}
 C {devices/capa.sym} 512 990 0 0 {name=Cw_wdclk m=1 value=2f}
 C {devices/lab_pin.sym} 512 960 0 1 {name=l169 sig_type=std_logic lab=wdclk}
 C {devices/lab_pin.sym} 512 1020 0 1 {name=l170 sig_type=std_logic lab=vss}
+T {MNCK1, MPCK1: minimum inverter, one small gate on fb (about 3 fF)} 20 140 0 0 0.2 0.2 {}
+T {MNCK2, MPCK2: drive ck into the eight clock gates of both bits, about 4.6 um} 470 140 0 0 0.2 0.2 {}
+T {MNB0S11 to MNB0S3b: bit 0's TSPC stages at small sizes in standard Vt, since fb never exceeds about 400 MHz} 40 410 0 0 0.2 0.2 {}
+T {MNB0I, MPB0I, MNB0D, MPB0D: minimum inverters; the pair between b0 and stage 1 gives the toggle loop hold margin over stage 2} 2100 410 0 0 0.2 0.2 {}
+T {MNB0K, MPB0K: L = 1 keeper holds b0 through the long fb-low phase} 3020 410 0 0 0.2 0.2 {}
+T {MNB1S11 to MNB1S3b: bit 1's TSPC stages, sized as bit 0; the stage-1 stacks add the toggle term from bit 0} 270 590 0 0 0.2 0.2 {}
+T {MNB1I, MPB1I, MNB1D, MPB1D: minimum inverters, as in bit 0} 480 770 0 0 0.2 0.2 {}
+T {MNB1K, MPB1K: L = 1 keeper, as in bit 0} 1400 770 0 0 0.2 0.2 {}
+T {MNOUT, MPOUT: drive one logic flop and the wire to it; Cw_wdclk is that wire} 40 1040 0 0 0.2 0.2 {}
