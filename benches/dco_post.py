@@ -12,68 +12,68 @@ from taimen.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 BANDS = 64
 FINE_TOP = 31
-START_NS = 20.0                  # ring start and buffer bias
-SETTLE_NS = 3.0
-PERIODS = 4                      # counted at the slowest corner, more elsewhere
+START_NS = 20.0                  # bias, ring and clock restorer from the operating point
+SETTLE_NS = 3.0                  # the DAC's settling budget
+PERIODS = 3                      # counted in every band window
+SUB_PERIODS = 12                 # the sub-LSB steps are a few parts in 10^4
+FIRST_PERIOD_NS = 3.5            # longer than any band 0 period
 EDGE_PS = 80.0
 SOURCE_OHMS = 1000.0
-STEP_PS = 7.5                    # 50 steps a cycle at 2.6 GHz
+STEP_PS = 20.0                   # 50 steps a cycle at 1 GHz; 0.02% low against 5 ps below 1 GHz
 TARGET_GHZ = 1.2
-COLUMNS = ["clk", "supply", "coarse5", "fine0"]
+SUB_BAND = 1                     # sub-LSB steps where a unit moves the frequency most
+SUB_FINE = 15
+COLUMNS = ["clk", "supply", "mark", "coarse5", "coarse0", "fine0", "fine15", "sub0"]
 DATA_FILE = "dco_wave.txt"
+# code lines as the deck groups them: name, ports and the bit of the code it follows
+LINES = ([(f"coarse{bit}", [f"coarse{bit}"]) for bit in range(6)]
+         + [("fine_low", [f"fine{index}" for index in range(15)]), ("fine15", ["fine15"]),
+            ("fine_high", [f"fine{index}" for index in range(16, FINE_TOP)])]
+         + [(f"sub{bit}", [f"sub{bit}"]) for bit in range(3)])
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def slowest_ghz(band):
-    """A frequency below the slowest corner's, so every window holds PERIODS cycles."""
-    return 0.25 + 1.05 * band / (BANDS - 1)
-
-
 def schedule():
-    """(band, fine, start, end) in seconds, fine 0 and fine 31 in each band."""
-    segments = []
-    time = START_NS
+    """(band, fine, sub) of each count window: the sub-LSB cells, then every band at fine 0 and 31."""
+    codes = [(SUB_BAND, SUB_FINE, sub) for sub in (0, 4, 2, 1, 7)] + [(SUB_BAND, SUB_FINE + 1, 0)]
     for band in range(BANDS):
-        for fine in (0, FINE_TOP):
-            length = SETTLE_NS + PERIODS / slowest_ghz(band)
-            segments.append((band, fine, time * 1e-9, (time + length) * 1e-9))
-            time += length
-    return segments
+        codes += [(band, 0, 0), (band, FINE_TOP, 0)]
+    return codes
+
+
+def periods_of(code):
+    return PERIODS if code[1] in (0, FINE_TOP) else SUB_PERIODS
+
+
+def line_level(name, code):
+    band, fine, sub = code
+    if name.startswith("coarse"):
+        return band >> int(name[6:]) & 1
+    if name == "fine_low":
+        return int(fine >= 15)
+    if name == "fine15":
+        return int(fine >= 16)
+    if name == "fine_high":
+        return int(fine >= FINE_TOP)
+    return sub >> int(name[3:]) & 1
 
 
 # DECK
-
-def _pwl(levels, segments, vdd_name="vdd"):
-    """PWL points for a code line that takes levels[i] (0 or 1) in segment i."""
-    def level(bit):
-        return f"{{{vdd_name}}}" if bit else "0"
-
-    points = [f"0 {level(levels[0])}"]
-    for index in range(1, len(segments)):
-        if levels[index] == levels[index - 1]:
-            continue
-        start = segments[index][2]
-        points.append(f"{start * 1e9:.4f}n {level(levels[index - 1])}")
-        points.append(f"{start * 1e9 + EDGE_PS * 1e-3:.4f}n {level(levels[index])}")
-    lines = []
-    for offset in range(0, len(points), 4):
-        lines.append("+ " + " ".join(points[offset:offset + 4]))
-    return lines
-
-
 def deck():
-    segments = schedule()
-    stop = segments[-1][3]
+    codes = schedule()
+    if any(fine not in (0, 15, 16, FINE_TOP) for _, fine, _ in codes):
+        raise BenchError("the fine lines are grouped for codes 0, 15, 16 and 31 only")
+    ports = ([f"coarse{bit}" for bit in range(5, -1, -1)] + [f"fine{index}" for index in range(FINE_TOP - 1, -1, -1)]
+             + ["sub2", "sub1", "sub0"])
     out = [
-        "* dco: bias and core, every band at fine 0 and 31 in one transient",
+        "* dco: bias and core, every band at fine 0 and 31 and the sub-LSB cells, in one transient",
         "* Written by python3 benches/dco_post.py --deck. Edit the script, not this deck.",
         "",
         "* SUPPLIES",
         "Vdda vdda 0 {vdd}",
-        "Vddd vddd 0 {vdd}",
         "Vpd pd_src 0 0",
         "Rpd pd_src pd 1k",
         "Ven en_src 0 {vdd}",
@@ -81,8 +81,7 @@ def deck():
         "",
         "* DEVICES UNDER TEST",
         "Xbias vdda 0 pd iref beta_bias",
-        "Xdco vdda 0 iref en " + " ".join(f"coarse{bit}" for bit in range(5, -1, -1)) + " "
-        + " ".join(f"fine{index}" for index in range(FINE_TOP - 1, -1, -1)) + " sub2 sub1 sub0 clk dco_core",
+        "Xdco vdda 0 iref en " + " ".join(ports) + " clk dco_core",
         "Cw_iref iref 0 10f",
         "",
         "* CLOCK LOAD",
@@ -97,67 +96,137 @@ def deck():
         "Coutput_buffer clk 0 6f",
         "",
         "* CODES",
-        f"* Each line is a PWL with {EDGE_PS:g} ps edges behind {SOURCE_OHMS:g} Ohm.",
+        f"* Each code line is a source of 0 or vdd behind {SOURCE_OHMS:g} Ohm. The control block moves",
+        f"* its 0-to-1 setting with {EDGE_PS:g} ps edges when a count window ends.",
     ]
-    for bit in range(6):
-        levels = [band >> bit & 1 for band, _, _, _ in segments]
-        out += [f"Vcoarse{bit} coarse{bit}_src 0 pwl("] + _pwl(levels, segments) + ["+ )",
-                f"Rcoarse{bit} coarse{bit}_src coarse{bit} {SOURCE_OHMS:g}"]
-    fine_levels = [int(fine == FINE_TOP) for _, fine, _, _ in segments]
-    out += ["Vfine fine_src 0 pwl("] + _pwl(fine_levels, segments) + ["+ )"]
-    for index in range(FINE_TOP):
-        out.append(f"Rfine{index} fine_src fine{index} {SOURCE_OHMS:g}")
-    out.append("Vsub sub_src 0 0")
-    for index in range(3):
-        out.append(f"Rsub{index} sub_src sub{index} {SOURCE_OHMS:g}")
+    first = codes[0]
+    for name, nets in LINES:
+        out.append(f"Vset_{name} set_{name} 0 pwl(0 {line_level(name, first)})")
+        out.append(f"E{name} {name}_src 0 set_{name} 0 {{vdd}}")
+        for net in nets:
+            out.append(f"R{net} {name}_src {net} {SOURCE_OHMS:g}")
     out += [
+        "",
+        "* WINDOW MARKER",
+        "* High while the clock is counted; the post script takes the windows from it.",
+        "Vmark mark 0 pwl(0 0)",
         "",
         "* Start the ring from a known state rather than its metastable point.",
         ".ic v(xdco.n1)=0",
+        ".options klu",
+        f".tran {STEP_PS:g}p {stop_bound(codes) * 1e9:.1f}n 0 {STEP_PS:g}p",
         "",
         ".control",
-        "set num_threads=1",
-        f"tran {STEP_PS:g}p {stop * 1e9:.3f}n 0 {STEP_PS:g}p",
-        "wrdata " + DATA_FILE + " v(clk) i(Vdda) v(coarse5) v(fine0)",
-        ".endc",
-    ]
+    ] + control(codes) + [".endc", ".end"]
     return "\n".join(out) + "\n"
 
 
+def stop_bound(codes):
+    """A run end that no schedule of slowest-corner windows reaches."""
+    return (START_NS + sum(SETTLE_NS + (periods_of(code) + 2) * FIRST_PERIOD_NS for code in codes)) * 1e-9
+
+
+def control(codes):
+    """Each window is sized from the period that the window before it measured.
+
+    A window lasts two more than its count of the last measured periods after
+    the DAC's settling time, so it holds its count of whole periods unless the
+    frequency falls by a fifth or more from one code to the next.
+    """
+    lines = [
+        f"let tper = {FIRST_PERIOD_NS:g}n",
+        f"let tcount = {START_NS:g}n",
+        f"let tend = tcount + {periods_of(codes[0]) + 2} * tper",
+        f"alter @vmark[pwl] = [ 0 0 $&tcount 0 {START_NS * 1e-9 + EDGE_PS * 1e-12:.6e} 1 ]",
+        "stop when time > $&tend",
+        "run",
+        "let vhalf = 0.5 * v(vdda)[length(v(vdda)) - 1]",
+    ]
+    previous = codes[0]
+    for index, code in enumerate(codes):
+        if index:
+            lines.append(f"* band {code[0]} fine {code[1]} sub {code[2]}")
+            if code[0] < previous[0]:
+                lines.append(f"let tper = {FIRST_PERIOD_NS:g}n")
+            # the run stops at the first time point past tend, so the step starts there
+            lines += ["let tstep = time[length(time) - 1]", f"let tedge = tstep + {EDGE_PS:g}p",
+                      f"let tcount = tstep + {SETTLE_NS:g}n",
+                      f"let tmark = tcount + {EDGE_PS:g}p"]
+            for name, _ in LINES:
+                old, new = line_level(name, previous), line_level(name, code)
+                if old != new:
+                    lines.append(f"alter @vset_{name}[pwl] = [ 0 {old} $&tstep {old} $&tedge {new} ]")
+            lines += ["alter @vmark[pwl] = [ 0 1 $&tstep 1 $&tedge 0 $&tcount 0 $&tmark 1 ]",
+                      f"let tend = tcount + {periods_of(code) + 2} * tper",
+                      "delete all", "stop when time > $&tend", "resume"]
+        # a failed meas keeps its old value, so both start at zero and a bad period falls back to the guess
+        lines += ["let edge_a = 0", "let edge_b = 0",
+                  "meas tran edge_a when v(clk)=$&vhalf rise=1 td=$&tcount",
+                  "meas tran edge_b when v(clk)=$&vhalf rise=3 td=$&tcount",
+                  "let tper = (edge_b - edge_a) / 2",
+                  f"if tper < 0.2n | tper > {FIRST_PERIOD_NS:g}n", f"  let tper = {FIRST_PERIOD_NS:g}n", "end"]
+        previous = code
+    lines += ["wrdata " + DATA_FILE + " v(clk) i(Vdda) v(mark) v(coarse5) v(coarse0) v(fine0) v(fine15) v(sub0)",
+              "rusage totcputime"]
+    return lines
+
+
 # MEASUREMENT
+def windows(time, mark, count):
+    """(start, end) of each count window from the marker, the last ending with the run."""
+    rises = crossings(time, mark, 0.5, "rise")
+    falls = crossings(time, mark, 0.5, "fall")
+    if rises.size != count:
+        raise BenchError(f"the marker shows {rises.size} count windows, the schedule {count}")
+    ends = []
+    for index, start in enumerate(rises):
+        later = falls[falls > start]
+        if index < count - 1:
+            if later.size == 0 or later[0] > rises[index + 1]:
+                raise BenchError(f"window {index} does not end before the next begins")
+            ends.append(later[0])
+        else:
+            ends.append(time[-1])
+    return np.column_stack([rises, ends])
 
-def segment_frequencies(time, clk, vdd, segments):
-    """Mean frequency in each segment after its settling time, from rising crossings at vdd/2."""
+
+def window_frequencies(time, clk, vdd, spans, codes):
+    """Mean frequency over whole periods in each window, and the largest drift across a window."""
     edges = crossings(time, clk, vdd / 2, "rise")
-    result = []
-    for band, fine, start, end in segments:
-        window = edges[(edges >= start + SETTLE_NS * 1e-9) & (edges < end)]
-        if window.size < 4:
-            raise BenchError(f"band {band} fine {fine}: {window.size} rising edges in its window, "
-                             "so the oscillator stopped or the run is short")
-        period = (window[-1] - window[0]) / (window.size - 1)
-        if end - window[-1] > 2.5 * period:
-            raise BenchError(f"band {band} fine {fine}: the clock stops {(end - window[-1]) * 1e9:.2f} ns before the window ends")
-        result.append(1.0 / period)
-    return np.array(result)
+    result, drift = [], 0.0
+    for (start, end), code in zip(spans, codes):
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size < periods_of(code) + 1:
+            raise BenchError(f"band {code[0]} fine {code[1]} sub {code[2]}: {inside.size} rising edges in its "
+                             "window, so the oscillator stopped or the window is short")
+        periods = np.diff(inside)
+        if end - inside[-1] > 2.5 * periods.mean():
+            raise BenchError(f"band {code[0]} fine {code[1]}: the clock stops before the window ends")
+        drift = max(drift, abs(periods[-1] - periods[0]) / periods.mean())
+        result.append(1.0 / periods.mean())
+    return np.array(result), drift
 
 
-def check_codes(time, coarse5, fine0, vdd, segments):
-    """The code monitors must show the schedule's levels in the middle of every segment."""
-    for band, fine, start, end in segments:
+def check_codes(time, monitors, vdd, spans, codes):
+    """The code monitors must show the schedule's levels in the middle of every window."""
+    expected = {"coarse5": lambda c: c[0] >> 5 & 1, "coarse0": lambda c: c[0] & 1,
+                "fine0": lambda c: c[1] > 0, "fine15": lambda c: c[1] > 15, "sub0": lambda c: c[2] & 1}
+    for (start, end), code in zip(spans, codes):
         middle = np.searchsorted(time, (start + end) / 2)
         if middle >= time.size:
-            raise BenchError(f"the run ends before band {band} fine {fine}")
-        for name, value, expected in (("coarse[5]", coarse5[middle], band >> 5 & 1), ("fine_th[0]", fine0[middle], fine > 0)):
-            if (value > vdd / 2) != bool(expected):
-                raise BenchError(f"{name} reads {value:.2f} V in band {band} fine {fine}, against the schedule")
+            raise BenchError(f"the run ends before band {code[0]} fine {code[1]}")
+        for name, rule in expected.items():
+            if (monitors[name][middle] > vdd / 2) != bool(rule(code)):
+                raise BenchError(f"{name} reads {monitors[name][middle]:.2f} V at band {code[0]} fine {code[1]} "
+                                 f"sub {code[2]}, against the schedule")
 
 
-def band_table(frequencies, segments):
+def band_table(frequencies, codes):
     """{band: (f at fine 0, f at fine 31)} in Hz."""
     table = {}
-    for (band, fine, _, _), frequency in zip(segments, frequencies):
-        table.setdefault(band, [None, None])[0 if fine == 0 else 1] = frequency
+    for (band, fine, sub), frequency in zip(codes, frequencies):
+        if sub == 0 and fine in (0, FINE_TOP):
+            table.setdefault(band, [None, None])[0 if fine == 0 else 1] = frequency
     missing = [band for band in range(BANDS) if None in table.get(band, [None])]
     if missing:
         raise BenchError(f"bands {missing} lack a fine-0 or fine-31 point")
@@ -186,11 +255,27 @@ def kdco(table, target=TARGET_GHZ * 1e9):
     return None if best is None else best[1:]
 
 
-def supply_power(time, supply, vdd, segments, frequencies, target=TARGET_GHZ * 1e9):
-    """(frequency, watts) of the bias and core in the segment nearest target, averaged over its window."""
+def sub_steps(frequencies, codes):
+    """Each sub-LSB bit's step, and the step from sub code 7 to the next unit, as shares of one unit's step."""
+    points = {code: frequency for code, frequency in zip(codes, frequencies) if code[0] == SUB_BAND
+              and code[1] in (SUB_FINE, SUB_FINE + 1)}
+    try:
+        base = points[(SUB_BAND, SUB_FINE, 0)]
+        unit = points[(SUB_BAND, SUB_FINE + 1, 0)] - base
+        shares = {f"sub_step_{bit}": (points[(SUB_BAND, SUB_FINE, 1 << bit)] - base) / unit for bit in range(3)}
+        shares["sub_carry"] = (points[(SUB_BAND, SUB_FINE + 1, 0)] - points[(SUB_BAND, SUB_FINE, 7)]) / unit
+    except KeyError as error:
+        raise BenchError(f"the sub-LSB windows lack code {error}") from error
+    if unit <= 0:
+        raise BenchError("one fine unit does not raise the frequency")
+    return shares
+
+
+def supply_power(time, supply, vdd, spans, frequencies, target=TARGET_GHZ * 1e9):
+    """(frequency, watts) of the bias and core in the window nearest target."""
     index = int(np.argmin(np.abs(frequencies - target)))
-    _, _, start, end = segments[index]
-    inside = (time >= start + SETTLE_NS * 1e-9) & (time <= end)
+    start, end = spans[index]
+    inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 10:
         raise BenchError("too few samples for the supply current")
     current = np.trapezoid(supply[inside], time[inside]) / (time[inside][-1] - time[inside][0])
@@ -198,11 +283,12 @@ def supply_power(time, supply, vdd, segments, frequencies, target=TARGET_GHZ * 1
 
 
 def measure(path, vdd):
-    segments = schedule()
+    codes = schedule()
     time, data = read_wrdata(path, COLUMNS)
-    check_codes(time, data["coarse5"], data["fine0"], vdd, segments)
-    frequencies = segment_frequencies(time, data["clk"], vdd, segments)
-    table = band_table(frequencies, segments)
+    spans = windows(time, data["mark"], len(codes))
+    check_codes(time, data, vdd, spans, codes)
+    frequencies, drift = window_frequencies(time, data["clk"], vdd, spans, codes)
+    table = band_table(frequencies, codes)
     shares = overlaps(table)
     figures = {
         "f_low_ghz": table[0][0] / 1e9,
@@ -214,9 +300,11 @@ def measure(path, vdd):
     if found is not None:
         figures["kdco_band"] = found[0]
         figures["kdco_mhz"] = found[1] / 1e6
-    power_frequency, watts = supply_power(time, data["supply"], vdd, segments, frequencies)
+    figures.update(sub_steps(frequencies, codes))
+    power_frequency, watts = supply_power(time, data["supply"], vdd, spans, frequencies)
     figures["power_at_ghz"] = power_frequency / 1e9
     figures["dco_power_mw"] = watts * 1e3
+    figures["window_drift_pct"] = drift * 100
     return figures, table
 
 

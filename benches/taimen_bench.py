@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-BENCHES = {"loop": "taimen.loop_bench"}
+BENCHES = {"loop": "taimen.loop_bench", "dco_start": "taimen.dco_start"}
 
 
 def main(argv):

@@ -44,9 +44,9 @@ NOISE_PER_DECADE = 10
 GROUPS = [
     ("ring_dc", r"^xdco\.xm(p|n|tp|tn)[123]\b"),
     ("header", r"^xdco\.xm(h|bp)\b"),
-    ("bank", r"^xdco\.xm(base|c\d|f\[|fon\[|s\d|s0|son\[|con\d)"),
+    ("bank", r"^xdco\.(xm(base|bc|c\d|cc\d|con\d|f\[|fc\[|fon\[|s\d|sc\[|son\[)|xrbank)"),
     ("filter", r"^xdco\.xrfilt"),
-    ("mirror", r"^xdco\.xm(ref|copy|nb|su|byp)"),
+    ("mirror", r"^xdco\.(xm(ref|copy|nb|by[np])|xrd\d|xrcas)"),
     ("bias", r"^xbias\."),
     ("other", r"."),
 ]
@@ -379,26 +379,28 @@ def ring_noise_deck(corner, devices, bias_points):
 
 
 def with_resistor_probes(lines):
-    """Each kit poly resistor gets a 0 V source (with an AC value) at its first terminal."""
+    """Each kit poly resistor gets a zero current source (with an AC value) across it.
+
+    A 0 V source in series, the first way tried, left the operating point
+    singular once the core had a dozen poly resistors.
+    """
     out = []
     for line in lines:
         words = line.split()
+        out.append(line)
         if words and words[0][0] in "xX" and re.search(r"sky130_fd_pr__res_\w*_po", line):
             name = re.sub(r"\W", "_", words[0].lower())
-            out.append(" ".join([words[0], f"{words[1]}__nz"] + words[2:]))
-            out.append(f"Vnz_{name} {words[1]} {words[1]}__nz 0 ac 1")
-        else:
-            out.append(line)
+            out.append(f"Inz_{name} {words[1]} {words[2]} dc 0 ac 1")
     return out
 
 
 def resistors_of(text, cell, prefix):
-    """[(probe source path, instance path, instance text)] of the kit poly resistors of a cell."""
+    """[(probe source path, instance path, model, parameters)] of the kit poly resistors of a cell."""
     found = []
     for name, (nodes, model, params) in instances(subckt_block(text, cell)[1]).items():
         if re.search(r"res_\w*_po", model):
-            probe = "vnz_" + re.sub(r"\W", "_", name)
-            found.append((f"v.{prefix}.{probe}", f"{prefix}.{name}", model, params))
+            probe = "inz_" + re.sub(r"\W", "_", name)
+            found.append((f"i.{prefix}.{probe}", f"{prefix}.{name}", model, params))
     return found
 
 
@@ -558,14 +560,14 @@ def bias_sources(corner, ports, codes, vring, isf_vring, carrier):
         group = group_of(path)
         densities[group] = densities.get(group, 0) + total
     # The kit's poly resistor bodies are voltage-dependent, so ngspice takes them as
-    # noiseless sources; their 4kTR comes through each one's own transfer to out.
+    # noiseless sources; each one's 4kT/R comes through its own transfer to out.
     values = resistor_values(log, len(resistors))
     four_kt = 4 * BOLTZMANN * (corner.temp + 273.15)
     for index, ((_, path, _, _), value) in enumerate(zip(resistors, values)):
         gain = read_raw(corner.folder / f"bias_gain{index}.raw")
         transfer = gain_from(data["onoise_spectrum"], gain["inoise_spectrum"])
         group = group_of(path)
-        densities[group] = densities.get(group, 0) + four_kt * value * transfer
+        densities[group] = densities.get(group, 0) + four_kt / value * transfer
     result = {}
     for group, density in densities.items():
         if group == "ring_dc":

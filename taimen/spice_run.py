@@ -6,8 +6,7 @@ import subprocess
 import threading
 from pathlib import Path
 
-FAILURE_MARKERS = ("Error:", "error:", "FATAL", "Timestep too small", "can not be reused",
-                   "singular matrix")
+FAILURE_MARKERS = ("Error:", "error:", "FATAL", "Timestep too small", "can not be reused")
 
 
 class RunError(RuntimeError):

@@ -188,7 +188,10 @@ def test_a_plot_without_devices_fails():
 @pytest.mark.parametrize("path, group", [
     ("xdco.xmp2", "ring_dc"), ("xdco.xmtn3", "ring_dc"), ("xdco.xmh", "header"), ("xdco.xmbp", "header"),
     ("xdco.xmf[12]", "bank"), ("xdco.xmc5", "bank"), ("xdco.xmbase", "bank"), ("xdco.xms2", "bank"),
-    ("xdco.xmnb", "mirror"), ("xdco.xmref", "mirror"), ("xdco.xrfilt", "filter"), ("xbias.xm1", "bias"),
+    ("xdco.xmcc3", "bank"), ("xdco.xmfc[0]", "bank"), ("xdco.xmsc[1]", "bank"), ("xdco.xms0a", "bank"),
+    ("xdco.xrbank", "bank"), ("xdco.xrfilt2", "filter"), ("xdco.xmnb", "mirror"), ("xdco.xmref", "mirror"),
+    ("xdco.xrd2", "mirror"), ("xdco.xrcasb1", "mirror"),
+    ("xdco.xrfilt", "filter"), ("xbias.xm1", "bias"), ("xdco.xmtim", "other"),
     ("xdco.xmb3p", "other")])
 def test_devices_fall_in_their_groups(path, group):
     assert dco_noise.group_of(path) == group
@@ -259,6 +262,7 @@ NETLIST = """* cells
 XM1 n1 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2
 + nf=1 mult=1 m=1
 XR1 a n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=35 mult=1 m=1
+XR2 vss n1 vss sky130_fd_pr__res_high_po_5p73 l=10 mult=1 m=1
 .ends
 """
 
@@ -278,7 +282,7 @@ def test_a_missing_net_or_cell_fails():
 
 def test_resistors_get_their_probe():
     text = derived_cell(NETLIST, "ring", "ring_noise", edit=dco_noise.with_resistor_probes)
-    assert "XR1 a__nz n1 vss" in text
-    assert "Vnz_xr1 a a__nz 0 ac 1" in text
+    assert "XR1 a n1 vss" in text and "Inz_xr1 a n1 dc 0 ac 1" in text
+    assert "Inz_xr2 vss n1 dc 0 ac 1" in text
     found = instances(subckt_block(NETLIST, "ring")[1])
     assert found["xm1"][0] == ["n1", "n3", "vdd", "vdd"]

@@ -1,0 +1,294 @@
+"""DCO start-up bench: bias and core from a 1 us supply ramp, and an en step with the bias up."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from taimen.spice_run import Corner, RunError, ports_of, subckt_block
+from taimen.waveform import WaveformError, crossings, read_raw
+
+RAMP = 1e-6
+TOLERANCE = 1e-3               # share of the final frequency
+SPAN = 8                       # periods in each judged window
+STEP = 20e-12                  # as in the dco bench
+TARGET_HZ = 1.2e9
+SURVEY_BANDS = (0, 8, 16, 24, 32, 48, 63)
+SURVEY_FINE = 16
+SURVEY_SEGMENT = 12e-9
+SURVEY_SETTLE = 4e-9
+REFERENCE_START = 30e-9        # the reference counts from here
+REFERENCE_STOP = 60e-9
+EN_AT = 5e-9
+EN_RUN = 80e-9                 # after en rises
+AFTER_OPEN = 150e-9            # ramp run after the start-up bypass opens
+RAMP_STOP = 3.5e-6             # a bypass that has not opened by then fails the run
+EDGE = 80e-12
+SOURCE_OHMS = 1000.0
+BYPASS_NET = "xdco.byp"        # the start-up bypass gate, high while the filter is shorted
+CLOCK_LOAD = ["Cw_clk clk 0 10f", "Cdivider clk 0 3.2f", "Cedge_counter clk 0 7.4f",
+              "Cretimer clk 0 3f", "Coutput_buffer clk 0 6f"]
+
+
+class StartError(RuntimeError):
+    pass
+
+
+# MEASUREMENT
+def settle_time(edges, final, after, tolerance=TOLERANCE, span=SPAN):
+    """Time after `after` from which the frequency stays within tolerance of final.
+
+    The frequency at rising edge k is the mean over the span periods that end
+    there, because the time step leaves each single period some 0.05% of
+    numerical jitter. Windows that end after `after` are judged, and the figure
+    is the end of the last one outside the band. A clock outside the band in
+    its last window, or with fewer than eight windows after `after`, fails.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.isfinite(final) or final <= 0:
+        raise StartError(f"final frequency {final} is not usable")
+    if edges.size < span + 1 or np.any(np.diff(edges) <= 0):
+        raise StartError("need rising edge times that increase, a span of them at least")
+    frequency = span / (edges[span:] - edges[:-span])
+    ends = edges[span:]
+    later = ends > after
+    if np.count_nonzero(later) < 8:
+        raise StartError(f"{np.count_nonzero(later)} windows end after {after * 1e9:.1f} ns, eight at least are needed")
+    outside = np.abs(frequency / final - 1) > tolerance
+    if outside[-1]:
+        raise StartError(f"the last window is {(frequency[-1] / final - 1) * 100:+.3f}% from final, "
+                         "so the clock never settles in the run")
+    bad = np.nonzero(outside & later)[0]
+    return 0.0 if bad.size == 0 else ends[bad[-1]] - after
+
+
+def mean_frequency(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 8:
+        raise StartError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def band_for(frequencies, bands=SURVEY_BANDS, target=TARGET_HZ):
+    """The band whose fine-16 frequency lies nearest target, by interpolation of the survey."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size != len(bands) or np.any(np.diff(frequencies) <= 0):
+        raise StartError(f"the survey is not monotonic: {frequencies}")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise StartError(f"{target / 1e9:.3f} GHz lies outside the survey, {frequencies[0] / 1e9:.3f} to "
+                         f"{frequencies[-1] / 1e9:.3f} GHz")
+    return int(round(np.interp(target, frequencies, bands)))
+
+
+# DECKS
+def code_levels(band, fine, sub=0):
+    levels = {}
+    for bit in range(6):
+        levels[f"coarse[{bit}]"] = band >> bit & 1
+    for index in range(31):
+        levels[f"fine_th[{index}]"] = int(index < fine)
+    for bit in range(3):
+        levels[f"fine_sub[{bit}]"] = sub >> bit & 1
+    return levels
+
+
+def net_of(port):
+    return re.sub(r"\W", "_", port).strip("_")
+
+
+def dut(corner, supply, en, codes_lines):
+    ports = ports_of(subckt_block(corner.cell_text(), "dco_core")[0])
+    nets = {"vdd": "vdda", "vss": "0", "iref": "iref", "en": "en", "clk": "clk"}
+    nodes = []
+    for port in ports:
+        if port in nets:
+            nodes.append(nets[port])
+        elif re.fullmatch(r"(coarse|fine_th|fine_sub)\[\d+\]", port):
+            nodes.append(net_of(port))
+        else:
+            raise StartError(f"dco_core has a port {port} that the bench does not know")
+    return [
+        f".include {corner.header}", f".include {corner.netlist}",
+        f"Vdda vdda 0 {supply}", "Rpd pd 0 1k", f"Ren en {en} 1k",
+        "Xbias vdda 0 pd iref beta_bias", "Cw_iref iref 0 10f",
+        "Xdco " + " ".join(nodes) + " dco_core",
+    ] + CLOCK_LOAD + codes_lines
+
+
+def static_codes(band, fine, high="vdda"):
+    return [f"R{net_of(port)} {net_of(port)} {high if level else '0'} {SOURCE_OHMS:g}"
+            for port, level in code_levels(band, fine).items()]
+
+
+def stepped_codes(codes, vdd, first, segment):
+    """PWL code lines that take codes[i] from first + (i - 1) * segment, with EDGE edges."""
+    lines = []
+    for port in code_levels(0, 0):
+        levels = [code_levels(*code)[port] for code in codes]
+        points = [f"0 {vdd * levels[0]:g}"]
+        for index in range(1, len(codes)):
+            if levels[index] != levels[index - 1]:
+                time = first + (index - 1) * segment
+                points += [f"{time:.6e} {vdd * levels[index - 1]:g}", f"{time + EDGE:.6e} {vdd * levels[index]:g}"]
+        net = net_of(port)
+        lines += [f"V{net} {net}_src 0 pwl(" + " ".join(points) + ")", f"R{net} {net}_src {net} {SOURCE_OHMS:g}"]
+    return lines
+
+
+def survey_deck(corner):
+    codes = [(band, SURVEY_FINE) for band in SURVEY_BANDS]
+    stop = REFERENCE_START + (len(codes) - 1) * SURVEY_SEGMENT
+    lines = ["* dco start: survey at fine 16"] + dut(corner, corner.vdd, "vdda",
+                                                     stepped_codes(codes, corner.vdd, REFERENCE_START, SURVEY_SEGMENT))
+    return "\n".join(lines + tail(stop, "survey")) + "\n"
+
+
+def reference_deck(corner, band, fine, name):
+    lines = [f"* dco start: band {band} fine {fine} from its operating point"] + dut(
+        corner, corner.vdd, "vdda", static_codes(band, fine))
+    return "\n".join(lines + tail(REFERENCE_STOP, name)) + "\n"
+
+
+def en_deck(corner, band, fine, name):
+    source = f"Ven en_src 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EDGE:.6e} {corner.vdd:g})"
+    lines = [f"* dco start: en rises at {EN_AT * 1e9:g} ns, band {band} fine {fine}", source] + dut(
+        corner, corner.vdd, "en_src", static_codes(band, fine))
+    return "\n".join(lines + tail(EN_AT + EN_RUN, name, kick=False)) + "\n"
+
+
+def ramp_deck(corner, band, fine, name):
+    """Supply, en and the code lines rise together from zero; the run ends AFTER_OPEN past the bypass."""
+    supply = f"pwl(0 0 {RAMP:.6e} {corner.vdd:g})"
+    lines = [f"* dco start: 1 us supply ramp, band {band} fine {fine}"] + dut(corner, supply, "vdda",
+                                                                           static_codes(band, fine))
+    lines += [
+        ".options method=trap klu",
+        f".tran {STEP:.3e} {RAMP_STOP:.6e} 0 {STEP:.3e}",
+        f".save v(clk) v({BYPASS_NET}) v(vdda)",
+        ".control",
+        f"stop when time > {RAMP:.6e}",
+        "run",
+        "delete all",
+        f"stop when v({BYPASS_NET}) < {0.5 * corner.vdd:g}",
+        "resume",
+        f"let tend = time[length(time) - 1] + {AFTER_OPEN:.6e}",
+        "delete all",
+        "stop when time > $&tend",
+        "resume",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tail(stop, name, kick=True):
+    # a noiseless ring can sit at its balance point, so the reference runs start it from n1 low
+    return ([".ic v(xdco.n1)=0"] if kick else []) + [
+        ".options method=trap klu",
+        f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        ".save v(clk)",
+        ".control",
+        "run",
+        f"write {name}.raw v(clk)",
+        ".endc",
+        ".end",
+    ]
+
+
+# RUN
+def edges_of(corner, name):
+    data = read_raw(corner.folder / f"{name}.raw")
+    return data, crossings(data["time"], data["v(clk)"], 0.5 * corner.vdd, "rise")
+
+
+def survey(corner):
+    corner.run("survey", survey_deck(corner))
+    _, edges = edges_of(corner, "survey")
+    frequencies = []
+    for index in range(len(SURVEY_BANDS)):
+        start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else REFERENCE_START - 10e-9
+        frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT))
+    return band_for(frequencies)
+
+
+def code_case(corner, band, fine, ramp):
+    """Final, en-step and (when asked) ramp figures of one code."""
+    tag = f"b{band}f{fine}"
+    corner.run(f"reference_{tag}", reference_deck(corner, band, fine, f"reference_{tag}"))
+    _, edges = edges_of(corner, f"reference_{tag}")
+    final = mean_frequency(edges, REFERENCE_START, REFERENCE_STOP)
+    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}"))
+    _, edges = edges_of(corner, f"en_{tag}")
+    result = {"band": band, "fine": fine, "final_hz": final, "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
+    if ramp:
+        corner.run(f"ramp_{tag}", ramp_deck(corner, band, fine, f"ramp_{tag}"))
+        data, edges = edges_of(corner, f"ramp_{tag}")
+        opens = crossings(data["time"], data[f"v({BYPASS_NET})"], 0.5 * corner.vdd, "fall")
+        opens = opens[opens > RAMP]
+        if opens.size == 0:
+            raise StartError(f"band {band}: the start-up bypass never opened after the ramp")
+        if data["time"][-1] < opens[0] + 0.9 * AFTER_OPEN:
+            raise StartError(f"band {band}: the ramp run ended {(data['time'][-1] - opens[0]) * 1e9:.0f} ns "
+                             "after the bypass opened")
+        result["ramp_s"] = settle_time(edges, final, RAMP)
+        result["bypass_open_s"] = opens[0]
+    return result
+
+
+def run(corner, all_ramps=False):
+    band = survey(corner)
+    codes = [(0, 0), (band, SURVEY_FINE), (63, 31)]
+    with ThreadPoolExecutor(3) as pool:
+        jobs = [pool.submit(code_case, corner, b, f, all_ramps or (b, f) == (band, SURVEY_FINE)) for b, f in codes]
+        return [job.result() for job in jobs]
+
+
+def figures(results):
+    """Worst settling over the codes run, after the ramp's end and after en's edge."""
+    out = {"dco_start_en_ns": max(result["en_s"] for result in results) * 1e9}
+    ramps = [result["ramp_s"] for result in results if "ramp_s" in result]
+    if not ramps:
+        raise StartError("no ramp case ran")
+    out["dco_start_ramp_us"] = max(ramps) * 1e6
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--all-ramps", action="store_true",
+                        default=bool(os.environ.get("TAIMEN_START_ALL_RAMPS")),
+                        help="ramp band 0 and band 63 too, not only the code near 1.2 GHz")
+    parser.add_argument("--folder")
+    parser.add_argument("--header")
+    parser.add_argument("--netlist")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--corner")
+    args = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment(args)
+        results = run(corner, args.all_ramps)
+        out = figures(results)
+    except (StartError, RunError, WaveformError) as error:
+        print(f"dco_start: {error}", file=sys.stderr)
+        return 1
+    print("schematic with estimated wire loads; final frequency from a run that starts at the operating point")
+    for result in results:
+        line = (f"band {result['band']} fine {result['fine']}: final {result['final_hz'] / 1e9:.5f} GHz, "
+                f"en {result['en_s'] * 1e9:.1f} ns")
+        if "ramp_s" in result:
+            line += (f", ramp {result['ramp_s'] * 1e6:.3f} us after its end, bypass open "
+                     f"{result['bypass_open_s'] * 1e6:.3f} us")
+        print(f"# {line}")
+    for name, value in out.items():
+        print(f"{name} = {value:.4g}")
+    print(f"start_cpu_s = {corner.cpu_seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

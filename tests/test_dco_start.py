@@ -1,0 +1,133 @@
+import numpy as np
+import pytest
+
+from taimen import dco_start
+from taimen.dco_start import StartError
+
+FINAL = 1.2e9
+
+
+def edges_with(frequency_of, start=0.0, stop=300e-9):
+    """Rising edges of a clock whose frequency at time t is frequency_of(t)."""
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + 1.0 / frequency_of(edges[-1]))
+    return np.array(edges)
+
+
+def settling(tau, error=0.05, after=20e-9):
+    return lambda time: FINAL * (1 - error * np.exp(-max(time - after, 0) / tau))
+
+
+# KNOWN ANSWERS
+def test_exponential_settling_gives_its_known_time():
+    tau = 10e-9
+    edges = edges_with(settling(tau))
+    # 5% decays to 0.1% after tau ln 50; the figure is the end of the last period outside
+    expected = tau * np.log(50)
+    assert dco_start.settle_time(edges, FINAL, 20e-9, span=1) == pytest.approx(expected, abs=1.0 / FINAL)
+    # a window of eight periods judges later by about half its length
+    assert dco_start.settle_time(edges, FINAL, 20e-9) == pytest.approx(expected + 4 / FINAL, abs=3 / FINAL)
+
+
+def test_twice_the_time_constant_doubles_the_figure():
+    one = dco_start.settle_time(edges_with(settling(10e-9)), FINAL, 20e-9, span=1)
+    two = dco_start.settle_time(edges_with(settling(20e-9)), FINAL, 20e-9, span=1)
+    assert two == pytest.approx(2 * one, rel=0.05)
+
+
+def test_an_error_of_either_sign_counts():
+    low = dco_start.settle_time(edges_with(settling(10e-9, 0.05)), FINAL, 20e-9)
+    high = dco_start.settle_time(edges_with(settling(10e-9, -0.05)), FINAL, 20e-9)
+    assert low == pytest.approx(high, abs=2.0 / FINAL)
+
+
+def test_a_late_excursion_sets_the_figure():
+    base = settling(5e-9)
+
+    def kicked(time):
+        return base(time) * (1.01 if 150e-9 < time < 152e-9 else 1.0)
+
+    figure = dco_start.settle_time(edges_with(kicked), FINAL, 20e-9)
+    assert 130e-9 < figure < 140e-9
+
+
+def test_the_window_rides_over_alternating_step_jitter():
+    settled = edges_with(lambda time: FINAL, start=20e-9)
+    jitter = settled + np.where(np.arange(settled.size) % 2, 0.7e-12, -0.7e-12)
+    assert dco_start.settle_time(jitter, FINAL, 20e-9) == 0.0
+    with pytest.raises(StartError):
+        dco_start.settle_time(jitter, FINAL, 20e-9, span=1)
+
+
+def test_a_clock_settled_from_the_start_scores_zero():
+    edges = edges_with(lambda time: FINAL, start=20e-9)
+    assert dco_start.settle_time(edges, FINAL, 20e-9) == 0.0
+
+
+def test_a_final_value_off_by_more_than_the_band_fails():
+    edges = edges_with(settling(10e-9))
+    with pytest.raises(StartError):
+        dco_start.settle_time(edges, FINAL * 1.002, 20e-9)
+
+
+def test_too_few_periods_fail():
+    edges = edges_with(lambda time: FINAL, stop=3e-9)
+    with pytest.raises(StartError):
+        dco_start.settle_time(edges, FINAL, 0.0)
+
+
+def test_garbled_edges_fail():
+    with pytest.raises(StartError):
+        dco_start.settle_time(np.array([0.0, 2e-9, 1e-9, 3e-9] * 5), FINAL, 0.0)
+    with pytest.raises(StartError):
+        dco_start.settle_time(edges_with(lambda time: FINAL), float("nan"), 0.0)
+
+
+def test_mean_frequency_counts_whole_periods():
+    edges = np.arange(0, 100e-9, 1 / FINAL)
+    assert dco_start.mean_frequency(edges, 10e-9, 90e-9) == pytest.approx(FINAL, rel=1e-9)
+    with pytest.raises(StartError):
+        dco_start.mean_frequency(edges, 10e-9, 11e-9)
+
+
+# SURVEY
+def test_band_for_interpolates_the_survey():
+    frequencies = [0.5e9, 1.0e9, 1.4e9, 1.7e9, 1.9e9, 2.2e9, 2.5e9]
+    assert dco_start.band_for(frequencies) == 12      # 1.2 GHz halfway from band 8 to 16
+
+
+@pytest.mark.parametrize("frequencies", [[0.5e9, 1.0e9, 0.9e9, 1.7e9, 1.9e9, 2.2e9, 2.5e9],
+                                         [1.3e9, 1.4e9, 1.5e9, 1.6e9, 1.9e9, 2.2e9, 2.5e9],
+                                         [0.5e9, 1.0e9]])
+def test_a_bad_survey_fails(frequencies):
+    with pytest.raises(StartError):
+        dco_start.band_for(frequencies)
+
+
+def test_codes_drive_the_ports():
+    levels = dco_start.code_levels(37, 5, 6)
+    assert [levels[f"coarse[{bit}]"] for bit in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert sum(levels[f"fine_th[{index}]"] for index in range(31)) == 5 and levels["fine_th[4]"] == 1
+    assert [levels[f"fine_sub[{bit}]"] for bit in range(3)] == [0, 1, 1]
+
+
+# FIGURES
+def test_figures_take_the_worst_code_in_either_order():
+    results = [{"en_s": 10e-9, "ramp_s": 0.1e-6}, {"en_s": 30e-9}, {"en_s": 20e-9, "ramp_s": 0.25e-6}]
+    for order in (results, results[::-1]):
+        out = dco_start.figures(order)
+        assert out["dco_start_en_ns"] == pytest.approx(30)
+        assert out["dco_start_ramp_us"] == pytest.approx(0.25)
+
+
+def test_figures_without_a_ramp_fail():
+    with pytest.raises(StartError):
+        dco_start.figures([{"en_s": 10e-9}])
+
+
+def test_main_without_a_run_folder_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert dco_start.main([]) != 0
+    assert " = " not in capsys.readouterr().out
