@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13, and R14 to R16 come from the block and loop runs. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
+The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13, and R14 to R16 come from the block and loop runs. R17 to R33 come from a reading of the first closed loop (netlists, RTL, model, measurement code and waveforms, backed by short simulations) and of the revised plan. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -15,43 +15,43 @@ The plan was reviewed before design work by reading and calculation, with small 
    * - R1
      - Gains sized in continuous time, with no loop delay, give 2.3 MHz nominal and 2.6 MHz with K̂ 10% low, outside 1.5 to 2.5 MHz.
      - high
-     - Gains sized on the sampled loop with its delay. The planned delay could not be built (R14), so with codes landing 3.2 to 3.45 cycles after their sample the loop uses α = 0.07 and β = 1.4e-3: 1.975 to 2.027 MHz nominal with 1.75 to 1.79 dB of peaking, 1.74 to 2.30 MHz and at most 1.91 dB over ±10% of K̂ (`python3 -m taimen.loop_z`, z-domain).
-     - Covered: tests/test_logic.py records the RTL filter's impulse response in Icarus and checks the z-domain closed loop at 0.8, 1.0 and 1.25 of nominal gain. Planned: model bandwidth runs with K̂ forced ±10% at N = 8 and 12.
+     - Gains sized on the sampled loop with its delay. With codes landing 3.2 to 3.45 cycles after their sample (R14) the loop uses α = 0.07 and β = 1.4e-3: 1.975 to 2.027 MHz nominal with 1.75 to 1.79 dB of peaking, 1.74 to 2.30 MHz and at most 1.91 dB over ±10% of K̂ (`python3 -m taimen.loop_z`, z-domain).
+     - Covered: tests/test_logic.py records the RTL filter's impulse response in Icarus and checks the z-domain closed loop at 0.8, 1.0 and 1.25 of nominal gain; the model bench measures bandwidth and peaking at N = 8 and 12 after trim at every corner (rows bw_n8 to peak_n12).
    * - R2
      - A one-bit ckr toggle sampled by wdclk, exactly four reference cycles long in lock, never changes, so ref_lost rises with a good reference.
      - high
      - A 5-bit Gray count of ckr edges, synchronised into wdclk, must change.
-     - Planned: the reference watchdog is not built. The watchdog divider runs on transistors in the loop bench.
+     - Covered: tests/rtl/tb_ref_watchdog.sv, and the logic bench's long_lock_n8 and long_lock_n12 (2000 locked cycles with ref_lost low).
    * - R3
      - With the divider held until align there is no watchdog clock, so a missing reference hangs the sequencer with no flag, and a wrapped count misleads the search.
      - high
      - The DCO runs and the divider divides from reset; align restarts one count without stopping fb; a count window with ref_lost is discarded.
-     - Partly covered: the divider has no hold input and restart shortens one count (divider check, loop bench pre-roll). Planned: the reference-loss cases of the model and logic bench.
+     - Covered: the logic bench's absent_at_start, stop_in_check and stop_in_third_coarse_step, and the model bench's refloss_flag and refloss_relock at every corner.
    * - R4
      - Align lands fb outside the TDC, which saturates and winds up the integrator, so preset lock takes 1.6 to 4.9 µs.
      - high
-     - First count N − k with k measured on transistors, integrator frozen while saturated, an open-loop slide before closing.
-     - Partly covered: the freeze is tested in the logic tests, k is measured by the divider check, and the loop bench logs where fb lands after align at each corner (loop.log). Planned: the slide, and preset_lock over 16 align phases.
+     - First count shortened by the divider's k measured on transistors, integrator frozen while saturated, an open-loop slide before closing.
+     - Covered: preset_lock at every corner (model bench) and the logic bench's preset cases.
    * - R5
      - Whole-code rounding at large G sweeps the phase 2 to 3 steps, so abs(e) = 2 shows in lock.
      - high
-     - First-order sigma-delta on the fine code with 4 fractional bits; presets store them.
-     - Partly covered: the modulator is tested in the logic tests and runs in the transistor loop. Planned: model runs at ff over 20 fractional code positions.
+     - Sigma-delta on the fine code; presets store the fraction. Widened to u5.3 on fine_th and fine_sub by R17.
+     - Covered: tests/rtl/tb_sigma_delta.sv, the logic bench's fractions cases and the model bench's lock_err_steps (R17).
    * - R6
      - A count that passes the ±2 check, or a search one count off, saturates the TDC and lock takes 3 to 13 µs.
      - high
      - The count is a gross check; the slide measures the residual drift and corrects the integrator before closing.
-     - Planned: the check, slide and search are not built.
+     - Covered: the logic bench's count cases at ±1 and ±2 counts (R21, R30) and the model bench's presets one and two counts off, printed beside preset_lock.
    * - R7
      - A band search landing on a fine rail loses lock and repeats the same search forever.
      - high
      - Coarse search at fine 8, one band move on a rail, cal_fail at any band, two searches at most, a band hop in track.
-     - Planned: the search is not built.
+     - Covered: the logic bench's target_fine_31_5, target_above_band_63 and cal_fail.
    * - R8
      - Summed white-noise formulas hide the limit cycle across a 40 ps step at ss, which gives 15 to 18 ps.
      - high
-     - Sigma-delta of R5, TDC quantisation budgeted at 8 ps, jitter from a time-domain run of the quantised model with seeded noise.
-     - Planned: the noise bench is not built. The spur measurement is tested on synthetic edges.
+     - Sigma-delta of R5 and R17, TDC quantisation budgeted at 8 ps, jitter from a time-domain run of the quantised model with seeded noise.
+     - Covered: the noise bench at ss (row jitter), an estimate with its breakdown by source.
    * - R9
      - A 1.7 GHz top band at tt reaches only 1.18 GHz at ss.
      - medium
@@ -60,35 +60,120 @@ The plan was reviewed before design work by reading and calculation, with small 
    * - R10
      - The transistor loop takes 14 to 29 minutes, near the run limit, and CI time was undercounted.
      - medium
-     - Measured: 50 to 80 CPU seconds a reference cycle on transistors, so the one-run form took 97 to 140 CPU minutes a corner and CI ran past its two hours. The loop bench now takes the specification's two-run form: a settling run on the loop model fitted at the corner, and a transistor run from the presets that closes at cycle 34 and runs ten closed cycles, with rows for the right count (loop_count) and the sign of the correction (loop_correction).
-     - Partly covered: the bench prints loop_cpu_s and bench_cpu_s at every corner, and its minutes come from them. The transistor run still takes over 30 minutes a corner, because the sequencer's start and the shift take 34 cycles (doc/notes/loop.md).
+     - Measured cost in CPU seconds a reference cycle; the loop bench runs from lock (R20, R23).
+     - Partly covered: the bench prints the CPU of each run and of the whole bench at every corner; the README gives each bench's CPU minutes from CI's run. See R23.
    * - R11
      - A preset 0.5% slow passes the ±2-count check, align leaves fb 400 ps late, and the drift matches the slide's 2 steps a cycle, so the TDC stays saturated with no timeout.
      - high
-     - The slide must outrun the largest drift that the check or a band hop can leave, and time out into the fine search. A logic case at ±2 counts.
-     - Planned: the slide is not built; the rule is carried in the sequencer's description and the case in signoff/pending.
+     - The slide outruns the largest drift that the check or a band hop can leave, and times out into the fine search.
+     - Covered: the logic bench's count cases at ±2 counts and stop_mid_slide.
    * - R12
      - Trim runs only at fine codes 8 to 23 while the search accepts 3 to 28, so with a 20-code band step no band allows trim and K̂ stays at its default, up to three times off.
      - high
-     - Trim at every code that the search accepts, each step limited by the room to the nearer rail. A shifted DCO table that needs code 26.
-     - Planned: trim is not built; the case stands in signoff/pending.
+     - Trim at every code that the search accepts, each step limited by the room to the nearer rail.
+     - Covered: the logic bench's trim_at_code_26.
    * - R13
      - A TSPC counter stage that sits unclocked from clear until late in a 320 ns window loses its state at fast and hot, so the count is off by 256 or 512.
      - high
      - Every counter bit holds statically from clear to read; the upper stages are static.
-     - Covered: the counter bench counts a full window at N = 8 and reads it 30 and 400 ns later at every corner and both temperature ends (row counter_window).
+     - Covered: the counter bench at every corner and both temperature ends (row counter_window).
    * - R14
-     - The plan lands each code 0.67 to 0.9 of a cycle after its sample, which leaves half a reference cycle from ckr to the DCO. The TDC word settles 1.1 to 3.1 ns before ckr, and at the slow Liberty corner the ones count, product and sum took 32.8 ns against 5 ns.
+     - The plan lands each code 0.67 to 0.9 of a cycle after its sample. The TDC word settles 1.1 to 3.1 ns before ckr, and at the slow Liberty corner the ones count, product and sum took 32.8 ns against 5 ns.
      - high
-     - Three register stages (decode, products, code) with prefix adders, so codes land 3.2 to 3.45 cycles after their sample, and the gains of R1 sized again for that delay. Over −20% and +25% of K̂ the bandwidth now spans 1.43 to 2.82 MHz, so gain trim must reach ±10%.
-     - Partly covered: the z-domain test of R1 uses the pipelined RTL, and the transistor loop runs with it. Planned: the flow bench times the pipeline at the slow and fast corners.
+     - Three register stages (decode, products, code) with prefix adders, so codes land 3.2 to 3.45 cycles after their sample, and the gains of R1 sized again for that delay.
+     - Partly covered: the z-domain test of R1 uses the pipelined RTL, and the transistor loop runs with it. Planned: the flow times the pipeline at the slow and fast corners (keys flow and flow_* in signoff/pending).
    * - R15
-     - The DCO's gain is above the plan's 1 to 1.5 MHz a code: 1.73 at tt near 1.2 GHz, 2.9 at ff and about 5 in the low bands at ff, so G reaches nearly 3 at N = 8 against the planned 0.1 to 1.3. A one-code dither then sweeps the phase nearly three TDC steps, beyond what the sigma-delta of R5 was sized for.
+     - The DCO's gain is above the plan's 1 to 1.5 MHz a code, so a one-code dither sweeps the phase nearly three TDC steps at ff.
      - high
-     - Not fixed yet. The choices are a fine unit that scales with the band current, or the binary sub-LSB fine DAC that R5 names as the fallback.
-     - Partly covered: the loop bench runs at ff with the DCO as it is (row lock_corners). Scratch runs of the loop model at ff, N = 12, undershoot to -2 steps 30 to 60 cycles after the 100 ps phase step in 11 of 15 presets and TDC steps (doc/notes/model.md). Planned: the fine unit or the sub-LSB DAC, and model runs at N = 8.
+     - Taken over by R17.
+     - See R17.
    * - R16
-     - Found in the transistor loop. The presets come from a whole-macro run 24 to 92 ns after its start, and the loop settled 0.11, 0.40 and about 0.10 codes above them at tt, ss and ff (0.02 to 0.04% in frequency). With the integrator's time constant of about 50 cycles (Kp/Ki), such an offset adds a static phase error of the offset over Kp to the bench's 100 ps phase step, so after the close the error stood at three steps for about ten cycles at tt and ss and at five steps for nine cycles at ff, and came within one step 15 to 25 cycles after the close.
+     - The loop settled 0.11 to 0.40 codes above presets taken from a short whole-macro run, which added a static error after the close.
      - medium
-     - The slide of R6 reads the residual drift before the loop closes and corrects the integrator, which covers a stored preset that is slightly off as well as this bench error. The preset run also needs a settle of several bank-line time constants.
-     - Partly covered: the loop bench shows the error at each corner (rows lock_tt and lock_corners). Planned: the slide, and a longer settle in the preset run.
+     - The slide reads the residual drift before closing and corrects the integrator. The loop bench starts its transistor runs in lock from the DCO's own settled voltages.
+     - Covered: the model bench's presets one and two counts off, and the loop bench's start check (dco_start_ppm).
+   * - R17
+     - One fine code moves the phase 0.28 (ss, 1.2 GHz) to 2.5 (ff, 0.8 GHz) TDC steps a cycle; a one-code dither sweeps more than a step.
+     - high
+     - Three binary sub-LSB cells on fine_sub[2:0] and the sigma-delta to u5.3.
+     - Covered: the model bench's lock_err_steps at N = 8 and 12 over 20 fractional positions at every corner (row model_lock_err), the logic bench's fractions cases, and lock_corners on transistors.
+   * - R18
+     - The beta multiplier's noise reaches the ring through the gate line's pole near 4 MHz, about 23 to 27 ps after the loop.
+     - high
+     - Gate line filtered below 20 kHz behind a start-up bypass; ring sized at the current the noise estimate asks for.
+     - Covered: the noise bench at ss with its breakdown by source (row jitter), an estimate.
+   * - R19
+     - The gate line charges from iref, so after en the first edge comes at 48 ns and 0.1% at 256 ns; from a cold bias 0.39 µs.
+     - high
+     - Bank tail always on; en parks only the ring; start-up bypass across the filter with a timer.
+     - Covered: the dco_start bench (1 µs supply ramp and en step) at every corner and both temperature ends (rows dco_start_ramp, dco_start_en); the model takes the DAC lag from its fit.
+   * - R20
+     - The loop rows could not fail: a dead loop and a reversed TDC word passed; the operating point held dco_en low.
+     - high
+     - Corrections judged against the applied step and the logic's own trace; operating point with the DCO running; runs started in lock.
+     - Covered: tests/test_loop_bench.py (a dead loop, a reversed word into the logic and on the nodes, and a swapped sign all fail), and the operating-point check of dco_en and the gate line in every loop run.
+   * - R21
+     - With the integrator frozen while saturated, pull-in is about 0.56 steps a cycle, so presets ±0.2 to ±0.52% off stay saturated.
+     - high
+     - Slide with timeout, acquire timeout, and the count's error moved into the integrator before align (R30).
+     - Covered: the logic bench's count cases at ±1 and ±2 counts at N = 8 and 12 at ff, and the model bench's offset presets at every corner.
+   * - R22
+     - The decode read one bubble at tap 0 as the falling edge, +8 saturated.
+     - medium
+     - Falling edge only when q[0] is low and q[15] high.
+     - Covered: tests/rtl/tb_tdc_decode.sv with bubble words.
+   * - R23
+     - The transistor loop costs 33 to 68 CPU seconds a cycle, and an XSPICE device forces trtol to 1.
+     - high
+     - KLU and xtrtol = 7, each checked once against plain settings (doc/notes/loop.md); runs started in lock; DCO bench windows sized per corner.
+     - Partly covered: the loop bench prints its CPU per cycle and the README gives each bench's CPU minutes from CI's run. Bypass after the operating point was tried and dropped because it scatters the ring's frequency (doc/notes/loop.md).
+   * - R24
+     - The model held one band and six codes, with no counter, wdclk, reference stop, DAC lag or temperature.
+     - high
+     - The fitted model: every band at the run temperature and at 27 °C from short transistor runs, DAC lag, 16 TDC thresholds, divider k and delay, counter, wdclk, a reference that can stop.
+     - Covered: the model bench at every corner (rows preset_lock to peak_n12) and tests/test_fit.py, tests/test_model.py.
+   * - R25
+     - The watchdog's clock spans 9 to 64 MHz, so its threshold must be at most 8 wdclk cycles, and the flag must not wait on ckr.
+     - medium
+     - Threshold 8 wdclk cycles, flag in the wdclk domain.
+     - Covered: refloss_flag at every corner (model bench), tests/rtl/tb_ref_watchdog.sv and the logic bench's reference cases.
+   * - R26
+     - Every schematic was written by a Python schematic writer, and the TDC, divider, counter and retimer carried no reason for their sizes.
+     - medium
+     - The writer is removed; the .sch files are the sources, kept by hand in xschem, with the reasons for the sizes beside each device or group of like devices.
+     - Fixed in the schematics themselves; tests/test_schematics.py checks that each netlists to its subcircuit with the macro's ports.
+   * - R27
+     - The DCO's AC-coupled restorer sets the clock's duty: 45.7% at ff in closed loop.
+     - low
+     - Replica-biased restorer or a duty corrector.
+     - Planned: not built; the loop bench prints duty_pct at every corner (stretch row duty).
+   * - R28
+     - The counter's limit at ss and −40 °C lay somewhere between 1.57 and 3 GHz.
+     - medium
+     - The edge counter's front end rebuilt for 3 GHz at ss and −40 °C.
+     - Covered: counter_fast at every corner and both temperature ends.
+   * - R29
+     - The model started the agreement runs with no frequency error while the transistor DCO could be 0.05% off.
+     - high
+     - The model starts from the transistor run's own state and lock code; the loop runs start from the DCO's settled voltages, and the bench fails if the DCO is over 50 ppm from its final frequency at cycle 2.
+     - Covered: agree_phase and agree_freq at every corner, and tests/test_loop_bench.py.
+   * - R30
+     - A passing ±2 count admits up to 1.17% at N = 8, beyond a 3-step slide.
+     - high
+     - Count window W = ⌈384/N⌉ cycles, the count error moved into the integrator through K̂ before align, slide of the remaining drift.
+     - Covered: the logic bench's count cases at ±2 counts at N = 8, ff.
+   * - R31
+     - A band hop in track at ff, N = 8 closes at once on a band step that misses 16 units by a fraction of a unit.
+     - high
+     - Four open cycles after a hop to read the drift, integrator corrected, then close.
+     - Covered: the logic bench's hop cases with a ±0.5-unit band-step error at ff, N = 8.
+   * - R32
+     - Steered 1 µA units drew 1.09 mA whatever the band, so the DCO took about 3 mW.
+     - medium
+     - Smaller units and the DCO core within 2.2 mW.
+     - Partly covered: the dco bench prints dco_power_mw near 1.2 GHz and the loop bench power_analog_mw. The power row waits for the logic's share from the flow (signoff/pending).
+   * - R33
+     - A reference lost mid-slide or mid-trim froze a code 0.7 to 1.4% off, so a search replaced a restart.
+     - medium
+     - Restart from the integrator's code and the last trimmed K̂.
+     - Covered: the logic bench's stop_mid_slide and stop_mid_trim.
