@@ -1,6 +1,6 @@
 # Edge counter
 
-The edge counter counts DCO edges over the frequency-check window. It is a 10-bit ripple counter. Bit 0 is a TSPC toggle flop on a gated copy of clk, and bits 1 to 9 are static master-slave toggle flops, each clocked by the falling edge of the bit below. Every bit holds its value statically, so a count survives any time between clear and read at every corner.
+The edge counter counts DCO edges over the frequency-check window. It is a 10-bit ripple counter. Bit 0 is a TSPC toggle flop clocked by a short evaluation pulse after each falling clk edge, and bits 1 to 9 are static master-slave toggle flops, each clocked by the falling edge of the bit below. Every bit holds its value statically, so a count survives any time between clear and read at every corner.
 
 ## Ports
 
@@ -14,11 +14,12 @@ The edge counter counts DCO edges over the frequency-check window. It is a 10-bi
 
 ## Operation
 
-- en is retimed by a TSPC flop on the rising edge of clk. A static latch, open while clk is low, passes the retimed level to the clock gate (gclk = clk AND en_l). The gate therefore only passes whole clk pulses, and no runt reaches bit 0.
-- Both ends of the window see the same latency, so the count equals the number of clk rising edges inside the en window. An en edge that falls within about 20 ps of a clk edge can move the count by one.
-- When the gate closes, gclk rests low. Bit 0 then sits in its hold phase, where a weak keeper (L = 1 um) holds its state node. Bits 1 to 9 hold through their own feedback whatever level their clock rests at.
-- clr forces bit 0's state node through a PMOS and clears bits 1 to 9 through a NAND in the master and a NOR in the slave. clr must be low before en rises.
-- The last gated edge comes at most one clk period after en falls, then the carry ripples through up to ten stages. The read must come later than settle_ns below.
+- A pulse of about three inverter delays (gck, 80 ps at ff and 130 ps at ss) follows each falling clk edge. Its width is set by a delay line, not by the clock's duty, so bit 0 evaluates in the same time at every frequency up to 3 GHz.
+- en is retimed by a static master-slave pair on clk, and a latch that opens only between pulses passes the retimed level (en_l) to bit 0's enable foot. en_l therefore never moves during an evaluation, and the count equals the number of clk edges inside the en window. An en edge within about 20 ps of a clk edge can move the count by one.
+- While both en and en_l are low the pulse path stops, so an idle counter only toggles the clock receiver.
+- When the window closes, gck rests low. Bit 0 then holds through a weak keeper (L = 1 um). Bits 1 to 9 hold through their own feedback whatever level their clock rests at.
+- clr forces bit 0's output through a PMOS and clears bits 1 to 9 through a NAND in the master and a NOR in the slave. clr must be low before en rises.
+- The last counted edge comes at most one clk period after en falls, then the carry ripples through up to ten stages. The read must come later than settle_ns below.
 
 ## Results
 
@@ -31,8 +32,9 @@ All figures come from the schematic with estimated wire loads, run with benches/
 | ss, 1.71 V | 125 °C | 0 | 0 | 3.0 | 5.6 |
 | ff, 1.89 V | -40 °C | 0 | 0 | 2.0 | 6.7 |
 | ff, 1.89 V | 125 °C | 0 | 0 | 2.0 | 14.6 |
+| ss, 1.71 V | -40 °C | 0 | 0 | 2.5 | 17.6 |
 
-count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above the highest DCO frequency of every corner. The tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. ss at -40 °C and tt at 125 °C were not run here. CI's first run at ss and -40 °C counted 72 of the 192 edges of the 3 GHz window (row counter_fast, in signoff/pending); the 800 MHz window counted right there, and the DCO's highest frequency at that point is 1.573 GHz.
+count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above the highest DCO frequency of every corner. The first five rows are of the first front end (a TSPC bit 0 on a gated copy of clk); the tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. The ss row at -40 °C is of the rebuilt front end, run with `signoff sim signoff/taimen.toml counter --corner ss --at temp=-40 --samples 0` (6.5 CPU minutes); the other corners of the rebuilt front end run in CI (rows counter_window and counter_fast). gated_uw at ss and -40 °C includes the clock receiver and the enable retimer, which run on clk at all times.
 
 ## Open points
 
@@ -41,6 +43,7 @@ count_err is the larger of abs(count - 256) at the two reads, count_fast_err is 
 
 ## Design failures met
 
+- The first front end, a TSPC bit 0 on a gated copy of clk with a TSPC enable flop, counted 72 of the 192 edges of the 3 GHz window at ss and -40 °C (CI's run, row counter_fast), while its 800 MHz window counted right. The gated clock's high phase, which set bit 0's evaluation time, shrank below what bit 0 needs at that corner. Bit 0 now evaluates on a pulse of fixed width after the falling edge, with lvt devices in its stacks, and the enable is retimed by static stages.
 - The enable flop's TSPC output node fed the gate latch through its transmission gate. That node floats while clk is low, which is exactly when the latch is open, so the two shared charge and the latch stayed high. The counter never closed (benches/counter.sp, tt, 27 °C, count_err = 330). A static inverter now sits between the flop and the latch.
 - The 3 GHz window of the bench started 5.5 ns into the run while clr was still high, and clearing during a count made bit 0 toggle twice (count_fast_err = 9 at tt). Both windows now start 40.5 clock periods in, after clr has fallen.
 - ngspice moves to a new plot at the second transient, and the results of the first window were lost (empty figures). They are now kept in control-language variables.
