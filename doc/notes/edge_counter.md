@@ -43,7 +43,7 @@ count_err is the larger of abs(count - 256) at the two reads, count_fast_err is 
 
 ## Design failures met
 
-- The first front end, a TSPC bit 0 on a gated copy of clk with a TSPC enable flop, counted 72 of the 192 edges of the 3 GHz window at ss and -40 °C (CI's run, row counter_fast), while its 800 MHz window counted right. The gated clock's high phase, which set bit 0's evaluation time, shrank below what bit 0 needs at that corner. Bit 0 now evaluates on a pulse of fixed width after the falling edge, with lvt devices in its stacks, and the enable is retimed by static stages.
+- The first front end, a TSPC bit 0 on a gated copy of clk with a TSPC enable flop, counted 72 of the 192 edges of the 3 GHz window at ss and -40 °C (CI's run, row counter_fast), while its 800 MHz window counted right. Bit 0's evaluation time was the gated clock's high phase, which a 3 GHz clock through the bench's clkbuf_4 leaves short at that corner. Bit 0 now evaluates on a pulse of fixed width after the falling edge, with lvt devices in its stacks, and the enable is retimed by static stages. Scratch runs of the rebuilt counter at ss and -40 °C, bisected on a 96-edge window, counted right up to 3.06 GHz with the clkbuf_4 driver (wrong at 3.125 GHz) and up to 4.19 GHz from a resistive source, so at that corner the driver sets the limit, about twice the DCO's highest frequency there (1.573 GHz, first DCO).
 - The enable flop's TSPC output node fed the gate latch through its transmission gate. That node floats while clk is low, which is exactly when the latch is open, so the two shared charge and the latch stayed high. The counter never closed (benches/counter.sp, tt, 27 °C, count_err = 330). A static inverter now sits between the flop and the latch.
 - The 3 GHz window of the bench started 5.5 ns into the run while clr was still high, and clearing during a count made bit 0 toggle twice (count_fast_err = 9 at tt). Both windows now start 40.5 clock periods in, after clr has fallen.
 - ngspice moves to a new plot at the second transient, and the results of the first window were lost (empty figures). They are now kept in control-language variables.
