@@ -140,31 +140,40 @@ module dco_model (
   // OSCILLATOR
   // Each half period takes the code present at its start. The frequency
   // approaches the code's own with the DAC's time constant, taken at the
-  // middle of the half period.
+  // middle of the half period. The code is decoded again only when it has
+  // changed, and the limits are checked inline, because an automatic
+  // function call costs Icarus far more than the arithmetic in it.
   initial begin
-    real target;
-    real middle;
-    real half_ns;
-    real guess_ns;
-    real jitter_ns;
-    bit  high;
+    real         target;
+    real         middle;
+    real         half_ns;
+    real         guess_ns;
+    real         jitter_ns;
+    bit          high;
+    logic [39:0] code_seen;
 
     clk = 1'b0;
     wait ((^{coarse, fine_th, fine_sub}) !== 1'bx);
+    code_seen = {coarse, fine_th, fine_sub};
     last_x = code_position(coarse, fine_th, fine_sub);
     frequency_now = frequency_at(last_x);
+    target = frequency_now;
     high = 1'b0;
     forever begin
       if (enable !== 1'b1) begin
         clk = 1'b0;
         wait (enable === 1'b1);
       end
-      last_x = code_position(coarse, fine_th, fine_sub);
-      target = frequency_at(last_x);
+      if ({coarse, fine_th, fine_sub} !== code_seen) begin
+        code_seen = {coarse, fine_th, fine_sub};
+        last_x = code_position(coarse, fine_th, fine_sub);
+        target = frequency_at(last_x);
+      end
       guess_ns = 0.5e9 / frequency_now;
       middle = (tau_ns > 0.0) ? target + (frequency_now - target) * $exp(-0.5 * guess_ns / tau_ns)
                               : target;
-      check_limits(middle);
+      if (middle > divider_max_hz || middle > counter_max_hz)
+        check_limits(middle);
       half_ns = 0.5e9 / middle;
       frequency_now = (tau_ns > 0.0) ? target + (frequency_now - target) * $exp(-half_ns / tau_ns)
                                      : target;

@@ -10,7 +10,7 @@ module divider_model (
 
   int   depth;        // k
   real  delay_ns;     // clk rising edge to fb rising edge
-  int   left;
+  int   elapsed;      // clk edges into the count
   logic restart_seen;
 
   initial begin
@@ -22,12 +22,14 @@ module divider_model (
       $fatal(1, "divider_model: +divider_delay_ps=D is required");
     delay_ns = delay_ps * 1e-3;
     fb = 1'b0;
-    left = 8;
+    elapsed = 0;
     restart_seen = 1'b0;
   end
 
   // fb is high for one clk period. The first clk edge that samples restart
-  // counts as one of the N - k.
+  // counts as one of the N - k. A count ends when it reaches 8 + p as p stands
+  // at that edge, so a p that changes early in a count sets that count's
+  // length, as on transistors.
   always @(posedge clk) begin
     if ((^p) === 1'bx)
       $fatal(1, "divider_model: unknown ratio at %0t", $realtime);
@@ -35,13 +37,13 @@ module divider_model (
       fb <= #(delay_ns) 1'b0;
     if (restart === 1'b1 && !restart_seen) begin
       restart_seen = 1'b1;
-      left = 8 + int'(p) - depth - 1;
+      elapsed = depth + 1;
     end else begin
       if (restart !== 1'b1)
         restart_seen = 1'b0;
-      left--;
-      if (left <= 0) begin
-        left = 8 + int'(p);
+      elapsed++;
+      if (elapsed >= 8 + int'(p)) begin
+        elapsed = 0;
         fb <= #(delay_ns) 1'b1;
       end
     end

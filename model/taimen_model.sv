@@ -25,6 +25,10 @@ module taimen_model;
   real   pm_freq_hz;
   real   reset_ns;
   real   stop_ns;
+  int    lock_stop_cycles;
+  real   lock_after_ns;
+  real   pull_stop_ns;
+  real   place_ref_ps;
   string trace_path;
   string events_path;
   int    trace_file;
@@ -71,6 +75,11 @@ module taimen_model;
     stop_ns       = real_arg("stop_ns", -1.0);
     if (stop_ns <= reset_ns)
       $fatal(1, "taimen_model: +stop_ns=T after the reset is required");
+    if (!$value$plusargs("lock_stop_cycles=%d", lock_stop_cycles))
+      lock_stop_cycles = -1;
+    lock_after_ns = real_arg("lock_after_ns", 0.0);
+    pull_stop_ns  = real_arg("pull_stop_ns", -1.0);
+    place_ref_ps  = real_arg("place_ref_ps", -1.0);
     if (!$value$plusargs("trace=%s", trace_path))
       $fatal(1, "taimen_model: +trace=FILE is required");
     trace_file = $fopen(trace_path, "w");
@@ -201,6 +210,7 @@ module taimen_model;
   // DCO's period at its starting codes, moved by the phase step and the
   // phase modulation; the frequency step shortens the grid after its time.
   real last_ref_rise;
+  real ref_shift_ns;
 
   function automatic bit stopped_at(input real moment);
     return ref_stop_ns >= 0.0 && moment >= ref_stop_ns && moment < ref_stop_ns + ref_stop_len_ns;
@@ -242,6 +252,7 @@ module taimen_model;
 
     ref_clk = 1'b0;
     last_ref_rise = -1.0;
+    ref_shift_ns = 0.0;
     #0.01;
     start_x = dco.code_position(coarse, fine_th, fine_sub);
     dco_period_ns = 1.0e9 / dco.frequency_at(start_x);
@@ -249,7 +260,7 @@ module taimen_model;
     forever begin
       period = (freq_step != 0.0 && nominal >= freq_step_ns) ? REF_PERIOD_NS / (1.0 + freq_step)
                                                              : REF_PERIOD_NS;
-      rise = nominal;
+      rise = nominal + ref_shift_ns;
       if (phase_step_ps != 0.0 && nominal > phase_step_ns)
         rise -= phase_step_ps * 1e-3;
       if (pm_amp_ps != 0.0)
@@ -274,6 +285,37 @@ module taimen_model;
       nominal += period;
     end
   end
+
+  // EARLY STOP
+  // +lock_stop_cycles=C ends the run C cycles after abs(e) <= 1, with an fb
+  // edge every cycle, has held for 100 cycles, counting cycles whose
+  // reference edge comes after +lock_after_ns. +pull_stop_ns=T ends it T
+  // after the first of 100 cycles in a row without a saturated reading,
+  // counted from the first cycle in track. Both read the trace's own columns,
+  // so the bench finds the same cycles in it.
+  localparam int HOLD_CYCLES = 100;
+
+  int  good_run;
+  int  lock_end;
+  int  clear_run;
+  bit  tracking;
+  real pull_end;
+  real clear_start;
+
+  initial begin
+    good_run = 0;
+    lock_end = -1;
+    clear_run = 0;
+    tracking = 1'b0;
+    pull_end = -1.0;
+  end
+
+  task automatic finish_run;
+    $fclose(trace_file);
+    if (events_file != 0)
+      $fclose(events_file);
+    $finish;
+  endtask
 
   // TRACE
   // One line per rising ckr edge after reset, written just after the edge:
@@ -319,6 +361,28 @@ module taimen_model;
         $fdisplay(trace_file, "%0d %.4f %.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", cycle,
                   last_ref_rise, fb_time, word_error, word_saturated, state, locked, ref_lost,
                   cal_fail, check_failed, coarse, fine_code, khat);
+      if (lock_stop_cycles >= 0) begin
+        if (lock_end < 0) begin
+          good_run = (last_ref_rise > lock_after_ns && fb_time >= previous_ckr && fb_time >= 0.0
+                      && word_error <= 5'sd1 && word_error >= -5'sd1) ? good_run + 1 : 0;
+          if (good_run == HOLD_CYCLES)
+            lock_end = cycle + lock_stop_cycles;
+        end
+        if (lock_end >= 0 && cycle >= lock_end)
+          finish_run();
+      end
+      if (pull_stop_ns >= 0.0) begin
+        tracking = tracking || state == 4'd9;
+        if (tracking && pull_end < 0.0) begin
+          clear_run = word_saturated ? 0 : clear_run + 1;
+          if (clear_run == 1)
+            clear_start = last_ref_rise;
+          if (clear_run == HOLD_CYCLES)
+            pull_end = clear_start + pull_stop_ns;
+        end
+        if (pull_end >= 0.0 && last_ref_rise >= pull_end)
+          finish_run();
+      end
       cycle++;
     end
     previous_ckr = edge_time;
@@ -330,6 +394,36 @@ module taimen_model;
     if (events_file != 0 && rst_n === 1'b1)
       $fdisplay(events_file, "%.4f state %0d locked %0d ref_lost %0d cal_fail %0d check_failed %0d",
                 $realtime, state, locked, ref_lost, cal_fail, check_failed);
+
+  // REFERENCE PLACEMENT
+  // With +place_ref_ps, the reference is moved once, at the ckr edge where
+  // restart falls, so that fb's next edges trail it by that much: fb's first
+  // edge of the new count is known by then, and later ones follow every N
+  // DCO periods at the DCO's present frequency. The loop bench moves its
+  // reference source the same way before the loop closes.
+  real last_fb_rise;
+
+  initial last_fb_rise = -1.0;
+
+  always @(posedge fb) last_fb_rise = $realtime;
+
+  initial begin
+    real fb_period_ns;
+    real next_fb;
+
+    if (place_ref_ps >= 0.0) begin
+      wait (rst_n === 1'b1);
+      @(posedge restart);
+      @(negedge restart);
+      fb_period_ns = ratio_arg * 1.0e9 / dco.frequency_now;
+      next_fb = last_fb_rise + fb_period_ns;
+      // the next reference rise is computed after the present pulse falls
+      while (next_fb - place_ref_ps * 1e-3 < last_ref_rise + 0.5 * REF_PERIOD_NS + 1.0)
+        next_fb += fb_period_ns;
+      ref_shift_ns = next_fb - place_ref_ps * 1e-3 - (last_ref_rise + REF_PERIOD_NS);
+      ref_shift_ns -= REF_PERIOD_NS * $floor(ref_shift_ns / REF_PERIOD_NS + 0.5);
+    end
+  end
 
   // END
   initial begin

@@ -59,40 +59,31 @@ module tdc_model (
     edge_level[newest] = (ref_clk === 1'b1);
   end
 
-  function automatic bit level_at(input real moment);
-    bit level;
-    bit found;
-    int slot;
-
-    level = 1'b0;
-    found = 1'b0;
-    for (int age = 0; age < HISTORY; age++) begin
-      slot = (newest - age + HISTORY) % HISTORY;
-      if (!found && edge_time[slot] <= moment) begin
-        level = edge_level[slot];
-        found = 1'b1;
-      end
-    end
-    return level;
-  endfunction
-
   // The model covers the whole reference period, so a saturated word is a
   // result here: all zeros early, all ones late, and the falling edge inside
-  // the line past half a period.
+  // the line past half a period. Tap i takes the level of the latest
+  // reference edge at or before th_i ahead of fb. The taps look further back
+  // in turn, so one walk back through the history serves all 16, and it is
+  // written inline because an automatic function call costs Icarus far more
+  // than the search.
   always @(posedge fb) begin
     logic [15:0] word;
     real         seen;
+    int          slot;
+    int          age;
 
     seen = $realtime;
-    for (int i = 0; i < 16; i++)
-      word[i] = level_at(seen - threshold_ns[i]);
-    fork
-      begin
-        #(RESOLVE_NS);
-        q = word;
-        word_fb_time = seen;
+    slot = newest;
+    age = 0;
+    for (int i = 0; i < 16; i++) begin
+      while (age < HISTORY && edge_time[slot] > seen - threshold_ns[i]) begin
+        slot = (slot == 0) ? HISTORY - 1 : slot - 1;
+        age++;
       end
-    join_none
+      word[i] = (age < HISTORY) ? edge_level[slot] : 1'b0;
+    end
+    q <= #(RESOLVE_NS) word;
+    word_fb_time <= #(RESOLVE_NS) seen;
   end
 
 endmodule

@@ -12,28 +12,21 @@ module prefix_adder #(
   localparam int LEVELS = $clog2(WIDTH + 1);
 
   // Position 0 holds the carry in, so position i + 1 stands for bit i and
-  // the prefix result at position i is the carry into bit i. The network is
-  // one process, which simulates far faster than a net for every node and
-  // synthesises to the same gates.
+  // the prefix result at position i is the carry into bit i. Each level is
+  // written on whole vectors in one process, which simulates far faster than
+  // a net or a loop for every node and synthesises to the same gates. Below
+  // the level's distance the shifted terms are zero, which leaves the
+  // generate bits as they are and clears propagate bits whose group already
+  // reaches position 0, where propagate is zero anyway.
   logic [WIDTH:0] generate_bits;
   logic [WIDTH:0] propagate_bits;
-  logic [WIDTH:0] next_generate;
-  logic [WIDTH:0] next_propagate;
 
   always_comb begin
     generate_bits  = {a & b, carry_in};
     propagate_bits = {a ^ b, 1'b0};
     for (int level = 0; level < LEVELS; level++) begin
-      next_generate  = generate_bits;
-      next_propagate = propagate_bits;
-      for (int i = 0; i <= WIDTH; i++) begin
-        if (i >= (1 << level)) begin
-          next_generate[i]  = generate_bits[i] | (propagate_bits[i] & generate_bits[i - (1 << level)]);
-          next_propagate[i] = propagate_bits[i] & propagate_bits[i - (1 << level)];
-        end
-      end
-      generate_bits  = next_generate;
-      propagate_bits = next_propagate;
+      generate_bits  = generate_bits | (propagate_bits & (generate_bits << (1 << level)));
+      propagate_bits = propagate_bits & (propagate_bits << (1 << level));
     end
   end
 

@@ -69,7 +69,7 @@ module sequencer (
   localparam logic [1:0] MODE_DIRECT = 2'd2;
 
   localparam int SETTLE_CYCLES   = 2;    // the window's clear cycle adds one
-  localparam int SLIDE_TIMEOUT   = 48;
+  localparam int SLIDE_TIMEOUT   = 56;
   localparam int ACQUIRE_TIMEOUT = 200;
   localparam int SEARCHES_MAX    = 3;    // the first and two after a loss
   localparam int TRIM_ATTEMPTS   = 6;
@@ -126,9 +126,9 @@ module sequencer (
   // compares off the offset registers' paths.
   logic [11:0] room;           // u5.7
   logic [12:0] kg_code;        // Kg as u5.8
-  logic [14:0] fast_offset;    // 4 Kg, u7.8
+  logic [15:0] fast_offset;    // 8 Kg, u8.8
   logic [13:0] room_offset;    // u6.8
-  logic [13:0] slide_offset;   // 4 Kg within the room
+  logic [13:0] slide_offset;   // 8 Kg within the room
   logic [2:0]  room_shift;     // trim steps are Kg >> shift, within the room
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -140,7 +140,7 @@ module sequencer (
   end
 
   assign kg_code     = kg[17:5];
-  assign fast_offset = {kg_code, 2'b00};
+  assign fast_offset = {kg_code, 3'b000};
   assign room_offset = {1'b0, room, 1'b0};
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -148,8 +148,8 @@ module sequencer (
       slide_offset <= '0;
       room_shift   <= 3'd5;
     end else begin
-      slide_offset <= (fast_offset[14] || fast_offset[13:0] > room_offset) ? room_offset
-                                                                           : fast_offset[13:0];
+      slide_offset <= (fast_offset[15:14] != '0 || fast_offset[13:0] > room_offset) ? room_offset
+                                                                                    : fast_offset[13:0];
       room_shift <= 3'd5;
       for (int shift = 4; shift >= 1; shift--)
         if ((14'(kg_code) >> shift) <= room_offset)
@@ -175,8 +175,8 @@ module sequencer (
   );
 
   // Kg times a count or drift (u10.13) to a correction (u5.18), divided by
-  // 1, 2 or 4 cycles.
-  function automatic logic [22:0] to_correction(input logic [31:0] value, input logic [1:0] halvings);
+  // 1 to 16 cycles.
+  function automatic logic [22:0] to_correction(input logic [31:0] value, input logic [2:0] halvings);
     logic [31:0] scaled;
     scaled = (value << 5) >> halvings;
     return (scaled[31:23] != '0) ? '1 : scaled[22:0];
@@ -208,11 +208,18 @@ module sequencer (
   logic signed [4:0]  error_one;
   logic signed [4:0]  error_two;
   logic [1:0]         speed_shift;
+  logic [2:0]         approach_cycles; // offset codes of the approach, counted to 4
+  logic               approach_negative;
+  logic [13:0]        centre_offset;   // u6.8
+  logic               centre_negative;
+  logic               recentre;
+  logic signed [8:0]  measure_base;    // less the first two readings
+  logic signed [8:0]  measure_sum;     // and two later ones
   logic               drift_pending;
   logic               drift_ready;     // product registered
   logic [21:0]        drift_product_q;
   logic [4:0]         drift_magnitude; // TDC steps over the measure, 0 to 16
-  logic [1:0]         drift_halvings;
+  logic [2:0]         drift_halvings;
   logic               drift_negative;
   logic [2:0]         trim_passes;    // valid passes
   logic [2:0]         trim_attempts;
@@ -233,12 +240,14 @@ module sequencer (
   // One adder; a drift above 8 steps over the measure is taken as 8.
   logic signed [5:0] drift_now;
   logic              fast_drift;
+  logic              quick_drift;
   logic [18:0]       drift_gain;
   logic [3:0]        drift_factor;
   logic [21:0]       drift_product;  // u9.13
 
   assign drift_now    = 6'(error) - 6'(first_error);
   assign fast_drift   = drift_now >= 6'sd3 || drift_now <= -6'sd3;
+  assign quick_drift  = drift_now >= 6'sd2 || drift_now <= -6'sd2;
   assign drift_gain   = {1'b0, kg};
   assign drift_factor = drift_magnitude[4] ? 4'd8 : drift_magnitude[3:0];
 
@@ -247,6 +256,102 @@ module sequencer (
     .magnitude (drift_factor),
     .product   (drift_product)
   );
+
+  // CENTRING OFFSET
+  // Where fb comes to rest after the brake, in codes: the entry reading times
+  // Kg, plus half an approach step in the approach's direction for the part
+  // of the last code that the entry reading had not yet seen (the ckr offset
+  // and the DAC lag, 0.4 to 0.6 of a cycle). The half step is dropped when
+  // the entry reading lies on the far side of the window's middle.
+  logic [13:0] entry_code;     // |e| Kg, u6.8, from the registered product
+  logic        half_used;
+  logic [13:0] half_step;
+  logic [13:0] centre_up;
+  logic [13:0] centre_down;
+  logic        entry_above;
+
+  assign entry_code = (drift_product_q[21:19] != '0) ? '1 : drift_product_q[18:5];
+  assign half_used  = approach_cycles[2]
+                      && (approach_negative ? first_error <= 0 : first_error >= 0);
+  assign half_step  = half_used ? offset >> 1 : '0;
+
+  prefix_adder #(.WIDTH(14)) centre_rise (
+    .a         (entry_code),
+    .b         (~half_step),
+    .carry_in  (1'b1),
+    .sum       (centre_up),
+    .carry_out (entry_above)
+  );
+
+  prefix_adder #(.WIDTH(14)) centre_fall (
+    .a         (half_step),
+    .b         (~entry_code),
+    .carry_in  (1'b1),
+    .sum       (centre_down),
+    .carry_out ()
+  );
+
+  // ONE MOVE IN ONE OR TWO CODES
+  // A move larger than the room to the nearer rail is taken as two codes of
+  // half the size, so that fb moves by the whole amount. The second half goes
+  // in split_offset.
+  logic [13:0] move_offset;      // entry_code or centre_offset, u6.8
+  logic [13:0] move_half;
+  logic [13:0] split_offset;
+  logic        move_fits;
+
+  assign move_offset = (part == 3'd1 && step == 8'd3) ? centre_offset : entry_code;
+  assign move_fits   = move_offset <= room_offset;
+  assign move_half = (move_offset >> 1) > room_offset ? room_offset : move_offset >> 1;
+
+  // PHASE AT REST
+  // The reading two cycles after the measure ends, moved on by four cycles
+  // of the measured drift and by a recentre still in flight, within the
+  // window.
+  logic [5:0]        drift_ahead;     // TDC steps, 0 to 32
+  logic signed [6:0] reading_ahead;
+  logic signed [6:0] predicted_sum;
+  logic signed [4:0] predicted_error;
+
+  assign drift_ahead     = 6'({drift_magnitude, 2'b00} >> drift_halvings);
+  assign reading_ahead   = recentre ? 7'(error) - 7'(first_error) : 7'(error);
+  assign predicted_sum   = drift_negative ? reading_ahead - 7'(drift_ahead)
+                                          : reading_ahead + 7'(drift_ahead);
+  assign predicted_error = predicted_sum > 7'sd8 ? 5'sd8
+                           : (predicted_sum < -7'sd8 ? -5'sd8 : 5'(predicted_sum));
+
+  // SLOW DRIFT
+  // Two readings 8 or 16 cycles after the first two, less those, are 16 or
+  // 32 times the drift a cycle. Pairs halve the false drift that a phase
+  // resting on a TDC threshold shows, and a drift under 0.2 steps a cycle is
+  // taken over 16 cycles, because a correction off by 0.1 step a cycle
+  // carries the closed loop a step off.
+  logic        measure_add;
+  logic [8:0]  measure_term;
+  logic [8:0]  measure_next;
+  logic [8:0]  measure_negated;
+  logic [8:0]  measure_magnitude;
+
+  assign measure_add  = step >= 8'd18;
+  assign measure_term = measure_add ? 9'(error) : ~9'(error);
+
+  prefix_adder #(.WIDTH(9)) measure_accumulator (
+    .a         (step == 8'd10 ? 9'd0 : (step == 8'd19 || step == 8'd27) ? measure_sum : measure_base),
+    .b         (measure_term),
+    .carry_in  (!measure_add),
+    .sum       (measure_next),
+    .carry_out ()
+  );
+
+  prefix_adder #(.WIDTH(9)) measure_negate (
+    .a         (~measure_sum),
+    .b         (9'd0),
+    .carry_in  (1'b1),
+    .sum       (measure_negated),
+    .carry_out ()
+  );
+
+  assign measure_magnitude = measure_sum[8] ? measure_negated : measure_sum;
 
   // ADDERS OF THE SEARCH AND TRIM
   prefix_adder #(.WIDTH(11)) band_rise (
@@ -381,6 +486,14 @@ module sequencer (
       error_one           <= '0;
       error_two           <= '0;
       speed_shift         <= '0;
+      approach_cycles     <= '0;
+      approach_negative   <= 1'b0;
+      centre_offset       <= '0;
+      centre_negative     <= 1'b0;
+      recentre            <= 1'b0;
+      split_offset        <= '0;
+      measure_base        <= '0;
+      measure_sum         <= '0;
       drift_pending       <= 1'b0;
       drift_ready         <= 1'b0;
       drift_product_q     <= '0;
@@ -410,11 +523,11 @@ module sequencer (
 
       // A drift correction lands two cycles after its measure, in any closed
       // state: the product is registered before it is scaled.
-      drift_ready <= 1'b0;
+      drift_ready     <= 1'b0;
+      drift_product_q <= drift_product;
       if (drift_pending) begin
-        drift_pending   <= 1'b0;
-        drift_ready     <= 1'b1;
-        drift_product_q <= drift_product;
+        drift_pending <= 1'b0;
+        drift_ready   <= 1'b1;
       end
       if (drift_ready) begin
         correct             <= 1'b1;
@@ -481,7 +594,7 @@ module sequencer (
                 // The count error moves the integrator through K_hat, one count
                 // standing for about one TDC step a cycle.
                 correct             <= count_error != '0;
-                correction          <= to_correction(32'(kg) << (count_error == 12'sd2 || count_error == -12'sd2), 2'd0);
+                correction          <= to_correction(32'(kg) << (count_error == 12'sd2 || count_error == -12'sd2), 3'd0);
                 correction_negative <= count_error > 0;
                 state               <= ALIGN;
                 step                <= '0;
@@ -505,12 +618,13 @@ module sequencer (
                   detect_enable <= 1'b1;
                 end
               end else begin
-                state        <= SLIDE;
-                part         <= '0;
-                slide_cycles <= '0;
-                speed_shift  <= '0;
-                slide        <= 1'b1;
-                offset       <= slide_offset;
+                state           <= SLIDE;
+                part            <= '0;
+                slide_cycles    <= '0;
+                speed_shift     <= '0;
+                approach_cycles <= '0;
+                slide           <= 1'b1;
+                offset          <= slide_offset;
               end
             end
           end
@@ -523,59 +637,135 @@ module sequencer (
             end else if (part == 3'd0) begin
               // APPROACH: the filter steps the code toward the window while
               // saturated and stops at the first reading inside it.
-              if (!saturated) begin
-                slide  <= 1'b0;
-                offset <= '0;
-                part   <= 3'd1;
-                step   <= 8'd1;
+              if (saturated) begin
+                if (!approach_cycles[2])
+                  approach_cycles <= approach_cycles + 3'd1;
+                approach_negative <= sat_early;
+              end else begin
+                // BRAKE: up to three codes of the approach are still to land,
+                // so as many opposite codes follow them. With none in flight
+                // the measure starts four readings on, once the count's
+                // correction has landed.
+                slide           <= 1'b0;
+                part            <= 3'd1;
+                step            <= approach_cycles == '0 ? 8'd6 : 8'd1;
+                first_error     <= error;
+                drift_magnitude <= 5'(error < 0 ? -error : error);
+                offset_negative <= !approach_negative;
+                if (approach_cycles == '0)
+                  offset <= '0;
               end
-            end else begin
-              // MEASURE: step k sees the reading k samples after the first one
-              // inside, and from the fourth on no offset is left in flight.
+            end else if (part == 3'd2) begin
+              // FINAL CENTRE: the drift stops as its correction lands, about
+              // four cycles on, so one code moves fb from where it will rest
+              // to mid-TDC, and the loop closes once that code has been seen.
               case (step)
+                8'd2: begin
+                  first_error     <= predicted_error;
+                  drift_magnitude <= 5'(predicted_error < 0 ? -predicted_error : predicted_error);
+                end
                 8'd4: begin
-                  first_error <= error;
-                  if (saturated) begin
-                    // overshot: approach again at half the speed
-                    part        <= 3'd0;
-                    slide       <= 1'b1;
-                    speed_shift <= speed_shift + 2'd1;
-                    offset      <= slide_offset >> (speed_shift + 2'd1);
-                  end
+                  offset          <= move_fits ? move_offset : move_half;
+                  split_offset    <= move_fits ? '0 : move_half;
+                  offset_negative <= first_error < 0;
                 end
-                8'd5: begin
-                  error_one <= error;
-                  if (saturated) begin
-                    state         <= ACQUIRE;
-                    step          <= '0;
-                    run           <= 1'b1;
-                    detect_enable <= 1'b1;
-                  end
-                end
-                8'd6: begin
-                  error_two <= error;
-                  if (saturated || fast_drift) begin
-                    // a drift of 1.5 steps a cycle or more is taken over two
-                    // cycles, before it carries fb out of the window
-                    state         <= ACQUIRE;
-                    step          <= '0;
-                    run           <= 1'b1;
-                    detect_enable <= 1'b1;
-                    if (saturated)
-                      start_drift(error_one, 2'd0);
-                    else
-                      start_drift(error, 2'd1);
-                  end
-                end
-                8'd8: begin
+                8'd5: offset <= split_offset;
+                8'd6: offset <= '0;
+                8'd9: begin
                   state         <= ACQUIRE;
                   step          <= '0;
                   run           <= 1'b1;
                   detect_enable <= 1'b1;
-                  if (saturated)
-                    start_drift(error_two, 2'd1);
-                  else
-                    start_drift(error, 2'd2);
+                end
+                default: ;
+              endcase
+            end else begin
+              // Step k sees the reading k cycles after the entry reading
+              case (step)
+                8'd1: begin
+                  if (approach_cycles < 3'd2)
+                    offset <= '0;
+                end
+                8'd2: begin
+                  if (approach_cycles < 3'd3)
+                    offset <= '0;
+                  centre_offset   <= entry_above ? centre_up : centre_down;
+                  centre_negative <= half_used ? (approach_negative ? entry_above && centre_up != '0
+                                                                    : !entry_above)
+                                               : first_error < 0;
+                end
+                8'd3: begin
+                  // CENTRE: one code, or two, that move fb from its resting
+                  // point to mid-TDC
+                  offset          <= move_fits ? move_offset : move_half;
+                  split_offset    <= move_fits ? '0 : move_half;
+                  offset_negative <= centre_negative;
+                end
+                8'd4: offset <= split_offset;
+                8'd5: offset <= '0;
+                // MEASURE: no offset is in flight from the tenth step on. A
+                // drift of 1.5 steps a cycle or more is taken over two
+                // samples and one of 0.5 or more over four, before it carries
+                // fb out of the window; the rest over eight.
+                8'd10: begin
+                  first_error  <= error;
+                  measure_base <= measure_next;
+                  recentre     <= error != '0;
+                  if (error != '0) begin
+                    // RECENTRE: one code moves fb by this reading to mid-TDC
+                    // while the measure runs on. It lands after the fourth
+                    // sample, and the two late ones are taken back by it.
+                    measure_base    <= 9'(error);
+                    drift_magnitude <= 5'(error < 0 ? -error : error);
+                  end
+                  if (saturated) begin
+                    // MISSED: after a centre, fb left the window within eight
+                    // cycles, so a drift of a step a cycle or more carried
+                    // it out on that side, and that much is taken out of the
+                    // integrator. The approach runs again at half the speed.
+                    part            <= 3'd0;
+                    slide           <= 1'b1;
+                    approach_cycles <= '0;
+                    drift_magnitude <= 5'd8;
+                    drift_halvings  <= 3'd3;
+                    drift_negative  <= sat_early;
+                    drift_pending   <= approach_cycles != '0;
+                    speed_shift     <= speed_shift + 2'd1;
+                    offset          <= slide_offset >> (speed_shift + 2'd1);
+                  end
+                end
+                8'd11: measure_base <= measure_next;
+                8'd12: begin
+                  if (saturated || fast_drift) begin
+                    // a saturated reading stands for 8, which gives the least
+                    // drift that carried fb out of the window
+                    end_slide();
+                    recentre <= 1'b0;
+                    start_drift(error, 3'd1);
+                  end else if (recentre) begin
+                    offset          <= move_fits ? move_offset : move_half;
+                    split_offset    <= move_fits ? '0 : move_half;
+                    offset_negative <= first_error < 0;
+                  end
+                end
+                8'd13: offset <= recentre ? split_offset : '0;
+                8'd14: begin
+                  offset <= '0;
+                  if (saturated || quick_drift) begin
+                    end_slide();
+                    start_drift(error, 3'd2);
+                  end
+                end
+                8'd17: recentre <= 1'b0;  // seen from here on
+                8'd18, 8'd19, 8'd26, 8'd27: measure_sum <= measure_next;
+                8'd20, 8'd28: begin
+                  if (step == 8'd28 || measure_magnitude > 9'd2) begin
+                    end_slide();
+                    drift_magnitude <= measure_magnitude[8:4] != '0 ? 5'd16 : measure_magnitude[4:0];
+                    drift_pending   <= measure_sum != '0 && !saturated;
+                    drift_halvings  <= step == 8'd28 ? 3'd5 : 3'd4;
+                    drift_negative  <= measure_sum[8];
+                  end
                 end
                 default: ;
               endcase
@@ -833,9 +1023,9 @@ module sequencer (
                   run           <= 1'b1;
                   detect_enable <= 1'b1;
                   if (saturated)
-                    start_drift(error_one, 2'd0);
+                    start_drift(error_one, 3'd0);
                   else
-                    start_drift(error, 2'd1);
+                    start_drift(error, 3'd1);
                 end
               end
               8'd8: begin
@@ -844,9 +1034,9 @@ module sequencer (
                 run           <= 1'b1;
                 detect_enable <= 1'b1;
                 if (saturated)
-                  start_drift(error_two, 2'd1);
+                  start_drift(error_two, 3'd1);
                 else
-                  start_drift(error, 2'd2);
+                  start_drift(error, 3'd2);
               end
               default: ;
             endcase
@@ -878,9 +1068,24 @@ module sequencer (
     end
   end
 
+  // The slide ends at abs(e) <= 2: the loop closes at once, or after a final
+  // centre.
+  task automatic end_slide;
+    step <= 8'd1;
+    if (!saturated && error <= 5'sd2 && error >= -5'sd2) begin
+      state         <= ACQUIRE;
+      step          <= '0;
+      run           <= 1'b1;
+      detect_enable <= 1'b1;
+    end else begin
+      part            <= 3'd2;
+      approach_cycles <= '0;
+    end
+  endtask
+
   // Drift over 1, 2 or 4 cycles from the first reading of the measure to
   // this one; a later fb wants a higher code.
-  task automatic start_drift(input logic signed [4:0] last, input logic [1:0] halvings);
+  task automatic start_drift(input logic signed [4:0] last, input logic [2:0] halvings);
     logic signed [5:0] drift;
     drift = 6'(last) - 6'(first_error);
     drift_magnitude <= 5'(drift < 0 ? -drift : drift);

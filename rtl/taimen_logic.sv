@@ -95,6 +95,7 @@ module taimen_logic (
   logic [2:0]        fine_sub_q;
   logic [5:0]        coarse_q;
   logic [2:0]        p_q;
+  logic [2:0]        p_long_q;       // N + 1 for the count after restart
 
   // RESET SYNCHRONISER
   always_ff @(posedge ckr or negedge rst_n) begin
@@ -307,12 +308,14 @@ module taimen_logic (
       fine_sub_q <= start_fine[6:4];
       coarse_q   <= start_coarse;
       p_q        <= ratio_valid[2:0];
+      p_long_q   <= ratio_valid == 4'd15 ? 3'd7 : ratio_valid[2:0] + 3'd1;
     end else begin
       fine_th_q  <= cells;
       fine_sub_q <= dithered_code[2:0];
       if (load) begin
         coarse_q <= band;
         p_q      <= ratio_valid[2:0];
+        p_long_q <= ratio_valid == 4'd15 ? 3'd7 : ratio_valid[2:0] + 3'd1;
       end
     end
   end
@@ -320,7 +323,13 @@ module taimen_logic (
   assign fine_th  = rst_sync_n ? fine_th_q  : start_cells;
   assign fine_sub = rst_sync_n ? fine_sub_q : start_fine[6:4];
   assign coarse   = rst_sync_n ? coarse_q   : start_coarse;
-  assign p        = rst_sync_n ? p_q        : ratio_valid[2:0];
+  // ALIGN COUNT
+  // p is one higher while restart is high, so the count after restart is
+  // N - 2 rather than the divider's own N - 3, and fb's first edge lands
+  // within about half a DCO period of mid-TDC instead of one period early.
+  // p falls back 1.2 to 3.7 DCO periods into the next count, early enough for
+  // that count to be N. At N = 15 the count stays N - 3.
+  assign p        = !rst_sync_n ? ratio_valid[2:0] : (restart ? p_long_q : p_q);
 
   // DCO on and bias up from reset
   assign dco_en  = 1'b1;

@@ -40,13 +40,17 @@ DAC_CODES = (8, 24, 8)
 DAC_HOLD = 10e-9
 DAC_MONITOR = "fine_th_8"        # the one line that the step toggles
 
-# TDC walk: 16 ps a sample, ending TDC_AFTER samples after the last transition
+# TDC walk: 16 ps a sample from TDC_START, below the first transition of every
+# corner (62 ps at ff and -40 C), to the sample after the last transition,
+# whose word is read before the next fb edge
 TDC_WALK = 16e-12
+TDC_START = 40e-12
 TDC_SAMPLES = 45
-TDC_AFTER = 3
+TDC_AFTER = 1
 
 DIVIDER_RATIO = 12
-DIVIDER_RESTART = 12              # clock periods before restart rises
+DIVIDER_RESTART = 6               # clock periods before restart rises
+DIVIDER_AFTER = 14                # periods after restart beyond one N, for one whole N period
 
 RETIMER_EDGES = 6
 
@@ -378,7 +382,8 @@ def tdc_deck(corner):
         if line.lower().startswith((".lib", ".include", ".param vdd", ".csparam")):
             continue
         if line.startswith(".param period="):
-            line = f".param period=1.6n step={TDC_WALK * 1e12:g}p start=20p count={TDC_SAMPLES}"
+            line = (f".param period=1.6n step={TDC_WALK * 1e12:g}p start={TDC_START * 1e12:g}p "
+                    f"count={TDC_SAMPLES}")
         body.append(line)
     names = " ".join(f"v({name})" for name in tdc_sweep.NAMES)
     walk = 1.6e-9 + TDC_WALK
@@ -437,7 +442,7 @@ def divider_deck(corner, name):
     vdd = corner.vdd
     period = 1.0 / 1.2e9
     rise = DIVIDER_RESTART * period + 0.5 * period
-    stop = rise + (DIVIDER_RATIO + 24) * period
+    stop = rise + (DIVIDER_RATIO + DIVIDER_AFTER) * period
     lines = [corner.preamble(f"* divider {name}"), f"vvdd vdd 0 {vdd:g}", f"vdut vdut 0 {vdd:g}",
              clock_source("clk", period, 0.0, vdd)]
     for bit, net in zip((2, 1, 0), ("p_2", "p_1", "p_0")):
@@ -554,6 +559,10 @@ class Fit:
 
     def tdc_step(self):
         return (self.thresholds[-1] - self.thresholds[0]) / 15
+
+    def tdc_middle(self):
+        """fb after the reference edge at the middle of count 8, where e is 0."""
+        return 0.5 * (self.thresholds[7] + self.thresholds[8])
 
     def preset(self, ratio, stored=False):
         table = self.stored_table if stored else self.table

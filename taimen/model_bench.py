@@ -29,30 +29,32 @@ WORKERS = 2
 # sequencer states (doc/notes/model.md)
 ACQUIRE, TRACK = 5, 9
 
-# Runs end early and are run again longer only when they have not locked
-PRESET_STOPS = (2700.0, 4000.0)
-FALLBACK_STOPS = (12000.0, 17000.0)
+# A lock-time run ends as soon as its lock window is complete, and only a run
+# that never locks goes on to these stops
+PRESET_STOP = 4000.0
+FALLBACK_STOP = 17000.0
 
 DIRECT_CYCLES = 200
 REFLOSS_RATIO = 12
 REFLOSS_AT_NS = 3000.0
 REFLOSS_NS = 5000.0
-RELOCK_STOPS = (4000.0, 17000.0)     # after the reference returns
+RELOCK_STOP = 17000.0               # after the reference returns
 
 # 2000 locked cycles in all at each ratio: at each of 20 fractional positions,
 # the 100 cycles that follow the lock window
 LOCK_ERR_POSITIONS = 20
 LOCK_ERR_CYCLES = 100
-LOCK_ERR_STOPS = (3600.0, 5000.0)
+LOCK_ERR_STOP = 5000.0
 
 # Each point fits two modulation periods and 2 us at least. The quantised loop
 # scatters a one-period fit by up to 0.25 dB about a long run's figure, two
 # periods by 0.06 dB at 0.7 MHz and 0.26 dB at 2.2 MHz.
 PM_DEPTH_STEPS = 3.0
-PM_PULL_IN_NS = 1200.0      # mode 2 closes with no slide, so the TDC can saturate first
+PM_PULL_IN_NS = 1200.0      # at most; the reference is placed, so the TDC reads inside at once
 PM_SETTLE_NS = 500.0
 PM_WINDOW_NS = 2000.0
 PM_PERIODS = 2
+PM_MARGIN_NS = 20.0         # of the run past the window
 PM_FREQUENCIES = (0.45e6, 0.7e6, 1.0e6, 1.4e6, 1.8e6, 2.2e6, 2.7e6, 3.4e6)
 KHAT_FACTORS = (0.9, 1.1)
 KHAT_FREQUENCIES = (0.7e6, 1.0e6, 1.8e6, 2.2e6, 2.7e6)
@@ -112,18 +114,18 @@ def preset_args(ratio, coarse, fine128, khat, mode=0, valid=1):
             "preset_fine128": fine128, "preset_khat256": khat256}
 
 
-def lock_us(model, name, stops, start_ns=RESET_NS, after_ns=None, **scenario):
-    """Lock time in us, run again to the longer stop when the shorter shows no lock; inf if none.
+def lock_us(model, name, stop, start_ns=RESET_NS, after_ns=None, **scenario):
+    """Lock time in us, inf if none.
 
-    The stops count from after_ns when it is given.
+    The model ends the run when its lock window is complete, or at stop,
+    which counts from after_ns when it is given.
     """
-    for stop in stops:
-        run_trace, events = model.run(name, stop + (after_ns or 0.0), **scenario)
-        try:
-            return trace.lock_time_ns(run_trace, start_ns, after_ns) * 1e-3, run_trace, events
-        except trace.NoLock:
-            continue
-    return math.inf, run_trace, events
+    run_trace, events = model.run(name, stop + (after_ns or 0.0), lock_stop_cycles=0,
+                                  lock_after_ns=f"{after_ns or 0.0:g}", **scenario)
+    try:
+        return trace.lock_time_ns(run_trace, start_ns, after_ns) * 1e-3, run_trace, events
+    except trace.NoLock:
+        return math.inf, run_trace, events
 
 
 # SCENARIOS
@@ -153,12 +155,12 @@ class Scenarios:
             for phase in range(PHASES):
                 args = preset_args(ratio, coarse, fine128, khat)
                 jobs[("phase", ratio, phase)] = self.pool.submit(
-                    lock_us, self.model, f"preset_n{ratio}_p{phase}", PRESET_STOPS,
+                    lock_us, self.model, f"preset_n{ratio}_p{phase}", PRESET_STOP,
                     start_phase16=phase, **args)
             for counts in COUNT_OFFSETS:
                 args = preset_args(ratio, *self.counts_offset(ratio, counts))
                 jobs[("offset", ratio, counts)] = self.pool.submit(
-                    lock_us, self.model, f"preset_n{ratio}_c{counts:+d}", PRESET_STOPS, **args)
+                    lock_us, self.model, f"preset_n{ratio}_c{counts:+d}", PRESET_STOP, **args)
         return {key: job.result()[0] for key, job in jobs.items()}
 
     def fallbacks(self, kinds):
@@ -170,13 +172,20 @@ class Scenarios:
                     "stale": preset_args(ratio, *self.stored[ratio])}
             for kind in kinds:
                 jobs[(kind, ratio)] = self.pool.submit(lock_us, self.model, f"{kind}_n{ratio}",
-                                                       FALLBACK_STOPS, **args[kind])
+                                                       FALLBACK_STOP, **args[kind])
         return {key: job.result() for key, job in jobs.items()}
 
-    def direct(self, ratio):
-        coarse, fine128, khat = self.stored[ratio]
+    def direct(self, ratio, stored=True):
+        """Saturated readings after mode 2 closes on the 27 C preset, or on this temperature's.
+
+        The reference is placed after align so that fb lands at mid-TDC as
+        the loop closes, as the loop bench places it, so the count comes from
+        the preset's frequency error alone.
+        """
+        coarse, fine128, khat = (self.stored if stored else self.presets)[ratio]
         stop = RESET_NS + (DIRECT_CYCLES + 40) * 10.0
-        run_trace, _ = self.model.run(f"direct_n{ratio}", stop,
+        name = f"direct_n{ratio}" if stored else f"direct_same_n{ratio}"
+        run_trace, _ = self.model.run(name, stop, place_ref_ps=f"{self.fit.tdc_middle() * 1e12:.3f}",
                                       **preset_args(ratio, coarse, fine128, khat, mode=2))
         return direct_saturation(run_trace)
 
@@ -185,7 +194,7 @@ class Scenarios:
         back = REFLOSS_AT_NS + REFLOSS_NS
         args = preset_args(REFLOSS_RATIO, coarse, fine128, khat)
         relock, run_trace, events = lock_us(
-            self.model, "refloss", RELOCK_STOPS, start_ns=back, after_ns=back,
+            self.model, "refloss", RELOCK_STOP, start_ns=back, after_ns=back,
             ref_stop_ns=REFLOSS_AT_NS, ref_stop_len_ns=REFLOSS_NS, **args)
         # lock before the stop, so the flag comes from a locked loop
         trace.lock_cycle(run_trace["e"][run_trace["ref_ns"] < REFLOSS_AT_NS])
@@ -211,29 +220,39 @@ class Scenarios:
         return [job.result() for job in jobs]
 
     def held_error(self, name, **scenario):
-        """Largest abs(e) over the LOCK_ERR_CYCLES after the lock window, inf with no lock."""
-        for stop in LOCK_ERR_STOPS:
-            run_trace, _ = self.model.run(name, stop, **scenario)
-            valid = np.isfinite(run_trace["fb_ns"])
-            try:
-                start = trace.lock_cycle(run_trace["e"], valid=valid) + trace.LOCK_HOLD
-                return trace.largest_error(run_trace, start, LOCK_ERR_CYCLES)
-            except trace.TraceError:
-                continue
-        return math.inf
+        """Largest abs(e) over the LOCK_ERR_CYCLES after the lock window, inf with no lock.
+
+        The model ends the run LOCK_ERR_CYCLES after the lock window.
+        """
+        run_trace, _ = self.model.run(name, LOCK_ERR_STOP, lock_stop_cycles=LOCK_ERR_CYCLES,
+                                      **scenario)
+        valid = np.isfinite(run_trace["fb_ns"])
+        try:
+            start = trace.lock_cycle(run_trace["e"], valid=valid) + trace.LOCK_HOLD
+            return trace.largest_error(run_trace, start, LOCK_ERR_CYCLES)
+        except trace.TraceError:
+            return math.inf
 
     def response(self, ratio, coarse, fine128, khat, frequencies=PM_FREQUENCIES, tag=""):
         """Runs of reference phase modulation at each frequency, mode 2; gains() reads them."""
         depth = PM_DEPTH_STEPS * self.fit.tdc_step() * 1e12
         jobs = []
         for frequency in frequencies:
-            window = max(PM_WINDOW_NS, PM_PERIODS * 1e9 / frequency)
+            window = pm_window_ns(frequency)
             stop = PM_PULL_IN_NS + PM_SETTLE_NS + window
             args = preset_args(ratio, coarse, fine128, khat, mode=2)
+            # the model ends the run once the window after the pull-in is complete
             jobs.append(self.pool.submit(self.model.run, f"pm_n{ratio}{tag}_{frequency / 1e3:.0f}k",
                                          stop, pm_amp_ps=f"{depth:.3f}",
-                                         pm_freq_hz=f"{frequency:.1f}", **args))
+                                         pm_freq_hz=f"{frequency:.1f}",
+                                         place_ref_ps=f"{self.fit.tdc_middle() * 1e12:.3f}",
+                                         pull_stop_ns=f"{PM_SETTLE_NS + window + PM_MARGIN_NS:g}",
+                                         **args))
         return jobs
+
+
+def pm_window_ns(frequency):
+    return max(PM_WINDOW_NS, PM_PERIODS * 1e9 / frequency)
 
 
 def gains(jobs, frequencies):
@@ -266,6 +285,9 @@ def pm_gain_db(run_trace, frequency):
         raise BenchError(f"the loop left track or saturated under {frequency / 1e6:g} MHz "
                          "phase modulation")
     first_ns = run_trace["ref_ns"][start] + PM_SETTLE_NS
+    if run_trace["ref_ns"][-1] < first_ns + pm_window_ns(frequency) - 10.0:
+        raise BenchError(f"the run under {frequency / 1e6:g} MHz phase modulation ends before "
+                         "its window does")
     gain = trace.phase_transfer(run_trace, frequency, first_ns)
     return 20 * math.log10(abs(gain))
 
@@ -344,16 +366,22 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
         # STALE PRESETS
         kinds = ("stale",) if stale_only else ("cold", "corrupt", "stale")
         fallbacks = scenarios.fallbacks(kinds)
-        direct = {ratio: pool.submit(failing_as_nan, log, f"direct close at N = {ratio}",
-                                     scenarios.direct, ratio) for ratio in RATIOS}
+        direct = {(ratio, stored): pool.submit(failing_as_nan, log, f"direct close at N = {ratio}",
+                                               scenarios.direct, ratio, stored)
+                  for ratio in RATIOS for stored in (True, False)}
         for kind in kinds:
             figures[f"{kind}_lock_us"] = worst(fallbacks[(kind, ratio)][0] for ratio in RATIOS)
             log(f"{kind} lock: " + ", ".join(f"N = {ratio} {fallbacks[(kind, ratio)][0]:.3f} us"
                                             for ratio in RATIOS))
-        counts = [job.result() for job in direct.values()]
-        figures["direct_sat_cycles"] = math.nan if any(map(math.isnan, counts)) else min(counts)
-        log("direct close on the 27 C preset, saturated cycles in 200: "
-            + ", ".join(f"N = {ratio} {job.result()}" for ratio, job in direct.items()))
+        # the row's figure is the least count; its companion from a preset of
+        # this temperature is the largest
+        for stored, name, pick in ((True, "direct_sat_cycles", min),
+                                   (False, "direct_sat_same_temp_cycles", max)):
+            counts = [direct[(ratio, stored)].result() for ratio in RATIOS]
+            figures[name] = math.nan if any(map(math.isnan, counts)) else pick(counts)
+            log(f"direct close on the {'27 C' if stored else f'{corner_fit.temp:g} C'} preset "
+                "with the reference placed, saturated cycles in 200: "
+                + ", ".join(f"N = {ratio} {count}" for ratio, count in zip(RATIOS, counts)))
         if stale_only:
             return finish(figures, model)
 

@@ -58,7 +58,7 @@ def preset_lock(bench, phases=range(model_bench.PHASES)):
     coarse, fine128, khat = bench.presets[RATIO]
     args = model_bench.preset_args(RATIO, coarse, fine128, khat)
     jobs = [bench.pool.submit(model_bench.lock_us, bench.model, f"preset_p{phase}",
-                              model_bench.PRESET_STOPS, start_phase16=phase, **args)
+                              model_bench.PRESET_STOP, start_phase16=phase, **args)
             for phase in phases]
     return model_bench.worst(job.result()[0] for job in jobs)
 
@@ -95,10 +95,32 @@ def test_reference_loss_raises_the_flag(good):
 
 
 # BROKEN COPIES
+@pytest.mark.xfail(strict=True, reason="listed miss: the slide centres fb and measures the drift "
+                   "well enough that a noiseless loop with a dead filter holds abs(e) <= 1 for 100 "
+                   "cycles from an exact preset at every start phase; the presets a count off "
+                   "below catch it")
 def test_dead_loop_fails_preset_lock(tmp_path):
     image = broken(tmp_path, "model_bug_dead_loop.patch")
     with ThreadPoolExecutor(model_bench.WORKERS) as pool:
         assert preset_lock(scenarios(tmp_path, image, pool)) > 2.0
+
+
+def counts_off_lock(bench):
+    jobs = [bench.pool.submit(model_bench.lock_us, bench.model, f"preset_c{counts:+d}",
+                              model_bench.PRESET_STOP,
+                              **model_bench.preset_args(RATIO, *bench.counts_offset(RATIO, counts)))
+            for counts in model_bench.COUNT_OFFSETS]
+    return model_bench.worst(job.result()[0] for job in jobs)
+
+
+def test_counts_off_lock_within_the_limit(good):
+    assert counts_off_lock(good) < 2.0
+
+
+def test_dead_loop_fails_preset_lock_counts_off(tmp_path):
+    image = broken(tmp_path, "model_bug_dead_loop.patch")
+    with ThreadPoolExecutor(model_bench.WORKERS) as pool:
+        assert counts_off_lock(scenarios(tmp_path, image, pool)) > 2.0
 
 
 def test_reversed_loop_fails_lock_error(tmp_path):

@@ -131,6 +131,28 @@ module tb_model_blocks;
              $sformatf("after restart fb at clk edges %0d and %0d, expected 9 and 21", fb_edges[0],
                        fb_edges[1]))
 
+    // the align count: p one higher until just after the first fb edge gives
+    // N - 2, and the next count is N again
+    fb_edges.delete();
+    restart = 1'b1;
+    p = 3'd5;
+    #0.2;
+    edges = 0;
+    repeat (4) begin
+      #0.2167 clk = 1'b1;
+      #0.4167 clk = 1'b0;
+      #0.2;
+    end
+    restart = 1'b0;
+    clock(7);
+    p = 3'd4;
+    clock(20);
+    `CHECK(fb_edges.size() >= 2, "fewer than two fb edges after the align count")
+    if (fb_edges.size() >= 2)
+      `CHECK(fb_edges[0] == 10 && fb_edges[1] == 22,
+             $sformatf("after the align count fb at clk edges %0d and %0d, expected 10 and 22",
+                       fb_edges[0], fb_edges[1]))
+
     // RETIMER: the first falling clk edge after the reference edge samples it,
     // and ckr follows two rising edges later plus 0.1 ns
     ref_clk = 1'b0;
