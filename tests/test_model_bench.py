@@ -110,3 +110,13 @@ def test_preset_that_does_not_fit_its_registers_is_refused():
         model_bench.preset_args(12, 17, 4096, 6.26)
     with pytest.raises(BenchError):
         model_bench.preset_args(12, 17, 2347, 300.0)
+
+
+def test_pm_gain_refuses_a_run_that_ends_before_its_window():
+    count = 700
+    ref = 25.0 + 10.0 * np.arange(count)
+    run = columns([0] * count, [9] * count)
+    # in at once, and 500 ns to settle leave 6.5 us, short of 0.3 MHz's two periods
+    with pytest.raises(BenchError):
+        model_bench.pm_gain_db(run, 0.3e6)
+    assert model_bench.pm_window_ns(0.3e6) > ref[-1] - ref[0] - model_bench.PM_SETTLE_NS

@@ -149,3 +149,41 @@ def test_model_run_that_stops_fails(good):
     coarse, fine128, khat = good.presets[RATIO]
     with pytest.raises(model_bench.ModelError):
         model.run("wrong_temp", 500.0, **model_bench.preset_args(RATIO, coarse, fine128, khat))
+
+
+# EARLY STOPS AND THE PLACED REFERENCE
+def test_lock_stop_ends_the_run_with_its_lock_window(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat)
+    whole, _ = good.model.run("whole", 3000.0, start_phase16=3, **args)
+    stopped, _ = good.model.run("stopped", 3000.0, start_phase16=3, lock_stop_cycles=0, **args)
+    lock = trace.lock_cycle(whole["e"], valid=np.isfinite(whole["fb_ns"]))
+    assert trace.lock_cycle(stopped["e"], valid=np.isfinite(stopped["fb_ns"])) == lock
+    assert stopped["e"].size == lock + trace.LOCK_HOLD
+    assert whole["e"].size > stopped["e"].size + 50
+    later, _ = good.model.run("later", 3000.0, start_phase16=3, lock_stop_cycles=40, **args)
+    assert later["e"].size == lock + trace.LOCK_HOLD + 40
+
+
+def test_placed_reference_closes_mode_2_at_mid_tdc(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    middle = good.fit.tdc_middle() * 1e12
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat, mode=2)
+    placed, _ = good.model.run("placed", 1000.0, place_ref_ps=f"{middle:.3f}", **args)
+    close = trace.first_cycle_in(placed, {model_bench.TRACK})
+    landing = (placed["fb_ns"][close] - placed["ref_ns"][close]) * 1e3
+    assert abs(landing - middle) < good.fit.tdc_step() * 1e12
+    # a preset 1% fast saturates the TDC at once from the same start
+    fast = model_bench.preset_args(RATIO, *good.counts_offset(RATIO, 4), mode=2)
+    drifting, _ = good.model.run("drifting", 2600.0, place_ref_ps=f"{middle:.3f}", **fast)
+    assert model_bench.direct_saturation(drifting) >= 10
+    assert good.direct(RATIO, stored=False) == 0
+
+
+def test_pull_stop_ends_the_run_after_its_window(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat, mode=2)
+    run_trace, _ = good.model.run("pull", 5000.0, place_ref_ps=f"{good.fit.tdc_middle() * 1e12:.3f}",
+                                  pull_stop_ns=1500, **args)
+    start = model_bench.pulled_in(run_trace)
+    assert run_trace["ref_ns"][-1] - run_trace["ref_ns"][start] == pytest.approx(1500.0, abs=10.0)
