@@ -50,7 +50,9 @@ TDC_AFTER = 1
 
 DIVIDER_RATIO = 12
 DIVIDER_RESTART = 6               # clock periods before restart rises
-DIVIDER_AFTER = 14                # periods after restart beyond one N, for one whole N period
+# Periods after restart beyond one N, for two whole N periods after the
+# restart's count. The divider gives no fb edge before restart at -40 C.
+DIVIDER_AFTER = 22
 
 RETIMER_EDGES = 6
 

@@ -131,3 +131,23 @@ def test_code_source_edges_only_where_the_level_changes():
     # the inverter drives the pin, so the source is low while the code is 1
     assert source == "vcode_coarse_0 an_coarse_0 0 pwl(0.0p 0 20000.0p 0 20080.0p 1.8)"
     assert "sky130_fd_sc_hd__inv_1" in text.splitlines()[1]
+
+
+# DIVIDER DECK
+class DeckCorner:
+    vdd = 1.8
+
+    def preamble(self, title, temp=None):
+        return title
+
+
+def test_divider_deck_holds_three_fb_edges_after_restart():
+    # the divider's fb need not rise before restart, so the deck must hold the
+    # restart's count of N - 3 and two whole periods of N after it
+    deck = fit.divider_deck(DeckCorner(), "divider")
+    period = 1.0 / 1.2e9
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    stop = float(tran.split()[2])
+    rise = (fit.DIVIDER_RESTART + 0.5) * period
+    ratio = fit.DIVIDER_RATIO
+    assert stop >= rise + (ratio - 3 + 2 * ratio + 1) * period
