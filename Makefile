@@ -37,7 +37,7 @@ $(MODEL): $(MODEL_SOURCES) $(LOGIC_RTL)
 	@mkdir -p build/model
 	iverilog -g2012 -o $@ -s taimen_model $(MODEL_SOURCES) $(LOGIC_RTL)
 
-# the logic around the model on synthetic tables, and the reset test (about 9 CPU minutes)
+# the logic around the model on synthetic tables, and the reset test (about 2 CPU minutes)
 logic-bench: model
 	signoff sim $(CONFIG) logic --corner tt
 

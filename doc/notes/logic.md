@@ -72,8 +72,8 @@ The sequencer (rtl/sequencer.sv) never loops: every wait has a limit, at most th
 | 0 | load | 1 | preset band, fine code and K̂ to the DCO and the filter, gains started, loop open. An invalid preset (unless in mode 2) loads band 32, fine 16 and K̂ = 8 |
 | 1 | settle | 3 | DAC settles; in mode 2 it waits until the gains are three cycles from ready |
 | 2 | check | W + 5 | count DCO edges over W = ⌈384/N⌉ reference cycles (48, 43, 39, 35, 32 at N = 8 to 12). Pass if abs(count − N·W) ≤ 2; a passing count moves the integrator by −(count − N·W)·Kg, taking one count as one TDC step a cycle |
-| 3 | align | 2 | `restart` high for one cycle; the sample after it is the first of the new count |
-| 4 | slide | at most 48 | loop open, see below; timeout runs the fine search |
+| 3 | align | 2 | `restart` and N + 1 on `p` for one cycle, so the divider's next count is N − 2; the sample after it is the first of the new count |
+| 4 | slide | at most 56 | loop open, see below; timeout runs the fine search |
 | 5 | acquire | at most 200 | loop closed until lock_detect declares lock; timeout runs the search |
 | 6 | coarse search | 6 × (W + 8) | six binary steps of the band at fine 8.0, keeping a bit while count ≤ N·W |
 | 7 | fine search | 5 × (W + 8) | five binary steps of the whole fine code in the band found |
@@ -95,14 +95,23 @@ Each search step loads its codes, settles three cycles (the window's clear cycle
 
 A slide that times out runs the fine search alone, and an acquire timeout or a loss of lock runs the whole search. Each counts as one of the three searches.
 
-### Slide
+### Align and slide
 
-After align, fb lands 0.5 to 1.5 DCO periods early in the model (the retimer's first flop samples on a falling clk edge, the restart is taken at the next rising edge and the divider's count is N − 3), which is 20 to 90 TDC steps, the most at ff and 0.8 GHz. The slide works in two parts:
+The divider's own restart count is N − 3, because the retimer's first flop samples the reference on a falling clk edge and the restart is taken at the next rising edge. With that count fb landed 0.5 to 1.5 DCO periods early, 20 to 90 TDC steps. The logic therefore drives `p` one higher while `restart` is high, which makes the first count N − 2, and fb lands within about half a DCO period of mid-TDC, up to about 30 steps either way at ff and 0.8 GHz. `p` falls back 1.2 to 3.7 DCO periods into the following count, early enough for that count to be N. At N = 15 there is no higher ratio and the first count stays N − 3.
 
-- Approach. While the TDC reads saturated, the filter's code step is an offset of 4·Kg toward the window (4 TDC steps a cycle, or less where the room to the nearer rail is smaller). The filter applies the sign from the decode register itself, so the offset stops with the first reading inside the window without the sequencer's extra cycle. Codes already issued move fb about 3.3 cycles further, about 13 steps, which stays inside the window for drifts up to about 1.5 steps a cycle. A reading that is saturated again four samples later runs the approach again at half the speed.
-- Measure. From the fourth sample after the first reading inside, when no offset is left in flight, the readings over 4 samples give the residual drift. A drift of 1.5 steps a cycle or more is taken over 2 samples, before it carries fb out of the window, and a saturated reading cuts the measure to 2 or 1 samples. The loop closes at once, and two cycles later the integrator is corrected by drift·Kg (the product is registered once before it is scaled; a drift above 8 steps over the measure is taken as 8, to keep one adder, and the closed loop pulls in the rest).
+The slide then brings fb to mid-TDC with the loop open, in these parts:
 
-The slide's timeout is 48 cycles rather than the plan's 24, because fb has to travel up to about 90 TDC steps at 4 steps a cycle.
+- Approach. While the TDC reads saturated, the filter's code step is an offset of 8·Kg toward the window (8 TDC steps a cycle, or less where the room to the nearer rail is smaller). The filter takes the sign from the decode register itself, so the offset stops with the first reading inside the window.
+- Brake. Up to three approach codes are still in flight at the first reading inside, so as many codes of the opposite sign follow them and fb comes to rest near that reading. When the first reading after align is already inside, no offset was issued and the slide goes on to the measure.
+- Centre. One code of abs(e)·Kg moves fb from its resting point to mid-TDC. It gains half an approach step in the approach's direction for the part of the last code that the entry reading had not yet seen (the ckr offset and the DAC lag, 0.4 to 0.6 of a cycle), unless the entry reading lies beyond the window's middle. A move larger than the room to the nearer rail is issued as two codes of half the size.
+- Measure. From the tenth reading after entry no offset is in flight. A drift of 1.5 steps a cycle or more is taken over 2 samples and one of 0.5 or more over 4, before it carries fb out of the window. A slower drift is taken from pairs of readings 8 cycles apart (16 times the drift a cycle) and, when that sum is 2 or less, 16 cycles apart (32 times). Pairs halve the false drift of a phase that rests on a TDC threshold. A first reading other than 0 gets a recentre code of its own, which lands after the fourth sample and is taken back from the later readings.
+- Close. The integrator takes drift·Kg two cycles after the measure ends. The loop closes at once when the last reading is within ±2 steps. Otherwise a final centre code, computed from that reading moved on by four cycles of the measured drift, brings fb to mid-TDC, and the loop closes five cycles after it.
+
+A saturated first reading of the measure means that a drift of a step a cycle or more carried fb out of the window after the centre. One step a cycle is then taken out of the integrator in that direction and the approach runs again at half the speed.
+
+A slow drift has to be measured over 16 cycles because a correction that is 0.1 step a cycle off carries the closed loop about a step away. The slide's timeout is 56 cycles, against 48 for the previous slide. In the model bench's run at tt the slides took 17 to 52 cycles. The longest came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ made the approach overshoot the window twice, so a slide after a search can come within a few cycles of the timeout. A slide that runs out goes to the fine search as before.
+
+The slide above replaced one that approached at 4 steps a cycle from the N − 3 landing, measured the drift over 2 or 4 samples from the fourth reading inside, and closed wherever the measure left fb. Its worst preset start in the model bench was 1.4 to 1.7 µs, against the specification's stretch goal of 1 µs.
 
 ### Gain trim
 
@@ -159,7 +168,7 @@ Settings (ratio, mode, presets) come on plain ports until the APB register block
 | `coarse` | out | 6 | from a register, loaded with the fine code |
 | `fine_th` | out | 31 | `fine_th[k]` = (whole code > k), from a register |
 | `fine_sub` | out | 3 | eighths below the whole code, from a register |
-| `p` | out | 3 | N − 8, from a register |
+| `p` | out | 3 | N − 8, and N − 7 while `restart` is high, from registers |
 | `restart` | out | 1 | one ckr cycle high, from a register |
 | `cnt_en`, `cnt_clr` | out | 1 each | from registers, 0 and 1 when idle |
 | `locked` | out | 1 | status |
@@ -237,7 +246,7 @@ The synthesis check reads every RTL file except the wrapper into yosys with `rea
 
 ### Logic bench
 
-`python3 -m taimen.logic_bench` (bench `logic` in signoff/taimen.toml, at tt) closes the logic around the behavioural model on synthetic DCO tables and TDC thresholds that it writes itself, and runs the reset test. Each table is f = c·(x + x0)^p over x = 16·coarse + fine: "tt" has p = 0.7 and 1.2 GHz at x = 336 (G = 0.53 at N = 12, TDC step 26.7 ps); "ff" has p = 1 and 0.8 GHz at x = 60 (G = 2.9 at N = 8, step 21.9 ps). The divider's k is 3, the DAC's time constant 1 ns. A lock time runs from reset to the first cycle after which abs(e) ≤ 1 holds for 100 cycles in acquire or track. The bench prints `required_passed`, `cases_passed`, `cases_failed`, the names of failing cases and `reset_unknown_bits`; a case that fails stays in the list.
+`python3 -m taimen.logic_bench` (bench `logic` in signoff/taimen.toml, at tt, run by `make logic-bench`) closes the logic around the behavioural model on synthetic DCO tables and TDC thresholds that it writes itself, and runs the reset test. Each table is f = c·(x + x0)^p over x = 16·coarse + fine: "tt" has p = 0.7 and 1.2 GHz at x = 336 (G = 0.53 at N = 12, TDC step 26.7 ps); "ff" has p = 1 and 0.8 GHz at x = 60 (G = 2.9 at N = 8, step 21.9 ps). The divider's k is 3, the DAC's time constant 1 ns. A lock time runs from reset to the first cycle after which abs(e) ≤ 1 holds for 100 cycles in acquire or track. The bench prints `required_passed`, `cases_passed`, `cases_failed`, the names of failing cases and `reset_unknown_bits`; a case that fails stays in the list.
 
 | Case | Required | Pass when |
 |---|---|---|
@@ -261,7 +270,7 @@ The synthesis check reads every RTL file except the wrapper into yosys with `rea
 
 ## Timing
 
-A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_ARGS = -noabc`, `CORNERS = slow fast` with ss_100C_1v60 and ff_n40C_1v95, a 10 ns ckr, wdclk at 16.6 ns asynchronous to it, a 5% derate by `set_timing_derate`, `tdc_q` arriving 1.1 ns before ckr, 40% utilisation) took this RTL through clock tree synthesis. The worst setup slack at the slow corner was +0.16 ns with no negative slack, on the decode (`error_magnitude`), and the worst hold slack +0.13 ns at the fast corner (reset removal); the synthesised cell area was 59,400 µm². The run was not routed, and the project's flow bench has not run on this RTL.
+A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_ARGS = -noabc`, `CORNERS = slow fast` with ss_100C_1v60 and ff_n40C_1v95, a 10 ns ckr, wdclk at 16.6 ns asynchronous to it, a 5% derate by `set_timing_derate`, `tdc_q` arriving 1.1 ns before ckr, 40% utilisation) took this RTL through clock tree synthesis. The worst setup slack at the slow corner was +0.16 ns with no negative slack, on the decode (`error_magnitude`), and the worst hold slack +0.13 ns at the fast corner (reset removal); the synthesised cell area was 59,400 µm². That run was on the RTL before the N − 2 align and the present slide. A second scratch run with the same settings on the present RTL, through clock tree synthesis as well, synthesised to 66,774 µm² and left a worst setup slack of +0.01 ns, on the filter's path from `product_negative` to the integrator, with a worst hold slack of +0.18 ns (watchdog reset synchroniser). No run was routed, and the project's flow bench has not run on either RTL. A setup slack of +0.01 ns leaves nothing for routing, so the filter's path must be looked at again before the flow bench runs.
 
 ## Failures met
 
@@ -278,3 +287,4 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 - The first search and trim adders written with `-` and `+` in the sequencer were replaced by `prefix_adder` instances for the same reason. In one edit the instances were left out, and Icarus ran the undriven sums as X without a word, so the model stopped on an unknown code at 4.9 µs of a cold start; yosys' `check -assert` let it pass as well, so tests/test_logic.py now also runs Verilator's lint and fails on an undriven, multiply driven or latched signal.
 - At tt and N = 8 the first slide measured a drift of one step a cycle correctly, but its correction came through the shared serial multiplier and landed 11 cycles later, when fb had drifted 10 steps and the TDC saturated for 7 cycles (scratch sweep of 16 start phases, lock at 1.42 µs). The drift now goes through a one-adder product, registered once, and a fast drift is taken over two samples (1.34 µs there, and at most 1.47 µs over 16 phases at tt, ff and ss, N = 8 and 12). A first version scaled the product in the same cycle, which the scratch flow run timed at −2.65 ns on the correction register.
 - In Icarus 13 a function that returns from inside a `for` loop with a variable declared in the loop body crashed vvp (segmentation fault) in the TDC model. The search now runs to the end of the loop with a flag.
+- The slide that approached at 4 steps a cycle from the N − 3 landing and closed wherever a 2- or 4-sample measure left fb gave a worst preset start of 1.4 to 1.7 µs in the model bench at tt, ss and ff, against the stretch goal of 1 µs. The worst phases ended the slide two steps out, and acquire took the remaining steps at the closed loop's pace, while a drift taken over 4 samples could be 0.25 step a cycle off. The align now counts N − 2, the approach runs at 8 steps a cycle and is braked, fb is centred before and during a measure of up to 16 cycles, and the loop closes only within ±2 steps of mid-TDC. The model bench at tt then gave 0.84 µs, and the logic bench passed 32 of 32 cases with 8 of 8 required (117 CPU-s).

@@ -8,7 +8,7 @@ The behavioural model (model/) closes the logic RTL of rtl/ around real-number m
 |---|---|
 | model/dco_model.sv | Frequency from a table of 1040 rows, x = (16 + E)·coarse + ones(fine_th) + fine_sub/8, linear between rows and along the last segment beyond row 1039. The frequency follows the code with a first-order lag (the bank's DAC). Each half period takes the code present at its start. Optional period noise from a file. |
 | model/tdc_model.sv | Tap i reads the reference as it stood th_i before fb's rising edge, so it reads 1 when fb rises at least th_i after a reference rising edge and less than th_i after the following falling edge. The word is on q 0.3 ns after fb rises. Saturation is a result, never an assertion. |
-| model/divider_model.sv | fb rises every N = 8 + p clk edges, delayed from the launching clk edge, and stays high one clk period. restart starts one count of N − k, the first clk edge that samples it counting as one. |
+| model/divider_model.sv | fb rises every N = 8 + p clk edges, delayed from the launching clk edge, and stays high one clk period. A count ends when it reaches 8 + p as p stands at that edge, so a p that changes early in a count sets that count's length. restart starts one count of N − k, the first clk edge that samples it counting as one. |
 | model/retimer_model.sv | One flop on falling clk and two on rising clk, then the retimer's delay to ckr. |
 | model/counter_model.sv | 10-bit count of clk rising edges that wraps. en is retimed on rising clk, clr clears at once. |
 | model/watchdog_divider_model.sv | wdclk = fb/4. |
@@ -42,6 +42,9 @@ The model stops with `$fatal` outside its fit: a run temperature more than 0.5 �
 | `+pm_amp_ps=A`, `+pm_freq_hz=F` | sinusoidal phase modulation of the reference edges |
 | `+reset_ns=T` | rst_n rises at T, default 20 |
 | `+stop_ns=T` | the run ends at T |
+| `+lock_stop_cycles=C`, `+lock_after_ns=T` | the run ends C cycles after abs(e) ≤ 1, with an fb edge every cycle, has held for 100 cycles, counting cycles whose reference edge comes after T |
+| `+pull_stop_ns=T` | the run ends T after the first of 100 cycles in a row without a saturated reading, counted from the first cycle in track (at least 100 cycles) |
+| `+place_ref_ps=D` | at the ckr edge where restart falls, the reference is moved once so that fb's next edges trail it by D |
 | `+trace=FILE` | the trace below |
 | `+events=FILE` | optional event log, added after the contract's list |
 | `+ref_noise=FILE` | optional, one number a line in fs, added to successive reference rising edges; the run stops with $fatal if the file runs out. Added for the noise bench |
@@ -87,11 +90,11 @@ No line is written while ckr is stopped, since ckr stops with the reference. The
 
 ## Run time
 
-A scenario costs about 0.2 CPU seconds per microsecond of simulated time in Icarus: a preset start of 3.5 µs takes about 0.5 s, a cold start of 17 µs about 3 s and 2000 locked cycles (21 µs) about 4.6 s (scratch runs on this machine, one at a time). The DCO, divider and counter alone take about 1.4 s of the last. The prefix adders of the logic are written as one process each, which halved the time against one net per node with the same gates.
+A scenario costs about 0.2 CPU seconds per microsecond of simulated time in Icarus: a preset start of 3.5 µs takes about 0.5 s, a cold start of 17 µs about 3 s and 2000 locked cycles (21 µs) about 4.6 s (scratch runs on this machine, one at a time). The DCO, divider and counter alone take about 1.4 s of the last. The prefix adders of the logic are written as one process for each level, on whole vectors, which simulates far faster than one net or loop for every node and synthesises to the same gates. The model bench ends every run as soon as its figure is complete, with `+lock_stop_cycles` or `+pull_stop_ns`, so its 127 model runs at tt took 29.5 CPU-s in the run of the present RTL below, against 172 s in the earlier run at tt, whose runs had a fixed length.
 
 ## Verification
 
-tests/test_model.py checks the blocks in `tests/rtl/tb_model_blocks.sv` with known answers (TDC counts for fb 9 steps early to 9 late, the falling-edge word, N = 12 and one count of N − 3 after restart, fb's delay, wdclk = fb/4, the retimer's 1.5 periods plus its delay, the counter's wrap past 1023, the DCO's frequency at codes with a sub-LSB part, and the DAC lag, which the bench must miss with a time constant of zero). It runs the sequencer's paths through the model (preset start, mode 2, cold start with search and trim, a reference outage), checks that fb trails the reference by the TDC's middle in lock, that 1 ps of added period moves the locked code by 0.6 to 1.1 codes at tt, and that each assertion above stops the run.
+tests/test_model.py checks the blocks in `tests/rtl/tb_model_blocks.sv` with known answers (TDC counts for fb 9 steps early to 9 late, the falling-edge word, N = 12 and one count of N − 3 after restart, the align count of N − 2 with p one higher until just after the first fb edge and N after it, fb's delay, wdclk = fb/4, the retimer's 1.5 periods plus its delay, the counter's wrap past 1023, the DCO's frequency at codes with a sub-LSB part, and the DAC lag, which the bench must miss with a time constant of zero). It runs the sequencer's paths through the model (preset start, mode 2, cold start with search and trim, a reference outage), checks that fb trails the reference by the TDC's middle in lock, that 1 ps of added period moves the locked code by 0.6 to 1.1 codes at tt, and that each assertion above stops the run.
 
 ## Fit at the corner
 
@@ -130,7 +133,8 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 | cold_lock_us | preset not valid, so the search runs from band 32 |
 | corrupt_lock_us | the preset's band with bit 4 flipped, 16 bands away |
 | stale_lock_us | codes and K̂ from the 27 °C table, run at the corner's temperature |
-| direct_sat_cycles | mode 2 on the 27 °C codes, saturated readings in the 200 cycles from the first cycle in track |
+| direct_sat_cycles | mode 2 on the 27 °C codes, saturated readings in the 200 cycles from the first cycle in track, the least of the two ratios; the reference is placed (`+place_ref_ps`) so that fb lands at mid-TDC as the loop closes, as the loop bench places it, and the count comes from the preset's frequency error alone |
+| direct_sat_same_temp_cycles | the same on the presets of the run's own temperature, the larger of the two ratios, printed beside direct_sat_cycles |
 | refloss_flag_us, refloss_relock_us | N = 12, locked from a preset, reference stopped low at 3 µs for 5 µs; the flag delay runs from the last reference edge to ref_lost rising in the event log, and the relock time from the reference's return |
 | bw_n8_mhz, bw_n12_mhz, peak_n8_db, peak_n12_db | reference phase modulation 3 TDC steps deep at 0.45 to 3.4 MHz, mode 2 on the band, code and K̂ that the cold start's trim left in track |
 | bw_nN_khat90/110, peak_nN_khat90/110 | the same at 0.7 to 2.7 MHz with K̂ forced to 0.9 and 1.1 of the trimmed value |
@@ -142,7 +146,7 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 
 ### Tests of the analysis
 
-tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail preset_lock, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. With the filter's steps at zero, 8 of the 16 start phases at N = 12 still lock, in 0.65 to 0.73 µs, because the slide and the count's correction leave the integrator right. The other 8 end the slide two steps out and never lock, so only the worst over the phases catches that bug.
+tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail preset_lock, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. The tests also check that a run with `+lock_stop_cycles=C` ends C cycles after the 100 cycles of the lock that the full run shows, that `+pull_stop_ns` ends a run T after the pull-in, that mode 2 with the reference placed closes within a TDC step of mid-TDC while a preset about 1% fast saturates at once, and that a phase-modulation run shorter than its window is refused. On the earlier RTL, with the filter's steps at zero, 8 of the 16 start phases at N = 12 still locked, in 0.65 to 0.73 µs, because the slide and the count's correction left the integrator right. The other 8 ended the slide two steps out and never locked, so only the worst over the phases catches that bug.
 
 ## Noise bench
 
@@ -174,7 +178,40 @@ The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 
 
 ## Results
 
-Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. Each column is the run of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on this branch's model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C.
+Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner.
+
+### Present RTL at tt
+
+The run is `signoff sim signoff/taimen.toml model --corner tt -j 1` on the RTL with the N − 2 align and the slide of the logic notes, after the merge of the repaired DCO and the rebuilt edge counter. It prints every model row at 27 °C and the stale figures at −40 and 125 °C. The bench has not run at ss or ff on this RTL.
+
+| Figure | tt, 27 °C | Limit |
+|---|---|---|
+| preset_lock_us | 0.836 | 2 (stretch 1) |
+| preset_lock, −2, −1, +1, +2 counts (us) | 0.725, 0.745, 0.825, 0.745 | |
+| preset lock over 16 phases, N = 8 and N = 12 (us) | 0.605 to 0.836, 0.446 to 0.665 | |
+| cold_lock_us | 9.105 | 15 |
+| corrupt_lock_us | 10.01 | 15 |
+| stale_lock_us at −40 and 125 °C | 9.865, 9.765 | 15 |
+| direct_sat_cycles at 125 °C, 27 °C presets | 191 | 10 at least |
+| direct_sat_cycles at −40 °C, 27 °C presets | 193 | |
+| direct_sat_same_temp_cycles at 27, −40 and 125 °C | 0, 0, 0 | |
+| refloss_flag_us | 0.430 | 1 |
+| refloss_relock_us | 0.705 | 15 |
+| bw_n8_mhz, bw_n12_mhz | 2.033, 2.082 | 1.5 to 2.5 |
+| peak_n8_db, peak_n12_db | 1.766, 1.748 | 2 |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.31, 1.748 | |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.379, 1.823 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.699, 1.607 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.497, 1.588 | |
+| lock_err_steps | 1 | 1 |
+| CPU at 27 °C (s): blocks, model (127 runs) | 404.5, 29.5 | |
+| CPU at −40 and 125 °C (s): blocks, model (6 runs each) | 342.7, 2.1; 645, 2.0 | |
+
+Every row is met at tt, the stretch row of preset lock included. The worst preset start is 0.84 µs at N = 8, and every start with the preset one or two counts off locks within 0.83 µs. The slides in this run took 17 to 52 cycles. The longest, 52 cycles against the timeout of 56, came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ let the approach overshoot the window twice before the brake held. With the reference placed, the 27 °C presets close into 191 and 193 saturated readings in 200 cycles at 125 and −40 °C, while the presets of the run's own temperature give none, so the stale_direct row now shows the stale preset failing and not the landing phase. The block runs took 405 CPU-s at 27 °C against 222 s in the earlier run. The machine was shared with a load of about 8, and the CPU times of the block runs moved by up to half from run to run before.
+
+### Earlier RTL at three corners
+
+These columns come from the RTL before the N − 2 align and the present slide, and before the merge of the repaired DCO. Each column is the run of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on that model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C.
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, −40 °C | Limit |
 |---|---|---|---|---|
@@ -196,7 +233,7 @@ Every figure below comes from the model, fitted to the schematic with estimated 
 | CPU at the corner's own temperature (s): blocks, model | 222, 172 | 252, 167 | 287, 155 | |
 | CPU at the other temperature ends (s) | 294 (−40), 297 (125) | 323 (−40) | 254 (125) | |
 
-Every row is met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within 1.5 to 2.5 MHz. The peaking does not follow K̂ in order everywhere. With K̂ 10% low at ff and N = 8 it reads 2.05 dB, above the 2 dB that the peaking rows hold the trimmed loop to. signoff ran ss at 125 °C and ff at −40 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
+Every row was met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within 1.5 to 2.5 MHz. The peaking does not follow K̂ in order everywhere. With K̂ 10% low at ff and N = 8 it reads 2.05 dB, above the 2 dB that the peaking rows hold the trimmed loop to. signoff ran ss at 125 °C and ff at −40 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
 
 The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/taimen_bench.py noise --psd FILE` with signoff's ss header and cell netlist), with a synthetic noise table in the format above in place of taimen.dco_noise, which is not on this branch. The table has white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, which are no simulation result. It gave jitter_ps = 12.6 ps (an estimate), 9.1 ps with the white source alone, 12.5 ps with the flicker source alone, 8.8 ps with the reference alone and a quantisation floor of 9.4 ps, which is the noiseless loop's limit cycle and not random jitter. A source alone can read below the floor, because its noise breaks up the limit cycle. The run took 272 CPU-s of block runs and 204 of model runs. These figures show the bench working. They say nothing about the DCO's own noise.
 
@@ -216,3 +253,5 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 - The DCO at ss counted two edges in band 63's window of two periods at the slowest corner's frequency, and at ss and −40 °C two in band 1's. The window is now 3 ns at least, and a point is read from one whole period, which a window of two periods at the slowest corner always holds.
 - 20 ps in place of 10 ps of time step in the TDC deck moved the transitions by up to 9 ps at tt, so the TDC keeps 10 ps. In the DCO deck 20 ps moved the frequency by −0.09% at 1.19 GHz and −0.32% at 2.05 GHz and the fine-code gain by 0.4% against 10 ps (scratch runs at tt), and the DCO takes 20 ps.
 - Bypass after the operating point made the DCO deck 40% faster but moved its frequencies by up to 0.37%, unevenly from code to code (scratch run at tt), so it is not used.
+- The divider's block run had restart at 6.5 clk periods and ended 26 periods later, which holds the restart's count and one period of N. The fit needs two periods after the restart's count unless fb rose before restart, and it did so from power-up at 27 and 125 °C but not at −40 °C, where the fit stopped with too few fb edges (first model run at tt and −40 °C on the present RTL). The run now ends 34 periods after restart, and tests/test_fit.py checks that the deck holds three fb edges after it.
+- With the reference at its free-running phase, mode 2 on the presets of the run's own temperature gave 62 saturated readings in 200 at tt and 27 °C against about 190 for the 27 °C presets at 125 °C, because mode 2 closes with no slide and fb landed wherever the align left it. The row therefore did not show that a stale preset fails. The direct scenario now places the reference so that fb lands at mid-TDC as the loop closes, and direct_sat_same_temp_cycles, printed beside the row's figure, reads 0 at tt.
