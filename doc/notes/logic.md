@@ -97,7 +97,7 @@ A slide that times out runs the fine search alone, and an acquire timeout or a l
 
 ### Align and slide
 
-The divider's own restart count is N − 3, because the retimer's first flop samples the reference on a falling clk edge and the restart is taken at the next rising edge. With that count fb landed 0.5 to 1.5 DCO periods early, 20 to 90 TDC steps. The logic therefore drives `p` one higher while `restart` is high, which makes the first count N − 2, and fb lands within about half a DCO period of mid-TDC, up to about 30 steps either way at ff and 0.8 GHz. `p` falls back 1.2 to 3.7 DCO periods into the following count, early enough for that count to be N. At N = 15 there is no higher ratio and the first count stays N − 3.
+The divider's own count after restart is N − 3. Since the retimer's first flop samples the reference on a falling clk edge and the restart is taken at the next rising edge, fb landed 0.5 to 1.5 DCO periods early with that count, 20 to 90 TDC steps. The logic therefore drives `p` one higher while `restart` is high, which makes the first count N − 2, and fb lands within about half a DCO period of mid-TDC, up to about 30 steps either way at ff and 0.8 GHz. `p` falls back 1.2 to 3.7 DCO periods into the following count, early enough for that count to be N. At N = 15 there is no higher ratio and the first count stays N − 3. The model's divider takes p at every clk edge (model notes). No bench of the project runs the transistor divider with p changing this way, and the divider's fit holds p constant.
 
 The slide then brings fb to mid-TDC with the loop open, in these parts:
 
@@ -107,7 +107,7 @@ The slide then brings fb to mid-TDC with the loop open, in these parts:
 - Measure. From the tenth reading after entry no offset is in flight. A drift of 1.5 steps a cycle or more is taken over 2 samples and one of 0.5 or more over 4, before it carries fb out of the window. A slower drift is taken from pairs of readings 8 cycles apart (16 times the drift a cycle) and, when that sum is 2 or less, 16 cycles apart (32 times). Pairs halve the false drift of a phase that rests on a TDC threshold. A first reading other than 0 gets a recentre code of its own, which lands after the fourth sample and is taken back from the later readings.
 - Close. The integrator takes drift·Kg two cycles after the measure ends. The loop closes at once when the last reading is within ±2 steps. Otherwise a final centre code, computed from that reading moved on by four cycles of the measured drift, brings fb to mid-TDC, and the loop closes five cycles after it.
 
-A saturated first reading of the measure means that a drift of a step a cycle or more carried fb out of the window after the centre. One step a cycle is then taken out of the integrator in that direction and the approach runs again at half the speed.
+A saturated first reading of the measure means that a drift of a step a cycle or more carried fb out of the window after the centre. When the slide began with an approach, one step a cycle is then taken out of the integrator in that direction. The approach runs again at half the speed.
 
 A slow drift has to be measured over 16 cycles because a correction that is 0.1 step a cycle off carries the closed loop about a step away. The slide's timeout is 56 cycles, against 48 for the previous slide. In the model bench's run at tt the slides took 17 to 52 cycles. The longest came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ made the approach overshoot the window twice, so a slide after a search can come within a few cycles of the timeout. A slide that runs out goes to the fine search as before.
 

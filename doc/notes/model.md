@@ -205,9 +205,10 @@ The run is `signoff sim signoff/taimen.toml model --corner tt -j 1` on the RTL w
 | peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.497, 1.588 | |
 | lock_err_steps | 1 | 1 |
 | CPU at 27 °C (s): blocks, model (127 runs) | 404.5, 29.5 | |
-| CPU at −40 and 125 °C (s): blocks, model (6 runs each) | 342.7, 2.1; 645, 2.0 | |
+| CPU at −40 °C (s): blocks, model (6 runs) | 342.7, 2.1 | |
+| CPU at 125 °C (s): blocks, model (6 runs) | 645, 2.0 | |
 
-Every row is met at tt, the stretch row of preset lock included. The worst preset start is 0.84 µs at N = 8, and every start with the preset one or two counts off locks within 0.83 µs. The slides in this run took 17 to 52 cycles. The longest, 52 cycles against the timeout of 56, came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ let the approach overshoot the window twice before the brake held. With the reference placed, the 27 °C presets close into 191 and 193 saturated readings in 200 cycles at 125 and −40 °C, while the presets of the run's own temperature give none, so the stale_direct row now shows the stale preset failing and not the landing phase. The block runs took 405 CPU-s at 27 °C against 222 s in the earlier run. The machine was shared with a load of about 8, and the CPU times of the block runs moved by up to half from run to run before.
+Every row is met at tt, the stretch row of preset lock included. The worst preset start is 0.84 µs at N = 8, and every start with the preset one or two counts off locks within 0.83 µs. The slides in this run took 17 to 52 cycles. The longest, 52 cycles against the timeout of 56, came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ let the approach overshoot the window twice before the brake held. With the reference placed, the 27 °C presets close into 191 and 193 saturated readings in 200 cycles at 125 and −40 °C, while the presets of the run's own temperature give none, so the stale_direct row now shows the stale preset failing and not the landing phase. The block runs took 405 CPU-s at 27 °C against 222 s in the earlier run, and 325 s in a first run of this RTL an hour before, which stopped on the divider fit at −40 °C (see the failures below). The machine was shared with a load of about 8, and the CPU times of the block runs moved by up to half from run to run before.
 
 ### Earlier RTL at three corners
 
