@@ -146,7 +146,7 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 
 ### Tests of the analysis
 
-tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail preset_lock, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. The tests also check that a run with `+lock_stop_cycles=C` ends C cycles after the 100 cycles of the lock that the full run shows, that `+pull_stop_ns` ends a run T after the pull-in, that mode 2 with the reference placed closes within a TDC step of mid-TDC while a preset about 1% fast saturates at once, and that a phase-modulation run shorter than its window is refused. On the earlier RTL, with the filter's steps at zero, 8 of the 16 start phases at N = 12 still locked, in 0.65 to 0.73 µs, because the slide and the count's correction left the integrator right. The other 8 ended the slide two steps out and never locked, so only the worst over the phases catches that bug.
+tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail the preset starts one or two counts off, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. The tests also check that a run with `+lock_stop_cycles=C` ends C cycles after the 100 cycles of the lock that the full run shows, that `+pull_stop_ns` ends a run T after the pull-in, that mode 2 with the reference placed closes within a TDC step of mid-TDC while a preset about 1% fast saturates at once, and that a phase-modulation run shorter than its window is refused. On the earlier RTL, with the filter's steps at zero, 8 of the 16 start phases at N = 12 still locked, in 0.65 to 0.73 µs, because the slide and the count's correction left the integrator right, and the other 8 never locked. On the present RTL the slide centres fb and measures the drift well enough that the noiseless loop with a dead filter locks from the exact preset at every phase, so preset_lock_us, the worst over the phases alone, no longer fails on that bug. The test that expects it to stays in as a listed miss (an expected failure), and the runs one or two counts off, printed beside the figure but not part of it, catch the bug.
 
 ## Noise bench
 
