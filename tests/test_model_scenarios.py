@@ -58,7 +58,7 @@ def preset_lock(bench, phases=range(model_bench.PHASES)):
     coarse, fine128, khat = bench.presets[RATIO]
     args = model_bench.preset_args(RATIO, coarse, fine128, khat)
     jobs = [bench.pool.submit(model_bench.lock_us, bench.model, f"preset_p{phase}",
-                              model_bench.PRESET_STOPS, start_phase16=phase, **args)
+                              model_bench.PRESET_STOP, start_phase16=phase, **args)
             for phase in phases]
     return model_bench.worst(job.result()[0] for job in jobs)
 
@@ -95,10 +95,32 @@ def test_reference_loss_raises_the_flag(good):
 
 
 # BROKEN COPIES
+@pytest.mark.xfail(strict=True, reason="listed miss: the slide centres fb and measures the drift "
+                   "well enough that a noiseless loop with a dead filter holds abs(e) <= 1 for 100 "
+                   "cycles from an exact preset at every start phase; the presets a count off "
+                   "below catch it")
 def test_dead_loop_fails_preset_lock(tmp_path):
     image = broken(tmp_path, "model_bug_dead_loop.patch")
     with ThreadPoolExecutor(model_bench.WORKERS) as pool:
         assert preset_lock(scenarios(tmp_path, image, pool)) > 2.0
+
+
+def counts_off_lock(bench):
+    jobs = [bench.pool.submit(model_bench.lock_us, bench.model, f"preset_c{counts:+d}",
+                              model_bench.PRESET_STOP,
+                              **model_bench.preset_args(RATIO, *bench.counts_offset(RATIO, counts)))
+            for counts in model_bench.COUNT_OFFSETS]
+    return model_bench.worst(job.result()[0] for job in jobs)
+
+
+def test_counts_off_lock_within_the_limit(good):
+    assert counts_off_lock(good) < 2.0
+
+
+def test_dead_loop_fails_preset_lock_counts_off(tmp_path):
+    image = broken(tmp_path, "model_bug_dead_loop.patch")
+    with ThreadPoolExecutor(model_bench.WORKERS) as pool:
+        assert counts_off_lock(scenarios(tmp_path, image, pool)) > 2.0
 
 
 def test_reversed_loop_fails_lock_error(tmp_path):
@@ -127,3 +149,41 @@ def test_model_run_that_stops_fails(good):
     coarse, fine128, khat = good.presets[RATIO]
     with pytest.raises(model_bench.ModelError):
         model.run("wrong_temp", 500.0, **model_bench.preset_args(RATIO, coarse, fine128, khat))
+
+
+# EARLY STOPS AND THE PLACED REFERENCE
+def test_lock_stop_ends_the_run_with_its_lock_window(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat)
+    whole, _ = good.model.run("whole", 3000.0, start_phase16=3, **args)
+    stopped, _ = good.model.run("stopped", 3000.0, start_phase16=3, lock_stop_cycles=0, **args)
+    lock = trace.lock_cycle(whole["e"], valid=np.isfinite(whole["fb_ns"]))
+    assert trace.lock_cycle(stopped["e"], valid=np.isfinite(stopped["fb_ns"])) == lock
+    assert stopped["e"].size == lock + trace.LOCK_HOLD
+    assert whole["e"].size > stopped["e"].size + 50
+    later, _ = good.model.run("later", 3000.0, start_phase16=3, lock_stop_cycles=40, **args)
+    assert later["e"].size == lock + trace.LOCK_HOLD + 40
+
+
+def test_placed_reference_closes_mode_2_at_mid_tdc(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    middle = good.fit.tdc_middle() * 1e12
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat, mode=2)
+    placed, _ = good.model.run("placed", 1000.0, place_ref_ps=f"{middle:.3f}", **args)
+    close = trace.first_cycle_in(placed, {model_bench.TRACK})
+    landing = (placed["fb_ns"][close] - placed["ref_ns"][close]) * 1e3
+    assert abs(landing - middle) < good.fit.tdc_step() * 1e12
+    # a preset 1% fast saturates the TDC at once from the same start
+    fast = model_bench.preset_args(RATIO, *good.counts_offset(RATIO, 4), mode=2)
+    drifting, _ = good.model.run("drifting", 2600.0, place_ref_ps=f"{middle:.3f}", **fast)
+    assert model_bench.direct_saturation(drifting) >= 10
+    assert good.direct(RATIO, stored=False) == 0
+
+
+def test_pull_stop_ends_the_run_after_its_window(good):
+    coarse, fine128, khat = good.presets[RATIO]
+    args = model_bench.preset_args(RATIO, coarse, fine128, khat, mode=2)
+    run_trace, _ = good.model.run("pull", 5000.0, place_ref_ps=f"{good.fit.tdc_middle() * 1e12:.3f}",
+                                  pull_stop_ns=1500, **args)
+    start = model_bench.pulled_in(run_trace)
+    assert run_trace["ref_ns"][-1] - run_trace["ref_ns"][start] == pytest.approx(1500.0, abs=10.0)
