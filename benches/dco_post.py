@@ -16,6 +16,8 @@ START_NS = 20.0                  # bias, ring and clock restorer from the operat
 SETTLE_NS = 3.0                  # the DAC's settling budget
 PERIODS = 3                      # counted in every band window
 SUB_PERIODS = 12                 # the sub-LSB steps are a few parts in 10^4
+SUB_SETTLE_NS = 10.0
+MIN_WINDOW_NS = 4.0              # so that the step's jitter on two edges stays near 0.02%
 FIRST_PERIOD_NS = 3.5            # longer than any band 0 period
 EDGE_PS = 80.0
 SOURCE_OHMS = 1000.0
@@ -37,11 +39,22 @@ class BenchError(RuntimeError):
 
 
 def schedule():
-    """(band, fine, sub) of each count window: the sub-LSB cells, then every band at fine 0 and 31."""
-    codes = [(SUB_BAND, SUB_FINE, sub) for sub in (0, 4, 2, 1, 7)] + [(SUB_BAND, SUB_FINE + 1, 0)]
-    for band in range(BANDS):
+    """(band, fine, sub) of each count window: band 0, the sub-LSB cells, then the rest of the bands.
+
+    Band 0 comes first and the sub-LSB cells follow it, because the step from
+    band 1 at fine 16 down to band 0 halves the current and settles slowest.
+    """
+    codes = [(0, 0, 0)]
+    codes += [(SUB_BAND, SUB_FINE, sub) for sub in (0, 4, 2, 1, 7)] + [(SUB_BAND, SUB_FINE + 1, 0)]
+    codes.append((0, FINE_TOP, 0))
+    for band in range(1, BANDS):
         codes += [(band, 0, 0), (band, FINE_TOP, 0)]
     return codes
+
+
+def settle_of(code, previous):
+    """The DAC's budget, and longer before the first sub-LSB window, which follows a doubling of the current."""
+    return SUB_SETTLE_NS if code[1] != previous[1] and code[1] == SUB_FINE and previous[1] == 0 else SETTLE_NS
 
 
 def periods_of(code):
@@ -113,7 +126,9 @@ def deck():
         "",
         "* Start the ring from a known state rather than its metastable point.",
         ".ic v(xdco.n1)=0",
-        ".options klu",
+        "* 1 TOhm from every node keeps Newton steps on the gate-line filter's inner nodes in range at",
+        "* ss and -40 C; it moves the filtered line by about 10 uV.",
+        ".options klu rshunt=1e12",
         f".tran {STEP_PS:g}p {stop_bound(codes) * 1e9:.1f}n 0 {STEP_PS:g}p",
         "",
         ".control",
@@ -123,15 +138,16 @@ def deck():
 
 def stop_bound(codes):
     """A run end that no schedule of slowest-corner windows reaches."""
-    return (START_NS + sum(SETTLE_NS + (periods_of(code) + 2) * FIRST_PERIOD_NS for code in codes)) * 1e-9
+    return (START_NS + sum(SUB_SETTLE_NS + (periods_of(code) + 2) * FIRST_PERIOD_NS for code in codes)) * 1e-9
 
 
 def control(codes):
     """Each window is sized from the period that the window before it measured.
 
     A window lasts two more than its count of the last measured periods after
-    the DAC's settling time, so it holds its count of whole periods unless the
-    frequency falls by a fifth or more from one code to the next.
+    the DAC's settling time, and MIN_WINDOW_NS at least, so it holds its count
+    of whole periods unless the frequency falls by a fifth or more from one
+    code to the next.
     """
     lines = [
         f"let tper = {FIRST_PERIOD_NS:g}n",
@@ -150,14 +166,16 @@ def control(codes):
                 lines.append(f"let tper = {FIRST_PERIOD_NS:g}n")
             # the run stops at the first time point past tend, so the step starts there
             lines += ["let tstep = time[length(time) - 1]", f"let tedge = tstep + {EDGE_PS:g}p",
-                      f"let tcount = tstep + {SETTLE_NS:g}n",
+                      f"let tcount = tstep + {settle_of(code, previous):g}n",
                       f"let tmark = tcount + {EDGE_PS:g}p"]
             for name, _ in LINES:
                 old, new = line_level(name, previous), line_level(name, code)
                 if old != new:
                     lines.append(f"alter @vset_{name}[pwl] = [ 0 {old} $&tstep {old} $&tedge {new} ]")
             lines += ["alter @vmark[pwl] = [ 0 1 $&tstep 1 $&tedge 0 $&tcount 0 $&tmark 1 ]",
-                      f"let tend = tcount + {periods_of(code) + 2} * tper",
+                      f"let tlen = {periods_of(code) + 2} * tper",
+                      f"if tlen < {MIN_WINDOW_NS:g}n", f"  let tlen = {MIN_WINDOW_NS:g}n", "end",
+                      "let tend = tcount + tlen",
                       "delete all", "stop when time > $&tend", "resume"]
         # a failed meas keeps its old value, so both start at zero and a bad period falls back to the guess
         lines += ["let edge_a = 0", "let edge_b = 0",
@@ -282,6 +300,24 @@ def supply_power(time, supply, vdd, spans, frequencies, target=TARGET_GHZ * 1e9)
     return frequencies[index], -current * vdd
 
 
+def duty(time, clk, vdd, spans, frequencies, target=TARGET_GHZ * 1e9):
+    """Share of whole periods that clk spends above vdd/2 in the window nearest target, in percent."""
+    index = int(np.argmin(np.abs(frequencies - target)))
+    start, end = spans[index]
+    rises = crossings(time, clk, vdd / 2, "rise")
+    falls = crossings(time, clk, vdd / 2, "fall")
+    rises = rises[(rises >= start) & (rises <= end)]
+    if rises.size < 2:
+        raise BenchError("too few edges for the duty")
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if inside.size != 1:
+            raise BenchError("clk does not fall exactly once in a period")
+        high += inside[0] - first
+    return 100 * high / (rises[-1] - rises[0])
+
+
 def measure(path, vdd):
     codes = schedule()
     time, data = read_wrdata(path, COLUMNS)
@@ -304,6 +340,7 @@ def measure(path, vdd):
     power_frequency, watts = supply_power(time, data["supply"], vdd, spans, frequencies)
     figures["power_at_ghz"] = power_frequency / 1e9
     figures["dco_power_mw"] = watts * 1e3
+    figures["duty_pct"] = duty(time, data["clk"], vdd, spans, frequencies)
     figures["window_drift_pct"] = drift * 100
     return figures, table
 

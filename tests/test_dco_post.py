@@ -17,7 +17,7 @@ def linear_table(base=0.5e9, step=1.3e6):
     return {code: base + step * (16 * code[0] + code[1] + code[2] / 8) for code in dco_post.schedule()}
 
 
-def write_wave(path, table, supply=-1e-3, stop_code=None, codes_off=False, drop_window=False):
+def write_wave(path, table, supply=-1e-3, stop_code=None, codes_off=False, drop_window=False, high=0.5):
     """Windows two periods longer than their count after a 3 ns settle, a trapezoid clock whose rising crossings
     of VDD/2 fall exactly on each period's start, the marker and the code monitors."""
     codes = dco_post.schedule()
@@ -28,7 +28,7 @@ def write_wave(path, table, supply=-1e-3, stop_code=None, codes_off=False, drop_
     for index, code in enumerate(codes):
         period = 1.0 / table[code]
         start = now + (SETTLE if index else 0.0)
-        end = start + (dco_post.periods_of(code) + 2) * period
+        end = start + max((dco_post.periods_of(code) + 2) * period, dco_post.MIN_WINDOW_NS * 1e-9)
         spans.append((now, start, end))
         now = end
     for (segment_start, start, end), code in zip(spans, codes):
@@ -36,7 +36,8 @@ def write_wave(path, table, supply=-1e-3, stop_code=None, codes_off=False, drop_
         edge = start + 0.1 * period
         while edge + period < end:
             if code != stop_code:
-                time += [edge - EDGE / 2, edge + EDGE / 2, edge + period / 2 - EDGE / 2, edge + period / 2 + EDGE / 2]
+                time += [edge - EDGE / 2, edge + EDGE / 2, edge + high * period - EDGE / 2,
+                         edge + high * period + EDGE / 2]
                 clk += [0.0, VDD, VDD, 0.0]
             edge += period
     time.append(spans[-1][2])
@@ -87,6 +88,12 @@ def test_linear_tuning_gives_known_figures(tmp_path):
     assert figures["dco_power_mw"] == pytest.approx(1.8, rel=1e-3)
     assert 1.1 < figures["power_at_ghz"] < 1.3
     assert figures["window_drift_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("high", [0.45, 0.55])
+def test_duty_is_the_high_share_of_the_period(tmp_path, high):
+    figures, _ = dco_post.measure(write_wave(tmp_path / "w.txt", linear_table(), high=high), VDD)
+    assert figures["duty_pct"] == pytest.approx(100 * high, abs=0.1)
 
 
 def test_sub_lsb_steps_are_shares_of_a_unit(tmp_path):
@@ -165,6 +172,28 @@ def test_deck_steps_every_band_and_sizes_its_windows():
     assert text.count("\nRfine") == 31 and text.count("\nRsub") == 3
     assert text.count("\nresume") == len(codes) - 1
     assert text.count("stop when time > $&tend") == len(codes)
+
+
+# BROKEN DESIGNS
+def test_a_reversed_coarse_word_fails_the_overlap(tmp_path):
+    reverse = {band: int(f"{band:06b}"[::-1], 2) for band in range(dco_post.BANDS)}
+    broken = {code: 0.5e9 + 1.3e6 * (16 * reverse[code[0]] + code[1] + code[2] / 8) for code in dco_post.schedule()}
+    figures, _ = dco_post.measure(write_wave(tmp_path / "w.txt", broken), VDD)
+    assert figures["overlap_min"] < -1
+
+
+def test_a_dead_bank_fails_the_range_and_the_overlap(tmp_path):
+    figures, _ = dco_post.measure(write_wave(tmp_path / "w.txt", linear_table(1.0e9, 0.0)), VDD)
+    assert figures["overlap_min"] == -1
+    assert figures["f_high_ghz"] < 1.2
+    assert "kdco_mhz" not in figures
+
+
+def test_a_reversed_bank_gives_no_figures(tmp_path, monkeypatch, capsys):
+    write_wave(tmp_path / dco_post.DATA_FILE, linear_table(1.2e9, -0.5e6))
+    code, text = run_main(tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures_of(text) == {}
 
 
 # BAD INPUTS
