@@ -333,7 +333,7 @@ def transient_deck(corner, ports, cells, codes, stop, period, kicks=None, kicked
     saved = ["v(clk)"] + [f"v({node})" for node in KICK_NODES]
     lines += [
         ".ic v(n1)=0",
-        ".options method=trap reltol=1e-4",
+        ".options method=trap reltol=1e-4 rshunt=1e12",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".save " + " ".join(saved),
         ".control",

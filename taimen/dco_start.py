@@ -18,7 +18,7 @@ STEP = 20e-12                  # as in the dco bench
 TARGET_HZ = 1.2e9
 SURVEY_BANDS = (0, 8, 16, 24, 32, 48, 63)
 SURVEY_FINE = 16
-SURVEY_SEGMENT = 12e-9
+SURVEY_SEGMENT = 16e-9
 SURVEY_SETTLE = 4e-9
 REFERENCE_START = 30e-9        # the reference counts from here
 REFERENCE_STOP = 60e-9
@@ -65,9 +65,9 @@ def settle_time(edges, final, after, tolerance=TOLERANCE, span=SPAN):
     return 0.0 if bad.size == 0 else ends[bad[-1]] - after
 
 
-def mean_frequency(edges, start, stop):
+def mean_frequency(edges, start, stop, least=8):
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 8:
+    if inside.size < least:
         raise StartError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
@@ -84,6 +84,11 @@ def band_for(frequencies, bands=SURVEY_BANDS, target=TARGET_HZ):
 
 
 # DECKS
+# 1 TOhm from every node lets the operating point converge at ss and -40 C,
+# where Newton steps on the 10 MOhm filter's inner nodes overflowed the kit's
+# resistor expression; it moves the gate line by about 10 uV.
+
+
 def code_levels(band, fine, sub=0):
     levels = {}
     for bit in range(6):
@@ -165,7 +170,7 @@ def ramp_deck(corner, band, fine, name):
     lines = [f"* dco start: 1 us supply ramp, band {band} fine {fine}"] + dut(corner, supply, "vdda",
                                                                            static_codes(band, fine))
     lines += [
-        ".options method=trap klu",
+        ".options method=trap klu rshunt=1e12",
         f".tran {STEP:.3e} {RAMP_STOP:.6e} 0 {STEP:.3e}",
         f".save v(clk) v({BYPASS_NET}) v(vdda)",
         ".control",
@@ -188,7 +193,7 @@ def ramp_deck(corner, band, fine, name):
 def tail(stop, name, kick=True):
     # a noiseless ring can sit at its balance point, so the reference runs start it from n1 low
     return ([".ic v(xdco.n1)=0"] if kick else []) + [
-        ".options method=trap klu",
+        ".options method=trap klu rshunt=1e12",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         ".save v(clk)",
         ".control",
@@ -210,8 +215,8 @@ def survey(corner):
     _, edges = edges_of(corner, "survey")
     frequencies = []
     for index in range(len(SURVEY_BANDS)):
-        start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else REFERENCE_START - 10e-9
-        frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT))
+        start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else 10e-9
+        frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT, least=4))
     return band_for(frequencies)
 
 
@@ -239,10 +244,10 @@ def code_case(corner, band, fine, ramp):
     return result
 
 
-def run(corner, all_ramps=False):
+def run(corner, all_ramps=False, workers=3):
     band = survey(corner)
     codes = [(0, 0), (band, SURVEY_FINE), (63, 31)]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(code_case, corner, b, f, all_ramps or (b, f) == (band, SURVEY_FINE)) for b, f in codes]
         return [job.result() for job in jobs]
 
@@ -262,6 +267,8 @@ def main(argv=None):
     parser.add_argument("--all-ramps", action="store_true",
                         default=bool(os.environ.get("TAIMEN_START_ALL_RAMPS")),
                         help="ramp band 0 and band 63 too, not only the code near 1.2 GHz")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("TAIMEN_START_WORKERS", "3")),
+                        help="simulations at once")
     parser.add_argument("--folder")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
@@ -271,7 +278,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(args)
-        results = run(corner, args.all_ramps)
+        results = run(corner, args.all_ramps, max(1, args.workers))
         out = figures(results)
     except (StartError, RunError, WaveformError) as error:
         print(f"dco_start: {error}", file=sys.stderr)
