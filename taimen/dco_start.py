@@ -21,9 +21,10 @@ SURVEY_FINE = 16
 SURVEY_SEGMENT = 16e-9
 SURVEY_SETTLE = 4e-9
 REFERENCE_START = 30e-9        # the reference counts from here
-REFERENCE_STOP = 60e-9
+REFERENCE_STOP = 90e-9         # 11 periods of band 0 at ss and -40 C
 EN_AT = 5e-9
 EN_RUN = 80e-9                 # after en rises
+EN_PERIODS = 24                # and never fewer periods than this
 AFTER_OPEN = 150e-9            # ramp run after the start-up bypass opens
 RAMP_STOP = 3.5e-6             # a bypass that has not opened by then fails the run
 EDGE = 80e-12
@@ -157,11 +158,12 @@ def reference_deck(corner, band, fine, name):
     return "\n".join(lines + tail(REFERENCE_STOP, name)) + "\n"
 
 
-def en_deck(corner, band, fine, name):
+def en_deck(corner, band, fine, name, final_hz=None):
+    run = EN_RUN if final_hz is None else max(EN_RUN, EN_PERIODS / final_hz)
     source = f"Ven en_src 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EDGE:.6e} {corner.vdd:g})"
     lines = [f"* dco start: en rises at {EN_AT * 1e9:g} ns, band {band} fine {fine}", source] + dut(
         corner, corner.vdd, "en_src", static_codes(band, fine))
-    return "\n".join(lines + tail(EN_AT + EN_RUN, name, kick=False)) + "\n"
+    return "\n".join(lines + tail(EN_AT + run, name, kick=False)) + "\n"
 
 
 def ramp_deck(corner, band, fine, name):
@@ -226,7 +228,7 @@ def code_case(corner, band, fine, ramp):
     corner.run(f"reference_{tag}", reference_deck(corner, band, fine, f"reference_{tag}"))
     _, edges = edges_of(corner, f"reference_{tag}")
     final = mean_frequency(edges, REFERENCE_START, REFERENCE_STOP)
-    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}"))
+    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}", final))
     _, edges = edges_of(corner, f"en_{tag}")
     result = {"band": band, "fine": fine, "final_hz": final, "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
     if ramp:
