@@ -37,8 +37,14 @@ Figures come from the schematic. Each run ramps vdd from 0 in 1 us with pd low, 
 
 Bias power is the cell's own supply current times vdd. The 20 uA that iref carries is drawn from the DCO core's supply and is counted there. The bias starts in every case, including the two crossings of supply and temperature (ff hot at 1.71 V, ss cold at 1.89 V), and stays within its 0.15 mW budget.
 
-The start-up check is a scratch deck outside the repository. The DCO bench begins from the operating point rather than a ramp.
+The start-up check is a scratch deck outside the repository. The dco_start bench (doc/notes/dco_core.md) ramps the bias and the DCO together and judges the clock.
+
+## Noise
+
+The bias's noise reaches the ring only through the DCO core's gate-line filter, whose corner lies near 2 kHz. The DCO's noise estimate in the noise bench (taimen/dco_noise.py, schematic with estimated wire loads, ss, 1.71 V, 125 °C, band 17 fine 10 sub 2, 1.200 GHz) puts the bias at 1.05 ps of jitter from 10 kHz to 50 MHz after an ideal first-order loop high-pass at 2 MHz, against 38.6 ps in the same estimate on the first DCO, which had no filter. Its phase noise falls by about 45 dB a decade above 100 kHz, so almost all of it lies between 10 and 100 kHz, where the filter attenuates least. This is an estimate, because ngspice has no periodic noise analysis. The kit's poly resistor R1 is noiseless in ngspice's .noise (its body is a voltage-dependent expression), so the estimate adds its 4kT/R through its own transfer.
 
 ## Design failures met
+
+- M1 to M4 and MOUT at four times the area (8/4 um), to cut the flicker noise that the filter passes below 50 kHz, delayed iref's settling after a 1 us ramp at ss and -40 °C from about 1.05 us to 1.3 us (scratch ramp with the DCO core parked), which left the DCO about 0.5% off 0.3 us after the ramp. The cell keeps its 4/2 devices, and the DCO core's filter corner was lowered instead.
 
 - The first version had pfet_01v8 mirrors at L = 2 um, whose threshold near 1 V starved the core, and a 0.42/8 start-up pull-up against a 1/1 release transistor. At -40 °C the release could not win, the kick stayed on and the core sat at 0.9 uA (scratch 1 us ramp, tt). The mirror is now lvt, the pull-up 0.42/20 and the release 2/0.5.

@@ -1,6 +1,8 @@
 # DCO core
 
-The DCO is a current-controlled ring. A current bank sums into a PMOS diode (vbp), a 5:4 header mirrors that current into a virtual supply (vring), and three lvt inverters run between vring and vss. The ring draws exactly the header current, so vring settles where the inverters carry it, and the frequency rises with the current along a smooth, monotonic, concave curve. The bank is an NMOS mirror of iref with a base current, a 6-bit binary coarse bank whose LSB is 16 fine units, and 31 unit fine cells on a thermometer code.
+The DCO is a current-controlled ring. A current bank sums into a PMOS diode (vbp), a 5:4 header mirrors that current into a virtual supply (vring), and three lvt inverters run between vring and vss. The ring draws exactly the header current, so vring settles where the inverters carry it, and the frequency rises with the current along a smooth, monotonic, concave curve.
+
+The bank is an NMOS mirror of iref made of equal units: a base of 24 units, a 6-bit binary coarse bank whose LSB is 16 units, 31 unit cells on a thermometer code and three sub-LSB cells of 1/2, 1/4 and 1/8 of a unit. All units share one tail resistor, which takes about 0.3 V and so cuts the gain from the bank's gate line (nbias) to the current about fivefold. Each cell steers its current into vbp or into vdd through a cascode, so a code change moves neither the gate line nor the tail. The gate line sits behind a 10 MOhm poly filter with a corner near 2 kHz, which keeps the bias and its mirror out of the ring's noise, and a start-up bypass shorts that filter from power-up until a timer opens it.
 
 Each ring node drives an equal small inverter (tap) on vring, so the three stages carry the same load. Tap 3 feeds the clock buffer through a MIM capacitor. The first buffer inverter is held at its trip point by a 200 kOhm poly resistor, which restores the 0 to vring swing to a full 0 to vdd clock, and a NAND and an inverter drive clk.
 
@@ -9,118 +11,164 @@ Each ring node drives an equal small inverter (tap) on vring, so the three stage
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | vdda and vssa in the analog top |
-| iref | in | drain of the core's diode-connected PMOS. beta_bias sinks about 20 uA from it |
-| en | in | active high. Low parks the ring, opens the bank tail and holds clk low |
-| coarse[5:0] | in | band, binary, coarse[0] is the LSB. Bit k adds 16·2^k fine units |
+| iref | in | drain of the core's diode-connected PMOS. beta_bias sinks about 21 uA from it at tt |
+| en | in | active high. Low parks the ring and holds clk low, and the bias, the bank and the gate line stay as they are |
+| coarse[5:0] | in | band, binary, coarse[0] is the LSB. Bit k adds 16·2^k units |
 | fine_th[30:0] | in | thermometer fine code, fine_th[k] high turns unit cell k on. Code c is the number of ones |
-| clk | out | full-swing clock, 20 to 80% rise of about 62 ps into 30 fF |
+| fine_sub[2:0] | in | sub-LSB cells: fine_sub[2] adds 1/2 of a unit, [1] 1/4 and [0] 1/8 |
+| clk | out | full-swing clock into about 30 fF |
 
-The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, which is about 1.5 fF for a fine line and about 25 fF for coarse[5]. With en low the core still draws 43 uA at tt, the iref branch and its copy into the bank diode, because the bank gate line (nbias) must stay charged. pd of beta_bias turns that off too (44 nA left at tt).
+The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, about 1.5 fF for a fine or sub-LSB line and about 50 fF for coarse[5]. The core draws its bank, header and mirror currents whatever en is, so en never disturbs the gate line. pd of beta_bias turns everything off.
 
 ## Design
 
-- Bank units are nfet_01v8, 0.42/4 um. The long, narrow unit runs at 0.11 uA in moderate inversion, where the kit's mismatch models give 5 to 8% between units, and its drain adds little capacitance to vbp.
-- Every cell steers its unit current either into vbp or into vdd through a pair of minimum switches on opposite gate edges. The unit itself never turns off, so the large gate line nbias (about 1300 units) is not kicked when a code changes, and the coupling of the two switch gates into the cell node cancels. Each coarse bit and each fine cell has its own inverter for the second gate.
-- The base is one 21/4 um device (50 units) and is always on. It sets band 0.
-- The header diode and the header are pfet_01v8_lvt, 4/0.35 um fingers, four and five of them. The header's flicker reaches the ring directly. It sits at 0.35 um, the least for that device and more than twice the kit's 0.15 um minimum, because a longer header adds gate capacitance on vbp, and vbp already sets the DAC settling.
-- Ring PMOS are pfet_01v8_lvt 2/0.35 um, the least length of that device, and ring NMOS are nfet_01v8_lvt 1/0.15 um. At L = 0.3 um the NMOS needed a ring supply of about 1.7 V for 2 GHz, more than the header leaves, so the ring NMOS use the minimum length rather than twice it. The bank units and the reference mirror are long (4 um and 1 um).
-- Wire loads: 3 fF on each ring node, 5 fF on vring, 20 fF on vbp and on nbias, 4 fF on each code input.
+- Bank units are nfet_01v8, 0.42/2 um, at about 0.36 uA at tt (0.24 to 0.56 uA over the corners). They carry three times the current of the first cut's 0.42/4 units at 0.11 uA on half the gate area, so the bank's thermal noise relative to its current is about a third. A unit sets the DCO's gain: 0.47 uA units put 1.2 GHz at band 12 at ss and gave 4.8 to 5.5 MHz a code at ff, so the unit came down to 0.36 uA.
+- The common tail resistor (RBANK, res_high_po_5p73) and the diode's own tail (three such segments in series under MNB, which carries a third of the bank's current) hold bank and diode at the same density at every corner. The degeneration puts the gate line's sensitivity at 0.12% of the ring current per mV (scratch run, ss, 125 °C), where the undegenerated mirror of the first cut moved about 1% per mV.
+- Cascodes are 0.42/0.5, one a unit, with their gates on vcas, a divider of vdd at 0.8 vdd (five equal xhigh_po segments, 9 uA). A copy of iref fed the cascode gates in an earlier version, which put the bias noise on the unit drains (see the failures below). The cascodes leave each unit at least 0.21 V across it and themselves 0.14 V at ss, 125 °C, band 63, the tightest case.
+- Each coarse bit and each fine or sub cell steers through two minimum NMOS switches on opposite gate edges, from its own local inverter. Coarse switches are one for every 8 units.
+- MCOPY gives the diode 6 times iref, so the gate line charges in tens of nanoseconds while the bypass is closed. The line carries the units' gates and MCNB, a 1000 um² gate capacitor.
+- The gate-line filter is four 2.5 MOhm xhigh_po segments (L = 300 um) from the diode (nbias_d) to the line. The line's own gate capacitance is mostly bootstrapped by the degeneration, so MCNB sets the corner.
+- The start-up bypass is a transmission gate of lvt devices (4/0.15 and 4/0.35) across the filter, with half-size dummies on the line side driven by the opposite gates. The timer is MTIM, a 0.42/4 lvt PMOS on the iref node (about iref/40), charging MCTIM (7/7 um) through two inverters, so the gate opens 0.4 to 1 us after iref appears, 1.2 to 1.9 us after a 1 us supply ramp starts. The timer is reset by the supply ramp only.
+- The header diode (MBP, 16 fingers) and header (MH, 20 fingers) are pfet_01v8_lvt 4/0.35, sized 1.3 times the first cut's for the larger current.
+- Ring PMOS are pfet_01v8_lvt 8/0.35 and ring NMOS nfet_01v8_lvt 4/0.3, twice the first cut's width and the NMOS at twice its least length, so the ring draws at 1.2 GHz the current that the noise estimate asks for and band 63 still reaches 2.38 GHz at tt.
+- en low pulls n1 and vring to vss (MSTOP1, MSTOP2 at 4/0.15, which takes the header current). vbp, the bank and the gate line do not move, so en never kicks the filtered line.
+- Wire loads: 3 fF on each ring node, 10 fF on vring, 30 fF on vbp and on the bank tail, 20 fF on nbias_d and vcas, 50 fF on the gate line, 4 fF on each code input.
 
 ## Bench
 
-benches/dco.sp instantiates beta_bias and dco_core on one supply and steps every band at fine 0 and at fine 31 in one transient (128 segments). benches/dco_post.py holds the schedule, writes the deck (`python3 benches/dco_post.py --deck > benches/dco.sp`) and measures the run. Each code line comes from a PWL source with 80 ps edges behind 1 kOhm. Each segment allows 3 ns to settle, then counts at least four periods at the slowest corner's frequency for that band. The run starts from the operating point with en high, and an initial condition on one ring node starts the ring.
+benches/dco.sp instantiates beta_bias and dco_core on one supply and steps the codes in one transient of 134 count windows: band 0 at fine 0, the sub-LSB cells in band 1 at fine 15 (sub codes 0, 4, 2, 1 and 7, then fine 16), band 0 at fine 31, and then every other band at fine 0 and 31. benches/dco_post.py holds the schedule, writes the deck (`python3 benches/dco_post.py --deck > benches/dco.sp`) and measures the run. Each code line comes from a PWL source with 80 ps edges behind 1 kOhm. The run starts from the operating point with en high, and an initial condition on n1 starts the ring.
 
-The clock load is capacitors: 10 fF of wire, 3.2 fF for the divider and 7.4 fF for the edge counter (each the clock-pin charge over the swing of that cell's netlist at 1.2 GHz), and estimates of 3 fF for the retimer and 6 fF for the output buffer. With the real divider and edge counter in place of their capacitors, band 0 moved from 465.41 MHz to 465.18 MHz and the clk rise time from 62.0 ps to 62.2 ps (scratch run at tt, 27 °C), and the run took six times as long. The bench therefore keeps the capacitors.
+Each window allows the DAC 3 ns to settle (10 ns before the first sub-LSB window, which follows a doubling of the current) and then counts 3 periods in a band window and 12 in a sub-LSB window. The control block sizes each window from the period that the window before it measured, two periods longer than its count and 4 ns at least, so the time step's jitter on the two end edges stays near 0.02%. The clock load is the capacitors of the first DCO's bench: 10 fF of wire, 3.2 fF for the divider and 7.4 fF for the edge counter (the clock-pin charge over the swing of those netlists at 1.2 GHz), and estimates of 3 fF for the retimer and 6 fF for the output buffer.
 
-The figures are:
+| Figure | Definition |
+|---|---|
+| f_low_ghz | band 0 at fine 0 |
+| f_high_ghz | band 63 at fine 31 |
+| overlap_min, overlap_band | least over b = 0 to 62 of (f(b,31) - f(b+1,0)) / (f(b,31) - f(b,0)), and that b. A band whose fine range is not positive scores -1 |
+| kdco_mhz, kdco_band | (f(b,31) - f(b,0)) / 31 in the band that holds 1.2 GHz nearest the middle of its range. Not printed when no band holds it |
+| sub_step_0 to sub_step_2 | the step of fine_sub[0] to [2] alone, as a share of one unit's step (ideally 1/8, 1/4, 1/2) |
+| sub_carry | the step from sub code 7 to the next unit, as a share of a unit (ideally 1/8) |
+| dco_power_mw, power_at_ghz | bias and core supply power in the window nearest 1.2 GHz, and that window's frequency |
+| duty_pct | share of each period that clk is above vdd/2, in the window nearest 1.2 GHz |
+| window_drift_pct | largest change of the period from the first to the last counted period of a window |
 
-- f_low_ghz, band 0 at fine 0, and f_high_ghz, band 63 at fine 31.
-- overlap_min, the least over b = 0 to 62 of (f(b,31) - f(b+1,0)) / (f(b,31) - f(b,0)). A band whose fine range is not positive scores -1. overlap_band says which b it is.
-- kdco_mhz, (f(b,31) - f(b,0)) / 31 in the band b that holds 1.2 GHz nearest the middle of its range. kdco_band says which band. If no band holds 1.2 GHz, kdco is not printed.
-- dco_power_mw, the bias and core supply power in the segment nearest 1.2 GHz, and power_at_ghz, that segment's frequency.
+The post script fails with no figure when the file is missing or garbled, when the marker shows a different number of windows, when a window has too few rising edges or the clock stops early in it, when the code monitors (coarse[5], coarse[0], fine_th[0], fine_th[15] and fine_sub[0]) disagree with the schedule, or when one fine unit does not raise the frequency. Its tests (tests/test_dco_post.py) run it on synthetic clocks of known tuning, and a reversed coarse word (overlap below -1), a dead bank (overlap -1, f_high below 1.2 GHz, no kdco) and a reversed bank (no figures) all fail.
 
-The post script fails with no figure when the file is missing or garbled, when a segment has fewer than four rising edges or the clock stops early in its window, or when the code monitors (coarse[5] and fine_th[0]) disagree with the schedule.
+## Start-up bench
+
+taimen/dco_start.py (bench dco_start) runs beta_bias and dco_core with the same clock load and code sources. A survey run steps bands 0, 8, 16, 24, 32, 48 and 63 at fine 16 and picks the band nearest 1.2 GHz. For band 0 fine 0, that band at fine 16 and band 63 fine 31 it then runs a reference from the operating point (final frequency, counted from 30 to 60 ns), an en step at 5 ns with the bias up, and for the 1.2 GHz code a 1 us supply ramp from 0 with pd low. The frequency at each rising edge is the mean over the 8 periods that end there, and a figure is the time after the event from which it stays within 0.1% of the final frequency.
+
+| Figure | Row | Limit |
+|---|---|---|
+| dco_start_ramp_us, after the ramp's end | dco_start_ramp | 0.3 us |
+| dco_start_en_ns, after en's edge, worst of the three codes | dco_start_en | 50 ns |
 
 ## Results
 
-All figures come from the schematic with estimated wire loads, run with `signoff sim signoff/taimen.toml dco --corner C --samples 0 --at temp=T`.
+All figures come from the schematic with estimated wire loads, run with `signoff sim signoff/taimen.toml dco --corner C --samples 0 --at temp=T`. CPU is the run's user time on a shared 8-core machine.
 
-| Corner | Temperature | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | dco_power_mw | CPU |
-|---|---|---|---|---|---|---|---|
-| tt, 1.8 V | -40 °C | 0.406 | 2.004 | 0.462 (0) | 1.62 (20) | 0.58 | 570 s |
-| tt, 1.8 V | 27 °C | 0.466 | 2.052 | 0.453 (0) | 1.73 (17) | 0.65 | 712 s |
-| tt, 1.8 V | 125 °C | 0.536 | 2.021 | 0.451 (0) | 1.79 (15) | 0.75 | 583 s |
-| ss, 1.71 V | -40 °C | 0.328 | 1.573 | 0.470 (0) | 0.99 (36) | 0.50 | 605 s |
-| ss, 1.71 V | 27 °C | 0.380 | 1.656 | 0.463 (1) | 1.09 (30) | 0.57 | 511 s |
-| ss, 1.71 V | 125 °C | 0.430 | 1.652 | 0.457 (0) | 1.14 (26) | 0.64 | 661 s |
-| ff, 1.89 V | -40 °C | 0.524 | 2.558 | 0.451 (0) | 2.73 (10) | 0.70 | 684 s |
-| ff, 1.89 V | 27 °C | 0.588 | 2.540 | 0.450 (0) | 2.76 (9) | 0.79 | 548 s |
-| ff, 1.89 V | 125 °C | 0.703 | 2.470 | 0.454 (0) | 2.88 (7) | 0.93 | 621 s |
-| ff, 1.71 V | 125 °C | 0.645 | 2.251 | 0.454 (0) | 2.48 (9) | 0.77 | 547 s |
-
-CPU is the user time of the run on a shared 8-core machine. The ff row at 1.71 V is the crossing of fast and hot at low supply (`--at vdd=1.71`). Every row of dco_low, dco_high and dco_overlap holds with margin, the closest being dco_low at ff and 125 °C (0.703 against 0.8). The architecture's direct checks hold: band 63 reaches 1.65 GHz at ss and 125 °C (at least 1.32) and band 0 stays at 0.52 GHz at ff and -40 °C (at most 0.72).
-
-At tt and 27 °C every band at fine 16 gives the frequencies below (GHz). They come from the bench deck with fine_th[30:16] held low, run by hand on the same netlist, so its fine-31 segments read fine 16. Band 0 at fine 0 read 0.46585 GHz there, as in the registered run.
-
-| Bands | +0 | +1 | +2 | +3 | +4 | +5 | +6 | +7 |
+| Corner | Temperature | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | dco_power_mw (at GHz) | duty_pct | CPU |
 |---|---|---|---|---|---|---|---|---|
-| 0 to 7 | 0.534 | 0.595 | 0.650 | 0.701 | 0.748 | 0.793 | 0.835 | 0.874 |
-| 8 to 15 | 0.912 | 0.948 | 0.983 | 1.017 | 1.049 | 1.080 | 1.111 | 1.140 |
-| 16 to 23 | 1.168 | 1.196 | 1.223 | 1.250 | 1.275 | 1.300 | 1.325 | 1.349 |
-| 24 to 31 | 1.373 | 1.395 | 1.418 | 1.440 | 1.462 | 1.483 | 1.504 | 1.525 |
-| 32 to 39 | 1.545 | 1.565 | 1.585 | 1.604 | 1.623 | 1.641 | 1.660 | 1.678 |
-| 40 to 47 | 1.696 | 1.713 | 1.730 | 1.747 | 1.764 | 1.781 | 1.797 | 1.813 |
-| 48 to 55 | 1.829 | 1.844 | 1.860 | 1.875 | 1.890 | 1.904 | 1.919 | 1.933 |
-| 56 to 63 | 1.947 | 1.961 | 1.975 | 1.988 | 2.001 | 2.014 | 2.027 | 2.040 |
+| tt, 1.8 V | 27 °C | 0.372 | 2.381 | 0.424 (0) | 2.48 (12) | 1.457 (1.216) | 48.3 | about 490 s |
+| ff, 1.89 V | 125 °C | 0.744 | 2.660 | 0.387 (62) | 4.14 (4) | 2.199 (1.201) | 50.3 | 353 s |
+| ss, 1.71 V | -40 °C | 0.195 | 1.899 | 0.450 (1) | 1.47 (25) | 1.037 (1.210) | 46.8 | 427 s |
+
+| Corner | Temperature | sub_step_0 | sub_step_1 | sub_step_2 | sub_carry | window_drift_pct |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V | 27 °C | 0.122 | 0.255 | 0.497 | 0.113 | 1.18 (band 1 fine 0) |
+| ff, 1.89 V | 125 °C | 0.118 | 0.232 | 0.469 | 0.189 | 0.78 |
+| ss, 1.71 V | -40 °C | 0.097 | 0.251 | 0.503 | 0.040 | 0.95 |
+
+Every figure run meets its row. The closest is dco_low at ff and 125 °C, 0.744 GHz against 0.8, which is the corner where the first DCO was closest too. Band 0 at 0.372 GHz and band 63 at 2.38 GHz meet the architecture's direct checks at tt (at most 0.55 GHz and at least 1.9 GHz). The core's power at 1.2 GHz is 1.46 mW at tt against its 2.2 mW budget, and reaches 2.20 mW at ff and 125 °C, where the bias current is highest. The duty stays within 45 to 55% at the three corners run. At ss and -40 °C the sub-LSB code 7 reaches 0.96 of a unit, so the carry to the next unit is only 0.04 of one, against 1/8 ideally. The sub-LSB cells' lengths were set from their ratio to a unit at tt, 27 °C, and the ratio does not hold at the cold, slow corner.
+
+The start-up bench ran once, as `signoff sim signoff/taimen.toml dco_start --corner tt --samples 0 --at temp=27`, and took 1029 CPU-seconds by its own count and 28 minutes of wall time with one simulation at a time.
+
+| Code | Final frequency | After en | After the ramp's end |
+|---|---|---|---|
+| band 0 fine 0 | 0.3718 GHz | 29.3 ns | not run |
+| band 12 fine 16 | 1.2184 GHz | 7.5 ns | 0.184 us |
+| band 63 fine 31 | 2.3809 GHz | 0 | not run |
+
+dco_start_ramp_us is 0.184 against 0.3 and dco_start_en_ns is 29.3 against 50. The start-up bypass opened 1.486 us after the ramp began, without moving the clock out of its 0.1% band. Band 0 is the slowest after en, because the clock restorer's self-bias settles over more of its long periods.
+
+The tt and ff dco runs used the deck from before the first window's guess went from 3.5 to 7 ns, which changes only the length of the band 0 windows, and the tt start-up run used the 30 to 60 ns reference count and 80 ns en runs.
+
+Not run on this design: the dco bench at -40 and 125 °C at tt, at 27 and 125 °C at ss and at -40 and 27 °C at ff, its 8 mismatch samples, the start-up bench at ff and at the other temperatures of tt and ss, and the noise bench at tt and ff.
 
 ## DAC settling
 
-A scratch deck outside the repository steps the codes once at tt, 27 °C, with 30 fF on clk, and takes the period of every cycle after the step.
-
-- Fine 8 to 24 in band 24 (1.360 to 1.383 GHz): the period falls by 12.5 ps in all, but the cycle in which the step lands is 22 ps longer, because the 16 switch gates couple into vbp. The period is within 8% of its final step 2.3 ns after the code edge and within 1.4% after 3.0 ns.
-- Band 31 fine 31 to band 32 fine 0, every bit switching: within 27% after 2.0 ns and 3% after 2.7 ns.
-
-The DAC step therefore settles in about 2.5 ns rather than 2 ns. The bench leaves 3 ns.
+The dco run at tt, 27 °C shows the settling in its own windows. Near 1.2 GHz (bands 11 to 13) the first period counted, 3 ns after the code edge, is within 0.035% of the window's final period. The large steps in the lowest bands are slower. From band 0 fine 31 to band 1 fine 0 the current falls by a quarter, and the first counted period is 1.1% off, within 0.1% only about 7 ns after the edge. From band 1 fine 0 to fine 31 it is 0.5% off at 3 ns. That drift reads f(1,0) high, so it lowers the band 0 overlap that it touches and cannot hide a gap. The architecture's 3 ns settling therefore holds near 1.2 GHz but not for band-sized steps below 0.7 GHz.
 
 ## Mismatch
 
-The registered mismatch row ran once, as `signoff sim signoff/taimen.toml dco --corner tt --samples 8 --at temp=27` (schematic, tt, 27 °C, 8 samples, 5557 CPU-seconds for the nominal run and the samples together).
-
-| Figure | Nominal | Least over 8 samples | Largest over 8 samples |
-|---|---|---|---|
-| overlap_min | 0.453 | 0.391 (band 15) | 0.451 |
-| f_low_ghz | 0.466 | 0.391 | 0.515 |
-| f_high_ghz | 2.052 | 1.937 | 2.157 |
-| kdco_mhz | 1.73 | 1.50 | 1.97 |
-
-The worst bands were the carries into coarse[5], coarse[4] and coarse[3] (bands 31, 47 and 15). Most of the spread in frequency comes from iref, which moves with the mismatch of beta_bias.
-
-A quicker check reads the bank current in the operating point for the base, for each coarse bit alone and for each fine cell alone, and forms the overlap from currents (scratch deck, tt_mm, 27 °C). Over 30 seeds the least overlap was 0.347 and the mean of the per-seed minima 0.438, and the worst band was band 31 in 13 seeds. The fine cells differ by 5 to 8% (sigma over mean). The coarse bits carry about 1% less per unit than the fine cells, because their shared switches drop more, which widens the overlap.
+The 8 mismatch samples of the dco rows were not run on this design. The first DCO's mismatch run (0.42/4 units at 0.11 uA) gave a least overlap of 0.391 over 8 samples at tt, 27 °C, at the carries into coarse[5], coarse[4] and coarse[3]. The 0.42/2 units carry three times the current, which should give less spread between units, but that has not been simulated.
 
 ## Gain
 
-The tuning curve is concave, so the gain is highest in the low bands (band 0 covers 125 MHz at tt, band 63 covers 25 MHz), and a corner that reaches a given frequency in a lower band shows a larger gain. The table gives Kdco by the rule of kdco_mhz at three frequencies, with the drift it causes in one 10 ns reference cycle per fine code (from the runs above).
+The tuning curve is concave, so the gain is highest in the low bands, and a corner that reaches 1.2 GHz in a lower band shows a larger gain. From the dco runs above:
 
-| Corner | 0.8 GHz | 1.0 GHz | 1.2 GHz |
-|---|---|---|---|
-| tt, 27 °C | 2.71 MHz, 34 ps | 2.07 MHz, 21 ps | 1.73 MHz, 14 ps |
-| ss, 125 °C | 1.92 MHz, 24 ps | 1.46 MHz, 15 ps | 1.14 MHz, 10 ps |
-| ff, -40 °C | 4.41 MHz, 55 ps | 3.31 MHz, 33 ps | 2.73 MHz, 23 ps |
-| ff, 125 °C | 4.95 MHz, 62 ps | 3.68 MHz, 37 ps | 2.88 MHz, 24 ps |
+| Corner | Band 0 | Band 8 | Band 12 | Band 32 | Band 63 | At 1.2 GHz |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 7.10 | 3.01 | 2.48 | 1.45 | 0.89 | 2.48 MHz, 21 ps |
+| ff, 125 °C | 7.07 | 3.11 | 2.57 | 1.35 | 0.52 | 4.14 MHz, 35 ps |
+| ss, -40 °C | 4.86 | 2.50 | 2.11 | 1.30 | 0.87 | 1.47 MHz, 12 ps |
 
-With a 15 ps TDC step at ff, G reaches about 4 at 0.8 GHz. A fine unit that scales with the band current, or a ring load whose capacitance grows with vring, would flatten the gain. Neither is in this design.
+The band columns are MHz a fine code. The last column gives Kdco by the rule of kdco_mhz and the drift that one fine code causes in one 10 ns reference cycle. One step of fine_sub[0] is an eighth of that (2.6 ps at tt, 4.3 ps at ff, 1.5 ps at ss and -40 °C).
+
+## Noise estimate
+
+taimen/dco_noise.py estimates the DCO's frequency noise by source, because ngspice has no periodic noise analysis and its devices are silent in transient. Paired charge kicks of opposite sign on n1, n2, n3 and vring in one transient give the impulse sensitivity function of each node. .noise at 32 bias points of the cycle gives the ring devices' noise, and .noise at the operating point gives that of the header, bank, mirror, filter and bias into vring. The kit's poly resistors are noiseless in ngspice's .noise (their body is a voltage-dependent expression), so their 4kT/R is added through their own transfer. The estimate writes a table of one-sided frequency noise by source, which the noise bench reads.
+
+The noise bench ran once, as `signoff sim signoff/taimen.toml noise --corner ss` (schematic with estimated wire loads, ss, 1.71 V, 125 °C). It trims the loop at N = 12 to band 17, fine 10, sub 2 (1.1999 GHz), runs the estimate there and then the quantised behavioural model with seeded noise of each source alone and of all together. It took 1849 CPU-seconds by its own count (1552 in the block runs and the estimate, 297 in the model) and 23 minutes of wall time, two simulations at a time.
+
+| Source | Devices | L(100 kHz) | L(1 MHz) | L(10 MHz) | Jitter of the table |
+|---|---|---|---|---|---|
+| ring_thermal | the six ring devices, white part | -75.4 | -95.4 | -115.4 | 2.79 ps |
+| ring_flicker | the six ring devices, 1/f part | -69.8 | -99.4 | -128.6 | 2.24 ps |
+| header | MH, MBP | -67.4 | -92.4 | -113.9 | 4.18 ps |
+| bank | units, cascodes, switches, RBANK | -68.5 | -92.4 | -113.4 | 4.11 ps |
+| mirror | MREF, MCOPY, MNB, bypass, RD0 to RD2, cascode divider | -95.1 | -116.0 | -143.2 | 0.24 ps |
+| filter | RFILT0 to RFILT3 | -86.2 | -125.6 | -161.4 | 0.46 ps |
+| bias | beta_bias | -83.8 | -128.7 | -185.4 | 1.05 ps |
+| other | the rest | -115.0 | -135.8 | -151.1 | 0.04 ps |
+| all | | -63.3 | -88.1 | -109.3 | 6.97 ps |
+
+L is in dBc/Hz. The table's jitter integrates from 10 kHz to 50 MHz after an ideal first-order loop high-pass at 2 MHz. The header and the bank units set the noise, and the filter leaves the bias and its mirror at about 1 ps together. The tap inverters draw their current from vring too, but their noise is not in the estimate (their operating-point noise falls in the dropped ring group, and they are not among the cyclostationary devices).
+
+In the model the loop gave jitter_ps = 12.46 ps against the 15 ps row. Each source alone gave the figures below, every one on top of the 8.79 ps quantisation floor, which is the noiseless run's TDC and code quantisation and is deterministic.
+
+| Model run | jitter_ps |
+|---|---|
+| all sources | 12.46 |
+| ring_thermal | 8.85 |
+| ring_flicker | 9.76 |
+| header | 11.04 |
+| bank | 10.22 |
+| mirror | 8.74 |
+| filter | 8.91 |
+| bias | 10.33 |
+| other | 8.98 |
+| reference | 9.10 |
+| none (quantisation floor) | 8.79 |
+
+Without the floor the random part is about 8.8 ps (the root of the difference of squares). The noise bench was not run at tt or ff.
 
 ## Open points
 
-- Kdco near 1.2 GHz is 1.73 MHz per code at tt and spans 0.99 to 2.88 over the corners run, against about 1 to 1.5 in the architecture, and G at ff is well above the architecture's range of 0.1 to 1.3 (see Gain).
-- DAC settling is about 2.5 ns, against 2 ns.
-- The full bench takes 10 to 12 CPU-minutes a run, so the 17 runs of the dco rows cost about three CPU-hours.
+- Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
+- Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
+- Most corners have not been run on this design (see Results).
 
 ## Design failures met
 
-- A header and footer on each stage, at the rails. Each stage's header drain and inverter source formed a charge reservoir, and at low current the ring oscillated with a small swing near mid-rail at a frequency set by the inverters. At tt, 27 °C the frequency went up as the current went down (1.56 GHz at 6.8 uA, 1.23 GHz at 20 uA, scratch sweep). The ring now has one shared header and a virtual supply.
-- The starving devices moved next to the output, with the inverter switches at the rails. The switch drop degenerated the current sources and the ring saturated at 0.77 GHz (scratch sweep, tt, 27 °C). Dropped.
-- A ring NMOS at L = 0.3 um. With an ideal current into vring at tt, 27 °C (scratch sweep), the ring gave 1.73 GHz at vring = 1.48 V, against 2.07 GHz at 1.38 V with 0.15 um. The NMOS is now 0.15 um.
-- Source switches in the bank, with every unit drain on vbp. vbp carried about 2.6 pF of drains and settled in tens of nanoseconds, and each switching source kicked nbias, which recovers in about 50 ns. Static runs 60 ns after enable put band 63 below band 32 (0.90 against 0.95 GHz, tt, 27 °C). The units now stay on and are steered.
-- The steered fine cells first dumped into vdd through a PMOS on the same gate. The cell node swung 0.6 V and only the 0.11 uA unit current could pull it back, so a fine step took effect 8 ns late (scratch step, tt, 27 °C), and the first full bench gave overlap_min = -102. A dump node near the cascode level cut that to 3 ns, and the complementary NMOS pair with a local inverter to 2.3 ns, because the gate coupling into the cell node then cancels.
-- The base current from a 1 um long device carried 37 uA where the unit ratio said 57 uA, because of the length-dependent threshold. The base now uses the unit length.
+- Units of 0.47 uA (an 8:1 copy of iref into the diode, base of 30 units) put 1.2 GHz at band 8 at tt, 27 °C with 3.29 MHz a code and 1.74 mW, and at band 12 at ss, 125 °C with 2.27 MHz a code (signoff runs of that cut). The unit came down to 0.36 uA with a 6:1 copy, a base of 24 units and the tail segments lengthened from 10 to 13.3 um to keep their drop, which gave 2.48 MHz a code at band 12 and 1.46 mW at tt.
+- A copy of iref on the cascode gates carried the bias's noise past the filter onto the unit drains. The gates now sit on a divider of vdd. No figure of that version is kept.
+- The operating point did not converge at ss and -40 °C, because Newton steps on the 10 MOhm filter's inner nodes overflowed the kit's resistor expression. Every deck of the DCO now sets rshunt = 1e12, which moves the filtered line by about 10 uV.
+- At ss and -40 °C band 0 runs at 0.195 GHz, a 5.1 ns period, which three windows did not hold. The start-up survey's first window (20 to 30 ns) found 4 edges, the start-up reference count (30 to 60 ns) found 6 of the 8 it needs, and the dco bench's first window, sized from a 3.5 ns guess, held 3 rising edges (signoff runs at ss, -40 °C). The survey now counts band 0 from 10 ns in 16 ns segments with 4 edges at least, the reference counts from 30 to 90 ns, an en run lasts 24 of the code's periods at least, and the dco bench's first guess is 7 ns.
+- A dco run at ff failed with "coarse0 reads 1.89 V at band 0 fine 0", because it used a deck generated before the schedule put band 0 first. The test that compares benches/dco.sp with the generator's output catches such a deck.
+- In the first bench order of this design the sub-LSB windows came first and band 0 followed a step down from band 1 at fine 16, which halves the current and settled slowest. Band 0 now comes first, and the first sub-LSB window gets 10 ns.
+- A header and footer on each stage, at the rails (first DCO). Each stage's header drain and inverter source formed a charge reservoir, and at low current the ring oscillated with a small swing near mid-rail at a frequency set by the inverters, which rose as the current fell (1.56 GHz at 6.8 uA, 1.23 GHz at 20 uA, scratch sweep at tt, 27 °C). The ring has one shared header and a virtual supply.
+- Source switches in the bank, with every unit drain on vbp (first DCO). vbp carried about 2.6 pF of drains and each switching source kicked the gate line, which recovered in about 50 ns, so band 63 read below band 32 in static runs 60 ns after enable (0.90 against 0.95 GHz, tt, 27 °C). The units stay on and are steered.
+- Steered fine cells that dumped into vdd through a PMOS on the same gate (first DCO). The cell node swung 0.6 V and only the unit current could pull it back, so a fine step took effect 8 ns late (scratch step, tt, 27 °C) and the first full bench gave overlap_min = -102. The complementary NMOS pair with a local inverter, whose gate coupling into the cell node cancels, cut that to 2.3 ns.
+- A base current from a 1 um long device carried 37 uA where the unit ratio said 57 uA, because of the length-dependent threshold (first DCO). The base uses the unit length.
+- The undegenerated bank mirror of the first DCO moved the ring current by about 1% per mV of gate line, so the bias's noise reached the ring through the line's pole near 4 MHz and the first DCO's noise estimate put the bias alone at 38.6 ps (ss, 125 °C). The bank is now degenerated and its line filtered.
