@@ -72,28 +72,33 @@ All figures come from the schematic with estimated wire loads, run with `signoff
 | tt, 1.8 V | 27 °C | 0.372 | 2.381 | 0.424 (0) | 2.48 (12) | 1.457 (1.216) | 48.3 | about 490 s |
 | ff, 1.89 V | 125 °C | 0.744 | 2.660 | 0.387 (62) | 4.14 (4) | 2.199 (1.201) | 50.3 | 353 s |
 | ss, 1.71 V | -40 °C | 0.195 | 1.899 | 0.450 (1) | 1.47 (25) | 1.037 (1.210) | 46.8 | 427 s |
+| ss, 1.71 V | 125 °C | 0.346 | 1.953 | 0.424 (0) | 1.74 (17) | 1.449 (1.207) | 50.4 | 397 s |
 
 | Corner | Temperature | sub_step_0 | sub_step_1 | sub_step_2 | sub_carry | window_drift_pct |
 |---|---|---|---|---|---|---|
 | tt, 1.8 V | 27 °C | 0.122 | 0.255 | 0.497 | 0.113 | 1.18 (band 1 fine 0) |
 | ff, 1.89 V | 125 °C | 0.118 | 0.232 | 0.469 | 0.189 | 0.78 |
 | ss, 1.71 V | -40 °C | 0.097 | 0.251 | 0.503 | 0.040 | 0.95 |
+| ss, 1.71 V | 125 °C | 0.114 | 0.240 | 0.499 | 0.136 | 0.77 |
 
-Every figure run meets its row. The closest is dco_low at ff and 125 °C, 0.744 GHz against 0.8, which is the corner where the first DCO was closest too. Band 0 at 0.372 GHz and band 63 at 2.38 GHz meet the architecture's direct checks at tt (at most 0.55 GHz and at least 1.9 GHz). The core's power at 1.2 GHz is 1.46 mW at tt against its 2.2 mW budget, and reaches 2.20 mW at ff and 125 °C, where the bias current is highest. The duty stays within 45 to 55% at the three corners run. At ss and -40 °C the sub-LSB code 7 reaches 0.96 of a unit, so the carry to the next unit is only 0.04 of one, against 1/8 ideally. The sub-LSB cells' lengths were set from their ratio to a unit at tt, 27 °C, and the ratio does not hold at the cold, slow corner.
+Every dco figure run meets its row. The closest is dco_low at ff and 125 °C, 0.744 GHz against 0.8, which is the corner where the first DCO was closest too. Band 0 at 0.372 GHz and band 63 at 2.38 GHz meet the architecture's direct checks at tt (at most 0.55 GHz and at least 1.9 GHz). The core's power at 1.2 GHz is 1.46 mW at tt against its 2.2 mW budget, and reaches 2.20 mW at ff and 125 °C, where the bias current is highest. The duty stays within 45 to 55% at the four corners run. At ss and -40 °C the sub-LSB code 7 reaches 0.96 of a unit, so the carry to the next unit is only 0.04 of one, against 1/8 ideally. The sub-LSB cells' lengths were set from their ratio to a unit at tt, 27 °C, and the ratio does not hold at the cold, slow corner.
 
-The start-up bench ran once, as `signoff sim signoff/taimen.toml dco_start --corner tt --samples 0 --at temp=27`, and took 1029 CPU-seconds by its own count and 28 minutes of wall time with one simulation at a time.
+The start-up bench ran at tt, 27 °C (`signoff sim signoff/taimen.toml dco_start --corner tt --samples 0 --at temp=27`, 1029 CPU-seconds by the bench's own count, 28 minutes of wall time with one simulation at a time) and at ss, -40 °C (`--corner ss --samples 0 --at temp=-40`, 628 CPU-seconds, 11 minutes).
 
-| Code | Final frequency | After en | After the ramp's end |
-|---|---|---|---|
-| band 0 fine 0 | 0.3718 GHz | 29.3 ns | not run |
-| band 12 fine 16 | 1.2184 GHz | 7.5 ns | 0.184 us |
-| band 63 fine 31 | 2.3809 GHz | 0 | not run |
+| Corner | Code | Final frequency | After en | After the ramp's end | Bypass opens |
+|---|---|---|---|---|---|
+| tt, 27 °C | band 0 fine 0 | 0.3718 GHz | 29.3 ns | not run | |
+| | band 12 fine 16 | 1.2184 GHz | 7.5 ns | 0.184 us | 1.486 us |
+| | band 63 fine 31 | 2.3809 GHz | 0 | not run | |
+| ss, -40 °C | band 0 fine 0 | 0.1955 GHz | 93.1 ns | not run | |
+| | band 25 fine 16 | 1.2108 GHz | 11.0 ns | 0.453 us | 1.804 us |
+| | band 63 fine 31 | 1.8992 GHz | 13.4 ns | not run | |
 
-dco_start_ramp_us is 0.184 against 0.3 and dco_start_en_ns is 29.3 against 50. The start-up bypass opened 1.486 us after the ramp began, without moving the clock out of its 0.1% band. Band 0 is the slowest after en, because the clock restorer's self-bias settles over more of its long periods.
+The bypass times count from the start of the ramp. At tt both rows hold (0.184 us against 0.3 and 29.3 ns against 50), and the bypass opened without moving the clock out of its 0.1% band. At ss and -40 °C both rows fail: the code near 1.2 GHz needs 0.453 us after the ramp's end, and band 0 needs 93.1 ns after en. Band 0 is the slowest after en at both corners. These misses have not been analysed yet (see Open points).
 
 The tt and ff dco runs used the deck from before the first window's guess went from 3.5 to 7 ns, which changes only the length of the band 0 windows, and the tt start-up run used the 30 to 60 ns reference count and 80 ns en runs.
 
-Not run on this design: the dco bench at -40 and 125 °C at tt, at 27 and 125 °C at ss and at -40 and 27 °C at ff, its 8 mismatch samples, the start-up bench at ff and at the other temperatures of tt and ss, and the noise bench at tt and ff.
+Not run on this design: the dco bench at -40 and 125 °C at tt, at 27 °C at ss and at -40 and 27 °C at ff, its 8 mismatch samples, the start-up bench at ff, at -40 and 125 °C at tt and at 27 and 125 °C at ss, and the noise bench at tt and ff.
 
 ## DAC settling
 
@@ -112,6 +117,7 @@ The tuning curve is concave, so the gain is highest in the low bands, and a corn
 | tt, 27 °C | 7.10 | 3.01 | 2.48 | 1.45 | 0.89 | 2.48 MHz, 21 ps |
 | ff, 125 °C | 7.07 | 3.11 | 2.57 | 1.35 | 0.52 | 4.14 MHz, 35 ps |
 | ss, -40 °C | 4.86 | 2.50 | 2.11 | 1.30 | 0.87 | 1.47 MHz, 12 ps |
+| ss, 125 °C | 5.96 | 2.54 | 2.08 | 1.14 | 0.52 | 1.74 MHz, 14 ps |
 
 The band columns are MHz a fine code. The last column gives Kdco by the rule of kdco_mhz and the drift that one fine code causes in one 10 ns reference cycle. One step of fine_sub[0] is an eighth of that (2.6 ps at tt, 4.3 ps at ff, 1.5 ps at ss and -40 °C).
 
@@ -157,6 +163,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
 - Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
+- The start-up rows fail at ss and -40 °C: 0.453 us after the ramp (limit 0.3 us) and 93.1 ns after en at band 0 (limit 50 ns). The ramp case settles before the bypass opens, so the bias and the line charging through the bypass set it. beta_bias's own iref is slowest at that corner (2 uA at 924 ns of the ramp, against 822 ns at tt), which is a likely part of it. Band 0 after en at 0.2 GHz is most likely the clock restorer's self-bias, but neither cause has been checked by a run.
 - Most corners have not been run on this design (see Results).
 
 ## Design failures met
