@@ -18,12 +18,13 @@ STEP = 20e-12                  # as in the dco bench
 TARGET_HZ = 1.2e9
 SURVEY_BANDS = (0, 8, 16, 24, 32, 48, 63)
 SURVEY_FINE = 16
-SURVEY_SEGMENT = 12e-9
+SURVEY_SEGMENT = 16e-9
 SURVEY_SETTLE = 4e-9
 REFERENCE_START = 30e-9        # the reference counts from here
-REFERENCE_STOP = 60e-9
+REFERENCE_STOP = 90e-9         # 11 periods of band 0 at ss and -40 C
 EN_AT = 5e-9
 EN_RUN = 80e-9                 # after en rises
+EN_PERIODS = 24                # and never fewer periods than this
 AFTER_OPEN = 150e-9            # ramp run after the start-up bypass opens
 RAMP_STOP = 3.5e-6             # a bypass that has not opened by then fails the run
 EDGE = 80e-12
@@ -65,9 +66,9 @@ def settle_time(edges, final, after, tolerance=TOLERANCE, span=SPAN):
     return 0.0 if bad.size == 0 else ends[bad[-1]] - after
 
 
-def mean_frequency(edges, start, stop):
+def mean_frequency(edges, start, stop, least=8):
     inside = edges[(edges >= start) & (edges <= stop)]
-    if inside.size < 8:
+    if inside.size < least:
         raise StartError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
@@ -84,6 +85,11 @@ def band_for(frequencies, bands=SURVEY_BANDS, target=TARGET_HZ):
 
 
 # DECKS
+# 1 TOhm from every node lets the operating point converge at ss and -40 C,
+# where Newton steps on the 10 MOhm filter's inner nodes overflowed the kit's
+# resistor expression; it moves the gate line by about 10 uV.
+
+
 def code_levels(band, fine, sub=0):
     levels = {}
     for bit in range(6):
@@ -152,11 +158,12 @@ def reference_deck(corner, band, fine, name):
     return "\n".join(lines + tail(REFERENCE_STOP, name)) + "\n"
 
 
-def en_deck(corner, band, fine, name):
+def en_deck(corner, band, fine, name, final_hz=None):
+    run = EN_RUN if final_hz is None else max(EN_RUN, EN_PERIODS / final_hz)
     source = f"Ven en_src 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EDGE:.6e} {corner.vdd:g})"
     lines = [f"* dco start: en rises at {EN_AT * 1e9:g} ns, band {band} fine {fine}", source] + dut(
         corner, corner.vdd, "en_src", static_codes(band, fine))
-    return "\n".join(lines + tail(EN_AT + EN_RUN, name, kick=False)) + "\n"
+    return "\n".join(lines + tail(EN_AT + run, name, kick=False)) + "\n"
 
 
 def ramp_deck(corner, band, fine, name):
@@ -165,7 +172,7 @@ def ramp_deck(corner, band, fine, name):
     lines = [f"* dco start: 1 us supply ramp, band {band} fine {fine}"] + dut(corner, supply, "vdda",
                                                                            static_codes(band, fine))
     lines += [
-        ".options method=trap klu",
+        ".options method=trap klu rshunt=1e12",
         f".tran {STEP:.3e} {RAMP_STOP:.6e} 0 {STEP:.3e}",
         f".save v(clk) v({BYPASS_NET}) v(vdda)",
         ".control",
@@ -188,7 +195,7 @@ def ramp_deck(corner, band, fine, name):
 def tail(stop, name, kick=True):
     # a noiseless ring can sit at its balance point, so the reference runs start it from n1 low
     return ([".ic v(xdco.n1)=0"] if kick else []) + [
-        ".options method=trap klu",
+        ".options method=trap klu rshunt=1e12",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
         ".save v(clk)",
         ".control",
@@ -210,8 +217,8 @@ def survey(corner):
     _, edges = edges_of(corner, "survey")
     frequencies = []
     for index in range(len(SURVEY_BANDS)):
-        start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else REFERENCE_START - 10e-9
-        frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT))
+        start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else 10e-9
+        frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT, least=4))
     return band_for(frequencies)
 
 
@@ -221,7 +228,7 @@ def code_case(corner, band, fine, ramp):
     corner.run(f"reference_{tag}", reference_deck(corner, band, fine, f"reference_{tag}"))
     _, edges = edges_of(corner, f"reference_{tag}")
     final = mean_frequency(edges, REFERENCE_START, REFERENCE_STOP)
-    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}"))
+    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}", final))
     _, edges = edges_of(corner, f"en_{tag}")
     result = {"band": band, "fine": fine, "final_hz": final, "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
     if ramp:
@@ -239,10 +246,10 @@ def code_case(corner, band, fine, ramp):
     return result
 
 
-def run(corner, all_ramps=False):
+def run(corner, all_ramps=False, workers=3):
     band = survey(corner)
     codes = [(0, 0), (band, SURVEY_FINE), (63, 31)]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         jobs = [pool.submit(code_case, corner, b, f, all_ramps or (b, f) == (band, SURVEY_FINE)) for b, f in codes]
         return [job.result() for job in jobs]
 
@@ -262,6 +269,8 @@ def main(argv=None):
     parser.add_argument("--all-ramps", action="store_true",
                         default=bool(os.environ.get("TAIMEN_START_ALL_RAMPS")),
                         help="ramp band 0 and band 63 too, not only the code near 1.2 GHz")
+    parser.add_argument("--workers", type=int, default=int(os.environ.get("TAIMEN_START_WORKERS", "3")),
+                        help="simulations at once")
     parser.add_argument("--folder")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
@@ -271,7 +280,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(args)
-        results = run(corner, args.all_ramps)
+        results = run(corner, args.all_ramps, max(1, args.workers))
         out = figures(results)
     except (StartError, RunError, WaveformError) as error:
         print(f"dco_start: {error}", file=sys.stderr)
