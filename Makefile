@@ -9,7 +9,7 @@ MODEL_SOURCES := $(wildcard model/*.sv)
 COSIM := build/logic/taimen_cosim.vvp
 MODEL := build/model/loop_model.vvp
 
-.PHONY: all build netlists logic model loop loop-long test check clean
+.PHONY: all build netlists logic model loop test check clean
 
 all: build loop
 
@@ -39,10 +39,6 @@ $(MODEL): $(MODEL_SOURCES) $(RTL)
 # MAIN JOB
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
-
-# the transistor run held 60 cycles after the close, the one-run form (about two hours)
-loop-long: build
-	TAIMEN_LOOP_CYCLES=60 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_long
 
 test: build
 	$(PYTHON) -m pytest -q tests

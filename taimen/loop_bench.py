@@ -1,4 +1,4 @@
-"""Loop bench: presets at the corner, the settling run on the fitted model, and the loop on transistors."""
+"""Loop bench: presets at the corner, then the whole macro on transistors, started in lock, twice."""
 
 import argparse
 import os
@@ -6,6 +6,7 @@ import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -20,35 +21,60 @@ REF_PERIOD = 1.0 / REF_HZ
 RATIO = 12
 REF_EDGE = 100e-12          # 10-90% edge of the reference source
 REF_SOURCE_OHMS = 50.0
-PHASE_STEP = 100e-12        # reference early by this much when the loop closes
-FREQUENCY_STEP = 1e-3       # relative reference step of the settling run
-# The whole loop on transistors costs 50 to 80 CPU-s a reference cycle, so it
-# settles in two runs. The settling run closes the logic around the real-number
-# models fitted here, takes the frequency step STEP_CYCLE cycles after the close
-# and ends END_CYCLE cycles after it; lock is held 30 cycles after the phase step
-# and 90 after the frequency step. The transistor run closes with the same phase
-# step and runs TRANSISTOR_CYCLES cycles.
-STEP_CYCLE = 100
-END_CYCLE = 220
-LOCK_WINDOWS = [(30, STEP_CYCLE), (STEP_CYCLE + 90, END_CYCLE)]
-TRANSISTOR_CYCLES = 10
-HELD_CYCLES = 16            # before the close, the code holding the preset
-CORRECTION_FROM = 4         # first closed cycle whose code has seen the filter
-SETTLING_FIGURES = ("lock_err_steps", "settle_err_close", "settle_step_err_max")
-TRANSISTOR_LOCK_WINDOW = (30, 60)  # with --cycles 60 or more
-RESET_RELEASE = 0           # reference cycle after which rst_n rises
-CLOSE_CYCLE = 34            # reference cycle whose TDC sample is the first one used closed
-SHIFT_CYCLE = CLOSE_CYCLE - 3
+FIRST_EDGE = 2e-9           # first reference edge
+RESET_FALL = 0.3e-9         # the logic takes its reset values on a falling rst_n
+RESET_RELEASE = 0.5         # reference cycles after the first edge
+INIT_RELEASE = 0.6e-9       # the bench stops forcing the reset values here
 STEPS_PER_PERIOD = 50
+
+# Each run is counted from its first closed sample (cycle 0) and holds
+# CLOSED_CYCLES of them. The trace gives a sample's code three ckr edges
+# after it, so the run goes on TRACE_LAG cycles more.
+CLOSED_CYCLES = 62
+TRACE_LAG = 3
+LOCK_WINDOW = (30, 62)      # lock_err_steps
+TAIL_CYCLES = 40            # spur, duty and power, at the end of the phase-step run
+AGREE_CYCLES = 60
+LOCK_CODE_CYCLES = 20       # the lock code is the mean code over the last of them
+START_CYCLE = 2             # the DCO's frequency here against its final value
+FINAL_FROM = 8              # held cycles from here to the restart give the final value
+
+# Placing the reference. The run stops SHIFT_AFTER_RESTART cycles after the
+# sequencer's restart rose, takes fb's period from the clock over the last
+# PERIOD_WINDOW cycles and moves the reference. The loop closes on the
+# CLOSE_EDGE-th edge of the moved reference.
+SHIFT_AFTER_RESTART = 3
+PERIOD_WINDOW = 16
+CLOSE_EDGE = 2
+RESTART_BY = 40             # reference cycles; a restart later than this stops the run
+
+PHASE_STEP = 100e-12        # fb trails the reference by this much more than at lock
+FREQUENCY_STEP = 1e-3       # relative reference step at the close
+ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
+LINE_STEP = 1.0             # code resolution on the macro's lines while fine_sub is held low
+
+GATE_LINE = "xana.xdco.nbias"
+GATE_TOLERANCE = 10e-3      # V, against its value in the whole-macro preset run
+
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "logic" / "taimen_cosim.vvp"
-MODEL = ROOT / "build" / "model" / "loop_model.vvp"
+MODEL = ROOT / "build" / "model" / "taimen_model.vvp"
 CELLS = ["beta_bias", "dco_core", "divider", "edge_counter", "tdc", "retimer",
          "watchdog_divider", "output_buffer"]
 
 
 class BenchError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    name: str
+    phase_step: float       # s, fb later than at lock at the first closed sample
+    frequency_step: float   # relative, from the first closed sample on
+
+
+STIMULI = (Stimulus("phase", PHASE_STEP, 0.0), Stimulus("frequency", 0.0, FREQUENCY_STEP))
 
 
 def bus(name, high, low=0):
@@ -78,22 +104,22 @@ class Corner:
         self.netlist = os.environ.get("SIGNOFF_NETLIST") or args.netlist
         if not self.header or not self.netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist) are needed")
-        for path in (self.header, self.netlist, COSIM, MODEL):
+        for path in (self.header, self.netlist, COSIM):
             if not Path(path).is_file():
                 raise BenchError(f"missing {path}")
         # ivlng hangs at time 0 on a build whose ports no longer match the deck
-        sources = list((ROOT / "rtl").glob("*.sv")) + list((ROOT / "model").glob("*.sv"))
-        newest = max(path.stat().st_mtime for path in sources)
-        for build in (COSIM, MODEL):
-            if build.stat().st_mtime < newest:
-                raise BenchError(f"{build} is older than its sources: run make first")
+        newest = max(path.stat().st_mtime for path in (ROOT / "rtl").glob("*.sv"))
+        if COSIM.stat().st_mtime < newest:
+            raise BenchError(f"{COSIM} is older than its sources: run make first")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
-        self.cpu_seconds = 0.0
+        self.cpu = {}
         self.lock = threading.Lock()
-        # the kit's settings, as signoff runs its own decks, and one thread a run
+        # The kit's settings as signoff runs its own decks, one thread a run,
+        # and xtrtol, because any XSPICE device otherwise sets trtol to 1
         (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+            "set xtrtol=7\n")
 
     def preamble(self, title):
         return "\n".join([
@@ -102,11 +128,9 @@ class Corner:
             f".include {self.netlist}",
             f".include {KIT_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
             f".include {ROOT / 'spice' / 'taimen_analog.spice'}",
-            # No bypass: with it the whole macro's operating point ends in gmin
-            # stepping at a false solution (code lines at mid-supply, 0.4 A drawn).
             # 1 GOhm from every node lets the operating point converge at ff and
             # -40 C, where the dynamic and latch nodes float; it draws 2 nA at most
-            ".options method=trap rshunt=1e9",
+            ".options method=trap rshunt=1e9 klu",
         ])
 
     def run(self, name, deck):
@@ -121,7 +145,7 @@ class Corner:
             process.returncode = os.waitstatus_to_exitcode(status)
         seconds = usage.ru_utime + usage.ru_stime
         with self.lock:
-            self.cpu_seconds += seconds
+            self.cpu[name] = seconds
         text = log.read_text(errors="replace")
         failed = process.returncode != 0 or any(
             marker in text
@@ -129,20 +153,22 @@ class Corner:
                            "can not be reused"))
         if failed:
             raise BenchError(f"ngspice run {name} failed, see {log}")
+        if "KLU" not in text:
+            raise BenchError(f"ngspice run {name} did not use KLU, see {log}")
         return text, seconds
 
 
 # MACRO AROUND THE LOGIC PINS
 MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + bus("p", 2)
                 + ["restart", "cnt_en", "cnt_clr"])
-RESET_HIGH = ("dco_en", "cnt_clr")   # logic outputs that leave reset high
 
 MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 
 def macro_instance():
     # the sub-LSB fine cells are held off until the logic drives them
-    inputs = MACRO_INPUTS[:MACRO_INPUTS.index("p_2")] + bus("fine_sub", 2) + MACRO_INPUTS[MACRO_INPUTS.index("p_2"):]
+    inputs = (MACRO_INPUTS[:MACRO_INPUTS.index("p_2")] + bus("fine_sub", 2)
+              + MACRO_INPUTS[MACRO_INPUTS.index("p_2"):])
     ports = ["vdda", "vssa", "vddd", "vssd", "ref", "clk_out"] + inputs + MACRO_OUTPUTS
     return "\n".join([
         wrap(["xana"] + ports + ["taimen_analog"]),
@@ -170,24 +196,43 @@ def supplies(vdd):
     ])
 
 
-def logic_drivers(digital, vdd):
-    """Each logic output reaches the macro through a kit inverter, fed at inverted level."""
+def reset_levels(presets):
+    """Each logic output's value in reset: the DCO on at the preset codes, the counter idle."""
+    band, fine, _ = presets
+    whole = int(round(fine * 16)) // 16
+    levels = {"bias_pd": 0, "dco_en": 1, "restart": 0, "cnt_en": 0, "cnt_clr": 1}
+    for bit, net in enumerate(bus("coarse", 5)):
+        levels[net] = (band >> (5 - bit)) & 1
+    for index in range(31):
+        levels[f"fine_th_{index}"] = int(index < whole)
+    for bit, net in enumerate(bus("p", 2)):
+        levels[net] = ((RATIO - 8) >> (2 - bit)) & 1
+    return levels
+
+
+def logic_drivers(digital, levels, vdd):
+    """Each logic output reaches the macro through a kit inverter, fed at inverted level.
+
+    d_cosim gives every output as 0 until the logic first runs, after the
+    operating point. Until INIT_RELEASE a gate forces each output to its reset
+    value, so the operating point has the DCO running at the preset codes.
+    """
     lines = ["* LOGIC OUTPUT CELLS"]
     for net in MACRO_INPUTS:
-        name = net
-        bridge = "logic_dac_set" if net in RESET_HIGH else "logic_dac"
-        lines.append(f"ainv_{name} {digital[net]} dn_{name} logic_not")
-        lines.append(f"abridge_{name} [dn_{name}] [an_{name}] {bridge}")
-        lines.append(f"xdrive_{name} an_{name} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
+        if levels[net]:
+            lines.append(f"agate_{net} [{digital[net]} d_init] dn_{net} logic_nor")
+        else:
+            lines.append(f"agate_{net} [{digital[net]} d_run] dn_{net} logic_nand")
+        lines.append(f"abridge_{net} [dn_{net}] [an_{net}] logic_dac")
+        lines.append(f"xdrive_{net} an_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
     lines += [
+        f"vinit init 0 pwl(0 {vdd} {INIT_RELEASE:.4e} {vdd} {INIT_RELEASE + 50e-12:.4e} 0)",
+        "ainit_bridge [init] [d_init] logic_adc",
+        "ainit_not d_init d_run logic_not",
         ".model logic_not d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
-        # An unknown output, before the logic starts, reads at the macro as the
-        # reset value of dco_en and cnt_clr and as low elsewhere, so the operating
-        # point has the bias on and the DCO running. Raising dco_en later kicks
-        # the bank line down by 160 mV, which takes hundreds of ns to recover.
-        f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd:g} "
-        "t_rise=60p t_fall=60p)",
-        f".model logic_dac_set dac_bridge(out_low=0 out_high={vdd:g} out_undef=0 "
+        ".model logic_nor d_nor(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model logic_nand d_nand(rise_delay=1e-12 fall_delay=1e-12)",
+        f".model logic_dac dac_bridge(out_low=0 out_high={vdd:g} out_undef={0.5 * vdd:g} "
         "t_rise=60p t_fall=60p)",
     ]
     return "\n".join(lines)
@@ -197,8 +242,7 @@ def logic_receivers(nets):
     """Logic inputs load their nets with a kit inverter, the gate a synthesised input would be."""
     lines = ["* LOGIC INPUT CELLS"]
     for net in nets:
-        name = net
-        lines.append(f"xload_{name} {net} 0 0 vdd vdd nc_{name} sky130_fd_sc_hd__inv_1")
+        lines.append(f"xload_{net} {net} 0 0 vdd vdd nc_{net} sky130_fd_sc_hd__inv_1")
     return "\n".join(lines)
 
 
@@ -210,7 +254,8 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
     With macro False, clk carries the clock-pin charge of its next stages as
     capacitors, as in the dco bench, which moved band 0 by 0.05% against the
     real cells. With macro True the whole macro runs, its reference held low.
-    The first code is held for settle_first while the bias starts.
+    The first code is held for settle_first while the bias starts. Returns
+    the frequencies and the DCO's gate line at the operating point.
     """
     vdd = corner.vdd
     stop = settle_first + segment_time * len(segments)
@@ -221,6 +266,7 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
         statics = (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
                    ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1))
         clock = "xana.clk"
+        gate = GATE_LINE
     else:
         lines += ["xbias vdda vssa bias_pd iref beta_bias",
                   wrap(["xdco vdda vssa iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
@@ -231,6 +277,7 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
                   "Cretimer clk 0 3f", "Coutput clk 0 6f", ring_kick("xdco.n1")]
         statics = (("bias_pd", 0), ("dco_en", 1))
         clock = "clk"
+        gate = "xdco." + GATE_LINE.split(".")[-1]
     for bit, net in enumerate(bus("coarse", 5)):
         level = [(settle_first * bool(index) + index * segment_time, (band >> (5 - bit)) & 1)
                  for index, (band, _) in enumerate(segments)]
@@ -241,13 +288,14 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
         lines.append(code_source(f"fine_th_{bit}", level, vdd))
     for net, value in statics:
         lines.append(code_source(net, [(0.0, value)], vdd))
-    step = 1.0 / (2.0e9 * STEPS_PER_PERIOD)
+    # the whole macro takes the loop runs' step, so the presets carry their numerical error
+    step = 1.0 / ((RATIO * REF_HZ if macro else 2.0e9) * STEPS_PER_PERIOD)
     lines += [
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        f".save v({clock})",
+        f".save v({clock}) v({gate})",
         ".control",
         "run",
-        f"write {name}.raw v({clock})",
+        f"write {name}.raw v({clock}) v({gate})",
         ".endc",
         ".end",
     ]
@@ -261,7 +309,7 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
         if inside.size < 4:
             raise BenchError(f"DCO gave {inside.size} edges at band {code[0]} fine {code[1]}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies)
+    return np.array(frequencies), float(data[f"v({gate})"][0])
 
 
 def code_source(net, level_changes, vdd):
@@ -277,9 +325,10 @@ def code_source(net, level_changes, vdd):
 
 
 def find_presets(corner, target_hz):
-    """Band and fine code for target_hz, as stored presets would hold them, and Kdco there."""
+    """Band and fine code for target_hz, as stored presets would hold them, Kdco there, the
+    whole-macro points and the gate line at the operating point."""
     survey_bands = [0, 16, 32, 48, 63]
-    survey = dco_sweep(corner, [(band, 16) for band in survey_bands], "preset_survey")
+    survey, _ = dco_sweep(corner, [(band, 16) for band in survey_bands], "preset_survey")
     if not np.all(np.diff(survey) > 0):
         raise BenchError(f"DCO survey is not monotonic: {survey}")
     if not survey[0] < target_hz < survey[-1]:
@@ -289,7 +338,8 @@ def find_presets(corner, target_hz):
     bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
     fines = np.array([0, 16, 31])
     codes = [(band, fine) for band in bands for fine in fines]
-    table = dco_sweep(corner, codes, "preset_bands").reshape(len(bands), len(fines))
+    table, _ = dco_sweep(corner, codes, "preset_bands")
+    table = table.reshape(len(bands), len(fines))
     best = None
     for row, band in enumerate(bands):
         if not np.all(np.diff(table[row]) > 0):
@@ -309,14 +359,14 @@ def find_presets(corner, target_hz):
     band, fine, _ = best
     first = int(min(max(np.floor(fine) - 2, 0), 26))
     fines = np.arange(first, first + 6)
-    near = dco_sweep(corner, [(band, code) for code in fines], "preset_macro", macro=True)
+    near, gate = dco_sweep(corner, [(band, code) for code in fines], "preset_macro", macro=True)
     if not np.all(np.diff(near) > 0) or not near[0] <= target_hz <= near[-1]:
         raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
                          f"which does not hold {target_hz / 1e9:.3f} GHz")
     fine = float(np.interp(target_hz, near, fines))
     slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
     gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
-    return band, fine, gain, (fines, near)
+    return band, fine, gain, (fines, near), gate
 
 
 def tdc_characterise(corner):
@@ -331,86 +381,8 @@ def tdc_characterise(corner):
     return result["tdc_step_ps"] * 1e-12, result["tdc_mid_ps"] * 1e-12
 
 
-# CLOSED LOOP
-def loop_deck(corner, presets, cycles_after_close, middle):
-    """The whole loop in one run.
-
-    The loop is held open through the sequencer's load, settle and align. At
-    cycle SHIFT_CYCLE - 1 the run stops, reads where fb now lands and moves
-    the reference so that fb trails it by the TDC's middle plus PHASE_STEP.
-    The loop closes at CLOSE_CYCLE.
-    """
-    vdd = corner.vdd
-    band, fine, khat = presets
-    inputs = ["ckr", "rst_n", "hold"] + bus("q", 15) + bus("count", 9)
-    digital = {net: "d_" + net for net in inputs + MACRO_INPUTS}
-    cosim_in = [digital[net] for net in reversed(inputs_by_index())]
-    cosim_out = [digital[net] for net in reversed(outputs_by_index())]
-    args = [str(COSIM), f"+ratio={RATIO}", f"+coarse={band}", f"+fine16={int(round(fine * 16))}",
-            f"+khat256={int(round(khat * 256))}", "+trace=./loop_trace.txt"]
-    first = 2e-9
-    width = 0.5 * REF_PERIOD - REF_EDGE
-    stop_shift = first + (SHIFT_CYCLE - 1) * REF_PERIOD + 6e-9
-    stop = first + (CLOSE_CYCLE + cycles_after_close + 2.0) * REF_PERIOD
-    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
-    saved = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)", "v(hold)",
-              "i(vvdda)", "i(vvddd)"] + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30)])
-    lines = [
-        corner.preamble("* Taimen loop"),
-        supplies(vdd),
-        f"vref ref_source 0 pulse(0 {vdd} {first:.6e} {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
-        f"{REF_PERIOD:.6e})",
-        f"rref ref_source ref {REF_SOURCE_OHMS}",
-        "Cpad ref 0 300f",
-        # the logic's outputs take their reset values on the falling edge
-        f"vrst_n rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0 "
-        f"{first + (RESET_RELEASE + 0.5) * REF_PERIOD:.6e} 0 "
-        f"{first + (RESET_RELEASE + 0.5) * REF_PERIOD + 1e-10:.6e} {vdd})",
-        f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
-        macro_instance(),
-        ring_kick("xana.xdco.n1"),
-        logic_receivers(["ckr"] + bus("q", 15) + bus("count", 9) + ["wdclk"]),
-        "* LOGIC",
-        wrap([f"adc_in [{' '.join(inputs)}]", f"[{' '.join(digital[n] for n in inputs)}]",
-              "logic_adc"]),
-        wrap(["acosim", f"[{' '.join(cosim_in)}]", f"[{' '.join(cosim_out)}]", "logic_cosim"]),
-        f".model logic_adc adc_bridge(in_low={0.5 * vdd:g} in_high={0.5 * vdd:g} "
-        "rise_delay=1e-12 fall_delay=1e-12)",
-        wrap([".model logic_cosim d_cosim(simulation=\"ivlng\" delay=10p",
-              "sim_args=[" + " ".join(f'"{arg}"' for arg in args) + "])"]),
-        logic_drivers(digital, vdd),
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        ".save " + " ".join(saved),
-        ".control",
-        f"stop when time = {stop_shift:.6e}",
-        "run",
-        "* where fb lands after align, and the reference pin's delay",
-        f"meas tran fb_first when v(xana.fb)={0.5 * vdd:g} rise=1 td={stop_shift - 20e-9:.6e}",
-        f"meas tran fb_second when v(xana.fb)={0.5 * vdd:g} rise=2 td={stop_shift - 20e-9:.6e}",
-        f"meas tran ref_pin when v(ref)={0.5 * vdd:g} rise=1 td={stop_shift - 7e-9:.6e}",
-        f"let pin_delay = ref_pin - {stop_shift - 6e-9:.6e}",
-        "let fb_period = fb_second - fb_first",
-        "let fb_next = fb_second",
-        f"while fb_next < {stop_shift + 3e-9 + middle + PHASE_STEP:.6e}",
-        "  let fb_next = fb_next + fb_period",
-        "end",
-        "* fb's own drift until the loop closes is kept",
-        f"let shift_td = fb_next - {middle + PHASE_STEP:.6e} - pin_delay"
-        f" + {CLOSE_CYCLE - SHIFT_CYCLE} * (fb_period - {REF_PERIOD:.6e})",
-        f"let hold_td = shift_td + {(CLOSE_CYCLE - SHIFT_CYCLE - 1) * REF_PERIOD + 0.5 * REF_PERIOD:.6e}",
-        "echo shift fb_period $&fb_period pin_delay $&pin_delay shift_td $&shift_td",
-        f"alter @vref[pulse] = [ 0 {vdd} $&shift_td {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
-        f"{REF_PERIOD:.6e} ]",
-        f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
-    ]
-    lines += [
-        "resume",
-        "rusage all",
-        "write loop.raw " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines)
+# CLOSED LOOP ON TRANSISTORS
+COSIM_INPUTS = ["ckr", "rst_n", "hold"] + bus("q", 15) + bus("count", 9)
 
 
 def inputs_by_index():
@@ -424,177 +396,509 @@ def outputs_by_index():
             + ["restart", "cnt_en", "cnt_clr", "dco_en", "bias_pd"])
 
 
-def edges_of(data, vector, vdd, edge="rise"):
-    return crossings(data["time"], data[vector], 0.5 * vdd, edge)
+SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)", "v(hold)",
+          "v(dco_en)", f"v({GATE_LINE})", "i(vvdda)", "i(vvddd)"]
+         + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30) + bus("fine_sub", 2)])
 
 
-def run_loop(corner, cycles_after_close):
-    # the TDC deck runs beside the preset runs, one more core for a few minutes
-    with ThreadPoolExecutor(2) as pool:
-        tdc = pool.submit(tdc_characterise, corner)
-        band, fine, gain_hz, table = find_presets(corner, RATIO * REF_HZ)
-        step, middle = tdc.result()
-    khat = gain_hz * REF_PERIOD ** 2 / step
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {fine:.4f}")
-    print(f"kdco_loop_mhz = {gain_hz / 1e6:.4f}")
-    print(f"tdc_step_loop_ps = {step * 1e12:.3f}")
-    print(f"tdc_mid_loop_ps = {middle * 1e12:.3f}")
-    print(f"khat = {khat:.4f}")
-    presets = (band, fine, khat)
-    figures = settling_run(corner, presets, table, step, middle)
-    figures.update(transistor_run(corner, presets, cycles_after_close, middle))
-    return figures
+def loop_deck(corner, presets, middle, gate_dc, stimulus):
+    """One run of the whole macro from the operating point to CLOSED_CYCLES after the close.
 
-
-# SETTLING RUN
-def settling_run(corner, presets, table, step, middle):
-    """The logic RTL around the real-number models, fitted at this corner, in Icarus.
-
-    The DCO takes the whole-macro points one fine code apart in the preset
-    band, and the TDC the step and middle of the TDC deck. The run closes with
-    the transistor run's phase step and then takes the frequency step.
+    The logic holds the loop open (hold high) through its load, settle and
+    align. SHIFT_AFTER_RESTART cycles after the restart the run stops, takes
+    fb's period and last edge, and moves the reference so that fb trails its
+    CLOSE_EDGE-th edge by the TDC's middle plus the stimulus' phase step,
+    allowing for fb's drift until then. With a frequency step the moved
+    reference already runs at the new period; the loop is open until the
+    close, so that is a step at the close.
     """
-    band, fine, khat = presets
-    codes, hertz = table
-    lines = [f"band {band}"] + [f"{int(code)} {value:.6f}" for code, value in zip(codes, hertz)]
-    (corner.folder / "dco_table.txt").write_text("\n".join(lines) + "\n")
-    record = corner.folder / "settling.txt"
-    command = ["vvp", "-n", str(MODEL), f"+ratio={RATIO}", f"+coarse={band}",
-               f"+fine16={int(round(fine * 16))}", f"+khat256={int(round(khat * 256))}",
-               "+dco_table=dco_table.txt", f"+tdc_step_ps={step * 1e12:.4f}",
-               f"+tdc_mid_ps={middle * 1e12:.4f}", f"+reset_release={RESET_RELEASE}",
-               f"+shift_cycle={SHIFT_CYCLE}", f"+close_cycle={CLOSE_CYCLE}",
-               f"+step_cycle={STEP_CYCLE}", f"+end_cycle={END_CYCLE}",
-               f"+phase_step_ps={PHASE_STEP * 1e12:g}", f"+frequency_step={FREQUENCY_STEP:g}",
-               f"+record={record.name}"]
-    result = subprocess.run(command, cwd=corner.folder, capture_output=True, text=True)
-    (corner.folder / "settling.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"settling run failed, see {corner.folder / 'settling.log'}")
-    rows = [line.split() for line in record.read_text().splitlines()
-            if line and not line.startswith("#")]
-    cycles = [int(row[0]) for row in rows]
-    if cycles != list(range(CLOSE_CYCLE, CLOSE_CYCLE + END_CYCLE + 1)):
-        raise BenchError(f"settling record holds cycles {cycles[:1]} to {cycles[-1:]}, "
-                         f"not {CLOSE_CYCLE} to {CLOSE_CYCLE + END_CYCLE}")
-    if int(rows[0][4]) != 3:
-        raise BenchError(f"the sequencer was in state {rows[0][4]}, not track, at the close")
-    errors = np.array([int(row[1]) for row in rows]) - measure.TDC_LOCK_COUNT
-    np.savetxt(corner.folder / "settling_errors.txt", errors, fmt="%d")
-    after = np.abs(errors[STEP_CYCLE:END_CYCLE])
-    return {
-        "lock_err_steps": measure.lock_error(errors, LOCK_WINDOWS),
-        "settle_err_close": int(errors[0]),
-        "settle_step_err_max": int(np.max(after)),
-    }
-
-
-# TRANSISTOR RUN
-def transistor_run(corner, presets, cycles_after_close, middle):
-    deck = loop_deck(corner, presets, cycles_after_close, middle)
-    _, seconds = corner.run("loop", deck)
-    data = read_raw(corner.folder / "loop.raw")
-    ref_edges = edges_of(data, "v(ref)", corner.vdd)
-    restart_ends = edges_of(data, "v(restart)", corner.vdd, "fall")
-    if restart_ends.size != 1 or restart_ends[0] > ref_edges[SHIFT_CYCLE - 2]:
-        raise BenchError(f"the sequencer's restart did not end before cycle {SHIFT_CYCLE - 2}")
-    hold_ends = edges_of(data, "v(hold)", corner.vdd, "fall")
-    if hold_ends.size != 1 or not ref_edges[CLOSE_CYCLE - 1] < hold_ends[0] < ref_edges[CLOSE_CYCLE]:
-        raise BenchError("the loop did not close in the cycle before CLOSE_CYCLE")
-    figures = analyse(corner, data, cycles_after_close)
-    figures["loop_cpu_s"] = round(seconds, 1)
-    figures["loop_s_per_cycle"] = round(seconds / (CLOSE_CYCLE + cycles_after_close), 2)
-    return figures
-
-
-def analyse(corner, data, cycles_after_close):
     vdd = corner.vdd
-    ref_edges = edges_of(data, "v(ref)", vdd)
-    ckr_edges = edges_of(data, "v(ckr)", vdd)
-    fb_edges = edges_of(data, "v(xana.fb)", vdd)
-    clk_edges = edges_of(data, "v(xana.clk)", vdd)
-    closed = ref_edges[CLOSE_CYCLE:CLOSE_CYCLE + cycles_after_close + 1]
-    if closed.size != cycles_after_close + 1:
-        raise BenchError(f"{closed.size} reference edges after the close, "
-                         f"expected {cycles_after_close + 1}")
-    samples = []
-    for cycle, reference in enumerate(closed[:-1]):
-        later = ckr_edges[ckr_edges > reference]
-        if later.size == 0 or later[0] - reference > 0.5 * REF_PERIOD:
-            raise BenchError(f"no ckr edge after reference cycle {cycle}")
-        samples.append(later[0])
-    bits = [data[f"v(q_{index})"] for index in range(16)]
-    errors = measure.tdc_errors(data["time"], bits, np.array(samples), vdd)
-    np.savetxt(corner.folder / "tdc_errors.txt", errors, fmt="%d")
+    half = 0.5 * vdd
+    band, fine, khat = presets
+    digital = {net: "d_" + net for net in COSIM_INPUTS + MACRO_INPUTS}
+    cosim_in = [digital[net] for net in reversed(inputs_by_index())]
+    cosim_out = [digital[net] for net in reversed(outputs_by_index())]
+    args = [str(COSIM), f"+ratio={RATIO}", f"+coarse={band}", f"+fine16={int(round(fine * 16))}",
+            f"+khat256={int(round(khat * 256))}", f"+trace=./{stimulus.name}_trace.txt"]
+    width = 0.5 * REF_PERIOD - REF_EDGE
+    period = REF_PERIOD / (1.0 + stimulus.frequency_step)
+    new_width = 0.5 * period - REF_EDGE
+    offset = middle + stimulus.phase_step
+    last_restart = FIRST_EDGE + RESTART_BY * REF_PERIOD
+    # stop at the latest restart, then the close, the closed cycles and the trace's lag
+    stop = last_restart + (SHIFT_AFTER_RESTART + CLOSE_EDGE + 2 + CLOSED_CYCLES + TRACE_LAG) * REF_PERIOD
+    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
+    release = FIRST_EDGE + RESET_RELEASE * REF_PERIOD
+    lines = [
+        corner.preamble(f"* Taimen loop, {stimulus.name} step"),
+        supplies(vdd),
+        f"vref ref_source 0 pulse(0 {vdd} {FIRST_EDGE:.6e} {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
+        f"{REF_PERIOD:.6e})",
+        f"rref ref_source ref {REF_SOURCE_OHMS}",
+        "Cpad ref 0 300f",
+        f"vrst_n rst_n 0 pwl(0 {vdd} {RESET_FALL - 0.1e-9:.4e} {vdd} {RESET_FALL:.4e} 0 "
+        f"{release:.6e} 0 {release + 1e-10:.6e} {vdd})",
+        f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
+        macro_instance(),
+        ring_kick("xana.xdco.n1"),
+        logic_receivers(MACRO_OUTPUTS),
+        "* LOGIC",
+        wrap([f"adc_in [{' '.join(COSIM_INPUTS)}]", f"[{' '.join(digital[n] for n in COSIM_INPUTS)}]",
+              "logic_adc"]),
+        wrap(["acosim", f"[{' '.join(cosim_in)}]", f"[{' '.join(cosim_out)}]", "logic_cosim"]),
+        f".model logic_adc adc_bridge(in_low={half:g} in_high={half:g} "
+        "rise_delay=1e-12 fall_delay=1e-12)",
+        wrap([".model logic_cosim d_cosim(simulation=\"ivlng\" delay=10p",
+              "sim_args=[" + " ".join(f'"{arg}"' for arg in args) + "])"]),
+        logic_drivers(digital, reset_levels(presets), vdd),
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        ".save " + " ".join(SAVED),
+        ".control",
+        "* OPERATING POINT",
+        "stop when time = 10p",
+        "run",
+        "let op_dco_en = v(dco_en)[0]",
+        f"let op_gate = v({GATE_LINE})[0]",
+        f"echo operating point: dco_en $&op_dco_en V, gate line $&op_gate V, "
+        f"gate line of the preset run {gate_dc:.5f} V",
+        f"if op_dco_en < {0.9 * vdd:.4f}",
+        "  echo error: dco_en is not high at the operating point",
+        "  quit",
+        "end",
+        f"if abs(op_gate - {gate_dc:.5f}) > {GATE_TOLERANCE:g}",
+        "  echo error: the DCO's gate line is off its value in the preset run",
+        "  quit",
+        "end",
+        "* RESTART",
+        "delete all",
+        f"stop when v(restart) > {half:g}",
+        f"stop when time = {last_restart:.6e}",
+        "resume",
+        "delete all",
+        "let now = time[length(time) - 1]",
+        f"if now > {last_restart - 1e-9:.6e}",
+        f"  echo error: no restart within {RESTART_BY} reference cycles",
+        "  quit",
+        "end",
+        # the reference is low 6 ns after its edge, so moving it makes no edge
+        f"let shift_edge = {FIRST_EDGE:.6e} + (floor((now - {FIRST_EDGE:.6e}) / {REF_PERIOD:.6e}) + "
+        f"{SHIFT_AFTER_RESTART}) * {REF_PERIOD:.6e}",
+        "let shift_at = shift_edge + 6n",
+        "stop when time = $&shift_at",
+        "resume",
+        "delete all",
+        "* FB'S PERIOD AND LAST EDGE, THE REFERENCE PIN'S DELAY",
+        f"let window_start = shift_at - {(PERIOD_WINDOW + 0.5) * REF_PERIOD:.6e}",
+        f"meas tran clk_first when v(xana.clk)={half:g} rise=1 td=$&window_start",
+        f"meas tran clk_last when v(xana.clk)={half:g} rise={PERIOD_WINDOW * RATIO + 1} "
+        "td=$&window_start",
+        f"let fb_period = (clk_last - clk_first) / {PERIOD_WINDOW}",
+        f"let fb_from = shift_at - {2.2 * REF_PERIOD:.6e}",
+        f"meas tran fb_a when v(xana.fb)={half:g} rise=1 td=$&fb_from",
+        f"meas tran fb_b when v(xana.fb)={half:g} rise=2 td=$&fb_from",
+        f"if abs(fb_b - fb_a - fb_period) > {0.01 * REF_PERIOD:.4e}",
+        "  echo error: fb does not yet divide steadily after the restart",
+        "  quit",
+        "end",
+        f"let source_edge = shift_edge + {0.5 * REF_EDGE:.4e}",
+        "let pin_from = source_edge - 1n",
+        f"meas tran ref_pin when v(ref)={half:g} rise=1 td=$&pin_from",
+        "let pin_delay = ref_pin - source_edge",
+        "* MOVED REFERENCE",
+        "let fb_first = fb_b",
+        f"while fb_first - {offset:.6e} < shift_at + 2n",
+        "  let fb_first = fb_first + fb_period",
+        "end",
+        f"let ref_first = fb_first - {offset:.6e} + {CLOSE_EDGE - 1} * (fb_period - {period:.6e})",
+        f"let ref_td = ref_first - pin_delay - {0.5 * REF_EDGE:.4e}",
+        f"let hold_td = ref_first + {(CLOSE_EDGE - 0.5) * period:.6e}",
+        f"let end_at = ref_first + {(CLOSE_EDGE - 2 + CLOSED_CYCLES + TRACE_LAG) * period + 4e-9:.6e}",
+        "echo shift: fb_period $&fb_period pin_delay $&pin_delay ref_td $&ref_td hold_td $&hold_td",
+        f"alter @vref[pulse] = [ 0 {vdd} $&ref_td {REF_EDGE:g} {REF_EDGE:g} {new_width:.6e} "
+        f"{period:.6e} ]",
+        f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
+        "stop when time = $&end_at",
+        "resume",
+        "rusage all",
+        f"write {stimulus.name}.raw " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
 
-    # Right count and right sign. The correction is the fine code on the macro's
-    # code lines after the pipeline delay less its mean over the cycles before
-    # the close, when the code held the preset, signed so that it is positive
-    # when it moves fb toward the TDC's middle (the DCO's gain is positive, as
-    # the preset runs check). The DCO is still settling from its start at the
-    # close, so its frequency or fb's phase would mix that drift in.
-    counts = measure.edges_per_period(fb_edges[(fb_edges > closed[0]) & (fb_edges < closed[-1])],
-                                      clk_edges)
-    if errors[0] == 0:
-        raise BenchError("no TDC error at the close, so no correction to judge")
-    lines = [data[f"v({net})"] for net in bus("fine_th", 30)]
-    held = ref_edges[CLOSE_CYCLE - HELD_CYCLES + 1:CLOSE_CYCLE + 1] - 1e-9
-    acting = closed[CORRECTION_FROM + 1:] - 1e-9
-    before = measure.ones_count(data["time"], lines, held, vdd).mean()
-    after = measure.ones_count(data["time"], lines, acting, vdd).mean()
-    figures = {
-        "count_errors": int(np.count_nonzero(counts != RATIO)),
-        "correction_codes": round(float(np.sign(errors[0]) * (after - before)), 4),
-        "tr_err_close": int(errors[0]),
-        "tr_err_last": int(errors[-1]),
-    }
-    if cycles_after_close >= TRANSISTOR_LOCK_WINDOW[1]:
-        figures["transistor_lock_err_steps"] = measure.lock_error(errors, [TRANSISTOR_LOCK_WINDOW])
 
-    # output over the closed cycles
-    start, stop = closed[0], closed[-1]
-    clk = clk_edges[clk_edges >= start][:cycles_after_close * RATIO + 1]
-    figures["spur_dbc"] = measure.reference_spur(clk, RATIO)
+# TRACE OF THE LOGIC
+def read_trace(path):
+    """The cosim trace: ckr edge time of each sample (s), its error and the code taken three edges later."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"no trace: {error}") from error
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 6:
+                raise ValueError(f"{len(parts)} fields")
+            rows.append((float(parts[0]) * 1e-9, int(parts[1]), int(parts[2]), float(parts[3])))
+        except ValueError as error:
+            raise BenchError(f"{path}, line {number}: {error}") from error
+    if len(rows) < 2:
+        raise BenchError(f"{path} holds {len(rows)} samples")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise BenchError(f"{path}: sample times do not increase")
+    return table
+
+
+# ANALYSIS OF ONE RUN
+class LoopRun:
+    """Samples of one transistor run, one for each ckr edge, with the trace beside them."""
+
+    def __init__(self, name, data, trace, vdd, cpu_s=0.0):
+        self.name = name
+        self.data = data
+        self.vdd = vdd
+        self.cpu_s = cpu_s
+        half = 0.5 * vdd
+        time = data["time"]
+        self.cycles = (time[-1] - time[0]) / REF_PERIOD
+        self.ref = crossings(time, data["v(ref)"], half, "rise")
+        self.ckr = crossings(time, data["v(ckr)"], half, "rise")
+        self.fb = crossings(time, data["v(xana.fb)"], half, "rise")
+        self.clk = crossings(time, data["v(xana.clk)"], half, "rise")
+        if min(self.ref.size, self.ckr.size, self.fb.size) < CLOSED_CYCLES + 2:
+            raise BenchError(f"{name}: too few reference, ckr or fb edges")
+        holds = crossings(time, data["v(hold)"], half, "fall")
+        if holds.size != 1:
+            raise BenchError(f"{name}: hold fell {holds.size} times, not once")
+        later = np.nonzero(self.ckr > holds[0])[0]
+        if later.size == 0 or later[0] == 0:
+            raise BenchError(f"{name}: no ckr edge around the close")
+        # the filter takes the sample of the edge before the first edge that sees hold low
+        self.close = int(later[0]) - 1
+        if self.close + CLOSED_CYCLES > self.ckr.size:
+            raise BenchError(f"{name}: {self.ckr.size - self.close} samples after the close, "
+                             f"need {CLOSED_CYCLES}")
+
+        # each sample's reference edge and fb's phase against it
+        index = np.searchsorted(self.ref, self.ckr) - 1
+        if index[0] < 0:
+            raise BenchError(f"{name}: a ckr edge before the first reference edge")
+        self.sample_ref = self.ref[index]
+        if np.any(self.ckr - self.sample_ref > 0.5 * REF_PERIOD):
+            raise BenchError(f"{name}: a ckr edge more than half a cycle after its reference edge")
+        nearest = np.clip(np.searchsorted(self.fb, self.sample_ref), 1, self.fb.size - 1)
+        before, after = self.fb[nearest - 1], self.fb[nearest]
+        fb_edge = np.where(np.abs(before - self.sample_ref) < np.abs(after - self.sample_ref),
+                           before, after)
+        self.phase = fb_edge - self.sample_ref
+
+        # the logic's view: TDC word at each ckr edge, the code on the lines after it
+        bits = [data[f"v(q_{bit})"] for bit in range(16)]
+        words = measure.tdc_words(time, bits, self.ckr, vdd)
+        self.error, self.saturated = measure.tdc_decode(words)
+        self.lines = np.full(self.ckr.size, np.nan)
+        settle = self.ckr[TRACE_LAG:] + 2e-9
+        inside = settle < time[-1]
+        self.lines[:-TRACE_LAG][inside] = self.line_code(settle[inside])
+
+        # trace lines, matched to ckr edges
+        self.trace_error = np.full(self.ckr.size, np.nan)
+        self.trace_code = np.full(self.ckr.size, np.nan)
+        match = np.clip(np.searchsorted(self.ckr, trace[:, 0]), 1, self.ckr.size - 1)
+        match = np.where(np.abs(self.ckr[match - 1] - trace[:, 0]) < np.abs(self.ckr[match] - trace[:, 0]),
+                         match - 1, match)
+        if np.any(np.abs(self.ckr[match] - trace[:, 0]) > 20e-12) or np.any(np.diff(match) != 1):
+            raise BenchError(f"{name}: trace samples do not fall on the run's ckr edges")
+        self.trace_error[match] = trace[:, 1]
+        self.trace_code[match] = trace[:, 3]
+
+    def line_code(self, times):
+        """Fine code on the macro's lines: the unit cells plus the sub-LSB cells."""
+        time = self.data["time"]
+        units = measure.ones_count(time, [self.data[f"v({net})"] for net in bus("fine_th", 30)],
+                                   times, self.vdd).astype(float)
+        for net, weight in zip(bus("fine_sub", 2), (0.5, 0.25, 0.125)):
+            units += weight * (measure.sample(time, self.data[f"v({net})"], times) > 0.5 * self.vdd)
+        return units
+
+    def closed(self, values, first=0, stop=CLOSED_CYCLES):
+        return values[self.close + first:self.close + stop]
+
+    def error_mismatches(self):
+        """Samples whose error decoded from the q nodes differs from the logic's own trace."""
+        known = ~np.isnan(self.trace_error)
+        return int(np.count_nonzero(self.trace_error[known] != self.error[known]))
+
+    def code_mismatches(self):
+        """Samples whose code on the lines is not the trace's code, dithered by one line step."""
+        known = ~np.isnan(self.trace_code) & ~np.isnan(self.lines)
+        low = np.floor(self.trace_code[known] / LINE_STEP + 1e-6) * LINE_STEP
+        lines = self.lines[known]
+        return int(np.count_nonzero((lines < low - 1e-6) | (lines > low + LINE_STEP + 1e-6)))
+
+    def lock_code(self):
+        codes = self.closed(self.trace_code, CLOSED_CYCLES - LOCK_CODE_CYCLES)
+        if np.any(np.isnan(codes)):
+            raise BenchError(f"{self.name}: the trace misses codes of the last closed cycles")
+        return float(np.mean(codes))
+
+    def count_errors(self):
+        first, last = self.closed(self.sample_ref)[[0, -1]]
+        fb = self.fb[(self.fb > first) & (self.fb < last + REF_PERIOD)]
+        counts = measure.edges_per_period(fb, self.clk)
+        return int(np.count_nonzero(counts != RATIO))
+
+    def start_deviation(self):
+        """The DCO's frequency in reference cycle START_CYCLE against the same held codes later, in ppm.
+
+        The codes are held, and dithered by the sigma-delta, until the
+        restart. A cycle's key is the code on the lines before and after its
+        ckr edge, and the final frequency is the mean of the cycles from
+        FINAL_FROM to the restart with the key of cycle START_CYCLE.
+        """
+        half = 0.5 * self.vdd
+        restarts = crossings(self.data["time"], self.data["v(restart)"], half, "rise")
+        if restarts.size == 0:
+            raise BenchError(f"{self.name}: no restart")
+        held = int(np.searchsorted(self.ref, restarts[0])) - 1
+        if held <= FINAL_FROM + 1:
+            raise BenchError(f"{self.name}: the restart came before cycle {FINAL_FROM + 2}")
+        edges = self.ref[:held + 1]
+        frequencies = measure.window_frequencies(self.clk, edges)
+        before = self.line_code(edges[:-1] - 0.2e-9)
+        after = self.line_code(edges[:-1] + 0.5 * REF_PERIOD)
+        keys = list(zip(before, after))
+        return measure.start_deviation_ppm(frequencies, keys, START_CYCLE,
+                                           range(FINAL_FROM, len(keys)))
+
+    def tail(self):
+        """The phase-step run's last TAIL_CYCLES closed cycles: start, stop and DCO edges."""
+        start = self.sample_ref[self.close + CLOSED_CYCLES - TAIL_CYCLES]
+        stop = start + TAIL_CYCLES * REF_PERIOD
+        edges = self.clk[self.clk >= start][:TAIL_CYCLES * RATIO + 1]
+        if edges.size != TAIL_CYCLES * RATIO + 1 or edges[-1] > self.data["time"][-1]:
+            raise BenchError(f"{self.name}: the record ends inside the last {TAIL_CYCLES} cycles")
+        return start, stop, edges
+
+
+# FIGURES OF BOTH RUNS
+def loop_figures(phase, frequency, presets, gain_hz, step):
+    """Figures of the phase-step and frequency-step runs, judged against the applied steps."""
+    _, _, khat = presets
+    kp = ALPHA * RATIO / khat
+    applied = PHASE_STEP / step
+    figures = {}
+
+    # lock after the phase step
+    errors = phase.closed(phase.error)
+    figures["lock_err_steps"] = measure.lock_error(errors, [LOCK_WINDOW])
+    figures["freq_err_max"] = int(np.max(np.abs(frequency.closed(frequency.error))))
+
+    # the logic's view against the nodes
+    figures["error_mismatches"] = phase.error_mismatches() + frequency.error_mismatches()
+    figures["code_mismatches"] = phase.code_mismatches() + frequency.code_mismatches()
+
+    # Correction. The phase step makes fb late, so the code must rise (the
+    # preset runs check that the DCO's frequency rises with the code) by
+    # Kp*e at the first closed sample, less the quantisation of e.
+    held, first = phase.trace_code[phase.close - 1], phase.trace_code[phase.close]
+    if np.isnan(held) or np.isnan(first):
+        raise BenchError("the phase-step trace misses the codes around the close")
+    figures["close_error_steps"] = int(phase.error[phase.close])
+    figures["applied_error_steps"] = round(applied, 3)
+    figures["close_error_ratio"] = round(float(phase.error[phase.close]) / applied, 3)
+    figures["correction_codes"] = round(float(first - held), 4)
+    figures["correction_ratio"] = round(float(first - held) / (kp * applied), 3)
+
+    # A frequency step needs the code to rise by the step over the DCO's gain
+    expected = FREQUENCY_STEP * RATIO * REF_HZ / gain_hz
+    lock = phase.lock_code()
+    figures["freq_close_error_steps"] = int(frequency.error[frequency.close])
+    figures["lock_code"] = round(lock, 4)
+    figures["freq_code_ratio"] = round((frequency.lock_code() - lock) / expected, 3)
+
+    figures["count_errors"] = phase.count_errors() + frequency.count_errors()
+
+    # start of the DCO from the operating point
+    deviations = [run.start_deviation() for run in (phase, frequency)]
+    figures["dco_start_ppm"] = round(float(max(abs(ppm) for ppm, _ in deviations)), 1)
+    figures["dco_final_spread_ppm"] = round(max(spread for _, spread in deviations), 1)
+
+    # output over the phase-step run's last cycles
+    start, stop, edges = phase.tail()
+    data, vdd = phase.data, phase.vdd
+    figures["spur_dbc"] = round(float(measure.reference_spur(edges, RATIO)), 2)
     window = (data["time"] >= start) & (data["time"] <= stop)
-    figures["duty_pct"] = measure.duty_cycle(data["time"][window], data["v(clk_out)"][window],
-                                             0.5 * vdd)
+    figures["duty_pct"] = round(float(measure.duty_cycle(data["time"][window], data["v(clk_out)"][window],
+                                                         0.5 * vdd)), 2)
     power = (measure.average_power(data["time"], data["i(vvdda)"], vdd, start, stop)
              + measure.average_power(data["time"], data["i(vvddd)"], vdd, start, stop))
-    figures["power_analog_mw"] = power * 1e3
+    figures["power_analog_mw"] = round(float(power) * 1e3, 3)
+
+    for run in (phase, frequency):
+        figures[f"loop_{run.name}_cpu_s"] = round(run.cpu_s, 1)
+        figures[f"loop_{run.name}_cycles"] = round(run.cycles, 1)
+    figures["loop_s_per_cycle"] = round(max(run.cpu_s / run.cycles for run in (phase, frequency)), 2)
     return figures
+
+
+def phase_response(run, lock_offset):
+    """fb's phase against the reference over the AGREE_CYCLES after the step, less its lock value, in ps."""
+    return (run.closed(run.phase, 0, AGREE_CYCLES) - lock_offset) * 1e12
+
+
+def lock_offset(run):
+    """fb's mean phase against the reference over the last LOCK_CODE_CYCLES closed cycles."""
+    return float(np.mean(run.closed(run.phase, CLOSED_CYCLES - LOCK_CODE_CYCLES)))
+
+
+# AGREEMENT WITH THE MODEL
+def dco_table(points, temp_c, lock_units, lock_hz):
+    """Lines of the model's DCO table: a temp_c line, then hertz at each of 1040 bank-unit counts.
+
+    points maps a unit count (16 * band + fine) to a measured frequency. Where
+    a count was measured on the DCO alone and on the whole macro, give the
+    macro's. Counts between points are interpolated linearly and those
+    outside them extrapolated from the end segments. The table is then scaled
+    so that lock_units (the transistor run's lock code) gives lock_hz, which
+    starts the model from the transistor run's own state.
+    """
+    if len(points) < 2:
+        raise BenchError("the DCO table needs two points at least")
+    units = np.array(sorted(points), dtype=float)
+    hertz = np.array([points[key] for key in sorted(points)], dtype=float)
+    if np.any(np.diff(hertz) <= 0) or not np.all(np.isfinite(hertz)):
+        raise BenchError("the DCO's frequency does not rise with the code")
+    grid = np.arange(64 * 16 + 16, dtype=float)
+    table = np.interp(grid, units, hertz)
+    low, high = grid < units[0], grid > units[-1]
+    table[low] = hertz[0] + (grid[low] - units[0]) * (hertz[1] - hertz[0]) / (units[1] - units[0])
+    table[high] = hertz[-1] + (grid[high] - units[-1]) * (hertz[-1] - hertz[-2]) / (units[-1] - units[-2])
+    if not units[0] <= lock_units <= units[-1]:
+        raise BenchError(f"lock code {lock_units:.3f} units lies outside the measured points")
+    table *= lock_hz / np.interp(lock_units, grid, table)
+    if np.any(table <= 0):
+        raise BenchError("the DCO table extrapolates below zero")
+    return [f"temp_c {temp_c:g}"] + [f"{int(x)} {value:.1f}" for x, value in zip(grid, table)]
+
+
+def read_model_trace(path):
+    """The model's trace: one line a ckr edge, cycle ref_ns fb_ns e sat state locked ref_lost
+    cal_fail check_failed coarse fine128 khat256."""
+    names = ("cycle", "ref_ns", "fb_ns", "e", "sat", "state", "locked", "ref_lost", "cal_fail",
+             "check_failed", "coarse", "fine128", "khat256")
+    rows = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"no model trace: {error}") from error
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != len(names):
+            raise BenchError(f"{path}, line {number}: {len(parts)} fields, not {len(names)}")
+        try:
+            rows.append([float(part) for part in parts])
+        except ValueError as error:
+            raise BenchError(f"{path}, line {number}: {error}") from error
+    if not rows:
+        raise BenchError(f"{path} holds no samples")
+    table = np.array(rows)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def model_response(trace, first_cycle, lock_offset_ps):
+    """The model's fb phase against the reference over AGREE_CYCLES from first_cycle, less its lock value, in ps."""
+    cycles = trace["cycle"].astype(int)
+    wanted = np.arange(first_cycle, first_cycle + AGREE_CYCLES)
+    index = np.searchsorted(cycles, wanted)
+    if np.any(index >= cycles.size) or np.any(cycles[np.minimum(index, cycles.size - 1)] != wanted):
+        raise BenchError(f"the model trace lacks cycles {first_cycle} to {wanted[-1]}")
+    return (trace["fb_ns"][index] - trace["ref_ns"][index]) * 1e3 - lock_offset_ps
+
+
+def model_agreement(corner, runs, presets):
+    """agree_phase_pct and agree_freq_pct, or why they are not built."""
+    if not MODEL.is_file():
+        return None, f"the model top taimen_model is not built ({MODEL.relative_to(ROOT)} is missing)"
+    return None, "the model is built but the loop bench does not run it yet"
+
+
+# THE BENCH
+def run_loops(corner, presets, middle, gate_dc):
+    """Both transistor runs side by side, one ngspice process each."""
+    def one(stimulus):
+        deck = loop_deck(corner, presets, middle, gate_dc, stimulus)
+        text, seconds = corner.run(stimulus.name, deck)
+        for line in text.splitlines():
+            if line.startswith(("operating point:", "shift:")):
+                print(f"{stimulus.name} run, {line}")
+        data = read_raw(corner.folder / f"{stimulus.name}.raw")
+        trace = read_trace(corner.folder / f"{stimulus.name}_trace.txt")
+        return LoopRun(stimulus.name, data, trace, corner.vdd, seconds)
+
+    with ThreadPoolExecutor(len(STIMULI)) as pool:
+        futures = [pool.submit(one, stimulus) for stimulus in STIMULI]
+        return [future.result() for future in futures]
+
+
+def bench(corner):
+    # the TDC deck runs beside the preset runs
+    with ThreadPoolExecutor(2) as pool:
+        tdc = pool.submit(tdc_characterise, corner)
+        band, fine, gain_hz, table, gate_dc = find_presets(corner, RATIO * REF_HZ)
+        step, middle = tdc.result()
+    khat = gain_hz * REF_PERIOD ** 2 / step
+    presets = (band, fine, khat)
+    figures = {
+        "preset_band": band,
+        "preset_fine": round(fine, 4),
+        "kdco_loop_mhz": round(gain_hz / 1e6, 4),
+        "tdc_step_loop_ps": round(step * 1e12, 3),
+        "tdc_mid_loop_ps": round(middle * 1e12, 3),
+        "khat": round(khat, 4),
+        "gate_line_v": round(gate_dc, 4),
+    }
+    figures["presets_cpu_s"] = round(sum(corner.cpu.values()), 1)
+    phase, frequency = run_loops(corner, presets, middle, gate_dc)
+    figures.update(loop_figures(phase, frequency, presets, gain_hz, step))
+    agreement, reason = model_agreement(corner, (phase, frequency), presets)
+    if agreement:
+        figures.update(agreement)
+    figures["bench_cpu_s"] = round(sum(corner.cpu.values()), 1)
+    return figures, reason
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    # make loop-long sets the longer run through the environment, since signoff
-    # runs the bench's command line as the configuration gives it
-    parser.add_argument("--cycles", type=int,
-                        default=int(os.environ.get("TAIMEN_LOOP_CYCLES", TRANSISTOR_CYCLES)),
-                        help="reference cycles of the transistor run after the loop closes")
     parser.add_argument("--folder", help="run folder outside signoff")
     parser.add_argument("--header", help="model header outside signoff")
     parser.add_argument("--netlist", help="cell netlist outside signoff")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
-    # CI runs every spec run at once, and this bench's transistor run is the
-    # longest of them, so it takes a larger share of a core than the block runs
+    # CI starts every spec run at once, and these runs are the longest, so
+    # they take a larger share of a core than the block runs
     try:
         os.nice(-10)
     except OSError as error:
         print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = Corner(args)
-        figures = run_loop(corner, args.cycles)
+        figures, missing = bench(corner)
     except (BenchError, WaveformError, tdc_sweep.SweepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    print("settling run, real-number models fitted at this corner: "
-          + ", ".join(name for name in figures if name in SETTLING_FIGURES))
-    print("transistor run, every leaf cell on transistors and the logic in d_cosim: "
-          + ", ".join(name for name in figures if name not in SETTLING_FIGURES))
+    print("presets: DCO alone and the whole macro, the TDC deck, at this corner")
+    print("phase and frequency runs: every leaf cell on transistors, the logic in d_cosim, "
+          "from the schematic with estimated wire loads")
     for name, value in figures.items():
-        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"bench_cpu_s = {corner.cpu_seconds:.1f}")
+        print(f"{name} = {value}")
+    if missing:
+        print(f"agree_phase_pct, agree_freq_pct: not built, {missing}")
     return 0

@@ -47,6 +47,32 @@ def tdc_errors(time, bits, sample_times, vdd):
     return ones_count(time, bits, sample_times, vdd) - TDC_LOCK_COUNT
 
 
+def tdc_words(time, bits, sample_times, vdd):
+    """The TDC word at each sample time, one row of 16 bits from q[0] to q[15]."""
+    if len(bits) != 16:
+        raise WaveformError(f"expected 16 TDC bits, got {len(bits)}")
+    return np.stack([sample(time, bit, sample_times) > 0.5 * vdd for bit in bits], axis=1).astype(int)
+
+
+def tdc_decode(words):
+    """Error e and saturation of each TDC word, as the logic decodes them.
+
+    A word with q[0] low and q[15] high is the falling reference edge, late
+    saturation, +8. Any other word reads by its ones count less 8, saturated
+    at 0 and 16 ones.
+    """
+    words = np.asarray(words)
+    if words.ndim != 2 or words.shape[1] != 16 or words.shape[0] == 0:
+        raise WaveformError(f"expected rows of 16 TDC bits, got shape {words.shape}")
+    if not np.all((words == 0) | (words == 1)):
+        raise WaveformError("a TDC bit is neither 0 nor 1")
+    ones = words.sum(axis=1)
+    falling = (words[:, 0] == 0) & (words[:, 15] == 1)
+    errors = np.where(falling, 8, ones - TDC_LOCK_COUNT)
+    saturated = falling | (ones == 0) | (ones == 16)
+    return errors.astype(int), saturated
+
+
 def lock_error(errors, windows):
     """Largest abs(e) over the cycle windows, each a (first, stop) pair."""
     errors = np.asarray(errors)
@@ -132,3 +158,53 @@ def average_power(time, current, volts, start, stop):
     values = np.interp(grid, time, current)
     charge = np.trapezoid(values, grid)
     return -volts * charge / (stop - start)
+
+
+def window_frequencies(edges, boundaries):
+    """Mean frequency of a clock inside each window between successive boundaries.
+
+    Each window takes the whole periods between its first and last edge.
+    """
+    edges = _finite("clock edges", edges, 2)
+    boundaries = _finite("window boundaries", boundaries, 2)
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(boundaries) <= 0):
+        raise WaveformError("edge times are not increasing")
+    result = []
+    for start, stop in zip(boundaries[:-1], boundaries[1:]):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size < 3:
+            raise WaveformError(f"{inside.size} clock edges between {start:.4e} and {stop:.4e} s")
+        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def start_deviation_ppm(frequencies, keys, cycle, final_cycles):
+    """Deviation of one cycle's frequency from its final value, and the spread of that value, in ppm.
+
+    The final value is the mean over those of final_cycles whose key (the
+    codes that set the cycle) equals the cycle's own.
+    """
+    frequencies = _finite("frequencies", frequencies)
+    if len(keys) != frequencies.size:
+        raise WaveformError("one key is needed for each frequency")
+    if not 0 <= cycle < frequencies.size:
+        raise WaveformError(f"cycle {cycle} lies outside {frequencies.size} cycles")
+    same = [index for index in final_cycles
+            if 0 <= index < frequencies.size and index != cycle and keys[index] == keys[cycle]]
+    if len(same) < 2:
+        raise WaveformError(f"{len(same)} final cycles hold the codes of cycle {cycle}, need two")
+    final = frequencies[same]
+    mean = float(np.mean(final))
+    return 1e6 * (frequencies[cycle] - mean) / mean, 1e6 * float(np.ptp(final)) / mean
+
+
+def agreement_pct(transistor, model):
+    """RMS of model minus transistor, as a percentage of the transistor response's peak."""
+    transistor = _finite("transistor response", transistor, 2)
+    model = _finite("model response", model, 2)
+    if transistor.shape != model.shape:
+        raise WaveformError(f"responses of {transistor.size} and {model.size} cycles")
+    peak = float(np.max(np.abs(transistor)))
+    if peak == 0.0:
+        raise WaveformError("the transistor response is flat")
+    return 100.0 * float(np.sqrt(np.mean((model - transistor) ** 2))) / peak

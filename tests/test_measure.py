@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from taimen.measure import (average_power, duty_cycle, edges_per_period, lock_error, ones_count,
-                            reference_spur, sample, tdc_errors)
+from taimen.measure import (agreement_pct, average_power, duty_cycle, edges_per_period, lock_error,
+                            ones_count, reference_spur, sample, start_deviation_ppm, tdc_decode,
+                            tdc_errors, tdc_words, window_frequencies)
 from taimen.waveform import WaveformError, crossings
 
 VDD = 1.8
@@ -47,6 +48,46 @@ def test_tdc_errors_need_sixteen_bits():
     time, bits = tdc_bits([8, 8])
     with pytest.raises(WaveformError):
         tdc_errors(time, bits[:15], time, VDD)
+
+
+def word(ones, reverse=False):
+    bits = [int(ones > index) for index in range(16)]
+    return bits[::-1] if reverse else bits
+
+
+def test_tdc_decode_reads_thermometer_words():
+    errors, saturated = tdc_decode([word(8), word(12), word(3), word(16), word(0)])
+    assert list(errors) == [0, 4, -5, 8, -8]
+    assert list(saturated) == [False, False, False, True, True]
+
+
+def test_tdc_decode_takes_a_reversed_word_as_the_falling_edge():
+    errors, saturated = tdc_decode([word(4, reverse=True), word(12, reverse=True)])
+    assert list(errors) == [8, 8]
+    assert all(saturated)
+
+
+def test_tdc_decode_reads_a_bubble_by_its_ones():
+    bubble = word(8)
+    bubble[2] = 0
+    errors, saturated = tdc_decode([bubble, [0, 1] + [0] * 14])
+    assert list(errors) == [-1, -7]
+    assert not any(saturated)
+
+
+def test_tdc_decode_refuses_garbled_words():
+    with pytest.raises(WaveformError):
+        tdc_decode([word(8)[:15]])
+    with pytest.raises(WaveformError):
+        tdc_decode([[2] + word(8)[1:]])
+    with pytest.raises(WaveformError):
+        tdc_decode(np.zeros((0, 16)))
+
+
+def test_tdc_words_sample_each_bit_in_order():
+    time, bits = tdc_bits([3, 12])
+    words = tdc_words(time, bits, time, VDD)
+    assert words.tolist() == [word(3), word(12)]
 
 
 def test_lock_error_takes_worst_window_in_either_order():
@@ -169,3 +210,72 @@ def test_power_refuses_window_outside():
     time = np.linspace(0.0, 100e-9, 11)
     with pytest.raises(WaveformError):
         average_power(time, -np.ones_like(time), 1.8, 50e-9, 200e-9)
+
+
+# START OF THE DCO
+def test_window_frequencies_of_a_known_clock():
+    edges = np.arange(200) / 1.2e9 + 0.1e-9
+    edges[edges > 80e-9] = 80e-9 + (edges[edges > 80e-9] - 80e-9) / 1.001
+    frequencies = window_frequencies(edges, np.arange(0, 150e-9, 10e-9))
+    assert frequencies[0] == pytest.approx(1.2e9, rel=1e-9)
+    assert frequencies[-1] == pytest.approx(1.2012e9, rel=1e-9)
+
+
+def test_window_frequencies_refuse_an_empty_window():
+    with pytest.raises(WaveformError):
+        window_frequencies(np.arange(10) * 1e-9, [0.0, 5e-9, 5.5e-9, 50e-9])
+
+
+def test_start_deviation_against_the_same_codes():
+    frequencies = np.array([1.0, 1.0, 1.0001, 2.0, 1.0, 2.0, 1.0, 2.0]) * 1e9
+    keys = ["a", "a", "a", "b", "a", "b", "a", "b"]
+    ppm, spread = start_deviation_ppm(frequencies, keys, 2, range(3, 8))
+    assert ppm == pytest.approx(100.0, abs=1e-6)
+    assert spread == 0.0
+    slow = frequencies.copy()
+    slow[2] = 0.9999e9
+    assert start_deviation_ppm(slow, keys, 2, range(3, 8))[0] == pytest.approx(-100.0, abs=1e-6)
+
+
+def test_start_deviation_spread_in_both_orders():
+    keys = ["a"] * 6
+    first = np.array([1.0, 1.0, 1.0, 1.00002, 1.0, 1.0]) * 1e9
+    second = np.array([1.0, 1.0, 1.0, 1.0, 1.0, 1.00002]) * 1e9
+    assert start_deviation_ppm(first, keys, 2, range(3, 6))[1] == pytest.approx(20.0, abs=1e-3)
+    assert start_deviation_ppm(second, keys, 2, range(3, 6))[1] == pytest.approx(20.0, abs=1e-3)
+
+
+def test_start_deviation_needs_the_same_codes_later():
+    with pytest.raises(WaveformError):
+        start_deviation_ppm(np.ones(6), ["a", "a", "a", "b", "b", "b"], 2, range(3, 6))
+    with pytest.raises(WaveformError):
+        start_deviation_ppm(np.ones(6), ["a"] * 5, 2, range(3, 6))
+
+
+# AGREEMENT
+def test_agreement_of_known_responses():
+    transistor = 100.0 * np.exp(-np.arange(60) / 10.0)
+    assert agreement_pct(transistor, transistor) == 0.0
+    assert agreement_pct(transistor, 1.1 * transistor) == pytest.approx(
+        10.0 * np.sqrt(np.mean(np.exp(-np.arange(60) / 5.0))), rel=1e-9)
+    # a model twice as large fails the 20% row, a reversed one by far
+    assert agreement_pct(transistor, 2.0 * transistor) == pytest.approx(
+        100.0 * np.sqrt(np.mean(np.exp(-np.arange(60) / 5.0))), rel=1e-9)
+    assert agreement_pct(transistor, 2.0 * transistor) > 20.0
+    assert agreement_pct(transistor, -transistor) > 40.0
+
+
+def test_agreement_is_taken_against_the_transistor_peak():
+    transistor = np.array([100.0, 50.0, 0.0, 0.0])
+    model = np.array([50.0, 50.0, 0.0, 0.0])
+    assert agreement_pct(transistor, model) == pytest.approx(25.0)
+    assert agreement_pct(model, transistor) == pytest.approx(50.0)
+
+
+def test_agreement_refuses_garbled_input():
+    with pytest.raises(WaveformError):
+        agreement_pct(np.ones(60), np.ones(59))
+    with pytest.raises(WaveformError):
+        agreement_pct(np.zeros(60), np.ones(60))
+    with pytest.raises(WaveformError):
+        agreement_pct(np.ones(60), np.full(60, np.nan))

@@ -1,0 +1,295 @@
+import numpy as np
+import pytest
+
+from taimen import loop_bench as bench
+from taimen.waveform import WaveformError
+
+VDD = 1.8
+PERIOD = bench.REF_PERIOD
+STEP = 26.7e-12             # TDC step
+MIDDLE = 280e-12            # fb after the reference at lock
+KDCO = 1.7e6                # Hz a fine code
+LOCK_CODE = 18.25
+KHAT = KDCO * PERIOD ** 2 / STEP
+KP = bench.ALPHA * bench.RATIO / KHAT
+KI = 1.4e-3 * bench.RATIO / KHAT
+CLOSE = 28                  # sample index of the first closed sample
+RESTART = 23
+SAMPLES = CLOSE + bench.CLOSED_CYCLES + bench.TRACE_LAG + 1
+CKR_DELAY = 2.1e-9
+EDGE = 20e-12
+
+
+# SYNTHETIC LOOP
+def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False, sign=1):
+    """A sampled loop like the macro's: reference edges, fb's phase, TDC words, codes.
+
+    The code of sample k lands on the lines at ckr edge k + 3. A TDC word
+    is a thermometer from q[0] up, or from q[15] down with reverse_nodes; the
+    logic reads the nodes in reverse order with reverse_logic.
+    """
+    periods = np.full(SAMPLES, PERIOD)
+    periods[CLOSE:] = PERIOD / (1 + stimulus.frequency_step)
+    ref = 2e-9 + np.concatenate(([0.0], np.cumsum(periods[:-1])))
+    phase = np.zeros(SAMPLES)
+    ones = np.full(SAMPLES, 8)
+    logic_error = np.zeros(SAMPLES, dtype=int)
+    codes = np.full(SAMPLES, LOCK_CODE)
+    integrator = LOCK_CODE
+    phase[:CLOSE] = MIDDLE
+    phase[CLOSE] = MIDDLE + stimulus.phase_step
+    for k in range(SAMPLES):
+        ones[k] = int(np.clip(8 + np.floor((phase[k] - MIDDLE) / STEP + 0.5), 0, 16))
+        error = ones[k] - 8
+        if (reverse_nodes != reverse_logic) and 0 < ones[k] < 16:
+            error = 8
+        logic_error[k] = error
+        if k >= CLOSE and not dead:
+            if abs(error) < 8:
+                integrator += sign * KI * error
+            codes[k] = integrator + sign * KP * error
+        if CLOSE <= k < SAMPLES - 1:
+            applied = np.floor(codes[k - 3] * 8) / 8
+            frequency = bench.RATIO * bench.REF_HZ + KDCO * (applied - LOCK_CODE)
+            phase[k + 1] = phase[k] + bench.RATIO / frequency - periods[k]
+    return ref, phase, ones, logic_error, codes
+
+
+def square(times, levels, grid):
+    """A logic waveform with 20 ps edges, from its level after each change time."""
+    value = np.full(grid.size, VDD * levels[0])
+    for time, low, high in zip(times[1:], levels[:-1], levels[1:]):
+        if low != high:
+            ramp = np.clip((grid - time) / EDGE, 0.0, 1.0)
+            value += VDD * (high - low) * ramp
+    return value
+
+
+def render(stimulus, start_ppm=0.0, reverse_nodes=False, **kind):
+    ref, phase, ones, logic_error, codes = loop_samples(stimulus, reverse_nodes=reverse_nodes, **kind)
+    ckr = ref + CKR_DELAY
+    fb = ref + phase
+    fb[:CLOSE] = ref[:CLOSE] + MIDDLE
+    lines = np.floor(codes * 8) / 8
+    landed = np.concatenate((np.full(3, LOCK_CODE), lines[:-3]))
+
+    # The DCO's edges: twelve a fb period, so the count holds. Before cycle
+    # 4 the clock runs start_ppm fast, as from a slow start.
+    clk = []
+    for k in range(SAMPLES - 1):
+        step = (fb[k + 1] - fb[k]) / bench.RATIO
+        clk.extend(fb[k] - 0.15e-9 + step * np.arange(bench.RATIO))
+    clk = np.array(clk)
+    early = clk < ref[4]
+    clk[early] = clk[early][-1] - (clk[early][-1] - clk[early]) / (1 + start_ppm * 1e-6)
+
+    hold_fall = ref[CLOSE] + 0.5 * PERIOD
+    restart = ckr[RESTART] + 0.1e-9
+    breaks = np.concatenate([ref, ref + 5e-9, ckr, ckr + 5e-9, fb, fb + 0.8e-9, clk, clk + 0.4e-9,
+                             ckr + 0.2e-9, [hold_fall, restart, restart + PERIOD, 0.0]])
+    grid = np.unique(np.concatenate([breaks, breaks + EDGE]))
+    grid = grid[(grid >= 0.0) & (grid <= ref[-1] + 6e-9)]
+    data = {"time": grid}
+    data["v(ref)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ref, ref + 5e-9])))),
+                            [0] + [1, 0] * ref.size, grid)
+    data["v(ckr)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ckr, ckr + 5e-9])))),
+                            [0] + [1, 0] * ckr.size, grid)
+    data["v(xana.fb)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([fb, fb + 0.8e-9])))),
+                                [0] + [1, 0] * fb.size, grid)
+    for name in ("v(xana.clk)", "v(clk_out)"):
+        data[name] = square(np.concatenate(([0.0], np.sort(np.concatenate([clk, clk + 0.4e-9])))),
+                            [0] + [1, 0] * clk.size, grid)
+    data["v(hold)"] = square([0.0, hold_fall], [1, 0], grid)
+    data["v(restart)"] = square([0.0, restart, restart + PERIOD], [0, 1, 0], grid)
+    data["v(dco_en)"] = np.full(grid.size, VDD)
+    data["i(vvdda)"] = np.full(grid.size, -1e-3)
+    data["i(vvddd)"] = np.full(grid.size, -0.5e-3)
+
+    change = np.concatenate(([0.0], fb + 0.3e-9))
+    for bit in range(16):
+        place = 15 - bit if reverse_nodes else bit
+        levels = [0] + [int(count > place) for count in ones]
+        data[f"v(q_{bit})"] = square(change, levels, grid)
+    times = np.concatenate(([0.0], ckr + 0.2e-9))
+    for bit in range(31):
+        data[f"v(fine_th_{bit})"] = square(times, [int(LOCK_CODE) > bit]
+                                           + [int(code) > bit for code in landed], grid)
+    for bit, weight in zip(range(3), (0.125, 0.25, 0.5)):
+        data[f"v(fine_sub_{bit})"] = square(times, [0] + [int((code % 1) // weight) % 2
+                                                          for code in landed], grid)
+
+    # the logic's trace: sample time, error, saturation and the code taken three edges later
+    trace = np.array([(ckr[k], logic_error[k], abs(logic_error[k]) == 8, codes[k])
+                      for k in range(3, SAMPLES - 3)])
+    return bench.LoopRun(stimulus.name, data, trace, VDD, cpu_s=600.0)
+
+
+def both_runs(**kind):
+    return [render(stimulus, **kind) for stimulus in bench.STIMULI]
+
+
+def figures_of(runs):
+    return bench.loop_figures(*runs, (17, LOCK_CODE, KHAT), KDCO, STEP)
+
+
+@pytest.fixture(scope="module")
+def working():
+    return both_runs()
+
+
+# A WORKING LOOP
+def test_working_loop_locks_and_corrects(working):
+    figures = figures_of(working)
+    assert figures["lock_err_steps"] <= 1
+    assert figures["error_mismatches"] == 0
+    assert figures["code_mismatches"] == 0
+    assert figures["count_errors"] == 0
+    assert figures["close_error_steps"] == 4
+    assert figures["close_error_ratio"] == pytest.approx(4 / (100 / 26.7), abs=1e-3)
+    # the first closed code moves by (Kp + Ki) e
+    assert figures["correction_codes"] == pytest.approx((KP + KI) * 4, abs=1e-3)
+    assert 0.9 < figures["correction_ratio"] < 1.2
+    assert 1.0 < figures["freq_code_ratio"] < 1.4
+    assert figures["dco_start_ppm"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_working_loop_output_figures(working):
+    figures = figures_of(working)
+    assert figures["duty_pct"] == pytest.approx(100 * 0.4 / 0.8333, rel=0.02)
+    assert figures["power_analog_mw"] == pytest.approx(1.5 * VDD, rel=1e-3)
+    assert figures["loop_phase_cpu_s"] == 600.0
+    assert figures["spur_dbc"] < -30
+
+
+def test_start_deviation_known_answer():
+    figures = figures_of(both_runs(start_ppm=100.0))
+    assert figures["dco_start_ppm"] == pytest.approx(100.0, abs=2.0)
+
+
+def test_phase_response_is_fb_against_the_reference(working):
+    phase, _ = working
+    response = bench.phase_response(phase, MIDDLE)
+    assert response[0] == pytest.approx(100.0, abs=0.5)
+    assert abs(response[-1]) < 30
+
+
+# BROKEN LOOPS MUST FAIL
+def test_dead_loop_fails():
+    figures = figures_of(both_runs(dead=True))
+    assert figures["correction_ratio"] == 0.0
+    assert figures["lock_err_steps"] >= 3
+    assert figures["freq_code_ratio"] == 0.0
+
+
+def test_reversed_word_into_the_logic_fails():
+    figures = figures_of(both_runs(reverse_logic=True))
+    assert figures["error_mismatches"] > 0
+    assert figures["lock_err_steps"] > 1
+
+
+def test_reversed_tdc_word_fails():
+    figures = figures_of(both_runs(reverse_nodes=True))
+    assert figures["close_error_ratio"] > 1.5
+    assert figures["lock_err_steps"] > 1
+
+
+def test_swapped_sign_fails():
+    figures = figures_of(both_runs(sign=-1))
+    assert figures["correction_ratio"] < 0
+    assert figures["lock_err_steps"] > 1
+
+
+# GARBLED INPUT
+def test_missing_hold_fall_fails(working):
+    phase, _ = working
+    data = dict(phase.data)
+    data["v(hold)"] = np.full(data["time"].size, VDD)
+    with pytest.raises(bench.BenchError):
+        bench.LoopRun("phase", data, np.array([[1e-9, 0, 0, 18.0], [2e-9, 0, 0, 18.0]]), VDD)
+
+
+def test_trace_off_the_ckr_edges_fails(working):
+    phase, _ = working
+    trace = np.array([(phase.ckr[k] + 1e-9, 0, 0, LOCK_CODE) for k in range(3, 60)])
+    with pytest.raises(bench.BenchError):
+        bench.LoopRun("phase", phase.data, trace, VDD)
+
+
+def test_short_record_fails(working):
+    phase, _ = working
+    keep = phase.data["time"] < phase.sample_ref[CLOSE + 40]
+    data = {name: values[keep] for name, values in phase.data.items()}
+    with pytest.raises((bench.BenchError, WaveformError)):
+        run = bench.LoopRun("phase", data, np.array([[phase.ckr[5], 0, 0, LOCK_CODE],
+                                                     [phase.ckr[6], 0, 0, LOCK_CODE]]), VDD)
+        run.tail()
+
+
+def test_read_trace_refuses_garbled_line(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# time_ns error saturated fine integrator state\n"
+                    "12.000 0 0 18.2500 18.250000 1\n22.000 x 0 18.2500 18.250000 1\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trace(path)
+
+
+def test_read_trace_reads_the_cosim_format(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# time_ns error saturated fine integrator state\n"
+                    "12.100 3 0 18.2500 18.250000 3\n22.100 -8 1 18.7500 18.500000 3\n")
+    table = bench.read_trace(path)
+    assert table[:, 0] == pytest.approx([12.1e-9, 22.1e-9])
+    assert list(table[:, 1]) == [3, -8]
+    assert list(table[:, 3]) == [18.25, 18.75]
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_trace(tmp_path / "none.txt")
+
+
+# THE DECK
+def test_reset_levels_hold_the_presets():
+    levels = bench.reset_levels((17, 18.3, 6.4))
+    assert [levels[net] for net in bench.bus("coarse", 5)] == [0, 1, 0, 0, 0, 1]
+    assert sum(levels[f"fine_th_{bit}"] for bit in range(31)) == 18
+    assert [levels[net] for net in bench.bus("p", 2)] == [1, 0, 0]
+    assert levels["dco_en"] == 1 and levels["bias_pd"] == 0 and levels["cnt_clr"] == 1
+    assert set(levels) == set(bench.MACRO_INPUTS)
+
+
+# MODEL TABLE AND AGREEMENT
+def test_dco_table_is_scaled_to_the_lock_code():
+    points = {16: 0.5e9, 288: 1.19e9, 289: 1.1917e9, 290: 1.1934e9, 1024: 2.0e9}
+    lines = bench.dco_table(points, 27, 289.25, 1.2e9)
+    assert lines[0] == "temp_c 27"
+    assert len(lines) == 1041
+    table = np.array([float(line.split()[1]) for line in lines[1:]])
+    assert [int(line.split()[0]) for line in lines[1:3]] == [0, 1]
+    assert np.interp(289.25, np.arange(1040), table) == pytest.approx(1.2e9, rel=1e-9)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_dco_table_refuses_a_falling_curve():
+    with pytest.raises(bench.BenchError):
+        bench.dco_table({16: 0.6e9, 288: 0.5e9}, 27, 100, 1.2e9)
+
+
+def test_model_response_takes_sixty_cycles(tmp_path):
+    path = tmp_path / "model.txt"
+    rows = [f"{cycle} {10 * cycle:.3f} {10 * cycle + 0.38 - 0.001 * cycle:.4f} 0 0 3 0 0 0 0 17 2336 1648"
+            for cycle in range(100)]
+    path.write_text("\n".join(rows) + "\n")
+    trace = bench.read_model_trace(path)
+    response = bench.model_response(trace, 20, 280.0)
+    assert response.size == bench.AGREE_CYCLES
+    assert response[0] == pytest.approx(100.0 - 20.0, abs=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.model_response(trace, 50, 280.0)
+
+
+def test_model_trace_refuses_short_lines(tmp_path):
+    path = tmp_path / "model.txt"
+    path.write_text("0 0.0 0.38 0 0 3\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_model_trace(path)
