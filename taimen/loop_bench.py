@@ -25,6 +25,7 @@ FIRST_EDGE = 2e-9           # first reference edge
 RESET_FALL = 0.3e-9         # the logic takes its reset values on a falling rst_n
 RESET_RELEASE = 0.5         # reference cycles after the first edge
 INIT_RELEASE = 0.6e-9       # the bench stops forcing the reset values here
+RESET_EDGES = 2             # ckr edges after rst_n rises that the logic's reset synchroniser takes
 STEPS_PER_PERIOD = 50
 
 # Each run is counted from its first closed sample (cycle 0) and holds
@@ -52,6 +53,9 @@ PHASE_STEP = 100e-12        # fb trails the reference by this much more than at 
 FREQUENCY_STEP = 1e-3       # relative reference step at the close
 ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
 LINE_STEP = 1.0             # code resolution on the macro's lines while fine_sub is held low
+
+SNAPSHOT_TIME = 60e-9       # the starting run, long enough for the DCO to settle from its start
+START_SETTLED = 20e-6       # relative frequency change over its last cycle, at most
 
 GATE_LINE = "xana.xdco.nbias"
 GATE_TOLERANCE = 10e-3      # V, against its value in the whole-macro preset run
@@ -369,6 +373,94 @@ def find_presets(corner, target_hz):
     return band, fine, gain, (fines, near), gate
 
 
+# STARTING VOLTAGES
+def subckt_nodes(text, name):
+    """Internal nodes of a subcircuit in a netlist, in the order they first appear."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, nodes = None, []
+    for line in lines:
+        parts = line.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        if parts[0].lower() == ".subckt":
+            if parts[1] == name:
+                ports = [part for part in parts[2:] if "=" not in part]
+            continue
+        if ports is None:
+            continue
+        if parts[0].lower() == ".ends":
+            break
+        kind = parts[0][0].lower()
+        if kind in "rcl":
+            terms = parts[1:3]
+        elif kind == "x":
+            terms = []
+            for token in parts[1:]:
+                if "=" in token:
+                    break
+                terms.append(token)
+            # the last word before the parameters names the subcircuit or device
+            terms = terms[:-1]
+        else:
+            continue
+        nodes += [node for node in terms if node not in ports and node not in nodes and node != "0"]
+    if ports is None:
+        raise BenchError(f"no subcircuit {name} in the netlist")
+    return nodes
+
+
+def starting_voltages(corner, presets):
+    """Node voltages of the running DCO and bias at the loop's starting codes, as .ic lines.
+
+    From the operating point alone the ring starts at its DC balance and
+    runs 0.04 to 0.15% fast for tens of ns. This run holds the whole macro at
+    the codes that the logic gives in reset for SNAPSHOT_TIME and takes every
+    node of the DCO and bias at a rising clk edge near its end, so the loop
+    runs start from a DCO already at its frequency.
+    """
+    vdd = corner.vdd
+    text = Path(corner.netlist).read_text()
+    nodes = ([f"xana.xdco.{node}" for node in subckt_nodes(text, "dco_core")]
+             + [f"xana.xbias.{node}" for node in subckt_nodes(text, "beta_bias")]
+             + ["xana.clk", "xana.iref"])
+    lines = [corner.preamble("* Starting voltages of the DCO"), supplies(vdd), "vref_low ref 0 0",
+             macro_instance(), logic_receivers(MACRO_OUTPUTS), ring_kick("xana.xdco.n1")]
+    for net, level in reset_levels(presets).items():
+        lines.append(code_source(net, [(0.0, level)], vdd))
+    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
+    lines += [
+        f".tran {step:.3e} {SNAPSHOT_TIME:.4e} 0 {step:.3e}",
+        ".save " + " ".join(f"v({node})" for node in nodes),
+        ".control",
+        "run",
+        # a list of names with brackets would be read as indexing, so all saved vectors go
+        "write start.raw",
+        ".endc",
+        ".end",
+    ]
+    corner.run("start", "\n".join(lines))
+    data = read_raw(corner.folder / "start.raw")
+    missing = [node for node in nodes if f"v({node})" not in data]
+    if missing:
+        raise BenchError(f"the starting run lacks {', '.join(missing[:5])}")
+    edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
+    windows = np.array([SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - REF_PERIOD, SNAPSHOT_TIME - 1e-12])
+    if edges.size < 2 or edges[-1] < windows[0]:
+        raise BenchError("the DCO does not run in the starting run")
+    last, before = measure.window_frequencies(edges, windows)[::-1]
+    if abs(last / before - 1) > START_SETTLED:
+        raise BenchError(f"the DCO moved {1e6 * (last / before - 1):.0f} ppm over the last cycle "
+                         "of the starting run")
+    at = edges[edges < windows[-1]][-1]
+    values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
+    return [f".ic v({node})={value:.6f}" for node, value in values.items()]
+
+
 def tdc_characterise(corner):
     """TDC step and the fb-to-ref offset at the middle of count 8, from the tdc bench's deck."""
     deck = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
@@ -401,7 +493,7 @@ SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(rest
          + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30) + bus("fine_sub", 2)])
 
 
-def loop_deck(corner, presets, middle, gate_dc, stimulus):
+def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
     """One run of the whole macro from the operating point to CLOSED_CYCLES after the close.
 
     The logic holds the loop open (hold high) through its load, settle and
@@ -440,8 +532,9 @@ def loop_deck(corner, presets, middle, gate_dc, stimulus):
         f"{release:.6e} 0 {release + 1e-10:.6e} {vdd})",
         f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
         macro_instance(),
-        ring_kick("xana.xdco.n1"),
         logic_receivers(MACRO_OUTPUTS),
+        "* STARTING VOLTAGES OF THE DCO AND BIAS",
+        "\n".join(initial),
         "* LOGIC",
         wrap([f"adc_in [{' '.join(COSIM_INPUTS)}]", f"[{' '.join(digital[n] for n in COSIM_INPUTS)}]",
               "logic_adc"]),
@@ -511,9 +604,11 @@ def loop_deck(corner, presets, middle, gate_dc, stimulus):
         "end",
         f"let ref_first = fb_first - {offset:.6e} + {CLOSE_EDGE - 1} * (fb_period - {period:.6e})",
         f"let ref_td = ref_first - pin_delay - {0.5 * REF_EDGE:.4e}",
+        f"let ref_close = ref_first + {(CLOSE_EDGE - 1) * period:.6e}",
         f"let hold_td = ref_first + {(CLOSE_EDGE - 0.5) * period:.6e}",
         f"let end_at = ref_first + {(CLOSE_EDGE - 2 + CLOSED_CYCLES + TRACE_LAG) * period + 4e-9:.6e}",
         "echo shift: fb_period $&fb_period pin_delay $&pin_delay ref_td $&ref_td hold_td $&hold_td",
+        "echo placed: $&ref_close",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_td {REF_EDGE:g} {REF_EDGE:g} {new_width:.6e} "
         f"{period:.6e} ]",
         f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
@@ -528,15 +623,35 @@ def loop_deck(corner, presets, middle, gate_dc, stimulus):
 
 
 # TRACE OF THE LOGIC
+@dataclass
+class Trace:
+    """The logic's own record: one line a ckr edge from a little after reset.
+
+    time is the edge that took the TDC word, error and saturated its decode,
+    and code the fine code on the lines after edge code_edge (time's edge plus
+    code_lag), in codes.
+    """
+    time: np.ndarray
+    error: np.ndarray
+    saturated: np.ndarray
+    code: np.ndarray
+    code_lag: int
+
+
+COSIM_TRACE_HEADER = "# time_ns error saturated fine integrator state"
+
+
 def read_trace(path):
-    """The cosim trace: ckr edge time of each sample (s), its error and the code taken three edges later."""
+    """The cosim's trace, whose code is the one taken three edges after the line's sample."""
     try:
-        text = Path(path).read_text()
+        lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise BenchError(f"no trace: {error}") from error
+    if not lines or lines[0].strip() != COSIM_TRACE_HEADER:
+        raise BenchError(f"{path} does not begin with {COSIM_TRACE_HEADER!r}")
     rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        if not line.strip() or line.startswith("#"):
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
             continue
         parts = line.split()
         try:
@@ -550,14 +665,14 @@ def read_trace(path):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise BenchError(f"{path}: sample times do not increase")
-    return table
+    return Trace(table[:, 0], table[:, 1].astype(int), table[:, 2].astype(bool), table[:, 3], 3)
 
 
 # ANALYSIS OF ONE RUN
 class LoopRun:
     """Samples of one transistor run, one for each ckr edge, with the trace beside them."""
 
-    def __init__(self, name, data, trace, vdd, cpu_s=0.0):
+    def __init__(self, name, data, trace, vdd, placed, cpu_s=0.0):
         self.name = name
         self.data = data
         self.vdd = vdd
@@ -595,6 +710,9 @@ class LoopRun:
         fb_edge = np.where(np.abs(before - self.sample_ref) < np.abs(after - self.sample_ref),
                            before, after)
         self.phase = fb_edge - self.sample_ref
+        if abs(self.sample_ref[self.close] - placed) > 0.2e-9:
+            raise BenchError(f"{name}: the first closed sample's reference edge is not the one "
+                             f"placed at {placed * 1e9:.3f} ns")
 
         # the logic's view: TDC word at each ckr edge, the code on the lines after it
         bits = [data[f"v(q_{bit})"] for bit in range(16)]
@@ -605,16 +723,22 @@ class LoopRun:
         inside = settle < time[-1]
         self.lines[:-TRACE_LAG][inside] = self.line_code(settle[inside])
 
-        # trace lines, matched to ckr edges
+        # Trace lines, matched to ckr edges. trace_code[n] is the code that
+        # sample n set, on the lines after edge n + TRACE_LAG.
         self.trace_error = np.full(self.ckr.size, np.nan)
         self.trace_code = np.full(self.ckr.size, np.nan)
-        match = np.clip(np.searchsorted(self.ckr, trace[:, 0]), 1, self.ckr.size - 1)
-        match = np.where(np.abs(self.ckr[match - 1] - trace[:, 0]) < np.abs(self.ckr[match] - trace[:, 0]),
+        match = np.clip(np.searchsorted(self.ckr, trace.time), 1, self.ckr.size - 1)
+        match = np.where(np.abs(self.ckr[match - 1] - trace.time) < np.abs(self.ckr[match] - trace.time),
                          match - 1, match)
-        if np.any(np.abs(self.ckr[match] - trace[:, 0]) > 20e-12) or np.any(np.diff(match) != 1):
+        if np.any(np.abs(self.ckr[match] - trace.time) > 0.5e-9) or np.any(np.diff(match) != 1):
             raise BenchError(f"{name}: trace samples do not fall on the run's ckr edges")
-        self.trace_error[match] = trace[:, 1]
-        self.trace_code[match] = trace[:, 3]
+        # the logic takes no TDC word until its reset synchroniser lets go
+        released = FIRST_EDGE + RESET_RELEASE * REF_PERIOD
+        taken = match >= np.searchsorted(self.ckr, released) + RESET_EDGES
+        self.trace_error[match[taken]] = trace.error[taken]
+        sample = match + trace.code_lag - TRACE_LAG
+        inside = (sample >= 0) & (sample < self.ckr.size)
+        self.trace_code[sample[inside]] = trace.code[inside]
 
     def line_code(self, times):
         """Fine code on the macro's lines: the unit cells plus the sub-LSB cells."""
@@ -656,9 +780,10 @@ class LoopRun:
         """The DCO's frequency in reference cycle START_CYCLE against the same held codes later, in ppm.
 
         The codes are held, and dithered by the sigma-delta, until the
-        restart. A cycle's key is the code on the lines before and after its
-        ckr edge, and the final frequency is the mean of the cycles from
-        FINAL_FROM to the restart with the key of cycle START_CYCLE.
+        restart. A cycle is set by the code on the lines before and after its
+        ckr edge, and the final frequency at cycle START_CYCLE's codes comes
+        from a fit over the cycles from FINAL_FROM to the restart, linear in
+        those two codes, since the dither need not repeat them.
         """
         half = 0.5 * self.vdd
         restarts = crossings(self.data["time"], self.data["v(restart)"], half, "rise")
@@ -671,9 +796,8 @@ class LoopRun:
         frequencies = measure.window_frequencies(self.clk, edges)
         before = self.line_code(edges[:-1] - 0.2e-9)
         after = self.line_code(edges[:-1] + 0.5 * REF_PERIOD)
-        keys = list(zip(before, after))
-        return measure.start_deviation_ppm(frequencies, keys, START_CYCLE,
-                                           range(FINAL_FROM, len(keys)))
+        return measure.start_deviation_ppm(frequencies, np.column_stack([before, after]),
+                                           START_CYCLE, range(FINAL_FROM, len(frequencies)))
 
     def tail(self):
         """The phase-step run's last TAIL_CYCLES closed cycles: start, stop and DCO edges."""
@@ -726,7 +850,7 @@ def loop_figures(phase, frequency, presets, gain_hz, step):
     # start of the DCO from the operating point
     deviations = [run.start_deviation() for run in (phase, frequency)]
     figures["dco_start_ppm"] = round(float(max(abs(ppm) for ppm, _ in deviations)), 1)
-    figures["dco_final_spread_ppm"] = round(max(spread for _, spread in deviations), 1)
+    figures["dco_final_scatter_ppm"] = round(max(spread for _, spread in deviations), 1)
 
     # output over the phase-step run's last cycles
     start, stop, edges = phase.tail()
@@ -830,17 +954,22 @@ def model_agreement(corner, runs, presets):
 
 
 # THE BENCH
-def run_loops(corner, presets, middle, gate_dc):
+def run_loops(corner, presets, middle, gate_dc, initial):
     """Both transistor runs side by side, one ngspice process each."""
     def one(stimulus):
-        deck = loop_deck(corner, presets, middle, gate_dc, stimulus)
+        deck = loop_deck(corner, presets, middle, gate_dc, initial, stimulus)
         text, seconds = corner.run(stimulus.name, deck)
+        placed = None
         for line in text.splitlines():
             if line.startswith(("operating point:", "shift:")):
                 print(f"{stimulus.name} run, {line}")
+            if line.startswith("placed:"):
+                placed = float(line.split()[1])
+        if placed is None:
+            raise BenchError(f"the {stimulus.name} run did not place its reference")
         data = read_raw(corner.folder / f"{stimulus.name}.raw")
         trace = read_trace(corner.folder / f"{stimulus.name}_trace.txt")
-        return LoopRun(stimulus.name, data, trace, corner.vdd, seconds)
+        return LoopRun(stimulus.name, data, trace, corner.vdd, placed, seconds)
 
     with ThreadPoolExecutor(len(STIMULI)) as pool:
         futures = [pool.submit(one, stimulus) for stimulus in STIMULI]
@@ -864,8 +993,9 @@ def bench(corner):
         "khat": round(khat, 4),
         "gate_line_v": round(gate_dc, 4),
     }
+    initial = starting_voltages(corner, presets)
     figures["presets_cpu_s"] = round(sum(corner.cpu.values()), 1)
-    phase, frequency = run_loops(corner, presets, middle, gate_dc)
+    phase, frequency = run_loops(corner, presets, middle, gate_dc, initial)
     figures.update(loop_figures(phase, frequency, presets, gain_hz, step))
     agreement, reason = model_agreement(corner, (phase, frequency), presets)
     if agreement:

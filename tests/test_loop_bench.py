@@ -119,9 +119,10 @@ def render(stimulus, start_ppm=0.0, reverse_nodes=False, **kind):
                                                           for code in landed], grid)
 
     # the logic's trace: sample time, error, saturation and the code taken three edges later
-    trace = np.array([(ckr[k], logic_error[k], abs(logic_error[k]) == 8, codes[k])
-                      for k in range(3, SAMPLES - 3)])
-    return bench.LoopRun(stimulus.name, data, trace, VDD, cpu_s=600.0)
+    lines = range(3, SAMPLES - 3)
+    trace = bench.Trace(ckr[lines], logic_error[lines], np.abs(logic_error[lines]) == 8,
+                        codes[lines], 3)
+    return bench.LoopRun(stimulus.name, data, trace, VDD, ref[CLOSE], cpu_s=600.0)
 
 
 def both_runs(**kind):
@@ -200,19 +201,31 @@ def test_swapped_sign_fails():
 
 
 # GARBLED INPUT
+def test_close_off_the_placed_edge_fails(working):
+    phase, _ = working
+    trace = trace_of(phase.ckr[3:SAMPLES - 3])
+    with pytest.raises(bench.BenchError):
+        bench.LoopRun("phase", phase.data, trace, VDD, phase.sample_ref[CLOSE + 1])
+
+
+def trace_of(times):
+    return bench.Trace(np.asarray(times), np.zeros(len(times), dtype=int), np.zeros(len(times), dtype=bool),
+                       np.full(len(times), LOCK_CODE), 3)
+
+
 def test_missing_hold_fall_fails(working):
     phase, _ = working
     data = dict(phase.data)
     data["v(hold)"] = np.full(data["time"].size, VDD)
     with pytest.raises(bench.BenchError):
-        bench.LoopRun("phase", data, np.array([[1e-9, 0, 0, 18.0], [2e-9, 0, 0, 18.0]]), VDD)
+        bench.LoopRun("phase", data, trace_of(phase.ckr[3:6]), VDD, phase.sample_ref[CLOSE])
 
 
 def test_trace_off_the_ckr_edges_fails(working):
     phase, _ = working
-    trace = np.array([(phase.ckr[k] + 1e-9, 0, 0, LOCK_CODE) for k in range(3, 60)])
+    trace = trace_of(phase.ckr[3:60] + 1e-9)
     with pytest.raises(bench.BenchError):
-        bench.LoopRun("phase", phase.data, trace, VDD)
+        bench.LoopRun("phase", phase.data, trace, VDD, phase.sample_ref[CLOSE])
 
 
 def test_short_record_fails(working):
@@ -220,8 +233,7 @@ def test_short_record_fails(working):
     keep = phase.data["time"] < phase.sample_ref[CLOSE + 40]
     data = {name: values[keep] for name, values in phase.data.items()}
     with pytest.raises((bench.BenchError, WaveformError)):
-        run = bench.LoopRun("phase", data, np.array([[phase.ckr[5], 0, 0, LOCK_CODE],
-                                                     [phase.ckr[6], 0, 0, LOCK_CODE]]), VDD)
+        run = bench.LoopRun("phase", data, trace_of(phase.ckr[5:7]), VDD, phase.sample_ref[CLOSE])
         run.tail()
 
 
@@ -237,10 +249,19 @@ def test_read_trace_reads_the_cosim_format(tmp_path):
     path = tmp_path / "trace.txt"
     path.write_text("# time_ns error saturated fine integrator state\n"
                     "12.100 3 0 18.2500 18.250000 3\n22.100 -8 1 18.7500 18.500000 3\n")
-    table = bench.read_trace(path)
-    assert table[:, 0] == pytest.approx([12.1e-9, 22.1e-9])
-    assert list(table[:, 1]) == [3, -8]
-    assert list(table[:, 3]) == [18.25, 18.75]
+    trace = bench.read_trace(path)
+    assert trace.time == pytest.approx([12.1e-9, 22.1e-9])
+    assert list(trace.error) == [3, -8]
+    assert list(trace.saturated) == [False, True]
+    assert list(trace.code) == [18.25, 18.75]
+    assert trace.code_lag == 3
+
+
+def test_read_trace_refuses_another_format(tmp_path):
+    path = tmp_path / "trace.txt"
+    path.write_text("# cycle time_ns e sat state\n0 12.100 3 0 3\n1 22.100 3 0 3\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trace(path)
 
 
 def test_missing_trace_fails(tmp_path):
@@ -256,6 +277,25 @@ def test_reset_levels_hold_the_presets():
     assert [levels[net] for net in bench.bus("p", 2)] == [1, 0, 0]
     assert levels["dco_en"] == 1 and levels["bias_pd"] == 0 and levels["cnt_clr"] == 1
     assert set(levels) == set(bench.MACRO_INPUTS)
+
+
+def test_subckt_nodes_lists_internal_nodes_once():
+    netlist = """* cells
+.subckt other a b
+r1 a inner 1k
+.ends
+.subckt cell vdd vss in out
+XM1 mid in vss vss sky130_fd_pr__nfet_01v8 L=0.15
++ W=0.42
+XM2 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84
+C1 mid vss 2f
+XR1 out mid vss sky130_fd_pr__res_high_po_0p35 L=7.7
+x1 mid n[2] other
+.ends
+"""
+    assert bench.subckt_nodes(netlist, "cell") == ["mid", "n[2]"]
+    with pytest.raises(bench.BenchError):
+        bench.subckt_nodes(netlist, "missing")
 
 
 # MODEL TABLE AND AGREEMENT
