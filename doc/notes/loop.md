@@ -1,90 +1,109 @@
 # Closed loop
 
-The loop bench (benches/taimen_bench.py, bench `loop` in signoff/taimen.toml) runs once for each corner. A reference cycle of the whole macro on transistors, with the logic in d_cosim, costs 50 to 80 CPU seconds, so the loop settles in the two runs that the specification allows when one run would take over 30 minutes a corner: a settling run on the loop model fitted at the corner (doc/notes/model.md), and a transistor run that closes the loop from the presets and runs ten reference cycles. Each figure that the bench prints belongs to one run, and the bench names them in its output.
+The loop bench (benches/taimen_bench.py, bench `loop` in signoff/taimen.toml) closes the loop at N = 12 on the whole macro, every leaf cell on transistors, with the logic of rtl/ in d_cosim. It runs once for each corner. After short block runs that give the presets, it starts two transient runs of the whole macro side by side, one ngspice process each, and both start in lock:
+
+- the phase-step run, in which fb trails the reference by the TDC's middle plus 100 ps at the first closed sample;
+- the frequency-step run, in which fb trails by the TDC's middle at the first closed sample and the reference runs 0.1% fast from that sample on.
+
+Each run is counted from its first closed sample (cycle 0) and holds 62 closed cycles. Every figure that the bench prints names its run.
 
 ## Method
 
-1. Presets. The bench finds the band and fine code that a stored preset would hold for 1.2 GHz at its corner, as the factory calibration would. A survey run steps bands 0, 16, 32, 48 and 63 at fine 16 with bias and DCO alone and clk loaded by capacitors; a second run takes three bands around the target at fines 0, 16 and 31. The last points come from the whole macro, six fine codes one apart in the chosen band, with the reference held low. The fine code is interpolated to 1/16 of a code and the DCO gain there gives K̂ = Kdco·Tref²/step.
-2. TDC. The tdc bench's own deck runs at the corner, beside the preset runs, and `taimen.tdc_sweep` gives the step and the offset at the middle of count 8.
-3. Settling run. The logic RTL runs in Icarus around the DCO, divider, TDC and retimer models, with the six whole-macro points as the DCO table and the TDC's step and middle. It takes the schedule of the transistor run below, closes with the 100 ps phase step, takes a +0.1% reference frequency step 100 cycles after the close and ends 220 cycles after it. lock_err_steps is the largest abs(e) over cycles 30 to 59 after the close and over cycles 190 to 219 (90 to 119 after the frequency step). settle_err_close and settle_step_err_max give the error at the close and the largest error after the frequency step.
-4. Transistor run. One transient of the whole macro, every leaf cell on transistors. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge; the sequencer loads the presets, computes the gains (20 cycles) and settles, and its align restarts the divider. The run stops at cycle 30, reads where fb lands, and moves the reference (an `alter` of its pulse) so that fb trails it by the TDC's middle plus 100 ps, allowing for fb's drift until the loop closes. The loop closes at cycle 34 (the hold input falls half a cycle before) and the run ends ten cycles later.
-5. Transistor figures. count_errors counts the fb periods inside the ten closed cycles that do not hold N = 12 clk periods. correction_codes is the fine code read from the macro's 31 code lines over the last six closed cycles, after the filter's pipeline delay, less its mean over the 16 cycles before the close, signed by the TDC error at the close, so it is positive when the code moves fb toward the TDC's middle. The preset runs check that the DCO's frequency rises with the code, so the two together give the sign of the whole loop's correction. tr_err_close and tr_err_last give the TDC error read from the q nodes at the first and last ckr edge. spur_dbc, duty_pct and power_analog_mw (vdda and vddd) come from the same ten cycles, and loop_cpu_s and loop_s_per_cycle give the run's cost.
+1. Presets. The bench finds the band and fine code that a stored preset would hold for 1.2 GHz at its corner. A survey run steps bands 0, 16, 32, 48 and 63 at fine 16 on the DCO and bias alone, with clk loaded by capacitors, and a second run takes three bands around the target at fines 0, 16 and 31. The last points come from the whole macro, six fine codes one apart in the chosen band, with the reference held low and the loop runs' time step. The fine code is interpolated between them and the DCO gain there gives K̂ = Kdco·Tref²/step. The TDC deck of the tdc bench runs beside these and gives the step and the middle of count 8.
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 60 ns, and every node of the DCO and the bias is taken at a rising clk edge near its end. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The run fails if the DCO's frequency moved by more than 20 ppm over its last reference cycle.
+3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
+4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic loads the presets, computes its gains and restarts the divider, while the bench holds the loop open. The run stops three cycles after the restart rose, takes fb's period from the DCO's edges over the last 16 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its second new edge by the TDC's middle plus the phase step, allowing for fb's drift until then. The loop closes on that edge. With the frequency step the moved reference runs at the new period from its first edge, and since the loop is open until the close this is a step at the close. The analysis checks that the first closed sample falls on the placed edge.
+5. The runs go on until the trace holds the code of the 62nd closed sample, three cycles after it, and the raw file and the logic's trace are read.
 
-`make loop-long` runs the transistor run with 60 closed cycles at tt (the one-run form, about two hours) and then also prints transistor_lock_err_steps, the largest abs(e) over cycles 30 to 59 after the close.
+Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_bridge, and each macro output is loaded by an inv_1 input. The reference comes from a pulse source with 100 ps edges through 50 Ohm into a 300 fF pad. clk_out drives 200 fF. A 1 GOhm shunt from every node (`rshunt`) lets the whole macro's operating point converge at ss and at ff, -40 °C, where dynamic and latch nodes float at DC.
 
-Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_bridge, and each macro output is loaded by an inv_1 input, so every pin sees a kit cell on both sides.
+## Figures
+
+| Figure | Run | Definition | Row |
+|---|---|---|---|
+| lock_err_steps | phase | largest abs(e) over closed cycles 30 to 61, e decoded from the q nodes at each ckr edge | lock_tt, lock_corners |
+| spur_dbc | phase | reference-offset tone of the DCO's phase from its edge times over the last 40 closed cycles | spur |
+| duty_pct, power_analog_mw | phase | clk_out's duty and the power from vdda and vddd over the same 40 cycles | duty, power (with the logic's share) |
+| count_errors | both | fb periods over the closed cycles that do not hold N = 12 DCO periods | loop_count |
+| error_mismatches | both | samples whose e decoded from the q nodes differs from the logic's own trace, from the third ckr edge after reset | loop_decode |
+| code_mismatches | both | samples whose code on the fine lines lies outside the trace's code and one line step above it (the dither) | loop_code_lines |
+| close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
+| correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
+| freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | loop_freq_correction |
+| dco_start_ppm | both | DCO frequency in reference cycle 2 against its final value at the same codes | loop_start |
+| loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per simulated reference cycle | |
+
+The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
+
+The final frequency for dco_start_ppm is the frequency that the same held codes give once settled. Until the restart the codes are held at the preset and the sigma-delta dithers them, and a dithered pattern need not repeat the codes of cycle 2. The bench therefore fits the frequency of the cycles from 8 to the restart, linear in the code on the lines before and after each cycle's ckr edge, and takes the fit at cycle 2's codes. dco_final_scatter_ppm gives the largest residual of that fit.
+
+The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio.
+
+## Simulator settings
+
+The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU (`.options klu`) and `set xtrtol=7` in .spiceinit, since any XSPICE device otherwise sets trtol to 1 for the whole circuit. Bypass is not used. Each setting was run once against the plain one on the same deck: the phase-step deck at tt with the logic in reset and settle, 102 ns from the operating point (about 10 reference cycles), scratch runs on the schematic. The machine carried four to nine other runs, so the CPU times compare only roughly, and pairs that ran together are the fairest comparison.
+
+| Setting | CPU (s) | Accepted, rejected time points | Frequency over 40 to 100 ns against plain | Cycle-to-cycle frequency |
+|---|---|---|---|---|
+| plain (Sparse 1.3, trtol forced to 1) | 717 | 9094, 2977 | | smooth, cycles at the same code within 25 ppm |
+| KLU | 522 | 9073, 2974 | -1.6 ppm, edges within 0.14 ps | as plain |
+| xtrtol = 7 | 451 | 6396, 215 | -390 ppm, edges 38 ps later after 100 ns | as plain |
+| bypass after the operating point | 599 | 9086, 2950 | -444 ppm | cycles at one code scatter by ±0.1 to 0.2% |
+| KLU and xtrtol = 7 | 313 | 6396, 216 | same as xtrtol alone within 0.4 ppm | as plain |
+| all three | 242 | 6395, 216 | -136 ppm against KLU and xtrtol | scatter as bypass |
+| KLU, xtrtol = 7, bypass, reltol = 3e-4 | 316 | 7312, 1253 | +800 ppm against KLU and xtrtol | scatter as bypass |
+| KLU and xtrtol, 35 steps a period | 241 | 4670, 245 | -885 ppm against 50 steps | cycles at one code within 110 ppm |
+| KLU and xtrtol, 25 steps a period | 221 | 3722, 589 | -1905 ppm against 50 steps | within 300 ppm |
+
+- KLU changes nothing but the CPU.
+- xtrtol = 7 moves the DCO's frequency by a constant -390 ppm, which is the integration error of the larger steps near the edges. The preset runs, which hold no XSPICE device, already run with trtol = 7, and the whole-macro preset run takes the loop runs' step limit, so the presets carry the same error as the loops. In the first tt run fb's period before the close was 10.0004 ns.
+- Bypass makes the ring's frequency wander from one cycle to the next by 0.1 to 0.2% at one code, which is 10 to 20 ps a reference cycle, close to a TDC step. Tighter tolerances take away its gain before its error. It is not used.
+- Newton takes about 4.4 iterations a time point whatever abstol (1e-10) and vntol (1e-5) say, and device evaluation is about 80% of the CPU.
 
 ## Results
 
-From the schematic with estimated wire loads, in the run of `.ci/run` on a clean clone that first ran the two-run form at every corner (`signoff run -j 20`, eight cores):
+From the schematic with estimated wire loads, the logic of rtl/ in d_cosim. Run names are those of the scratch folders.
 
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C |
+| Figure | tt run 1 | tt run 2 | Limit |
 |---|---|---|---|
-| Preset band, fine code | 17, 18.22 | 26, 11.95 | 10, 14.92 |
-| DCO gain at the preset (MHz/code) | 1.717 | 1.133 | 2.770 |
-| TDC step, middle (ps) | 26.7, 282.6 | 35.2, 385.0 | 21.3, 225.7 |
-| lock_err_steps (settling run) | 1 | 1 | 2 |
-| settle_err_close, settle_step_err_max (settling run) | 5, 4 | 3, 3 | 5, 6 |
-| count_errors | 0 | 0 | 0 |
-| correction_codes | 0.479 | 0.896 | 0.396 |
-| tr_err_close, tr_err_last | 3, 3 | 3, 3 | 5, 3 |
-| spur_dbc | -58.8 | -64.5 | -60.6 |
-| duty_pct | 46.8 | 48.7 | 45.7 |
-| power_analog_mw | 2.56 | 2.40 | 2.78 |
-| loop_s_per_cycle | 68.5 | 54.9 | 81.8 |
-| loop_cpu_s, bench_cpu_s | 3014, 3975 | 2413, 3393 | 3601, 4625 |
+| Preset band, fine code, K̂ | 17, 18.578, 6.552 | | |
+| DCO gain at the preset, TDC step, TDC middle | 1.747 MHz/code, 26.66 ps, 282.6 ps | | |
+| lock_err_steps (phase) | 1 | | ≤ 1 |
+| close_error_steps, close_error_ratio (phase) | 4, 1.067 | | 0.5 to 1.5 |
+| correction_codes, correction_ratio (phase) | 0.500, 1.04 | | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max (frequency) | 0, 5 | | |
+| freq_code_ratio | 1.174 | | 0.5 to 1.5 |
+| error_mismatches, code_mismatches | 0, 0 | | 0, 0 |
+| count_errors | 0 | | 0 |
+| dco_start_ppm, dco_final_scatter_ppm | 150.6, 16.9 | | ≤ 50 |
+| spur_dbc (phase) | -86.0 | | ≤ -30 |
+| duty_pct (phase) | 46.8 | | 45 to 55 (stretch) |
+| power_analog_mw (phase) | 2.56 | | 9 with the logic |
+| loop_phase_cpu_s, loop_frequency_cpu_s | 3200, 3167 | | |
+| reference cycles simulated, loop_s_per_cycle | 92.5, 34.6 | | |
+| bench wall time | 61 min | | |
 
-At ff the settling run's error dips to -2 at cycles 47 and 48 after the close, on the tail of the phase step's overshoot, so lock_corners fails there and stands in signoff/pending. The settling run's -1 plateau after the overshoot matches the one-run transistor record below, which stayed at -1 from cycle 36 to 51 without reaching -2. At ss the TDC error stays at 3 through the ten closed cycles on transistors while the code has moved 0.9 codes, because the DCO is still settling from its start (see the failures below).
+Run 1 started the DCO from the operating point alone and judged the start against cycles with the same codes, which the dither never gave, so the bench stopped without figures; the figures above come from the same raw files and traces read again with the present analysis. The DCO was 1819, 417, 151 and 89 ppm fast in reference cycles 0 to 3. Run 2 starts from the starting voltages.
 
-### One-run form
+## Cost
 
-Before the two-run form, the loop ran as one transient on transistors at every corner, closing at cycle 34 and ending 60 cycles after the close, 94 cycles in all. From the schematic with estimated wire loads, run with `signoff sim signoff/taimen.toml loop --corner C` on the bench of that time (eight cores shared by three such runs):
-
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C |
-|---|---|---|---|
-| Preset band | 17 | 26 | 10 |
-| Preset fine code | 18.22 | 11.95 | 14.92 |
-| DCO gain at the preset (MHz/code) | 1.717 | 1.133 | 2.770 |
-| TDC step (ps) | 26.7 | 35.2 | 21.3 |
-| K̂ (TDC steps a cycle per code, times N) | 6.44 | 3.22 | 12.99 |
-| Largest abs(e), cycles 30 to 59 after the close | 1 | 1 | 1 |
-| spur_dbc | -71.5 | -76.7 | -73.5 |
-| duty_pct | 46.8 | 48.7 | 45.7 |
-| power_analog_mw | 2.56 | 2.40 | 2.78 |
-| loop_s_per_cycle | 67.3 | 52.8 | 79.8 |
-| bench_cpu_s | 7221 | 5835 | 8417 |
-
-After the close the error stood at three steps for about ten cycles at tt and ss and at five steps for nine cycles at ff, and came within one step 15 to 25 cycles after the close (design review, R16).
-
-![Lock transient at tt, one-run form](../img/lock_transient.png)
-
+At tt a reference cycle of the whole macro costs about 34 CPU seconds with KLU and xtrtol = 7 on this machine while it carries seven to nine other runs, and each run simulates about 92 cycles: 28 before the close (reset, the gains, the restart and the shift) and 64 after it. The bench took 61 minutes of wall time at tt in run 1, over the aim of 35. The levers of the plan reach their 11 to 13 s a cycle only with bypass, whose error is a TDC step a cycle, and the same machine gives about twice the CPU per cycle under load that it gives alone. See the open points below.
 
 ## Failures on the way, with cause and fix
 
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
-- The DCO sat at X-driven codes through the operating point. Cause: the dac_bridge drove an unknown logic value at mid-supply, which half-turned on every code switch. Fix: out_undef set so that the inverting kit driver gives a full logic level (see below for which), and rst_n that falls after t = 0, since the logic takes its reset values on a falling edge.
-- A `resume` after the end of the run started a second run from t = 0. Fix: the transistor run has no stop after the close; the frequency step moved to the settling run.
-- At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: signoff's own .spiceinit skips the model check (ng_nomodcheck), and the loop bench runs its decks there too.
-- The first closed runs saturated the TDC for many cycles. Cause: presets from the capacitor-loaded DCO runs were 0.1 to 0.3% off on the whole macro, and at 1.2 GHz 0.1% is 0.4 TDC steps a cycle of drift, which the align cannot absorb. Those runs also started from the false operating point described below, so part of the error may have been the bias still starting. Fix: the last preset points from the whole macro, which also carries the real clock loads.
-- The whole-macro runs started with the bias dead and every kit inverter at mid-supply, and the DCO gave one clock edge in a 90 ns run. Cause: `.options bypass=1`, kept for its 35% speed-up in transient, made the macro's operating point end in gmin stepping at a false solution (code lines at 0.9 V, 0.38 A from vddd). Starting with uic from the bias and DCO voltages of the capacitor-loaded run did not serve either, because the bias then wandered for over 90 ns and the frequency with it (1.19 down to 1.03 GHz at ss). Fix: no bypass. The operating point then converges at tt (nbias 0.637 V, as in the DCO alone).
-- Without bypass the operating point still failed at ss (gmin and source stepping both failed, and ngspice's transient operating point ran for over 30 minutes) and at ff, -40 °C, in the loop deck. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: every macro run adds 1 GOhm from each node to ground (rshunt), which draws 2 nA at most. The preset and loop decks then converge in 8 to 31 s at every corner (scratch runs of the operating point alone).
-- The loop deck read the logic's unknown outputs as low at the operating point, so dco_en rose only when reset reached the logic at 0.3 ns. Raising dco_en kicks the bank gate line down by about 160 mV (0.637 to 0.476 V at tt), through the bank devices' overlap capacitance, and the DCO then starves for hundreds of ns while the line recovers. In the loop this looked like a preset 0.3 codes slow, and the error stayed at two steps for a dozen cycles after the close. Fix in the bench: each logic output reads at the operating point as its reset value (dco_en and cnt_clr high, the rest low). The kick itself is a DCO start-up hazard that the sequencer's settle must cover, and is kept as an open point of the DCO.
-- With the operating point found exactly, the ring then sat at its DC balance point: the ss survey gave 3 edges in band 0. A noiseless simulation has nothing to start it. Fix: one 50 uA, 50 ps current pulse into ring node n1 at 1.5 ns in every run, standing in for the noise that starts a real ring.
-- From a cold bias the DCO's bank gate line (about 20 pF of unit gates) charges from iref alone, which takes 0.3 to 0.6 us. This is the DCO's start-up time after bias_pd falls, and the sequencer's settle must allow for it.
-- The integral path was first sized for peaking alone (α = 0.075, β = 6.0e-4); its 125-cycle integrator left about three steps of error 80 cycles after a 0.1% frequency step. Fix: α = 0.07 and β = 1.4e-3 (doc/notes/logic.md).
+- At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
+- The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most.
+- With the operating point found exactly, the ring sat at its DC balance point. A noiseless simulation has nothing to start it. Fix: one 50 uA, 50 ps current pulse into ring node n1 at 1.5 ns in the preset and starting runs, standing in for the noise that starts a real ring. The loop runs start from the starting voltages and need none.
+- `.options bypass=1` from the start ended the whole macro's operating point in gmin stepping at a false solution (code lines at 0.9 V, 0.38 A from vddd). Applied after the operating point it converges, but it makes the ring's frequency scatter (see the settings).
+- The loop deck's operating point held dco_en at 0 V, and the codes at zero, whatever the dac_bridge's out_undef said, so the DCO started 27 cycles late and the bank's gate line was kicked by 160 mV when dco_en rose. Cause: d_cosim sets every output to 0 at its initialisation, and the logic first runs after the operating point. Fix: gates force the reset values until 0.6 ns, and the run checks dco_en and the gate line at the operating point.
+- With dco_en high at the operating point, the DCO was still 151 ppm fast in reference cycle 2 (run 1), against 50 ppm allowed. The ring starts from its DC balance, and its frequency settles over about 40 ns (a 60 ns scratch run of the whole macro at band 17, fine 18 gave 1.20095 GHz over 5 to 10 ns and 1.19898 GHz from 45 ns on). Fix: the starting voltages. A scratch run of the settings deck with them gave 1.19899, 1.19896, 1.19899 and 1.19894 GHz in cycles 0 to 3, within 30 ppm of its final value.
+- The start was first judged against later cycles with the same codes. The preset's fraction (9/16 at tt) never repeats two whole codes of 18 after the dither starts, so no cycle matched and the bench stopped. Fix: the fit over the dithered codes.
+- The first trace line of the old trace format disagreed with the q nodes. Cause: the logic's TDC register is held in reset until the second ckr edge after rst_n rises, so the trace gave its reset value. Fix: the comparison starts at the third ckr edge after rst_n rises.
+- The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in run 1.
 
-- CI did not finish within its two hours. Cause: the one-run form took 97 to 140 CPU minutes a corner, and the slowest corner set CI's length. Fix: the two-run form above. A gain divider at three quotient bits a cycle, tried to shorten the start, needed 23.8 ns against 10 ns at the slow Liberty corner (yosys and OpenSTA, scratch run), so the divider stays at one bit a cycle and the transistor run closes at cycle 34.
+## Open points
 
-- The first measure of the correction was fb's delay after the reference edge at the close less its mean over the last three closed cycles. Applied to the one-run transistor records it gave +17.9 ps at tt, +0.4 ps at ss and +32.5 ps at ff. Cause of the small ss figure: the DCO is still settling from its start when the loop closes (it runs 615 MHz slow 40 ns into the run and comes within 1 MHz only after about 30 cycles, from a ring that starts at the operating point), so fb's phase and the DCO's frequency both carry that drift, one against the correction and one with it. Fix: the correction is read on the code lines, which the drift does not reach. Holding the code lines at the preset codes from the operating point did not shorten the DCO's start (a scratch run of the first 60 ns at tt: the first edges came at about 50 ns, 631 MHz slow).
-
-- The first full transistor run of the two-run form at tt moved the reference at cycle 26 and closed at 30, and the TDC read -8 from the close on. Cause: the divider's restart rose at 263.7 ns, three cycles later than the loop model gives, because the DCO's slow start delays the first ckr edge to 49.5 ns, so fb's period was taken from the old count and the restart then moved fb by 7 ns. The bench's own check stopped the run (restart did not end before cycle 25). Fix: the shift at cycle 31 and the close at 34, as in the one-run form, where the restart ended about 16 ns before the check's edge at tt.
-
-- In that first CI run with `-j 20` and the loop bench at raised priority, the 17 dco runs shared the five other cores, took over 30 minutes of wall time each and were stopped at the dco bench's default limit, so the dco rows gave no value. Fix: the dco bench's minutes set to 120 in signoff/taimen.toml. Its CPU time is 10 to 12 minutes a run alone, and in the second CI run, beside the other runs, it had reached 14 CPU minutes after 51 minutes of wall time, so 60 minutes was too short as well.
-
-## Blocks swapped one at a time
-
-The loop was first closed in scratch runs (benches/scratch/behavioural_loop.py, not a signoff bench) with XSPICE stand-ins for the DCO, divider, TDC and retimer, then with the transistor DCO and behavioural divider, TDC and retimer. With the transistor DCO the loop pulled in from TDC saturation to errors of -4, -2, 0, 0, 2 within five cycles of track (scratch run at tt, behavioural TDC of 25 ps). A ring-oscillator stand-in (d_osc) stalled the run at 63 ns; its cause was not found, and the stand-in was dropped. The scratch runs were stopped before their end, so they give no lock figure.
-
-## Cost
-
-A reference cycle of the whole loop on transistors takes 67 CPU seconds at tt, 53 at ss and 80 at ff without bypass, with three loop runs sharing the machine (one-run form above); with bypass it had taken 30 to 45 seconds. In scratch runs of the first 80 ns at tt, a 33 ps step limit in place of 16.7 ps saved 11%, `.options bypass=1` changed nothing, and KLU could not be used, because ngspice falls back to Sparse 1.3 with the XSPICE code models. A ten-cycle timing run at ss and 125 °C reached cycle 39 in 25 minutes before it was stopped. The transistor run is 46 cycles from reset, of which 34 go to the sequencer's start and the shift, and the settling run takes seconds. In CI, `signoff run -j 20` starts the 17 dco runs and the 3 loop runs together, and the loop bench raises its own scheduling priority (nice -10), because its runs come last in the rows' order and set CI's length.
+- CPU: see Cost. Removing the start's 28 cycles needs a logic that closes sooner after reset; the logic's direct mode closes 23 cycles after reset, which would save about four.
+- Agreement with the model (agree_phase_pct, agree_freq_pct): the comparison (`measure.agreement_pct`, `loop_bench.phase_response`, `model_response`, `dco_table`) is built and tested, but the model top `taimen_model` is not yet built on this branch, so the bench prints that the figures are not built.
+- power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
