@@ -25,34 +25,37 @@ FIRST_EDGE = 2e-9           # first reference edge
 RESET_FALL = 0.3e-9         # the logic takes its reset values on a falling rst_n
 RESET_RELEASE = 0.5         # reference cycles after the first edge
 INIT_RELEASE = 0.6e-9       # the bench stops forcing the reset values here
-RESET_EDGES = 2             # ckr edges after rst_n rises that the logic's reset synchroniser takes
 STEPS_PER_PERIOD = 50
 
 # Each run is counted from its first closed sample (cycle 0) and holds
-# CLOSED_CYCLES of them. The trace gives a sample's code three ckr edges
-# after it, so the run goes on TRACE_LAG cycles more.
+# CLOSED_CYCLES of them. A sample's code reaches the lines CODE_LAG ckr
+# edges after it.
 CLOSED_CYCLES = 62
-TRACE_LAG = 3
+CODE_LAG = 3
 LOCK_WINDOW = (30, 62)      # lock_err_steps
 TAIL_CYCLES = 40            # spur, duty and power, at the end of the phase-step run
 AGREE_CYCLES = 60
-LOCK_CODE_CYCLES = 20       # the lock code is the mean code over the last of them
+LOCK_CODE_CYCLES = 20       # the lock code is the mean code on the lines over the last of them
 START_CYCLE = 2             # the DCO's frequency here against its final value
 FINAL_FROM = 8              # held cycles from here to the restart give the final value
 
-# Placing the reference. The run stops SHIFT_AFTER_RESTART cycles after the
-# sequencer's restart rose, takes fb's period from the clock over the last
-# PERIOD_WINDOW cycles and moves the reference. The loop closes on the
-# CLOSE_EDGE-th edge of the moved reference.
-SHIFT_AFTER_RESTART = 3
+# Placing the reference. The logic runs in direct mode (2): it closes on the
+# preset three samples after the edge that raised restart. The run stops
+# SHIFT_AFTER_RESTART cycles after the restart rose, once fb has divided
+# twice from it, takes fb's period from the clock over the last
+# PERIOD_WINDOW cycles, and moves the reference so that its first edge after
+# the stop is the first closed sample.
+SHIFT_AFTER_RESTART = 2
 PERIOD_WINDOW = 16
-CLOSE_EDGE = 2
+CLOSE_EDGE = 1
+DIRECT_MODE = 2
+TRACK_STATE = 9
 RESTART_BY = 40             # reference cycles; a restart later than this stops the run
 
 PHASE_STEP = 100e-12        # fb trails the reference by this much more than at lock
 FREQUENCY_STEP = 1e-3       # relative reference step at the close
 ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
-LINE_STEP = 1.0             # code resolution on the macro's lines while fine_sub is held low
+LINE_STEP = 0.125           # code resolution on the macro's lines, unit and sub-LSB cells
 
 SNAPSHOT_TIME = 60e-9       # the starting run, long enough for the DCO to settle from its start
 START_SETTLED = 20e-6       # relative frequency change over its last cycle, at most
@@ -163,21 +166,18 @@ class Corner:
 
 
 # MACRO AROUND THE LOGIC PINS
-MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + bus("p", 2)
-                + ["restart", "cnt_en", "cnt_clr"])
+MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + bus("fine_sub", 2)
+                + bus("p", 2) + ["restart", "cnt_en", "cnt_clr"])
 
 MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 
 def macro_instance():
-    # the sub-LSB fine cells are held off until the logic drives them
-    inputs = (MACRO_INPUTS[:MACRO_INPUTS.index("p_2")] + bus("fine_sub", 2)
-              + MACRO_INPUTS[MACRO_INPUTS.index("p_2"):])
-    ports = ["vdda", "vssa", "vddd", "vssd", "ref", "clk_out"] + inputs + MACRO_OUTPUTS
+    ports = ["vdda", "vssa", "vddd", "vssd", "ref", "clk_out"] + MACRO_INPUTS + MACRO_OUTPUTS
     return "\n".join([
         wrap(["xana"] + ports + ["taimen_analog"]),
         "Cload clk_out 0 200f",
-    ] + [f"vhold_{net} {net} 0 0" for net in bus("fine_sub", 2)])
+    ])
 
 
 def ring_kick(node):
@@ -200,15 +200,21 @@ def supplies(vdd):
     ])
 
 
+def fine128(fine):
+    return min(max(int(round(fine * 128)), 0), 31 * 128 + 112)
+
+
 def reset_levels(presets):
     """Each logic output's value in reset: the DCO on at the preset codes, the counter idle."""
     band, fine, _ = presets
-    whole = int(round(fine * 16)) // 16
+    code = fine128(fine)
     levels = {"bias_pd": 0, "dco_en": 1, "restart": 0, "cnt_en": 0, "cnt_clr": 1}
     for bit, net in enumerate(bus("coarse", 5)):
         levels[net] = (band >> (5 - bit)) & 1
     for index in range(31):
-        levels[f"fine_th_{index}"] = int(index < whole)
+        levels[f"fine_th_{index}"] = int(index < code >> 7)
+    for bit, net in enumerate(bus("fine_sub", 2)):
+        levels[net] = ((code >> 4) >> (2 - bit)) & 1
     for bit, net in enumerate(bus("p", 2)):
         levels[net] = ((RATIO - 8) >> (2 - bit)) & 1
     return levels
@@ -268,7 +274,8 @@ def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e
         lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS),
                   ring_kick("xana.xdco.n1")]
         statics = (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
-                   ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1))
+                   ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1), ("fine_sub_2", 0),
+                   ("fine_sub_1", 0), ("fine_sub_0", 0))
         clock = "xana.clk"
         gate = GATE_LINE
     else:
@@ -474,21 +481,21 @@ def tdc_characterise(corner):
 
 
 # CLOSED LOOP ON TRANSISTORS
-COSIM_INPUTS = ["ckr", "rst_n", "hold"] + bus("q", 15) + bus("count", 9)
+COSIM_INPUTS = ["ckr", "rst_n", "wdclk"] + bus("q", 15) + bus("count", 9)
 
 
 def inputs_by_index():
     """Nets of the cosim input vector, bit 0 first."""
-    return ["ckr", "rst_n", "hold"] + bus("q", 15)[::-1] + bus("count", 9)[::-1]
+    return ["ckr", "rst_n", "wdclk"] + bus("q", 15)[::-1] + bus("count", 9)[::-1]
 
 
 def outputs_by_index():
     """Nets of the cosim output vector, bit 0 first."""
-    return (bus("fine_th", 30)[::-1] + bus("coarse", 5)[::-1] + bus("p", 2)[::-1]
-            + ["restart", "cnt_en", "cnt_clr", "dco_en", "bias_pd"])
+    return (bus("fine_th", 30)[::-1] + bus("fine_sub", 2)[::-1] + bus("coarse", 5)[::-1]
+            + bus("p", 2)[::-1] + ["restart", "cnt_en", "cnt_clr", "dco_en", "bias_pd"])
 
 
-SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)", "v(hold)",
+SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(restart)",
           "v(dco_en)", f"v({GATE_LINE})", "i(vvdda)", "i(vvddd)"]
          + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30) + bus("fine_sub", 2)])
 
@@ -496,13 +503,14 @@ SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(rest
 def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
     """One run of the whole macro from the operating point to CLOSED_CYCLES after the close.
 
-    The logic holds the loop open (hold high) through its load, settle and
-    align. SHIFT_AFTER_RESTART cycles after the restart the run stops, takes
-    fb's period and last edge, and moves the reference so that fb trails its
-    CLOSE_EDGE-th edge by the TDC's middle plus the stimulus' phase step,
-    allowing for fb's drift until then. With a frequency step the moved
-    reference already runs at the new period; the loop is open until the
-    close, so that is a step at the close.
+    The logic runs in direct mode, which loads the presets, restarts the
+    divider once the gains are nearly ready and closes on the preset.
+    SHIFT_AFTER_RESTART cycles after the restart the run stops, takes fb's
+    period and last edge, and moves the reference so that fb trails its
+    CLOSE_EDGE-th edge, the first closed sample, by the TDC's middle plus the
+    stimulus' phase step, allowing for fb's drift until then. With a
+    frequency step the moved reference already runs at the new period, which
+    is a step at the close.
     """
     vdd = corner.vdd
     half = 0.5 * vdd
@@ -510,15 +518,16 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
     digital = {net: "d_" + net for net in COSIM_INPUTS + MACRO_INPUTS}
     cosim_in = [digital[net] for net in reversed(inputs_by_index())]
     cosim_out = [digital[net] for net in reversed(outputs_by_index())]
-    args = [str(COSIM), f"+ratio={RATIO}", f"+coarse={band}", f"+fine16={int(round(fine * 16))}",
-            f"+khat256={int(round(khat * 256))}", f"+trace=./{stimulus.name}_trace.txt"]
+    args = [str(COSIM), f"+ratio={RATIO}", f"+mode={DIRECT_MODE}", "+preset_valid=1",
+            f"+preset_coarse={band}", f"+preset_fine128={fine128(fine)}",
+            f"+preset_khat256={int(round(khat * 256))}", f"+trace=./{stimulus.name}_trace.txt"]
     width = 0.5 * REF_PERIOD - REF_EDGE
     period = REF_PERIOD / (1.0 + stimulus.frequency_step)
     new_width = 0.5 * period - REF_EDGE
     offset = middle + stimulus.phase_step
     last_restart = FIRST_EDGE + RESTART_BY * REF_PERIOD
-    # stop at the latest restart, then the close, the closed cycles and the trace's lag
-    stop = last_restart + (SHIFT_AFTER_RESTART + CLOSE_EDGE + 2 + CLOSED_CYCLES + TRACE_LAG) * REF_PERIOD
+    # stop at the latest restart, then the close and the closed cycles
+    stop = last_restart + (SHIFT_AFTER_RESTART + CLOSE_EDGE + 2 + CLOSED_CYCLES) * REF_PERIOD
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     release = FIRST_EDGE + RESET_RELEASE * REF_PERIOD
     lines = [
@@ -530,7 +539,6 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         "Cpad ref 0 300f",
         f"vrst_n rst_n 0 pwl(0 {vdd} {RESET_FALL - 0.1e-9:.4e} {vdd} {RESET_FALL:.4e} 0 "
         f"{release:.6e} 0 {release + 1e-10:.6e} {vdd})",
-        f"vhold hold 0 pulse({vdd} 0 1 50p 50p 1 2)",
         macro_instance(),
         logic_receivers(MACRO_OUTPUTS),
         "* STARTING VOLTAGES OF THE DCO AND BIAS",
@@ -586,7 +594,8 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         f"meas tran clk_last when v(xana.clk)={half:g} rise={PERIOD_WINDOW * RATIO + 1} "
         "td=$&window_start",
         f"let fb_period = (clk_last - clk_first) / {PERIOD_WINDOW}",
-        f"let fb_from = shift_at - {2.2 * REF_PERIOD:.6e}",
+        # fb's last two edges, both of the count that the restart began
+        f"let fb_from = shift_at - {1.95 * REF_PERIOD:.6e}",
         f"meas tran fb_a when v(xana.fb)={half:g} rise=1 td=$&fb_from",
         f"meas tran fb_b when v(xana.fb)={half:g} rise=2 td=$&fb_from",
         f"if abs(fb_b - fb_a - fb_period) > {0.01 * REF_PERIOD:.4e}",
@@ -605,13 +614,11 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         f"let ref_first = fb_first - {offset:.6e} + {CLOSE_EDGE - 1} * (fb_period - {period:.6e})",
         f"let ref_td = ref_first - pin_delay - {0.5 * REF_EDGE:.4e}",
         f"let ref_close = ref_first + {(CLOSE_EDGE - 1) * period:.6e}",
-        f"let hold_td = ref_first + {(CLOSE_EDGE - 0.5) * period:.6e}",
-        f"let end_at = ref_first + {(CLOSE_EDGE - 2 + CLOSED_CYCLES + TRACE_LAG) * period + 4e-9:.6e}",
-        "echo shift: fb_period $&fb_period pin_delay $&pin_delay ref_td $&ref_td hold_td $&hold_td",
+        f"let end_at = ref_first + {(CLOSE_EDGE - 1 + CLOSED_CYCLES) * period + 1e-9:.6e}",
+        "echo shift: fb_period $&fb_period pin_delay $&pin_delay ref_td $&ref_td",
         "echo placed: $&ref_close",
         f"alter @vref[pulse] = [ 0 {vdd} $&ref_td {REF_EDGE:g} {REF_EDGE:g} {new_width:.6e} "
         f"{period:.6e} ]",
-        f"alter @vhold[pulse] = [ {vdd} 0 $&hold_td 50p 50p 1 2 ]",
         "stop when time = $&end_at",
         "resume",
         "rusage all",
@@ -636,13 +643,15 @@ class Trace:
     saturated: np.ndarray
     code: np.ndarray
     code_lag: int
+    state: np.ndarray
 
 
-COSIM_TRACE_HEADER = "# time_ns error saturated fine integrator state"
+COSIM_TRACE_HEADER = ("# cycle time_ns e sat state locked ref_lost cal_fail check_failed coarse "
+                      "fine128 khat256")
 
 
 def read_trace(path):
-    """The cosim's trace, whose code is the one taken three edges after the line's sample."""
+    """The cosim's trace: a line a ckr edge with the decode of the word taken there and the code after it."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -655,9 +664,10 @@ def read_trace(path):
             continue
         parts = line.split()
         try:
-            if len(parts) != 6:
+            if len(parts) != 12:
                 raise ValueError(f"{len(parts)} fields")
-            rows.append((float(parts[0]) * 1e-9, int(parts[1]), int(parts[2]), float(parts[3])))
+            rows.append((float(parts[1]) * 1e-9, int(parts[2]), int(parts[3]), int(parts[4]),
+                         int(parts[10]) / 128.0))
         except ValueError as error:
             raise BenchError(f"{path}, line {number}: {error}") from error
     if len(rows) < 2:
@@ -665,7 +675,8 @@ def read_trace(path):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         raise BenchError(f"{path}: sample times do not increase")
-    return Trace(table[:, 0], table[:, 1].astype(int), table[:, 2].astype(bool), table[:, 3], 3)
+    return Trace(table[:, 0], table[:, 1].astype(int), table[:, 2].astype(bool), table[:, 4], 0,
+                 table[:, 3].astype(int))
 
 
 # ANALYSIS OF ONE RUN
@@ -686,14 +697,14 @@ class LoopRun:
         self.clk = crossings(time, data["v(xana.clk)"], half, "rise")
         if min(self.ref.size, self.ckr.size, self.fb.size) < CLOSED_CYCLES + 2:
             raise BenchError(f"{name}: too few reference, ckr or fb edges")
-        holds = crossings(time, data["v(hold)"], half, "fall")
-        if holds.size != 1:
-            raise BenchError(f"{name}: hold fell {holds.size} times, not once")
-        later = np.nonzero(self.ckr > holds[0])[0]
-        if later.size == 0 or later[0] == 0:
-            raise BenchError(f"{name}: no ckr edge around the close")
-        # the filter takes the sample of the edge before the first edge that sees hold low
-        self.close = int(later[0]) - 1
+        # the first closed sample is the word taken the edge before the first edge in track
+        tracking = np.nonzero(trace.state == TRACK_STATE)[0]
+        if tracking.size == 0:
+            raise BenchError(f"{name}: the logic never reached track")
+        first = np.argmin(np.abs(self.ckr - trace.time[tracking[0]]))
+        if abs(self.ckr[first] - trace.time[tracking[0]]) > 0.5e-9 or first == 0:
+            raise BenchError(f"{name}: the logic's track does not begin on a ckr edge of the run")
+        self.close = int(first) - 1
         if self.close + CLOSED_CYCLES > self.ckr.size:
             raise BenchError(f"{name}: {self.ckr.size - self.close} samples after the close, "
                              f"need {CLOSED_CYCLES}")
@@ -719,12 +730,12 @@ class LoopRun:
         words = measure.tdc_words(time, bits, self.ckr, vdd)
         self.error, self.saturated = measure.tdc_decode(words)
         self.lines = np.full(self.ckr.size, np.nan)
-        settle = self.ckr[TRACE_LAG:] + 2e-9
+        settle = self.ckr[CODE_LAG:] + 2e-9
         inside = settle < time[-1]
-        self.lines[:-TRACE_LAG][inside] = self.line_code(settle[inside])
+        self.lines[:-CODE_LAG][inside] = self.line_code(settle[inside])
 
         # Trace lines, matched to ckr edges. trace_code[n] is the code that
-        # sample n set, on the lines after edge n + TRACE_LAG.
+        # sample n set, on the lines after edge n + CODE_LAG.
         self.trace_error = np.full(self.ckr.size, np.nan)
         self.trace_code = np.full(self.ckr.size, np.nan)
         match = np.clip(np.searchsorted(self.ckr, trace.time), 1, self.ckr.size - 1)
@@ -732,11 +743,8 @@ class LoopRun:
                          match - 1, match)
         if np.any(np.abs(self.ckr[match] - trace.time) > 0.5e-9) or np.any(np.diff(match) != 1):
             raise BenchError(f"{name}: trace samples do not fall on the run's ckr edges")
-        # the logic takes no TDC word until its reset synchroniser lets go
-        released = FIRST_EDGE + RESET_RELEASE * REF_PERIOD
-        taken = match >= np.searchsorted(self.ckr, released) + RESET_EDGES
-        self.trace_error[match[taken]] = trace.error[taken]
-        sample = match + trace.code_lag - TRACE_LAG
+        self.trace_error[match] = trace.error
+        sample = match + trace.code_lag - CODE_LAG
         inside = (sample >= 0) & (sample < self.ckr.size)
         self.trace_code[sample[inside]] = trace.code[inside]
 
@@ -765,7 +773,9 @@ class LoopRun:
         return int(np.count_nonzero((lines < low - 1e-6) | (lines > low + LINE_STEP + 1e-6)))
 
     def lock_code(self):
-        codes = self.closed(self.trace_code, CLOSED_CYCLES - LOCK_CODE_CYCLES)
+        """Mean code on the lines over the last LOCK_CODE_CYCLES closed cycles."""
+        codes = self.closed(self.trace_code, CLOSED_CYCLES - LOCK_CODE_CYCLES - CODE_LAG,
+                            CLOSED_CYCLES - CODE_LAG)
         if np.any(np.isnan(codes)):
             raise BenchError(f"{self.name}: the trace misses codes of the last closed cycles")
         return float(np.mean(codes))

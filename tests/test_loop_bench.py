@@ -15,7 +15,7 @@ KP = bench.ALPHA * bench.RATIO / KHAT
 KI = 1.4e-3 * bench.RATIO / KHAT
 CLOSE = 28                  # sample index of the first closed sample
 RESTART = 23
-SAMPLES = CLOSE + bench.CLOSED_CYCLES + bench.TRACE_LAG + 1
+SAMPLES = CLOSE + bench.CLOSED_CYCLES + 2
 CKR_DELAY = 2.1e-9
 EDGE = 20e-12
 
@@ -119,9 +119,11 @@ def render(stimulus, start_ppm=0.0, reverse_nodes=False, **kind):
                                                           for code in landed], grid)
 
     # the logic's trace: sample time, error, saturation and the code taken three edges later
-    lines = range(3, SAMPLES - 3)
+    # one line an edge: the word's decode and the code after the edge, from three samples before
+    lines = np.arange(3, SAMPLES - 1)
+    state = np.where(lines > CLOSE, bench.TRACK_STATE, 3)
     trace = bench.Trace(ckr[lines], logic_error[lines], np.abs(logic_error[lines]) == 8,
-                        codes[lines], 3)
+                        codes[lines - 3], 0, state)
     return bench.LoopRun(stimulus.name, data, trace, VDD, ref[CLOSE], cpu_s=600.0)
 
 
@@ -203,14 +205,18 @@ def test_swapped_sign_fails():
 # GARBLED INPUT
 def test_close_off_the_placed_edge_fails(working):
     phase, _ = working
-    trace = trace_of(phase.ckr[3:SAMPLES - 3])
+    trace = bench.Trace(phase.ckr[3:SAMPLES - 1], np.zeros(SAMPLES - 4, dtype=int),
+                        np.zeros(SAMPLES - 4, dtype=bool), np.full(SAMPLES - 4, LOCK_CODE), 0,
+                        np.where(np.arange(3, SAMPLES - 1) > CLOSE, bench.TRACK_STATE, 3))
+    bench.LoopRun("phase", phase.data, trace, VDD, phase.sample_ref[CLOSE])
     with pytest.raises(bench.BenchError):
         bench.LoopRun("phase", phase.data, trace, VDD, phase.sample_ref[CLOSE + 1])
 
 
 def trace_of(times):
-    return bench.Trace(np.asarray(times), np.zeros(len(times), dtype=int), np.zeros(len(times), dtype=bool),
-                       np.full(len(times), LOCK_CODE), 3)
+    count = len(times)
+    return bench.Trace(np.asarray(times), np.zeros(count, dtype=int), np.zeros(count, dtype=bool),
+                       np.full(count, LOCK_CODE), 0, np.full(count, bench.TRACK_STATE))
 
 
 def test_missing_hold_fall_fails(working):
@@ -237,29 +243,34 @@ def test_short_record_fails(working):
         run.tail()
 
 
+COSIM_HEADER = "# cycle time_ns e sat state locked ref_lost cal_fail check_failed coarse fine128 khat256\n"
+
+
 def test_read_trace_refuses_garbled_line(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text("# time_ns error saturated fine integrator state\n"
-                    "12.000 0 0 18.2500 18.250000 1\n22.000 x 0 18.2500 18.250000 1\n")
+    path.write_text(COSIM_HEADER + "0 12.100 0 0 1 0 0 0 0 17 2336 1677\n"
+                    "1 22.100 x 0 1 0 0 0 0 17 2336 1677\n")
     with pytest.raises(bench.BenchError):
         bench.read_trace(path)
 
 
 def test_read_trace_reads_the_cosim_format(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text("# time_ns error saturated fine integrator state\n"
-                    "12.100 3 0 18.2500 18.250000 3\n22.100 -8 1 18.7500 18.500000 3\n")
+    path.write_text(COSIM_HEADER + "0 12.100 3 0 3 0 0 0 0 17 2336 1677\n"
+                    "1 22.100 -8 1 9 0 0 0 0 17 2400 1677\n")
     trace = bench.read_trace(path)
     assert trace.time == pytest.approx([12.1e-9, 22.1e-9])
     assert list(trace.error) == [3, -8]
     assert list(trace.saturated) == [False, True]
     assert list(trace.code) == [18.25, 18.75]
-    assert trace.code_lag == 3
+    assert list(trace.state) == [3, 9]
+    assert trace.code_lag == 0
 
 
 def test_read_trace_refuses_another_format(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text("# cycle time_ns e sat state\n0 12.100 3 0 3\n1 22.100 3 0 3\n")
+    path.write_text("# time_ns error saturated fine integrator state\n12.100 3 0 18.25 18.25 3\n"
+                    "22.100 3 0 18.25 18.25 3\n")
     with pytest.raises(bench.BenchError):
         bench.read_trace(path)
 
@@ -271,9 +282,11 @@ def test_missing_trace_fails(tmp_path):
 
 # THE DECK
 def test_reset_levels_hold_the_presets():
-    levels = bench.reset_levels((17, 18.3, 6.4))
+    levels = bench.reset_levels((17, 18.7, 6.4))
     assert [levels[net] for net in bench.bus("coarse", 5)] == [0, 1, 0, 0, 0, 1]
     assert sum(levels[f"fine_th_{bit}"] for bit in range(31)) == 18
+    # 0.7 of a unit is 0.625 and more on the sub-LSB cells: 1/2 and 1/8
+    assert [levels[net] for net in bench.bus("fine_sub", 2)] == [1, 0, 1]
     assert [levels[net] for net in bench.bus("p", 2)] == [1, 0, 0]
     assert levels["dco_en"] == 1 and levels["bias_pd"] == 0 and levels["cnt_clr"] == 1
     assert set(levels) == set(bench.MACRO_INPUTS)
