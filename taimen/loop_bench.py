@@ -55,10 +55,20 @@ RESTART_BY = 40             # reference cycles; a restart later than this stops 
 PHASE_STEP = 100e-12        # fb trails the reference by this much more than at lock
 FREQUENCY_STEP = 1e-3       # relative reference step at the close
 ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
+
+# The model. The divider's restart depth is 3 at every corner (divider bench),
+# and the limits only guard the model, which stays near 1.2 GHz here.
+DIVIDER_K = 3
+DIVIDER_MAX_GHZ = 3.0
+COUNTER_MAX_GHZ = 1.5
+MODEL_DRY_NS = 600.0
 LINE_STEP = 0.125           # code resolution on the macro's lines, unit and sub-LSB cells
 
 SNAPSHOT_TIME = 60e-9       # the starting run, long enough for the DCO to settle from its start
 START_SETTLED = 20e-6       # relative frequency change over its last cycle, at most
+DAC_WINDOW = 18e-9          # after the snapshot, one more fine unit
+DAC_SETTLED = 6e-9          # the DCO's frequency after the unit is taken from here on
+MACRO_REACH = 32            # bank units around the whole-macro points where only they serve
 
 GATE_LINE = "xana.xdco.nbias"
 GATE_TOLERANCE = 10e-3      # V, against its value in the whole-macro preset run
@@ -119,6 +129,7 @@ class Corner:
         if COSIM.stat().st_mtime < newest:
             raise BenchError(f"{COSIM} is older than its sources: run make first")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
+        self.temp_c = float(os.environ.get("SIGNOFF_TEMP", args.temp))
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
         self.cpu = {}
         self.lock = threading.Lock()
@@ -336,8 +347,12 @@ def code_source(net, level_changes, vdd):
 
 
 def find_presets(corner, target_hz):
-    """Band and fine code for target_hz, as stored presets would hold them, Kdco there, the
-    whole-macro points and the gate line at the operating point."""
+    """Band and fine code for target_hz, as stored presets would hold them, Kdco there, every
+    measured frequency by bank units (16 * band + fine) and the gate line at the operating point.
+
+    The DCO-alone points serve only more than MACRO_REACH units from the
+    whole-macro points, since the two differ by 0.1 to 0.3%.
+    """
     survey_bands = [0, 16, 32, 48, 63]
     survey, _ = dco_sweep(corner, [(band, 16) for band in survey_bands], "preset_survey")
     if not np.all(np.diff(survey) > 0):
@@ -347,7 +362,7 @@ def find_presets(corner, target_hz):
                          f"to {survey[-1] / 1e9:.3f} GHz")
     guess = int(round(np.interp(target_hz, survey, survey_bands)))
     bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
-    fines = np.array([0, 16, 31])
+    fines = fines_table = np.array([0, 16, 31])
     codes = [(band, fine) for band in bands for fine in fines]
     table, _ = dco_sweep(corner, codes, "preset_bands")
     table = table.reshape(len(bands), len(fines))
@@ -377,7 +392,14 @@ def find_presets(corner, target_hz):
     fine = float(np.interp(target_hz, near, fines))
     slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
     gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
-    return band, fine, gain, (fines, near), gate
+    macro = {16 * band + int(code): float(hertz) for code, hertz in zip(fines, near)}
+    alone = {16 * survey_band + 16: float(hertz) for survey_band, hertz in zip(survey_bands, survey)}
+    alone.update({16 * row_band + int(code): float(hertz) for row_band, row in zip(bands, table)
+                  for code, hertz in zip(fines_table, row)})
+    points = {units: hertz for units, hertz in alone.items()
+              if min(abs(units - other) for other in macro) > MACRO_REACH}
+    points.update(macro)
+    return band, fine, gain, points, gate
 
 
 # STARTING VOLTAGES
@@ -422,13 +444,15 @@ def subckt_nodes(text, name):
 
 
 def starting_voltages(corner, presets):
-    """Node voltages of the running DCO and bias at the loop's starting codes, as .ic lines.
+    """Node voltages of the running DCO and bias at the loop's starting codes, as .ic lines,
+    and the time constant of the DCO's frequency after a code step.
 
     From the operating point alone the ring starts at its DC balance and
     runs 0.04 to 0.15% fast for tens of ns. This run holds the whole macro at
     the codes that the logic gives in reset for SNAPSHOT_TIME and takes every
-    node of the DCO and bias at a rising clk edge near its end, so the loop
-    runs start from a DCO already at its frequency.
+    node of the DCO and bias at the last rising clk edge before it, so the
+    loop runs start from a DCO already at its frequency. One more fine unit
+    then turns on, and the DCO's response gives the model's DAC lag.
     """
     vdd = corner.vdd
     text = Path(corner.netlist).read_text()
@@ -437,12 +461,15 @@ def starting_voltages(corner, presets):
              + ["xana.clk", "xana.iref"])
     lines = [corner.preamble("* Starting voltages of the DCO"), supplies(vdd), "vref_low ref 0 0",
              macro_instance(), logic_receivers(MACRO_OUTPUTS), ring_kick("xana.xdco.n1")]
-    for net, level in reset_levels(presets).items():
-        lines.append(code_source(net, [(0.0, level)], vdd))
+    levels = reset_levels(presets)
+    unit = f"fine_th_{min(sum(levels[f'fine_th_{index}'] for index in range(31)), 30)}"
+    for net, level in levels.items():
+        changes = [(0.0, level), (SNAPSHOT_TIME, 1 - level)] if net == unit else [(0.0, level)]
+        lines.append(code_source(net, changes, vdd))
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     lines += [
-        f".tran {step:.3e} {SNAPSHOT_TIME:.4e} 0 {step:.3e}",
-        ".save " + " ".join(f"v({node})" for node in nodes),
+        f".tran {step:.3e} {SNAPSHOT_TIME + DAC_WINDOW:.4e} 0 {step:.3e}",
+        ".save " + " ".join(f"v({node})" for node in nodes + [unit]),
         ".control",
         "run",
         # a list of names with brackets would be read as indexing, so all saved vectors go
@@ -457,19 +484,23 @@ def starting_voltages(corner, presets):
         raise BenchError(f"the starting run lacks {', '.join(missing[:5])}")
     edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
     windows = np.array([SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - REF_PERIOD, SNAPSHOT_TIME - 1e-12])
-    if edges.size < 2 or edges[-1] < windows[0]:
+    if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
-    last, before = measure.window_frequencies(edges, windows)[::-1]
+    before, last = measure.window_frequencies(edges, windows)
     if abs(last / before - 1) > START_SETTLED:
         raise BenchError(f"the DCO moved {1e6 * (last / before - 1):.0f} ppm over the last cycle "
-                         "of the starting run")
-    at = edges[edges < windows[-1]][-1]
+                         "before the snapshot")
+    at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
-    return [f".ic v({node})={value:.6f}" for node, value in values.items()]
+    switched = crossings(data["time"], data[f"v({unit})"], 0.5 * vdd, "rise" if not levels[unit] else "fall")
+    if switched.size != 1:
+        raise BenchError(f"{unit} switched {switched.size} times in the starting run")
+    tau = measure.step_time_constant(edges, switched[0], DAC_SETTLED)
+    return [f".ic v({node})={value:.6f}" for node, value in values.items()], tau
 
 
 def tdc_characterise(corner):
-    """TDC step and the fb-to-ref offset at the middle of count 8, from the tdc bench's deck."""
+    """TDC step, the fb-to-ref offset at the middle of count 8 and the 16 thresholds, from the tdc bench's deck."""
     deck = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
     # the header supplies the models, the cells and vdd
     body = [line for line in deck[1:]
@@ -477,7 +508,8 @@ def tdc_characterise(corner):
     corner.run("tdc", "\n".join([corner.preamble("* TDC characterisation")] + body))
     time, waves = read_wrdata(corner.folder / tdc_sweep.DEFAULT_FILE, tdc_sweep.NAMES)
     result = tdc_sweep.figures(time, waves, 0.5 * corner.vdd)
-    return result["tdc_step_ps"] * 1e-12, result["tdc_mid_ps"] * 1e-12
+    thresholds = np.array([result[f"tdc_edge{count:02d}_ps"] for count in range(1, 17)]) * 1e-12
+    return result["tdc_step_ps"] * 1e-12, result["tdc_mid_ps"] * 1e-12, thresholds
 
 
 # CLOSED LOOP ON TRANSISTORS
@@ -651,7 +683,11 @@ COSIM_TRACE_HEADER = ("# cycle time_ns e sat state locked ref_lost cal_fail chec
 
 
 def read_trace(path):
-    """The cosim's trace: a line a ckr edge with the decode of the word taken there and the code after it."""
+    """The cosim's trace: a line a ckr edge with the decode of the word taken there and the code after it.
+
+    ckr's first event at the operating point can write a line of unknowns
+    before the logic is reset, and lines before the reset are dropped.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -666,6 +702,8 @@ def read_trace(path):
         try:
             if len(parts) != 12:
                 raise ValueError(f"{len(parts)} fields")
+            if float(parts[1]) * 1e-9 < RESET_FALL:
+                continue
             rows.append((float(parts[1]) * 1e-9, int(parts[2]), int(parts[3]), int(parts[4]),
                          int(parts[10]) / 128.0))
         except ValueError as error:
@@ -786,6 +824,18 @@ class LoopRun:
         counts = measure.edges_per_period(fb, self.clk)
         return int(np.count_nonzero(counts != RATIO))
 
+    def held_code_errors(self, preset):
+        """Reference cycles before the close whose code on the lines is not the preset, within one line step.
+
+        The code is read half a cycle after each reference edge, when the
+        dither has settled; from the operating point to the close the logic
+        must hold its preset.
+        """
+        edges = self.ref[self.ref < self.sample_ref[self.close]]
+        codes = self.line_code(edges + 0.5 * REF_PERIOD)
+        low = np.floor(preset / LINE_STEP + 1e-6) * LINE_STEP
+        return int(np.count_nonzero((codes < low - 1e-6) | (codes > low + LINE_STEP + 1e-6)))
+
     def start_deviation(self):
         """The DCO's frequency in reference cycle START_CYCLE against the same held codes later, in ppm.
 
@@ -808,6 +858,19 @@ class LoopRun:
         after = self.line_code(edges[:-1] + 0.5 * REF_PERIOD)
         return measure.start_deviation_ppm(frequencies, np.column_stack([before, after]),
                                            START_CYCLE, range(FINAL_FROM, len(frequencies)))
+
+    def launch_delays(self):
+        """Median delays of fb and of ckr after the rising clk edge before them, over the closed cycles."""
+        first, last = self.closed(self.sample_ref)[[0, -1]]
+
+        def delay(edges):
+            index = np.searchsorted(self.clk, edges) - 1
+            if index.size == 0 or index[0] < 0:
+                raise BenchError(f"{self.name}: no clk edge before fb or ckr")
+            return float(np.median(edges - self.clk[index]))
+
+        return (delay(self.fb[(self.fb > first) & (self.fb < last + REF_PERIOD)]),
+                delay(self.closed(self.ckr)))
 
     def tail(self):
         """The phase-step run's last TAIL_CYCLES closed cycles: start, stop and DCO edges."""
@@ -856,6 +919,8 @@ def loop_figures(phase, frequency, presets, gain_hz, step):
     figures["freq_code_ratio"] = round((frequency.lock_code() - lock) / expected, 3)
 
     figures["count_errors"] = phase.count_errors() + frequency.count_errors()
+    preset = fine128(presets[1]) / 128.0
+    figures["held_code_errors"] = phase.held_code_errors(preset) + frequency.held_code_errors(preset)
 
     # start of the DCO from the operating point
     deviations = [run.start_deviation() for run in (phase, frequency)]
@@ -946,21 +1011,115 @@ def read_model_trace(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def model_response(trace, first_cycle, lock_offset_ps):
-    """The model's fb phase against the reference over AGREE_CYCLES from first_cycle, less its lock value, in ps."""
-    cycles = trace["cycle"].astype(int)
-    wanted = np.arange(first_cycle, first_cycle + AGREE_CYCLES)
-    index = np.searchsorted(cycles, wanted)
-    if np.any(index >= cycles.size) or np.any(cycles[np.minimum(index, cycles.size - 1)] != wanted):
-        raise BenchError(f"the model trace lacks cycles {first_cycle} to {wanted[-1]}")
-    return (trace["fb_ns"][index] - trace["ref_ns"][index]) * 1e3 - lock_offset_ps
+def model_phases(trace, first, count):
+    """fb's phase against the reference in the model, in ps, over count lines from line first."""
+    cycles = trace["cycle"][first:first + count]
+    if cycles.size != count or np.any(np.diff(cycles) != 1):
+        raise BenchError(f"the model trace lacks lines {first} to {first + count - 1}")
+    phases = (trace["fb_ns"][first:first + count] - trace["ref_ns"][first:first + count]) * 1e3
+    if not np.all(np.isfinite(phases)):
+        raise BenchError("the model trace misses an fb edge after its close")
+    return phases
 
 
-def model_agreement(corner, runs, presets):
-    """agree_phase_pct and agree_freq_pct, or why they are not built."""
+def model_response(trace, first, lock_offset_ps):
+    """The model's phase against the reference over AGREE_CYCLES from line first, less its lock value, in ps."""
+    return model_phases(trace, first, AGREE_CYCLES) - lock_offset_ps
+
+
+@dataclass
+class ModelSetting:
+    """What the model takes from the corner's block runs and from the transistor runs."""
+    points: dict            # bank units to hertz
+    thresholds: np.ndarray  # s, tap 0 first
+    dac_tau: float          # s
+    divider_delay: float    # s
+    retimer_delay: float    # s
+    temp_c: float
+    presets: tuple          # band, fine, K-hat
+    lock_units: float       # the transistors' lock code, in bank units
+
+
+def run_model(folder, setting, name, stop_ns, phase_step_ps=0.0, step_ns=0.0, freq_step=0.0):
+    """One run of the behavioural model in direct mode; returns its trace."""
+    band, fine, khat = setting.presets
+    command = ["vvp", "-n", str(MODEL), "+dco_table=model_dco.txt", f"+temp_c={setting.temp_c:g}",
+               f"+dac_tau_ps={setting.dac_tau * 1e12:.1f}", "+tdc_thresholds=model_tdc.txt",
+               f"+divider_k={DIVIDER_K}", f"+divider_delay_ps={setting.divider_delay * 1e12:.1f}",
+               f"+retimer_delay_ps={setting.retimer_delay * 1e12:.1f}",
+               f"+divider_max_ghz={DIVIDER_MAX_GHZ:g}", f"+counter_max_ghz={COUNTER_MAX_GHZ:g}",
+               f"+ratio={RATIO}", f"+mode={DIRECT_MODE}", "+preset_valid=1", f"+preset_coarse={band}",
+               f"+preset_fine128={fine128(fine)}", f"+preset_khat256={int(round(khat * 256))}",
+               f"+stop_ns={stop_ns:.3f}", f"+trace={name}_model.txt"]
+    if phase_step_ps:
+        command += [f"+phase_step_ps={phase_step_ps:.3f}", f"+phase_step_ns={step_ns:.3f}"]
+    if freq_step:
+        command += [f"+freq_step={freq_step:g}", f"+freq_step_ns={step_ns:.3f}"]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+    (Path(folder) / f"{name}_model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model run {name} failed, see {Path(folder) / f'{name}_model.log'}")
+    return read_model_trace(Path(folder) / f"{name}_model.txt")
+
+
+def model_close(trace):
+    """Index of the model's first closed sample, the line before its first line in track."""
+    tracking = np.nonzero(trace["state"].astype(int) == TRACK_STATE)[0]
+    if tracking.size == 0 or tracking[0] == 0:
+        raise BenchError("the model never reached track")
+    return int(tracking[0]) - 1
+
+
+def model_responses(folder, setting, starts):
+    """The model's phase against the reference over AGREE_CYCLES after each step, in ps.
+
+    starts gives, for each stimulus, fb's phase at the first closed sample
+    less its lock value in the transistor run (s). The model's table is
+    scaled so that the transistors' lock code gives N times the reference,
+    and it starts from the same preset. A run without a step finds where the
+    model closes and where fb lands there. Each stimulus then moves the
+    reference edges from that sample on so that fb starts as far from its
+    lock value as in the transistor run, the lock value first taken as the
+    TDC's middle and then as the model's own mean over its last cycles.
+    """
+    folder = Path(folder)
+    (folder / "model_dco.txt").write_text(
+        "\n".join(dco_table(setting.points, setting.temp_c, setting.lock_units, RATIO * REF_HZ)) + "\n")
+    (folder / "model_tdc.txt").write_text(
+        "\n".join(f"{value * 1e12:.3f}" for value in setting.thresholds) + "\n")
+    dry = run_model(folder, setting, "dry", MODEL_DRY_NS)
+    close = model_close(dry)
+    landed = (dry["fb_ns"][close] - dry["ref_ns"][close]) * 1e-9
+    close_ns = float(dry["ref_ns"][close])
+    stop_ns = close_ns + (CLOSED_CYCLES + 2) * REF_PERIOD * 1e9
+    lock = 0.5 * (setting.thresholds[7] + setting.thresholds[8])
+    for _ in range(2):
+        traces = {}
+        for stimulus in STIMULI:
+            move = (lock + starts[stimulus.name] - landed) * 1e12
+            traces[stimulus.name] = run_model(folder, setting, stimulus.name, stop_ns, move,
+                                              close_ns - 1.0, stimulus.frequency_step)
+            if model_close(traces[stimulus.name]) != close:
+                raise BenchError(f"the model's {stimulus.name} run closed on another sample than "
+                                 "its run without a step")
+        phases = model_phases(traces["phase"], close, CLOSED_CYCLES)
+        lock = float(np.mean(phases[-LOCK_CODE_CYCLES:])) * 1e-12
+    return {name: model_response(trace, close, lock * 1e12) for name, trace in traces.items()}
+
+
+def model_agreement(corner, runs, setting):
+    """agree_phase_pct and agree_freq_pct from the model against the transistor runs."""
     if not MODEL.is_file():
-        return None, f"the model top taimen_model is not built ({MODEL.relative_to(ROOT)} is missing)"
-    return None, "the model is built but the loop bench does not run it yet"
+        raise BenchError(f"missing {MODEL}")
+    offset = lock_offset(runs[0])
+    starts = {run.name: float(run.phase[run.close] - offset) for run in runs}
+    responses = model_responses(corner.folder, setting, starts)
+    figures = {}
+    for run, key in zip(runs, ("agree_phase_pct", "agree_freq_pct")):
+        transistor = phase_response(run, offset)
+        figures[key] = round(measure.agreement_pct(transistor, responses[run.name]), 2)
+        figures[f"{run.name}_peak_ps"] = round(float(np.max(np.abs(transistor))), 2)
+    return figures
 
 
 # THE BENCH
@@ -987,11 +1146,12 @@ def run_loops(corner, presets, middle, gate_dc, initial):
 
 
 def bench(corner):
+    """Figures of the corner, and why the agreement with the model is missing, if it is."""
     # the TDC deck runs beside the preset runs
     with ThreadPoolExecutor(2) as pool:
         tdc = pool.submit(tdc_characterise, corner)
-        band, fine, gain_hz, table, gate_dc = find_presets(corner, RATIO * REF_HZ)
-        step, middle = tdc.result()
+        band, fine, gain_hz, points, gate_dc = find_presets(corner, RATIO * REF_HZ)
+        step, middle, thresholds = tdc.result()
     khat = gain_hz * REF_PERIOD ** 2 / step
     presets = (band, fine, khat)
     figures = {
@@ -1003,15 +1163,23 @@ def bench(corner):
         "khat": round(khat, 4),
         "gate_line_v": round(gate_dc, 4),
     }
-    initial = starting_voltages(corner, presets)
+    initial, dac_tau = starting_voltages(corner, presets)
+    figures["dac_tau_ps"] = round(dac_tau * 1e12, 1)
     figures["presets_cpu_s"] = round(sum(corner.cpu.values()), 1)
     phase, frequency = run_loops(corner, presets, middle, gate_dc, initial)
     figures.update(loop_figures(phase, frequency, presets, gain_hz, step))
-    agreement, reason = model_agreement(corner, (phase, frequency), presets)
-    if agreement:
-        figures.update(agreement)
     figures["bench_cpu_s"] = round(sum(corner.cpu.values()), 1)
-    return figures, reason
+
+    divider_delay, retimer_delay = phase.launch_delays()
+    figures["divider_delay_ps"] = round(divider_delay * 1e12, 1)
+    figures["retimer_delay_ps"] = round(retimer_delay * 1e12, 1)
+    setting = ModelSetting(points, thresholds, dac_tau, divider_delay, retimer_delay, corner.temp_c,
+                           presets, 16 * band + phase.lock_code())
+    try:
+        figures.update(model_agreement(corner, (phase, frequency), setting))
+    except (BenchError, WaveformError, subprocess.TimeoutExpired) as error:
+        return figures, str(error)
+    return figures, None
 
 
 def main(argv=None):
@@ -1020,6 +1188,7 @@ def main(argv=None):
     parser.add_argument("--header", help="model header outside signoff")
     parser.add_argument("--netlist", help="cell netlist outside signoff")
     parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     # CI starts every spec run at once, and these runs are the longest, so
@@ -1030,15 +1199,17 @@ def main(argv=None):
         print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = Corner(args)
-        figures, missing = bench(corner)
+        figures, failure = bench(corner)
     except (BenchError, WaveformError, tdc_sweep.SweepError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    print("presets: DCO alone and the whole macro, the TDC deck, at this corner")
+    print("presets and starting voltages: DCO alone, the whole macro and the TDC deck at this corner")
     print("phase and frequency runs: every leaf cell on transistors, the logic in d_cosim, "
           "from the schematic with estimated wire loads")
+    print("agree_phase_pct, agree_freq_pct: the behavioural model against the two runs")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if missing:
-        print(f"agree_phase_pct, agree_freq_pct: not built, {missing}")
+    if failure:
+        print(f"loop bench failed: the model runs for the agreement: {failure}", file=sys.stderr)
+        return 1
     return 0

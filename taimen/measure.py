@@ -210,6 +210,34 @@ def start_deviation_ppm(frequencies, codes, cycle, final_cycles):
             1e6 * float(np.max(np.abs(scatter))) / settled)
 
 
+def step_time_constant(edges, step_time, settle, group=12):
+    """Time constant of the first-order lag that loses the same phase as a clock after a step.
+
+    A line through 2*group edges before step_time gives the old clock, and
+    group edges from settle after it give the new frequency and how far the
+    clock lags one that stepped at once (D). Whole groups are taken, so that
+    a pattern that repeats every group periods cancels. A first-order lag tau
+    gives D = tau*(new - old)/new.
+    """
+    edges = _finite("clock edges", edges, 3)
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("edge times are not increasing")
+    index = np.arange(edges.size)
+    before = index[edges <= step_time][-2 * group:]
+    after = index[edges >= step_time + settle][:group + 1]
+    if before.size < 2 * group or after.size < group + 1:
+        raise WaveformError("too few periods around the step")
+    old_period, intercept = np.polyfit(before, edges[before], 1)
+    new_period = (edges[after[-1]] - edges[after[0]]) / group
+    after = after[:group]
+    residual = edges[before] - (intercept + old_period * before)
+    if abs(new_period - old_period) * 2 * group < 10 * max(float(np.std(residual)), 1e-16):
+        raise WaveformError("the step is lost in the scatter of the periods")
+    at_step = (step_time - intercept) / old_period
+    lag = float(np.mean(edges[after] - new_period * after)) - step_time + at_step * new_period
+    return lag / (1.0 - new_period / old_period)
+
+
 def agreement_pct(transistor, model):
     """RMS of model minus transistor, as a percentage of the transistor response's peak."""
     transistor = _finite("transistor response", transistor, 2)

@@ -1,8 +1,12 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from taimen import loop_bench as bench
+from taimen import logic_bench, loop_bench as bench
 from taimen.waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 VDD = 1.8
 PERIOD = bench.REF_PERIOD
@@ -164,6 +168,17 @@ def test_working_loop_output_figures(working):
     assert figures["spur_dbc"] < -30
 
 
+def test_held_codes_of_a_working_loop_and_a_glitch(working):
+    phase, _ = working
+    assert figures_of(working)["held_code_errors"] == 0
+    data = dict(phase.data)
+    glitch = (data["time"] > phase.ref[5] + 1e-9) & (data["time"] < phase.ref[6] + 1e-9)
+    for bit in range(31):
+        data[f"v(fine_th_{bit})"] = np.where(glitch, 0.0, data[f"v(fine_th_{bit})"])
+    broken = bench.LoopRun("phase", data, trace_of_run(phase), VDD, phase.sample_ref[CLOSE])
+    assert broken.held_code_errors(LOCK_CODE) == 1
+
+
 def test_start_deviation_known_answer():
     figures = figures_of(both_runs(start_ppm=100.0))
     assert figures["dco_start_ppm"] == pytest.approx(100.0, abs=2.0)
@@ -213,6 +228,13 @@ def test_close_off_the_placed_edge_fails(working):
         bench.LoopRun("phase", phase.data, trace, VDD, phase.sample_ref[CLOSE + 1])
 
 
+def trace_of_run(run):
+    lines = np.arange(3, SAMPLES - 1)
+    return bench.Trace(run.ckr[lines], run.error[lines], run.saturated[lines],
+                       run.trace_code[np.clip(lines - 3, 0, None)], 0,
+                       np.where(lines > CLOSE, bench.TRACK_STATE, 3))
+
+
 def trace_of(times):
     count = len(times)
     return bench.Trace(np.asarray(times), np.zeros(count, dtype=int), np.zeros(count, dtype=bool),
@@ -252,11 +274,15 @@ def test_read_trace_refuses_garbled_line(tmp_path):
                     "1 22.100 x 0 1 0 0 0 0 17 2336 1677\n")
     with pytest.raises(bench.BenchError):
         bench.read_trace(path)
+    path.write_text(COSIM_HEADER + "0 12.100 0 0 1 0 0 0 0 17 2336 1677\n"
+                    "1 22.100 0 0 1 0 0 0 0 17 2336\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_trace(path)
 
 
 def test_read_trace_reads_the_cosim_format(tmp_path):
     path = tmp_path / "trace.txt"
-    path.write_text(COSIM_HEADER + "0 12.100 3 0 3 0 0 0 0 17 2336 1677\n"
+    path.write_text(COSIM_HEADER + "0 0.000 x x 12 0 x x x x x x\n0 12.100 3 0 3 0 0 0 0 17 2336 1677\n"
                     "1 22.100 -8 1 9 0 0 0 0 17 2400 1677\n")
     trace = bench.read_trace(path)
     assert trace.time == pytest.approx([12.1e-9, 22.1e-9])
@@ -346,3 +372,46 @@ def test_model_trace_refuses_short_lines(tmp_path):
     path.write_text("0 0.0 0.38 0 0 3\n")
     with pytest.raises(bench.BenchError):
         bench.read_model_trace(path)
+
+
+# THE MODEL AGAINST ITSELF
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    return logic_bench.build_model(tmp_path_factory.mktemp("model"), ROOT)
+
+
+def model_setting(lock_units=16 * 17 + 18.6):
+    points = {units: 1.2e9 + (units - 290.6) * KDCO for units in (16, 272, 286, 288, 290, 292, 294, 1024)}
+    thresholds = (MIDDLE + (np.arange(16) - 7.5) * STEP)
+    return bench.ModelSetting(points, thresholds, 0.5e-9, 160e-12, 150e-12, 27.0,
+                              (17, 18.56, KHAT), lock_units)
+
+
+def test_model_starts_where_the_transistors_did(model, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "MODEL", model)
+    responses = bench.model_responses(tmp_path, model_setting(), {"phase": 100e-12, "frequency": 0.0})
+    phase, frequency = responses["phase"], responses["frequency"]
+    assert phase.size == frequency.size == bench.AGREE_CYCLES
+    assert phase[0] == pytest.approx(100.0, abs=2.0)
+    assert abs(phase[-1]) < 30.0
+    # the reference runs fast after the step, so fb falls behind before the loop pulls it in
+    assert abs(frequency[0]) < 2.0
+    assert 50.0 < np.max(frequency) < 200.0
+    assert bench.measure.agreement_pct(phase, phase) == 0.0
+    # a model started 60 ps off fails the 20% row against it
+    late = bench.model_responses(tmp_path, model_setting(), {"phase": 160e-12, "frequency": 0.0})
+    assert bench.measure.agreement_pct(phase, late["phase"]) > 20.0
+
+
+def test_model_refuses_a_lock_code_outside_the_table(model, tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "MODEL", model)
+    with pytest.raises(bench.BenchError):
+        bench.model_responses(tmp_path, model_setting(lock_units=1100.0), {"phase": 1e-10, "frequency": 0.0})
+
+
+def test_launch_delays_of_the_synthetic_loop(working):
+    divider, retimer = working[0].launch_delays()
+    assert divider == pytest.approx(0.15e-9, abs=1e-12)
+    # ckr is 2.1 ns after the reference, fb 0.28 ns after it and the clock 0.15 ns before fb
+    period = PERIOD / bench.RATIO
+    assert retimer == pytest.approx((2.1e-9 - MIDDLE + 0.15e-9) % period, abs=15e-12)

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from taimen.measure import (agreement_pct, average_power, duty_cycle, edges_per_period, lock_error,
-                            ones_count, reference_spur, sample, start_deviation_ppm, tdc_decode,
-                            tdc_errors, tdc_words, window_frequencies)
+                            ones_count, reference_spur, sample, start_deviation_ppm,
+                            step_time_constant, tdc_decode, tdc_errors, tdc_words, window_frequencies)
 from taimen.waveform import WaveformError, crossings
 
 VDD = 1.8
@@ -267,6 +267,40 @@ def test_start_deviation_needs_the_codes_within_the_fit():
         start_deviation_ppm(frequencies, codes, 2, range(4, 6))
     with pytest.raises(WaveformError):
         start_deviation_ppm(frequencies, codes[:-1], 2, range(4, 18))
+
+
+def stepped_clock(tau, step_time=30e-9, old=1.2e9, new=1.2012e9):
+    """Rising edges of a clock whose frequency moves to new after step_time with time constant tau."""
+    time = np.arange(0.0, 60e-9, 0.1e-12)
+    after = np.clip(time - step_time, 0.0, None)
+    lag = 1.0 - np.exp(-after / tau) if tau > 0 else (time >= step_time).astype(float)
+    cycles = np.cumsum(old + (new - old) * lag) * 0.1e-12
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_step_time_constant_known_answer():
+    assert step_time_constant(stepped_clock(2e-9), 30e-9, 14e-9) == pytest.approx(2e-9, rel=0.02)
+    assert step_time_constant(stepped_clock(0.5e-9), 30e-9, 6e-9) == pytest.approx(0.5e-9, rel=0.02)
+    assert step_time_constant(stepped_clock(0.0), 30e-9, 6e-9) == pytest.approx(0.0, abs=20e-12)
+
+
+def test_step_time_constant_of_a_falling_step():
+    edges = stepped_clock(2e-9, new=1.1988e9)
+    assert step_time_constant(edges, 30e-9, 14e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_step_time_constant_through_a_repeating_pattern():
+    edges = stepped_clock(1e-9)
+    # every third period 0.5 ps longer, every other one 0.5 ps shorter, as a divider's load can do
+    pattern = np.cumsum(np.where(np.arange(edges.size) % 3 == 0, 0.5e-12, -0.25e-12))
+    assert step_time_constant(edges + pattern, 30e-9, 8e-9) == pytest.approx(1e-9, rel=0.05)
+
+
+def test_step_time_constant_refuses_no_step():
+    with pytest.raises(WaveformError):
+        step_time_constant(np.arange(60) / 1.2e9, 30e-9, 6e-9)
+    with pytest.raises(WaveformError):
+        step_time_constant(stepped_clock(2e-9)[:30], 30e-9, 6e-9)
 
 
 # AGREEMENT

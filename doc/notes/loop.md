@@ -10,10 +10,10 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 ## Method
 
 1. Presets. The bench finds the band and fine code that a stored preset would hold for 1.2 GHz at its corner. A survey run steps bands 0, 16, 32, 48 and 63 at fine 16 on the DCO and bias alone, with clk loaded by capacitors, and a second run takes three bands around the target at fines 0, 16 and 31. The last points come from the whole macro, six fine codes one apart in the chosen band, with the reference held low and the loop runs' time step. The fine code is interpolated between them and the DCO gain there gives K̂ = Kdco·Tref²/step. The TDC deck of the tdc bench runs beside these and gives the step and the middle of count 8.
-2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 60 ns, and every node of the DCO and the bias is taken at a rising clk edge near its end. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The run fails if the DCO's frequency moved by more than 20 ppm over its last reference cycle.
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 60 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 60 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The run fails if the DCO's frequency moved by more than 20 ppm over its last reference cycle before the snapshot. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
 3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
-4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic loads the presets, computes its gains and restarts the divider, while the bench holds the loop open. The run stops three cycles after the restart rose, takes fb's period from the DCO's edges over the last 16 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its second new edge by the TDC's middle plus the phase step, allowing for fb's drift until then. The loop closes on that edge. With the frequency step the moved reference runs at the new period from its first edge, and since the loop is open until the close this is a step at the close. The analysis checks that the first closed sample falls on the placed edge.
-5. The runs go on until the trace holds the code of the 62nd closed sample, three cycles after it, and the raw file and the logic's trace are read.
+4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 16 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
+5. The runs end one cycle after the 62nd closed sample, and the raw file and the logic's trace are read.
 
 Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_bridge, and each macro output is loaded by an inv_1 input. The reference comes from a pulse source with 100 ps edges through 50 Ohm into a 300 fF pad. clk_out drives 200 fF. A 1 GOhm shunt from every node (`rshunt`) lets the whole macro's operating point converge at ss and at ff, -40 °C, where dynamic and latch nodes float at DC.
 
@@ -32,12 +32,28 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | loop_freq_correction |
 | dco_start_ppm | both | DCO frequency in reference cycle 2 against its final value at the same codes | loop_start |
 | loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per simulated reference cycle | |
+| agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | agree_phase, agree_freq |
 
 The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
 The final frequency for dco_start_ppm is the frequency that the same held codes give once settled. Until the restart the codes are held at the preset and the sigma-delta dithers them, and a dithered pattern need not repeat the codes of cycle 2. The bench therefore fits the frequency of the cycles from 8 to the restart, linear in the code on the lines before and after each cycle's ckr edge, and takes the fit at cycle 2's codes. dco_final_scatter_ppm gives the largest residual of that fit.
 
-The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio.
+## Agreement with the model
+
+The phase is fb's rising edge less the reference's, once a cycle, less its lock value: the mean over the last 20 closed cycles of the phase-step run, taken for both transistor runs, and the model's own mean for the model. The model (`taimen_model`, in Icarus) runs in direct mode from the same preset, with:
+
+| Setting | From |
+|---|---|
+| DCO table, by bank units | the whole-macro preset points, and the DCO-alone points more than 32 units from them, scaled so that the transistors' lock code (the phase-step run's mean code on the lines over its last 20 cycles) gives 1.2 GHz |
+| TDC thresholds | the 16 transitions of the TDC deck |
+| DAC lag | the starting run's one-unit step |
+| divider delay, retimer delay | medians over the phase-step run's closed cycles of fb and of ckr after the rising clk edge before them |
+| divider k | 3, the divider bench's figure at every corner |
+| temperature | the corner's |
+
+A model run without a step gives the sample on which the model closes and where fb lands there. Each stimulus then moves the model's reference from that sample on (its phase step, and the frequency step at the same edge) so that fb starts as far from its lock value as fb did on transistors, and the runs are made twice, the second time about the model's own lock value. The comparison covers cycles 0 to 59 of each run.
+
+The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio. The model side is tested against the model itself on a linear table: it starts 100 ps from lock after the phase step and within 2 ps of lock at the frequency step, and a model started 60 ps off fails the 20% row against it.
 
 ## Simulator settings
 
@@ -104,6 +120,5 @@ At tt a reference cycle of the whole macro costs about 34 CPU seconds with KLU a
 
 ## Open points
 
-- CPU: see Cost. Removing the start's 28 cycles needs a logic that closes sooner after reset; the logic's direct mode closes 23 cycles after reset, which would save about four.
-- Agreement with the model (agree_phase_pct, agree_freq_pct): the comparison (`measure.agreement_pct`, `loop_bench.phase_response`, `model_response`, `dco_table`) is built and tested, but the model top `taimen_model` is not yet built on this branch, so the bench prints that the figures are not built.
+- CPU: see Cost.
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
