@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 REF_HZ = 100e6
 REF_PERIOD = 1.0 / REF_HZ
 RATIO = 12
-REF_EDGE = 100e-12          # 10-90% edge of the reference source
+REF_EDGE = 100e-12          # rise and fall time of the reference source
 REF_SOURCE_OHMS = 50.0
 FIRST_EDGE = 2e-9           # first reference edge
 RESET_FALL = 0.3e-9         # the logic takes its reset values on a falling rst_n
@@ -55,6 +55,7 @@ RESTART_BY = 40             # reference cycles; a restart later than this stops 
 PHASE_STEP = 100e-12        # fb trails the reference by this much more than at lock
 FREQUENCY_STEP = 1e-3       # relative reference step at the close
 ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
+LINE_STEP = 0.125           # code resolution on the macro's lines, unit and sub-LSB cells
 
 # The model. The divider's restart depth is 3 at every corner (divider bench),
 # and the limits only guard the model, which stays near 1.2 GHz here.
@@ -62,7 +63,6 @@ DIVIDER_K = 3
 DIVIDER_MAX_GHZ = 3.0
 COUNTER_MAX_GHZ = 1.5
 MODEL_DRY_NS = 600.0
-LINE_STEP = 0.125           # code resolution on the macro's lines, unit and sub-LSB cells
 
 SNAPSHOT_TIME = 60e-9       # the starting run, long enough for the DCO to settle from its start
 START_SETTLED = 20e-6       # relative frequency change over its last cycle, at most
@@ -76,8 +76,6 @@ GATE_TOLERANCE = 10e-3      # V, against its value in the whole-macro preset run
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 COSIM = ROOT / "build" / "logic" / "taimen_cosim.vvp"
 MODEL = ROOT / "build" / "model" / "taimen_model.vvp"
-CELLS = ["beta_bias", "dco_core", "divider", "edge_counter", "tdc", "retimer",
-         "watchdog_divider", "output_buffer"]
 
 
 class BenchError(RuntimeError):
@@ -212,6 +210,7 @@ def supplies(vdd):
 
 
 def fine128(fine):
+    """The preset fine code as the logic takes it, seven fractional bits, at most 31.875."""
     return min(max(int(round(fine * 128)), 0), 31 * 128 + 112)
 
 
