@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dco_post  # noqa: E402
 import matplotlib  # noqa: E402
 
+from taimen import loop_bench  # noqa: E402
+
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
@@ -44,29 +46,33 @@ def tuning(runs, vdd_of):
 
 
 def lock(folder, corner):
-    """TDC error and fine code over the run, from the logic's trace.
+    """TDC error and fine code of both transistor runs, from the logic's traces.
 
-    The dotted line marks where the sequencer enters track; the loop is held
-    open until the bench's CLOSE_CYCLE, a few cycles later.
+    Cycles count from the first closed sample; before it the logic holds the
+    preset while it computes its gains and restarts the divider, and fb,
+    just restarted, reads early.
     """
     folder = Path(folder)
-    trace = np.loadtxt(folder / "loop_trace.txt", comments="#", ndmin=2)
-    cycles = np.arange(trace.shape[0])
-    tracking = np.flatnonzero(trace[:, 5] == 3)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), dpi=110, sharex=True)
-    top.step(cycles, trace[:, 1], where="post", lw=1)
+    for name, label in (("phase", "100 ps phase step"), ("frequency", "0.1% frequency step")):
+        trace = loop_bench.read_trace(folder / f"{name}_trace.txt")
+        tracking = np.flatnonzero(trace.state == loop_bench.TRACK_STATE)
+        if tracking.size == 0:
+            raise SystemExit(f"{name}: the logic never reached track")
+        cycles = np.arange(trace.time.size) - (tracking[0] - 1)
+        shown = cycles >= -5
+        top.step(cycles[shown], trace.error[shown], where="post", lw=1, label=label)
+        bottom.step(cycles[shown], trace.code[shown], where="post", lw=1, label=label)
     top.set_ylabel("TDC error e (steps)")
     top.set_title(f"Closed loop on transistors, {corner}, N = 12 (loop bench, schematic)")
+    top.set_ylim(-9, 9)
     top.grid(alpha=0.3)
-    bottom.step(cycles, trace[:, 3], where="post", lw=1, label="fine code")
-    bottom.step(cycles, trace[:, 4], where="post", lw=1, ls="--", label="integrator")
-    bottom.set_xlabel("logic cycle from the first traced sample")
-    bottom.set_ylabel("fine code")
-    bottom.legend(fontsize=7)
+    top.legend(fontsize=7)
+    bottom.set_xlabel("reference cycle from the first closed sample")
+    bottom.set_ylabel("fine code after the edge")
     bottom.grid(alpha=0.3)
-    if tracking.size:
-        for axis in (top, bottom):
-            axis.axvline(tracking[0], color="0.5", ls=":")
+    for axis in (top, bottom):
+        axis.axvline(0, color="0.5", ls=":")
     figure.tight_layout()
     figure.savefig(OUT / "lock_transient.png")
 

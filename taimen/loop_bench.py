@@ -64,8 +64,8 @@ DIVIDER_MAX_GHZ = 3.0
 COUNTER_MAX_GHZ = 1.5
 MODEL_DRY_NS = 600.0
 
-SNAPSHOT_TIME = 60e-9       # the starting run, long enough for the DCO to settle from its start
-START_SETTLED = 20e-6       # relative frequency change over its last cycle, at most
+SNAPSHOT_TIME = 80e-9       # the starting run, long enough for the DCO to settle from its start
+START_SETTLED = 20e-6       # relative frequency change between its last two 20 ns, at most
 DAC_WINDOW = 18e-9          # after the snapshot, one more fine unit
 DAC_SETTLED = 6e-9          # the DCO's frequency after the unit is taken from here on
 MACRO_REACH = 32            # bank units around the whole-macro points where only they serve
@@ -482,12 +482,12 @@ def starting_voltages(corner, presets):
     if missing:
         raise BenchError(f"the starting run lacks {', '.join(missing[:5])}")
     edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
-    windows = np.array([SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - REF_PERIOD, SNAPSHOT_TIME - 1e-12])
+    windows = np.array([SNAPSHOT_TIME - 4 * REF_PERIOD, SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - 1e-12])
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
     before, last = measure.window_frequencies(edges, windows)
     if abs(last / before - 1) > START_SETTLED:
-        raise BenchError(f"the DCO moved {1e6 * (last / before - 1):.0f} ppm over the last cycle "
+        raise BenchError(f"the DCO moved {1e6 * (last / before - 1):.0f} ppm over the last 20 ns "
                          "before the snapshot")
     at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
