@@ -44,6 +44,7 @@ The model stops with `$fatal` outside its fit: a run temperature more than 0.5 �
 | `+stop_ns=T` | the run ends at T |
 | `+trace=FILE` | the trace below |
 | `+events=FILE` | optional event log, added after the contract's list |
+| `+ref_noise=FILE` | optional, one number a line in fs, added to successive reference rising edges; the run stops with $fatal if the file runs out. Added for the noise bench |
 
 The reference's rising edges lie on a 10 ns grid that starts at 5 ns plus the start phase. The supplies and bias are taken as up, and the DCO runs from time 0 at the codes that the logic presents in reset (the preset, or band 32 at fine 16 when the preset is not valid and the mode is not direct).
 
@@ -91,3 +92,127 @@ A scenario costs about 0.2 CPU seconds per microsecond of simulated time in Icar
 ## Verification
 
 tests/test_model.py checks the blocks in `tests/rtl/tb_model_blocks.sv` with known answers (TDC counts for fb 9 steps early to 9 late, the falling-edge word, N = 12 and one count of N − 3 after restart, fb's delay, wdclk = fb/4, the retimer's 1.5 periods plus its delay, the counter's wrap past 1023, the DCO's frequency at codes with a sub-LSB part, and the DAC lag, which the bench must miss with a time constant of zero). It runs the sequencer's paths through the model (preset start, mode 2, cold start with search and trim, a reference outage), checks that fb trails the reference by the TDC's middle in lock, that 1 ps of added period moves the locked code by 0.6 to 1.1 codes at tt, and that each assertion above stops the run.
+
+## Fit at the corner
+
+taimen/fit.py fits the model at the corner that signoff gives. Each block runs on transistors in a short ngspice deck of its own, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two decks at a time. Codes and control levels reach the cells through sky130_fd_sc_hd__inv_1 drivers with 80 ps source edges, clocks through sky130_fd_sc_hd__clkbuf_4, and each block drives its next stage.
+
+| Block | Run | Parameter | CPU at tt, ss (s) |
+|---|---|---|---|
+| DCO and bias | 30 codes in one transient at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 95, 89 |
+| DCO and bias | 16 of those codes at 27 °C, where the run is at another temperature | the stored table of the stale presets | none, 37 |
+| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 93, 100 |
+| divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 27, 21 |
+| retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 7, 6 |
+
+The CPU times are those of the tt and ss runs below, on the shared machine with a load average of 6 to 8. They moved by up to half with the load from run to run.
+
+- DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. The run takes them in order of x = 16·coarse + fine, so each code step is small, allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
+- DAC lag. A first-order lag from f0 to f1 loses (f1 − f0)·τ cycles against a step taken at once, so τ is the phase that the edges lost by the end of a 10 ns record over f1 − f0. On transistors the frequency settles within about 1.5 ns of the code edge, but the period in which the code lands is kicked away from both frequencies by the switch gates (752 ps against 735 ps before and 723 ps after, for fine 8 to 24 at tt), and that kick holds most of the lost phase. The bench takes the larger τ of the rising and falling step.
+- TDC. The walk is 16 ps a sample, so each transition is placed within ±8 ps. The 16 thresholds are the straight line through the 16 transitions, and the bench prints the largest distance of a transition from it. The tdc notes show that the transitions scatter about their line by the walk's quantisation and no more.
+- Divider and retimer. taimen.divider reads k and the clk-to-fb delay. The retimer's delay is from the rising clk edge that makes ckr to ckr, the median over the reference edges.
+- Limits. `+divider_max_ghz` and `+counter_max_ghz` are 3 GHz, the frequency that the rows divider_ratios_fast and counter_fast hold both blocks to at every corner. The bench does not simulate them. counter_fast fails at ss and −40 °C, where the model's counter limit is therefore not shown; the DCO's top band there is 1.57 GHz.
+
+Presets are found in the fitted table, as the factory calibration would find them. The band is the one that holds the target with its fine code nearest 16, the fine code keeps 7 fractional bits, and K̂ = Kdco·Tref²/step, with Kdco the table's slope at the preset and the step the mean of the thresholds'. Stored presets at 27 °C come the same way from the 27 °C table.
+
+### How well 30 points serve
+
+A scratch run at tt and 27 °C took every band at fine 0 and fine 31, 128 codes in order of x, with the bench's settle, window and time step (411 CPU-s). The table through the bench's 30 points, taken from the same run, gives the 128 frequencies within 0.22% (0.034% rms). The largest errors lie at fine 0 in bands 2 to 6, where a band step is worth a little more than 16 fine units, so that no single curve of x holds both ends of those bands; from x = 64 to 600 the error is at most 0.12%. Each band's fine-code gain, (f(b, 31) − f(b, 0))/31, is within 3% of the table's (1.2% rms). The presets that the table gives for 0.8 and 1.2 GHz differ from the 30-point ones by 0.02 codes and 1% of K̂ when the table takes the 16 points of the 27 °C run instead.
+
+## Model bench
+
+taimen/model_bench.py is bench `model`. It runs the block runs and fit above, writes the parameter files into the run folder, and runs taimen_model in Icarus, two runs at a time, at N = 8 and 12. Each figure is the worse of the two ratios. A lock time runs from the sequencer's start (rst_n rising at 20 ns, supplies and bias up) to the reference edge of the first cycle from which abs(e) ≤ 1 holds for 100 cycles. A cycle without an fb edge breaks the hold. A run that shows no such cycle is run again longer, and if it still shows none the figure is printed as inf. A scenario whose analysis finds no figure (the flag never rises, the loop saturates under modulation, the response never falls to −3 dB) prints nan, and the other figures still print. signoff reads both as no value, so the row fails. A model run that stops with $fatal, or an ngspice run that fails, stops the bench with a non-zero exit.
+
+| Figure | Scenario |
+|---|---|
+| preset_lock_us | mode 0, same-corner presets, worst of 16 runs with the reference's first edge 0 to 15/16 of a DCO period late |
+| preset_lock_minus2_us to preset_lock_plus2_us | one run each with the preset's frequency 1 or 2 counts of the check's window off (1/(N·W) a count), printed beside preset_lock |
+| cold_lock_us | preset not valid, so the search runs from band 32 |
+| corrupt_lock_us | the preset's band with bit 4 flipped, 16 bands away |
+| stale_lock_us | codes and K̂ from the 27 °C table, run at the corner's temperature |
+| direct_sat_cycles | mode 2 on the 27 °C codes, saturated readings in the 200 cycles from the first cycle in track |
+| refloss_flag_us, refloss_relock_us | N = 12, locked from a preset, reference stopped low at 3 µs for 5 µs; the flag delay runs from the last reference edge to ref_lost rising in the event log, and the relock time from the reference's return |
+| bw_n8_mhz, bw_n12_mhz, peak_n8_db, peak_n12_db | reference phase modulation 3 TDC steps deep at 0.45 to 3.4 MHz, mode 2 on the band, code and K̂ that the cold start's trim left in track |
+| bw_nN_khat90/110, peak_nN_khat90/110 | the same at 0.7 to 2.7 MHz with K̂ forced to 0.9 and 1.1 of the trimmed value |
+| lock_err_steps | mode 0, 20 reference frequencies that put the lock code at (k + 0.5)/20 of a code, each with its own preset, largest abs(e) over the 100 cycles after the lock window; 2000 locked cycles in all at each ratio |
+
+- The response of each run is fitted by least squares, over whole modulation periods from 0.5 µs after the TDC first reads unsaturated for 100 cycles, with an offset, a drift and the sinusoid, both for the reference edges and for fb's. The gain is the ratio of the two sinusoids. Each point holds two periods and 2 µs at least. Against a 39 µs run at tt, N = 12, two-period fits scattered by 0.06 dB at 0.7 MHz and 0.26 dB at 2.2 MHz. The bandwidth is the −3 dB crossing, interpolated in log frequency, and the peaking the largest gain, refined by a parabola in log frequency about an inner maximum.
+- The trimmed state is the cold start's last 20 cycles in track. Mode 2 on that state skips the check and the slide, so it closes within 25 cycles and pulls in from saturation in about 1 µs; the modulation runs from the start.
+- At a temperature other than the corner's own (the temperature ends of the stale rows, read from signoff/taimen.limits.toml), only the stale and direct scenarios run, since no other model row is judged there. A `signoff sim` with `--at temp=T` off the corner's own temperature therefore prints those figures alone, and signoff lists the other rows as not measured there.
+
+### Tests of the analysis
+
+tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail preset_lock, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. With the filter's steps at zero, 8 of the 16 start phases at N = 12 still lock, in 0.65 to 0.73 µs, because the slide and the count's correction leave the integrator right. The other 8 end the slide two steps out and never lock, so only the worst over the phases catches that bug.
+
+## Noise bench
+
+taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at the corner (no 27 °C table), finds the trimmed state from a noiseless cold start at N = 12, and then runs mode 2 on that state with seeded noise, for 20,000 cycles after the loop settles in the run with every source and 10,000 in each run of the breakdown:
+
+| Run | DCO noise | Reference noise | Figure |
+|---|---|---|---|
+| all | every source, summed | the profile below | jitter_ps |
+| one for each DCO source | that source alone | none | jitter_dco_SOURCE_ps |
+| reference | none | the profile | jitter_reference_ps |
+| none | none | none | quantisation_floor_ps |
+
+The jitter is the RMS time error of the fb edges against their straight line, from a Hann-windowed periodogram of the record summed from 10 kHz to 50 MHz, half the reference rate. The record starts 2 µs after the TDC first reads unsaturated for 100 cycles, and holds two periods of 10 kHz in the run with every source and one in the breakdown. fb's edges are the DCO's every N-th edge, so the figure is the output's absolute jitter sampled at the reference rate. Every figure is an estimate from the model and is printed as one. The noiseless run's figure is the TDC and code quantisation of a loop that limit-cycles, which is deterministic, and it is printed as quantisation_floor_ps, never as random jitter.
+
+The DCO's noise table comes from taimen.dco_noise at the trimmed state's codes (`estimate(corner, Codes(band, fine, sub))` and `write_table`, as that module stands on the DCO's branch; it is not on this branch, and the call has not run here). `--psd FILE` gives a table in its place. The bench reads this format:
+
+```
+# comments
+carrier_hz 1.2e9
+units Hz2/Hz
+offset_hz thermal flicker ...
+1e3 632 6.32e8
+1e6 632 632
+```
+
+The carrier may also stand in a comment (`# carrier_hz 1.2e9`), and the units in a comment that names Hz^2/Hz, as taimen.dco_noise writes them. Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
+
+The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE`. The bench checks that the trace's reference edges carry it.
+
+## Results
+
+Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner. Each column is the run of `signoff sim signoff/taimen.toml model --corner C -j 1 --samples 0` on this branch's model, which prints every model row at the corner's own temperature and the stale figures at −40 and 125 °C.
+
+| Figure | tt, 27 °C | ss, 125 °C | ff, −40 °C | Limit |
+|---|---|---|---|---|
+| preset_lock_us | 1.675 | 1.405 | 1.706 | 2 (stretch 1) |
+| preset_lock, −2, −1, +1, +2 counts (us) | 1.34, 1.08, 0.93, 1.01 | 0.81, 0.90, 1.13, 1.11 | 1.54, 1.10, 1.08, 1.59 | |
+| cold_lock_us | 9.78 | 9.67 | 9.82 | 15 |
+| corrupt_lock_us | 9.93 | 9.76 | 10.36 | 15 |
+| stale_lock_us at −40 and 125 °C | 9.69, 9.73 | 9.75, 10.29 | 10.29, 10.55 | 15 |
+| direct_sat_cycles at 125 °C | 191 | 190 | 192 | 10 at least |
+| refloss_flag_us | 0.420 | 0.420 | 0.420 | 1 |
+| refloss_relock_us | 0.785 | 1.235 | 0.995 | 15 |
+| bw_n8_mhz, bw_n12_mhz | 2.02, 2.04 | 2.11, 2.00 | 1.97, 2.08 | 1.5 to 2.5 |
+| peak_n8_db, peak_n12_db | 1.90, 1.56 | 1.58, 1.56 | 1.64, 1.64 | 2 |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 8 (MHz) | 2.32, 1.82 | 2.39, 1.84 | 2.36, 1.78 | |
+| bandwidth with K̂ × 0.9 and × 1.1, N = 12 (MHz) | 2.28, 1.83 | 2.28, 1.81 | 2.38, 1.77 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 8 (dB) | 1.55, 1.85 | 1.51, 1.66 | 2.05, 1.74 | |
+| peaking with K̂ × 0.9 and × 1.1, N = 12 (dB) | 1.47, 1.44 | 1.47, 1.45 | 1.43, 1.68 | |
+| lock_err_steps | 1 | 1 | 1 | 1 |
+| CPU at the corner's own temperature (s): blocks, model | 222, 172 | 252, 167 | 287, 155 | |
+| CPU at the other temperature ends (s) | 294 (−40), 297 (125) | 323 (−40) | 254 (125) | |
+
+Every row is met at the three corners except the stretch row of preset lock. The worst preset start is a phase whose slide ends two steps out, so that acquire pulls in the last steps, and it takes 1.4 to 1.7 µs at N = 8 against 0.8 to 0.9 µs for most phases. The 27 °C presets close directly into 190 or more saturated readings in 200 cycles at 125 °C. At tt and 27 °C, where they are the same-corner presets, they still give 62, because mode 2 closes with no slide. With K̂ forced 10% off, the bandwidth moves by about 15% either way and stays within 1.5 to 2.5 MHz. The peaking does not follow K̂ in order everywhere. With K̂ 10% low at ff and N = 8 it reads 2.05 dB, above the 2 dB that the peaking rows hold the trimmed loop to. signoff ran ss at 125 °C and ff at −40 °C twice, once for the corner and once for the stale rows' temperature, with the same figures.
+
+The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/taimen_bench.py noise --psd FILE` with signoff's ss header and cell netlist), with a synthetic noise table in the format above in place of taimen.dco_noise, which is not on this branch. The table has white frequency noise of −95 dBc/Hz at 1 MHz and flicker frequency noise with a 1 MHz corner, which are no simulation result. It gave jitter_ps = 12.6 ps (an estimate), 9.1 ps with the white source alone, 12.5 ps with the flicker source alone, 8.8 ps with the reference alone and a quantisation floor of 9.4 ps, which is the noiseless loop's limit cycle and not random jitter. A source alone can read below the floor, because its noise breaks up the limit cycle. The run took 272 CPU-s of block runs and 204 of model runs. These figures show the bench working. They say nothing about the DCO's own noise.
+
+## Limits of the model bench
+
+- The DAC lag is first order. It gives the phase that a code step costs, which is mostly the switch kick, and not the shape of the frequency within the first two periods.
+- The TDC thresholds lie on a line. A transition's own offset from it is below the walk's resolution.
+- The divider's and counter's limits are the rows' 3 GHz and are not simulated by this bench.
+- lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
+- A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
+
+## Failures met
+
+- The DCO run stopped at a PWL corner with a 2e-23 s step ("Timestep too small", tt, 16 ps limit). `.options minbreak=1e-15` fixed it, and every deck of the fit sets it.
+- A first-order lag fitted by least squares to each period's frequency gave τ near 1.9 ns at tt, and a frequency within 20% of its step 3 ns after it, while the transistors settle within about 1.5 ns. The fit now matches the phase lost, which the loop sees, and the DCO run allows 2 ns after a step.
+- Phase-modulation gains taken by projecting each edge sequence on the sinusoid, after a straight line through the reference edges, swung by up to 6 dB from one period to the next and were biased by 0.5 to 2 dB with two periods (tt, N = 8 and 12). The straight line takes part of the sinusoid over a few periods. The joint fit of offset, drift and sinusoid removed the bias and most of the scatter.
+- The DCO at ss counted two edges in band 63's window of two periods at the slowest corner's frequency, and at ss and −40 °C two in band 1's. The window is now 3 ns at least, and a point is read from one whole period, which a window of two periods at the slowest corner always holds.
+- 20 ps in place of 10 ps of time step in the TDC deck moved the transitions by up to 9 ps at tt, so the TDC keeps 10 ps. In the DCO deck 20 ps moved the frequency by −0.09% at 1.19 GHz and −0.32% at 2.05 GHz and the fine-code gain by 0.4% against 10 ps (scratch runs at tt), and the DCO takes 20 ps.
+- Bypass after the operating point made the DCO deck 40% faster but moved its frequencies by up to 0.37%, unevenly from code to code (scratch run at tt), so it is not used.
