@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from taimen import measure, tdc_sweep
-from taimen.waveform import WaveformError, crossings, read_raw, read_wrdata
+from taimen import fit, measure
+from taimen.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -131,6 +131,9 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", args.corner)
         self.cpu = {}
         self.lock = threading.Lock()
+        # the fit's block runs keep the fit's own deck settings, and share the .spiceinit below
+        self.blocks = fit.Corner(self.folder, self.header, self.netlist, self.vdd, self.temp_c,
+                                 self.name)
         # The kit's settings as signoff runs its own decks, one thread a run,
         # and xtrtol, because any XSPICE device otherwise sets trtol to 1
         (self.folder / ".spiceinit").write_text(
@@ -267,70 +270,46 @@ def logic_receivers(nets):
 
 
 # PRESETS AT THE CORNER
-def dco_sweep(corner, segments, name, macro=False, segment_time=12e-9, settle=4e-9,
-              settle_first=20e-9):
-    """DCO frequency at each (band, fine) in one transient.
+def macro_sweep(corner, band, fines, segment_time=12e-9, settle=4e-9, settle_first=20e-9):
+    """Frequency of the whole macro at each fine code of one band, in one transient, with the
+    reference held low and the loop runs' step, and the DCO's gate line at the operating point.
 
-    With macro False, clk carries the clock-pin charge of its next stages as
-    capacitors, as in the dco bench, which moved band 0 by 0.05% against the
-    real cells. With macro True the whole macro runs, its reference held low.
-    The first code is held for settle_first while the bias starts. Returns
-    the frequencies and the DCO's gate line at the operating point.
+    The first code is held for settle_first while the bias and ring start.
     """
     vdd = corner.vdd
-    stop = settle_first + segment_time * len(segments)
-    lines = [corner.preamble(f"* DCO presets {name}"), supplies(vdd)]
-    if macro:
-        lines += ["vref_low ref 0 0", macro_instance(), logic_receivers(MACRO_OUTPUTS),
-                  ring_kick("xana.xdco.n1")]
-        statics = (("bias_pd", 0), ("dco_en", 1), ("p_2", 1), ("p_1", 0), ("p_0", 0),
-                   ("restart", 0), ("cnt_en", 0), ("cnt_clr", 1), ("fine_sub_2", 0),
-                   ("fine_sub_1", 0), ("fine_sub_0", 0))
-        clock = "xana.clk"
-        gate = GATE_LINE
-    else:
-        lines += ["xbias vdda vssa bias_pd iref beta_bias",
-                  wrap(["xdco vdda vssa iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
-                       + bus("fine_sub", 2) + ["clk dco_core"]),
-                  "\n".join(f"vhold_{net} {net} 0 0" for net in bus("fine_sub", 2)),
-                  "* clk's loads in the loop: wire, divider, counter, retimer, output buffer",
-                  "Cw_clk clk 0 15f", "Cdivider clk 0 3.2f", "Ccounter clk 0 7.4f",
-                  "Cretimer clk 0 3f", "Coutput clk 0 6f", ring_kick("xdco.n1")]
-        statics = (("bias_pd", 0), ("dco_en", 1))
-        clock = "clk"
-        gate = "xdco." + GATE_LINE.split(".")[-1]
-    for bit, net in enumerate(bus("coarse", 5)):
-        level = [(settle_first * bool(index) + index * segment_time, (band >> (5 - bit)) & 1)
-                 for index, (band, _) in enumerate(segments)]
-        lines.append(code_source(net, level, vdd))
+    stop = settle_first + segment_time * len(fines)
+    lines = [corner.preamble("* DCO presets on the whole macro"), supplies(vdd), "vref_low ref 0 0",
+             macro_instance(), logic_receivers(MACRO_OUTPUTS), ring_kick("xana.xdco.n1")]
+    levels = reset_levels((band, 0.0, None))
+    for net, level in levels.items():
+        if not net.startswith("fine_th_"):
+            lines.append(code_source(net, [(0.0, level)], vdd))
     for bit in range(31):
-        level = [(settle_first * bool(index) + index * segment_time, int(fine > bit))
-                 for index, (_, fine) in enumerate(segments)]
-        lines.append(code_source(f"fine_th_{bit}", level, vdd))
-    for net, value in statics:
-        lines.append(code_source(net, [(0.0, value)], vdd))
-    # the whole macro takes the loop runs' step, so the presets carry their numerical error
-    step = 1.0 / ((RATIO * REF_HZ if macro else 2.0e9) * STEPS_PER_PERIOD)
+        changes = [(settle_first * bool(index) + index * segment_time, int(fine > bit))
+                   for index, fine in enumerate(fines)]
+        lines.append(code_source(f"fine_th_{bit}", changes, vdd))
+    # the loop runs' step, so that the presets carry their integration error
+    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     lines += [
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        f".save v({clock}) v({gate})",
+        f".save v(xana.clk) v({GATE_LINE})",
         ".control",
         "run",
-        f"write {name}.raw v({clock}) v({gate})",
+        f"write preset_macro.raw v(xana.clk) v({GATE_LINE})",
         ".endc",
         ".end",
     ]
-    corner.run(name, "\n".join(lines))
-    data = read_raw(corner.folder / f"{name}.raw")
-    edges = crossings(data["time"], data[f"v({clock})"], 0.5 * vdd, "rise")
+    corner.run("preset_macro", "\n".join(lines))
+    data = read_raw(corner.folder / "preset_macro.raw")
+    edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
     frequencies = []
-    for index, code in enumerate(segments):
-        start = settle_first + index * segment_time + settle
+    for index, fine in enumerate(fines):
+        start = settle_first * bool(index) + index * segment_time + settle
         inside = edges[(edges > start) & (edges < settle_first + (index + 1) * segment_time)]
         if inside.size < 4:
-            raise BenchError(f"DCO gave {inside.size} edges at band {code[0]} fine {code[1]}")
+            raise BenchError(f"the whole macro gave {inside.size} edges at band {band} fine {fine}")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies), float(data[f"v({gate})"][0])
+    return np.array(frequencies), float(data[f"v({GATE_LINE})"][0])
 
 
 def code_source(net, level_changes, vdd):
@@ -345,46 +324,20 @@ def code_source(net, level_changes, vdd):
             f"xdrive_{net} an_{net} 0 0 vdd vdd {net} sky130_fd_sc_hd__inv_1")
 
 
-def find_presets(corner, target_hz):
+def find_presets(corner, alone, target_hz, tdc_step):
     """Band and fine code for target_hz, as stored presets would hold them, Kdco there, every
     measured frequency by bank units (16 * band + fine) and the gate line at the operating point.
 
-    The DCO-alone points serve only more than MACRO_REACH units from the
-    whole-macro points, since the two differ by 0.1 to 0.3%.
+    The fit's DCO-alone points (alone) give the band and a first fine code. A
+    preset 0.1% off leaves the phase error over one step through the bench,
+    so the last points come from the whole macro, one code apart. The
+    DCO-alone points serve the model only more than MACRO_REACH units from
+    them, since the two differ by 0.1 to 0.3%.
     """
-    survey_bands = [0, 16, 32, 48, 63]
-    survey, _ = dco_sweep(corner, [(band, 16) for band in survey_bands], "preset_survey")
-    if not np.all(np.diff(survey) > 0):
-        raise BenchError(f"DCO survey is not monotonic: {survey}")
-    if not survey[0] < target_hz < survey[-1]:
-        raise BenchError(f"{target_hz / 1e9:.3f} GHz lies outside {survey[0] / 1e9:.3f} "
-                         f"to {survey[-1] / 1e9:.3f} GHz")
-    guess = int(round(np.interp(target_hz, survey, survey_bands)))
-    bands = [band for band in range(guess - 1, guess + 2) if 0 <= band <= 63]
-    fines = fines_table = np.array([0, 16, 31])
-    codes = [(band, fine) for band in bands for fine in fines]
-    table, _ = dco_sweep(corner, codes, "preset_bands")
-    table = table.reshape(len(bands), len(fines))
-    best = None
-    for row, band in enumerate(bands):
-        if not np.all(np.diff(table[row]) > 0):
-            raise BenchError(f"band {band} is not monotonic: {table[row]}")
-        if not table[row, 0] <= target_hz <= table[row, -1]:
-            continue
-        fine = float(np.interp(target_hz, table[row], fines))
-        if best is None or abs(fine - 16) < abs(best[1] - 16):
-            slot = 1 if fine <= 16 else 2
-            gain = (table[row, slot] - table[row, slot - 1]) / (fines[slot] - fines[slot - 1])
-            best = (band, fine, gain)
-    if best is None:
-        raise BenchError(f"no band near {target_hz / 1e9:.3f} GHz holds it: {table}")
-
-    # a preset 0.1% off leaves the phase error over one step through the bench,
-    # so the last points come from the whole macro, one code apart
-    band, fine, _ = best
-    first = int(min(max(np.floor(fine) - 2, 0), 26))
+    band, first128, _ = fit.presets(fit.dco_table(fit.DCO_POINTS, alone), target_hz, tdc_step)
+    first = int(min(max(first128 // 128 - 2, 0), 26))
     fines = np.arange(first, first + 6)
-    near, gate = dco_sweep(corner, [(band, code) for code in fines], "preset_macro", macro=True)
+    near, gate = macro_sweep(corner, band, fines)
     if not np.all(np.diff(near) > 0) or not near[0] <= target_hz <= near[-1]:
         raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
                          f"which does not hold {target_hz / 1e9:.3f} GHz")
@@ -392,13 +345,18 @@ def find_presets(corner, target_hz):
     slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
     gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
     macro = {16 * band + int(code): float(hertz) for code, hertz in zip(fines, near)}
-    alone = {16 * survey_band + 16: float(hertz) for survey_band, hertz in zip(survey_bands, survey)}
-    alone.update({16 * row_band + int(code): float(hertz) for row_band, row in zip(bands, table)
-                  for code, hertz in zip(fines_table, row)})
-    points = {units: hertz for units, hertz in alone.items()
+    points = {int(units): float(hertz) for units, hertz in zip(fit.table_x(fit.DCO_POINTS), alone)
               if min(abs(units - other) for other in macro) > MACRO_REACH}
     points.update(macro)
     return band, fine, gain, points, gate
+
+
+def tdc_figures(blocks):
+    """TDC step and the fb-to-ref offset at the middle of count 8 from the fit's TDC run, and the
+    model's 16 thresholds."""
+    thresholds, transitions, _ = fit.tdc_thresholds(blocks)
+    step = (transitions[-1] - transitions[0]) / 15
+    return step, 0.5 * (transitions[7] + transitions[8]), thresholds
 
 
 # STARTING VOLTAGES
@@ -496,19 +454,6 @@ def starting_voltages(corner, presets):
         raise BenchError(f"{unit} switched {switched.size} times in the starting run")
     tau = measure.step_time_constant(edges, switched[0], DAC_SETTLED)
     return [f".ic v({node})={value:.6f}" for node, value in values.items()], tau
-
-
-def tdc_characterise(corner):
-    """TDC step, the fb-to-ref offset at the middle of count 8 and the 16 thresholds, from the tdc bench's deck."""
-    deck = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
-    # the header supplies the models, the cells and vdd
-    body = [line for line in deck[1:]
-            if not line.lower().startswith((".lib", ".include", ".param vdd"))]
-    corner.run("tdc", "\n".join([corner.preamble("* TDC characterisation")] + body))
-    time, waves = read_wrdata(corner.folder / tdc_sweep.DEFAULT_FILE, tdc_sweep.NAMES)
-    result = tdc_sweep.figures(time, waves, 0.5 * corner.vdd)
-    thresholds = np.array([result[f"tdc_edge{count:02d}_ps"] for count in range(1, 17)]) * 1e-12
-    return result["tdc_step_ps"] * 1e-12, result["tdc_mid_ps"] * 1e-12, thresholds
 
 
 # CLOSED LOOP ON TRANSISTORS
@@ -1146,11 +1091,12 @@ def run_loops(corner, presets, middle, gate_dc, initial):
 
 def bench(corner):
     """Figures of the corner, and why the agreement with the model is missing, if it is."""
-    # the TDC deck runs beside the preset runs
+    # the fit's DCO and TDC runs, side by side
     with ThreadPoolExecutor(2) as pool:
-        tdc = pool.submit(tdc_characterise, corner)
-        band, fine, gain_hz, points, gate_dc = find_presets(corner, RATIO * REF_HZ)
-        step, middle, thresholds = tdc.result()
+        dco = pool.submit(fit.dco_run, corner.blocks, fit.DCO_POINTS, corner.temp_c, "dco_points")
+        step, middle, thresholds = pool.submit(tdc_figures, corner.blocks).result()
+        alone, _ = dco.result()
+    band, fine, gain_hz, points, gate_dc = find_presets(corner, alone, RATIO * REF_HZ, step)
     khat = gain_hz * REF_PERIOD ** 2 / step
     presets = (band, fine, khat)
     figures = {
@@ -1164,10 +1110,10 @@ def bench(corner):
     }
     initial, dac_tau = starting_voltages(corner, presets)
     figures["dac_tau_ps"] = round(dac_tau * 1e12, 1)
-    figures["presets_cpu_s"] = round(sum(corner.cpu.values()), 1)
+    figures["presets_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
     phase, frequency = run_loops(corner, presets, middle, gate_dc, initial)
     figures.update(loop_figures(phase, frequency, presets, gain_hz, step))
-    figures["bench_cpu_s"] = round(sum(corner.cpu.values()), 1)
+    figures["bench_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
 
     divider_delay, retimer_delay = phase.launch_delays()
     figures["divider_delay_ps"] = round(divider_delay * 1e12, 1)
@@ -1199,10 +1145,10 @@ def main(argv=None):
     try:
         corner = Corner(args)
         figures, failure = bench(corner)
-    except (BenchError, WaveformError, tdc_sweep.SweepError) as error:
+    except (BenchError, fit.BenchError, WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
-    print("presets and starting voltages: DCO alone, the whole macro and the TDC deck at this corner")
+    print("presets and starting voltages: the fit's DCO and TDC runs and the whole macro at this corner")
     print("phase and frequency runs: every leaf cell on transistors, the logic in d_cosim, "
           "from the schematic with estimated wire loads")
     print("agree_phase_pct, agree_freq_pct: the behavioural model against the two runs")
