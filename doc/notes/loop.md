@@ -78,32 +78,38 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 
 ## Results
 
-From the schematic with estimated wire loads, the logic of rtl/ in d_cosim. Run names are those of the scratch folders.
+From the schematic with estimated wire loads, with `signoff sim signoff/taimen.toml loop --corner tt`. The runs are named by their output folders. sim_tt1 ran the earlier logic, held open by its hold input, from the operating point alone. sim_tt4 ran the present bench with the logic in direct mode and the starting voltages, before the presets came from the fit's runs and before the starting run grew from 60 to 80 ns.
 
-| Figure | tt run 1 | tt run 2 | Limit |
+| Figure | sim_tt1 | sim_tt4 | Limit |
 |---|---|---|---|
-| Preset band, fine code, K̂ | 17, 18.578, 6.552 | | |
-| DCO gain at the preset, TDC step, TDC middle | 1.747 MHz/code, 26.66 ps, 282.6 ps | | |
-| lock_err_steps (phase) | 1 | | ≤ 1 |
-| close_error_steps, close_error_ratio (phase) | 4, 1.067 | | 0.5 to 1.5 |
-| correction_codes, correction_ratio (phase) | 0.500, 1.04 | | ≥ 0.5 |
-| freq_close_error_steps, freq_err_max (frequency) | 0, 5 | | |
-| freq_code_ratio | 1.174 | | 0.5 to 1.5 |
-| error_mismatches, code_mismatches | 0, 0 | | 0, 0 |
-| count_errors | 0 | | 0 |
-| dco_start_ppm, dco_final_scatter_ppm | 150.6, 16.9 | | ≤ 50 |
-| spur_dbc (phase) | -86.0 | | ≤ -30 |
-| duty_pct (phase) | 46.8 | | 45 to 55 (stretch) |
-| power_analog_mw (phase) | 2.56 | | 9 with the logic |
-| loop_phase_cpu_s, loop_frequency_cpu_s | 3200, 3167 | | |
-| reference cycles simulated, loop_s_per_cycle | 92.5, 34.6 | | |
-| bench wall time | 61 min | | |
+| Preset band, fine code, K̂ | 17, 18.578, 6.552 | 17, 18.578, 6.552 | |
+| DCO gain at the preset, TDC step, TDC middle | 1.747 MHz/code, 26.66 ps, 282.6 ps | same | |
+| dac_tau_ps, divider_delay_ps, retimer_delay_ps | | 2766, 178, 215 | |
+| lock_err_steps (phase) | 1 | 1 | ≤ 1 |
+| close_error_steps, close_error_ratio (phase) | 4, 1.067 | 4, 1.067 | 0.5 to 1.5 |
+| correction_codes, correction_ratio (phase) | 0.500, 1.04 | 0.516, 1.07 | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max (frequency) | 0, 5 | 0, 4 | |
+| freq_code_ratio | 1.174 | 1.231 | 0.5 to 1.5 |
+| error_mismatches, code_mismatches | 0, 0 | 0, 0 | 0, 0 |
+| count_errors | 0 | 0 | 0 |
+| held_code_errors | | 2 | 0 |
+| dco_start_ppm, dco_final_scatter_ppm | 150.6, 16.9 | 39.0, 33.3 | ≤ 50 |
+| spur_dbc (phase) | -86.0 | -66.1 | ≤ -30 |
+| duty_pct (phase) | 46.8 | 46.8 | 45 to 55 (stretch) |
+| power_analog_mw (phase) | 2.56 | 2.56 | 9 with the logic |
+| agree_phase_pct, agree_freq_pct | | 4.78, 5.37 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s | 3200, 3167 | 2561, 2608 | |
+| reference cycles simulated, loop_s_per_cycle | 92.5, 34.6 | 86.2, 30.3 | |
+| presets_cpu_s, bench_cpu_s | | 825, 5993 | |
+| bench wall time | 61 min | 57 min | |
 
-Run 1 started the DCO from the operating point alone and judged the start against cycles with the same codes, which the dither never gave, so the bench stopped without figures; the figures above come from the same raw files and traces read again with the present analysis. The DCO was 1819, 417, 151 and 89 ppm fast in reference cycles 0 to 3. Run 2 starts from the starting voltages.
+sim_tt1 stopped without figures, because its start check looked for later cycles with the same codes and the dither gave none; its figures above come from the same raw files and traces read again with the present analysis. Its DCO was 1819, 417, 151 and 89 ppm fast in reference cycles 0 to 3.
 
-## Cost
+In sim_tt4 the phase step starts 116 ps from lock (e reads 4), the loop is within one step from cycle 13 and undershoots to -11 ps around cycle 30 (e reads -1 from cycle 26 to 53). The frequency step peaks at 134 ps near cycle 27 (e reads 4 from cycle 13 to 42) and is still 72 ps late at cycle 59, because the integrator has to take back the phase that the step built up (the linear loop gives the same). The model, started from the transistors' own state, follows both within 5.4% of their peaks.
 
-At tt a reference cycle of the whole macro costs about 34 CPU seconds with KLU and xtrtol = 7 on this machine while it carries seven to nine other runs, and each run simulates about 92 cycles: 28 before the close (reset, the gains, the restart and the shift) and 64 after it. The bench took 61 minutes of wall time at tt in run 1, over the aim of 35. The levers of the plan reach their 11 to 13 s a cycle only with bypass, whose error is a TDC step a cycle, and the same machine gives about twice the CPU per cycle under load that it gives alone. See the open points below.
+![Both transistor runs at tt, sim_tt4](../img/lock_transient.png)
+
+The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It does not move the loop's figures, since fb's period is taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifts by 30 to 70 ppm over those cycles as the DCO recovers, which sets dco_final_scatter_ppm.
 
 ## Failures on the way, with cause and fix
 
