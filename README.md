@@ -34,33 +34,29 @@ All figures come from the schematic with estimated wire loads; nothing is extrac
 | Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | 0 | divider |
 | Output rise, 20 to 80% into 200 fF | 58 ps | 70 ps | 48 ps | ≤ 100 ps | output_buffer |
 
-The closed loop runs in two parts at each corner (doc/notes/loop.md), because a reference cycle of the whole macro on transistors costs 50 to 80 CPU seconds. The settling run closes the logic RTL around the loop model fitted at the corner (doc/notes/model.md), and the transistor run closes the loop on every leaf cell from the presets and runs ten cycles. From the schematic, in the first run of `.ci/run` with the two-run form, on a clean clone:
+The closed loop runs on transistors at each corner (doc/notes/loop.md): every leaf cell of the macro on transistors, the logic of rtl/ in d_cosim in direct mode, started in lock from presets measured at the corner, once with a 100 ps reference phase step and once with a 0.1% reference frequency step, 62 closed cycles each, the two runs side by side. The behavioural model runs the same two steps from the transistors' own state. From the schematic, at tt (run sim_tt4 of doc/notes/loop.md); ss and ff have not been run with this bench yet:
 
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
-|---|---|---|---|---|---|
-| Lock error, cycles 30 to 59 and 190 to 219 after the close | 1 step | 1 step | 2 steps | ≤ 1 step | settling (model) |
-| TDC error at the close, 100 ps phase step | 5 | 3 | 5 | | settling (model) |
-| Largest error after the 0.1% frequency step | 4 | 3 | 6 | | settling (model) |
-| fb periods that are not N = 12 | 0 | 0 | 0 | 0 | transistor |
-| Fine-code correction toward lock | 0.48 codes | 0.90 codes | 0.40 codes | ≥ 1/16 code | transistor |
-| TDC error at the close and ten cycles later | 3, 3 | 3, 3 | 5, 3 | | transistor |
-| Reference spur, ten closed cycles | -58.8 dBc | -64.5 dBc | -60.6 dBc | ≤ -30 dBc | transistor |
-| Output duty | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) | transistor |
-| Analog power at 1.2 GHz | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic | transistor |
-| CPU of the transistor run / of the whole bench | 50 / 66 min | 40 / 57 min | 60 / 77 min | | |
+| Figure | tt, 1.8 V, 27 °C | Limit | Run |
+|---|---|---|---|
+| Lock error, cycles 30 to 61 after the phase step | 1 step | ≤ 1 step | phase step |
+| TDC error at the close over the applied 100 ps | 4 of 3.75 steps | 0.5 to 1.5 of it | phase step |
+| Fine code's move at the first closed sample over Kp·e | 1.07 | ≥ 0.5 | phase step |
+| Code change for the 0.1% step, last 20 cycles, over the one needed | 1.23 | 0.5 to 1.5 | both |
+| Samples whose decoded error or code differs from the logic's trace | 0, 0 | 0 | both |
+| fb periods that are not N = 12 | 0 | 0 | both |
+| DCO frequency in cycle 2 against its final value | 39 ppm | ≤ 50 ppm | both |
+| Cycles before the close whose code is not the preset | 2 | 0 | both |
+| Model against transistors, phase step and frequency step | 4.8%, 5.4% | ≤ 20% | both, and the model |
+| Reference spur, last 40 cycles | -66.1 dBc | ≤ -30 dBc | phase step |
+| Output duty | 46.8% | 45 to 55% (stretch) | phase step |
+| Analog power at 1.2 GHz | 2.56 mW | 9 mW with the logic | phase step |
+| CPU of each transistor run, of the whole bench | 43 min, 100 min | | |
 
-At ff the model's response to the phase step dips to -2 once, 47 cycles after the close, on the tail of its overshoot, so lock_corners stands in signoff/pending (design review, R15). Before the two-run form, the loop ran as one transient on transistors at every corner, 60 cycles after the close (doc/notes/loop.md, an earlier version of the bench):
-
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step |
-| Reference spur over the same 30 cycles | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc |
-| Output duty | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) |
-| Analog power at 1.2 GHz | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic |
+The codes before the close fail because the logic's fine lines read code 0 for one reference cycle after it leaves reset (doc/notes/loop.md).
 
 The DCO rows hold at -40, 27 and 125 °C at every corner (doc/notes/dco_core.md). The z-domain loop of the RTL filter gives 1.975 to 2.027 MHz of bandwidth with 1.75 to 1.79 dB of peaking at nominal gain (`python3 -m taimen.loop_z`, tests/test_loop_z.py); the model's bandwidth rows after gain trim are not built.
 
-Not met or not built: lock at ff in the settling run, the counter's 3 GHz margin window at ss and -40 °C, lock from presets and by fallback, bandwidth after trim, jitter, the model's agreement with the transistors, the logic's power and the flow. Each stands in signoff/pending with its reason.
+Not met or not built: the loop at ss and ff with the present loop bench, the logic's fine code held through its reset release, the counter's 3 GHz margin window at ss and -40 °C, jitter, the logic's power and the flow. Each stands in signoff/pending with its reason, or is listed in doc/notes.
 
 ## Set-up and use
 
@@ -71,7 +67,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: presets, the settling run on the model and the transistor run (66 CPU minutes in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority. `make loop-long` runs the transistor run with 60 closed cycles at tt (about two hours).
+`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (100 CPU minutes and 57 minutes of wall time at tt on a loaded machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 

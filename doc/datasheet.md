@@ -38,31 +38,19 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The bench runs it in two parts (doc/notes/loop.md): a settling run on the loop model fitted at the corner, and ten closed cycles with every leaf cell on transistors. From the schematic, in a run of `.ci/run` on a clean clone:
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic, at tt (run sim_tt4); ss and ff have not been run with this bench yet:
 
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Run |
-|---|---|---|---|---|---|
-| Lock error, cycles 30 to 59 and 190 to 219 after the close | 1 step | 1 step | 2 steps | ≤ 1 step | settling (model) |
-| TDC error at the close, 100 ps phase step | 5 | 3 | 5 | | settling (model) |
-| Largest error after the 0.1% frequency step | 4 | 3 | 6 | | settling (model) |
-| fb periods that are not N = 12 | 0 | 0 | 0 | 0 | transistor |
-| Fine-code correction toward lock | 0.48 codes | 0.90 codes | 0.40 codes | ≥ 1/16 code | transistor |
-| TDC error at the close and ten cycles later | 3, 3 | 3, 3 | 5, 3 | | transistor |
-| Reference spur, ten closed cycles | -58.8 dBc | -64.5 dBc | -60.6 dBc | ≤ -30 dBc | transistor |
-| Output duty | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) | transistor |
-| Analog power at 1.2 GHz | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic | transistor |
-| CPU of the transistor run / of the whole bench | 50 / 66 min | 40 / 57 min | 60 / 77 min | | |
+| Figure | tt, 1.8 V, 27 °C | Limit | Run |
+|---|---|---|---|
+| Lock error, cycles 30 to 61 after the phase step | 1 step | ≤ 1 step | phase step, transistors |
+| Largest error after the frequency step | 4 steps | | frequency step, transistors |
+| fb periods that are not N = 12 | 0 | 0 | both, transistors |
+| Reference spur, last 40 cycles | -66.1 dBc | ≤ -30 dBc | phase step, transistors |
+| Output duty | 46.8% | 45 to 55% (stretch) | phase step, transistors |
+| Analog power at 1.2 GHz | 2.56 mW | 9 mW with the logic | phase step, transistors |
+| Model against transistors, 60 cycles after each step | 4.8%, 5.4% | ≤ 20% | model and transistors |
 
-An earlier version of the bench ran the loop as one transient on transistors, 60 cycles after the close, at every corner (schematic):
-
-| Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Limit |
-|---|---|---|---|---|
-| Lock error over cycles 30 to 59 after the close | 1 step | 1 step | 1 step | ≤ 1 step |
-| Reference spur, closed loop | -71.5 dBc | -76.7 dBc | -73.5 dBc | ≤ -30 dBc |
-| Output duty, closed loop | 46.8% | 48.7% | 45.7% | 45 to 55% (stretch) |
-| Analog power at 1.2 GHz, closed loop | 2.56 mW | 2.40 mW | 2.78 mW | 9 mW with the logic |
-
-The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. At ff the loop model's response to the 100 ps phase step dips to -2 steps once on the tail of its overshoot, so lock at every corner is open (design review, R15).
+The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. Lock at ss and ff is open until the bench has run there.
 
 ## Blocks
 
