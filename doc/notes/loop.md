@@ -111,6 +111,20 @@ In sim_tt4 the phase step starts 116 ps from lock (e reads 4), the loop is withi
 
 The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It does not move the loop's figures, since fb's period is taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifts by 30 to 70 ppm over those cycles as the DCO recovers, which sets dco_final_scatter_ppm.
 
+## Cost
+
+At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. Each run simulates about 86 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. In sim_tt4 the two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time. At that rate the three corners take about 300 CPU minutes, against an aim of 160, and one corner about 57 minutes of wall time, against an aim of well under 35.
+
+- The plan's 11 to 13 CPU seconds a cycle at tt came with bypass, whose error here is a TDC step a cycle, on a machine with less load. Without bypass the levers give 0.44 of the plain setting's CPU on the same deck.
+- Device evaluation is about 80% of the CPU and Newton takes 4.4 iterations a time point, neither of which the tolerances move. Fewer time points cost accuracy (see the settings).
+- The 24 cycles before the close are set by the logic: its gains take 20 cycles after reset.
+
+## Design findings
+
+- The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause.
+- The sub-LSB cell does the same. With the preset's fraction the dither steps fine_sub[0] every cycle or two. A cycle whose code falls from 18.625 to 18.5 at its ckr edge ran at 1.20030 GHz, faster than either code holds still (1.19990 and 1.20017 GHz), and one whose code rises ran slower than both (sim_tt4, cycles 5 to 20). Over a cycle the step's sign is reversed.
+- The logic's fine lines read code 0 for one reference cycle after it leaves reset (see Results).
+
 ## Failures on the way, with cause and fix
 
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
@@ -119,12 +133,15 @@ The held codes fail in sim_tt4: for one reference cycle after the logic leaves r
 - With the operating point found exactly, the ring sat at its DC balance point. A noiseless simulation has nothing to start it. Fix: one 50 uA, 50 ps current pulse into ring node n1 at 1.5 ns in the preset and starting runs, standing in for the noise that starts a real ring. The loop runs start from the starting voltages and need none.
 - `.options bypass=1` from the start ended the whole macro's operating point in gmin stepping at a false solution (code lines at 0.9 V, 0.38 A from vddd). Applied after the operating point it converges, but it makes the ring's frequency scatter (see the settings).
 - The loop deck's operating point held dco_en at 0 V, and the codes at zero, whatever the dac_bridge's out_undef said, so the DCO started 27 cycles late and the bank's gate line was kicked by 160 mV when dco_en rose. Cause: d_cosim sets every output to 0 at its initialisation, and the logic first runs after the operating point. Fix: gates force the reset values until 0.6 ns, and the run checks dco_en and the gate line at the operating point.
-- With dco_en high at the operating point, the DCO was still 151 ppm fast in reference cycle 2 (run 1), against 50 ppm allowed. The ring starts from its DC balance, and its frequency settles over about 40 ns (a 60 ns scratch run of the whole macro at band 17, fine 18 gave 1.20095 GHz over 5 to 10 ns and 1.19898 GHz from 45 ns on). Fix: the starting voltages. A scratch run of the settings deck with them gave 1.19899, 1.19896, 1.19899 and 1.19894 GHz in cycles 0 to 3, within 30 ppm of its final value.
+- With dco_en high at the operating point, the DCO was still 151 ppm fast in reference cycle 2 (sim_tt1), against 50 ppm allowed. The ring starts from its DC balance, and its frequency settles over about 40 ns (a 60 ns scratch run of the whole macro at band 17, fine 18 gave 1.20095 GHz over 5 to 10 ns and 1.19898 GHz from 45 ns on). Fix: the starting voltages. A scratch run of the settings deck with them gave 1.19899, 1.19896, 1.19899 and 1.19894 GHz in cycles 0 to 3, within 30 ppm of its final value.
 - The start was first judged against later cycles with the same codes. The preset's fraction (9/16 at tt) never repeats two whole codes of 18 after the dither starts, so no cycle matched and the bench stopped. Fix: the fit over the dithered codes.
-- The first trace line of the old trace format disagreed with the q nodes. Cause: the logic's TDC register is held in reset until the second ckr edge after rst_n rises, so the trace gave its reset value. Fix: the comparison starts at the third ckr edge after rst_n rises.
-- The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in run 1.
+- The first trace line of the earlier logic disagreed with the q nodes, because its TDC register was held in reset until the second ckr edge after rst_n rose and the trace gave that register. The present logic's trace decodes each word itself, but writes one line of unknowns at ckr's first event at the operating point, before the logic is reset. sim_tt3, the same runs as sim_tt4, stopped on that line. Fix: lines before the reset are dropped, and every later line must read.
+- The DAC lag was first taken from each period's frequency after the step, and the step was lost: the periods repeat a pattern of about ±350 ppm every few periods, from the divider's switching. Fix: the phase lost, over whole groups of 12 periods.
+- The starting run first took its snapshot at 60 ns and judged its settling over two 10 ns windows, which moved by 15 ppm against 20 allowed (sim_tt4), near the windows' own scatter. Fix: the snapshot at 80 ns and 20 ns windows.
+- The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in sim_tt1.
 
 ## Open points
 
 - CPU: see Cost.
+- The held codes: the logic's reset release (see Results).
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
