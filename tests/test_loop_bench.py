@@ -184,6 +184,14 @@ def test_start_deviation_known_answer():
     assert figures["dco_start_ppm"] == pytest.approx(100.0, abs=2.0)
 
 
+def test_start_deviation_takes_the_worse_run_in_either_order(working):
+    phase, frequency = working
+    slow_phase = render(bench.STIMULI[0], start_ppm=-80.0)
+    slow_frequency = render(bench.STIMULI[1], start_ppm=-80.0)
+    assert figures_of([slow_phase, frequency])["dco_start_ppm"] == pytest.approx(80.0, abs=2.0)
+    assert figures_of([phase, slow_frequency])["dco_start_ppm"] == pytest.approx(80.0, abs=2.0)
+
+
 def test_phase_response_is_fb_against_the_reference(working):
     phase, _ = working
     response = bench.phase_response(phase, MIDDLE)
