@@ -36,8 +36,15 @@ LOCK_WINDOW = (30, 62)      # lock_err_steps
 TAIL_CYCLES = 40            # spur, duty and power, at the end of the phase-step run
 AGREE_CYCLES = 60
 LOCK_CODE_CYCLES = 20       # the lock code is the mean code on the lines over the last of them
-START_CYCLE = 2             # the DCO's frequency here against its final value
-FINAL_FROM = 8              # held cycles from here to the restart give the final value
+START_CYCLE = 2             # the DCO's frequency here against the starting run's
+
+# Fast reference. While the logic computes its gains the codes are held, and
+# nothing before the restart is judged but the held codes. The reference
+# runs at FAST_PERIOD from the end of cycle START_CYCLE until the edge that
+# raises restart, and at REF_PERIOD again from the next edge on, so the
+# logic reaches its restart in the same count of ckr edges in half the time.
+FAST_PERIOD = 5e-9
+FAST_SWITCH = 0.3e-9        # after the last slow pulse has fallen
 
 # Placing the reference. The logic runs in direct mode (2): it closes on the
 # preset three samples after the edge that raised restart. The run stops
@@ -46,7 +53,7 @@ FINAL_FROM = 8              # held cycles from here to the restart give the fina
 # PERIOD_WINDOW cycles, and moves the reference so that its first edge after
 # the stop is the first closed sample.
 SHIFT_AFTER_RESTART = 2
-PERIOD_WINDOW = 16
+PERIOD_WINDOW = 6
 CLOSE_EDGE = 1
 DIRECT_MODE = 2
 TRACK_STATE = 9
@@ -65,10 +72,11 @@ COUNTER_MAX_GHZ = 1.5
 MODEL_DRY_NS = 600.0
 
 SNAPSHOT_TIME = 80e-9       # the starting run, long enough for the DCO to settle from its start
-START_SETTLED = 20e-6       # relative frequency change between its last two 20 ns, at most
 DAC_WINDOW = 18e-9          # after the snapshot, one more fine unit
 DAC_SETTLED = 6e-9          # the DCO's frequency after the unit is taken from here on
 MACRO_REACH = 32            # bank units around the whole-macro points where only they serve
+
+SHUNT_OHMS = 1e12            # from every node to ground
 
 GATE_LINE = "xana.xdco.nbias"
 GATE_TOLERANCE = 10e-3      # V, against its value in the whole-macro preset run
@@ -147,9 +155,10 @@ class Corner:
             f".include {self.netlist}",
             f".include {KIT_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
             f".include {ROOT / 'spice' / 'taimen_analog.spice'}",
-            # 1 GOhm from every node lets the operating point converge at ff and
-            # -40 C, where the dynamic and latch nodes float; it draws 2 nA at most
-            ".options method=trap rshunt=1e9 klu",
+            # A shunt from every node helps the operating point where dynamic and
+            # latch nodes float. It is 1 TOhm, because 1 GOhm pulled the DCO's
+            # filtered gate line down by 50 to 70 mV through its filter resistors.
+            f".options method=trap rshunt={SHUNT_OHMS:g} klu",
         ])
 
     def run(self, name, deck):
@@ -270,7 +279,8 @@ def logic_receivers(nets):
 
 
 # PRESETS AT THE CORNER
-def macro_sweep(corner, band, fines, segment_time=12e-9, settle=4e-9, settle_first=20e-9):
+def macro_sweep(corner, band, fines, name="preset_macro", segment_time=12e-9, settle=4e-9,
+                settle_first=20e-9):
     """Frequency of the whole macro at each fine code of one band, in one transient, with the
     reference held low and the loop runs' step, and the DCO's gate line at the operating point.
 
@@ -295,12 +305,12 @@ def macro_sweep(corner, band, fines, segment_time=12e-9, settle=4e-9, settle_fir
         f".save v(xana.clk) v({GATE_LINE})",
         ".control",
         "run",
-        f"write preset_macro.raw v(xana.clk) v({GATE_LINE})",
+        f"write {name}.raw v(xana.clk) v({GATE_LINE})",
         ".endc",
         ".end",
     ]
-    corner.run("preset_macro", "\n".join(lines))
-    data = read_raw(corner.folder / "preset_macro.raw")
+    corner.run(name, "\n".join(lines))
+    data = read_raw(corner.folder / f"{name}.raw")
     edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
     frequencies = []
     for index, fine in enumerate(fines):
@@ -336,11 +346,21 @@ def find_presets(corner, alone, target_hz, tdc_step):
     """
     band, first128, _ = fit.presets(fit.dco_table(fit.DCO_POINTS, alone), target_hz, tdc_step)
     first = int(min(max(first128 // 128 - 2, 0), 26))
-    fines = np.arange(first, first + 6)
-    near, gate = macro_sweep(corner, band, fines)
-    if not np.all(np.diff(near) > 0) or not near[0] <= target_hz <= near[-1]:
-        raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
-                         f"which does not hold {target_hz / 1e9:.3f} GHz")
+    # a second sweep, moved by the measured gain, when the first misses the target
+    for attempt in range(2):
+        fines = np.arange(first, first + 6)
+        near, gate = macro_sweep(corner, band, fines, f"preset_macro{attempt or ''}")
+        if not np.all(np.diff(near) > 0):
+            raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
+                             "which do not rise with the code")
+        if near[0] <= target_hz <= near[-1]:
+            break
+        gain = (near[-1] - near[0]) / (fines[-1] - fines[0])
+        moved = int(min(max(round(first + 2.5 + (target_hz - near.mean()) / gain - 2.5), 0), 26))
+        if attempt or moved == first:
+            raise BenchError(f"band {band} codes {fines[0]} to {fines[-1]} give {near}, "
+                             f"which does not hold {target_hz / 1e9:.3f} GHz")
+        first = moved
     fine = float(np.interp(target_hz, near, fines))
     slot = int(min(max(np.searchsorted(near, target_hz), 1), fines.size - 1))
     gain = (near[slot] - near[slot - 1]) / (fines[slot] - fines[slot - 1])
@@ -402,7 +422,8 @@ def subckt_nodes(text, name):
 
 def starting_voltages(corner, presets):
     """Node voltages of the running DCO and bias at the loop's starting codes, as .ic lines,
-    and the time constant of the DCO's frequency after a code step.
+    the time constant of the DCO's frequency after a code step, and the DCO's frequency over
+    the last 20 ns before the snapshot with its change from the 20 ns before, in ppm.
 
     From the operating point alone the ring starts at its DC balance and
     runs 0.04 to 0.15% fast for tens of ns. This run holds the whole macro at
@@ -444,16 +465,19 @@ def starting_voltages(corner, presets):
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
     before, last = measure.window_frequencies(edges, windows)
-    if abs(last / before - 1) > START_SETTLED:
-        raise BenchError(f"the DCO moved {1e6 * (last / before - 1):.0f} ppm over the last 20 ns "
-                         "before the snapshot")
     at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
     switched = crossings(data["time"], data[f"v({unit})"], 0.5 * vdd, "rise" if not levels[unit] else "fall")
     if switched.size != 1:
         raise BenchError(f"{unit} switched {switched.size} times in the starting run")
-    tau = measure.step_time_constant(edges, switched[0], DAC_SETTLED)
-    return [f".ic v({node})={value:.6f}" for node, value in values.items()], tau
+    # the lag serves the model alone, so a step lost in the scatter leaves the loop runs to go on
+    try:
+        tau = measure.step_time_constant(edges, switched[0], DAC_SETTLED)
+    except WaveformError as error:
+        print(f"no DAC lag from the starting run: {error}", file=sys.stderr)
+        tau = None
+    initial = [f".ic v({node})={value:.6f}" for node, value in values.items()]
+    return initial, tau, last, 1e6 * (last / before - 1)
 
 
 # CLOSED LOOP ON TRANSISTORS
@@ -498,6 +522,9 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
             f"+preset_coarse={band}", f"+preset_fine128={fine128(fine)}",
             f"+preset_khat256={int(round(khat * 256))}", f"+trace=./{stimulus.name}_trace.txt"]
     width = 0.5 * REF_PERIOD - REF_EDGE
+    fast_width = 0.5 * FAST_PERIOD - REF_EDGE
+    fast_at = FIRST_EDGE + (START_CYCLE + 1) * REF_PERIOD + width + 2 * REF_EDGE + FAST_SWITCH
+    fast_first = fast_at + FAST_SWITCH
     period = REF_PERIOD / (1.0 + stimulus.frequency_step)
     new_width = 0.5 * period - REF_EDGE
     offset = middle + stimulus.phase_step
@@ -546,8 +573,14 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         "  echo error: the DCO's gate line is off its value in the preset run",
         "  quit",
         "end",
-        "* RESTART",
+        "* FAST REFERENCE",
         "delete all",
+        f"stop when time = {fast_at:.6e}",
+        "resume",
+        "delete all",
+        f"alter @vref[pulse] = [ 0 {vdd} {fast_first:.6e} {REF_EDGE:g} {REF_EDGE:g} {fast_width:.6e} "
+        f"{FAST_PERIOD:.6e} ]",
+        "* RESTART",
         f"stop when v(restart) > {half:g}",
         f"stop when time = {last_restart:.6e}",
         "resume",
@@ -557,15 +590,41 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         f"  echo error: no restart within {RESTART_BY} reference cycles",
         "  quit",
         "end",
+        f"if now < {fast_first:.6e}",
+        "  echo error: the restart came before the fast reference",
+        "  quit",
+        "end",
+        f"let restart_edge = {fast_first:.6e} + floor((now - {fast_first:.6e}) / {FAST_PERIOD:.6e}) * "
+        f"{FAST_PERIOD:.6e}",
+        f"if now > restart_edge + {FAST_PERIOD - 2 * FAST_SWITCH:.4e}",
+        "  echo error: the restart rose too late after its reference edge",
+        "  quit",
+        "end",
+        "* SLOW REFERENCE AGAIN",
+        # the next edge comes a whole cycle after the restart's, as it did
+        # before the fast stretch, and the source is altered while it is low
+        f"let slow_at = restart_edge + {fast_width + 2 * REF_EDGE + FAST_SWITCH:.4e}",
+        "if now < slow_at",
+        "  stop when time = $&slow_at",
+        "  resume",
+        "  delete all",
+        "end",
+        f"let slow_first = restart_edge + {REF_PERIOD:.6e}",
+        f"alter @vref[pulse] = [ 0 {vdd} $&slow_first {REF_EDGE:g} {REF_EDGE:g} {width:.6e} "
+        f"{REF_PERIOD:.6e} ]",
+        "echo restart: $&restart_edge",
         # the reference is low 6 ns after its edge, so moving it makes no edge
-        f"let shift_edge = {FIRST_EDGE:.6e} + (floor((now - {FIRST_EDGE:.6e}) / {REF_PERIOD:.6e}) + "
-        f"{SHIFT_AFTER_RESTART}) * {REF_PERIOD:.6e}",
+        f"let shift_edge = restart_edge + {SHIFT_AFTER_RESTART * REF_PERIOD:.6e}",
         "let shift_at = shift_edge + 6n",
         "stop when time = $&shift_at",
         "resume",
         "delete all",
         "* FB'S PERIOD AND LAST EDGE, THE REFERENCE PIN'S DELAY",
         f"let window_start = shift_at - {(PERIOD_WINDOW + 0.5) * REF_PERIOD:.6e}",
+        f"if window_start < {fast_first:.6e}",
+        "  echo error: fb's period window reaches back before the fast reference",
+        "  quit",
+        "end",
         f"meas tran clk_first when v(xana.clk)={half:g} rise=1 td=$&window_start",
         f"meas tran clk_last when v(xana.clk)={half:g} rise={PERIOD_WINDOW * RATIO + 1} "
         "td=$&window_start",
@@ -712,7 +771,8 @@ class LoopRun:
         words = measure.tdc_words(time, bits, self.ckr, vdd)
         self.error, self.saturated = measure.tdc_decode(words)
         self.lines = np.full(self.ckr.size, np.nan)
-        settle = self.ckr[CODE_LAG:] + 2e-9
+        after = np.minimum(2e-9, 0.5 * np.append(np.diff(self.ckr), np.inf))
+        settle = self.ckr[CODE_LAG:] + after[CODE_LAG:]
         inside = settle < time[-1]
         self.lines[:-CODE_LAG][inside] = self.line_code(settle[inside])
 
@@ -771,37 +831,33 @@ class LoopRun:
     def held_code_errors(self, preset):
         """Reference cycles before the close whose code on the lines is not the preset, within one line step.
 
-        The code is read half a cycle after each reference edge, when the
-        dither has settled; from the operating point to the close the logic
-        must hold its preset.
+        The code is read halfway to the next reference edge, when the dither
+        has settled; from the operating point to the close the logic must
+        hold its preset.
         """
-        edges = self.ref[self.ref < self.sample_ref[self.close]]
-        codes = self.line_code(edges + 0.5 * REF_PERIOD)
+        count = int(np.count_nonzero(self.ref < self.sample_ref[self.close]))
+        codes = self.line_code(0.5 * (self.ref[:count] + self.ref[1:count + 1]))
         low = np.floor(preset / LINE_STEP + 1e-6) * LINE_STEP
         return int(np.count_nonzero((codes < low - 1e-6) | (codes > low + LINE_STEP + 1e-6)))
 
-    def start_deviation(self):
-        """The DCO's frequency in reference cycle START_CYCLE against the same held codes later, in ppm.
+    def start_deviation(self, settled_hz, reset_code):
+        """The DCO's frequency in reference cycle START_CYCLE against settled_hz, in ppm.
 
-        The codes are held, and dithered by the sigma-delta, until the
-        restart. A cycle is set by the code on the lines before and after its
-        ckr edge, and the final frequency at cycle START_CYCLE's codes comes
-        from a fit over the cycles from FINAL_FROM to the restart, linear in
-        those two codes, since the dither need not repeat them.
+        settled_hz is the starting run's frequency at the codes that the
+        logic gives in reset, and the lines must hold those codes over the
+        whole cycle.
         """
-        half = 0.5 * self.vdd
-        restarts = crossings(self.data["time"], self.data["v(restart)"], half, "rise")
-        if restarts.size == 0:
-            raise BenchError(f"{self.name}: no restart")
-        held = int(np.searchsorted(self.ref, restarts[0])) - 1
-        if held <= FINAL_FROM + 1:
-            raise BenchError(f"{self.name}: the restart came before cycle {FINAL_FROM + 2}")
-        edges = self.ref[:held + 1]
-        frequencies = measure.window_frequencies(self.clk, edges)
-        before = self.line_code(edges[:-1] - 0.2e-9)
-        after = self.line_code(edges[:-1] + 0.5 * REF_PERIOD)
-        return measure.start_deviation_ppm(frequencies, np.column_stack([before, after]),
-                                           START_CYCLE, range(FINAL_FROM, len(frequencies)))
+        if self.ref.size < START_CYCLE + 2:
+            raise BenchError(f"{self.name}: no reference cycle {START_CYCLE}")
+        start, stop = self.ref[START_CYCLE:START_CYCLE + 2]
+        if abs(stop - start - REF_PERIOD) > 0.01 * REF_PERIOD:
+            raise BenchError(f"{self.name}: reference cycle {START_CYCLE} lasts {(stop - start) * 1e9:.3f} ns")
+        codes = self.line_code(np.linspace(start, stop, 41))
+        if np.any(np.abs(codes - reset_code) > 1e-6):
+            raise BenchError(f"{self.name}: the fine lines leave the reset code {reset_code} in "
+                             f"reference cycle {START_CYCLE}")
+        frequency = measure.window_frequencies(self.clk, np.array([start, stop]))[0]
+        return 1e6 * (frequency / settled_hz - 1)
 
     def launch_delays(self):
         """Median delays of fb and of ckr after the rising clk edge before them, over the closed cycles."""
@@ -827,7 +883,7 @@ class LoopRun:
 
 
 # FIGURES OF BOTH RUNS
-def loop_figures(phase, frequency, presets, gain_hz, step):
+def loop_figures(phase, frequency, presets, gain_hz, step, settled_hz):
     """Figures of the phase-step and frequency-step runs, judged against the applied steps."""
     _, _, khat = presets
     kp = ALPHA * RATIO / khat
@@ -866,10 +922,10 @@ def loop_figures(phase, frequency, presets, gain_hz, step):
     preset = fine128(presets[1]) / 128.0
     figures["held_code_errors"] = phase.held_code_errors(preset) + frequency.held_code_errors(preset)
 
-    # start of the DCO from the operating point
-    deviations = [run.start_deviation() for run in (phase, frequency)]
-    figures["dco_start_ppm"] = round(float(max(abs(ppm) for ppm, _ in deviations)), 1)
-    figures["dco_final_scatter_ppm"] = round(max(spread for _, spread in deviations), 1)
+    # start of the DCO from the starting voltages
+    reset_code = (fine128(presets[1]) >> 4) / 8.0
+    deviations = [run.start_deviation(settled_hz, reset_code) for run in (phase, frequency)]
+    figures["dco_start_ppm"] = round(float(max(abs(ppm) for ppm in deviations)), 1)
 
     # output over the phase-step run's last cycles
     start, stop, edges = phase.tail()
@@ -1074,7 +1130,7 @@ def run_loops(corner, presets, middle, gate_dc, initial):
         text, seconds = corner.run(stimulus.name, deck)
         placed = None
         for line in text.splitlines():
-            if line.startswith(("operating point:", "shift:")):
+            if line.startswith(("operating point:", "restart:", "shift:")):
                 print(f"{stimulus.name} run, {line}")
             if line.startswith("placed:"):
                 placed = float(line.split()[1])
@@ -1108,16 +1164,21 @@ def bench(corner):
         "khat": round(khat, 4),
         "gate_line_v": round(gate_dc, 4),
     }
-    initial, dac_tau = starting_voltages(corner, presets)
-    figures["dac_tau_ps"] = round(dac_tau * 1e12, 1)
+    initial, dac_tau, settled_hz, drift_ppm = starting_voltages(corner, presets)
+    if dac_tau is not None:
+        figures["dac_tau_ps"] = round(dac_tau * 1e12, 1)
+    figures["start_settled_mhz"] = round(settled_hz / 1e6, 4)
+    figures["start_drift_ppm"] = round(drift_ppm, 1)
     figures["presets_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
     phase, frequency = run_loops(corner, presets, middle, gate_dc, initial)
-    figures.update(loop_figures(phase, frequency, presets, gain_hz, step))
+    figures.update(loop_figures(phase, frequency, presets, gain_hz, step, settled_hz))
     figures["bench_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
 
     divider_delay, retimer_delay = phase.launch_delays()
     figures["divider_delay_ps"] = round(divider_delay * 1e12, 1)
     figures["retimer_delay_ps"] = round(retimer_delay * 1e12, 1)
+    if dac_tau is None:
+        return figures, "the starting run gave no DAC lag"
     setting = ModelSetting(points, thresholds, dac_tau, divider_delay, retimer_delay, corner.temp_c,
                            presets, 16 * band + phase.lock_code())
     try:

@@ -178,38 +178,6 @@ def window_frequencies(edges, boundaries):
     return np.array(result)
 
 
-def start_deviation_ppm(frequencies, codes, cycle, final_cycles):
-    """Deviation of one cycle's frequency from its final value, and the fit's scatter, in ppm.
-
-    codes holds, for each cycle, the codes that set it (the code before and
-    after its ckr edge when a sigma-delta dithers them). The final value is a
-    fit of frequency, linear in those codes, over final_cycles, taken at the
-    cycle's own codes, which must lie within the codes that the fit saw.
-    """
-    frequencies = _finite("frequencies", frequencies)
-    codes = np.atleast_2d(np.asarray(codes, dtype=float))
-    if codes.shape[0] != frequencies.size:
-        raise WaveformError("one row of codes is needed for each frequency")
-    if not np.all(np.isfinite(codes)):
-        raise WaveformError("a code is not finite")
-    if not 0 <= cycle < frequencies.size:
-        raise WaveformError(f"cycle {cycle} lies outside {frequencies.size} cycles")
-    final = [index for index in final_cycles if 0 <= index < frequencies.size and index != cycle]
-    if len(final) < 3:
-        raise WaveformError(f"{len(final)} final cycles, need three")
-    design = np.column_stack([np.ones(len(final)), codes[final]])
-    solution, _, rank, _ = np.linalg.lstsq(design, frequencies[final], rcond=None)
-    own = np.concatenate(([1.0], codes[cycle]))
-    # the cycle's codes must be a combination of codes the fit saw
-    reach = np.linalg.lstsq(design.T, own, rcond=None)[0]
-    if np.max(np.abs(design.T @ reach - own)) > 1e-6:
-        raise WaveformError(f"the codes of cycle {cycle} lie outside those of the final cycles")
-    settled = float(own @ solution)
-    scatter = frequencies[final] - design @ solution
-    return (1e6 * (frequencies[cycle] - settled) / settled,
-            1e6 * float(np.max(np.abs(scatter))) / settled)
-
-
 def step_time_constant(edges, step_time, settle, group=12):
     """Time constant of the first-order lag that loses the same phase as a clock after a step.
 

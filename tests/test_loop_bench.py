@@ -25,7 +25,7 @@ EDGE = 20e-12
 
 
 # SYNTHETIC LOOP
-def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False, sign=1):
+def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False, sign=1, fast=False):
     """A sampled loop like the macro's: reference edges, fb's phase, TDC words, codes.
 
     The code of sample k lands on the lines at ckr edge k + 3. A TDC word
@@ -33,6 +33,8 @@ def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False,
     logic reads the nodes in reverse order with reverse_logic.
     """
     periods = np.full(SAMPLES, PERIOD)
+    if fast:
+        periods[bench.START_CYCLE + 1:RESTART] = bench.FAST_PERIOD
     periods[CLOSE:] = PERIOD / (1 + stimulus.frequency_step)
     ref = 2e-9 + np.concatenate(([0.0], np.cumsum(periods[:-1])))
     phase = np.zeros(SAMPLES)
@@ -72,6 +74,7 @@ def square(times, levels, grid):
 def render(stimulus, start_ppm=0.0, reverse_nodes=False, **kind):
     ref, phase, ones, logic_error, codes = loop_samples(stimulus, reverse_nodes=reverse_nodes, **kind)
     ckr = ref + CKR_DELAY
+    high = 0.5 * np.append(np.diff(ref), PERIOD)
     fb = ref + phase
     fb[:CLOSE] = ref[:CLOSE] + MIDDLE
     lines = np.floor(codes * 8) / 8
@@ -89,14 +92,14 @@ def render(stimulus, start_ppm=0.0, reverse_nodes=False, **kind):
 
     hold_fall = ref[CLOSE] + 0.5 * PERIOD
     restart = ckr[RESTART] + 0.1e-9
-    breaks = np.concatenate([ref, ref + 5e-9, ckr, ckr + 5e-9, fb, fb + 0.8e-9, clk, clk + 0.4e-9,
+    breaks = np.concatenate([ref, ref + high, ckr, ckr + high, fb, fb + 0.8e-9, clk, clk + 0.4e-9,
                              ckr + 0.2e-9, [hold_fall, restart, restart + PERIOD, 0.0]])
     grid = np.unique(np.concatenate([breaks, breaks + EDGE]))
     grid = grid[(grid >= 0.0) & (grid <= ref[-1] + 6e-9)]
     data = {"time": grid}
-    data["v(ref)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ref, ref + 5e-9])))),
+    data["v(ref)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ref, ref + high])))),
                             [0] + [1, 0] * ref.size, grid)
-    data["v(ckr)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ckr, ckr + 5e-9])))),
+    data["v(ckr)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([ckr, ckr + high])))),
                             [0] + [1, 0] * ckr.size, grid)
     data["v(xana.fb)"] = square(np.concatenate(([0.0], np.sort(np.concatenate([fb, fb + 0.8e-9])))),
                                 [0] + [1, 0] * fb.size, grid)
@@ -135,8 +138,8 @@ def both_runs(**kind):
     return [render(stimulus, **kind) for stimulus in bench.STIMULI]
 
 
-def figures_of(runs):
-    return bench.loop_figures(*runs, (17, LOCK_CODE, KHAT), KDCO, STEP)
+def figures_of(runs, settled_hz=bench.RATIO * bench.REF_HZ):
+    return bench.loop_figures(*runs, (17, LOCK_CODE, KHAT), KDCO, STEP, settled_hz)
 
 
 @pytest.fixture(scope="module")
@@ -182,6 +185,30 @@ def test_held_codes_of_a_working_loop_and_a_glitch(working):
 def test_start_deviation_known_answer():
     figures = figures_of(both_runs(start_ppm=100.0))
     assert figures["dco_start_ppm"] == pytest.approx(100.0, abs=2.0)
+
+
+def test_start_deviation_against_the_starting_run(working):
+    settled = bench.RATIO * bench.REF_HZ * (1 - 40e-6)
+    assert figures_of(working, settled)["dco_start_ppm"] == pytest.approx(40.0, abs=0.5)
+    settled = bench.RATIO * bench.REF_HZ * (1 + 40e-6)
+    assert figures_of(working, settled)["dco_start_ppm"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_start_deviation_needs_the_reset_code_on_the_lines(working):
+    phase, _ = working
+    assert phase.start_deviation(1.2e9, 18.25) == pytest.approx(0.0, abs=0.5)
+    with pytest.raises(bench.BenchError):
+        phase.start_deviation(1.2e9, 18.125)
+
+
+def test_fast_reference_before_the_restart_leaves_the_figures(working):
+    fast = both_runs(fast=True)
+    assert fast[0].ref[4] - fast[0].ref[3] == pytest.approx(bench.FAST_PERIOD, rel=1e-6)
+    figures, slow = figures_of(fast), figures_of(working)
+    for key in ("lock_err_steps", "error_mismatches", "code_mismatches", "count_errors",
+                "held_code_errors", "close_error_steps", "correction_codes", "freq_code_ratio"):
+        assert figures[key] == slow[key], key
+    assert figures["dco_start_ppm"] == pytest.approx(0.0, abs=0.5)
 
 
 def test_start_deviation_takes_the_worse_run_in_either_order(working):

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from taimen.measure import (agreement_pct, average_power, duty_cycle, edges_per_period, lock_error,
-                            ones_count, reference_spur, sample, start_deviation_ppm,
-                            step_time_constant, tdc_decode, tdc_errors, tdc_words, window_frequencies)
+                            ones_count, reference_spur, sample, step_time_constant, tdc_decode,
+                            tdc_errors, tdc_words, window_frequencies)
 from taimen.waveform import WaveformError, crossings
 
 VDD = 1.8
@@ -224,49 +224,6 @@ def test_window_frequencies_of_a_known_clock():
 def test_window_frequencies_refuse_an_empty_window():
     with pytest.raises(WaveformError):
         window_frequencies(np.arange(10) * 1e-9, [0.0, 5e-9, 5.5e-9, 50e-9])
-
-
-def dithered_cycles(fast_ppm=0.0, outlier_at=None):
-    codes = np.array([[18, 18]] * 4 + [[18, 19], [19, 18], [19, 19]] * 5, dtype=float)
-    frequencies = 1.19e9 + 0.6e6 * (codes[:, 0] - 18) + 1.1e6 * (codes[:, 1] - 18)
-    frequencies[2] *= 1 + fast_ppm * 1e-6
-    if outlier_at is not None:
-        frequencies[outlier_at] *= 1 + 20e-6
-    return frequencies, codes
-
-
-def test_start_deviation_against_the_codes_fitted_later():
-    frequencies, codes = dithered_cycles(100.0)
-    ppm, scatter = start_deviation_ppm(frequencies, codes, 2, range(4, 19))
-    assert ppm == pytest.approx(100.0, abs=1e-3)
-    assert scatter == pytest.approx(0.0, abs=1e-3)
-    frequencies, codes = dithered_cycles(-100.0)
-    assert start_deviation_ppm(frequencies, codes, 2, range(4, 19))[0] == pytest.approx(-100.0, abs=1e-3)
-
-
-def test_start_deviation_scatter_in_both_orders():
-    first = start_deviation_ppm(*dithered_cycles(outlier_at=4), 2, range(4, 19))[1]
-    last = start_deviation_ppm(*dithered_cycles(outlier_at=18), 2, range(4, 19))[1]
-    assert 10.0 < first < 20.0
-    assert 10.0 < last < 20.0
-
-
-def test_start_deviation_without_a_constant_dither():
-    codes = np.full((12, 2), 18.0)
-    frequencies = np.full(12, 1.2e9)
-    frequencies[2] *= 1 + 60e-6
-    assert start_deviation_ppm(frequencies, codes, 2, range(4, 12))[0] == pytest.approx(60.0, abs=1e-6)
-
-
-def test_start_deviation_needs_the_codes_within_the_fit():
-    frequencies, codes = dithered_cycles()
-    keep = [0, 1, 2, 3] + [index for index in range(4, 19) if codes[index, 1] != 19 or codes[index, 0] != 19]
-    with pytest.raises(WaveformError):
-        start_deviation_ppm(frequencies[keep], codes[keep], 2, range(4, len(keep)))
-    with pytest.raises(WaveformError):
-        start_deviation_ppm(frequencies, codes, 2, range(4, 6))
-    with pytest.raises(WaveformError):
-        start_deviation_ppm(frequencies, codes[:-1], 2, range(4, 18))
 
 
 def stepped_clock(tau, step_time=30e-9, old=1.2e9, new=1.2012e9):
