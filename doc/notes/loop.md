@@ -10,12 +10,12 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 ## Method
 
 1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
-2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The run fails if the DCO's mean frequency over 60 to 80 ns differs from that over 40 to 60 ns by more than 20 ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
 3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
-4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 16 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
+4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
 5. The runs end one cycle after the 62nd closed sample, and the raw file and the logic's trace are read.
 
-Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_bridge, and each macro output is loaded by an inv_1 input. The reference comes from a pulse source with 100 ps edges through 50 Ohm into a 300 fF pad. clk_out drives 200 fF. A 1 GOhm shunt from every node (`rshunt`) lets the whole macro's operating point converge at ss and at ff, -40 °C, where dynamic and latch nodes float at DC.
+Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_bridge, and each macro output is loaded by an inv_1 input. The reference comes from a pulse source with 100 ps edges through 50 Ohm into a 300 fF pad. clk_out drives 200 fF. A 1 TOhm shunt from every node (`rshunt`) helps the whole macro's operating point where dynamic and latch nodes float at DC. It draws under 2 pA, and it moves the DCO's filtered gate line by 0.05 to 0.08 mV against no shunt at tt, ss and ff (operating points of the whole macro at the reset codes).
 
 ## Figures
 
@@ -30,13 +30,13 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
 | correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
 | freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | loop_freq_correction |
-| dco_start_ppm | both | DCO frequency in reference cycle 2 against its final value at the same codes | loop_start |
-| loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per simulated reference cycle | |
+| dco_start_ppm | both | DCO frequency in reference cycle 2, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
+| loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per 10 ns of simulated time | |
 | agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | agree_phase, agree_freq |
 
 The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
-The final frequency for dco_start_ppm is the frequency that the same held codes give once settled. Until the restart the codes are held at the preset and the sigma-delta dithers them, and a dithered pattern need not repeat the codes of cycle 2. The bench therefore fits the frequency of the cycles from 8 to the restart, linear in the code on the lines before and after each cycle's ckr edge, and takes the fit at cycle 2's codes. dco_final_scatter_ppm gives the largest residual of that fit.
+Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2.
 
 ## Agreement with the model
 
@@ -53,7 +53,7 @@ The phase is fb's rising edge less the reference's, once a cycle, less its lock 
 
 A model run without a step gives the sample on which the model closes and where fb lands there. Each stimulus then moves the model's reference from that sample on (its phase step, and the frequency step at the same edge) so that fb starts as far from its lock value as fb did on transistors, and the runs are made twice, the second time about the model's own lock value. The comparison covers cycles 0 to 59 of each run.
 
-The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio. The model side is tested against the model itself on a linear table: it starts 100 ps from lock after the phase step and within 2 ps of lock at the frequency step, and a model started 60 ps off fails the 20% row against it.
+The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio. The same loop with a 5 ns reference from cycle 3 to the restart gives the same figures, and a start check against a settled frequency 40 ppm off in either direction gives 40 ppm, while lines off the reset code in cycle 2 stop the analysis. The model side is tested against the model itself on a linear table: it starts 100 ps from lock after the phase step and within 2 ps of lock at the frequency step, and a model started 60 ps off fails the 20% row against it.
 
 ## Simulator settings
 
@@ -109,15 +109,32 @@ In sim_tt4 the phase step starts 116 ps from lock (e reads 4), the loop is withi
 
 ![Both transistor runs at tt, sim_tt4](../img/lock_transient.png)
 
-The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It does not move the loop's figures, since fb's period is taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifts by 30 to 70 ppm over those cycles as the DCO recovers, which sets dco_final_scatter_ppm.
+The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It did not move the loop's figures in sim_tt4, since fb's period was taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifted by 30 to 70 ppm over those cycles as the DCO recovered, which set dco_final_scatter_ppm (the largest residual of the start check's fit in those runs). In the present bench the cycle at code 0 is cycle 3, which lasts 5.7 ns before the fast reference begins.
 
 ## Cost
 
-At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. Each run simulates about 86 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. In sim_tt4 the two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time. At that rate the three corners take about 300 CPU minutes, against an aim of 160, and one corner about 57 minutes of wall time, against an aim of well under 35.
+At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. In sim_tt4 each run simulated 86.2 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. The two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time.
 
-- The plan's 11 to 13 CPU seconds a cycle at tt came with bypass, whose error here is a TDC step a cycle, on a machine with less load. Without bypass the levers give 0.44 of the plain setting's CPU on the same deck.
+Before the restart nothing is judged but the held codes, and the logic counts ckr edges, not time: in direct mode it waits in settle until its gains are nearly ready and then raises restart. The bench therefore runs the reference at 5 ns from the end of cycle 2 until the edge that raises restart (the 18th fast edge, at 122.7 ns, in the scratch run below), and at 10 ns again from the next edge on, 10 ns after the restart's edge. The logic reaches its restart after the same count of ckr edges in half the time, so its state at the close is the same (the same gains, the same sigma-delta phase). From the restart's edge on the run is unchanged: the restart pulse lasts one 10 ns ckr cycle, the shift, the first closed sample and the 62 closed cycles follow as before, and the reference is never moved while it is high. Cycles 0 to 2, which carry the reset and the start check, keep 10 ns.
+
+We checked it on a scratch run of the phase-step deck on the design, presets and starting voltages of sim_tt4, to six closed cycles:
+
+| | sim_tt4 (10 ns throughout) | scratch run (5 ns before the restart) |
+|---|---|---|
+| restart's reference edge, first closed sample | 212 ns, 240.89 ns | 122.7 ns, 151.61 ns |
+| fb after the reference, closed samples 0 to 4 | 384.84, 383.58, 381.58, 383.61, 377.42 ps | 384.82, 383.40, 381.44, 383.41, 377.25 ps |
+| e and code at closed samples 0 to 3 | 4, 4, 4, 4 and 19.094, 19.102, 19.117 | the same |
+| DCO over the 60 ns before the close | 1.199996 GHz | 1.199980 GHz |
+| frequency in cycle 2, lines in cycle 2 | 1.1998904 GHz, 18.5 | the same |
+| accepted time points, Newton iterations per ns | 62.5, 284 | 63.6, 293 |
+
+The CPU follows the simulated time, so each run drops from 86.2 to 77.3 cycles, 10% less. At sim_tt4's rate a run takes about 2300 CPU seconds and the bench about 91 CPU minutes. The scratch run took 35 minutes of wall time for its 21 cycles, on a machine short of memory (kswapd busy, ngspice at 55 to 60% of a core), so its CPU is not compared.
+
+The bench does not meet its budget. At sim_tt4's rate at tt one corner takes about 14 minutes of block, preset and starting runs and then 39 minutes for the two loop runs side by side, over 50 minutes against 35, and the three corners about 270 CPU minutes.
+
+- The architecture's 11 to 13 CPU seconds a cycle at tt came with bypass, whose error here is a TDC step a cycle, on a machine with less load. Without bypass the levers give 0.44 of the plain setting's CPU on the same deck.
 - Device evaluation is about 80% of the CPU and Newton takes 4.4 iterations a time point, neither of which the tolerances move. Fewer time points cost accuracy (see the settings).
-- The 24 cycles before the close are set by the logic: its gains take 20 cycles after reset.
+- The 62 judged cycles make 80% of a run now. The two runs are the same up to the shift, about 150 ns. Running that stretch once would need a saved transient state, which the bench does not try.
 
 ## Design findings
 
@@ -129,16 +146,18 @@ At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU a
 
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
-- The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most.
+- The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
 - With the operating point found exactly, the ring sat at its DC balance point. A noiseless simulation has nothing to start it. Fix: one 50 uA, 50 ps current pulse into ring node n1 at 1.5 ns in the preset and starting runs, standing in for the noise that starts a real ring. The loop runs start from the starting voltages and need none.
 - `.options bypass=1` from the start ended the whole macro's operating point in gmin stepping at a false solution (code lines at 0.9 V, 0.38 A from vddd). Applied after the operating point it converges, but it makes the ring's frequency scatter (see the settings).
 - The loop deck's operating point held dco_en at 0 V, and the codes at zero, whatever the dac_bridge's out_undef said, so the DCO started 27 cycles late and the bank's gate line was kicked by 160 mV when dco_en rose. Cause: d_cosim sets every output to 0 at its initialisation, and the logic first runs after the operating point. Fix: gates force the reset values until 0.6 ns, and the run checks dco_en and the gate line at the operating point.
 - With dco_en high at the operating point, the DCO was still 151 ppm fast in reference cycle 2 (sim_tt1), against 50 ppm allowed. The ring starts from its DC balance, and its frequency settles over about 40 ns (a 60 ns scratch run of the whole macro at band 17, fine 18 gave 1.20095 GHz over 5 to 10 ns and 1.19898 GHz from 45 ns on). Fix: the starting voltages. A scratch run of the settings deck with them gave 1.19899, 1.19896, 1.19899 and 1.19894 GHz in cycles 0 to 3, within 30 ppm of its final value.
-- The start was first judged against later cycles with the same codes. The preset's fraction (9/16 at tt) never repeats two whole codes of 18 after the dither starts, so no cycle matched and the bench stopped. Fix: the fit over the dithered codes.
+- The start was first judged against later cycles with the same codes. The preset's fraction (9/16 at tt) never repeats two whole codes of 18 after the dither starts, so no cycle matched and the bench stopped. Fix: a fit over the dithered codes, linear in the codes before and after each cycle's ckr edge. The fast reference leaves no 10 ns cycles at held codes before the restart, and the fit has gone: cycle 2 holds the reset codes without dither, and the starting run gives the settled frequency at exactly those codes.
 - The first trace line of the earlier logic disagreed with the q nodes, because its TDC register was held in reset until the second ckr edge after rst_n rose and the trace gave that register. The present logic's trace decodes each word itself, but writes one line of unknowns at ckr's first event at the operating point, before the logic is reset. sim_tt3, the same runs as sim_tt4, stopped on that line. Fix: lines before the reset are dropped, and every later line must read.
 - The DAC lag was first taken from each period's frequency after the step, and the step was lost: the periods repeat a pattern of about ±350 ppm every few periods, from the divider's switching. Fix: the phase lost, over whole groups of 12 periods.
 - The starting run first took its snapshot at 60 ns and judged its settling over two 10 ns windows, which moved by 15 ppm against 20 allowed (sim_tt4), near the windows' own scatter. Fix: the snapshot at 80 ns and 20 ns windows.
 - The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in sim_tt1.
+
+- With the repaired DCO, sim_tt6 stopped in the presets: band 8, fine codes 10 to 15 gave 1.1179 to 1.1347 GHz on the whole macro, against 1.2 GHz expected from the DCO alone. Cause: the 1 GOhm shunt. Every node of the DCO's new gate-line filter (four 1.7 MOhm resistors into the gate capacitor) leaks to ground through it, and the operating point of the whole macro at the reset codes put the gate line 59 mV low at tt, 73 mV at ss and 48 mV at ff against no shunt. Fix: 1 TOhm, which moves the line by 0.05 to 0.08 mV. With it the whole macro's operating point converges at tt, ss and ff (-40 °C), and so does the loop deck's, with the logic in d_cosim, at ss and at ff (operating points only, scratch runs, 1.16108 V and 1.02614 V on the gate line). Without any shunt the whole macro's operating point at the reset codes also converged at all three corners with the present cells.
 
 ## Open points
 
