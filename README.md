@@ -34,7 +34,7 @@ All figures come from the schematic with estimated wire loads; nothing is extrac
 | Divider ratio errors, N = 8 to 15 | 0 | 0 | 0 | 0 | divider |
 | Output rise, 20 to 80% into 200 fF | 58 ps | 70 ps | 48 ps | ≤ 100 ps | output_buffer |
 
-The closed loop runs on transistors at each corner (doc/notes/loop.md): every leaf cell of the macro on transistors, the logic of rtl/ in d_cosim in direct mode, started in lock from presets measured at the corner, once with a 100 ps reference phase step and once with a 0.1% reference frequency step, 62 closed cycles each, the two runs side by side. The behavioural model runs the same two steps from the transistors' own state. From the schematic, at tt (run sim_tt4 of doc/notes/loop.md); ss and ff have not been run with this bench yet:
+The closed loop runs on transistors at each corner (doc/notes/loop.md): every leaf cell of the macro on transistors, the logic of rtl/ in d_cosim in direct mode, started in lock from presets measured at the corner, once with a 100 ps reference phase step and once with a 0.1% reference frequency step, 62 closed cycles each, the two runs side by side. The behavioural model runs the same two steps from the transistors' own state. From the schematic with the first DCO, before the repaired DCO (filtered gate line, sub-LSB cells) was merged, at tt (run sim_tt4 of doc/notes/loop.md). The loop has not yet run to its end on the present design, and ss and ff have not been run with this bench:
 
 | Figure | tt, 1.8 V, 27 °C | Limit | Run |
 |---|---|---|---|
@@ -56,7 +56,7 @@ The codes before the close fail because the logic's fine lines read code 0 for o
 
 The DCO rows hold at -40, 27 and 125 °C at every corner (doc/notes/dco_core.md). The z-domain loop of the RTL filter gives 1.975 to 2.027 MHz of bandwidth with 1.75 to 1.79 dB of peaking at nominal gain (`python3 -m taimen.loop_z`, tests/test_loop_z.py); the model's bandwidth rows after gain trim are not built.
 
-Not met or not built: the loop at ss and ff with the present loop bench, the logic's fine code held through its reset release, the counter's 3 GHz margin window at ss and -40 °C, jitter, the logic's power and the flow. Each stands in signoff/pending with its reason, or is listed in doc/notes.
+Not met or not built: the loop on the repaired DCO at every corner, the logic's fine code held through its reset release, the counter's 3 GHz margin window at ss and -40 °C, jitter, the logic's power and the flow. Each stands in signoff/pending with its reason, or is listed in doc/notes.
 
 ## Set-up and use
 
@@ -67,7 +67,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (100 CPU minutes and 57 minutes of wall time at tt on a loaded machine). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority.
+`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (100 CPU minutes and 57 minutes of wall time at tt on a loaded machine in sim_tt4, about 10% less since the fast reference before the restart). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with all of its runs at once (`-j 20`), which took 75 minutes on eight cores in CI's run, set by the loop bench at ff. The loop bench's runs come last in the rows' order and are the longest, so they start with the others and run at a raised scheduling priority.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
