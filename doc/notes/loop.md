@@ -9,7 +9,7 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 
 ## Method
 
-1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
+1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
 2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
 3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
 4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
