@@ -450,3 +450,39 @@ def test_launch_delays_of_the_synthetic_loop(working):
     # ckr is 2.1 ns after the reference, fb 0.28 ns after it and the clock 0.15 ns before fb
     period = PERIOD / bench.RATIO
     assert retimer == pytest.approx((2.1e-9 - MIDDLE + 0.15e-9) % period, abs=15e-12)
+
+
+def fake_sweeps(monkeypatch, lock_fine):
+    """The whole macro's sweeps as a line through 1.2 GHz at lock_fine, and the codes asked for."""
+    asked = []
+
+    def sweep(corner, band, fines, name="preset_macro"):
+        asked.append(list(fines))
+        return 1.2e9 + 3.3e6 * (np.asarray(fines, dtype=float) - lock_fine), 1.07
+
+    monkeypatch.setattr(bench, "macro_sweep", sweep)
+    monkeypatch.setattr(bench.fit, "presets", lambda table, target, step: (8, 12 * 128, None))
+    monkeypatch.setattr(bench.fit, "dco_table", lambda points, alone: None)
+    return asked
+
+
+def test_presets_take_a_second_sweep_when_the_first_misses(monkeypatch):
+    asked = fake_sweeps(monkeypatch, 17.4)
+    alone = np.linspace(0.5e9, 2.0e9, len(bench.fit.table_x(bench.fit.DCO_POINTS)))
+    band, fine, gain, _, _ = bench.find_presets(None, alone, 1.2e9, STEP)
+    assert len(asked) == 2 and asked[0][0] == 10
+    assert (band, round(fine, 3), round(gain / 1e6, 3)) == (8, 17.4, 3.3)
+
+
+def test_presets_need_one_sweep_when_it_holds_the_target(monkeypatch):
+    asked = fake_sweeps(monkeypatch, 12.6)
+    alone = np.linspace(0.5e9, 2.0e9, len(bench.fit.table_x(bench.fit.DCO_POINTS)))
+    assert bench.find_presets(None, alone, 1.2e9, STEP)[1] == pytest.approx(12.6)
+    assert len(asked) == 1
+
+
+def test_presets_fail_when_both_sweeps_miss(monkeypatch):
+    fake_sweeps(monkeypatch, 40.0)
+    alone = np.linspace(0.5e9, 2.0e9, len(bench.fit.table_x(bench.fit.DCO_POINTS)))
+    with pytest.raises(bench.BenchError):
+        bench.find_presets(None, alone, 1.2e9, STEP)
