@@ -75,7 +75,7 @@ The plots in doc/img are written by doc/plots.py from the benches' run folders. 
 
 ## Start-up
 
-dco_en must be high and the bias running before the presets are loaded. From a cold bias the DCO's bank line takes 0.3 to 0.6 us to charge, and raising dco_en with the bias running kicks that line down by about 160 mV, from which it takes hundreds of ns to recover (loop bench scratch runs, schematic). The logic holds dco_en high from reset, so neither happens in normal operation once the supply is up.
+dco_en must be high and the bias running before the presets are loaded. From a cold bias the DCO's bank line takes 0.3 to 0.6 us to charge, and raising dco_en with the bias running kicks that line down by about 160 mV, from which it takes hundreds of ns to recover (loop bench scratch runs on the schematic of the first DCO, before its gate line was filtered). The logic holds dco_en high from reset, so neither happens in normal operation once the supply is up.
 
 ## Not yet given
 
