@@ -78,7 +78,7 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 
 ## Results
 
-From the schematic with estimated wire loads, with `signoff sim signoff/taimen.toml loop --corner tt`. The runs are named by their output folders. sim_tt1 ran the earlier logic, held open by its hold input, from the operating point alone. sim_tt4 ran the present bench with the logic in direct mode and the starting voltages, before the presets came from the fit's runs and before the starting run grew from 60 to 80 ns.
+From the schematic with estimated wire loads, with `signoff sim signoff/taimen.toml loop --corner tt`. The runs are named by their output folders. sim_tt1 ran the earlier logic, held open by its hold input, from the operating point alone. sim_tt4 ran the bench with the logic in direct mode and the starting voltages, on the first DCO, before the presets came from the fit's runs and before the starting run grew from 60 to 80 ns. sim_tt6 and sim_tt7 ran the merged design, with the repaired DCO (filtered gate line, cascoded and degenerated bank, wider ring, sub-LSB cells) and the rebuilt edge counter. sim_tt6 stopped in the presets (see the failures), and sim_tt7 ran the present bench, with the fast reference before the restart. Its reference cycles simulated count 10 ns of simulated time each.
 
 | Figure | sim_tt1 | sim_tt4 | Limit |
 |---|---|---|---|
@@ -138,7 +138,7 @@ The bench does not meet its budget. At sim_tt4's rate at tt one corner takes abo
 
 ## Design findings
 
-- The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause.
+- The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause. On the repaired DCO a one-unit step at band 8 loses the phase of a 1.08 ns lag (starting run of sim_tt7), and its first periods after the step have not been examined.
 - The sub-LSB cell does the same. With the preset's fraction the dither steps fine_sub[0] every cycle or two. A cycle whose code falls from 18.625 to 18.5 at its ckr edge ran at 1.20030 GHz, faster than either code holds still (1.19990 and 1.20017 GHz), and one whose code rises ran slower than both (sim_tt4, cycles 5 to 20). Over a cycle the step's sign is reversed.
 - The logic's fine lines read code 0 for one reference cycle after it leaves reset (see Results).
 
