@@ -486,3 +486,20 @@ def test_presets_fail_when_both_sweeps_miss(monkeypatch):
     alone = np.linspace(0.5e9, 2.0e9, len(bench.fit.table_x(bench.fit.DCO_POINTS)))
     with pytest.raises(bench.BenchError):
         bench.find_presets(None, alone, 1.2e9, STEP)
+
+
+def test_fast_reference_in_the_deck_begins_after_cycle_two_while_the_source_is_low():
+    corner = type("Corner", (), {"vdd": VDD, "preamble": lambda self, title: title})()
+    deck = bench.loop_deck(corner, (8, 12.16, 12.4), MIDDLE, 1.07, [], bench.STIMULI[0])
+    lines = deck.splitlines()
+    switch = float(next(line for line in lines if line.startswith("stop when time = 3")).split()[-1])
+    alters = [line for line in lines if line.startswith("alter @vref[pulse]")]
+    fast = alters[0].split()
+    cycle_three = bench.FIRST_EDGE + (bench.START_CYCLE + 1) * PERIOD
+    fall_end = cycle_three + bench.REF_EDGE + (0.5 * PERIOD - bench.REF_EDGE) + bench.REF_EDGE
+    assert fall_end < switch < float(fast[6]) < cycle_three + PERIOD
+    assert float(fast[-2]) == pytest.approx(bench.FAST_PERIOD)
+    # back at the reference period a whole cycle after the restart's edge, then the shift
+    assert "let slow_first = restart_edge + 1.000000e-08" in lines
+    assert float(alters[1].split()[-2]) == pytest.approx(PERIOD)
+    assert len(alters) == 3
