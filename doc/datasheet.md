@@ -38,19 +38,19 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic with the first DCO, before the repaired DCO was merged, at tt (run sim_tt4). The loop has not yet run to its end on the present design, and ss and ff have not been run with this bench:
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic at tt, on the first DCO (run sim_tt4) and on the present design with the repaired DCO (run sim_tt7); ss and ff have not been run with this bench:
 
-| Figure | tt, 1.8 V, 27 °C | Limit | Run |
-|---|---|---|---|
-| Lock error, cycles 30 to 61 after the phase step | 1 step | ≤ 1 step | phase step, transistors |
-| Largest error after the frequency step | 4 steps | | frequency step, transistors |
-| fb periods that are not N = 12 | 0 | 0 | both, transistors |
-| Reference spur, last 40 cycles | -66.1 dBc | ≤ -30 dBc | phase step, transistors |
-| Output duty | 46.8% | 45 to 55% (stretch) | phase step, transistors |
-| Analog power at 1.2 GHz | 2.56 mW | 9 mW with the logic | phase step, transistors |
-| Model against transistors, 60 cycles after each step | 4.8%, 5.4% | ≤ 20% | model and transistors |
+| Figure | tt, first DCO (sim_tt4) | tt, repaired DCO (sim_tt7) | Limit | Run |
+|---|---|---|---|---|
+| Lock error, cycles 30 to 61 after the phase step | 1 step | 1 step | ≤ 1 step | phase step, transistors |
+| Largest error after the frequency step | 4 steps | 4 steps | | frequency step, transistors |
+| fb periods that are not N = 12 | 0 | 0 | 0 | both, transistors |
+| Reference spur, last 40 cycles | -66.1 dBc | -66.8 dBc | ≤ -30 dBc | phase step, transistors |
+| Output duty | 46.8% | 47.9% | 45 to 55% (stretch) | phase step, transistors |
+| Analog power at 1.2 GHz | 2.56 mW | 3.66 mW | 9 mW with the logic | phase step, transistors |
+| Model against transistors, 60 cycles after each step | 4.8%, 5.4% | 3.5%, 4.2% | ≤ 20% | model and transistors |
 
-The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. Lock on the present design is open until the bench has run at each corner.
+The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. Lock at ss and ff is open until the bench has run there.
 
 ## Blocks
 

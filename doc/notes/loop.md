@@ -24,15 +24,15 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | lock_err_steps | phase | largest abs(e) over closed cycles 30 to 61, e decoded from the q nodes at each ckr edge | lock_tt, lock_corners |
 | spur_dbc | phase | reference-offset tone of the DCO's phase from its edge times over the last 40 closed cycles | spur |
 | duty_pct, power_analog_mw | phase | clk_out's duty and the power from vdda and vddd over the same 40 cycles | duty, power (with the logic's share) |
-| count_errors | both | fb periods over the closed cycles that do not hold N = 12 DCO periods | loop_count |
+| count_errors | both | fb periods over the closed cycles that do not hold N = 12 DCO periods | 0 | loop_count |
 | error_mismatches | both | samples whose e decoded from the q nodes differs from the logic's own trace, from the third ckr edge after reset | loop_decode |
 | code_mismatches | both | samples whose code on the fine lines lies outside the trace's code and one line step above it (the dither) | loop_code_lines |
 | close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
 | correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
-| freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | loop_freq_correction |
+| freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | 1.249 | loop_freq_correction |
 | dco_start_ppm | both | DCO frequency in reference cycle 2, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
 | loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per 10 ns of simulated time | |
-| agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | agree_phase, agree_freq |
+| agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | 3.45, 4.17 | agree_phase, agree_freq |
 
 The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
@@ -80,32 +80,35 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 
 From the schematic with estimated wire loads, with `signoff sim signoff/taimen.toml loop --corner tt`. The runs are named by their output folders. sim_tt1 ran the earlier logic, held open by its hold input, from the operating point alone. sim_tt4 ran the bench with the logic in direct mode and the starting voltages, on the first DCO, before the presets came from the fit's runs and before the starting run grew from 60 to 80 ns. sim_tt6 and sim_tt7 ran the merged design, with the repaired DCO (filtered gate line, cascoded and degenerated bank, wider ring, sub-LSB cells) and the rebuilt edge counter. sim_tt6 stopped in the presets (see the failures), and sim_tt7 ran the present bench, with the fast reference before the restart. Its reference cycles simulated count 10 ns of simulated time each.
 
-| Figure | sim_tt1 | sim_tt4 | Limit |
-|---|---|---|---|
-| Preset band, fine code, K̂ | 17, 18.578, 6.552 | 17, 18.578, 6.552 | |
-| DCO gain at the preset, TDC step, TDC middle | 1.747 MHz/code, 26.66 ps, 282.6 ps | same | |
-| dac_tau_ps, divider_delay_ps, retimer_delay_ps | | 2766, 178, 215 | |
-| lock_err_steps (phase) | 1 | 1 | ≤ 1 |
-| close_error_steps, close_error_ratio (phase) | 4, 1.067 | 4, 1.067 | 0.5 to 1.5 |
-| correction_codes, correction_ratio (phase) | 0.500, 1.04 | 0.516, 1.07 | ≥ 0.5 |
-| freq_close_error_steps, freq_err_max (frequency) | 0, 5 | 0, 4 | |
-| freq_code_ratio | 1.174 | 1.231 | 0.5 to 1.5 |
-| error_mismatches, code_mismatches | 0, 0 | 0, 0 | 0, 0 |
-| count_errors | 0 | 0 | 0 |
-| held_code_errors | | 2 | 0 |
-| dco_start_ppm, dco_final_scatter_ppm | 150.6, 16.9 | 39.0, 33.3 | ≤ 50 |
-| spur_dbc (phase) | -86.0 | -66.1 | ≤ -30 |
-| duty_pct (phase) | 46.8 | 46.8 | 45 to 55 (stretch) |
-| power_analog_mw (phase) | 2.56 | 2.56 | 9 with the logic |
-| agree_phase_pct, agree_freq_pct | | 4.78, 5.37 | ≤ 20 |
-| loop_phase_cpu_s, loop_frequency_cpu_s | 3200, 3167 | 2561, 2608 | |
-| reference cycles simulated, loop_s_per_cycle | 92.5, 34.6 | 86.2, 30.3 | |
-| presets_cpu_s, bench_cpu_s | | 825, 5993 | |
-| bench wall time | 61 min | 57 min | |
+| Figure | sim_tt1 | sim_tt4 | sim_tt7 | Limit |
+|---|---|---|---|---|
+| Preset band, fine code, K̂ | 17, 18.578, 6.552 | 17, 18.578, 6.552 | 8, 12.1634, 12.4188 | |
+| DCO gain at the preset, TDC step, TDC middle | 1.747 MHz/code, 26.66 ps, 282.6 ps | same | 3.3112 MHz/code, 26.663 ps, 282.548 ps | |
+| dac_tau_ps, divider_delay_ps, retimer_delay_ps | | 2766, 178, 215 | 1077.7, 177.1, 212.9 | |
+| lock_err_steps (phase) | 1 | 1 | 1 | ≤ 1 |
+| close_error_steps, close_error_ratio (phase) | 4, 1.067 | 4, 1.067 | 4, 1.067 | 0.5 to 1.5 |
+| correction_codes, correction_ratio (phase) | 0.500, 1.04 | 0.516, 1.07 | 0.2734, 1.078 | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max (frequency) | 0, 5 | 0, 4 | 0, 4 | |
+| freq_code_ratio | 1.174 | 1.231 | 1.249 | 0.5 to 1.5 |
+| error_mismatches, code_mismatches | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| count_errors | 0 | 0 | 0 | 0 |
+| held_code_errors | | 2 | 2 | 0 |
+| dco_start_ppm, dco_final_scatter_ppm | 150.6, 16.9 | 39.0, 33.3 | 20.0, not printed | ≤ 50 |
+| start_settled_mhz, start_drift_ppm | | | 1199.8683, 12.9 | |
+| spur_dbc (phase) | -86.0 | -66.1 | -66.77 | ≤ -30 |
+| duty_pct (phase) | 46.8 | 46.8 | 47.88 | 45 to 55 (stretch) |
+| power_analog_mw (phase) | 2.56 | 2.56 | 3.664 | 9 with the logic |
+| agree_phase_pct, agree_freq_pct | | 4.78, 5.37 | 3.45, 4.17 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s | 3200, 3167 | 2561, 2608 | 2554.3, 2540.8 | |
+| reference cycles simulated, loop_s_per_cycle | 92.5, 34.6 | 86.2, 30.3 | 77.3, 33.06 | |
+| presets_cpu_s, bench_cpu_s | | 825, 5993 | 1006.5, 6101.6 | |
+| bench wall time | 61 min | 57 min | 62 min | |
 
 sim_tt1 stopped without figures, because its start check looked for later cycles with the same codes and the dither gave none; its figures above come from the same raw files and traces read again with the present analysis. Its DCO was 1819, 417, 151 and 89 ppm fast in reference cycles 0 to 3.
 
 In sim_tt4 the phase step starts 116 ps from lock (e reads 4), the loop is within one step from cycle 13 and undershoots to -11 ps around cycle 30 (e reads -1 from cycle 26 to 53). The frequency step peaks at 134 ps near cycle 27 (e reads 4 from cycle 13 to 42) and is still 72 ps late at cycle 59, because the integrator has to take back the phase that the step built up (the linear loop gives the same). The model, started from the transistors' own state, follows both within 5.4% of their peaks.
+
+In sim_tt7, on the repaired DCO, the phase step again starts at e = 4, 113.5 ps from lock, and e falls to 0 by closed cycle 18 and stays within one step from there on. The frequency step peaks at 134.8 ps. Every row of the loop holds at tt except the held codes, which fail exactly as in sim_tt4 because the logic is unchanged. The model follows both runs within 4.2% of their peaks. The analog power rose from 2.56 to 3.66 mW with the wider ring.
 
 ![Both transistor runs at tt, sim_tt4](../img/lock_transient.png)
 
@@ -128,9 +131,9 @@ We checked it on a scratch run of the phase-step deck on the design, presets and
 | frequency in cycle 2, lines in cycle 2 | 1.1998904 GHz, 18.5 | the same |
 | accepted time points, Newton iterations per ns | 62.5, 284 | 63.6, 293 |
 
-The CPU follows the simulated time, so each run drops from 86.2 to 77.3 cycles, 10% less. At sim_tt4's rate a run takes about 2300 CPU seconds and the bench about 91 CPU minutes. The scratch run took 35 minutes of wall time for its 21 cycles, on a machine short of memory (kswapd busy, ngspice at 55 to 60% of a core), so its CPU is not compared.
+The CPU follows the simulated time, so each run drops from 86.2 to 77.3 cycles, 10% less. At sim_tt4's rate a run would take about 2300 CPU seconds. In sim_tt7, on the repaired DCO, a cycle cost 33.1 CPU seconds against sim_tt4's 30.3, so the two runs took 2554 and 2541 CPU seconds, about what sim_tt4's took, the presets 1007 and the bench 102 CPU minutes and 62 minutes of wall time. The machine carried two to five other runs, and the two loop processes ran at a full core each. The scratch run took 35 minutes of wall time for its 21 cycles, on a machine short of memory (kswapd busy, ngspice at 55 to 60% of a core), so its CPU is not compared.
 
-The bench does not meet its budget. At sim_tt4's rate at tt one corner takes about 14 minutes of block, preset and starting runs and then 39 minutes for the two loop runs side by side, over 50 minutes against 35, and the three corners about 270 CPU minutes.
+The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of block, preset and starting runs and then 43 minutes for the two loop runs side by side, 62 minutes against 35, and at that rate the three corners take about 300 CPU minutes.
 
 - The architecture's 11 to 13 CPU seconds a cycle at tt came with bypass, whose error here is a TDC step a cycle, on a machine with less load. Without bypass the levers give 0.44 of the plain setting's CPU on the same deck.
 - Device evaluation is about 80% of the CPU and Newton takes 4.4 iterations a time point, neither of which the tolerances move. Fewer time points cost accuracy (see the settings).
