@@ -10,7 +10,7 @@ COSIM := build/logic/taimen_cosim.vvp
 MODEL := build/model/taimen_model.vvp
 LOGIC_RTL := $(filter-out rtl/taimen_cosim.sv,$(RTL))
 
-.PHONY: all build netlists logic model logic-bench loop loop-long test check clean
+.PHONY: all build netlists logic model logic-bench loop test check clean
 
 all: build loop
 
@@ -44,10 +44,6 @@ logic-bench: model
 # MAIN JOB
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
-
-# the transistor run held 60 cycles after the close, the one-run form (about two hours)
-loop-long: build
-	TAIMEN_LOOP_CYCLES=60 signoff sim $(CONFIG) loop --corner tt --out build/signoff/loop_long
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from taimen.measure import (average_power, duty_cycle, edges_per_period, lock_error, ones_count,
-                            reference_spur, sample, tdc_errors)
+from taimen.measure import (agreement_pct, average_power, duty_cycle, edges_per_period, lock_error,
+                            ones_count, reference_spur, sample, step_time_constant, tdc_decode,
+                            tdc_errors, tdc_words, window_frequencies)
 from taimen.waveform import WaveformError, crossings
 
 VDD = 1.8
@@ -47,6 +48,46 @@ def test_tdc_errors_need_sixteen_bits():
     time, bits = tdc_bits([8, 8])
     with pytest.raises(WaveformError):
         tdc_errors(time, bits[:15], time, VDD)
+
+
+def word(ones, reverse=False):
+    bits = [int(ones > index) for index in range(16)]
+    return bits[::-1] if reverse else bits
+
+
+def test_tdc_decode_reads_thermometer_words():
+    errors, saturated = tdc_decode([word(8), word(12), word(3), word(16), word(0)])
+    assert list(errors) == [0, 4, -5, 8, -8]
+    assert list(saturated) == [False, False, False, True, True]
+
+
+def test_tdc_decode_takes_a_reversed_word_as_the_falling_edge():
+    errors, saturated = tdc_decode([word(4, reverse=True), word(12, reverse=True)])
+    assert list(errors) == [8, 8]
+    assert all(saturated)
+
+
+def test_tdc_decode_reads_a_bubble_by_its_ones():
+    bubble = word(8)
+    bubble[2] = 0
+    errors, saturated = tdc_decode([bubble, [0, 1] + [0] * 14])
+    assert list(errors) == [-1, -7]
+    assert not any(saturated)
+
+
+def test_tdc_decode_refuses_garbled_words():
+    with pytest.raises(WaveformError):
+        tdc_decode([word(8)[:15]])
+    with pytest.raises(WaveformError):
+        tdc_decode([[2] + word(8)[1:]])
+    with pytest.raises(WaveformError):
+        tdc_decode(np.zeros((0, 16)))
+
+
+def test_tdc_words_sample_each_bit_in_order():
+    time, bits = tdc_bits([3, 12])
+    words = tdc_words(time, bits, time, VDD)
+    assert words.tolist() == [word(3), word(12)]
 
 
 def test_lock_error_takes_worst_window_in_either_order():
@@ -169,3 +210,80 @@ def test_power_refuses_window_outside():
     time = np.linspace(0.0, 100e-9, 11)
     with pytest.raises(WaveformError):
         average_power(time, -np.ones_like(time), 1.8, 50e-9, 200e-9)
+
+
+# START OF THE DCO
+def test_window_frequencies_of_a_known_clock():
+    edges = np.arange(200) / 1.2e9 + 0.1e-9
+    edges[edges > 80e-9] = 80e-9 + (edges[edges > 80e-9] - 80e-9) / 1.001
+    frequencies = window_frequencies(edges, np.arange(0, 150e-9, 10e-9))
+    assert frequencies[0] == pytest.approx(1.2e9, rel=1e-9)
+    assert frequencies[-1] == pytest.approx(1.2012e9, rel=1e-9)
+
+
+def test_window_frequencies_refuse_an_empty_window():
+    with pytest.raises(WaveformError):
+        window_frequencies(np.arange(10) * 1e-9, [0.0, 5e-9, 5.5e-9, 50e-9])
+
+
+def stepped_clock(tau, step_time=30e-9, old=1.2e9, new=1.2012e9):
+    """Rising edges of a clock whose frequency moves to new after step_time with time constant tau."""
+    time = np.arange(0.0, 60e-9, 0.1e-12)
+    after = np.clip(time - step_time, 0.0, None)
+    lag = 1.0 - np.exp(-after / tau) if tau > 0 else (time >= step_time).astype(float)
+    cycles = np.cumsum(old + (new - old) * lag) * 0.1e-12
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, time)
+
+
+def test_step_time_constant_known_answer():
+    assert step_time_constant(stepped_clock(2e-9), 30e-9, 14e-9) == pytest.approx(2e-9, rel=0.02)
+    assert step_time_constant(stepped_clock(0.5e-9), 30e-9, 6e-9) == pytest.approx(0.5e-9, rel=0.02)
+    assert step_time_constant(stepped_clock(0.0), 30e-9, 6e-9) == pytest.approx(0.0, abs=20e-12)
+
+
+def test_step_time_constant_of_a_falling_step():
+    edges = stepped_clock(2e-9, new=1.1988e9)
+    assert step_time_constant(edges, 30e-9, 14e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_step_time_constant_through_a_repeating_pattern():
+    edges = stepped_clock(1e-9)
+    # every third period 0.5 ps longer, every other one 0.5 ps shorter, as a divider's load can do
+    pattern = np.cumsum(np.where(np.arange(edges.size) % 3 == 0, 0.5e-12, -0.25e-12))
+    assert step_time_constant(edges + pattern, 30e-9, 8e-9) == pytest.approx(1e-9, rel=0.05)
+
+
+def test_step_time_constant_refuses_no_step():
+    with pytest.raises(WaveformError):
+        step_time_constant(np.arange(60) / 1.2e9, 30e-9, 6e-9)
+    with pytest.raises(WaveformError):
+        step_time_constant(stepped_clock(2e-9)[:30], 30e-9, 6e-9)
+
+
+# AGREEMENT
+def test_agreement_of_known_responses():
+    transistor = 100.0 * np.exp(-np.arange(60) / 10.0)
+    assert agreement_pct(transistor, transistor) == 0.0
+    assert agreement_pct(transistor, 1.1 * transistor) == pytest.approx(
+        10.0 * np.sqrt(np.mean(np.exp(-np.arange(60) / 5.0))), rel=1e-9)
+    # a model twice as large fails the 20% row, a reversed one by far
+    assert agreement_pct(transistor, 2.0 * transistor) == pytest.approx(
+        100.0 * np.sqrt(np.mean(np.exp(-np.arange(60) / 5.0))), rel=1e-9)
+    assert agreement_pct(transistor, 2.0 * transistor) > 20.0
+    assert agreement_pct(transistor, -transistor) > 40.0
+
+
+def test_agreement_is_taken_against_the_transistor_peak():
+    transistor = np.array([100.0, 50.0, 0.0, 0.0])
+    model = np.array([50.0, 50.0, 0.0, 0.0])
+    assert agreement_pct(transistor, model) == pytest.approx(25.0)
+    assert agreement_pct(model, transistor) == pytest.approx(50.0)
+
+
+def test_agreement_refuses_garbled_input():
+    with pytest.raises(WaveformError):
+        agreement_pct(np.ones(60), np.ones(59))
+    with pytest.raises(WaveformError):
+        agreement_pct(np.zeros(60), np.ones(60))
+    with pytest.raises(WaveformError):
+        agreement_pct(np.ones(60), np.full(60, np.nan))
