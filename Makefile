@@ -48,9 +48,10 @@ loop: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Every run of the spec rows at once (17 dco runs and 3 loop runs fill the
-# first 20 places), so that the loop runs, the longest and last in the rows'
-# order, do not wait for a free core.
+# Twenty runs at once, in the rows' order: the 17 dco runs and the model's
+# first three fill the first places, and the loop runs, the longest, start
+# as soon as places free and then run at raised priority. More places starve
+# the shorter benches into their time-outs while the loop runs.
 SIGNOFF_JOBS := 20
 
 check: test
