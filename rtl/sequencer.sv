@@ -69,7 +69,7 @@ module sequencer (
   localparam logic [1:0] MODE_DIRECT = 2'd2;
 
   localparam int SETTLE_CYCLES   = 2;    // the window's clear cycle adds one
-  localparam int SLIDE_TIMEOUT   = 56;
+  localparam int SLIDE_TIMEOUT   = 96;
   localparam int ACQUIRE_TIMEOUT = 200;
   localparam int SEARCHES_MAX    = 3;    // the first and two after a loss
   localparam int TRIM_ATTEMPTS   = 6;
@@ -185,7 +185,7 @@ module sequencer (
   // REGISTERS
   logic [7:0]         step;           // cycles in the state or its part
   logic [2:0]         part;
-  logic [5:0]         slide_cycles;
+  logic [6:0]         slide_cycles;
   logic [1:0]         searches;
   logic               need_trim;
   logic               band_moved;
@@ -630,9 +630,9 @@ module sequencer (
           end
 
           SLIDE: begin
-            slide_cycles <= slide_cycles + 6'd1;
+            slide_cycles <= slide_cycles + 7'd1;
             step         <= step + 8'd1;
-            if (slide_cycles == 6'(SLIDE_TIMEOUT - 1)) begin
+            if (slide_cycles == 7'(SLIDE_TIMEOUT - 1)) begin
               begin_search(1'b0);
             end else if (part == 3'd0) begin
               // APPROACH: the filter steps the code toward the window while

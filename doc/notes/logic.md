@@ -73,7 +73,7 @@ The sequencer (rtl/sequencer.sv) never loops: every wait has a limit, at most th
 | 1 | settle | 3 | DAC settles; in mode 2 it waits until the gains are three cycles from ready |
 | 2 | check | W + 5 | count DCO edges over W = ⌈384/N⌉ reference cycles (48, 43, 39, 35, 32 at N = 8 to 12). Pass if abs(count − N·W) ≤ 2; a passing count moves the integrator by −(count − N·W)·Kg, taking one count as one TDC step a cycle |
 | 3 | align | 2 | `restart` and N + 1 on `p` for one cycle, so the divider's next count is N − 2; the sample after it is the first of the new count |
-| 4 | slide | at most 56 | loop open, see below; timeout runs the fine search |
+| 4 | slide | at most 96 | loop open, see below; timeout runs the fine search |
 | 5 | acquire | at most 200 | loop closed until lock_detect declares lock; timeout runs the search |
 | 6 | coarse search | 6 × (W + 8) | six binary steps of the band at fine 8.0, keeping a bit while count ≤ N·W |
 | 7 | fine search | 5 × (W + 8) | five binary steps of the whole fine code in the band found |
@@ -109,7 +109,7 @@ The slide then brings fb to mid-TDC with the loop open, in these parts:
 
 A saturated first reading of the measure means that a drift of a step a cycle or more carried fb out of the window after the centre. When the slide began with an approach, one step a cycle is then taken out of the integrator in that direction. The approach runs again at half the speed.
 
-A slow drift has to be measured over 16 cycles because a correction that is 0.1 step a cycle off carries the closed loop about a step away. The slide's timeout is 56 cycles, against 48 for the previous slide. In the model bench's run at tt the slides took 17 to 52 cycles. The longest came after the search of the corrupt start at N = 8, where the band-count estimate of K̂ made the approach overshoot the window twice, so a slide after a search can come within a few cycles of the timeout. A slide that runs out goes to the fine search as before.
+A slow drift has to be measured over 16 cycles because a correction that is 0.1 step a cycle off carries the closed loop about a step away. The slide's timeout is 96 cycles. An approach that overshoots the window runs again at half the speed, and with the repaired DCO's higher gain in the low bands a slide that overshot twice took up to about 75 cycles (see the failures below). A slide that runs out goes to the fine search, which costs about 3 µs, so the timeout is set well above the longest slide seen rather than near it.
 
 The slide above replaced one that approached at 4 steps a cycle from the N − 3 landing, measured the drift over 2 or 4 samples from the fourth reading inside, and closed wherever the measure left fb. Its worst preset start in the model bench was 1.4 to 1.7 µs, against the specification's stretch goal of 1 µs.
 
@@ -274,6 +274,7 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 
 ## Failures met
 
+- With the repaired DCO, CI's model bench gave no cold lock at tt, N = 8 (the fallback did not reach track by 17 µs) and no preset lock at ss for one of 16 start phases at N = 12, with a slide timeout of 56 cycles. In both runs the approach overshot the window, ran again at half the speed and was centred, and the timeout fell while the drift was still being measured, so a fine search and a second slide followed. The timeout is now 96 cycles. The same two scenarios, rerun on the model with CI's tables, then locked in 10.15 µs and 1.55 µs.
 - The first version took the code on the falling edge of ckr to meet the plan's delay, and its code path arrived at 32.8 ns against 5 ns at the slow corner. The TDC word settles too late for any datapath to fit in half a cycle, so we moved to three rising-edge stages and sized the gains for 3.2 to 3.45 cycles.
 - With behavioural adders the slack after clock tree synthesis was −4.15 ns, because synthesis built ripple chains. The Kogge-Stone module, one-adder products and `-noabc` brought it to +0.39 ns after global routing.
 - The divider first took three quotient bits a cycle, which made a 26 ns path. It now takes one bit a cycle in parallel lanes.
