@@ -26,10 +26,7 @@ def tuning(runs, vdd_of):
     """Band 0 to 63 at fine 0 and 31, one pair of curves a run."""
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     for label, folder in runs:
-        time, data = dco_post.read_wrdata(Path(folder) / dco_post.DATA_FILE, dco_post.COLUMNS)
-        segments = dco_post.schedule()
-        frequencies = dco_post.segment_frequencies(time, data["clk"], vdd_of[label], segments)
-        table = dco_post.band_table(frequencies, segments)
+        _, table = dco_post.measure(Path(folder) / dco_post.DATA_FILE, vdd_of[label])
         bands = np.arange(dco_post.BANDS)
         low = np.array([table[band][0] for band in bands]) / 1e9
         high = np.array([table[band][1] for band in bands]) / 1e9

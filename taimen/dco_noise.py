@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from taimen.spice_run import Corner, RunError, derived_cell, instances, ports_of, subckt_block
+from taimen.spice_run import wrap_lines as wrap
 from taimen.waveform import WaveformError, crossings, read_raw
 
 BOLTZMANN = 1.380649e-23
@@ -299,17 +300,6 @@ def dut(ports, codes, extra, cell="dco_core_probe", bias="beta_bias"):
     words = ["Xdco"] + nodes + list(extra) + [cell]
     lines += wrap(words)
     return lines + CLOCK_LOAD
-
-
-def wrap(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    return lines + [line]
 
 
 def kick_source(node, times, charges):

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import divider, tdc_sweep
+from taimen.spice_run import wrap
 from taimen.waveform import crossings, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,18 +68,6 @@ class BenchError(RuntimeError):
 def bus(name, high, low=0):
     """Bus bits, most significant first, named without brackets for XSPICE's sake."""
     return [f"{name}_{index}" for index in range(high, low - 1, -1)]
-
-
-def wrap(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 # CORNER

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import fit, measure
+from taimen.spice_run import wrap
 from taimen.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,18 +104,6 @@ STIMULI = (Stimulus("phase", PHASE_STEP, 0.0), Stimulus("frequency", 0.0, FREQUE
 def bus(name, high, low=0):
     """Bus bits, most significant first, named without brackets for XSPICE's sake."""
     return [f"{name}_{index}" for index in range(high, low - 1, -1)]
-
-
-def wrap(words, width=100):
-    lines, line = [], ""
-    for word in words:
-        if line and len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+ " + word
-        else:
-            line = f"{line} {word}" if line else word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 # CORNER SET-UP

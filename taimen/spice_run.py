@@ -9,6 +9,22 @@ from pathlib import Path
 FAILURE_MARKERS = ("Error:", "error:", "FATAL", "Timestep too small", "can not be reused")
 
 
+def wrap_lines(words, width=100):
+    """SPICE card split into continuation lines of at most width characters."""
+    lines, line = [], ""
+    for word in words:
+        if line and len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+ " + word
+        else:
+            line = f"{line} {word}" if line else word
+    return lines + [line]
+
+
+def wrap(words, width=100):
+    return "\n".join(wrap_lines(words, width))
+
+
 class RunError(RuntimeError):
     pass
 
