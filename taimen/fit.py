@@ -30,7 +30,7 @@ DCO_POINTS = sorted([(0, 0), (1, 0), (33, 0), (49, 0)] + [(band, 31) for band in
 # The table at 27 C serves the stored presets alone, so it takes every other point
 STORED_POINTS = DCO_POINTS[::2] + DCO_POINTS[-1:]
 DCO_SETTLE = 2e-9                 # after each code change; the step settles in 1.5 ns at tt
-DCO_FIRST = 20e-9                 # bias and ring start
+DCO_FIRST = 100e-9                # bias and ring start; 20 ns left band 0 without an edge at ss and -40 C
 DCO_PERIODS = 2                   # counted at the slowest corner's frequency
 DCO_WINDOW = 3e-9                 # and this long at least
 DCO_STEP = 20e-12                 # 42 steps a period at 1.2 GHz
@@ -160,7 +160,7 @@ def clock_source(net, period, first, vdd, edge=40e-12, drive="sky130_fd_sc_hd__c
 # DCO
 def slowest_hz(band):
     """Below the slowest corner's frequency in each band, so every window holds enough periods."""
-    return 0.25e9 + 1.05e9 * band / 63
+    return 0.15e9 + 1.15e9 * band / 63
 
 
 def dco_schedule(points, dac=False):
