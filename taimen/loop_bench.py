@@ -132,10 +132,13 @@ class Corner:
         self.blocks = fit.Corner(self.folder, self.header, self.netlist, self.vdd, self.temp_c,
                                  self.name)
         # The kit's settings as signoff runs its own decks, one thread a run,
-        # and xtrtol, because any XSPICE device otherwise sets trtol to 1
+        # and xtrtol, because any XSPICE device otherwise sets trtol to 1.
+        # optran: an operating point that gmin and source stepping miss gets
+        # 10 ns of transient search, not ngspice's 10 us. At ff the loop
+        # deck's 10 us search ran the whole macro for over 50 CPU minutes.
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
-            "set xtrtol=7\n")
+            "set xtrtol=7\noptran 1 1 1 1n 10n 0\n")
 
     def preamble(self, title):
         return "\n".join([
