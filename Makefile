@@ -48,11 +48,11 @@ loop: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Twenty runs at once, in the rows' order: the 17 dco runs and the model's
-# first three fill the first places, and the loop runs, the longest, start
-# as soon as places free and then run at raised priority. More places starve
-# the shorter benches into their time-outs while the loop runs.
-SIGNOFF_JOBS := 20
+# Thirty-two runs at once, so that the loop runs, the longest, start with
+# the first in the rows' order (17 dco runs, 9 model runs and the noise run
+# come before them) and then run at raised priority. The shorter benches
+# share what the loop runs leave, and their time-outs allow for it.
+SIGNOFF_JOBS := 32
 
 check: test
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
