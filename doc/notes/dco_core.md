@@ -98,7 +98,25 @@ The bypass times count from the start of the ramp. At tt both rows hold (0.184 u
 
 The tt and ff dco runs used the deck from before the first window's guess went from 3.5 to 7 ns, which changes only the length of the band 0 windows, and the tt start-up run used the 30 to 60 ns reference count and 80 ns en runs.
 
-Not run on this design: the dco bench at -40 and 125 °C at tt, at 27 °C at ss and at -40 and 27 °C at ff, its 8 mismatch samples, the start-up bench at ff, at -40 and 125 °C at tt and at 27 and 125 °C at ss, and the noise bench at tt and ff.
+The other corners and temperatures, and the mismatch samples, ran in CI (below). The noise bench ran at ss only.
+
+### CI's run
+
+CI's `.ci/run` on a clean clone of commit debc6ce ran the dco bench at every corner and temperature and over the 8 mismatch samples at tt, and the start-up bench at every corner and temperature (schematic with estimated wire loads).
+
+| Corner | Temperature | f_low_ghz | f_high_ghz | overlap_min | kdco_mhz (band) | dco_power_mw | duty_pct | ramp (us) | en (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 °C | 0.292 | 2.347 | 0.441 | 2.36 (14) | 1.234 | 47.3 | 0.212 | 40.9 |
+| tt | 27 °C | 0.372 | 2.380 | 0.426 | 2.48 (12) | 1.456 | 48.4 | 0.184 | 29.3 |
+| tt | 125 °C | 0.489 | 2.285 | 0.424 | 2.56 (10) | 1.786 | 50.2 | 0.137 | 18.2 |
+| ss | -40 °C | 0.195 | 1.899 | 0.450 | 1.47 (25) | 1.036 | 46.8 | 0.453 | 93.1 |
+| ss | 27 °C | 0.264 | 1.986 | 0.430 | 1.65 (20) | 1.209 | 48.5 | 0.364 | 21.6 |
+| ss | 125 °C | 0.346 | 1.953 | 0.424 | 1.74 (17) | 1.449 | 50.4 | 0.630 | 25.9 |
+| ff | -40 °C | 0.425 | 2.858 | 0.329 | 3.88 (7) | 1.495 | 47.8 | 0.087 | 30.1 |
+| ff | 27 °C | 0.529 | 2.834 | 0.383 | 3.97 (6) | 1.829 | 48.5 | 0.074 | 18.6 |
+| ff | 125 °C | 0.744 | 2.660 | 0.409 | 4.14 (4) | 2.227 | 50.3 | 0.066 | 11.9 |
+
+Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8) and the largest 0.437; f_low spanned 0.344 to 0.388 GHz and kdco 2.33 to 2.64 MHz a code. Every dco row holds. The start-up after the ramp fails at ss at every temperature, and after en at ss and -40 °C only. The core's power at ff and 125 °C, 2.23 mW, is just above the 2.2 mW that the architecture budgets at tt.
 
 ## DAC settling
 
@@ -106,7 +124,7 @@ The dco run at tt, 27 °C shows the settling in its own windows. Near 1.2 GHz (b
 
 ## Mismatch
 
-The 8 mismatch samples of the dco rows were not run on this design. The first DCO's mismatch run (0.42/4 units at 0.11 uA) gave a least overlap of 0.391 over 8 samples at tt, 27 °C, at the carries into coarse[5], coarse[4] and coarse[3]. The 0.42/2 units carry three times the current, which should give less spread between units, but that has not been simulated.
+CI's run gave the 8 samples above. The first DCO's mismatch run (0.42/4 units at 0.11 uA) gave a least overlap of 0.391 over 8 samples at tt, 27 °C, at the carries into coarse[5], coarse[4] and coarse[3]. The 0.42/2 units carry three times the current, which should give less spread between units, but that has not been simulated.
 
 ## Gain
 

@@ -114,6 +114,27 @@ In sim_tt7, on the repaired DCO, the phase step again starts at e = 4, 113.5 ps 
 
 The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It did not move the loop's figures in sim_tt4, since fb's period was taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifted by 30 to 70 ppm over those cycles as the DCO recovered, which set dco_final_scatter_ppm (the largest residual of the start check's fit in those runs). In the present bench the cycle at code 0 is cycle 3, which lasts 5.7 ns before the fast reference begins.
 
+### CI's run at every corner
+
+CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff on the merged design (repaired DCO, present logic), from the schematic.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Preset band, fine code, K̂ | 12, 8.50, 9.58 | 17, 10.62, 5.02 | | |
+| Kdco at the preset, TDC step | 2.55 MHz/code, 26.66 ps | 1.77 MHz/code, 35.20 ps | | |
+| lock_err_steps | 1 | 1 | not measured | ≤ 1 |
+| close_error_ratio, correction_ratio | 1.066, 1.069 | 1.056, 1.069 | | |
+| freq_code_ratio, freq_err_max | 1.245, 5 | 1.325, 3 | | 0.5 to 1.5 |
+| error_mismatches, code_mismatches, count_errors | 0, 0, 0 | 0, 0, 0 | | 0 |
+| held_code_errors | 2 | 2 | | 0 (missed) |
+| dco_start_ppm, start_drift_ppm | 23.2, 18.6 | 31.5, 37.4 | | ≤ 50 |
+| spur_dbc, duty_pct, power_analog_mw | -67.94, 47.88, 3.37 | -65.48, 49.73, 3.22 | | |
+| agree_phase_pct, agree_freq_pct | 3.02, 2.74 | 3.40, 10.89 | | ≤ 20 |
+| CPU of each transistor run, s per cycle | 2973 and 3004 s, 38.9 | 2676 and 2724 s, 35.3 | | |
+| bench_cpu_s, presets_cpu_s | 6817, 839 | 6229, 829 | | |
+
+At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so an operating point that stepping misses fails within minutes rather than holding CI. The operating point at ff with the starting voltages is open.
+
 ## Cost
 
 At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. In sim_tt4 each run simulated 86.2 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. The two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time.
@@ -147,6 +168,7 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 ## Failures on the way, with cause and fix
 
+- At ff the whole macro's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed: the bench now limits that search to 10 ns so that the failure is quick, and the loop at ff stands in signoff/pending.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
 - The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
