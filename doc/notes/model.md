@@ -180,6 +180,26 @@ The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 
 
 Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner.
 
+### Present RTL at three corners
+
+`signoff sim signoff/taimen.toml model --corner C` at tt, ss and ff on the repaired DCO's schematic, with the slide timeout of 96 cycles and the fit's DCO start of 100 ns. Each run covers the corner's own temperature and the stale rows' -40 and 125 °C. Every row holds.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| preset_lock_us, worst of 16 phases at N = 8 and 12 | 0.826 | 0.846 | 0.835 | ≤ 2 (1 stretch) |
+| preset lock at -2, -1, +1, +2 counts, N = 8 (µs) | 0.835, 0.785, 0.745, 0.805 | 0.865, 0.955, 1.005, 0.895 | 0.975, 0.925, 0.895, 1.025 | |
+| preset lock at -2, -1, +1, +2 counts, N = 12 (µs) | 0.585, 0.565, 0.565, 0.665 | 0.745, 0.775, 0.695, 0.825 | 0.795, 0.785, 0.855, 0.755 | |
+| cold_lock_us, corrupt_lock_us | 9.845, 9.975 | 9.265, 9.925 | 9.325, 9.875 | ≤ 15 |
+| stale_lock_us at -40 and 125 °C | 10.93, 9.935 | 10.09, 9.905 | 9.895, 9.965 | ≤ 15 |
+| direct_sat_cycles at 125 °C | 190 | 189 | 191 | ≥ 10 |
+| refloss_flag_us, refloss_relock_us | 0.430, 0.715 | 0.430, 0.705 | 0.430, 0.715 | ≤ 1, ≤ 15 |
+| bw and peaking, N = 8 | 2.148 MHz, 1.72 dB | 1.955 MHz, 1.747 dB | 2.001 MHz, 1.771 dB | 1.5 to 2.5, ≤ 2 |
+| bw and peaking, N = 12 | 1.988 MHz, 1.781 dB | 2.012 MHz, 1.683 dB | 1.946 MHz, 1.764 dB | 1.5 to 2.5, ≤ 2 |
+| lock_err_steps | 1 | 1 | 1 | ≤ 1 |
+| bench_cpu_s at the corner's temperature | 463 | 644 | 628 | |
+
+CI's run of commit debc6ce, before both changes, gave no preset lock at ss for one of the 16 phases at N = 12, no cold lock at tt for N = 8 (and so no bandwidth at N = 8 there), and no stale lock at ss and -40 °C, where the fit's DCO run stopped with no edge in band 0 (doc/notes/logic.md for the slide).
+
 ### Present RTL at tt
 
 The run is `signoff sim signoff/taimen.toml model --corner tt -j 1` on the RTL with the N − 2 align and the slide of the logic notes, after the merge of the repaired DCO and the rebuilt edge counter. It prints every model row at 27 °C and the stale figures at −40 and 125 °C. The bench has not run at ss or ff on this RTL.
@@ -247,6 +267,8 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 - A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
 
 ## Failures met
+
+- The fit's DCO run counted band 0 from 20 ns after power-up in a window sized for 0.25 GHz. At ss and -40 °C band 0 runs at 0.195 GHz and gave no edge there (CI's run, the stale row at that temperature). The run now starts counting at 100 ns, and the window is sized for 0.15 GHz in band 0.
 
 - The DCO run stopped at a PWL corner with a 2e-23 s step ("Timestep too small", tt, 16 ps limit). `.options minbreak=1e-15` fixed it, and every deck of the fit sets it.
 - A first-order lag fitted by least squares to each period's frequency gave τ near 1.9 ns at tt, and a frequency within 20% of its step 3 ns after it, while the transistors settle within about 1.5 ns. The fit now matches the phase lost, which the loop sees, and the DCO run allows 2 ns after a step.
