@@ -269,7 +269,6 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 ## Failures met
 
 - The fit's DCO run counted band 0 from 20 ns after power-up in a window sized for 0.25 GHz. At ss and -40 °C band 0 runs at 0.195 GHz and gave no edge there (CI's run, the stale row at that temperature). The run now starts counting at 100 ns, and the window is sized for 0.15 GHz in band 0.
-
 - The DCO run stopped at a PWL corner with a 2e-23 s step ("Timestep too small", tt, 16 ps limit). `.options minbreak=1e-15` fixed it, and every deck of the fit sets it.
 - A first-order lag fitted by least squares to each period's frequency gave τ near 1.9 ns at tt, and a frequency within 20% of its step 3 ns after it, while the transistors settle within about 1.5 ns. The fit now matches the phase lost, which the loop sees, and the DCO run allows 2 ns after a step.
 - Phase-modulation gains taken by projecting each edge sequence on the sinusoid, after a straight line through the reference edges, swung by up to 6 dB from one period to the next and were biased by 0.5 to 2 dB with two periods (tt, N = 8 and 12). The straight line takes part of the sinusoid over a few periods. The joint fit of offset, drift and sinusoid removed the bias and most of the scatter.
