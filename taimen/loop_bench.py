@@ -134,8 +134,9 @@ class Corner:
         # The kit's settings as signoff runs its own decks, one thread a run,
         # and xtrtol, because any XSPICE device otherwise sets trtol to 1.
         # optran: an operating point that gmin and source stepping miss gets
-        # 10 ns of transient search, not ngspice's 10 us. At ff the loop
-        # deck's 10 us search ran the whole macro for over 50 CPU minutes.
+        # 10 ns of transient search, not ngspice's 10 us, and log_problem
+        # refuses the run. At ff the loop deck's 10 us search ran the whole
+        # macro for over 50 CPU minutes.
         (self.folder / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
             "set xtrtol=7\noptran 1 1 1 1n 10n 0\n")
@@ -167,14 +168,9 @@ class Corner:
         with self.lock:
             self.cpu[name] = seconds
         text = log.read_text(errors="replace")
-        failed = process.returncode != 0 or any(
-            marker in text
-            for marker in ("Error:", "error:", "FATAL", "Timestep too small",
-                           "can not be reused"))
-        if failed:
-            raise BenchError(f"ngspice run {name} failed, see {log}")
-        if "KLU" not in text:
-            raise BenchError(f"ngspice run {name} did not use KLU, see {log}")
+        problem = log_problem(text, process.returncode)
+        if problem:
+            raise BenchError(f"ngspice run {name} {problem}, see {log}")
         return text, seconds
 
 
@@ -183,6 +179,20 @@ MACRO_INPUTS = (["bias_pd", "dco_en"] + bus("coarse", 5) + bus("fine_th", 30) + 
                 + bus("p", 2) + ["restart", "cnt_en", "cnt_clr"])
 
 MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
+
+
+def log_problem(text, returncode):
+    """Why an ngspice run's log voids it, or None."""
+    if returncode != 0 or any(marker in text for marker in ("Error:", "error:", "FATAL", "Timestep too small",
+                                                            "can not be reused")):
+        return "failed"
+    if "KLU" not in text:
+        return "did not use KLU"
+    # The end point of a transient search is no DC solution, and every run
+    # starts from its operating point
+    if "Transient op started" in text:
+        return "found its operating point only by ngspice's transient search"
+    return None
 
 
 def macro_instance():

@@ -503,3 +503,18 @@ def test_fast_reference_in_the_deck_begins_after_cycle_two_while_the_source_is_l
     assert "let slow_first = restart_edge + 1.000000e-08" in lines
     assert float(alters[1].split()[-2]) == pytest.approx(PERIOD)
     assert len(alters) == 3
+
+
+def test_log_of_a_good_run_passes():
+    assert bench.log_problem("Using KLU\nNote: True gmin stepping completed\n", 0) is None
+
+
+def test_log_of_a_run_whose_operating_point_came_from_a_transient_search_fails():
+    text = "Using KLU\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
+    assert "transient search" in bench.log_problem(text, 0)
+
+
+def test_log_with_an_error_or_a_failed_exit_fails():
+    assert bench.log_problem("Using KLU\nError: no such vector\n", 0) == "failed"
+    assert bench.log_problem("Using KLU\n", 1) == "failed"
+    assert bench.log_problem("no solver named\n", 0) == "did not use KLU"

@@ -133,7 +133,7 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 | CPU of each transistor run, s per cycle | 2973 and 3004 s, 38.9 | 2676 and 2724 s, 35.3 | | |
 | bench_cpu_s, presets_cpu_s | 6817, 839 | 6229, 829 | | |
 
-At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so an operating point that stepping misses fails within minutes rather than holding CI. The operating point at ff with the starting voltages is open.
+At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it refuses a run whose log shows that search, since its end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
 ## Cost
 
@@ -168,7 +168,7 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 ## Failures on the way, with cause and fix
 
-- At ff the whole macro's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed: the bench now limits that search to 10 ns so that the failure is quick, and the loop at ff stands in signoff/pending.
+- At ff the whole macro's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed: the bench now limits that search to 10 ns and refuses a run that used it, and the loop at ff stands in signoff/pending.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
 - The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
