@@ -5,6 +5,7 @@ import os
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -162,7 +163,17 @@ class Corner:
         with open(log, "w") as output:
             process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=self.folder,
                                        stdout=output, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
+            # a run that falls back on the transient search is refused below,
+            # so it is stopped as soon as its log shows the search
+            while True:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid:
+                    break
+                if "Transient op started" in log.read_text(errors="replace"):
+                    process.kill()
+                    _, status, usage = os.wait4(process.pid, 0)
+                    break
+                time.sleep(2)
             process.returncode = os.waitstatus_to_exitcode(status)
         seconds = usage.ru_utime + usage.ru_stime
         with self.lock:

@@ -133,7 +133,7 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 | CPU of each transistor run, s per cycle | 2973 and 3004 s, 38.9 | 2676 and 2724 s, 35.3 | | |
 | bench_cpu_s, presets_cpu_s | 6817, 839 | 6229, 829 | | |
 
-At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it refuses a run whose log shows that search, since its end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
+At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
 ## Cost
 
