@@ -194,15 +194,15 @@ MACRO_OUTPUTS = bus("q", 15) + ["ckr"] + bus("count", 9) + ["wdclk"]
 
 def log_problem(text, returncode):
     """Why an ngspice run's log voids it, or None."""
+    # The end point of a transient search is no DC solution, and every run
+    # starts from its operating point
+    if "Transient op started" in text:
+        return "found no operating point but by ngspice's transient search"
     if returncode != 0 or any(marker in text for marker in ("Error:", "error:", "FATAL", "Timestep too small",
                                                             "can not be reused")):
         return "failed"
     if "KLU" not in text:
         return "did not use KLU"
-    # The end point of a transient search is no DC solution, and every run
-    # starts from its operating point
-    if "Transient op started" in text:
-        return "found its operating point only by ngspice's transient search"
     return None
 
 

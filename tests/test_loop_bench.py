@@ -512,6 +512,7 @@ def test_log_of_a_good_run_passes():
 def test_log_of_a_run_whose_operating_point_came_from_a_transient_search_fails():
     text = "Using KLU\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"
     assert "transient search" in bench.log_problem(text, 0)
+    assert "transient search" in bench.log_problem(text, -9)
 
 
 def test_log_with_an_error_or_a_failed_exit_fails():
