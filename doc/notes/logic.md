@@ -272,6 +272,11 @@ The synthesis check reads every RTL file except the wrapper into yosys with `rea
 
 A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_ARGS = -noabc`, `CORNERS = slow fast` with ss_100C_1v60 and ff_n40C_1v95, a 10 ns ckr, wdclk at 16.6 ns asynchronous to it, a 5% derate by `set_timing_derate`, `tdc_q` arriving 1.1 ns before ckr, 40% utilisation) took this RTL through clock tree synthesis. The worst setup slack at the slow corner was +0.16 ns with no negative slack, on the decode (`error_magnitude`), and the worst hold slack +0.13 ns at the fast corner (reset removal); the synthesised cell area was 59,400 µm². That run was on the RTL before the N − 2 align and the present slide. A second scratch run with the same settings on the present RTL, through clock tree synthesis as well, synthesised to 66,774 µm² and left a worst setup slack of +0.01 ns, on the filter's path from `product_negative` to the integrator, with a worst hold slack of +0.18 ns (watchdog reset synchroniser). No run was routed, and the project's flow bench has not run on either RTL. A setup slack of +0.01 ns leaves nothing for routing, so the filter's path must be looked at again before the flow bench runs.
 
+## Open points
+
+- The slide timeout of 96 cycles bounds the slide; it does not cure its overshoot. With the band-count estimate of K̂ after a search, or the repaired DCO's higher gain in the low bands, the approach can pass the window twice before it is centred, which costs up to about 75 cycles. An approach braked by the uncertainty of K̂ would shorten that, and has not been tried.
+- For one reference cycle after reset is released the fine lines read code 0, because the code registers take the filter's code before load (loop bench, row loop_held_codes, signoff/pending).
+
 ## Failures met
 
 - With the repaired DCO, CI's model bench gave no cold lock at tt, N = 8 (the fallback did not reach track by 17 µs) and no preset lock at ss for one of 16 start phases at N = 12, with a slide timeout of 56 cycles. In both runs the approach overshot the window, ran again at half the speed and was centred, and the timeout fell while the drift was still being measured, so a fine search and a second slide followed. The timeout is now 96 cycles. The same two scenarios, rerun on the model with CI's tables, then locked in 10.15 µs and 1.55 µs.
