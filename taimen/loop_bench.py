@@ -292,8 +292,22 @@ def logic_receivers(nets):
 
 
 # PRESETS AT THE CORNER
-def macro_sweep(corner, band, fines, name="preset_macro", segment_time=12e-9, settle=4e-9,
-                settle_first=20e-9):
+def macro_sweep(corner, band, fines, name="preset_macro"):
+    """Frequency of the whole macro at each fine code of one band, and the DCO's gate line at the
+    operating point of the first code.
+
+    The codes are split between two runs side by side, which halves the wall
+    time of the longest preset run.
+    """
+    half = (len(fines) + 1) // 2
+    with ThreadPoolExecutor(2) as pool:
+        first = pool.submit(macro_segment, corner, band, fines[:half], f"{name}_a")
+        second = pool.submit(macro_segment, corner, band, fines[half:], f"{name}_b")
+        (low, gate), (high, _) = first.result(), second.result()
+    return np.concatenate([low, high]), gate
+
+
+def macro_segment(corner, band, fines, name, segment_time=12e-9, settle=4e-9, settle_first=20e-9):
     """Frequency of the whole macro at each fine code of one band, in one transient, with the
     reference held low and the loop runs' step, and the DCO's gate line at the operating point.
 
@@ -393,6 +407,25 @@ def tdc_figures(blocks):
 
 
 # STARTING VOLTAGES
+def even_frequency(edges, start, stop):
+    """Mean frequency of a clock over the largest even count of whole periods between start
+    and stop.
+
+    The divider's first stage loads the clock differently on alternate
+    periods, which differ by about 0.1% at ff, so an odd count in a reference
+    cycle (11 periods) reads up to 45 ppm off.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise WaveformError("clock edges are not finite and increasing")
+    inside = edges[(edges >= start) & (edges < stop)]
+    periods = inside.size - 1
+    periods -= periods % 2
+    if periods < 2:
+        raise WaveformError(f"{inside.size} clock edges between {start:.4e} and {stop:.4e} s")
+    return periods / (inside[periods] - inside[0])
+
+
 def subckt_nodes(text, name):
     """Internal nodes of a subcircuit in a netlist, in the order they first appear."""
     lines = []
@@ -434,7 +467,7 @@ def subckt_nodes(text, name):
 
 
 def starting_voltages(corner, presets):
-    """Node voltages of the running DCO and bias at the loop's starting codes, as .ic lines,
+    """Node voltages of the running DCO and bias at the loop's starting codes,
     the time constant of the DCO's frequency after a code step, and the DCO's frequency over
     the last 20 ns before the snapshot with its change from the 20 ns before, in ppm.
 
@@ -459,11 +492,12 @@ def starting_voltages(corner, presets):
         lines.append(code_source(net, changes, vdd))
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     lines += [
+        # Every node is saved, since the kit's resistors hold nodes of their own
+        # that the netlist does not name. The ring's feedback resistor relaxes
+        # over about 10 ns from a wrong start.
         f".tran {step:.3e} {SNAPSHOT_TIME + DAC_WINDOW:.4e} 0 {step:.3e}",
-        ".save " + " ".join(f"v({node})" for node in nodes + [unit]),
         ".control",
         "run",
-        # a list of names with brackets would be read as indexing, so all saved vectors go
         "write start.raw",
         ".endc",
         ".end",
@@ -473,11 +507,13 @@ def starting_voltages(corner, presets):
     missing = [node for node in nodes if f"v({node})" not in data]
     if missing:
         raise BenchError(f"the starting run lacks {', '.join(missing[:5])}")
+    nodes += [name[2:-1] for name in data
+              if name.startswith(("v(xana.xdco.", "v(xana.xbias.")) and name[2:-1] not in nodes]
     edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
     windows = np.array([SNAPSHOT_TIME - 4 * REF_PERIOD, SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - 1e-12])
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
-    before, last = measure.window_frequencies(edges, windows)
+    before, last = (even_frequency(edges, start, stop) for start, stop in zip(windows[:-1], windows[1:]))
     at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
     switched = crossings(data["time"], data[f"v({unit})"], 0.5 * vdd, "rise" if not levels[unit] else "fall")
@@ -489,8 +525,7 @@ def starting_voltages(corner, presets):
     except WaveformError as error:
         print(f"no DAC lag from the starting run: {error}", file=sys.stderr)
         tau = None
-    initial = [f".ic v({node})={value:.6f}" for node, value in values.items()]
-    return initial, tau, last, 1e6 * (last / before - 1)
+    return values, tau, last, 1e6 * (last / before - 1)
 
 
 # CLOSED LOOP ON TRANSISTORS
@@ -513,8 +548,12 @@ SAVED = (["v(ref)", "v(ckr)", "v(xana.clk)", "v(xana.fb)", "v(clk_out)", "v(rest
          + [f"v({net})" for net in bus("q", 15) + bus("fine_th", 30) + bus("fine_sub", 2)])
 
 
-def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
-    """One run of the whole macro from the operating point to CLOSED_CYCLES after the close.
+def loop_deck(corner, presets, middle, gate_dc, initial, stimulus, seed=False):
+    """One run of the whole macro from its starting state to CLOSED_CYCLES after the close, or
+    with seed, the same deck's operating point alone, written to seed.raw.
+
+    The run starts from initial, every node's voltage, with uic. The seed
+    takes initial (the DCO's and bias' starting voltages) as nodesets.
 
     The logic runs in direct mode, which loads the presets, restarts the
     divider once the gains are nearly ready and closes on the preset.
@@ -557,8 +596,9 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         f"{release:.6e} 0 {release + 1e-10:.6e} {vdd})",
         macro_instance(),
         logic_receivers(MACRO_OUTPUTS),
-        "* STARTING VOLTAGES OF THE DCO AND BIAS",
-        "\n".join(initial),
+        "* STARTING VOLTAGES",
+        "\n".join(f"{'.nodeset' if seed else '.ic'} v({node})={value:.7g}"
+                  for node, value in initial.items()),
         "* LOGIC",
         wrap([f"adc_in [{' '.join(COSIM_INPUTS)}]", f"[{' '.join(digital[n] for n in COSIM_INPUTS)}]",
               "logic_adc"]),
@@ -568,8 +608,8 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         wrap([".model logic_cosim d_cosim(simulation=\"ivlng\" delay=10p",
               "sim_args=[" + " ".join(f'"{arg}"' for arg in args) + "])"]),
         logic_drivers(digital, reset_levels(presets), vdd),
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
-        ".save " + " ".join(SAVED),
+        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + ("" if seed else " uic"),
+        "" if seed else ".save " + " ".join(SAVED),
         ".control",
         "* OPERATING POINT",
         "stop when time = 10p",
@@ -586,6 +626,10 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus):
         "  echo error: the DCO's gate line is off its value in the preset run",
         "  quit",
         "end",
+    ]
+    if seed:
+        return "\n".join(lines + ["write seed.raw", "quit", ".endc", ".end"])
+    lines += [
         "* FAST REFERENCE",
         "delete all",
         f"stop when time = {fast_at:.6e}",
@@ -869,8 +913,7 @@ class LoopRun:
         if np.any(np.abs(codes - reset_code) > 1e-6):
             raise BenchError(f"{self.name}: the fine lines leave the reset code {reset_code} in "
                              f"reference cycle {START_CYCLE}")
-        frequency = measure.window_frequencies(self.clk, np.array([start, stop]))[0]
-        return 1e6 * (frequency / settled_hz - 1)
+        return 1e6 * (even_frequency(self.clk, start, stop) / settled_hz - 1)
 
     def launch_delays(self):
         """Median delays of fb and of ckr after the rising clk edge before them, over the closed cycles."""
@@ -1136,8 +1179,51 @@ def model_agreement(corner, runs, setting):
 
 
 # THE BENCH
-def run_loops(corner, presets, middle, gate_dc, initial):
-    """Both transistor runs side by side, one ngspice process each."""
+def seeded_start(operating_point, starting, gate_dc, vdd):
+    """Every node's starting voltage: the loop deck's operating point, and the DCO and bias at
+    their starting voltages.
+
+    operating_point maps each node to its voltage. It must hold every
+    starting node, dco_en high and the gate line within GATE_TOLERANCE of
+    gate_dc, the preset run's.
+    """
+    missing = [node for node in starting if node not in operating_point]
+    if missing or not starting:
+        raise BenchError(f"the loop deck's operating point lacks {', '.join(missing[:5]) or 'every starting node'}")
+    for node in ("dco_en", GATE_LINE):
+        if node not in operating_point:
+            raise BenchError(f"the loop deck's operating point lacks {node}")
+    if operating_point["dco_en"] < 0.9 * vdd:
+        raise BenchError(f"dco_en is {operating_point['dco_en']:.3f} V at the loop deck's operating point")
+    gate = operating_point[GATE_LINE]
+    if abs(gate - gate_dc) > GATE_TOLERANCE:
+        raise BenchError(f"the gate line is {gate:.5f} V at the loop deck's operating point, "
+                         f"{gate_dc:.5f} V in the preset run")
+    initial = dict(operating_point)
+    initial.update(starting)
+    return initial
+
+
+def loop_seed(corner, presets, middle, gate_dc, starting):
+    """The loop deck's operating point, node by node, with the DCO and bias then set to their
+    starting voltages.
+
+    With the starting voltages as .ic values, gmin and source stepping
+    failed at ff. As nodesets they only guide the search, which then finds
+    the ring at its DC balance, so the runs start from this operating point
+    with the starting voltages in place (uic).
+    """
+    corner.run("seed", loop_deck(corner, presets, middle, gate_dc, starting, STIMULI[0], seed=True))
+    data = read_raw(corner.folder / "seed.raw")
+    point = {name[2:-1]: float(values[0]) for name, values in data.items()
+             if name.startswith("v(") and name.endswith(")") and len(values)}
+    return seeded_start(point, starting, gate_dc, corner.vdd)
+
+
+def run_loops(corner, presets, middle, gate_dc, starting):
+    """Both transistor runs side by side, one ngspice process each, from one seed."""
+    initial = loop_seed(corner, presets, middle, gate_dc, starting)
+
     def one(stimulus):
         deck = loop_deck(corner, presets, middle, gate_dc, initial, stimulus)
         text, seconds = corner.run(stimulus.name, deck)
@@ -1177,13 +1263,13 @@ def bench(corner):
         "khat": round(khat, 4),
         "gate_line_v": round(gate_dc, 4),
     }
-    initial, dac_tau, settled_hz, drift_ppm = starting_voltages(corner, presets)
+    starting, dac_tau, settled_hz, drift_ppm = starting_voltages(corner, presets)
     if dac_tau is not None:
         figures["dac_tau_ps"] = round(dac_tau * 1e12, 1)
     figures["start_settled_mhz"] = round(settled_hz / 1e6, 4)
     figures["start_drift_ppm"] = round(drift_ppm, 1)
     figures["presets_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
-    phase, frequency = run_loops(corner, presets, middle, gate_dc, initial)
+    phase, frequency = run_loops(corner, presets, middle, gate_dc, starting)
     figures.update(loop_figures(phase, frequency, presets, gain_hz, step, settled_hz))
     figures["bench_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
 

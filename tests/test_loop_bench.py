@@ -490,7 +490,7 @@ def test_presets_fail_when_both_sweeps_miss(monkeypatch):
 
 def test_fast_reference_in_the_deck_begins_after_cycle_two_while_the_source_is_low():
     corner = type("Corner", (), {"vdd": VDD, "preamble": lambda self, title: title})()
-    deck = bench.loop_deck(corner, (8, 12.16, 12.4), MIDDLE, 1.07, [], bench.STIMULI[0])
+    deck = bench.loop_deck(corner, (8, 12.16, 12.4), MIDDLE, 1.07, {}, bench.STIMULI[0])
     lines = deck.splitlines()
     switch = float(next(line for line in lines if line.startswith("stop when time = 3")).split()[-1])
     alters = [line for line in lines if line.startswith("alter @vref[pulse]")]
@@ -519,3 +519,76 @@ def test_log_with_an_error_or_a_failed_exit_fails():
     assert bench.log_problem("Using KLU\nError: no such vector\n", 0) == "failed"
     assert bench.log_problem("Using KLU\n", 1) == "failed"
     assert bench.log_problem("no solver named\n", 0) == "did not use KLU"
+
+
+def seed_point(gate=1.0, dco_en=VDD):
+    return {"dco_en": dco_en, bench.GATE_LINE: gate, "xana.xdco.n1": 0.65, "xana.clk": 1.88,
+            "xana.xdivider.s1": 0.37}
+
+
+def test_seeded_start_takes_the_starting_voltages_over_the_operating_point():
+    starting = {"xana.xdco.n1": 0.03, "xana.clk": 0.9}
+    initial = bench.seeded_start(seed_point(), starting, 1.004, VDD)
+    assert initial["xana.xdco.n1"] == 0.03 and initial["xana.clk"] == 0.9
+    assert initial["xana.xdivider.s1"] == 0.37 and initial["dco_en"] == VDD
+
+
+@pytest.mark.parametrize("gate_dc", [1.0 + 0.012, 1.0 - 0.012])
+def test_seeded_start_refuses_a_gate_line_off_the_preset_run(gate_dc):
+    with pytest.raises(bench.BenchError, match="gate line"):
+        bench.seeded_start(seed_point(), {"xana.xdco.n1": 0.03}, gate_dc, VDD)
+
+
+def test_seeded_start_refuses_dco_en_low():
+    with pytest.raises(bench.BenchError, match="dco_en"):
+        bench.seeded_start(seed_point(dco_en=0.2), {"xana.xdco.n1": 0.03}, 1.0, VDD)
+
+
+def test_seeded_start_refuses_a_starting_node_missing_from_the_operating_point():
+    with pytest.raises(bench.BenchError, match="xana.xdco.n9"):
+        bench.seeded_start(seed_point(), {"xana.xdco.n9": 0.03}, 1.0, VDD)
+    with pytest.raises(bench.BenchError):
+        bench.seeded_start(seed_point(), {}, 1.0, VDD)
+    with pytest.raises(bench.BenchError, match="dco_en"):
+        bench.seeded_start({"xana.xdco.n1": 0.6}, {"xana.xdco.n1": 0.03}, 1.0, VDD)
+
+
+def test_seed_deck_guides_the_operating_point_and_the_run_starts_from_every_node():
+    corner = type("Corner", (), {"vdd": VDD, "preamble": lambda self, title: title})()
+    starting = {"xana.xdco.n1": 0.03}
+    seed = bench.loop_deck(corner, (8, 12.16, 12.4), MIDDLE, 1.07, starting, bench.STIMULI[0], seed=True)
+    assert ".nodeset v(xana.xdco.n1)=0.03" in seed.splitlines()
+    assert ".ic" not in seed and "uic" not in seed and ".save" not in seed
+    assert seed.splitlines()[-4:] == ["write seed.raw", "quit", ".endc", ".end"]
+    initial = bench.seeded_start(seed_point(gate=1.07), starting, 1.07, VDD)
+    run = bench.loop_deck(corner, (8, 12.16, 12.4), MIDDLE, 1.07, initial, bench.STIMULI[0]).splitlines()
+    assert sum(line.startswith(".ic v(") for line in run) == len(initial)
+    assert ".ic v(xana.xdco.n1)=0.03" in run and ".ic v(xana.xdivider.s1)=0.37" in run
+    assert next(line for line in run if line.startswith(".tran")).endswith(" uic")
+    assert not any(line.startswith(".nodeset") for line in run)
+
+
+def alternating_clock(mean_hz, spread, count, first=1e-9):
+    """Rising edges whose periods alternate spread above and below 1/mean_hz."""
+    periods = (1 + spread * (-1) ** np.arange(count)) / mean_hz
+    return first + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_even_frequency_cancels_alternate_periods_in_either_parity(parity):
+    edges = alternating_clock(1.2e9, 5e-4, 40)[parity:]
+    start, stop = edges[0] - 10e-12, edges[0] - 10e-12 + 10e-9
+    assert 1e6 * (bench.even_frequency(edges, start, stop) / 1.2e9 - 1) == pytest.approx(0.0, abs=1.0)
+    odd = bench.measure.window_frequencies(edges, np.array([start, stop]))[0]
+    assert abs(1e6 * (odd / 1.2e9 - 1)) > 30
+
+
+def test_even_frequency_known_answer_and_short_or_garbled_input():
+    edges = 1e-9 + np.arange(30) / 1.19e9
+    assert bench.even_frequency(edges, 0.0, 20e-9) == pytest.approx(1.19e9, rel=1e-9)
+    with pytest.raises(bench.WaveformError):
+        bench.even_frequency(edges, 0.0, 1e-9 + 1.5 / 1.19e9)
+    with pytest.raises(bench.WaveformError):
+        bench.even_frequency(edges[::-1], 0.0, 20e-9)
+    with pytest.raises(bench.WaveformError):
+        bench.even_frequency(np.array([1e-9, np.nan, 3e-9, 4e-9]), 0.0, 20e-9)
