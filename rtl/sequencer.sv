@@ -1002,41 +1002,40 @@ module sequencer (
           end
 
           HOP: begin
-            // Four open cycles read the drift that the band step's error leaves
+            // Four open cycles read the drift that the band step's error
+            // leaves. A reading out of the TDC's range goes to the slide,
+            // because the acquire can't pull fb in while its integrator is
+            // frozen.
             step <= step + 8'd1;
             case (step)
               8'd4: begin
                 first_error <= error;
-                if (saturated) begin
-                  state         <= ACQUIRE;
-                  step          <= '0;
-                  run           <= 1'b1;
-                  detect_enable <= 1'b1;
-                end
+                if (saturated)
+                  hop_slide();
               end
               8'd5: error_one <= error;
               8'd6: begin
                 error_two <= error;
-                if (saturated || fast_drift) begin
+                if (saturated) begin
+                  hop_slide();
+                end else if (fast_drift) begin
                   state         <= ACQUIRE;
                   step          <= '0;
                   run           <= 1'b1;
                   detect_enable <= 1'b1;
-                  if (saturated)
-                    start_drift(error_one, 3'd0);
-                  else
-                    start_drift(error, 3'd1);
+                  start_drift(error, 3'd1);
                 end
               end
               8'd8: begin
-                state         <= ACQUIRE;
-                step          <= '0;
-                run           <= 1'b1;
-                detect_enable <= 1'b1;
-                if (saturated)
-                  start_drift(error_two, 3'd1);
-                else
+                if (saturated) begin
+                  hop_slide();
+                end else begin
+                  state         <= ACQUIRE;
+                  step          <= '0;
+                  run           <= 1'b1;
+                  detect_enable <= 1'b1;
                   start_drift(error, 3'd2);
+                end
               end
               default: ;
             endcase
@@ -1067,6 +1066,17 @@ module sequencer (
       end
     end
   end
+
+  task automatic hop_slide;
+    state           <= SLIDE;
+    step            <= '0;
+    part            <= '0;
+    slide_cycles    <= '0;
+    speed_shift     <= '0;
+    approach_cycles <= '0;
+    slide           <= 1'b1;
+    offset          <= slide_offset;
+  endtask
 
   // The slide ends at abs(e) <= 2: the loop closes at once, or after a final
   // centre.

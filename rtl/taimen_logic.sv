@@ -93,6 +93,7 @@ module taimen_logic (
   logic [30:0]       start_cells;
   logic [30:0]       fine_th_q;
   logic [2:0]        fine_sub_q;
+  logic              code_loaded;
   logic [5:0]        coarse_q;
   logic [2:0]        p_q;
   logic [2:0]        p_long_q;       // N + 1 for the count after restart
@@ -302,6 +303,15 @@ module taimen_logic (
     .cells (start_cells)
   );
 
+  // The filter's code is 0 until its first load, so the fine registers
+  // keep the starting code from reset release until then.
+  always_ff @(posedge ckr) begin
+    if (!rst_sync_n)
+      code_loaded <= 1'b0;
+    else if (load)
+      code_loaded <= 1'b1;
+  end
+
   always_ff @(posedge ckr) begin
     if (!rst_sync_n) begin
       fine_th_q  <= start_cells;
@@ -310,8 +320,10 @@ module taimen_logic (
       p_q        <= ratio_valid[2:0];
       p_long_q   <= ratio_valid == 4'd15 ? 3'd7 : ratio_valid[2:0] + 3'd1;
     end else begin
-      fine_th_q  <= cells;
-      fine_sub_q <= dithered_code[2:0];
+      if (load || code_loaded) begin
+        fine_th_q  <= cells;
+        fine_sub_q <= dithered_code[2:0];
+      end
       if (load) begin
         coarse_q <= band;
         p_q      <= ratio_valid[2:0];

@@ -14,7 +14,7 @@ SYNTHESISED = ["prefix_adder", "error_product", "tdc_decode", "loop_gain", "pi_f
                "sigma_delta", "thermometer", "sequencer", "taimen_logic", "synchroniser",
                "lock_detect", "ref_watchdog", "serial_multiplier", "count_window"]
 MODULE_BENCHES = ["tdc_decode", "sigma_delta", "thermometer", "loop_gain", "pi_filter",
-                  "lock_detect", "ref_watchdog", "count_window", "serial_multiplier"]
+                  "lock_detect", "ref_watchdog", "count_window", "serial_multiplier", "code_hold"]
 # Codes land 0.2 to 0.45 of a cycle after the edge that takes them, three
 # edges after their sample, so 3.2 to 3.45 cycles after the sample.
 EDGE_DELAYS = (0.2, 0.45)
