@@ -275,7 +275,6 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 ## Open points
 
 - The slide timeout of 96 cycles bounds the slide; it does not cure its overshoot. With the band-count estimate of K̂ after a search, or the repaired DCO's higher gain in the low bands, the approach can pass the window twice before it is centred, which costs up to about 75 cycles. An approach braked by the uncertainty of K̂ would shorten that, and has not been tried.
-- For one reference cycle after reset is released the fine lines read code 0, because the code registers take the filter's code before load (loop bench, row loop_held_codes, signoff/pending).
 
 ## Failures met
 
@@ -294,3 +293,5 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 - At tt and N = 8 the first slide measured a drift of one step a cycle correctly, but its correction came through the shared serial multiplier and landed 11 cycles later, when fb had drifted 10 steps and the TDC saturated for 7 cycles (scratch sweep of 16 start phases, lock at 1.42 µs). The drift now goes through a one-adder product, registered once, and a fast drift is taken over two samples (1.34 µs there, and at most 1.47 µs over 16 phases at tt, ff and ss, N = 8 and 12). A first version scaled the product in the same cycle, which the scratch flow run timed at −2.65 ns on the correction register.
 - In Icarus 13 a function that returns from inside a `for` loop with a variable declared in the loop body crashed vvp (segmentation fault) in the TDC model. The search now runs to the end of the loop with a flag.
 - The slide that approached at 4 steps a cycle from the N − 3 landing and closed wherever a 2- or 4-sample measure left fb gave a worst preset start of 1.4 to 1.7 µs in the model bench at tt, ss and ff, against the stretch goal of 1 µs. The worst phases ended the slide two steps out, and acquire took the remaining steps at the closed loop's pace, while a drift taken over 4 samples could be 0.25 step a cycle off. The align now counts N − 2, the approach runs at 8 steps a cycle and is braked, fb is centred before and during a measure of up to 16 cycles, and the loop closes only within ±2 steps of mid-TDC. The model bench at tt then gave 0.84 µs, and the logic bench passed 32 of 32 cases with 8 of 8 required (117 CPU-s).
+- The loop bench counted two reference cycles before the close whose fine lines read code 0 (row loop_held_codes, CI's run at tt and ss). The code registers took the filter's code at the first edge after reset release, and the filter's code is 0 until its first load. The fine registers now keep the starting code until the load (tests/rtl/tb_code_hold.sv fails on the old registers, at the third cycle after release, in direct and search mode).
+- That fix moved fb's phase at the check by about 2 ns, and the logic bench's hop at −0.5 unit (N = 8, ff) then fell back to a search. After the hop the drift was corrected, but fb already sat out of the TDC's range and the acquire, whose integrator is frozen while saturated, held it there for its whole 200-cycle timeout. With the old registers the same case had locked after 139 cycles of acquire only because fb happened to drift back in. A saturated reading in the hop's open cycles now goes to the slide, as after align. The case then locked 0.75 µs after the hop, and the logic bench passed 32 of 32 cases (run at tt, 121 CPU-s).
