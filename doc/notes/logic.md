@@ -119,7 +119,7 @@ Trim runs after acquire in every search path, at whatever fine code the search a
 
 ### Track and band hop
 
-A fine code (integrator) at 2 or below or at 29 or above hops one band: band and code (±16 units) change at the same edge through one load, the loop opens, and from the fourth sample four samples (two for a fast drift) give the drift that the band step's error leaves. The loop closes at once and the integrator takes drift·Kg two cycles later. Lock is then acquired again with acquire's timeout. At band 0 or 63 there is no hop, and a code on a rail for 16 cycles is a loss of lock.
+A fine code (integrator) at 2 or below or at 29 or above hops one band: band and code (±16 units) change at the same edge through one load, the loop opens, and from the fourth sample four samples (two for a fast drift) give the drift that the band step's error leaves. The loop closes at once and the integrator takes drift·Kg two cycles later. Lock is then acquired again with acquire's timeout. A saturated reading in the open cycles sends the sequencer to the slide instead, because acquire can't pull fb back into the TDC's range while its integrator is frozen. At band 0 or 63 there is no hop, and a code on a rail for 16 cycles is a loss of lock.
 
 ### Reference loss
 
