@@ -618,13 +618,7 @@ module sequencer (
                   detect_enable <= 1'b1;
                 end
               end else begin
-                state           <= SLIDE;
-                part            <= '0;
-                slide_cycles    <= '0;
-                speed_shift     <= '0;
-                approach_cycles <= '0;
-                slide           <= 1'b1;
-                offset          <= slide_offset;
+                start_slide();
               end
             end
           end
@@ -1011,13 +1005,13 @@ module sequencer (
               8'd4: begin
                 first_error <= error;
                 if (saturated)
-                  hop_slide();
+                  start_slide();
               end
               8'd5: error_one <= error;
               8'd6: begin
                 error_two <= error;
                 if (saturated) begin
-                  hop_slide();
+                  start_slide();
                 end else if (fast_drift) begin
                   state         <= ACQUIRE;
                   step          <= '0;
@@ -1028,7 +1022,7 @@ module sequencer (
               end
               8'd8: begin
                 if (saturated) begin
-                  hop_slide();
+                  start_slide();
                 end else begin
                   state         <= ACQUIRE;
                   step          <= '0;
@@ -1067,7 +1061,7 @@ module sequencer (
     end
   end
 
-  task automatic hop_slide;
+  task automatic start_slide;
     state           <= SLIDE;
     step            <= '0;
     part            <= '0;
