@@ -492,9 +492,9 @@ def starting_voltages(corner, presets):
         lines.append(code_source(net, changes, vdd))
     step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
     lines += [
-        # Every node is saved, since the kit's resistors hold nodes of their own
-        # that the netlist does not name. The ring's feedback resistor relaxes
-        # over about 10 ns from a wrong start.
+        # Every node is saved, since the kit's resistors hold nodes of their
+        # own that the netlist does not name, and a run started by uic takes
+        # 0 V on any node left out.
         f".tran {step:.3e} {SNAPSHOT_TIME + DAC_WINDOW:.4e} 0 {step:.3e}",
         ".control",
         "run",
@@ -507,8 +507,8 @@ def starting_voltages(corner, presets):
     missing = [node for node in nodes if f"v({node})" not in data]
     if missing:
         raise BenchError(f"the starting run lacks {', '.join(missing[:5])}")
-    nodes += [name[2:-1] for name in data
-              if name.startswith(("v(xana.xdco.", "v(xana.xbias.")) and name[2:-1] not in nodes]
+    nodes += [name[2:-1] for name in data if name[2:-1] not in nodes
+              and name.startswith(("v(xana.xdco.", "v(xana.xbias."))]
     edges = crossings(data["time"], data["v(xana.clk)"], 0.5 * vdd, "rise")
     windows = np.array([SNAPSHOT_TIME - 4 * REF_PERIOD, SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - 1e-12])
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
@@ -1215,8 +1215,10 @@ def loop_seed(corner, presets, middle, gate_dc, starting):
     """
     corner.run("seed", loop_deck(corner, presets, middle, gate_dc, starting, STIMULI[0], seed=True))
     data = read_raw(corner.folder / "seed.raw")
+    # The transistors' body nodes (named with #) take no .ic, so they start at
+    # 0 V and settle within picoseconds.
     point = {name[2:-1]: float(values[0]) for name, values in data.items()
-             if name.startswith("v(") and name.endswith(")") and len(values)}
+             if name.startswith("v(") and name.endswith(")") and "#" not in name and len(values)}
     return seeded_start(point, starting, gate_dc, corner.vdd)
 
 
