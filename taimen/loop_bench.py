@@ -411,9 +411,8 @@ def even_frequency(edges, start, stop):
     """Mean frequency of a clock over the largest even count of whole periods between start
     and stop.
 
-    The divider's first stage loads the clock differently on alternate
-    periods, which differ by about 0.1% at ff, so an odd count in a reference
-    cycle (11 periods) reads up to 45 ppm off.
+    At ff alternate periods differ by about 0.1%, so an odd count in a
+    reference cycle (11 periods) reads up to 45 ppm off.
     """
     edges = np.asarray(edges, dtype=float)
     if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):

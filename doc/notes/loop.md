@@ -9,9 +9,9 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 
 ## Method
 
-1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
-2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
-3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
+1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step, three codes in each of two runs side by side. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns, the kit resistors' own nodes included. The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. Both count an even number of DCO periods (see the start check below). One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
+3. Operating point and start. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). A seed run finds the loop deck's operating point with the starting voltages as nodesets, which leaves the ring at its DC balance, and stops with an error if dco_en is below 0.9·vdd or the gate line (nbias) is more than 10 mV from its value in the whole-macro preset run. Both loop runs then start by `uic` from every node of that operating point, with the DCO and bias nodes replaced by their starting voltages, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The transistors' body nodes take no `.ic` and start at 0 V, which gives a glitch of about 0.15 ns on the macro's inputs at the start. Each run prints dco_en and the gate line at its first time point.
 4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
 5. The runs end one cycle after the 62nd closed sample, and the raw file and the logic's trace are read.
 
@@ -30,13 +30,13 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
 | correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
 | freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | 1.249 | loop_freq_correction |
-| dco_start_ppm | both | DCO frequency in reference cycle 2, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
+| dco_start_ppm | both | DCO frequency in reference cycle 2 over an even number of periods, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
 | loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per 10 ns of simulated time | |
 | agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | 3.45, 4.17 | agree_phase, agree_freq |
 
 The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
-Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2.
+Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2. At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so both frequencies count an even number of whole periods. The 11 whole periods that a 10 ns cycle holds read up to 45 ppm off at ff.
 
 ## Agreement with the model
 
@@ -75,6 +75,16 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 - xtrtol = 7 moves the DCO's frequency by a constant -390 ppm, which is the integration error of the larger steps near the edges. The preset runs, which hold no XSPICE device, already run with trtol = 7, and the whole-macro preset run takes the loop runs' step limit, so the presets carry the same error as the loops. In the first tt run fb's period before the close was 10.0004 ns.
 - Bypass makes the ring's frequency wander from one cycle to the next by 0.1 to 0.2% at one code, which is 10 to 20 ps a reference cycle, close to a TDC step. Tighter tolerances take away its gain before its error. It is not used.
 - Newton takes about 4.4 iterations a time point whatever abstol (1e-10) and vntol (1e-5) say, and device evaluation is about 80% of the CPU.
+
+At ff we ran the starting run (the whole macro at the reset codes, 98 ns, scratch copies of CI's ff deck) at 42 and 35 steps a period beside 50:
+
+| Steps a period | CPU (s) | Settled frequency against 50 steps | 10 ns windows at one code, 20 to 80 ns, even count, against the run's own settled frequency |
+|---|---|---|---|
+| 50 (every node saved) | 388 | | -102, -15.1, -2.8, -0.8, -1.3, -0.6 ppm |
+| 42 | 343 | -227 ppm | +22, -32, -25, -63, +79, -12 ppm |
+| 35 | 338 | -299 ppm | -209, -276, -236, -156, -0.9, -0.8 ppm |
+
+At 42 and 35 steps the frequency at one code wanders by more than the start check's 50 ppm, for a CPU saving of 12% or less on a machine carrying other runs. Both are rejected, and every run keeps 50 steps a period.
 
 ## Results
 
@@ -160,6 +170,20 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 - Device evaluation is about 80% of the CPU and Newton takes 4.4 iterations a time point, neither of which the tolerances move. Fewer time points cost accuracy (see the settings).
 - The 62 judged cycles make 80% of a run now. The two runs are the same up to the shift, about 150 ns. Running that stretch once would need a saved transient state, which the bench does not try.
 
+In CI's run at tt (commit debc6ce) the preset runs took 12.8 minutes of wall time: 2.3 for the fit's DCO and TDC runs side by side, 5.3 for the whole-macro preset run and 5.2 for the starting run. Each loop run then took 52 minutes and about 3100 CPU seconds for 773 ns (50166 time points, 223646 Newton iterations, 2590 s of the 3123 s in matrix load). The time before the first closed sample is 152 ns of it, 20%, of which the fast stretch is 85 ns.
+
+What was cut for the present bench:
+
+- The whole-macro preset sweep runs as two runs of three codes side by side, each 56 ns long against 92 ns, which takes about 2 minutes off the wall time.
+
+What was looked at and kept:
+
+- 35 and 42 steps a period (see the settings), rejected at ff for the scatter of the frequency at one code.
+- The stretch before the close. Cycles 0 to 2 hold the reset and the start check at 10 ns, the 17 fast cycles are the logic's own count to its restart, and the three cycles after the restart are the restart pulse, the shift and the close. A faster reference before the restart (2.5 ns) would take about 40 ns off each run, 5%, and has not been tried on the TDC, the retimer and the watchdog.
+- The starting run's 80 ns, which the ring needs to settle from its DC balance (the start run at ff was 102 ppm slow over 20 to 30 ns), and its 18 ns after the snapshot for the DAC lag.
+
+The seed run adds about 85 CPU seconds (ff). A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
+
 ## Design findings
 
 - The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause. On the repaired DCO a one-unit step at band 8 loses the phase of a 1.08 ns lag (starting run of sim_tt7), and its first periods after the step have not been examined.
@@ -168,7 +192,7 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 ## Failures on the way, with cause and fix
 
-- At ff the whole macro's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed: the bench now limits that search to 10 ns and refuses a run that used it, and the loop at ff stands in signoff/pending.
+- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Fix: the seed run and `uic` (see the operating point at ff below).
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
 - The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
@@ -183,6 +207,34 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 - The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in sim_tt1.
 
 - With the repaired DCO, sim_tt6 stopped in the presets: band 8, fine codes 10 to 15 gave 1.1179 to 1.1347 GHz on the whole macro, against 1.2 GHz expected from the DCO alone. Cause: the 1 GOhm shunt. Every node of the DCO's new gate-line filter (four 1.7 MOhm resistors into the gate capacitor) leaks to ground through it, and the operating point of the whole macro at the reset codes put the gate line 59 mV low at tt, 73 mV at ss and 48 mV at ff against no shunt. Fix: 1 TOhm, which moves the line by 0.05 to 0.08 mV. With it the whole macro's operating point converges at tt, ss and ff (-40 °C), and so does the loop deck's, with the logic in d_cosim, at ss and at ff (operating points only, scratch runs, 1.16108 V and 1.02614 V on the gate line). Without any shunt the whole macro's operating point at the reset codes also converged at all three corners with the present cells.
+
+## The operating point at ff
+
+The loop deck's `.ic` values pin the ring and its buffer mid-transition (clk at half the supply), and the rest of the macro must then reach a DC solution around nodes that no DC solution holds. At tt and ss gmin stepping found one, at ff it did not.
+
+Attempt 1 limited ngspice's transient search of the operating point to 10 ns (`optran 1 1 1 1n 10n 0`) and refused a run that used it, since the search's end point is no DC solution. That kept CI from hanging but left ff without figures.
+
+Attempt 2 put the starting voltages into the operating point in part. These were scratch op-only copies of CI's ff phase deck, one core each, on a machine with other runs:
+
+| Starting voltages in the operating point | Result at ff |
+|---|---|
+| all 159 as `.ic` (CI's deck) | gmin and source stepping fail |
+| all but clk as `.ic` | still in true gmin stepping after 2.7 minutes, stopped |
+| all but the ring's (vring, n1 to n3, the taps, ac to nx) and clk | still in gmin stepping after 6 minutes, stopped |
+| the gate line and its filter only (nbias_d, nf1 to nf3, nbias) | converged by true gmin stepping in 64 s, gate line 0.99962 V |
+| all 159 as `.nodeset` | converged by true gmin stepping in 76 s, gate line 0.99962 V |
+
+Both that converged leave the ring at its DC balance (n1 = n2 = n3 = 0.652 V, vring 1.179 V against 0.865 V running), and a ring started from there fails the start check. The starting run at ff, which does exactly that, ran 102 ppm slow over 20 to 30 ns and 15 ppm slow over 30 to 40 ns against its settled frequency.
+
+Attempt 3 is the bench's present start. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
+
+| Start | Reference cycles 0, 1, 2 (even count), ppm | Cycles 0, 1, 2 (odd count), ppm |
+|---|---|---|
+| every node of the printed operating point, starting voltages of the netlist's nodes | -20.4, -40.0, -38.8 | -44.9, -49.3, -62.0 |
+| the same, dac_bridge's undefined level set to each line's reset level | the same to 0.1 ppm | |
+| every node of the seed's raw file, starting voltages with the kit resistors' own nodes | -20.0, -39.6, -35.2 | |
+
+Each took 170 to 200 CPU seconds. In all three dco_en reads 2.03 V at the first time point and dips to 0.86 V at 35 ps, back above 0.95·vdd by 0.15 ns, and the gate line moves by 14 µV and returns. The dac_bridges are not the cause, since the second row changes nothing. ngspice refuses `.ic` on the transistors' body nodes (`IC on non-existent node`, the internal `#body` nodes), which therefore start at 0 V. The seed's operating point also converged at tt and ss (scratch runs, 70 and 81 s of wall time), with the gate line at 1.045985 V and 1.124476 V against 1.04599 V and 1.12448 V in CI's preset runs. After the seed's operating point ngspice prints `Too many iterations without convergence` once, at every corner, and the transient goes on.
 
 ## Open points
 
