@@ -1210,9 +1210,22 @@ def loop_seed(corner, presets, middle, gate_dc, starting):
     With the starting voltages as .ic values, gmin and source stepping
     failed at ff. As nodesets they only guide the search, which then finds
     the ring at its DC balance, so the runs start from this operating point
-    with the starting voltages in place (uic).
+    with the starting voltages in place (uic). A seed that falls back on the
+    transient search is tried again with the netlist's named nodes alone as
+    nodesets, and then with none.
     """
-    corner.run("seed", loop_deck(corner, presets, middle, gate_dc, starting, STIMULI[0], seed=True))
+    # Fewer guides where ngspice falls back on its transient search: at tt
+    # the kit resistors' own nodes as nodesets sent it there.
+    ladder = [starting, {node: value for node, value in starting.items() if node.count(".") <= 2}, {}]
+    for attempt, guides in enumerate(ladder):
+        deck = loop_deck(corner, presets, middle, gate_dc, guides, STIMULI[0], seed=True)
+        try:
+            corner.run(f"seed{attempt or ''}", deck)
+            break
+        except BenchError as error:
+            if "transient search" not in str(error) or attempt == len(ladder) - 1:
+                raise
+            print(f"seed run {attempt}: {error}; fewer nodesets", file=sys.stderr)
     data = read_raw(corner.folder / "seed.raw")
     # The transistors' body nodes (named with #) take no .ic, so they start at
     # 0 V and settle within picoseconds.
