@@ -236,6 +236,8 @@ Attempt 3 is the bench's present start. A seed run finds the operating point wit
 
 Each took 170 to 200 CPU seconds. In all three dco_en reads 2.03 V at the first time point and dips to 0.86 V at 35 ps, back above 0.95·vdd by 0.15 ns, and the gate line moves by 14 µV and returns. The dac_bridges are not the cause, since the second row changes nothing. ngspice refuses `.ic` on the transistors' body nodes (`IC on non-existent node`, the internal `#body` nodes), which therefore start at 0 V. The seed's operating point also converged at tt and ss (scratch runs, 70 and 81 s of wall time), with the gate line at 1.045985 V and 1.124476 V against 1.04599 V and 1.12448 V in CI's preset runs. After the seed's operating point ngspice prints `Too many iterations without convergence` once, at every corner, and the transient goes on.
 
+In the bench's first run at tt the seed with all 184 starting voltages as nodesets (the netlist's 159 nodes and the kit resistors' own nodes) passed dynamic gmin stepping once, then failed gmin and source stepping on ngspice's second pass and fell back on the transient search, which the bench refuses. The same seed converged at ff. The seed now tries again with the netlist's named nodes alone as nodesets, and then with none, and the second try converged at tt by true gmin stepping.
+
 ## Open points
 
 - CPU: see Cost.
