@@ -606,3 +606,51 @@ def test_macro_sweep_joins_its_two_runs_in_code_order(monkeypatch):
     assert sorted(runs) == [("preset_macro_a", [10, 11, 12]), ("preset_macro_b", [13, 14, 15])]
     assert np.all(np.diff(near) > 0) and near[0] == pytest.approx(1.2e9 - 8.25e6)
     assert gate == 1.07
+
+
+class SeedCorner:
+    """Runs that fall back on the transient search until the given attempt."""
+
+    def __init__(self, converges_at, problem="found no operating point but by ngspice's transient search"):
+        self.vdd, self.folder, self.decks = VDD, Path("."), []
+        self.converges_at, self.problem = converges_at, problem
+
+    def preamble(self, title):
+        return title
+
+    def run(self, name, deck):
+        self.decks.append(deck)
+        if len(self.decks) - 1 < self.converges_at:
+            raise bench.BenchError(f"ngspice run {name} {self.problem}")
+        return "", 1.0
+
+
+def seed_raw(path):
+    point = {**seed_point(gate=1.07), "xana.xdco.xrf.x0.t1": 0.79}
+    return {"time": np.array([0.0, 1e-11]), **{f"v({node})": np.array([value, value]) for node, value in point.items()},
+            "v(m.xana.xdco.xmp1.msky130_fd_pr__pfet_01v8_lvt#body)": np.array([0.0, 0.0])}
+
+
+STARTING = {"xana.xdco.n1": 0.03, "xana.xdco.xrf.x0.t1": 0.5}
+
+
+def test_seed_falls_back_on_fewer_nodesets(monkeypatch):
+    monkeypatch.setattr(bench, "read_raw", seed_raw)
+    corner = SeedCorner(converges_at=1)
+    initial = bench.loop_seed(corner, (8, 12.16, 12.4), MIDDLE, 1.07, STARTING)
+    assert len(corner.decks) == 2
+    assert ".nodeset v(xana.xdco.xrf.x0.t1)=0.5" in corner.decks[0]
+    assert ".nodeset v(xana.xdco.xrf.x0.t1)" not in corner.decks[1] and ".nodeset v(xana.xdco.n1)=0.03" in corner.decks[1]
+    assert initial["xana.xdco.xrf.x0.t1"] == 0.5 and not any("#" in node for node in initial)
+
+
+def test_seed_fails_when_every_try_needs_the_transient_search_or_another_error_comes(monkeypatch):
+    monkeypatch.setattr(bench, "read_raw", seed_raw)
+    corner = SeedCorner(converges_at=3)
+    with pytest.raises(bench.BenchError, match="transient search"):
+        bench.loop_seed(corner, (8, 12.16, 12.4), MIDDLE, 1.07, STARTING)
+    assert len(corner.decks) == 3 and ".nodeset" not in corner.decks[2]
+    corner = SeedCorner(converges_at=1, problem="failed")
+    with pytest.raises(bench.BenchError, match="failed"):
+        bench.loop_seed(corner, (8, 12.16, 12.4), MIDDLE, 1.07, STARTING)
+    assert len(corner.decks) == 1
