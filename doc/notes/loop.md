@@ -145,6 +145,35 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 
 At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
+### The seeded start at ff and tt
+
+`signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) ran side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need.
+
+| Figure | ff | Limit |
+|---|---|---|
+| Preset band, fine code, K̂, gate line | 7, 20.2976, 16.2012, 0.9996 V | |
+| Kdco at the preset, TDC step, TDC middle | 3.4553 MHz/code, 21.327 ps, 221.661 ps | |
+| dac_tau_ps, divider_delay_ps, retimer_delay_ps | 1355.8, 139.6, 160.1 | |
+| start_settled_mhz, start_drift_ppm | 1199.985, 1.2 | |
+| dco_start_ppm | 39.1 | ≤ 50 |
+| lock_err_steps (phase) | 2 | ≤ 1 (missed) |
+| close_error_steps, applied_error_steps, close_error_ratio | 4, 4.689, 0.853 | 0.5 to 1.5 |
+| correction_codes, correction_ratio | 0.2109, 0.868 | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max, lock_code | 0, 5, 20.2387 | |
+| freq_code_ratio | 1.146 | 0.5 to 1.5 |
+| error_mismatches, code_mismatches, count_errors, held_code_errors | 0, 2, 0, 0 | 0 (code lines missed) |
+| spur_dbc, duty_pct, power_analog_mw | -72.8, 47.3, 3.629 | ≤ -30, 45 to 55 |
+| agree_phase_pct, agree_freq_pct, phase_peak_ps, frequency_peak_ps | 3.5, 2.1, 122.46, 134.09 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s, cycles each, loop_s_per_cycle | 2855.9, 2862.4, 77.3, 37.04 | |
+| presets_cpu_s, bench_cpu_s | 1218.8, 7021.6 | |
+| wall time: presets and seed, loop runs, bench | 20, 52, 72 minutes | |
+
+Both ff runs printed dco_en 2.007 V and the gate line 0.999624 V at their first time point (0.99962 V in the preset run), the restart at 122.7 ns and fb's period 9.99896 ns at the shift. The machine carried 12 to 18 runs in the first 20 minutes, and the ff presets took 20 minutes of wall time against 13 in CI's run.
+
+At ff the phase step starts at e = 4 and e reaches 0 by closed cycle 15, then undershoots to -1 from cycle 19 and to -2 over cycles 43 to 47, which sets lock_err_steps to 2. The TDC step at ff is 21.3 ps against 26.7 ps at tt, so -2 is 32 to 43 ps. The fine code falls from 20.43 after the step to 20.24 at the end. The cause of the slow undershoot has not been traced.
+
+code_mismatches is 1 in each run, and it is the first compared sample in both: the lines hold the starting code 20.25 while the logic's trace gives 0. Since the merge the fine registers hold the starting code until the filter's first load, as the held-code fix intends (held_code_errors is 0), but the trace's fine128 column still gives the filter's code, which is 0 until that load. The trace, not the lines, is out of step, and the fix belongs in the logic's trace.
+
 ## Cost
 
 At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. In sim_tt4 each run simulated 86.2 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. The two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time.
