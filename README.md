@@ -44,19 +44,19 @@ Every figure below comes from the schematic with estimated wire loads, or from t
 | Bandwidth and peaking after trim, N = 12 † | 1.99 MHz, 1.78 dB | 2.01 MHz, 1.68 dB | 1.95 MHz, 1.76 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
 | Largest abs(e) in lock over 20 fractional code positions, N = 8 and 12 † | 1 | 1 | 1 | ≤ 1 | model |
 | Integrated jitter, 10 kHz to 50 MHz at 1.2 GHz, an estimate | | 12.6 ps | | ≤ 15 ps | noise, model with the DCO's noise from the schematic |
-| Lock error, cycles 30 to 61 after a 100 ps phase step, N = 12 | 1 step | 1 step | not measured | ≤ 1 step | loop, schematic |
-| Model against transistors, phase step and 0.1% frequency step | 3.0%, 2.7% | 3.4%, 10.9% | not measured | ≤ 20% | loop, schematic and model |
-| Reference spur | -67.9 dBc | -65.5 dBc | not measured | ≤ -30 dBc | loop, schematic |
-| Output duty, closed loop | 47.9% | 49.7% | not measured | 45 to 55% (stretch) | loop, schematic |
-| Analog power at 1.2 GHz, closed loop | 3.37 mW | 3.22 mW | not measured | 9 mW with the logic | loop, schematic |
+| Lock error, cycles 30 to 61 after a 100 ps phase step, N = 12 | 1 step | 1 step | 2 steps ‡ | ≤ 1 step | loop, schematic |
+| Model against transistors, phase step and 0.1% frequency step | 3.0%, 2.7% | 3.4%, 10.9% | 3.5%, 2.1% ‡ | ≤ 20% | loop, schematic and model |
+| Reference spur | -67.9 dBc | -65.5 dBc | -72.8 dBc ‡ | ≤ -30 dBc | loop, schematic |
+| Output duty, closed loop | 47.9% | 49.7% | 47.3% ‡ | 45 to 55% (stretch) | loop, schematic |
+| Analog power at 1.2 GHz, closed loop | 3.37 mW | 3.22 mW | 3.63 mW ‡ | 9 mW with the logic | loop, schematic |
 | TDC step | 26.7 ps | 35.2 ps | 21.3 ps | | tdc, schematic |
 | Output rise and fall into 200 fF, 20 to 80% | 58, 56 ps | 69, 76 ps | 48, 44 ps | ≤ 100 ps | output_buffer, schematic |
 
-The preset lock at ss met the 2 µs row on 15 of 16 start phases in CI's run and failed on one (a slide timeout), and the cold start at tt, N = 8 did not reach track within the run, so the bandwidth at N = 8 there had no figure. The slide timeout was raised from 56 to 96 cycles for these, and the fit's DCO run, which gave band 0 no edge at ss and -40 °C, now starts later; with both, every model row holds at every corner in the runs marked †, the 1 µs stretch goal of preset lock included. At ff the loop bench did not run: the whole macro's operating point with the DCO's starting voltages does not converge there (doc/notes/loop.md). The counter and divider benches timed out in CI's run, waiting for cores beside the loop runs, and have longer time-outs now; their figures are those of the block notes.
+The preset lock at ss met the 2 µs row on 15 of 16 start phases in CI's run and failed on one (a slide timeout), and the cold start at tt, N = 8 did not reach track within the run, so the bandwidth at N = 8 there had no figure. The slide timeout was raised from 56 to 96 cycles for these, and the fit's DCO run, which gave band 0 no edge at ss and -40 °C, now starts later; with both, every model row holds at every corner in the runs marked †, the 1 µs stretch goal of preset lock included. At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values does not converge, so the loop runs now start by `uic` from the deck's own operating point with the starting voltages set on the DCO and bias. The figures marked ‡ come from `signoff sim` of the loop bench at ff with that start and the logic's held-code fix (doc/notes/loop.md): lock misses by one step there (2 against 1), and the code-line check reads one mismatch a run, on the first sample, where the logic's trace still gives the filter's code 0 while the lines now hold the starting code. The counter and divider benches timed out in CI's run, waiting for cores beside the loop runs, and have longer time-outs now; their figures are those of the block notes.
 
-Each bench's CPU minutes a run in CI's run, from the figure each command bench prints, are: loop 114 (tt) and 104 (ss), of which 50 and 45 for each of the two transistor runs; model 5.4 to 7.4 a run, 9 runs (7.7 to 10.9 in the † runs, with the fit's longer DCO start); noise 27.4; logic 1.8. The deck benches print no CPU figure; run alone, the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). CI's run took 115 minutes on eight cores, against an aim of 75, and ended only because the two loop runs at ff, held in their operating point, were stopped by hand; each transient loop run took over 35 minutes of wall time. The loop bench now stops and refuses a run as soon as ngspice falls back on that search, and CI runs 32 benches at a time so that the loop runs start first (doc/notes/loop.md).
+Each bench's CPU minutes a run in CI's run, from the figure each command bench prints, are: loop 114 (tt) and 104 (ss), of which 50 and 45 for each of the two transistor runs; model 5.4 to 7.4 a run, 9 runs (7.7 to 10.9 in the † runs, with the fit's longer DCO start); noise 27.4; logic 1.8. The deck benches print no CPU figure; run alone, the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). CI's run took 115 minutes on eight cores, against an aim of 75, and ended only because the two loop runs at ff, held in their operating point, were stopped by hand; each transient loop run took over 35 minutes of wall time. The loop bench now stops and refuses a run as soon as ngspice falls back on that search, and CI runs 32 benches at a time so that the loop runs start first (doc/notes/loop.md). The loop bench at ff took 117 CPU minutes and 72 minutes of wall time in its `signoff sim` run, 52 of them for the two loop runs side by side, so one corner still takes about twice the 35 minutes aimed at.
 
-Not met or not built: the loop at ff, the held codes after reset, the DCO's start-up at ss, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
+Not met or not built: the lock error at ff, the logic trace's code before the first load, the DCO's start-up at ss, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
 
 ## Set-up and use
 
