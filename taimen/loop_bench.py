@@ -292,22 +292,8 @@ def logic_receivers(nets):
 
 
 # PRESETS AT THE CORNER
-def macro_sweep(corner, band, fines, name="preset_macro"):
-    """Frequency of the whole macro at each fine code of one band, and the DCO's gate line at the
-    operating point of the first code.
-
-    The codes are split between two runs side by side, which halves the wall
-    time of the longest preset run.
-    """
-    half = (len(fines) + 1) // 2
-    with ThreadPoolExecutor(2) as pool:
-        first = pool.submit(macro_segment, corner, band, fines[:half], f"{name}_a")
-        second = pool.submit(macro_segment, corner, band, fines[half:], f"{name}_b")
-        (low, gate), (high, _) = first.result(), second.result()
-    return np.concatenate([low, high]), gate
-
-
-def macro_segment(corner, band, fines, name, segment_time=12e-9, settle=4e-9, settle_first=20e-9):
+def macro_sweep(corner, band, fines, name="preset_macro", segment_time=12e-9, settle=4e-9,
+                settle_first=20e-9):
     """Frequency of the whole macro at each fine code of one band, in one transient, with the
     reference held low and the loop runs' step, and the DCO's gate line at the operating point.
 

@@ -594,20 +594,6 @@ def test_even_frequency_known_answer_and_short_or_garbled_input():
         bench.even_frequency(np.array([1e-9, np.nan, 3e-9, 4e-9]), 0.0, 20e-9)
 
 
-def test_macro_sweep_joins_its_two_runs_in_code_order(monkeypatch):
-    runs = []
-
-    def segment(corner, band, fines, name):
-        runs.append((name, list(fines)))
-        return 1.2e9 + 3.3e6 * (np.asarray(fines, dtype=float) - 12.5), 1.07 + 0.01 * (name[-1] == "b")
-
-    monkeypatch.setattr(bench, "macro_segment", segment)
-    near, gate = bench.macro_sweep(None, 8, np.arange(10, 16), "preset_macro")
-    assert sorted(runs) == [("preset_macro_a", [10, 11, 12]), ("preset_macro_b", [13, 14, 15])]
-    assert np.all(np.diff(near) > 0) and near[0] == pytest.approx(1.2e9 - 8.25e6)
-    assert gate == 1.07
-
-
 class SeedCorner:
     """Runs that fall back on the transient search until the given attempt."""
 
