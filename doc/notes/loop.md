@@ -9,7 +9,7 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 
 ## Method
 
-1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step, three codes in each of two runs side by side. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
+1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
 2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns, the kit resistors' own nodes included. The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. Both count an even number of DCO periods (see the start check below). One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
 3. Operating point and start. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). A seed run finds the loop deck's operating point with the starting voltages as nodesets, which leaves the ring at its DC balance, and stops with an error if dco_en is below 0.9·vdd or the gate line (nbias) is more than 10 mV from its value in the whole-macro preset run. Both loop runs then start by `uic` from every node of that operating point, with the DCO and bias nodes replaced by their starting voltages, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The transistors' body nodes take no `.ic` and start at 0 V, which gives a glitch of about 0.15 ns on the macro's inputs at the start. Each run prints dco_en and the gate line at its first time point.
 4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
@@ -147,32 +147,32 @@ At ff the phase and frequency runs stayed in the operating point. ngspice's gmin
 
 ### The seeded start at ff and tt
 
-`signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) ran side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need.
+`signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) ran side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again.
 
-| Figure | ff | Limit |
-|---|---|---|
-| Preset band, fine code, K̂, gate line | 7, 20.2976, 16.2012, 0.9996 V | |
-| Kdco at the preset, TDC step, TDC middle | 3.4553 MHz/code, 21.327 ps, 221.661 ps | |
-| dac_tau_ps, divider_delay_ps, retimer_delay_ps | 1355.8, 139.6, 160.1 | |
-| start_settled_mhz, start_drift_ppm | 1199.985, 1.2 | |
-| dco_start_ppm | 39.1 | ≤ 50 |
-| lock_err_steps (phase) | 2 | ≤ 1 (missed) |
-| close_error_steps, applied_error_steps, close_error_ratio | 4, 4.689, 0.853 | 0.5 to 1.5 |
-| correction_codes, correction_ratio | 0.2109, 0.868 | ≥ 0.5 |
-| freq_close_error_steps, freq_err_max, lock_code | 0, 5, 20.2387 | |
-| freq_code_ratio | 1.146 | 0.5 to 1.5 |
-| error_mismatches, code_mismatches, count_errors, held_code_errors | 0, 2, 0, 0 | 0 (code lines missed) |
-| spur_dbc, duty_pct, power_analog_mw | -72.8, 47.3, 3.629 | ≤ -30, 45 to 55 |
-| agree_phase_pct, agree_freq_pct, phase_peak_ps, frequency_peak_ps | 3.5, 2.1, 122.46, 134.09 | ≤ 20 |
-| loop_phase_cpu_s, loop_frequency_cpu_s, cycles each, loop_s_per_cycle | 2855.9, 2862.4, 77.3, 37.04 | |
-| presets_cpu_s, bench_cpu_s | 1218.8, 7021.6 | |
-| wall time: presets and seed, loop runs, bench | 20, 52, 72 minutes | |
+| Figure | ff | tt | Limit |
+|---|---|---|---|
+| Preset band, fine code, K̂, gate line | 7, 20.2976, 16.2012, 0.9996 V | 12, 8.8857, 5.4229, 1.046 V | |
+| Kdco at the preset, TDC step, TDC middle | 3.4553 MHz/code, 21.327 ps, 221.661 ps | 1.4457 MHz/code, 26.658 ps, 278.558 ps | |
+| dac_tau_ps, divider_delay_ps, retimer_delay_ps | 1355.8, 139.6, 160.1 | 1121.7, 177.0, 213.0 | |
+| start_settled_mhz, start_drift_ppm | 1199.985, 1.2 | 1200.9841, 30.1 | |
+| dco_start_ppm | 39.1 | 13.0 | ≤ 50 |
+| lock_err_steps (phase) | 2 | 2 | ≤ 1 (missed) |
+| close_error_steps, applied_error_steps, close_error_ratio | 4, 4.689, 0.853 | 4, 3.751, 1.066 | 0.5 to 1.5 |
+| correction_codes, correction_ratio | 0.2109, 0.868 | 0.625, 1.076 | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max, lock_code | 0, 5, 20.2387 | 0, 1, 8.4906 | |
+| freq_code_ratio | 1.146 | 0.584 | 0.5 to 1.5 |
+| error_mismatches, code_mismatches, count_errors, held_code_errors | 0, 2, 0, 0 | 0, 2, 0, 0 | 0 (code lines missed) |
+| spur_dbc, duty_pct, power_analog_mw | -72.8, 47.3, 3.629 | -76.79, 47.88, 3.371 | ≤ -30, 45 to 55 |
+| agree_phase_pct, agree_freq_pct, phase_peak_ps, frequency_peak_ps | 3.5, 2.1, 122.46, 134.09 | 10.69, 46.61 (missed), 134.73, 58.22 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s, cycles each, loop_s_per_cycle | 2855.9, 2862.4, 77.3, 37.04 | 2547.7, 2513.4, 77.8, 32.74 | |
+| presets_cpu_s, bench_cpu_s | 1218.8, 7021.6 | 1109.0, 6347.1 | |
+| wall time: presets and seed, loop runs, bench | 20, 52, 72 minutes | 18, 44, 62 minutes | |
 
-Both ff runs printed dco_en 2.007 V and the gate line 0.999624 V at their first time point (0.99962 V in the preset run), the restart at 122.7 ns and fb's period 9.99896 ns at the shift. The machine carried 12 to 18 runs in the first 20 minutes, and the ff presets took 20 minutes of wall time against 13 in CI's run.
+Both ff runs printed dco_en 2.007 V and the gate line 0.999624 V at their first time point (0.99962 V in the preset run), the restart at 122.7 ns and fb's period 9.99896 ns at the shift. The tt runs printed dco_en 1.920 V and the gate line 1.04599 V (1.04599 V in the preset run), and the restart at 127.7 ns, one fast cycle later than in CI's run, with the merged logic. The tt seed needed its second try (see the operating point at ff). The machine carried 12 to 18 runs in the first 20 minutes, and the ff presets took 20 minutes of wall time against 13 in CI's run.
 
-At ff the phase step starts at e = 4 and e reaches 0 by closed cycle 15, then undershoots to -1 from cycle 19 and to -2 over cycles 43 to 47, which sets lock_err_steps to 2. The TDC step at ff is 21.3 ps against 26.7 ps at tt, so -2 is 32 to 43 ps. The fine code falls from 20.43 after the step to 20.24 at the end. The cause of the slow undershoot has not been traced.
+At ff the phase step starts at e = 4 and e reaches 0 by closed cycle 15, then undershoots to -1 from cycle 19 and to -2 over cycles 43 to 47, which sets lock_err_steps to 2. The TDC step at ff is 21.3 ps against 26.7 ps at tt, so -2 is 32 to 43 ps. The fine code falls from 20.43 after the step to 20.24 at the end. The cause of the slow undershoot has not been traced, and the gain error above may take part in it. At tt lock_err_steps is also 2, where CI's run gave 1, and agree_freq_pct (46.61) and freq_code_ratio (0.584) follow the gain that was 43% low.
 
-code_mismatches is 1 in each run, and it is the first compared sample in both: the lines hold the starting code 20.25 while the logic's trace gives 0. Since the merge the fine registers hold the starting code until the filter's first load, as the held-code fix intends (held_code_errors is 0), but the trace's fine128 column still gives the filter's code, which is 0 until that load. The trace, not the lines, is out of step, and the fix belongs in the logic's trace.
+At ff code_mismatches is 1 in each run, and it is the first compared sample in both (the tt runs, also 2 in all, were not examined): the lines hold the starting code 20.25 while the logic's trace gives 0. Since the merge the fine registers hold the starting code until the filter's first load, as the held-code fix intends (held_code_errors is 0), but the trace's fine128 column still gives the filter's code, which is 0 until that load. The trace, not the lines, is out of step, and the fix belongs in the logic's trace.
 
 ## Cost
 
@@ -201,11 +201,9 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 In CI's run at tt (commit debc6ce) the preset runs took 12.8 minutes of wall time: 2.3 for the fit's DCO and TDC runs side by side, 5.3 for the whole-macro preset run and 5.2 for the starting run. Each loop run then took 52 minutes and about 3100 CPU seconds for 773 ns (50166 time points, 223646 Newton iterations, 2590 s of the 3123 s in matrix load). The time before the first closed sample is 152 ns of it, 20%, of which the fast stretch is 85 ns.
 
-What was cut for the present bench:
-
-- The whole-macro preset sweep runs as two runs of three codes side by side, each 56 ns long against 92 ns, which takes about 2 minutes off the wall time.
-
 What was looked at and kept:
+
+- The whole-macro preset sweep as two runs of three codes side by side, each 56 ns long against 92 ns, which would take about 2 minutes off the wall time. It was tried and taken back (see the failures).
 
 - 35 and 42 steps a period (see the settings), rejected at ff for the scatter of the frequency at one code.
 - The stretch before the close. Cycles 0 to 2 hold the reset and the start check at 10 ns, the 17 fast cycles are the logic's own count to its restart, and the three cycles after the restart are the restart pulse, the shift and the close. A faster reference before the restart (2.5 ns) would take about 40 ns off each run, 5%, and has not been tried on the TDC, the retimer and the watchdog.
@@ -222,6 +220,7 @@ The seed run adds about 85 CPU seconds (ff). A corner therefore stays near an ho
 ## Failures on the way, with cause and fix
 
 - At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Fix: the seed run and `uic` (see the operating point at ff below).
+- The whole-macro preset sweep, split into two runs of three codes, gave a wrong DCO gain where the preset fell between them. The first code of every run reads slow, since the ring still settles from its DC balance 20 ns after its kick (code 9 at band 12, tt: 1200.165 MHz as the first code of a run, 1201.273 MHz as the fourth in CI's single run), so the gain across the seam came out 1.446 MHz/code at tt against 2.553 in one run, and 3.455 against 3.767 at ff. Fix: one run again. The single run's first step is still large (3.53 against 2.5 MHz/code after it at tt), which matters only if the preset falls between its first two codes.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
 - The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
