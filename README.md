@@ -52,7 +52,7 @@ Every figure below comes from the schematic with estimated wire loads, or from t
 | TDC step | 26.7 ps | 35.2 ps | 21.3 ps | | tdc, schematic |
 | Output rise and fall into 200 fF, 20 to 80% | 58, 56 ps | 69, 76 ps | 48, 44 ps | ≤ 100 ps | output_buffer, schematic |
 
-The preset lock at ss met the 2 µs row on 15 of 16 start phases in CI's run and failed on one (a slide timeout), and the cold start at tt, N = 8 did not reach track within the run, so the bandwidth at N = 8 there had no figure. The slide timeout was raised from 56 to 96 cycles for these, and the fit's DCO run, which gave band 0 no edge at ss and -40 °C, now starts later; with both, every model row holds at every corner in the runs marked †, the 1 µs stretch goal of preset lock included. At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values does not converge, so the loop runs now start by `uic` from the deck's own operating point with the starting voltages set on the DCO and bias. The figures marked ‡ come from `signoff sim` of the loop bench at ff with that start and the logic's held-code fix (doc/notes/loop.md), in a run whose preset sweep was split in two runs and gave a DCO gain 8% low; the split has been taken back and ff has not been run again. In that run lock missed by one step (2 against 1), and the code-line check read one mismatch a run, on the first sample, where the logic's trace still gives the filter's code 0 while the lines now hold the starting code. The counter and divider benches timed out in CI's run, waiting for cores beside the loop runs, and have longer time-outs now; their figures are those of the block notes.
+The preset lock at ss met the 2 µs row on 15 of 16 start phases in CI's run and failed on one (a slide timeout), and the cold start at tt, N = 8 did not reach track within the run, so the bandwidth at N = 8 there had no figure. The slide timeout was raised from 56 to 96 cycles for these, and the fit's DCO run, which gave band 0 no edge at ss and -40 °C, now starts later; with both, every model row holds at every corner in the runs marked †, the 1 µs stretch goal of preset lock included. At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values does not converge, so the loop runs now start by `uic` from the deck's own operating point with the starting voltages set on the DCO and bias. The figures marked ‡ come from `signoff sim` of the loop bench at ff with that start and the logic's held-code fix (doc/notes/loop.md), in a run whose preset sweep was split in two runs and gave a DCO gain 8% low. The split has been taken back, and ff has not been run again. In that run lock missed by one step (2 against 1), and the code-line check read one mismatch a run, on the first sample, where the logic's trace still gives the filter's code 0 while the lines now hold the starting code. The counter and divider benches timed out in CI's run, waiting for cores beside the loop runs, and have longer time-outs now; their figures are those of the block notes.
 
 Each bench's CPU minutes a run in CI's run, from the figure each command bench prints, are: loop 114 (tt) and 104 (ss), of which 50 and 45 for each of the two transistor runs; model 5.4 to 7.4 a run, 9 runs (7.7 to 10.9 in the † runs, with the fit's longer DCO start); noise 27.4; logic 1.8. The deck benches print no CPU figure; run alone, the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). CI's run took 115 minutes on eight cores, against an aim of 75, and ended only because the two loop runs at ff, held in their operating point, were stopped by hand; each transient loop run took over 35 minutes of wall time. The loop bench now stops and refuses a run as soon as ngspice falls back on that search, and CI runs 32 benches at a time so that the loop runs start first (doc/notes/loop.md). The loop bench at ff took 117 CPU minutes and 72 minutes of wall time in that `signoff sim` run, 52 of them for the two loop runs side by side, and at tt 106 CPU minutes and 62 minutes, so one corner still takes about twice the 35 minutes aimed at.
 
