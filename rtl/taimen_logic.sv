@@ -31,7 +31,7 @@ module taimen_logic (
   output logic        cal_fail,
   output logic        check_failed,
   output logic [3:0]  state,
-  output logic [11:0] fine_code,      // u5.7, last code taken
+  output logic [11:0] fine_code,      // u5.7, code on the lines
   output logic [15:0] khat,           // u8.8, in use
   output logic [10:0] last_count
 );
@@ -94,6 +94,7 @@ module taimen_logic (
   logic [30:0]       fine_th_q;
   logic [2:0]        fine_sub_q;
   logic              code_loaded;
+  logic [11:0]       modulator_code;
   logic [5:0]        coarse_q;
   logic [2:0]        p_q;
   logic [2:0]        p_long_q;       // N + 1 for the count after restart
@@ -241,7 +242,7 @@ module taimen_logic (
     .rst_n      (rst_sync_n),
     .enable     (detect_enable),
     .error      (error),
-    .code_whole (fine_code[11:7]),
+    .code_whole (modulator_code[11:7]),
     .locked     (detect_locked),
     .lost       (detect_lost)
   );
@@ -281,7 +282,7 @@ module taimen_logic (
     .step          (step),
     .step_negative (step_negative),
     .dithered_code (dithered_code),
-    .code          (fine_code)
+    .code          (modulator_code)
   );
 
   thermometer decoder (
@@ -332,6 +333,7 @@ module taimen_logic (
     end
   end
 
+  assign fine_code = (rst_sync_n && code_loaded) ? modulator_code : start_fine;
   assign fine_th  = rst_sync_n ? fine_th_q  : start_cells;
   assign fine_sub = rst_sync_n ? fine_sub_q : start_fine[6:4];
   assign coarse   = rst_sync_n ? coarse_q   : start_coarse;

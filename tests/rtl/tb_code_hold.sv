@@ -41,7 +41,7 @@ module tb_code_hold;
 
   // From reset until the filter's first load the lines carry the starting codes
   task automatic hold_until_load(input logic [5:0] band, input logic [30:0] cells,
-                                 input logic [2:0] sub, input string name);
+                                 input logic [2:0] sub, input logic [11:0] code, input string name);
     int cycles;
     bit loaded;
     #0.5 rst_n = 1'b0;
@@ -54,6 +54,8 @@ module tb_code_hold;
       `CHECK(coarse == band && fine_th == cells && fine_sub == sub,
              $sformatf("%s: cycle %0d after release, coarse %0d fine_th %h fine_sub %0d", name, cycles,
                        coarse, fine_th, fine_sub))
+      `CHECK(loaded || fine_code == code,
+             $sformatf("%s: cycle %0d after release, fine_code %0d", name, cycles, fine_code))
       @(negedge clk);
       cycles++;
     end
@@ -63,10 +65,10 @@ module tb_code_hold;
   initial begin
     mode = 2'd2;
     preset_valid = 1'b1;
-    hold_until_load(6'd25, 31'h1ffff, 3'd3, "direct");
+    hold_until_load(6'd25, 31'h1ffff, 3'd3, 12'd2224, "direct");
     mode = 2'd1;
     preset_valid = 1'b0;
-    hold_until_load(6'd32, 31'hffff, 3'd0, "search");
+    hold_until_load(6'd32, 31'hffff, 3'd0, 12'd2048, "search");
     `FINISH("code_hold")
   end
 endmodule

@@ -295,3 +295,4 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 - The slide that approached at 4 steps a cycle from the N − 3 landing and closed wherever a 2- or 4-sample measure left fb gave a worst preset start of 1.4 to 1.7 µs in the model bench at tt, ss and ff, against the stretch goal of 1 µs. The worst phases ended the slide two steps out, and acquire took the remaining steps at the closed loop's pace, while a drift taken over 4 samples could be 0.25 step a cycle off. The align now counts N − 2, the approach runs at 8 steps a cycle and is braked, fb is centred before and during a measure of up to 16 cycles, and the loop closes only within ±2 steps of mid-TDC. The model bench at tt then gave 0.84 µs, and the logic bench passed 32 of 32 cases with 8 of 8 required (117 CPU-s).
 - The loop bench counted two reference cycles before the close whose fine lines read code 0 (row loop_held_codes, CI's run at tt and ss). The code registers took the filter's code at the first edge after reset release, and the filter's code is 0 until its first load. The fine registers now keep the starting code until the load (tests/rtl/tb_code_hold.sv fails on the old registers, at the third cycle after release, in direct and search mode).
 - That fix moved fb's phase at the check by about 2 ns, and the logic bench's hop at −0.5 unit (N = 8, ff) then fell back to a search. After the hop the drift was corrected, but fb already sat out of the TDC's range and the acquire, whose integrator is frozen while saturated, held it there for its whole 200-cycle timeout. With the old registers the same case had locked after 139 cycles of acquire only because fb happened to drift back in. A saturated reading in the hop's open cycles now goes to the slide, as after align. The case then locked 0.75 µs after the hop, and the logic bench passed 32 of 32 cases (run at tt, 121 CPU-s).
+- With the fine registers holding the starting code, the loop bench still counted one code mismatch a run at tt and ff, at the first compared sample: the lines carried the starting code, but the logic's `fine_code` status, which the trace records, gave the modulator's code, still 0 before the first load. `fine_code` now gives the starting code until the load, from the same bypass as the lines (tb_code_hold checks both).
