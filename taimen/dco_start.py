@@ -27,6 +27,8 @@ EN_RUN = 80e-9                 # after en rises
 EN_PERIODS = 24                # and never fewer periods than this
 AFTER_OPEN = 150e-9            # ramp run after the start-up bypass opens
 RAMP_STOP = 3.5e-6             # a bypass that has not opened by then fails the run
+HANDOVER = 0.8e-6              # the ramp's first part ends here, 0.2 us before any judged window
+COARSE_STEP = 0.5e-9           # step limit of the first part
 EDGE = 80e-12
 SOURCE_OHMS = 1000.0
 BYPASS_NET = "xdco.byp"        # the start-up bypass gate, high while the filter is shorted
@@ -166,17 +168,60 @@ def en_deck(corner, band, fine, name, final_hz=None):
     return "\n".join(lines + tail(EN_AT + run, name, kick=False)) + "\n"
 
 
-def ramp_deck(corner, band, fine, name):
-    """Supply, en and the code lines rise together from zero; the run ends AFTER_OPEN past the bypass."""
-    supply = f"pwl(0 0 {RAMP:.6e} {corner.vdd:g})"
-    lines = [f"* dco start: 1 us supply ramp, band {band} fine {fine}"] + dut(corner, supply, "vdda",
-                                                                           static_codes(band, fine))
+def ramp_supply(corner, start=0.0):
+    """The supply ramp from 0 to vdd over RAMP, as seen from time start on."""
+    return f"pwl(0 {corner.vdd * start / RAMP:.6g} {RAMP - start:.6e} {corner.vdd:g})"
+
+
+def ramp_start_deck(corner, band, fine, name):
+    """Supply ramp up to HANDOVER at a coarse step limit, keeping every node at the end.
+
+    The bias and the gate line move on tens of nanoseconds here and the clock is
+    not yet judged, so the step is left to the truncation error.
+    """
+    lines = [f"* dco start: 1 us supply ramp up to {HANDOVER * 1e6:g} us, band {band} fine {fine}"] + dut(
+        corner, ramp_supply(corner), "vdda", static_codes(band, fine))
     lines += [
         ".options method=trap klu rshunt=1e12",
-        f".tran {STEP:.3e} {RAMP_STOP:.6e} 0 {STEP:.3e}",
+        f".tran {COARSE_STEP:.3e} {HANDOVER:.6e} {HANDOVER - 4 * COARSE_STEP:.6e} {COARSE_STEP:.3e}",
+        ".control",
+        "run",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def initial_conditions(data):
+    """.ic cards that hold every node at its value in the last point of a run."""
+    cards = []
+    for vector, values in data.items():
+        match = re.fullmatch(r"v\((.+)\)", vector)
+        if not match:
+            continue
+        value = float(values[-1])
+        if not np.isfinite(value):
+            raise StartError(f"{vector} is not finite at the end of the ramp's first part")
+        cards.append(f".ic v({match.group(1)})={value:.9g}")
+    if len(cards) < 10:
+        raise StartError(f"the ramp's first part kept {len(cards)} node voltages")
+    return cards
+
+
+def ramp_deck(corner, band, fine, name, state):
+    """From HANDOVER on, with state (the .ic cards of the first part); the run ends AFTER_OPEN past the bypass.
+
+    The deck's time starts at HANDOVER.
+    """
+    lines = [f"* dco start: 1 us supply ramp from {HANDOVER * 1e6:g} us, band {band} fine {fine}"] + dut(
+        corner, ramp_supply(corner, HANDOVER), "vdda", static_codes(band, fine)) + state
+    lines += [
+        ".options method=trap klu rshunt=1e12",
+        f".tran {STEP:.3e} {RAMP_STOP - HANDOVER:.6e} 0 {STEP:.3e} uic",
         f".save v(clk) v({BYPASS_NET}) v(vdda)",
         ".control",
-        f"stop when time > {RAMP:.6e}",
+        f"stop when time > {RAMP - HANDOVER:.6e}",
         "run",
         "delete all",
         f"stop when v({BYPASS_NET}) < {0.5 * corner.vdd:g}",
@@ -232,8 +277,12 @@ def code_case(corner, band, fine, ramp):
     _, edges = edges_of(corner, f"en_{tag}")
     result = {"band": band, "fine": fine, "final_hz": final, "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
     if ramp:
-        corner.run(f"ramp_{tag}", ramp_deck(corner, band, fine, f"ramp_{tag}"))
+        corner.run(f"ramp_start_{tag}", ramp_start_deck(corner, band, fine, f"ramp_start_{tag}"))
+        state = initial_conditions(read_raw(corner.folder / f"ramp_start_{tag}.raw"))
+        corner.run(f"ramp_{tag}", ramp_deck(corner, band, fine, f"ramp_{tag}", state))
         data, edges = edges_of(corner, f"ramp_{tag}")
+        data["time"] = data["time"] + HANDOVER
+        edges = edges + HANDOVER
         opens = crossings(data["time"], data[f"v({BYPASS_NET})"], 0.5 * corner.vdd, "fall")
         opens = opens[opens > RAMP]
         if opens.size == 0:

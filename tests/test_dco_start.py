@@ -131,3 +131,45 @@ def test_main_without_a_run_folder_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert dco_start.main([]) != 0
     assert " = " not in capsys.readouterr().out
+
+
+# RAMP HANDOVER
+def test_initial_conditions_hold_every_node_at_its_last_value():
+    data = {"time": np.array([0.0, 1e-9]), "i(vdda)": np.array([1e-3, 2e-3])}
+    data.update({f"v(xdco.n{index})": np.array([0.0, 0.1 * index]) for index in range(12)})
+    cards = dco_start.initial_conditions(data)
+    assert len(cards) == 12
+    assert ".ic v(xdco.n3)=0.3" in cards
+    assert not any("vdda" in card or "time" in card for card in cards)
+
+
+def test_initial_conditions_of_a_garbled_state_fail():
+    nodes = {f"v(n{index})": np.array([0.5]) for index in range(12)}
+    with pytest.raises(StartError):
+        dco_start.initial_conditions({**nodes, "v(n3)": np.array([np.nan])})
+    with pytest.raises(StartError):
+        dco_start.initial_conditions({"time": np.array([0.0]), "v(n1)": np.array([0.5])})
+
+
+class FakeCorner:
+    vdd = 1.71
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def cell_text(self):
+        ports = ["vdd", "vss", "iref", "en"] + [f"coarse[{bit}]" for bit in range(5, -1, -1)] + \
+            [f"fine_th[{index}]" for index in range(30, -1, -1)] + [f"fine_sub[{bit}]" for bit in range(2, -1, -1)]
+        return ".subckt dco_core " + " ".join(ports + ["clk"]) + "\n.ends\n"
+
+
+def test_the_second_part_of_the_ramp_takes_over_where_the_first_stops():
+    corner = FakeCorner()
+    first = dco_start.ramp_start_deck(corner, 12, 16, "a")
+    second = dco_start.ramp_deck(corner, 12, 16, "b", [".ic v(xdco.n1)=0.5"])
+    level = corner.vdd * dco_start.HANDOVER / dco_start.RAMP
+    assert f"Vdda vdda 0 pwl(0 {level:.6g} {dco_start.RAMP - dco_start.HANDOVER:.6e} 1.71)" in second
+    assert f".tran {dco_start.COARSE_STEP:.3e} {dco_start.HANDOVER:.6e}" in first
+    assert " uic" in second and ".ic v(xdco.n1)=0.5" in second
+    # the first judged window ends after the ramp, so the handover must come well before it
+    assert dco_start.HANDOVER <= dco_start.RAMP - 0.1e-6
+    assert f"stop when time > {dco_start.RAMP - dco_start.HANDOVER:.6e}" in second
