@@ -121,6 +121,21 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the dco bench at every cor
 
 Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8) and the largest 0.437; f_low spanned 0.344 to 0.388 GHz and kdco 2.33 to 2.64 MHz a code. Every dco row holds. The start-up after the ramp fails at ss at every temperature, and after en at ss and -40 °C only. The core's power at ff and 125 °C, 2.23 mW, is just above the 2.2 mW that the architecture budgets at tt.
 
+### Start-up after the fixes
+
+`signoff sim signoff/taimen.toml dco_start --corner ss --at temp=T` (TAIMEN_START_WORKERS=1, two such runs at a time on the shared machine), schematic with estimated wire loads. Run A is the design with the start-up copy and the PMOS dummy on bypd. Run B adds the weak MT2 PMOS and drops the dummy.
+
+| Run | Corner | Temperature | dco_start_ramp_us | dco_start_en_ns | Bypass opens | CPU |
+|---|---|---|---|---|---|---|
+| A | ss, 1.71 V | -40 °C | 0.192 | 93.1 (band 0) | not kept | 563 s |
+| A | ss, 1.71 V | 125 °C | 0.615 | 25.8 (band 0) | 1.597 us | 504 s |
+| B | ss, 1.71 V | -40 °C | 0.192 | 93.1 (band 0) | 1.810 us | 641 s |
+| B | ss, 1.71 V | 125 °C | no figure | no figure | not printed | 553 s |
+
+Run A is the committed design. At -40 °C the clock near 1.2 GHz (band 25, fine 16) is within 0.1% 0.19 us after the ramp's end, against 0.45 us before, and neither the copy's turn-off nor the bypass opening moves it out again. At 125 °C it is within 0.1% about 0.05 us after the ramp's end, but the bypass opening at 1.597 us drives the 8-period frequency to +0.117% for about 5 ns, and it then holds at +0.04%, so the figure is 0.615 us. Run B's slow bypb edge made this worse: the clock stayed +0.15% from final after the opening, so the run ended with no figure. After en, band 0 at -40 °C is unchanged at 93.1 ns, since the restorer was not changed. The final frequencies near 1.2 GHz moved by +0.002% at -40 °C (1.21081 against 1.21079 GHz) and +0.065% at 125 °C (1.20969 against 1.20890 GHz) against CI's run of the first design, because the bypass PMOS junctions now outweigh the NMOS ones and hold the line's operating point above nbias_d at 125 °C (0.4 mV in a scratch operating point of a close variant, against 0.9 mV below it before).
+
+CPU is the bench's own count. CI's runs of the first design took 1107 CPU-seconds at ss, -40 °C and 1030 at ss, 125 °C with three simulations at a time.
+
 ## DAC settling
 
 The dco run at tt, 27 °C shows the settling in its own windows. Near 1.2 GHz (bands 11 to 13) the first period counted, 3 ns after the code edge, is within 0.035% of the window's final period. The large steps in the lowest bands are slower. From band 0 fine 31 to band 1 fine 0 the current falls by a quarter, and the first counted period is 1.1% off, within 0.1% only about 7 ns after the edge. From band 1 fine 0 to fine 31 it is 0.5% off at 3 ns. That drift reads f(1,0) high, so it lowers the band 0 overlap that it touches and cannot hide a gap. The architecture's 3 ns settling therefore holds near 1.2 GHz but not for band-sized steps below 0.7 GHz.
@@ -184,6 +199,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
 - Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
+- The ramp row still fails at ss, 125 °C (0.615 us), on a 5 ns excursion of 0.117% when the main bypass opens (see Start-up after the fixes). Its dummy and MBYP do not cancel on that edge. A dummy driven from a matched copy of the bypb edge, or the main bypass turned off in two steps like the copy, are the next things to try. tt, ff and ss at 27 °C have not been run on this design.
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
@@ -191,7 +207,8 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Start-up after the supply ramp at ss (CI's run: 0.453 us at -40 °C, 0.364 us at 27 °C, 0.630 us at 125 °C, against 0.3 us). Probed in a scratch run of the ramp at ss, -40 °C: iref is final by 1.0 us, but the gate line (nbias_d and nbias together) settles with a time constant of 72 ns, because it charges through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass (about 3.7 kOhm, the NMOS half is 48 kOhm there) into about 12 pF. At 125 °C two more effects appear. The operating point's line sits 0.9 mV below nbias_d, because junction leakage of the lvt NMOS bypass and its dummy (about 90 pA) flows through the 10 MOhm filter, so the clock settles 0.065% above the final frequency while the bypass is closed. When the bypass opens, the fast bypb edge turns MBYP off while its dummy, on the slow byp edge, has long been on, and the NMOS dummy turns on with that fast edge, which kicked the clock by a further 0.035%.
 - Second attempt: MBYP at 16/0.35 with an 8/0.35 dummy (scratch single runs at ss). At -40 °C the time constant fell to 48 ns and the clock was within 0.1% 0.32 us after the ramp. At 125 °C the leakage offset fell to 0.57 mV, because the PMOS junctions leak the other way, but the larger PMOS kicked the clock by 0.07% when the bypass opened, and the run failed.
-- Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule), which the earlier trip removes. RESULT_RAMP
+- Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule). An earlier trip with a fast cpyb edge and a dummy on MBYP2 moved the excursion to the copy's turn-off, 0.107% at -40 °C, and the slow cpyb edge without the dummy brought that down to 0.05% (scratch runs). With these the ramp row holds at ss, -40 °C (0.192 us) but not at ss, 125 °C (0.615 us), where the main bypass's own opening still drives the clock 0.117% off for about 5 ns (signoff runs, Start-up after the fixes).
+- A weak MT2 PMOS (0.42/8) with no dummy, to open the main bypass slowly as well, left the clock 0.15% off after the opening at ss, 125 °C, and was dropped.
 - Start-up after en at band 0, ss, -40 °C (CI's run: 93.1 ns against 50 ns). Probed in a scratch en run: the bias nodes, vbp and vring are final within 20 ns, but the restorer's self-bias is not. While parked, ac and b1 sit near 0.31 V and tap3 at 0 V. When the ring starts, tap3's mean rises to 0.65 V and the voltage across CC has to change by 0.2 V, and the current through RF that does it flows through CC out of tap3, so out of vring. At band 0 the ring draws only about 7 uA, so the 0.1 to 0.6 uA through RF slowed the ring by up to 2.7%, decaying with RF's time constant of about 14 ns. The frequency error followed (b1 - ac) within a few percent over the whole run.
 - Restorer variants in scratch en runs at band 0, ss, -40 °C (8-period windows unless said): the restorer left biased while parked, still 0.13% slow at the end of the 123 ns run (worse, ac then starts at the trip point while tap3 starts at 0); ac pulled to vss while parked, 71.6 ns (the error halves and changes sign); vring left up while parked with only n1 held low, settled at once but MSTOP1 then has to carry the whole header current, and it lost the ring at band 63 at ff, 125 °C (n1 at 0.82 V in the operating point) and needed 4 um, which slowed the ring by 3.5%; CC at 2.5 x 2.5 um with RF four times longer, 52.3 ns (26.7 ns with 2-period windows), but the clock never started from the operating point at band 25, ss, -40 °C, and neither did it with CC at 3.5 x 3.5 um and RF twice as long. The restorer was left as it was.
 - The figure's 8-period window is 41 ns long at band 0 at ss, -40 °C, so the window that holds the first clock edge after en ends about 47 ns after en whatever the ring does. Band 0 can therefore only meet 50 ns there if the ring is on frequency from its second period.
