@@ -59,7 +59,7 @@ The post script fails with no figure when the file is missing or garbled, when t
 
 taimen/dco_start.py (bench dco_start) runs beta_bias and dco_core with the same clock load and code sources. A survey run steps bands 0, 8, 16, 24, 32, 48 and 63 at fine 16 and picks the band nearest 1.2 GHz. For band 0 fine 0, that band at fine 16 and band 63 fine 31 it then runs a reference from the operating point (final frequency, counted from 30 to 90 ns), an en step at 5 ns with the bias up, and for the 1.2 GHz code a 1 us supply ramp from 0 with pd low. The frequency at each rising edge is the mean over the 8 periods that end there, and a figure is the time after the event from which it stays within 0.1% of the final frequency.
 
-The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step left to the truncation error (at most 0.5 ns), because the bias and the gate line move on tens of nanoseconds there and no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply ramp shifted to its time and the 20 ps step limit, and runs until 150 ns after the bypass opens. The first part costs about 11 CPU-seconds against some 200 for the same 0.8 us at 20 ps, and the ramp run is otherwise the longest of the bench.
+The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step left to the truncation error (at most 0.5 ns), because the bias and the gate line move on tens of nanoseconds there and no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply ramp shifted to its time and the 20 ps step limit, and runs until 150 ns after the bypass opens. The first part takes 11 to 13 CPU-seconds. On the design of run A below at ss, 125 °C, a single ramp run at 20 ps from 0 took 430 CPU-seconds and gave the same figure (0.6154 us), the same bypass time (1.5967 us) and a frequency within 0.008% of the two-part run at every point compared from 1.0 to 1.75 us. Both parts of a close variant took 386 CPU-seconds, so the split saves about a tenth of the ramp run, which is still the longest of the bench.
 
 | Figure | Row | Limit |
 |---|---|---|
@@ -134,7 +134,9 @@ Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8)
 
 Run A is the committed design. At -40 °C the clock near 1.2 GHz (band 25, fine 16) is within 0.1% 0.19 us after the ramp's end, against 0.45 us before, and neither the copy's turn-off nor the bypass opening moves it out again. At 125 °C it is within 0.1% about 0.05 us after the ramp's end, but the bypass opening at 1.597 us drives the 8-period frequency to +0.117% for about 5 ns, and it then holds at +0.04%, so the figure is 0.615 us. Run B's slow bypb edge made this worse: the clock stayed +0.15% from final after the opening, so the run ended with no figure. After en, band 0 at -40 °C is unchanged at 93.1 ns, since the restorer was not changed. The final frequencies near 1.2 GHz moved by +0.002% at -40 °C (1.21081 against 1.21079 GHz) and +0.065% at 125 °C (1.20969 against 1.20890 GHz) against CI's run of the first design, because the bypass PMOS junctions now outweigh the NMOS ones and hold the line's operating point above nbias_d at 125 °C (0.4 mV in a scratch operating point of a close variant, against 0.9 mV below it before).
 
-CPU is the bench's own count. CI's runs of the first design took 1107 CPU-seconds at ss, -40 °C and 1030 at ss, 125 °C with three simulations at a time.
+CPU is the bench's own count. CI's runs of the first design took 1107 CPU-seconds at ss, -40 °C and 1030 at ss, 125 °C with three simulations at a time on a busier machine, so most of the difference is not the bench's.
+
+The dco bench ran once on run A's design (`signoff sim signoff/taimen.toml dco --corner ss --at temp=-40 --samples 0`, 533 CPU-seconds): f_low_ghz 0.1955, f_high_ghz 1.8994, overlap_min 0.450 (band 1), kdco_mhz 1.49 (band 25), dco_power_mw 1.037 at 1.2095 GHz, duty_pct 46.7, against 0.195, 1.899, 0.450, 1.47, 1.037 and 46.8 before. The start-up devices are off in steady state and only their junctions touch the line.
 
 ## DAC settling
 
