@@ -28,7 +28,7 @@ The code inputs are full-swing logic levels. Each drives one local inverter and 
 - Each coarse bit and each fine or sub cell steers through two minimum NMOS switches on opposite gate edges, from its own local inverter. Coarse switches are one for every 8 units.
 - MCOPY gives the diode 6 times iref, so the gate line slews at about 7 mV/ns while the bypass is closed. The line carries the units' gates and MCNB, a 1000 um² gate capacitor, about 12 pF in all. It settles through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass in series, so the diode alone sets a floor near 36 ns on its time constant.
 - The gate-line filter is four 2.5 MOhm xhigh_po segments (L = 300 um) from the diode (nbias_d) to the line. The line's own gate capacitance is mostly bootstrapped by the degeneration, so MCNB sets the corner.
-- The start-up bypass is a transmission gate of lvt devices across the filter. The PMOS (16/0.35, about 1 kOhm at ss, -40 °C) carries the line near its final level, where the NMOS (4/0.15) is nearly off (48 kOhm at ss, -40 °C). The NMOS charges the line while it is below the PMOS threshold and opens slowly with byp while the PMOS still conducts, so it needs no dummy. The PMOS has a half-size dummy on the line whose gate, bypd, comes from its own inverter on bypb, so the dummy turns on with the same edge that turns MBYP off.
+- The start-up bypass is a transmission gate of lvt devices across the filter. The PMOS (8/0.35, about 2 kOhm at ss, -40 °C) carries the line near its final level, where the NMOS (4/0.15) is nearly off (48 kOhm at ss, -40 °C). The NMOS charges the line while it is below the PMOS threshold and opens slowly with byp while the PMOS still conducts, so it needs no dummy. The PMOS has a half-size dummy on the line whose gate, bypd, comes from its own inverter on bypb, so the dummy turns on with the same edge that turns MBYP off.
 - A start-up copy of the mirror and the diode (MCOPY2, MNB2 and RS0 to RS2, equal to MCOPY, MNB and RD0 to RD2) drives the line through a second bypass PMOS (MBYP2, 8/0.35) after power-up. The line then slews twice as fast and settles through about half the diode impedance. The copy is switched at MCOPY2's gate, from iref to vdd, so no switch carries its current and nothing offsets its density from MNB's. A second timer inverter on tmr (MT4, a weak 0.42/4 PMOS against an lvt 0.42/0.5 NMOS) trips at 0.50 to 0.55 V, where MT1 trips at 0.68 to 0.78 V (DC sweeps at ss, tt and ff), so cpy disconnects the copy about 0.2 us before the bypass opens, while MNB still holds the line through MBYP. MT5's PMOS is 0.42/8, so cpyb rises over tens of nanoseconds and MBYP2's channel charge returns mostly to the held line's drive rather than staying on it, and MBYP2 has no dummy. MCOPY2's gate floats from then until the main bypass opens, when MIOFF (0.42/20) pulls it to vdd over about a microsecond. With a 0.42/0.15 MIOFF that step kicked the clock by 0.1% for one window at the opening (scratch run at ss, 125 °C).
 - The header diode (MBP, 16 fingers) and header (MH, 20 fingers) are pfet_01v8_lvt 4/0.35, sized 1.3 times the first cut's for the larger current.
 - Ring PMOS are pfet_01v8_lvt 8/0.35 and ring NMOS nfet_01v8_lvt 4/0.3, twice the first cut's width and the NMOS at twice its least length, so the ring draws at 1.2 GHz the current that the noise estimate asks for and band 63 still reaches 2.38 GHz at tt.
@@ -123,7 +123,7 @@ Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8)
 
 ### Start-up after the fixes
 
-`signoff sim signoff/taimen.toml dco_start --corner ss --at temp=T` (TAIMEN_START_WORKERS=1, two such runs at a time on the shared machine), schematic with estimated wire loads. Run A is the design with the start-up copy and the PMOS dummy on bypd. Run B adds the weak MT2 PMOS and drops the dummy.
+`signoff sim signoff/taimen.toml dco_start --corner ss --at temp=T` (TAIMEN_START_WORKERS=1, two such runs at a time on the shared machine), schematic with estimated wire loads. Run A is the design with the start-up copy, MBYP at 16/0.35 and its 8/0.35 dummy on bypd. Run B adds the weak MT2 PMOS and drops the dummy. Run C, the committed design, is run A with MBYP at 8/0.35 and its dummy at 4/0.35.
 
 | Run | Corner | Temperature | dco_start_ramp_us | dco_start_en_ns | Bypass opens | CPU |
 |---|---|---|---|---|---|---|
@@ -131,8 +131,11 @@ Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8)
 | A | ss, 1.71 V | 125 °C | 0.615 | 25.8 (band 0) | 1.597 us | 504 s |
 | B | ss, 1.71 V | -40 °C | 0.192 | 93.1 (band 0) | 1.810 us | 641 s |
 | B | ss, 1.71 V | 125 °C | no figure | no figure | not printed | 553 s |
+| C | ss, 1.71 V | -40 °C | 0.205 | 93.1 (band 0) | 1.783 us | 689 s |
+| C | ss, 1.71 V | 125 °C | 0.062 | 25.8 (band 0) | 1.597 us | 643 s |
+TT_ROW
 
-Run A is the committed design. At -40 °C the clock near 1.2 GHz (band 25, fine 16) is within 0.1% 0.19 us after the ramp's end, against 0.45 us before, and neither the copy's turn-off nor the bypass opening moves it out again. At 125 °C it is within 0.1% about 0.05 us after the ramp's end, but the bypass opening at 1.597 us drives the 8-period frequency to +0.117% for about 5 ns, and it then holds at +0.04%, so the figure is 0.615 us. Run B's slow bypb edge made this worse: the clock stayed +0.15% from final after the opening, so the run ended with no figure. After en, band 0 at -40 °C is unchanged at 93.1 ns, since the restorer was not changed. The final frequencies near 1.2 GHz moved by +0.002% at -40 °C (1.21081 against 1.21079 GHz) and +0.065% at 125 °C (1.20969 against 1.20890 GHz) against CI's run of the first design, because the bypass PMOS junctions now outweigh the NMOS ones and hold the line's operating point above nbias_d at 125 °C (0.4 mV in a scratch operating point of a close variant, against 0.9 mV below it before).
+In run C the ramp row holds at both ends of ss: the clock near 1.2 GHz is within 0.1% 0.205 us after the ramp's end at -40 °C (band 25, fine 16, final 1.21084 GHz) and 0.062 us at 125 °C (band 17, final 1.20949 GHz), and the bypass opening no longer moves it out. The halved MBYP halves the channel charge of the opening edge, and the copy carries the line's charging, so the loss in speed is 0.013 us at -40 °C. In run A, at -40 °C the clock near 1.2 GHz (band 25, fine 16) is within 0.1% 0.19 us after the ramp's end, against 0.45 us before, and neither the copy's turn-off nor the bypass opening moves it out again. At 125 °C it is within 0.1% about 0.05 us after the ramp's end, but the bypass opening at 1.597 us drives the 8-period frequency to +0.117% for about 5 ns, and it then holds at +0.04%, so the figure is 0.615 us. Run B's slow bypb edge made this worse: the clock stayed +0.15% from final after the opening, so the run ended with no figure. After en, band 0 at -40 °C is unchanged at 93.1 ns, since the restorer was not changed. In run C the final frequencies near 1.2 GHz moved by +0.004% at -40 °C (1.21084 against 1.21079 GHz) and +0.049% at 125 °C (1.20949 against 1.20890 GHz) against CI's run of the first design (run A: +0.065% at 125 °C), because the bypass PMOS junctions now outweigh the NMOS ones and hold the line's operating point above nbias_d at 125 °C (0.4 mV in a scratch operating point of a close variant, against 0.9 mV below it before).
 
 CPU is the bench's own count. CI's runs of the first design took 1107 CPU-seconds at ss, -40 °C and 1030 at ss, 125 °C with three simulations at a time on a busier machine, so most of the difference is not the bench's.
 
@@ -201,7 +204,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
 - Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
-- The ramp row still fails at ss, 125 °C (0.615 us), on a 5 ns excursion of 0.117% when the main bypass opens (see Start-up after the fixes). Its dummy and MBYP do not cancel on that edge. A dummy driven from a matched copy of the bypb edge, or the main bypass turned off in two steps like the copy, are the next things to try. tt, ff and ss at 27 °C have not been run on this design.
+- The ramp row holds at ss, -40 °C and ss, 125 °C with 0.095 us of margin at the cold end. ff and ss at 27 °C have not been run on this design, and the copy's earlier trip has been checked only by DC sweeps at ff.
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
@@ -209,7 +212,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Start-up after the supply ramp at ss (CI's run: 0.453 us at -40 °C, 0.364 us at 27 °C, 0.630 us at 125 °C, against 0.3 us). Probed in a scratch run of the ramp at ss, -40 °C: iref is final by 1.0 us, but the gate line (nbias_d and nbias together) settles with a time constant of 72 ns, because it charges through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass (about 3.7 kOhm, the NMOS half is 48 kOhm there) into about 12 pF. At 125 °C two more effects appear. The operating point's line sits 0.9 mV below nbias_d, because junction leakage of the lvt NMOS bypass and its dummy (about 90 pA) flows through the 10 MOhm filter, so the clock settles 0.065% above the final frequency while the bypass is closed. When the bypass opens, the fast bypb edge turns MBYP off while its dummy, on the slow byp edge, has long been on, and the NMOS dummy turns on with that fast edge, which kicked the clock by a further 0.035%.
 - Second attempt: MBYP at 16/0.35 with an 8/0.35 dummy (scratch single runs at ss). At -40 °C the time constant fell to 48 ns and the clock was within 0.1% 0.32 us after the ramp. At 125 °C the leakage offset fell to 0.57 mV, because the PMOS junctions leak the other way, but the larger PMOS kicked the clock by 0.07% when the bypass opened, and the run failed.
-- Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule). An earlier trip with a fast cpyb edge and a dummy on MBYP2 moved the excursion to the copy's turn-off, 0.107% at -40 °C, and the slow cpyb edge without the dummy brought that down to 0.05% (scratch runs). With these the ramp row holds at ss, -40 °C (0.192 us) but not at ss, 125 °C (0.615 us), where the main bypass's own opening still drives the clock 0.117% off for about 5 ns (signoff runs, Start-up after the fixes).
+- Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule). An earlier trip with a fast cpyb edge and a dummy on MBYP2 moved the excursion to the copy's turn-off, 0.107% at -40 °C, and the slow cpyb edge without the dummy brought that down to 0.05% (scratch runs). With these the ramp row held at ss, -40 °C (0.192 us) but not at ss, 125 °C (0.615 us), where the 16/0.35 main bypass's own opening still drove the clock 0.117% off for about 5 ns (signoff run A). MBYP at 8/0.35 with a 4/0.35 dummy (run C) removed that, and the row holds at both ends of ss.
 - A weak MT2 PMOS (0.42/8) with no dummy, to open the main bypass slowly as well, left the clock 0.15% off after the opening at ss, 125 °C, and was dropped.
 - Start-up after en at band 0, ss, -40 °C (CI's run: 93.1 ns against 50 ns). Probed in a scratch en run: the bias nodes, vbp and vring are final within 20 ns, but the restorer's self-bias is not. While parked, ac and b1 sit near 0.31 V and tap3 at 0 V. When the ring starts, tap3's mean rises to 0.65 V and the voltage across CC has to change by 0.2 V, and the current through RF that does it flows through CC out of tap3, so out of vring. At band 0 the ring draws only about 7 uA, so the 0.1 to 0.6 uA through RF slowed the ring by up to 2.7%, decaying with RF's time constant of about 14 ns. The frequency error followed (b1 - ac) within a few percent over the whole run.
 - Restorer variants in scratch en runs at band 0, ss, -40 °C (8-period windows unless said): the restorer left biased while parked, still 0.13% slow at the end of the 123 ns run (worse, ac then starts at the trip point while tap3 starts at 0); ac pulled to vss while parked, 71.6 ns (the error halves and changes sign); vring left up while parked with only n1 held low, settled at once but MSTOP1 then has to carry the whole header current, and it lost the ring at band 63 at ff, 125 °C (n1 at 0.82 V in the operating point) and needed 4 um, which slowed the ring by 3.5%; CC at 2.5 x 2.5 um with RF four times longer, 52.3 ns (26.7 ns with 2-period windows), but the clock never started from the operating point at band 25, ss, -40 °C, and neither did it with CC at 3.5 x 3.5 um and RF twice as long. The restorer was left as it was.
