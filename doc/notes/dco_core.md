@@ -133,7 +133,7 @@ Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8)
 | B | ss, 1.71 V | 125 °C | no figure | no figure | not printed | 553 s |
 | C | ss, 1.71 V | -40 °C | 0.205 | 93.1 (band 0) | 1.783 us | 689 s |
 | C | ss, 1.71 V | 125 °C | 0.062 | 25.8 (band 0) | 1.597 us | 643 s |
-TT_ROW
+| C | tt, 1.8 V | -40 °C | 0.077 | 40.9 (band 0) | 1.546 us | 448 s (two simulations at a time) |
 
 In run C the ramp row holds at both ends of ss: the clock near 1.2 GHz is within 0.1% 0.205 us after the ramp's end at -40 °C (band 25, fine 16, final 1.21084 GHz) and 0.062 us at 125 °C (band 17, final 1.20949 GHz), and the bypass opening no longer moves it out. The halved MBYP halves the channel charge of the opening edge, and the copy carries the line's charging, so the loss in speed is 0.013 us at -40 °C. In run A, at -40 °C the clock near 1.2 GHz (band 25, fine 16) is within 0.1% 0.19 us after the ramp's end, against 0.45 us before, and neither the copy's turn-off nor the bypass opening moves it out again. At 125 °C it is within 0.1% about 0.05 us after the ramp's end, but the bypass opening at 1.597 us drives the 8-period frequency to +0.117% for about 5 ns, and it then holds at +0.04%, so the figure is 0.615 us. Run B's slow bypb edge made this worse: the clock stayed +0.15% from final after the opening, so the run ended with no figure. After en, band 0 at -40 °C is unchanged at 93.1 ns, since the restorer was not changed. In run C the final frequencies near 1.2 GHz moved by +0.004% at -40 °C (1.21084 against 1.21079 GHz) and +0.049% at 125 °C (1.20949 against 1.20890 GHz) against CI's run of the first design (run A: +0.065% at 125 °C), because the bypass PMOS junctions now outweigh the NMOS ones and hold the line's operating point above nbias_d at 125 °C (0.4 mV in a scratch operating point of a close variant, against 0.9 mV below it before).
 
@@ -204,7 +204,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
 - Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
-- The ramp row holds at ss, -40 °C and ss, 125 °C with 0.095 us of margin at the cold end. ff and ss at 27 °C have not been run on this design, and the copy's earlier trip has been checked only by DC sweeps at ff.
+- The ramp row holds at ss, -40 °C and ss, 125 °C with 0.095 us of margin at the cold end. ff, ss at 27 °C and tt at 27 and 125 °C have not been run on this design (tt at -40 °C gave 0.077 us), and the copy's earlier trip has been checked only by DC sweeps at ff.
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
