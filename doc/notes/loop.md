@@ -76,6 +76,16 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 - Bypass makes the ring's frequency wander from one cycle to the next by 0.1 to 0.2% at one code, which is 10 to 20 ps a reference cycle, close to a TDC step. Tighter tolerances take away its gain before its error. It is not used.
 - Newton takes about 4.4 iterations a time point whatever abstol (1e-10) and vntol (1e-5) say, and device evaluation is about 80% of the CPU.
 
+At ff we ran the starting run (the whole macro at the reset codes, 98 ns, scratch copies of CI's ff deck) at 42 and 35 steps a period beside 50:
+
+| Steps a period | CPU (s) | Settled frequency against 50 steps | 10 ns windows at one code, 20 to 80 ns, even count, against the run's own settled frequency |
+|---|---|---|---|
+| 50 (every node saved) | 388 | | -102, -15.1, -2.8, -0.8, -1.3, -0.6 ppm |
+| 42 | 343 | -227 ppm | +22, -32, -25, -63, +79, -12 ppm |
+| 35 | 338 | -299 ppm | -209, -276, -236, -156, -0.9, -0.8 ppm |
+
+At 42 and 35 steps the frequency at one code wanders by more than the start check's 50 ppm, for a CPU saving of 12% or less on a machine carrying other runs. Both are rejected, and every run keeps 50 steps a period.
+
 ## Results
 
 From the schematic with estimated wire loads, with `signoff sim signoff/taimen.toml loop --corner tt`. The runs are named by their output folders. sim_tt1 ran the earlier logic, held open by its hold input, from the operating point alone. sim_tt4 ran the bench with the logic in direct mode and the starting voltages, on the first DCO, before the presets came from the fit's runs and before the starting run grew from 60 to 80 ns. sim_tt6 and sim_tt7 ran the merged design, with the repaired DCO (filtered gate line, cascoded and degenerated bank, wider ring, sub-LSB cells) and the rebuilt edge counter. sim_tt6 stopped in the presets (see the failures), and sim_tt7 ran the present bench, with the fast reference before the restart. Its reference cycles simulated count 10 ns of simulated time each.
@@ -135,6 +145,35 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 
 At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
+### The seeded start at ff and tt
+
+A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is not the bench's yet (see Open points).
+
+| Figure | ff | tt | Limit |
+|---|---|---|---|
+| Preset band, fine code, K̂, gate line | 7, 20.2976, 16.2012, 0.9996 V | 12, 8.8857, 5.4229, 1.046 V | |
+| Kdco at the preset, TDC step, TDC middle | 3.4553 MHz/code, 21.327 ps, 221.661 ps | 1.4457 MHz/code, 26.658 ps, 278.558 ps | |
+| dac_tau_ps, divider_delay_ps, retimer_delay_ps | 1355.8, 139.6, 160.1 | 1121.7, 177.0, 213.0 | |
+| start_settled_mhz, start_drift_ppm | 1199.985, 1.2 | 1200.9841, 30.1 | |
+| dco_start_ppm | 39.1 | 13.0 | ≤ 50 |
+| lock_err_steps (phase) | 2 | 2 | ≤ 1 (missed) |
+| close_error_steps, applied_error_steps, close_error_ratio | 4, 4.689, 0.853 | 4, 3.751, 1.066 | 0.5 to 1.5 |
+| correction_codes, correction_ratio | 0.2109, 0.868 | 0.625, 1.076 | ≥ 0.5 |
+| freq_close_error_steps, freq_err_max, lock_code | 0, 5, 20.2387 | 0, 1, 8.4906 | |
+| freq_code_ratio | 1.146 | 0.584 | 0.5 to 1.5 |
+| error_mismatches, code_mismatches, count_errors, held_code_errors | 0, 2, 0, 0 | 0, 2, 0, 0 | 0 (code lines missed) |
+| spur_dbc, duty_pct, power_analog_mw | -72.8, 47.3, 3.629 | -76.79, 47.88, 3.371 | ≤ -30, 45 to 55 |
+| agree_phase_pct, agree_freq_pct, phase_peak_ps, frequency_peak_ps | 3.5, 2.1, 122.46, 134.09 | 10.69, 46.61 (missed), 134.73, 58.22 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s, cycles each, loop_s_per_cycle | 2855.9, 2862.4, 77.3, 37.04 | 2547.7, 2513.4, 77.8, 32.74 | |
+| presets_cpu_s, bench_cpu_s | 1218.8, 7021.6 | 1109.0, 6347.1 | |
+| wall time: presets and seed, loop runs, bench | 20, 52, 72 minutes | 18, 44, 62 minutes | |
+
+Both ff runs printed dco_en 2.007 V and the gate line 0.999624 V at their first time point (0.99962 V in the preset run), the restart at 122.7 ns and fb's period 9.99896 ns at the shift. The tt runs printed dco_en 1.920 V and the gate line 1.04599 V (1.04599 V in the preset run), and the restart at 127.7 ns, one fast cycle later than in CI's run, with the merged logic. The tt seed needed its second try (see the operating point at ff). The machine carried 12 to 18 runs in the first 20 minutes, and the ff presets took 20 minutes of wall time against 13 in CI's run.
+
+At ff the phase step starts at e = 4 and e reaches 0 by closed cycle 15, then undershoots to -1 from cycle 19 and to -2 over cycles 43 to 47, which sets lock_err_steps to 2. The TDC step at ff is 21.3 ps against 26.7 ps at tt, so -2 is 32 to 43 ps. The fine code falls from 20.43 after the step to 20.24 at the end. The cause of the slow undershoot has not been traced, and the gain error above may take part in it. At tt lock_err_steps is also 2, where CI's run gave 1, and agree_freq_pct (46.61) and freq_code_ratio (0.584) follow the gain that was 43% low.
+
+At ff code_mismatches is 1 in each run, and it is the first compared sample in both (the tt runs, also 2 in all, were not examined): the lines hold the starting code 20.25 while the logic's trace gives 0. Since the merge the fine registers hold the starting code until the filter's first load, as the held-code fix intends (held_code_errors is 0), but the trace's fine128 column still gives the filter's code, which is 0 until that load. The trace, not the lines, is out of step, and the fix belongs in the logic's trace.
+
 ## Cost
 
 At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. In sim_tt4 each run simulated 86.2 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. The two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time.
@@ -160,6 +199,18 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 - Device evaluation is about 80% of the CPU and Newton takes 4.4 iterations a time point, neither of which the tolerances move. Fewer time points cost accuracy (see the settings).
 - The 62 judged cycles make 80% of a run now. The two runs are the same up to the shift, about 150 ns. Running that stretch once would need a saved transient state, which the bench does not try.
 
+In CI's run at tt (commit debc6ce) the preset runs took 12.8 minutes of wall time: 2.3 for the fit's DCO and TDC runs side by side, 5.3 for the whole-macro preset run and 5.2 for the starting run. Each loop run then took 52 minutes and about 3100 CPU seconds for 773 ns (50166 time points, 223646 Newton iterations, 2590 s of the 3123 s in matrix load). The time before the first closed sample is 152 ns of it, 20%, of which the fast stretch is 85 ns.
+
+What was looked at and kept:
+
+- The whole-macro preset sweep as two runs of three codes side by side, each 56 ns long against 92 ns, which would take about 2 minutes off the wall time. It was tried and taken back (see the failures).
+
+- 35 and 42 steps a period (see the settings), rejected at ff for the scatter of the frequency at one code.
+- The stretch before the close. Cycles 0 to 2 hold the reset and the start check at 10 ns, the 17 fast cycles are the logic's own count to its restart, and the three cycles after the restart are the restart pulse, the shift and the close. A faster reference before the restart (2.5 ns) would take about 40 ns off each run, 5%, and has not been tried on the TDC, the retimer and the watchdog.
+- The starting run's 80 ns, which the ring needs to settle from its DC balance (the start run at ff was 102 ppm slow over 20 to 30 ns), and its 18 ns after the snapshot for the DAC lag.
+
+The seed run would add about 85 CPU seconds (ff). A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
+
 ## Design findings
 
 - The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause. On the repaired DCO a one-unit step at band 8 loses the phase of a 1.08 ns lag (starting run of sim_tt7), and its first periods after the step have not been examined.
@@ -168,7 +219,8 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 ## Failures on the way, with cause and fix
 
-- At ff the whole macro's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed: the bench now limits that search to 10 ns and refuses a run that used it, and the loop at ff stands in signoff/pending.
+- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed in the bench: the seeded start (see the operating point at ff) runs at ff, and is kept out of the bench for now (see Open points).
+- The whole-macro preset sweep, split into two runs of three codes, gave a wrong DCO gain where the preset fell between them. The first code of every run reads slow, since the ring still settles from its DC balance 20 ns after its kick (code 9 at band 12, tt: 1200.165 MHz as the first code of a run, 1201.273 MHz as the fourth in CI's single run), so the gain across the seam came out 1.446 MHz/code at tt against 2.553 in one run, and 3.455 against 3.767 at ff. Fix: one run again. The single run's first step is still large (3.53 against 2.5 MHz/code after it at tt), which matters only if the preset falls between its first two codes.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
 - The whole macro's operating point did not converge at ss, or at ff and -40 °C. Cause: the dynamic and latch nodes of the clocked blocks float at DC. Fix: 1 GOhm from each node to ground (rshunt), 2 nA at most, later raised to 1 TOhm (below).
@@ -184,8 +236,40 @@ The bench does not meet its budget. In sim_tt7 one corner took 19 minutes of blo
 
 - With the repaired DCO, sim_tt6 stopped in the presets: band 8, fine codes 10 to 15 gave 1.1179 to 1.1347 GHz on the whole macro, against 1.2 GHz expected from the DCO alone. Cause: the 1 GOhm shunt. Every node of the DCO's new gate-line filter (four 1.7 MOhm resistors into the gate capacitor) leaks to ground through it, and the operating point of the whole macro at the reset codes put the gate line 59 mV low at tt, 73 mV at ss and 48 mV at ff against no shunt. Fix: 1 TOhm, which moves the line by 0.05 to 0.08 mV. With it the whole macro's operating point converges at tt, ss and ff (-40 °C), and so does the loop deck's, with the logic in d_cosim, at ss and at ff (operating points only, scratch runs, 1.16108 V and 1.02614 V on the gate line). Without any shunt the whole macro's operating point at the reset codes also converged at all three corners with the present cells.
 
+## The operating point at ff
+
+The loop deck's `.ic` values pin the ring and its buffer mid-transition (clk at half the supply), and the rest of the macro must then reach a DC solution around nodes that no DC solution holds. At tt and ss gmin stepping found one, at ff it did not.
+
+Attempt 1 limited ngspice's transient search of the operating point to 10 ns (`optran 1 1 1 1n 10n 0`) and refused a run that used it, since the search's end point is no DC solution. That kept CI from hanging but left ff without figures.
+
+Attempt 2 put the starting voltages into the operating point in part. These were scratch op-only copies of CI's ff phase deck, one core each, on a machine with other runs:
+
+| Starting voltages in the operating point | Result at ff |
+|---|---|
+| all 159 as `.ic` (CI's deck) | gmin and source stepping fail |
+| all but clk as `.ic` | still in true gmin stepping after 2.7 minutes, stopped |
+| all but the ring's (vring, n1 to n3, the taps, ac to nx) and clk | still in gmin stepping after 6 minutes, stopped |
+| the gate line and its filter only (nbias_d, nf1 to nf3, nbias) | converged by true gmin stepping in 64 s, gate line 0.99962 V |
+| all 159 as `.nodeset` | converged by true gmin stepping in 76 s, gate line 0.99962 V |
+
+Both that converged leave the ring at its DC balance (n1 = n2 = n3 = 0.652 V, vring 1.179 V against 0.865 V running), and a ring started from there fails the start check. The starting run at ff, which does exactly that, ran 102 ppm slow over 20 to 30 ns and 15 ppm slow over 30 to 40 ns against its settled frequency.
+
+Attempt 3, a seeded start, was built in a version of the bench and is not in the bench yet. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
+
+| Start | Reference cycles 0, 1, 2 (even count), ppm | Cycles 0, 1, 2 (odd count), ppm |
+|---|---|---|
+| every node of the printed operating point, starting voltages of the netlist's nodes | -20.4, -40.0, -38.8 | -44.9, -49.3, -62.0 |
+| the same, dac_bridge's undefined level set to each line's reset level | the same to 0.1 ppm | |
+| every node of the seed's raw file, starting voltages with the kit resistors' own nodes | -20.0, -39.6, -35.2 | |
+
+Each took 170 to 200 CPU seconds. In all three dco_en reads 2.03 V at the first time point and dips to 0.86 V at 35 ps, back above 0.95·vdd by 0.15 ns, and the gate line moves by 14 µV and returns. The dac_bridges are not the cause, since the second row changes nothing. ngspice refuses `.ic` on the transistors' body nodes (`IC on non-existent node`, the internal `#body` nodes), which therefore start at 0 V. The seed's operating point also converged at tt and ss (scratch runs, 70 and 81 s of wall time), with the gate line at 1.045985 V and 1.124476 V against 1.04599 V and 1.12448 V in CI's preset runs. After the seed's operating point ngspice prints `Too many iterations without convergence` once, at every corner, and the transient goes on.
+
+In that version's first run at tt the seed with all 184 starting voltages as nodesets (the netlist's 159 nodes and the kit resistors' own nodes) passed dynamic gmin stepping once, then failed gmin and source stepping on ngspice's second pass and fell back on the transient search, which the bench refuses. The same seed converged at ff. That version's seed then tries again with the netlist's named nodes alone as nodesets, and then with none, and the second try converged at tt by true gmin stepping.
+
 ## Open points
 
+- The seeded start (attempt 3 at ff) is not yet the bench's. Its runs at ff and tt carried the split sweep's gain error, so it has no clean run at any corner, and its two runs at ff would add about 85 CPU minutes to CI, which at 115 minutes for the last run has no room for them within its two hours. The loop at ff therefore stays refused at its operating point in CI until the loop's cost comes down.
+- At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so the 11 whole periods of a 10 ns cycle read up to 45 ppm off in the start check. The seeded version counts an even number of periods.
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
