@@ -48,11 +48,11 @@ loop: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Thirty-two runs at once, so that the loop runs, the longest, start with
-# the first in the rows' order (17 dco runs, 9 model runs and the noise run
-# come before them) and then run at raised priority. The shorter benches
-# share what the loop runs leave, and their time-outs allow for it.
-SIGNOFF_JOBS := 32
+# Every run at once (55 in all). In a CI run at 20 a time the start-up
+# runs, last in the rows' order, waited for slots and ended about 100
+# minutes in. The loop runs, the longest, take full cores at raised
+# priority, and the rest share what they leave; the time-outs allow for it.
+SIGNOFF_JOBS := 64
 
 check: test
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

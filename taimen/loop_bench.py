@@ -1211,9 +1211,9 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     # CI starts every spec run at once, and these runs are the longest, so
-    # they take a larger share of a core than the block runs
+    # they must keep a whole core each beside some fifty others
     try:
-        os.nice(-10)
+        os.nice(-15)
     except OSError as error:
         print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
