@@ -9,23 +9,7 @@ module tb_code_hold;
   logic        rst_n = 1'b1;
   logic [1:0]  mode;
   logic        preset_valid;
-  logic [30:0] fine_th;
-  logic [5:0]  coarse;
-  logic [2:0]  fine_sub;
-  logic [2:0]  p;
-  logic        restart;
-  logic        cnt_en;
-  logic        cnt_clr;
-  logic        dco_en;
-  logic        bias_pd;
-  logic        locked;
-  logic        ref_lost;
-  logic        cal_fail;
-  logic        check_failed;
-  logic [3:0]  state;
-  logic [11:0] fine_code;
-  logic [15:0] khat;
-  logic [10:0] last_count;
+  `include "logic_outputs.svh"
 
   // preset fine 17.375 (u5.7 2224): 17 cells and sub-LSB word 3
   taimen_logic dut (.ckr(clk), .rst_n(rst_n), .wdclk(wdclk), .tdc_q(16'h00ff), .count(10'd0),

@@ -11,23 +11,7 @@ module tb_loop_response;
   logic [15:0] tdc_q = 16'h00ff;
   logic [3:0]  ratio;
   logic [15:0] preset_khat;
-  logic [30:0] fine_th;
-  logic [5:0]  coarse;
-  logic [2:0]  fine_sub;
-  logic [2:0]  p;
-  logic        restart;
-  logic        cnt_en;
-  logic        cnt_clr;
-  logic        dco_en;
-  logic        bias_pd;
-  logic        locked;
-  logic        ref_lost;
-  logic        cal_fail;
-  logic        check_failed;
-  logic [3:0]  state;
-  logic [11:0] fine_code;
-  logic [15:0] khat;
-  logic [10:0] last_count;
+  `include "logic_outputs.svh"
 
   // Direct mode closes the loop on the preset with no check or slide
   taimen_logic dut (.ckr(clk), .rst_n(rst_n), .wdclk(wdclk), .tdc_q(tdc_q), .count(10'd0),
