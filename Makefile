@@ -48,11 +48,13 @@ loop: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Every run at once (55 in all). In a CI run at 20 a time the start-up
-# runs, last in the rows' order, waited for slots and ended about 100
-# minutes in. The loop runs, the longest, take full cores at raised
-# priority, and the rest share what they leave; the time-outs allow for it.
-SIGNOFF_JOBS := 64
+# Thirty-two runs at once, in the rows' order: the 17 dco runs, the 9 model
+# runs and the noise run, then the loop runs, the longest, which run at
+# raised priority, and the first start-up run. All 55 at once left 0.2 GB
+# of the machine's 24 GB free ten minutes in (each dco run holds about
+# 400 MB, each loop's preset run about 1 GB). The shorter runs share what
+# the loop runs leave, and their time-outs allow for it.
+SIGNOFF_JOBS := 32
 
 check: test
 	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)

@@ -1210,8 +1210,8 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
-    # CI starts every spec run at once, and these runs are the longest, so
-    # they must keep a whole core each beside some fifty others
+    # CI starts these runs, the longest, beside some thirty others, and they
+    # must keep a whole core each
     try:
         os.nice(-15)
     except OSError as error:

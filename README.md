@@ -54,7 +54,7 @@ Every figure below comes from the schematic with estimated wire loads, or from t
 
 The preset lock at ss met the 2 µs row on 15 of 16 start phases in CI's run and failed on one (a slide timeout), and the cold start at tt, N = 8 did not reach track within the run, so the bandwidth at N = 8 there had no figure. The slide timeout was raised from 56 to 96 cycles for these, and the fit's DCO run, which gave band 0 no edge at ss and -40 °C, now starts later; with both, every model row holds at every corner in the runs marked †, the 1 µs stretch goal of preset lock included. At ff the loop bench did not run: the whole macro's operating point with the DCO's starting voltages does not converge there (doc/notes/loop.md). The counter and divider benches timed out in CI's run, waiting for cores beside the loop runs, and have longer time-outs now; their figures are those of the block notes.
 
-Each bench's CPU minutes a run in CI's run, from the figure each command bench prints, are: loop 114 (tt) and 104 (ss), of which 50 and 45 for each of the two transistor runs; model 5.4 to 7.4 a run, 9 runs (7.7 to 10.9 in the † runs, with the fit's longer DCO start); noise 27.4; logic 1.8. The deck benches print no CPU figure; run alone, the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). CI's run took 115 minutes on eight cores, against an aim of 75, and ended only because the two loop runs at ff, held in their operating point, were stopped by hand; each transient loop run took over 35 minutes of wall time. The loop bench now stops and refuses a run as soon as ngspice falls back on that search, CI starts every run at once with the loop runs at raised priority, and no bench's time-out passes 105 minutes (doc/notes/loop.md).
+Each bench's CPU minutes a run in CI's run, from the figure each command bench prints, are: loop 114 (tt) and 104 (ss), of which 50 and 45 for each of the two transistor runs; model 5.4 to 7.4 a run, 9 runs (7.7 to 10.9 in the † runs, with the fit's longer DCO start); noise 27.4; logic 1.8. The deck benches print no CPU figure; run alone, the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). CI's run took 115 minutes on eight cores, against an aim of 75, and ended only because the two loop runs at ff, held in their operating point, were stopped by hand; each transient loop run took over 35 minutes of wall time. The loop bench now stops and refuses a run as soon as ngspice falls back on that search, CI runs 32 benches at a time with the loop runs among the first and at raised priority, and no bench's time-out passes 105 minutes (doc/notes/loop.md).
 
 Not met or not built: the loop at ff, the held codes after reset, the DCO's start-up at ss, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
 
@@ -67,7 +67,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (114 CPU minutes and about an hour of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, with every run at once (`-j 64`), the loop runs, the longest, at a raised scheduling priority.
+`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (114 CPU minutes and about an hour of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, 32 runs at a time (`-j 32`), so that the loop runs, the longest, start at once and run at a raised scheduling priority.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
