@@ -208,6 +208,8 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
+- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run.
+
 ## Design failures met
 
 - Start-up after the supply ramp at ss (CI's run: 0.453 us at -40 °C, 0.364 us at 27 °C, 0.630 us at 125 °C, against 0.3 us). Probed in a scratch run of the ramp at ss, -40 °C: iref is final by 1.0 us, but the gate line (nbias_d and nbias together) settles with a time constant of 72 ns, because it charges through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass (about 3.7 kOhm, the NMOS half is 48 kOhm there) into about 12 pF. At 125 °C two more effects appear. The operating point's line sits 0.9 mV below nbias_d, because junction leakage of the lvt NMOS bypass and its dummy (about 90 pA) flows through the 10 MOhm filter, so the clock settles 0.065% above the final frequency while the bypass is closed. When the bypass opens, the fast bypb edge turns MBYP off while its dummy, on the slow byp edge, has long been on, and the NMOS dummy turns on with that fast edge, which kicked the clock by a further 0.035%.

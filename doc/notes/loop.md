@@ -145,6 +145,10 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 
 At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
+### CI's run of commit 0753478
+
+With the logic's fine registers and fine_code holding the starting code until the first load, CI's run gave at tt and ss: lock_err_steps 1 and 1, held_code_errors 0 and 0, code_mismatches 0 and 0, count_errors 0, close_error_ratio 1.066 and 1.056, correction_ratio 1.076 and 1.07, freq_code_ratio 1.246 and 1.274, dco_start_ppm 25.2 and 31.7, spur -66.73 and -65.95 dBc, duty 47.89% and 49.73%, analog power 3.371 and 3.216 mW, agree_phase 3.51% and 2.96%, agree_freq 2.61% and 5.92%. The bench took 106 and 98 CPU minutes, of which 2762 and 2737 CPU seconds for the tt runs and 2482 and 2515 for the ss runs, at a niceness of -15 beside 31 other runs. At ff the bench refused the phase run, whose operating point came from ngspice's transient search, as intended.
+
 ### The seeded start at ff and tt
 
 A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is not the bench's yet (see Open points).
