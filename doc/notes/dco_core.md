@@ -208,7 +208,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
-- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run.
+- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts, and the cause has not been traced.
 
 ## Design failures met
 
