@@ -208,7 +208,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
-- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts, and the cause has not been traced.
+- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts. Read from that run's waveforms (band 5, fine 16): the clock comes within 0.1% of the reference run's 1.2631 GHz about 1.0 µs after the ramp starts and then sits flat 0.10 to 0.13% above it, in 8-period windows, both before the bypass opens at 1.20 µs and to the run's end at 1.34 µs. The line therefore settles fast to a level that differs from the operating point's filtered level, as the bypass's leakage did at ss and 125 °C, and the filter's 80 µs time constant leaves that offset in place. The likely source is junction leakage of the start-up copy's devices on the line at ff and 125 °C, which no run has checked.
 
 ## Design failures met
 
