@@ -48,10 +48,12 @@ loop: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Thirty-two runs at once, so that the loop runs, the longest, start with
-# the first in the rows' order (17 dco runs, 9 model runs and the noise run
-# come before them) and then run at raised priority. The shorter benches
-# share what the loop runs leave, and their time-outs allow for it.
+# Thirty-two runs at once, in the rows' order: the 17 dco runs, the 9 model
+# runs and the noise run, then the loop runs, the longest, which run at
+# raised priority, and the first start-up run. All 55 at once left 0.2 GB
+# of the machine's 24 GB free ten minutes in (each dco run holds about
+# 400 MB, each loop's preset run about 1 GB). The shorter runs share what
+# the loop runs leave, and their time-outs allow for it.
 SIGNOFF_JOBS := 32
 
 check: test

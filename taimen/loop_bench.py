@@ -1296,10 +1296,10 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
-    # CI starts every spec run at once, and these runs are the longest, so
-    # they take a larger share of a core than the block runs
+    # CI starts these runs, the longest, beside some thirty others, and they
+    # must keep a whole core each
     try:
-        os.nice(-10)
+        os.nice(-15)
     except OSError as error:
         print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:

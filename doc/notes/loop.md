@@ -10,8 +10,8 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 ## Method
 
 1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
-2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns, the kit resistors' own nodes included. The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. Both count an even number of DCO periods (see the start check below). One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
-3. Operating point and start. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). A seed run finds the loop deck's operating point with the starting voltages as nodesets, which leaves the ring at its DC balance, and stops with an error if dco_en is below 0.9·vdd or the gate line (nbias) is more than 10 mV from its value in the whole-macro preset run. Both loop runs then start by `uic` from every node of that operating point, with the DCO and bias nodes replaced by their starting voltages, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The transistors' body nodes take no `.ic` and start at 0 V, which gives a glitch of about 0.15 ns on the macro's inputs at the start. Each run prints dco_en and the gate line at its first time point.
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
+3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
 4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
 5. The runs end one cycle after the 62nd closed sample, and the raw file and the logic's trace are read.
 
@@ -30,13 +30,13 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
 | correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
 | freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | 1.249 | loop_freq_correction |
-| dco_start_ppm | both | DCO frequency in reference cycle 2 over an even number of periods, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
+| dco_start_ppm | both | DCO frequency in reference cycle 2, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
 | loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per 10 ns of simulated time | |
 | agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | 3.45, 4.17 | agree_phase, agree_freq |
 
 The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
-Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2. At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so both frequencies count an even number of whole periods. The 11 whole periods that a 10 ns cycle holds read up to 45 ppm off at ff.
+Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2.
 
 ## Agreement with the model
 
@@ -145,9 +145,13 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff
 
 At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
 
+### CI's run of commit 0753478
+
+With the logic's fine registers and fine_code holding the starting code until the first load, CI's run gave at tt and ss: lock_err_steps 1 and 1, held_code_errors 0 and 0, code_mismatches 0 and 0, count_errors 0, close_error_ratio 1.066 and 1.056, correction_ratio 1.076 and 1.07, freq_code_ratio 1.246 and 1.274, dco_start_ppm 25.2 and 31.7, spur -66.73 and -65.95 dBc, duty 47.89% and 49.73%, analog power 3.371 and 3.216 mW, agree_phase 3.51% and 2.96%, agree_freq 2.61% and 5.92%. The bench took 106 and 98 CPU minutes, of which 2762 and 2737 CPU seconds for the tt runs and 2482 and 2515 for the ss runs, at a niceness of -15 beside 31 other runs. At ff the bench refused the phase run, whose operating point came from ngspice's transient search, as intended.
+
 ### The seeded start at ff and tt
 
-`signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) ran side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again.
+A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is not the bench's yet (see Open points).
 
 | Figure | ff | tt | Limit |
 |---|---|---|---|
@@ -209,7 +213,7 @@ What was looked at and kept:
 - The stretch before the close. Cycles 0 to 2 hold the reset and the start check at 10 ns, the 17 fast cycles are the logic's own count to its restart, and the three cycles after the restart are the restart pulse, the shift and the close. A faster reference before the restart (2.5 ns) would take about 40 ns off each run, 5%, and has not been tried on the TDC, the retimer and the watchdog.
 - The starting run's 80 ns, which the ring needs to settle from its DC balance (the start run at ff was 102 ppm slow over 20 to 30 ns), and its 18 ns after the snapshot for the DAC lag.
 
-The seed run adds about 85 CPU seconds (ff). A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
+The seed run would add about 85 CPU seconds (ff). A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
 
 ## Design findings
 
@@ -219,7 +223,7 @@ The seed run adds about 85 CPU seconds (ff). A corner therefore stays near an ho
 
 ## Failures on the way, with cause and fix
 
-- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Fix: the seed run and `uic` (see the operating point at ff below).
+- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed in the bench: the seeded start (see the operating point at ff) runs at ff, and is kept out of the bench for now (see Open points).
 - The whole-macro preset sweep, split into two runs of three codes, gave a wrong DCO gain where the preset fell between them. The first code of every run reads slow, since the ring still settles from its DC balance 20 ns after its kick (code 9 at band 12, tt: 1200.165 MHz as the first code of a run, 1201.273 MHz as the fourth in CI's single run), so the gain across the seam came out 1.446 MHz/code at tt against 2.553 in one run, and 3.455 against 3.767 at ff. Fix: one run again. The single run's first step is still large (3.53 against 2.5 MHz/code after it at tt), which matters only if the preset falls between its first two codes.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
@@ -254,7 +258,7 @@ Attempt 2 put the starting voltages into the operating point in part. These were
 
 Both that converged leave the ring at its DC balance (n1 = n2 = n3 = 0.652 V, vring 1.179 V against 0.865 V running), and a ring started from there fails the start check. The starting run at ff, which does exactly that, ran 102 ppm slow over 20 to 30 ns and 15 ppm slow over 30 to 40 ns against its settled frequency.
 
-Attempt 3 is the bench's present start. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
+Attempt 3, a seeded start, was built in a version of the bench and is not in the bench yet. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
 
 | Start | Reference cycles 0, 1, 2 (even count), ppm | Cycles 0, 1, 2 (odd count), ppm |
 |---|---|---|
@@ -264,10 +268,12 @@ Attempt 3 is the bench's present start. A seed run finds the operating point wit
 
 Each took 170 to 200 CPU seconds. In all three dco_en reads 2.03 V at the first time point and dips to 0.86 V at 35 ps, back above 0.95·vdd by 0.15 ns, and the gate line moves by 14 µV and returns. The dac_bridges are not the cause, since the second row changes nothing. ngspice refuses `.ic` on the transistors' body nodes (`IC on non-existent node`, the internal `#body` nodes), which therefore start at 0 V. The seed's operating point also converged at tt and ss (scratch runs, 70 and 81 s of wall time), with the gate line at 1.045985 V and 1.124476 V against 1.04599 V and 1.12448 V in CI's preset runs. After the seed's operating point ngspice prints `Too many iterations without convergence` once, at every corner, and the transient goes on.
 
-In the bench's first run at tt the seed with all 184 starting voltages as nodesets (the netlist's 159 nodes and the kit resistors' own nodes) passed dynamic gmin stepping once, then failed gmin and source stepping on ngspice's second pass and fell back on the transient search, which the bench refuses. The same seed converged at ff. The seed now tries again with the netlist's named nodes alone as nodesets, and then with none, and the second try converged at tt by true gmin stepping.
+In that version's first run at tt the seed with all 184 starting voltages as nodesets (the netlist's 159 nodes and the kit resistors' own nodes) passed dynamic gmin stepping once, then failed gmin and source stepping on ngspice's second pass and fell back on the transient search, which the bench refuses. The same seed converged at ff. That version's seed then tries again with the netlist's named nodes alone as nodesets, and then with none, and the second try converged at tt by true gmin stepping.
 
 ## Open points
 
+- The seeded start (attempt 3 at ff) is not yet the bench's. Its runs at ff and tt carried the split sweep's gain error, so it has no clean run at any corner, and its two runs at ff would add about 85 CPU minutes to CI, which at 115 minutes for the last run has no room for them within its two hours. The loop at ff therefore stays refused at its operating point in CI until the loop's cost comes down.
+- At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so the 11 whole periods of a 10 ns cycle read up to 45 ppm off in the start check. The seeded version counts an even number of periods.
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
