@@ -776,6 +776,14 @@ class LoopRun:
         self.cycles = (time[-1] - time[0]) / REF_PERIOD
         self.ref = crossings(time, data["v(ref)"], half, "rise")
         self.ckr = crossings(time, data["v(ckr)"], half, "rise")
+        # Started by uic, the retimer's latches begin from the seed's operating
+        # point, where the clock stands still, and can give one ckr pulse before
+        # any reference edge, while the logic is held in reset
+        if self.ref.size and self.ckr.size:
+            early = int(np.count_nonzero(self.ckr < self.ref[0]))
+            if early > 1:
+                raise BenchError(f"{name}: {early} ckr edges before the first reference edge")
+            self.ckr = self.ckr[early:]
         self.fb = crossings(time, data["v(xana.fb)"], half, "rise")
         self.clk = crossings(time, data["v(xana.clk)"], half, "rise")
         if min(self.ref.size, self.ckr.size, self.fb.size) < CLOSED_CYCLES + 2:
@@ -794,8 +802,6 @@ class LoopRun:
 
         # each sample's reference edge and fb's phase against it
         index = np.searchsorted(self.ref, self.ckr) - 1
-        if index[0] < 0:
-            raise BenchError(f"{name}: a ckr edge before the first reference edge")
         self.sample_ref = self.ref[index]
         if np.any(self.ckr - self.sample_ref > 0.5 * REF_PERIOD):
             raise BenchError(f"{name}: a ckr edge more than half a cycle after its reference edge")

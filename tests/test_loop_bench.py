@@ -640,3 +640,29 @@ def test_seed_fails_when_every_try_needs_the_transient_search_or_another_error_c
     with pytest.raises(bench.BenchError, match="failed"):
         bench.loop_seed(corner, (8, 12.16, 12.4), MIDDLE, 1.07, STARTING)
     assert len(corner.decks) == 1
+
+
+def with_early_ckr(run, pulses):
+    """The run's waveforms with 0.2 ns ckr pulses before the first reference edge."""
+    starts = run.ref[0] - 1.6e-9 + 0.5e-9 * np.arange(pulses)
+    edges = np.concatenate([starts, starts + 0.2e-9])
+    grid = np.unique(np.concatenate([run.data["time"], edges, edges + EDGE]))
+    data = {name: np.interp(grid, run.data["time"], values) for name, values in run.data.items()}
+    data["v(ckr)"] = data["v(ckr)"] + square(np.concatenate(([0.0], np.sort(edges))),
+                                             [0] + [1, 0] * pulses, grid)
+    return data
+
+
+def test_one_ckr_pulse_before_the_first_reference_edge_leaves_the_figures(working):
+    phase, frequency = working
+    data = with_early_ckr(phase, 1)
+    early = bench.LoopRun("phase", data, trace_of_run(phase), VDD, phase.sample_ref[CLOSE], cpu_s=600.0)
+    assert np.array_equal(early.ckr, phase.ckr)
+    assert figures_of((early, frequency)) == figures_of(working)
+
+
+def test_two_ckr_pulses_before_the_first_reference_edge_fail(working):
+    phase, _ = working
+    data = with_early_ckr(phase, 2)
+    with pytest.raises(bench.BenchError, match="2 ckr edges before"):
+        bench.LoopRun("phase", data, trace_of_run(phase), VDD, phase.sample_ref[CLOSE])

@@ -75,6 +75,8 @@ The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU 
 - xtrtol = 7 moves the DCO's frequency by a constant -390 ppm, which is the integration error of the larger steps near the edges. The preset runs, which hold no XSPICE device, already run with trtol = 7, and the whole-macro preset run takes the loop runs' step limit, so the presets carry the same error as the loops. In the first tt run fb's period before the close was 10.0004 ns.
 - Bypass makes the ring's frequency wander from one cycle to the next by 0.1 to 0.2% at one code, which is 10 to 20 ps a reference cycle, close to a TDC step. Tighter tolerances take away its gain before its error. It is not used.
 - Newton takes about 4.4 iterations a time point whatever abstol (1e-10) and vntol (1e-5) say, and device evaluation is about 80% of the CPU.
+- reltol does not move it either. Copies of CI's tt phase deck (commit 0753478) ran from the operating point to 70 ns side by side with reltol 1e-3, 2e-3 and 4e-3: 4.37, 4.34 and 4.28 iterations a time point, 4532, 4327 and 4311 time points, 229, 207 and 221 s of transient, and the DCO 1200.020, 1200.050 to 1200.061 and 1200.049 to 1200.055 MHz over 10 to 70 ns, +30 to +40 ppm against 1e-3. Rejected.
+- The iterations belong to the analog macro and not to the logic. The starting run's deck (the same macro with the codes from sources, no XSPICE device and no kit cells around it) took 4.21 iterations a time point and 203 s for the same 70 ns. Its operating point took 20 s, and the phase deck's, with the starting voltages as `.ic` values and the logic in d_cosim, 294 s, a tenth of each loop run.
 
 At ff we ran the starting run (the whole macro at the reset codes, 98 ns, scratch copies of CI's ff deck) at 42 and 35 steps a period beside 50:
 
