@@ -26,6 +26,7 @@ TARGET_GHZ = 1.2
 SUB_BAND = 1                     # sub-LSB steps where a unit moves the frequency most
 SUB_FINE = 15
 COLUMNS = ["clk", "supply", "mark", "coarse5", "coarse0", "fine0", "fine15", "sub0"]
+VECTORS = ["v(clk)", "i(Vdda)", "v(mark)", "v(coarse5)", "v(coarse0)", "v(fine0)", "v(fine15)", "v(sub0)"]
 DATA_FILE = "dco_wave.txt"
 # code lines as the deck groups them: name, ports and the bit of the code it follows
 LINES = ([(f"coarse{bit}", [f"coarse{bit}"]) for bit in range(6)]
@@ -124,6 +125,10 @@ def deck():
         "* High while the clock is counted; the post script takes the windows from it.",
         "Vmark mark 0 pwl(0 0)",
         "",
+        "* Keep only what the control block and the post script read. Saving every node held",
+        "* about 350 MB more at the run's end and changes no figure.",
+        ".save " + " ".join(VECTORS + ["v(vdda)"]),
+        "",
         "* Start the ring from a known state rather than its metastable point.",
         ".ic v(xdco.n1)=0",
         "* 1 TOhm from every node keeps Newton steps on the gate-line filter's inner nodes in range at",
@@ -184,8 +189,8 @@ def control(codes):
                   "let tper = (edge_b - edge_a) / 2",
                   f"if tper < 0.2n | tper > {FIRST_PERIOD_NS:g}n", f"  let tper = {FIRST_PERIOD_NS:g}n", "end"]
         previous = code
-    lines += ["wrdata " + DATA_FILE + " v(clk) i(Vdda) v(mark) v(coarse5) v(coarse0) v(fine0) v(fine15) v(sub0)",
-              "rusage totcputime"]
+    lines += ["wrdata " + DATA_FILE + " " + " ".join(VECTORS),
+              "rusage time"]
     return lines
 
 

@@ -174,6 +174,16 @@ def test_deck_steps_every_band_and_sizes_its_windows():
     assert text.count("stop when time > $&tend") == len(codes)
 
 
+
+def test_deck_saves_the_written_vectors_and_the_supply_only():
+    lines = dco_post.deck().splitlines()
+    saves = [line.split()[1:] for line in lines if line.startswith(".save")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata")]
+    assert len(saves) == 1 and len(written) == 1
+    assert len(written[0]) == len(dco_post.COLUMNS)
+    assert set(saves[0]) == set(written[0]) | {"v(vdda)"}
+    assert "v(vdda)" in " ".join(line for line in lines if line.startswith("let vhalf"))
+
 # BROKEN DESIGNS
 def test_a_reversed_coarse_word_fails_the_overlap(tmp_path):
     reverse = {band: int(f"{band:06b}"[::-1], 2) for band in range(dco_post.BANDS)}
