@@ -126,7 +126,7 @@ def deck():
         "Vmark mark 0 pwl(0 0)",
         "",
         "* Keep only what the control block and the post script read. Saving every node held",
-        "* about 350 MB more at the run's end and changes no figure.",
+        "* about 0.5 GB more at the run's end and changed no figure.",
         ".save " + " ".join(VECTORS + ["v(vdda)"]),
         "",
         "* Start the ring from a known state rather than its metastable point.",
