@@ -200,6 +200,61 @@ In the model the loop gave jitter_ps = 12.46 ps against the 15 ps row. Each sour
 
 Without the floor the random part is about 8.8 ps (the root of the difference of squares). The noise bench was not run at tt or ff.
 
+## Cost
+
+The dco run costs what its time points cost. In a scratch run of the ff, -40 °C deck cut to band 0 and bands 55 to 63 (19 windows), every one of its 9508 time points was 20 ps long (the step limit), none was rejected, Newton took 4.2 iterations a point and loading the devices took 80% of the analysis time. The full deck simulates 1.157 us at ff, -40 °C and 1.199 us at tt, 27 °C, of which 731 and 773 ns are count windows, 406 ns is DAC settling and 20 ns is the start, and it costs about 0.35 CPU-seconds a nanosecond at both corners.
+
+We changed one thing. The deck now saves only the nine vectors that the control block and the post script read (`.save`), where it saved every node before. The waveform file that the post script reads is byte-identical, so every figure is unchanged. The rusage line now asks for the analysis time, because ngspice 45 prints nothing for totcputime. That time follows the wall clock here, so the CPU below is the user and system time of `/usr/bin/time -v signoff sim signoff/taimen.toml dco --corner C --at temp=T --samples 0`. Before is commit a73e9b8 and after is commit a0f8761, both on the netlist of the current schematic, run as side-by-side pairs while about eight other simulations shared the eight cores.
+
+| Corner | CPU before | CPU after | Peak memory before | Peak memory after |
+|---|---|---|---|---|
+| ff, 1.89 V, -40 °C | 433 s | 409 s | 822 MB | 266 MB |
+| tt, 1.8 V, 27 °C | 458 s | 417 s | 842 MB | 267 MB |
+
+| Corner | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | dco_power_mw (at GHz) | duty_pct | window_drift_pct |
+|---|---|---|---|---|---|---|---|
+| ff, -40 °C | 0.42539 | 2.8577 | 0.26669 (59) | 3.8733 (7) | 1.4950 (1.1838) | 47.762 | 0.96607 |
+| tt, 27 °C | 0.37184 | 2.3802 | 0.42621 (0) | 2.4777 (12) | 1.4558 (1.2160) | 48.410 | 0.88154 |
+
+The sub-LSB shares were 0.13519, 0.26338, 0.50320 and 0.096061 (sub_step_0 to 2 and sub_carry) at ff, -40 °C and 0.12306, 0.25360, 0.49825 and 0.11713 at tt, 27 °C, before and after. An earlier pair on a stale netlist of the first cut (units of 0.47 uA) gave the same picture: identical waveforms, 448 against 403 s at ff, -40 °C and 396 against 356 s at tt, 27 °C, and 776 to 791 MB against 259 MB.
+
+Before measuring we set these tolerances: 0.05% on f_low_ghz, f_high_ghz and power_at_ghz, 0.01 on overlap_min, 0.5% on kdco_mhz and the same kdco_band, 0.5% on dco_power_mw, 0.2 points on duty_pct, 0.01 of a unit on the sub-LSB shares and 0.1 points on window_drift_pct.
+
+The CPU came down by 6 to 9%, short of the 40% we aimed at. The rest of the cost sits in the count windows and the settling, and the upper bands do not allow either to move:
+
+- With 20 ps steps the period at the upper bands wanders from one cycle to the next by up to about 1% (15 steps a period near 2.8 GHz). The wander is in the simulated clock itself, because a cubic fit through the samples around each crossing leaves it. A 4 ns window averages it only down to about 0.05 to 0.1%, and any change to the run's timing (a shorter window, a shorter start or another step limit) draws a new sample of that error.
+- At ff, -40 °C band 59 spans only 29.6 MHz (2.7519 to 2.7815 GHz), so 0.05% of its frequency is 0.047 of overlap. Re-cutting the windows of the ff, -40 °C run above in the post script alone (one period fewer at each window's end, or one more at its start) moved overlap_min from 0.267 to 0.283 and to 0.240. The latter is below the row's 0.25.
+- The same re-cuts at tt, 27 °C moved overlap_min by less than 0.005 and kept it at band 0. f_low and f_high moved by less than 0.005% at both corners.
+
+Re-cut in the same way, the cheaper schedules that we considered gave the following at ff, -40 °C. The windows after a shortened one would also run on a new step grid, which the re-cut does not show.
+
+| Change | Simulated time saved | Figures that move beyond the tolerances |
+|---|---|---|
+| 3 ns least window in place of 4 ns | 175 ns (15%) | overlap_min 0.282, frequencies by up to 0.084%, window_drift_pct 1.15 |
+| band 0 windows sized from the period of band 0 (5 periods) | 46 ns (4%) | none in the re-cut (f_low +0.025%) |
+| 8 sub-LSB periods in place of 12 | 47 ns (4%) | none in the re-cut (sub_step_0 0.131 against 0.135) |
+
+Two full runs at ff, -40 °C show the same on the simulator. Each used a scratch deck written by the script of commit a0f8761 with one constant changed, and ran beside the other.
+
+| Run | CPU | overlap_min (band) | f_high_ghz | sub_step_0, sub_step_1 | window_drift_pct |
+|---|---|---|---|---|---|
+| as committed | 409 s | 0.2667 (59) | 2.8577 | 0.1352, 0.2634 | 0.966 |
+| first window 20 ps later (START_NS 20.02) | 413 s | 0.2869 (59) | 2.8577 | 0.1384, 0.2715 | 0.995 |
+| 3 ns least window (MIN_WINDOW_NS 3) | 378 s | 0.3888 (59) | 2.8604 | 0.1352, 0.2634 | 1.108 |
+
+Moving the first window by one time step moved overlap_min by 0.020 and sub_step_1 by 0.008, with f_low and f_high unchanged. The bench's overlap at ff, -40 °C is therefore resolved to about 0.02, twice the tolerance that we set, and no change to the run's timing can be shown to keep it. The 3 ns window saved 8% of the CPU and moved overlap_min by 0.12.
+
+The step limit, not the design, sets most of that scatter. The deck cut to band 0 and bands 55 to 63 ran at ff, -40 °C with three step limits (scratch runs, two at a time). The overlaps are those of bands 55 to 62 in that cut, whose windows follow a different history from the full run's.
+
+| Step limit | CPU | Band 63 at fine 31 | Overlaps of bands 55 to 62 | window_drift_pct |
+|---|---|---|---|---|
+| 20 ps | 76 s | 2.8578 GHz | 0.421 to 0.530 | 0.85 |
+| 20 ps, first window 20 ps later | 70 s | 2.8577 GHz | 0.412 to 0.562 | 1.05 |
+| 10 ps | 107 s | 2.8745 GHz | 0.480 to 0.512 | 0.16 |
+| 5 ps | 210 s | 2.8787 GHz | 0.481 to 0.512 | 0.19 |
+
+At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by about 0.07 from one draw to the next. At 10 ps they agree with the 5 ps run within 0.003 and band 63 within 0.15%, for 1.4 times the CPU of the 20 ps run. A finer step would make the upper-band figures trustworthy and shorter windows possible, but it changes every printed figure at the upper bands and was not taken here. The 0.267 at band 59 in the full ff, -40 °C run is most likely this scatter and not the design.
+
 ## Open points
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
