@@ -174,7 +174,6 @@ def test_deck_steps_every_band_and_sizes_its_windows():
     assert text.count("stop when time > $&tend") == len(codes)
 
 
-
 def test_deck_saves_the_written_vectors_and_the_supply_only():
     lines = dco_post.deck().splitlines()
     saves = [line.split()[1:] for line in lines if line.startswith(".save")]
@@ -183,6 +182,7 @@ def test_deck_saves_the_written_vectors_and_the_supply_only():
     assert len(written[0]) == len(dco_post.COLUMNS)
     assert set(saves[0]) == set(written[0]) | {"v(vdda)"}
     assert "v(vdda)" in " ".join(line for line in lines if line.startswith("let vhalf"))
+
 
 # BROKEN DESIGNS
 def test_a_reversed_coarse_word_fails_the_overlap(tmp_path):
