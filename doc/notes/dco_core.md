@@ -253,7 +253,7 @@ The step limit, not the design, sets most of that scatter. The deck cut to band 
 | 10 ps | 107 s | 2.8745 GHz | 0.480 to 0.512 | 0.16 |
 | 5 ps | 210 s | 2.8787 GHz | 0.481 to 0.512 | 0.19 |
 
-At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by about 0.07 from one draw to the next. At 10 ps they agree with the 5 ps run within 0.003 and band 63 within 0.15%, for 1.4 times the CPU of the 20 ps run. A finer step would make the upper-band figures trustworthy and shorter windows possible, but it changes every printed figure at the upper bands and was not taken here. The 0.267 at band 59 in the full ff, -40 °C run is most likely this scatter and not the design.
+At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by about 0.07 from one draw to the next. At 10 ps they agree with the 5 ps run within 0.003 and band 63 within 0.15%, for 1.4 times the CPU of the 20 ps run. A finer step would make the upper-band figures trustworthy and shorter windows possible, but it changes every printed figure at the upper bands and was not taken here. The full deck at a 10 ps step limit (scratch deck, STEP_PS 10, same command at ff, -40 °C, run alone) took 676 CPU-seconds against 409 s at 20 ps and gave f_low_ghz 0.42536, f_high_ghz 2.8745, overlap_min 0.429 at band 0, kdco_mhz 3.874 (band 7), sub-LSB shares 0.1338, 0.2668, 0.4978 and 0.1028, dco_power_mw 1.4924 and window_drift_pct 0.107. Every overlap of bands 55 to 62 lies between 0.481 and 0.485 there, where the 20 ps run gave 0.267 to 0.562. The 0.267 at band 59 in CI's runs and ours is therefore the step limit's scatter and not the design.
 
 ## Open points
 
