@@ -170,9 +170,8 @@ def test_the_second_part_of_the_ramp_takes_over_where_the_first_stops():
     assert f"Vdda vdda 0 pwl(0 {level:.6g} {dco_start.RAMP - dco_start.HANDOVER:.6e} 1.71)" in second
     assert f".tran {dco_start.COARSE_STEP:.3e} {dco_start.HANDOVER:.6e}" in first
     assert " uic" in second and ".ic v(xdco.n1)=0.5" in second
-    # the first judged window starts up to 8 periods before the ramp's end, and the ring restarts from
-    # the handover's state in about 11 ns, so the handover must come well before it
-    assert dco_start.RAMP - dco_start.HANDOVER >= 40e-9
+    # the first judged window ends after the ramp, so the handover must come well before it
+    assert dco_start.HANDOVER <= dco_start.RAMP - 0.1e-6
     assert f"stop when time > {dco_start.RAMP - dco_start.HANDOVER:.6e}" in second
 
 
