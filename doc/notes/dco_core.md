@@ -66,6 +66,32 @@ The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step l
 | dco_start_ramp_us, after the ramp's end | dco_start_ramp | 0.3 us |
 | dco_start_en_ns, after en's edge, worst of the three codes | dco_start_en | 50 ns |
 
+### Cost
+
+Nearly all of the bench's CPU goes into transient points at the 20 ps step limit, which the step control holds on 99% of the points. A reference run at tt, -40 °C took 3.9 Newton iterations a point and 25 of its 32 seconds in device evaluation (ngspice's rusage), so a run costs in proportion to its simulated time. We shortened two spans that no figure reads:
+
+- The ramp's second part stops 60 ns after the bypass opens, not 150 ns. In CI's run of commit 0753478 the opening disturbed the clock for less than 30 ns at every corner. From 60 to 150 ns after it the largest window deviation was within 18 ppm of the largest from 30 to 60 ns, so the clock held one level there.
+- An en run lasts 40 ns after en, or 24 of the code's periods where that is longer, instead of at least 80 ns. The latest settling in that CI run was 11.0 ns for the code near 1.2 GHz, 13.4 ns for band 63 and 93.1 ns for band 0 (ss, -40 °C), and every run now goes on at least 26 ns past its figure at every corner.
+
+Before measuring we allowed 5 ns on each en figure (or one period of the code, where that is longer), 0.005 us on the ramp figure and on the bypass time, 50 ppm on a final frequency, and no change of band. Both changes only end a run earlier, so each figure equals the longer run's unless a window in the dropped tail lay outside the band. We recomputed the figures of that CI run's waveforms with every run cut at its new end. All six corners give the same figures, and ff, 125 °C still ends with no figure (its last window reads +0.108% instead of +0.124%). The new runs at tt and ss, -40 °C match the old ones point for point up to their new ends.
+
+| Corner | Commit | CPU, bench's count | CPU, user + sys | Peak memory | dco_start_en_ns | dco_start_ramp_us |
+|---|---|---|---|---|---|---|
+| tt, -40 °C | a73e9b8 | 497.6 s | 500.4 s | 269 MB | 40.94 | 0.07702 |
+| tt, -40 °C | 3dd9c48 | 439.7 s | 442.3 s | 269 MB | 40.94 | 0.07702 |
+| ss, -40 °C | a73e9b8 | 580.5 s | 583.7 s | 269 MB | 93.11 | 0.2045 |
+| ss, -40 °C | 3dd9c48 | 508.0 s | 510.9 s | 269 MB | 93.11 | 0.2045 |
+
+Each pair ran side by side with `signoff sim signoff/taimen.toml dco_start --corner C --at temp=-40 --samples 0` and TAIMEN_START_WORKERS=1, on the schematic, at a load average of 7 to 10 on the 8 cores, the pair included. One deck took up to 60% more CPU in one run of a pair than in the other, and the old bench took 491 to 527 CPU-seconds in three runs at tt, so the totals compare only to about 7%. The final frequencies, bypass times and the other codes' en figures are unchanged as well.
+
+The saving is 12% at tt and 12.5% at ss, well short of the 40% we aimed at. The ramp's second part must run at 20 ps from 0.8 us through the copy's turn-off and the bypass opening at 1.36 to 1.78 us, which is 0.62 to 1.04 us at the code near 1.2 GHz, and it is now 52% of the bench at tt and 60% at ss. A cut of 40% would leave the survey, the three references and the en runs almost nothing, so it needs an earlier bypass opening in the cell or a ramp row that ends before the opening.
+
+Tried and taken back:
+
+- The ramp's handover at 0.95 us instead of 0.8 us (commit 32104fb, the same commands, and `--corner tt --at temp=125` and `--corner ss --at temp=125`) saved about 20 CPU-seconds more at each corner, 4% of the bench. The clock after the ramp's end followed the old run within 20 to 40 ppm rms, window by window, which is the run-to-run scatter of 8-period windows at 42 steps a period. At ss, 125 °C the figure moved from 0.0623 to 0.0626 us, but at tt, 125 °C it went from 0.186 to 0.394 us. After the bypass opens there the clock peaks at +0.0992% with the old handover and at +0.1017% for three windows with the new one, so the row holds at that corner by 8 ppm, below the scatter between two equally good runs.
+- Band 0's reference and en runs (a scratch change, the same commands) at 50 steps of the survey's band 0 period (49 ps at tt, -40 °C) saved about 25 CPU-seconds, but band 0's final frequency moved by +199 ppm at tt and by -768 ppm at ss, -40 °C, and its en figure by one period (40.9 to 37.5 ns and 93.1 to 88.0 ns).
+- The survey was left alone, because its interpolated band at ff, -40 °C is 7.476, so a step or segment change could pick band 8.
+
 ## Results
 
 All figures come from the schematic with estimated wire loads, run with `signoff sim signoff/taimen.toml dco --corner C --samples 0 --at temp=T`. CPU is the run's user time on a shared 8-core machine.
