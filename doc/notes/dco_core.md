@@ -68,7 +68,7 @@ The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step l
 
 ### Cost
 
-Nearly all of the bench's CPU goes into transient points at the 20 ps step limit, which the step control holds on 99% of the points. A reference run at tt, -40 °C took 3.9 Newton iterations a point and 25 of its 32 seconds in device evaluation (ngspice's rusage), so a run costs in proportion to its simulated time. We shortened two spans that no figure reads:
+Nearly all of the bench's CPU goes into transient points at the 20 ps step limit, which the step control holds on 99% of the points. A reference run at tt, -40 °C took 3.9 Newton iterations a point and spent 25 of its 32 seconds in matrix load, which is mostly device evaluation (ngspice's rusage), so a run costs in proportion to its simulated time. We shortened two spans that no figure reads:
 
 - The ramp's second part stops 60 ns after the bypass opens, not 150 ns. In CI's run of commit 0753478 the opening disturbed the clock for less than 30 ns at every corner. From 60 to 150 ns after it the largest window deviation was within 18 ppm of the largest from 30 to 60 ns, so the clock held one level there.
 - An en run lasts 40 ns after en, or 24 of the code's periods where that is longer, instead of at least 80 ns. The latest settling in that CI run was 11.0 ns for the code near 1.2 GHz, 13.4 ns for band 63 and 93.1 ns for band 0 (ss, -40 °C), and every run now goes on at least 26 ns past its figure at every corner.
