@@ -74,7 +74,8 @@ def bus(name, high, low=0):
 class Corner:
     """The corner that signoff gives, its run folder and the CPU time of every run in it."""
 
-    def __init__(self, folder=None, header=None, netlist=None, vdd=None, temp=None, name=None):
+    def __init__(self, folder=None, header=None, netlist=None, vdd=None, temp=None, name=None,
+                 klu=False):
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or folder or "").resolve()
         if not str(folder or os.environ.get("SIGNOFF_DIR") or "") or not self.folder.is_dir():
             raise BenchError("no run folder: set SIGNOFF_DIR or give --folder")
@@ -92,6 +93,7 @@ class Corner:
             raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP (or --vdd, --temp) are needed") from error
         self.name = os.environ.get("SIGNOFF_CORNER") or name or "corner"
         self.process = os.environ.get("SIGNOFF_PROCESS") or self.name
+        self.klu = klu
         self.cpu_seconds = 0.0
         self.run_seconds = {}
         self.lock = threading.Lock()
@@ -106,7 +108,7 @@ class Corner:
             f".include {self.netlist}",
             f".include {KIT_CELLS.replace('$PDK_ROOT', os.environ['PDK_ROOT'])}",
             # Without minbreak a code edge of the DCO run stopped at a 2e-23 s step
-            ".options method=trap minbreak=1e-15",
+            ".options method=trap minbreak=1e-15" + (" klu" if self.klu else ""),
         ]
         # the last .temp card wins over the header's
         if temp is not None:
@@ -133,6 +135,8 @@ class Corner:
             for marker in ("Error:", "error:", "FATAL", "Timestep too small", "can not be reused"))
         if failed:
             raise BenchError(f"ngspice run {name} failed, see {log}")
+        if self.klu and "Using KLU" not in text:
+            raise BenchError(f"ngspice run {name} did not use KLU, see {log}")
         return text, seconds
 
 

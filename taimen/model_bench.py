@@ -476,7 +476,8 @@ def main(argv=None):
     parser.add_argument("--model", default=str(MODEL), help="model image")
     args = parser.parse_args(argv)
     try:
-        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner)
+        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner,
+                            klu=True)
         figures = run_bench(corner, Path(args.model))
     except (BenchError, WaveformError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

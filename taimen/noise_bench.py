@@ -69,6 +69,7 @@ def psd_table(corner, carrier_hz, folder, given=None, codes=None):
             raise BenchError(f"DCO noise estimate: {error}") from error
         source.write_table(path, result, corner.name)
         corner.cpu_seconds += noise_corner.cpu_seconds
+        corner.run_seconds["dco_noise"] = noise_corner.cpu_seconds
     carrier, offsets, sources = jitter.read_psd_table(path)
     if abs(carrier / carrier_hz - 1) > 0.02:
         raise BenchError(f"the noise table is for {carrier / 1e9:.4f} GHz, the run is at "
@@ -115,6 +116,8 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     coarse, fine128, khat = trimmed_state(cold_trace)
     log(f"trimmed at N = {RATIO}: band {coarse}, fine {fine128 / 128:.4f}, K-hat {khat:.3f}")
     carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path, (coarse, fine128))
+    log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}"
+                                          for name, seconds in corner.run_seconds.items()))
 
     # noise files, one a source with its own seed, and their sums
     run_ns = PULL_IN_NS + SETTLE_NS + (RECORD_CYCLES + 200) * 10.0
@@ -179,7 +182,8 @@ def main(argv=None):
     except OSError as error:
         print(f"noise bench at normal priority: {error}", file=sys.stderr)
     try:
-        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner)
+        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner,
+                            klu=True)
         figures = run_bench(corner, Path(args.model), args.psd)
     except (BenchError, WaveformError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)

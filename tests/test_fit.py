@@ -151,3 +151,44 @@ def test_divider_deck_holds_three_fb_edges_after_restart():
     rise = (fit.DIVIDER_RESTART + 0.5) * period
     ratio = fit.DIVIDER_RATIO
     assert stop >= rise + (ratio - 3 + 2 * ratio + 1) * period
+
+
+# SOLVER
+def solver_corner(tmp_path, monkeypatch, **options):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return fit.Corner(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.8, 27.0,
+                      "tt", **options)
+
+
+def test_klu_only_where_asked(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    options = [line for line in solver_corner(tmp_path, monkeypatch).preamble("* t").splitlines()
+               if line.startswith(".options")]
+    assert options == [".options method=trap minbreak=1e-15"]
+    text = solver_corner(tmp_path, monkeypatch, klu=True).preamble("* t")
+    assert ".options method=trap minbreak=1e-15 klu" in text.splitlines()
+
+
+def fake_ngspice(tmp_path, monkeypatch, log_text):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{log_text}'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+
+
+def test_a_run_that_did_not_use_klu_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Note: Simulation executed")
+    assert solver_corner(tmp_path, monkeypatch).run("plain", "* deck\n")[0]
+    with pytest.raises(BenchError, match="KLU"):
+        solver_corner(tmp_path, monkeypatch, klu=True).run("lean", "* deck\n")
+
+
+def test_a_run_with_klu_passes(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Using KLU as Direct Linear Solver")
+    text, _ = solver_corner(tmp_path, monkeypatch, klu=True).run("lean", "* deck\n")
+    assert "Using KLU" in text

@@ -266,6 +266,17 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 - lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
 - A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
 
+## Cost
+
+The block runs of the model and noise benches now use KLU (`.options klu`), which the loop, dco and dco_start decks already use. The switch reaches the fit through `fit.Corner(..., klu=True)`, which only the model and noise benches pass, so the loop bench's calls of `fit.dco_run` and `fit.tdc_thresholds` write the same decks as before. taimen.dco_noise takes KLU in its transient runs (the period run, the reference and the four kicked runs). Its two .noise runs keep the Sparse solver, because KLU breaks .noise. A run that was asked for KLU and does not report it in its log fails the bench.
+
+We set these tolerances before the runs below, from each figure's limit and resolution:
+
+- fit parameters: every DCO point within 0.05%, the DAC lag within 5 ps, the TDC transitions on the same walk sample, the divider's k equal and every delay within 1 ps
+- preset_lock_us and the four count-off presets within 0.05 us, cold_lock_us, corrupt_lock_us and stale_lock_us within 0.3 us, direct_sat_cycles and direct_sat_same_temp_cycles within 5 cycles
+- refloss_flag_us within 0.01 us, refloss_relock_us within 0.05 us, every bandwidth within 0.05 MHz, every peaking within 0.1 dB, lock_err_steps equal
+- jitter_ps, each source's jitter and quantisation_floor_ps within 0.2 ps
+
 ## Failures met
 
 - The fit's DCO run counted band 0 from 20 ns after power-up in a window sized for 0.25 GHz. At ss and -40 °C band 0 runs at 0.195 GHz and gave no edge there (CI's run, the stale row at that temperature). The run now starts counting at 100 ns, and the window is sized for 0.15 GHz in band 0.
