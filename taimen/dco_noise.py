@@ -20,13 +20,13 @@ from taimen.waveform import WaveformError, crossings, read_raw
 BOLTZMANN = 1.380649e-23
 
 # KICKS
-# Each phase gets a kick of +q and one of -q, three periods apart; their mean
+# Each phase gets a kick of +q and one of -q, four periods apart; their mean
 # cancels the ring's even-order response, which at 0.5 fC moved the ISF's mean
 # by a fifth.
 KICK_NODES = ("n1", "n2", "n3", "vring")
 KICK_CHARGE = {"n1": 0.25e-15, "n2": 0.25e-15, "n3": 0.25e-15, "vring": 1e-15}
-KICK_PHASES = 18
-KICK_SPACING = 3                # whole periods between kicks
+KICK_PHASES = 24
+KICK_SPACING = 4                # whole periods between kicks
 KICK_WIDTH = 10e-12             # base of the triangle
 SETTLE = 30e-9                  # ring, vring and the clock restorer from the operating point
 STEPS_PER_PERIOD = 100
