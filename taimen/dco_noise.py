@@ -323,7 +323,7 @@ def transient_deck(corner, ports, cells, codes, stop, period, kicks=None, kicked
     saved = ["v(clk)"] + [f"v({node})" for node in KICK_NODES]
     lines += [
         ".ic v(n1)=0",
-        ".options method=trap reltol=1e-4 rshunt=1e12 klu",
+        ".options method=trap reltol=1e-4 rshunt=1e12",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".save " + " ".join(saved),
         ".control",
@@ -454,9 +454,8 @@ def measure_isf(corner, ports, cells, codes, pool):
     jobs = [pool.submit(corner.run, name, transient_deck(corner, ports, cells, codes, stop, period, kicks,
                                                          None if index == 0 else KICK_NODES[index - 1], name))
             for index, name in enumerate(names)]
-    for name, job in zip(names, jobs):
-        if "Using KLU" not in job.result()[0]:
-            raise NoiseError(f"ngspice run {name} did not use KLU")
+    for job in jobs:
+        job.result()
     reference, ref_edges = clock_edges(corner, "noise_reference")
     isf, notes = {}, []
     for node in KICK_NODES:

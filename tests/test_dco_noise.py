@@ -286,15 +286,3 @@ def test_resistors_get_their_probe():
     assert "Inz_xr2 vss n1 dc 0 ac 1" in text
     found = instances(subckt_block(NETLIST, "ring")[1])
     assert found["xm1"][0] == ["n1", "n3", "vdd", "vdd"]
-
-
-# SOLVERS
-def test_transients_take_klu_and_noise_runs_keep_sparse():
-    corner = type("DeckCorner", (), {"header": "h.spice", "netlist": "c.spice", "vdd": 1.8})()
-    ports = ["vdd", "vss", "iref", "en"] + [f"coarse[{bit}]" for bit in range(6)] + ["clk"]
-    deck = dco_noise.transient_deck(corner, ports, "", dco_noise.Codes(17, 9), 10e-9, 1e-9)
-    assert any(line.startswith(".options") and line.split()[-1] == "klu" for line in deck.splitlines())
-    points = [{"n1": 0.9, "n2": 0.9, "n3": 0.9, "vring": 1.1}]
-    devices = [("xmp1", (["n1", "n3", "vring", "vring"], "sky130_fd_pr__pfet_01v8", "l=0.3 w=1"))]
-    noise = dco_noise.ring_noise_deck(corner, devices, points)
-    assert ".options sparse" in noise.splitlines() and "klu" not in noise
