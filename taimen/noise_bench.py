@@ -182,8 +182,7 @@ def main(argv=None):
     except OSError as error:
         print(f"noise bench at normal priority: {error}", file=sys.stderr)
     try:
-        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner,
-                            klu=True)
+        corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner)
         figures = run_bench(corner, Path(args.model), args.psd)
     except (BenchError, WaveformError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)

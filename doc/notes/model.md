@@ -98,7 +98,7 @@ tests/test_model.py checks the blocks in `tests/rtl/tb_model_blocks.sv` with kno
 
 ## Fit at the corner
 
-taimen/fit.py fits the model at the corner that signoff gives. Each block runs on transistors in a short ngspice deck of its own, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two decks at a time. Codes and control levels reach the cells through sky130_fd_sc_hd__inv_1 drivers with 80 ps source edges, clocks through sky130_fd_sc_hd__clkbuf_4, and each block drives its next stage.
+taimen/fit.py fits the model at the corner that signoff gives. Each block runs on transistors in a short ngspice deck of its own, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, two decks at a time. The model bench runs these decks with KLU. The noise bench and the loop bench, which runs the DCO and TDC decks for its own presets, keep them on the Sparse solver. Codes and control levels reach the cells through sky130_fd_sc_hd__inv_1 drivers with 80 ps source edges, clocks through sky130_fd_sc_hd__clkbuf_4, and each block drives its next stage.
 
 | Block | Run | Parameter | CPU at tt, ss (s) |
 |---|---|---|---|
@@ -268,7 +268,7 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 
 ## Cost
 
-The block runs of the model and noise benches now use KLU (`.options klu`), which the loop, dco and dco_start decks already use. The switch reaches the fit through `fit.Corner(..., klu=True)`, which only the model and noise benches pass, so the loop bench's calls of `fit.dco_run` and `fit.tdc_thresholds` write the same decks as before. taimen.dco_noise takes KLU in its transient runs (the period run, the reference and the four kicked runs). Its two .noise runs keep the Sparse solver, because KLU breaks .noise. A run that was asked for KLU and does not report it in its log fails the bench.
+The fit's block runs in the model bench use KLU (`.options klu`), which the loop, dco and dco_start decks already use. The switch reaches the fit through `fit.Corner(..., klu=True)`, which only the model bench passes, so the loop bench's calls of `fit.dco_run` and `fit.tdc_thresholds` write the same decks as before. A run that was asked for KLU and does not report it in its log fails the bench. The noise bench and taimen.dco_noise keep the Sparse solver, for the reasons below, and the noise bench now prints the CPU of each block run, with the whole DCO noise estimate as one entry.
 
 We set these tolerances before the runs below, from each figure's limit and resolution:
 
@@ -276,6 +276,57 @@ We set these tolerances before the runs below, from each figure's limit and reso
 - preset_lock_us and the four count-off presets within 0.05 us, cold_lock_us, corrupt_lock_us and stale_lock_us within 0.3 us, direct_sat_cycles and direct_sat_same_temp_cycles within 5 cycles
 - refloss_flag_us within 0.01 us, refloss_relock_us within 0.05 us, every bandwidth within 0.05 MHz, every peaking within 0.1 dB, lock_err_steps equal
 - jitter_ps, each source's jitter and quantisation_floor_ps within 0.2 ps
+
+### Where the CPU goes
+
+We ran the DCO and TDC decks of the tt run once more by hand with `rusage all` (KLU, scratch, tt, 27 °C):
+
+| Deck | Span | Time points | Newton iterations a point | Share in device evaluation |
+|---|---|---|---|---|
+| DCO points | 368 ns | 18620 | 3.56 | 79% |
+| TDC walk | 53 ns | 5736 | 4.1 | 78% |
+
+Every time point of both decks lies on the step limit (20 ps and 10 ps), so their cost is the span times the devices times the iterations. The step limits are held by accuracy (see the failures below), and 100 ns of the DCO span is the start that band 0 needs. In CI's DCO runs band 0's period was still 0.004% to 0.01% short of its final value 96 to 101 ns after the start at ss and −40 °C. KLU shortens only the factor and solve steps, which took 9% of the DCO deck's time with KLU. In the noise bench the five transients of taimen.dco_noise (the reference and one kicked run for each of four nodes, 191 ns at 100 steps a period) take 114 to 147 CPU-s each at ss, about two thirds of the block runs. KLU left them as slow as Sparse.
+
+### Runs
+
+Each run is `signoff sim signoff/taimen.toml BENCH --corner C [--at temp=T] -j 1 --out DIR`, from the schematic, on a copy of the commit named. The machine carried a load of 5 to 10 on 8 cores, and the CPU of one deck moved by up to a fifth between runs of the same text, so only large differences count. CPU is ngspice's own (block_cpu_s) and user plus system time of the whole command, and memory is the largest resident set of any one process.
+
+| Bench, corner | Commit | block_cpu_s (dco_points, dco_points_27, tdc, divider, retimer, dco_noise) | Command CPU (s) | Peak memory (MB) |
+|---|---|---|---|---|
+| model, tt, 27 °C | a73e9b8 (before) | 282.9 (194, none, 70, 14, 4) | 316.6 | 391 |
+| model, tt, 27 °C | 24420c4 (KLU) | 234.0 (148, none, 62, 18, 7) | 267.7 | 392 |
+| model, ss, 125 °C | a73e9b8 (before) | 450.1 (210, 129, 88, 16, 7) | 485.2 | 409 |
+| model, ss, 125 °C | fc9433c (KLU) | 339.5 (153, 83, 87, 12, 5) | 368.9 | 410 |
+| noise, ss | a73e9b8 (before) | 1003 (202, none, 81, 17, 5, about 700) | 1107.3 | 409 |
+| noise, ss | fc9433c (KLU in the fit) | 1017 (159, none, 86, 16, 6, 749) | 1114.1 | 410 |
+
+At tt the DCO run fell by a quarter and the TDC run by a tenth, and the block runs by 17% in all. Every model figure at tt is within its tolerance. The DCO points agree within 1e-9, the divider's delay within 0.1 ps, and the TDC thresholds, DAC lags, divider k, retimer delay and presets are the same. The divider's 0.1 ps was enough for the cold start's trim at N = 12 to leave K̂ at 9.332 in place of 9.422, which moved the figures of the K̂ sweeps there. bw_n12_khat90_mhz moved from 2.370 to 2.403 MHz, peak_n12_khat90_db from 1.517 to 1.458 dB and bw_n12_khat110_mhz from 1.826 to 1.804 MHz, and every other figure by 0.021 or less.
+
+At ss and 125 °C the DCO run fell by 27%, the DCO run at 27 °C by 36% and the block runs by 25% in all, while the TDC run took as long as before. Every model figure is the same as before, and so are the DCO points (within 1e-9 at both temperatures), the TDC thresholds, the DAC lags, the delays and the trimmed states.
+
+In the noise bench KLU in the fit left the DCO noise table exactly as it was, but the DCO table moved in its last digits (mHz), and the model's noise runs then gave jitter_ps 12.53 against 12.60 and a breakdown up to 0.91 ps off (jitter_dco_other_ps 8.583 against 9.492, jitter_dco_header_ps 10.93 against 10.43). quantisation_floor_ps and jitter_reference_ps did not move. The block runs took 1017 CPU-s against 1003 s, because the DCO run fell by about 45 s while the DCO noise estimate, with the same decks, took about 50 s more under the machine's load. The breakdown moved beyond its tolerance for no CPU that the load lets us see, so the noise bench was put back on the Sparse solver and runs exactly as before (not run again after that change).
+
+The aim of 40% less CPU was not reached in either bench. The remaining cost of the fit is device evaluation at the step limits that the figures need.
+
+### Trials taken back
+
+- KLU in the transients of taimen.dco_noise as well as in the fit (commit 2773cb1, noise at ss). The kicked runs took 132 to 147 CPU-s against 114 to 141 s before, and the noise table came out equal to four digits. Every noise figure equalled that of KLU in the fit alone. The change was taken back.
+- 18 kick phases three periods apart in place of 24 phases four periods apart, with KLU in the fit and in the transients (commit af0a847, noise at ss). The DCO noise estimate took 462 CPU-s against about 700 s, and the block runs 725.7 s against 1003 s (28% less). Every source of the noise table moved by less than 1% except "other" (up to 7.5%, 0.04 ps of jitter). jitter_ps read 12.62 and quantisation_floor_ps and jitter_reference_ps were unchanged, but the breakdown moved by up to 0.93 ps (jitter_dco_bias_ps 9.155 against 8.226), beyond its tolerance, so the change was taken back. KLU's DCO table alone moves the breakdown about as far (above). With the ISFs of the 24-phase run, every other phase alone moved the ISFs' mean and rms by up to 1.7% (offline, from that run's waveforms). At 12 phases the textbook test of the estimate (tests/test_dco_noise.py) misses its 0.1 dB by 0.09 dB, because linear interpolation of a sampled ISF loses part of its rms. At 18 phases it holds (0.08 dB).
+
+### Resolution of the noise figures
+
+To see how far the noise figures move on their own, we ran the noise bench's model runs at ss by hand with the noise table of the before run scaled by 1.004 and 0.996, with the same seeds and fit. The table as it was gives the bench's figures exactly.
+
+| Figure | Table as it was | × 1.004 | × 0.996 |
+|---|---|---|---|
+| jitter_ps | 12.596 | 12.639 | 12.484 |
+| jitter_dco_bias_ps | 8.226 | 7.854 | 8.997 |
+| jitter_dco_other_ps | 9.492 | 8.952 | 8.845 |
+| jitter_dco_ring_thermal_ps | 8.602 | 8.934 | 9.168 |
+| jitter_dco_filter_ps | 8.503 | 8.594 | 8.665 |
+
+A source alone lies below the quantisation floor (8.99 ps), so its figure reads the loop's limit cycle as broken up by one draw of noise, and a 0.4% change of the table moves it by up to 0.8 ps. jitter_ps moves by about 0.1 ps. The tolerance of 0.2 ps that we set on the breakdown is therefore finer than the breakdown's resolution, and any change to the estimate's numerics will move those figures.
 
 ## Failures met
 
