@@ -59,7 +59,7 @@ The post script fails with no figure when the file is missing or garbled, when t
 
 taimen/dco_start.py (bench dco_start) runs beta_bias and dco_core with the same clock load and code sources. A survey run steps bands 0, 8, 16, 24, 32, 48 and 63 at fine 16 and picks the band nearest 1.2 GHz. For band 0 fine 0, that band at fine 16 and band 63 fine 31 it then runs a reference from the operating point (final frequency, counted from 30 to 90 ns), an en step at 5 ns with the bias up, and for the 1.2 GHz code a 1 us supply ramp from 0 with pd low. The frequency at each rising edge is the mean over the 8 periods that end there, and a figure is the time after the event from which it stays within 0.1% of the final frequency.
 
-The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step left to the truncation error (at most 0.5 ns), because the bias and the gate line move on tens of nanoseconds there and no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply ramp shifted to its time and the 20 ps step limit, and runs until 150 ns after the bypass opens. The first part takes 11 to 13 CPU-seconds. On the design of run A below at ss, 125 °C, a single ramp run at 20 ps from 0 took 430 CPU-seconds and gave the same figure (0.6154 us), the same bypass time (1.5967 us) and a frequency within 0.008% of the two-part run at every point compared from 1.0 to 1.75 us. Both parts of a close variant took 386 CPU-seconds, so the split saves about a tenth of the ramp run, which is still the longest of the bench.
+The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step left to the truncation error (at most 0.5 ns), because the bias and the gate line move on tens of nanoseconds there and no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply ramp shifted to its time and the 20 ps step limit, and runs until 60 ns after the bypass opens (see Cost). The first part takes 11 to 13 CPU-seconds. On the design of run A below at ss, 125 °C, a single ramp run at 20 ps from 0 took 430 CPU-seconds and gave the same figure (0.6154 us), the same bypass time (1.5967 us) and a frequency within 0.008% of the two-part run at every point compared from 1.0 to 1.75 us. Both parts of a close variant took 386 CPU-seconds, so the split saves about a tenth of the ramp run, which is still the longest of the bench.
 
 | Figure | Row | Limit |
 |---|---|---|
@@ -289,7 +289,7 @@ At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
 - Most corners have not been run on this design (see Results).
 
-- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts. Read from that run's waveforms (band 5, fine 16): the clock comes within 0.1% of the reference run's 1.2631 GHz about 1.0 µs after the ramp starts and then sits flat 0.10 to 0.13% above it, in 8-period windows, both before the bypass opens at 1.20 µs and to the run's end at 1.34 µs. The line therefore settles fast to a level that differs from the operating point's filtered level, as the bypass's leakage did at ss and 125 °C, and the filter's 80 µs time constant leaves that offset in place. The likely source is junction leakage of the start-up copy's devices on the line at ff and 125 °C, which no run has checked.
+- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The runs at three step limits (see Cost) show that the 20 ps step limit, and not the copy, sets most of that drop: at 10 ps every overlap of bands 55 to 62 lies between 0.481 and 0.485 at ff, -40 °C. The mismatch samples have not been run at 10 ps. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts. Read from that run's waveforms (band 5, fine 16): the clock comes within 0.1% of the reference run's 1.2631 GHz about 1.0 µs after the ramp starts and then sits flat 0.10 to 0.13% above it, in 8-period windows, both before the bypass opens at 1.20 µs and to the run's end at 1.34 µs. The line therefore settles fast to a level that differs from the operating point's filtered level, as the bypass's leakage did at ss and 125 °C, and the filter's 80 µs time constant leaves that offset in place. The likely source is junction leakage of the start-up copy's devices on the line at ff and 125 °C, which no run has checked.
 
 ## Design failures met
 

@@ -10,8 +10,8 @@ Each run is counted from its first closed sample (cycle 0) and holds 62 closed c
 ## Method
 
 1. Presets. The fit's block runs (taimen/fit.py, shared with the model bench) give the DCO alone at its 30 points, with clk loaded by capacitors, and the TDC's 16 transitions. The fit's table gives the band and a first fine code for 1.2 GHz, as a stored preset would hold them. The last points come from the whole macro, six fine codes one apart in that band, with the reference held low and the loop runs' time step. When 1.2 GHz falls outside them, a second sweep of six codes moved by the measured gain follows, and the bench stops if that one misses too. The fine code is interpolated between them, and the DCO gain there gives K̂ = Kdco·Tref²/step, with the TDC step and middle from the transitions.
-2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these as `.ic` values, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
-3. Operating point. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). Each run prints dco_en and the DCO's gate line (nbias) at the operating point and stops with an error if dco_en is below 0.9·vdd or the gate line is more than 10 mV from its value in the whole-macro preset run.
+2. Starting voltages. A run of the whole macro holds the codes that the logic gives in reset for 80 ns, and every node of the DCO and the bias is taken at the last rising clk edge before 80 ns. The loop runs start from these, so the ring starts at its own frequency rather than from its DC balance (see the failures below). The DCO's mean frequency over 60 to 80 ns is the settled frequency at those codes (start_settled_mhz), and its change from the 20 ns before is printed as start_drift_ppm. One more fine unit then turns on, and the time the DCO takes to reach 1 - 1/e of the new frequency is the model's DAC lag (dac_tau_ps).
+3. Operating point and seeded start. d_cosim gives every logic output as 0 until the logic first runs, after the operating point. Until 0.6 ns a gate in the digital domain forces each output to the value the logic gives in reset (dco_en and cnt_clr high, the preset codes on coarse, fine_th and p, the rest low). A seed run, the phase deck up to its operating point with the starting voltages as nodesets, gives every node's voltage. It stops with an error if dco_en is below 0.9·vdd or the gate line (nbias) is more than 10 mV from its value in the whole-macro preset run. Both loop runs then start from that operating point by `uic`, with the DCO and the bias at their starting voltages, and print dco_en and the gate line at their first time point. The transistors' body nodes take no `.ic` and start at 0 V. A seed that falls back on ngspice's transient search is tried again with the netlist's named nodes alone as nodesets, and then with none. With the run started this way the retimer's latches begin where the clock stood still, and one ckr pulse before the first reference edge, while the logic is in reset, is dropped from the analysis. More than one is refused.
 4. Placing the reference. rst_n falls at 0.3 ns and rises half a cycle after the first reference edge. The logic runs in direct mode (mode 2): it loads the presets, computes its gains, raises restart once and closes on the preset three samples after the edge that raised restart, with no check and no slide. From the end of reference cycle 2 until the edge that raises restart the reference runs at 5 ns (see Cost), and from the next edge on, 10 ns after that one, at 10 ns again. The run stops two cycles after restart rose, 6 ns after a reference edge, when fb has divided twice in the new count. It takes fb's period from the DCO's edges over the last 6 cycles and fb's last edge, and moves the reference (an `alter` of its pulse, while it is low) so that fb trails its next edge by the TDC's middle plus the phase step, allowing for fb's drift until then. That edge is the first closed sample. With the frequency step the moved reference runs at the new period from that edge on, which is a step at the close. The analysis takes the first closed sample from the logic's trace (the sample before the first edge in track) and checks that it falls on the placed edge.
 5. The runs end one cycle after the 62nd closed sample, and the raw file and the logic's trace are read.
 
@@ -153,7 +153,7 @@ With the logic's fine registers and fine_code holding the starting code until th
 
 ### The seeded start at ff and tt
 
-A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is not the bench's yet (see Open points).
+A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is now the bench's, with the preset sweep in one run again.
 
 | Figure | ff | tt | Limit |
 |---|---|---|---|
@@ -215,7 +215,7 @@ What was looked at and kept:
 - The stretch before the close. Cycles 0 to 2 hold the reset and the start check at 10 ns, the 17 fast cycles are the logic's own count to its restart, and the three cycles after the restart are the restart pulse, the shift and the close. A faster reference before the restart (2.5 ns) would take about 40 ns off each run, 5%, and has not been tried on the TDC, the retimer and the watchdog.
 - The starting run's 80 ns, which the ring needs to settle from its DC balance (the start run at ff was 102 ppm slow over 20 to 30 ns), and its 18 ns after the snapshot for the DAC lag.
 
-The seed run would add about 85 CPU seconds (ff). A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
+The seed run takes about 85 CPU seconds (ff) and saves each loop run its own operating point, about 290 CPU seconds at tt. A corner therefore stays near an hour of wall time, against 35 minutes, and the target is not met without a faster machine, fewer devices in the macro or an accepted error on the DCO's frequency.
 
 ## Design findings
 
@@ -225,7 +225,8 @@ The seed run would add about 85 CPU seconds (ff). A corner therefore stays near 
 
 ## Failures on the way, with cause and fix
 
-- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Not fixed in the bench: the seeded start (see the operating point at ff) runs at ff, and is kept out of the bench for now (see Open points).
+- At ff the loop deck's operating point with the DCO's starting voltages as `.ic` values was not found by gmin or source stepping, and ngspice's 10 µs transient search ran the macro for over 50 CPU minutes (CI's run). Fix: the seeded start (see the operating point at ff).
+- The first run of the bench with the seeded start at tt (signoff sim at tt, commit 50a1af2, the merge of the seeded start with the present logic and DCO) stopped in the analysis with a ckr edge before the first reference edge. The retimer's latches start from the seed's operating point, where the clock stands still, and ckr pulsed from 1.05 to 1.9 ns, while rst_n held the logic in reset. Fix: one such pulse is dropped and more are refused. Analysed again from that run's own raw files and trace, the run gave lock_err_steps 1, agree_phase 3.49%, agree_freq 3.04%, spur -66.54 dBc, held codes and code mismatches 0, and dco_start_ppm 26.1. Each transistor run took 2775 s of analysis on a machine carrying eight to ten other runs, with no operating point of its own.
 - The whole-macro preset sweep, split into two runs of three codes, gave a wrong DCO gain where the preset fell between them. The first code of every run reads slow, since the ring still settles from its DC balance 20 ns after its kick (code 9 at band 12, tt: 1200.165 MHz as the first code of a run, 1201.273 MHz as the fourth in CI's single run), so the gain across the seam came out 1.446 MHz/code at tt against 2.553 in one run, and 3.455 against 3.767 at ff. Fix: one run again. The single run's first step is still large (3.53 against 2.5 MHz/code after it at tt), which matters only if the preset falls between its first two codes.
 - The d_cosim run hung at t = 0 with no message. Cause: a .vvp older than the RTL, built before a port was added. Fix: the bench refuses a .vvp older than any file in rtl/.
 - At ss and 125 °C the run failed in the model check of the kit's beta_bias PMOS (pfet 0.42/20 um, Pclm below zero). Fix: the bench's .spiceinit sets ng_nomodcheck, as signoff's does.
@@ -260,7 +261,7 @@ Attempt 2 put the starting voltages into the operating point in part. These were
 
 Both that converged leave the ring at its DC balance (n1 = n2 = n3 = 0.652 V, vring 1.179 V against 0.865 V running), and a ring started from there fails the start check. The starting run at ff, which does exactly that, ran 102 ppm slow over 20 to 30 ns and 15 ppm slow over 30 to 40 ns against its settled frequency.
 
-Attempt 3, a seeded start, was built in a version of the bench and is not in the bench yet. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
+Attempt 3, a seeded start, is the bench's method now. A seed run finds the operating point with the starting voltages as nodesets, and the loop runs start from it by `uic`, with the starting voltages on the DCO and bias nodes. Scratch runs of CI's ff phase deck to 45 ns, against the settled frequency of a starting run with every node saved (1199.9850 MHz), gave:
 
 | Start | Reference cycles 0, 1, 2 (even count), ppm | Cycles 0, 1, 2 (odd count), ppm |
 |---|---|---|
@@ -274,8 +275,8 @@ In that version's first run at tt the seed with all 184 starting voltages as nod
 
 ## Open points
 
-- The seeded start (attempt 3 at ff) is not yet the bench's. Its runs at ff and tt carried the split sweep's gain error, so it has no clean run at any corner, and its two runs at ff would add about 85 CPU minutes to CI, which at 115 minutes for the last run has no room for them within its two hours. The loop at ff therefore stays refused at its operating point in CI until the loop's cost comes down.
-- At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so the 11 whole periods of a 10 ns cycle read up to 45 ppm off in the start check. The seeded version counts an even number of periods.
+- The loop at ff adds about 90 CPU minutes to CI, which then runs well over its 75 minutes (see Cost).
+- At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so the 11 whole periods of a 10 ns cycle read up to 45 ppm off in the start check. The start check counts an even number of periods.
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
