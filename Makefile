@@ -49,11 +49,12 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # Thirty-two runs at once, in the rows' order: the 17 dco runs, the 9 model
-# runs and the noise run, then the loop runs, the longest, which run at
-# raised priority, and the first start-up run. All 55 at once left 0.2 GB
-# of the machine's 24 GB free ten minutes in (each dco run holds about
-# 400 MB, each loop's preset run about 1 GB). The shorter runs share what
-# the loop runs leave, and their time-outs allow for it.
+# runs and the noise run, then the three loop runs, the longest, which run at
+# raised priority, and the first two start-up runs. All 55 at once left 0.2 GB
+# of the machine's 24 GB free ten minutes in, when each dco run saved every
+# node (about 800 MB at its end, now under 300 MB). Each loop bench holds
+# about 1 GB in its preset and starting runs. The shorter runs share what the
+# loop runs leave, and their time-outs allow for it.
 SIGNOFF_JOBS := 32
 
 check: test
