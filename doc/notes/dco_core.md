@@ -29,7 +29,7 @@ The code inputs are full-swing logic levels. Each drives one local inverter and 
 - MCOPY gives the diode 6 times iref, so the gate line slews at about 7 mV/ns while the bypass is closed. The line carries the units' gates and MCNB, a 1000 um² gate capacitor, about 12 pF in all. It settles through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass in series, so the diode alone sets a floor near 36 ns on its time constant.
 - The gate-line filter is four 2.5 MOhm xhigh_po segments (L = 300 um) from the diode (nbias_d) to the line. The line's own gate capacitance is mostly bootstrapped by the degeneration, so MCNB sets the corner.
 - The start-up bypass is a transmission gate of lvt devices across the filter. The PMOS (8/0.35, about 2 kOhm at ss, -40 °C) carries the line near its final level, where the NMOS (4/0.15) is nearly off (48 kOhm at ss, -40 °C). The NMOS charges the line while it is below the PMOS threshold and opens slowly with byp while the PMOS still conducts, so it needs no dummy. The PMOS has a half-size dummy on the line whose gate, bypd, comes from its own inverter on bypb, so the dummy turns on with the same edge that turns MBYP off.
-- A start-up copy of the mirror and the diode (MCOPY2, MNB2 and RS0 to RS2, equal to MCOPY, MNB and RD0 to RD2) drives the line through a second bypass PMOS (MBYP2, 8/0.35) after power-up. The line then slews twice as fast and settles through about half the diode impedance. The copy is switched at MCOPY2's gate, from iref to vdd, so no switch carries its current and nothing offsets its density from MNB's. A second timer inverter on tmr (MT4, a weak 0.42/4 PMOS against an lvt 0.42/0.5 NMOS) trips at 0.50 to 0.55 V, where MT1 trips at 0.68 to 0.78 V (DC sweeps at ss, tt and ff), so cpy disconnects the copy about 0.2 us before the bypass opens, while MNB still holds the line through MBYP. MT5's PMOS is 0.42/8, so cpyb rises over tens of nanoseconds and MBYP2's channel charge returns mostly to the held line's drive rather than staying on it, and MBYP2 has no dummy. MCOPY2's gate floats from then until the main bypass opens, when MIOFF (0.42/20) pulls it to vdd over about a microsecond. With a 0.42/0.15 MIOFF that step kicked the clock by 0.1% for one window at the opening (scratch run at ss, 125 °C).
+- A start-up copy of the mirror and the diode (MCOPY2, MNB2 and RS0 to RS2, equal to MCOPY, MNB and RD0 to RD2) drives the line through a second bypass PMOS (MBYP2, 8/0.35) after power-up. The line then slews twice as fast and settles through about half the diode impedance. MCOPY2's gate sits on iref and the copy runs all the time, so no switch carries its current or touches iref, and MNB2 keeps MNB's density. A second timer inverter on tmr (MT4, a weak 0.42/4 PMOS against an lvt 0.42/0.5 NMOS) trips at 0.50 to 0.55 V, where MT1 trips at 0.68 to 0.78 V (DC sweeps at ss, tt and ff), so cpyb disconnects the copy from the line about 0.2 us before the bypass opens, while MNB still holds the line through MBYP. MT5's PMOS is 0.42/8, so cpyb rises over tens of nanoseconds and MBYP2's channel charge returns mostly to the held line's drive rather than staying on it, and MBYP2 has no dummy. The copy then keeps running into MNB2, so nbias_s stays at the line's level and the off MBYP2 has almost no voltage across it. It draws 6 times iref after start-up, about 0.23 mW at tt. An earlier version turned the copy off at MCOPY2's gate, which leaked into iref (see Design failures met).
 - The header diode (MBP, 16 fingers) and header (MH, 20 fingers) are pfet_01v8_lvt 4/0.35, sized 1.3 times the first cut's for the larger current.
 - Ring PMOS are pfet_01v8_lvt 8/0.35 and ring NMOS nfet_01v8_lvt 4/0.3, twice the first cut's width and the NMOS at twice its least length, so the ring draws at 1.2 GHz the current that the noise estimate asks for and band 63 still reaches 2.38 GHz at tt.
 - en low pulls n1 and vring to vss (MSTOP1, MSTOP2 at 4/0.15, which takes the header current). vbp, the bank and the gate line do not move, so en never kicks the filtered line.
@@ -141,6 +141,26 @@ CPU is the bench's own count. CI's runs of the first design took 1107 CPU-second
 
 The dco bench ran once on run A's design (`signoff sim signoff/taimen.toml dco --corner ss --at temp=-40 --samples 0`, 533 CPU-seconds): f_low_ghz 0.1955, f_high_ghz 1.8994, overlap_min 0.450 (band 1), kdco_mhz 1.49 (band 25), dco_power_mw 1.037 at 1.2095 GHz, duty_pct 46.7, against 0.195, 1.899, 0.450, 1.47, 1.037 and 46.8 before. The start-up devices are off in steady state and only their junctions touch the line.
 
+### Start-up with the copy left running
+
+`signoff sim signoff/taimen.toml dco_start --corner C --samples 0 --at temp=T` (TAIMEN_START_WORKERS=1, two simulations at a time), schematic with estimated wire loads. CPU is the bench's own count.
+
+| Corner | Temperature | Code | Final frequency | After en | After the ramp's end | Bypass opens | CPU |
+|---|---|---|---|---|---|---|---|
+| ff, 1.89 V | 125 °C | band 0 fine 0 | 0.74404 GHz | 11.9 ns | not run | | 397 s |
+| | | band 5 fine 16 | 1.26441 GHz | 7.1 ns | 0.012 us | 1.201 us | |
+| | | band 63 fine 31 | 2.66027 GHz | 0.0 ns | not run | | |
+| ss, 1.71 V | -40 °C | band 0 fine 0 | 0.19554 GHz | 93.1 ns | not run | | 537 s |
+| | | band 25 fine 16 | 1.21084 GHz | 11.0 ns | 0.199 us | 1.783 us | |
+| | | band 63 fine 31 | 1.89931 GHz | 13.4 ns | not run | | |
+| tt, 1.8 V | 27 °C | band 0 fine 0 | 0.37182 GHz | 29.3 ns | not run | | 400 s |
+| | | band 12 fine 16 | 1.21847 GHz | 7.5 ns | 0.032 us | 1.473 us | |
+| | | band 63 fine 31 | 2.38093 GHz | 0.0 ns | not run | | |
+
+The ramp row now holds at ff, 125 °C, where CI's run of commit 0753478 gave no figure, and at ss, -40 °C and tt, 27 °C. At ff, 125 °C the final frequency near 1.2 GHz is 1.26441 GHz against 1.2631 GHz in CI's run, because the operating point no longer has the leakage into iref. At tt, 27 °C the ramp figure fell from 0.184 to 0.032 us and at ss, -40 °C from 0.205 to 0.199 us, with the final frequencies unchanged to five digits. The tt change was not probed further. The en row still misses at ss, -40 °C (band 0, 93.1 ns), since the restorer is unchanged.
+
+The dco bench ran once on this design at ff, -40 °C (`signoff sim signoff/taimen.toml dco --corner ff --samples 0 --at temp=-40`, 381 CPU-seconds): f_low_ghz 0.4254, f_high_ghz 2.8582, overlap_min 0.200 (band 59), kdco_mhz 3.87 (band 7), dco_power_mw 1.738 at 1.184 GHz and duty_pct 47.8, against 0.425, 2.858, 0.267 (band 59), 3.88, 1.495 and 47.8 in CI's run of the cell before the change. The power rises by the copy's current. The overlap misses the specification's 0.25 in this run (see Open points).
+
 ## DAC settling
 
 The dco run at tt, 27 °C shows the settling in its own windows. Near 1.2 GHz (bands 11 to 13) the first period counted, 3 ns after the code edge, is within 0.035% of the window's final period. The large steps in the lowest bands are slower. From band 0 fine 31 to band 1 fine 0 the current falls by a quarter, and the first counted period is 1.1% off, within 0.1% only about 7 ns after the edge. From band 1 fine 0 to fine 31 it is 0.5% off at 3 ns. That drift reads f(1,0) high, so it lowers the band 0 overlap that it touches and cannot hide a gap. The architecture's 3 ns settling therefore holds near 1.2 GHz but not for band-sized steps below 0.7 GHz.
@@ -204,20 +224,33 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 - Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
 - Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
-- The ramp row holds at ss, -40 °C and ss, 125 °C with 0.095 us of margin at the cold end. ff, ss at 27 °C and tt at 27 and 125 °C have not been run on this design (tt at -40 °C gave 0.077 us), and the copy's earlier trip has been checked only by DC sweeps at ff.
-- Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and its power stay on while en is low), so it has not been done here.
+- The ramp row holds at ff, 125 °C (0.012 us), ss, -40 °C (0.199 us) and tt, 27 °C (0.032 us) on the kept design. ss at 27 and 125 °C, tt at -40 and 125 °C and ff at -40 and 27 °C have not been run on it. In a scratch ramp at ff, 125 °C, on the design before the copy was left running, cpyb rose about 0.17 us before the bypass opened.
+- Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and the restorer stay on while en is low), and the start-up bench's en run starts from an operating point with the ring at its balance point and no kick, so it cannot judge that design (see Design failures met).
 - Most corners have not been run on this design (see Results).
 
-- In CI's run of commit 0753478, the first with the start-up copy, the least band overlap at ff and -40 °C was 0.267 (band 59) against 0.329 in CI's run of commit debc6ce, and 0.308 over the eight mismatch samples against 0.380. The copy is meant to be off long before the count windows of the upper bands, and this has not been checked in the dco bench's run. The start-up bench at ff and 125 °C gave no figure in the same run: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of the run. That run was the first at ff and 125 °C with both the start-up copy and the ramp run in two parts. Read from that run's waveforms (band 5, fine 16): the clock comes within 0.1% of the reference run's 1.2631 GHz about 1.0 µs after the ramp starts and then sits flat 0.10 to 0.13% above it, in 8-period windows, both before the bypass opens at 1.20 µs and to the run's end at 1.34 µs. The line therefore settles fast to a level that differs from the operating point's filtered level, as the bypass's leakage did at ss and 125 °C, and the filter's 80 µs time constant leaves that offset in place. The likely source is junction leakage of the start-up copy's devices on the line at ff and 125 °C, which no run has checked.
+- The least band overlap at ff and -40 °C was 0.329 (band 59) in CI's run of commit debc6ce, 0.267 in CI's run of commit 0753478, the first with the start-up copy, and 0.200 in the dco run of the kept design above, against the specification's 0.25. The same deck on the cell of commit 0753478 gives 0.267 again here, so the runs are repeatable. The design with the T switch (Design failures met), whose copy is off, and the kept design, whose copy carries 6 times iref, give the same window frequencies to five digits and the same 0.200. Against the cell of commit 0753478, the window frequencies of bands 54 to 63 differ by -0.10 to +0.06% with no common sign, and at band 59 a fine range of 29.6 MHz turns 0.06% into 0.057 of overlap. Nothing in the start-up section acts on the ring at ff, -40 °C in the operating point, so this looks like the bench's numerical scatter in 3-period windows at 2.8 GHz rather than a change of the DCO, but it has not been shown, for example by a run at a smaller time step. The eight mismatch samples have not been run on the kept design.
 
 ## Design failures met
 
 - Start-up after the supply ramp at ss (CI's run: 0.453 us at -40 °C, 0.364 us at 27 °C, 0.630 us at 125 °C, against 0.3 us). Probed in a scratch run of the ramp at ss, -40 °C: iref is final by 1.0 us, but the gate line (nbias_d and nbias together) settles with a time constant of 72 ns, because it charges through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass (about 3.7 kOhm, the NMOS half is 48 kOhm there) into about 12 pF. At 125 °C two more effects appear. The operating point's line sits 0.9 mV below nbias_d, because junction leakage of the lvt NMOS bypass and its dummy (about 90 pA) flows through the 10 MOhm filter, so the clock settles 0.065% above the final frequency while the bypass is closed. When the bypass opens, the fast bypb edge turns MBYP off while its dummy, on the slow byp edge, has long been on, and the NMOS dummy turns on with that fast edge, which kicked the clock by a further 0.035%.
 - Second attempt: MBYP at 16/0.35 with an 8/0.35 dummy (scratch single runs at ss). At -40 °C the time constant fell to 48 ns and the clock was within 0.1% 0.32 us after the ramp. At 125 °C the leakage offset fell to 0.57 mV, because the PMOS junctions leak the other way, but the larger PMOS kicked the clock by 0.07% when the bypass opened, and the run failed.
 - Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule). An earlier trip with a fast cpyb edge and a dummy on MBYP2 moved the excursion to the copy's turn-off, 0.107% at -40 °C, and the slow cpyb edge without the dummy brought that down to 0.05% (scratch runs). With these the ramp row held at ss, -40 °C (0.192 us) but not at ss, 125 °C (0.615 us), where the 16/0.35 main bypass's own opening still drove the clock 0.117% off for about 5 ns (signoff run A). MBYP at 8/0.35 with a 4/0.35 dummy (run C) removed that, and the row holds at both ends of ss.
+- Start-up after the ramp at ff, 125 °C (CI's run of commit 0753478: no figure, the clock near 1.2 GHz 0.10 to 0.13% above the reference run from 1.0 us to the run's end). The suspected leakage of the copy's junctions into the filtered line is not the cause, because the line sits 0.115 mV below nbias_d in the operating point with or without the copy switched in. A scratch ramp from 0 (band 5 fine 16, 20 ps steps, 351 CPU-seconds), compared with the operating point, showed iref 0.76 mV low and nbias_d and the line 1.9 to 2.1 mV high from the copy's turn-off on, so the difference came through iref. The copy was then switched at its gate by a pass gate (MICN, lvt NMOS 0.42/0.15, and MICP, lvt PMOS 0.42/0.35) from iref to icp, and MIOFF (0.42/20) pulled icp to vdd once the bypass opened. In the operating point icp sat at 1.81 V and MICP, its gate at vdd, leaked 0.11 uA from icp into iref, so MCOPY's current was smaller. In the ramp icp floats near iref until the bypass opens and MIOFF has pulled it up only after about a microsecond, so the ramp settles to the line without the leak and the filter's 80 us time constant keeps it there. An operating point without MICP puts iref and nbias_d within 0.1 mV of the ramp's, and one without MICN changes nothing.
+- First fix, a standard-threshold MICP (0.02 nA of leakage): ff, 125 °C gave 0.015 us, but ss, -40 °C gave 0.598 us. There iref sits at 0.83 V, so that PMOS is off and icp followed iref through MICN alone. As cpy fell ahead of cpyb, MICN let go, icp floated 0.5 mV low for about 0.1 us, and the copy drove the line and the clock up to +0.1% just before MBYP2 opened (scratch ramp).
+- Second fix, a T switch (two lvt PMOS in series, their middle node pulled to vss by an NMOS on bypb once the bypass opens, 0.6 pA into iref): ff, 125 °C gave 0.016 us and ss, -40 °C 0.202 us, but at tt, 27 °C the ramp's first operating point, at vdd = 0, converged with nbias at -0.89 V and nbias_d at -0.75 V, and the ring hardly ran in the ramp, so the bench gave no figure. The operating point of the design before the copy's switch was changed, and of the kept one, converges to 0 V there. No cause in the circuit was found, so the switch was dropped.
+- Kept fix: MCOPY2's gate on iref, the copy always running, and MICN, MICP and MIOFF removed (see Design and Start-up with the copy left running).
 - A weak MT2 PMOS (0.42/8) with no dummy, to open the main bypass slowly as well, left the clock 0.15% off after the opening at ss, 125 °C, and was dropped.
 - Start-up after en at band 0, ss, -40 °C (CI's run: 93.1 ns against 50 ns). Probed in a scratch en run: the bias nodes, vbp and vring are final within 20 ns, but the restorer's self-bias is not. While parked, ac and b1 sit near 0.31 V and tap3 at 0 V. When the ring starts, tap3's mean rises to 0.65 V and the voltage across CC has to change by 0.2 V, and the current through RF that does it flows through CC out of tap3, so out of vring. At band 0 the ring draws only about 7 uA, so the 0.1 to 0.6 uA through RF slowed the ring by up to 2.7%, decaying with RF's time constant of about 14 ns. The frequency error followed (b1 - ac) within a few percent over the whole run.
 - Restorer variants in scratch en runs at band 0, ss, -40 °C (8-period windows unless said): the restorer left biased while parked, still 0.13% slow at the end of the 123 ns run (worse, ac then starts at the trip point while tap3 starts at 0); ac pulled to vss while parked, 71.6 ns (the error halves and changes sign); vring left up while parked with only n1 held low, settled at once but MSTOP1 then has to carry the whole header current, and it lost the ring at band 63 at ff, 125 °C (n1 at 0.82 V in the operating point) and needed 4 um, which slowed the ring by 3.5%; CC at 2.5 x 2.5 um with RF four times longer, 52.3 ns (26.7 ns with 2-period windows), but the clock never started from the operating point at band 25, ss, -40 °C, and neither did it with CC at 3.5 x 3.5 um and RF twice as long. The restorer was left as it was.
+- Third attempt on en at band 0, ss, -40 °C, in scratch en runs on the design with the standard-threshold MICP (band 0, fine 0, 8-period windows, against a final frequency from a run of the same netlist):
+  - The restorer's equilibrium is set by the ring's waveform. The header starves only the rising edges, so at band 0 n3 rises slowly and falls fast, and tap3 is high for about 92% of each period. Running, ac sits at 0.765 V and tap3's mean at 0.655 V, so CC holds 0.11 V against 0.31 V while parked. At band 25 tap3's mean is half of vring and CC holds 0.20 V. The charge for band 0 comes out of vring, and the ring itself (n1) runs 2.6% slow in its first periods.
+  - ac shorted to b1 by a transmission gate for about 5 and 7 ns after en (an RC delay on en), with the NAND held by the delayed en: 98.4 and 103.5 ns. The short only puts ac at the trip point, and the equilibrium above still has to be reached through RF.
+  - RF at 100 kOhm: 72.5 ns. At 50 kOhm RF's feedback swamps the coupled swing and the clock stops after 7 edges.
+  - RF at 100 and 125 kOhm with ac pulled to vss while parked: 71.4 and 61.3 ns. ac starts below the swing, so the first clock edges are missed and the first window is 19 to 33% long.
+  - MB1N widened from 0.5 to 1, 1.5 and 2 um, with ac pulled to vss while parked, to bring the trip point to tap3's mean at band 0: the error changes sign and peaks at +0.3 to +0.4%, about 67 to 77 ns.
+  - tap3 on its own supply (vtap) from a 1 um lvt PMOS on vbp, pulled to vss while parked: the ring is within 0.04% of its final period from its third period, because the restorer's charge no longer comes from vring. The figure is 55.0 ns, because tap3 then swings only 0.35 to 0.44 V at band 0, the restorer starts toggling about 19 ns after en, and the first clock edge, when en rises, is not a ring edge. With a 2 um PMOS vtap rose to 0.81 V, above vring, and tap3 drifted for the whole run. Moving tap3 off vring also raises band 0 by 1.8% (ff, 125 °C has 7% of margin to the dco_low row) and has not been run in the dco bench, so it was not taken.
+  - The ring and the restorer left running while en is low (no MSTOP1, MSTOP2 or MB1EN switching): the operating point puts the ring at its balance point, and the en run, which has no kick, starts it about 11 ns after the run begins and ends 0.38% off. The bench cannot judge this design as it stands.
+  - Best figure of this attempt: 55.0 ns (tap3 on its own supply). The row stays pending with its three attempts.
 - The figure's 8-period window is 41 ns long at band 0 at ss, -40 °C, so the window that holds the first clock edge after en ends about 47 ns after en whatever the ring does. Band 0 can therefore only meet 50 ns there if the ring is on frequency from its second period.
 - Units of 0.47 uA (an 8:1 copy of iref into the diode, base of 30 units) put 1.2 GHz at band 8 at tt, 27 °C with 3.29 MHz a code and 1.74 mW, and at band 12 at ss, 125 °C with 2.27 MHz a code (signoff runs of that cut). The unit came down to 0.36 uA with a 6:1 copy, a base of 24 units and the tail segments lengthened from 10 to 13.3 um to keep their drop, which gave 2.48 MHz a code at band 12 and 1.46 mW at tt.
 - A copy of iref on the cascode gates carried the bias's noise past the filter onto the unit drains. The gates now sit on a divider of vdd. No figure of that version is kept.
