@@ -228,7 +228,7 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 - Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and the restorer stay on while en is low), and the start-up bench's en run starts from an operating point with the ring at its balance point and no kick, so it cannot judge that design (see Design failures met).
 - Most corners have not been run on this design (see Results).
 
-- The least band overlap at ff and -40 °C was 0.329 (band 59) in CI's run of commit debc6ce, 0.267 in CI's run of commit 0753478, the first with the start-up copy, and 0.200 in the dco run of the kept design above, against the specification's 0.25. The same deck on the cell of commit 0753478 gives 0.267 again here, so the runs are repeatable. The design with the T switch (Design failures met), whose copy is off, and the kept design, whose copy carries 6 times iref, give the same window frequencies to five digits and the same 0.200. Against the cell of commit 0753478, the window frequencies of bands 54 to 63 differ by -0.10 to +0.06% with no common sign, and at band 59 a fine range of 29.6 MHz turns 0.06% into 0.057 of overlap. Nothing in the start-up section acts on the ring at ff, -40 °C in the operating point, so this looks like the bench's numerical scatter in 3-period windows at 2.8 GHz rather than a change of the DCO, but it has not been shown, for example by a run at a smaller time step. The eight mismatch samples have not been run on the kept design.
+- The least band overlap at ff and -40 °C was 0.329 (band 59) in CI's run of commit debc6ce, 0.267 in CI's run of commit 0753478, the first with the start-up copy, and 0.200 in the dco run of the kept design above, against the specification's 0.25. The same deck on the cell of commit 0753478 gives 0.267 again here, so the runs are repeatable. The design with the T switch (Design failures met), whose copy is off, and the kept design, whose copy carries 6 times iref, give the same window frequencies to five digits and the same 0.200. Against the cell of commit 0753478, the window frequencies of bands 54 to 63 differ by -0.10 to +0.06% with no common sign, and at band 59 a fine range of 29.6 MHz turns 0.06% into 0.057 of overlap. The same deck with a 10 ps step in place of 20 ps (scratch runs, 683 and 689 CPU-seconds) gives both cells the same window frequencies within 0.01% and the same least overlap, 0.429 at band 0, and band 59 then overlaps by 0.48. The top bands also read about 0.5% higher there. The miss is therefore the bench's time step at 2.8 GHz (about 18 steps a period) and not the DCO. The bench's 20 ps step would have to come down for the top bands at ff to be judged. The eight mismatch samples have not been run on the kept design.
 
 ## Design failures met
 
