@@ -111,7 +111,7 @@ The plan was reviewed before design work by reading and calculation, with small 
      - The loop rows could not fail: a dead loop and a reversed TDC word passed; the operating point held dco_en low.
      - high
      - Corrections judged against the applied step and the logic's own trace; operating point with the DCO running; runs started in lock.
-     - Covered: tests/test_loop_bench.py (a dead loop, a reversed word into the logic and on the nodes, and a swapped sign all fail), and the operating-point check of dco_en and the gate line in every loop run.
+     - Covered: tests/test_loop_bench.py (a dead loop, a reversed word into the logic and on the nodes, and a swapped sign all fail), and the check of dco_en and the gate line at the seed's operating point, from which both loop runs start.
    * - R21
      - With the integrator frozen while saturated, pull-in is about 0.56 steps a cycle, so presets ±0.2 to ±0.52% off stay saturated.
      - high
@@ -126,7 +126,7 @@ The plan was reviewed before design work by reading and calculation, with small 
      - The transistor loop costs 33 to 68 CPU seconds a cycle, and an XSPICE device forces trtol to 1.
      - high
      - KLU and xtrtol = 7, each checked once against plain settings (doc/notes/loop.md); runs started in lock; DCO bench windows sized per corner.
-     - Partly covered: the loop bench prints its CPU per cycle and the README gives each bench's CPU minutes from CI's run. Bypass after the operating point was tried and dropped because it scatters the ring's frequency (doc/notes/loop.md).
+     - Partly covered: the loop bench prints its CPU per cycle and the README gives each bench's CPU minutes from CI's run. Bypass after the operating point, 35 and 42 steps a period, and a looser reltol were tried and dropped, the first two because they scatter the ring's frequency and the last because it saved no iterations. The seeded start spares each run its own operating point (doc/notes/loop.md). Each loop run still takes over 35 minutes.
    * - R24
      - The model held one band and six codes, with no counter, wdclk, reference stop, DAC lag or temperature.
      - high
