@@ -275,6 +275,7 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 ## Open points
 
 - The slide timeout of 96 cycles bounds the slide; it does not cure its overshoot. With the band-count estimate of K̂ after a search, or the repaired DCO's higher gain in the low bands, the approach can pass the window twice before it is centred, which costs up to about 75 cycles. An approach braked by the uncertainty of K̂ would shorten that, and has not been tried.
+- The slide can hand over to acquire with the TDC still saturated, and acquire then holds the phase outside the window until its timeout. CI's model bench at tt and 125 °C (commit 9309b69, the DCO fitted to the cell with the start-up copy left running) gave no stale lock at N = 8 within its 17 µs. From the run's trace: the count check failed, the search and trim ended at band 2 with the code 0.28% fast, so fb drifted one TDC step a cycle through align and the slide. The slide entered at e = -3, braked at once, and by the end of its measure the phase had drifted to -8. The final centre cancelled the drift (fine 18.5 to 18.04) but not the phase, so acquire began saturated, with the integrator frozen, and timed out after 2 µs. The second search and trim closed, and lock came at 16.98 µs against 15. Every other stale run gave 7.6 to 10.7 µs. The fix, a slide that returns to its approach when the final centre leaves the phase saturated, has not been written or run (signoff/pending).
 
 ## Failures met
 
