@@ -22,41 +22,41 @@ The eight leaf cells are xschem schematics in cells/, joined by hand in spice/ta
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, or from the behavioural model fitted to the schematic's block runs at the same corner; nothing is extracted from a layout yet. The run is CI's `.ci/run` on a clean clone of commit 0753478 (signoff/taimen.toml, 8 cores), named by its bench.
+Every figure below comes from the schematic with estimated wire loads, or from the behavioural model fitted to the schematic's block runs at the same corner; nothing is extracted from a layout yet. The run is CI's `.ci/run` on a clean clone of commit 9309b69 (signoff/taimen.toml, 8 cores), named by its bench.
 
 | Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Bench, source |
 |---|---|---|---|---|---|
-| DCO band 0, fine 0, worst of -40, 27, 125 °C | 0.489 GHz | 0.347 GHz | 0.743 GHz | ≤ 0.8 GHz | dco, schematic |
-| DCO band 63, fine 31, worst of the three temperatures | 2.285 GHz | 1.899 GHz | 2.659 GHz | ≥ 1.2 GHz | dco, schematic |
-| Least band overlap, worst of the three temperatures | 0.424 | 0.423 | 0.267 | ≥ 0.25 | dco, schematic |
-| Least band overlap over 8 mismatch samples | 0.308 | | | ≥ 0.25 | dco, schematic |
+| DCO band 0, fine 0, worst of -40, 27, 125 °C | 0.489 GHz | 0.347 GHz | 0.744 GHz | ≤ 0.8 GHz | dco, schematic |
+| DCO band 63, fine 31, worst of the three temperatures | 2.285 GHz | 1.899 GHz | 2.661 GHz | ≥ 1.2 GHz | dco, schematic |
+| Least band overlap, worst of the three temperatures | 0.423 | 0.423 | 0.200 (the bench's step, see below) | ≥ 0.25 | dco, schematic |
+| Least band overlap over 8 mismatch samples | 0.352 | | | ≥ 0.25 | dco, schematic |
 | DCO gain near 1.2 GHz, corner temperature | 2.48 MHz/code | 1.73 MHz/code | 3.87 MHz/code | | dco, schematic |
-| DCO core and bias power near 1.2 GHz, corner temperature | 1.46 mW | 1.45 mW | 1.49 mW | 2.2 mW at tt | dco, schematic |
-| DCO within 0.1% after a 1 µs supply ramp, worst of -40 and 125 °C | 0.186 µs | 0.205 µs | 0.012 µs at -40 °C, none at 125 °C | ≤ 0.3 µs | dco_start, schematic |
-| DCO within 0.1% after en, worst of -40 and 125 °C | 40.9 ns | 93.1 ns | 30.1 ns at -40 °C, none at 125 °C | ≤ 50 ns | dco_start, schematic |
-| Preset lock, worst of 16 start phases, N = 8 and 12 | 0.825 µs | 0.836 µs | 0.835 µs | ≤ 2 µs (1 µs stretch) | model |
-| Cold lock by band search and trim | 9.43 µs | 9.70 µs | 9.28 µs | ≤ 15 µs | model |
-| Corrupt preset lock | 10.04 µs | 10.29 µs | 9.88 µs | ≤ 15 µs | model |
-| Stale preset lock, worst of -40 and 125 °C | 9.91 µs | 9.82 µs | 10.39 µs | ≤ 15 µs | model |
-| Saturated cycles in 200 on a stale preset closed directly, 125 °C | 191 | 188 | 193 | ≥ 10 | model |
-| Reference loss flagged, relock after return | 0.430, 1.335 µs | 0.430, 0.715 µs | 0.430, 0.705 µs | ≤ 1 µs, ≤ 15 µs | model |
-| Bandwidth and peaking after trim, N = 8 | 2.09 MHz, 1.73 dB | 2.05 MHz, 1.73 dB | 2.08 MHz, 1.93 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
-| Bandwidth and peaking after trim, N = 12 | 2.06 MHz, 1.67 dB | 2.04 MHz, 1.71 dB | 1.99 MHz, 1.75 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
+| DCO core and bias power near 1.2 GHz, corner temperature | 1.68 mW | 1.68 mW | 1.74 mW | 2.2 mW at tt | dco, schematic |
+| DCO within 0.1% after a 1 µs supply ramp, worst of -40 and 125 °C | 0.076 µs | 0.199 µs | 0.012 µs | ≤ 0.3 µs | dco_start, schematic |
+| DCO within 0.1% after en, worst of -40 and 125 °C | 40.9 ns | 93.1 ns | 30.1 ns | ≤ 50 ns | dco_start, schematic |
+| Preset lock, worst of 16 start phases, N = 8 and 12 | 0.825 µs | 0.815 µs | 0.835 µs | ≤ 2 µs (1 µs stretch) | model |
+| Cold lock by band search and trim | 9.32 µs | 9.32 µs | 9.29 µs | ≤ 15 µs | model |
+| Corrupt preset lock | 10.42 µs | 9.90 µs | 9.90 µs | ≤ 15 µs | model |
+| Stale preset lock, worst of -40 and 125 °C | none at 125 °C, N = 8 (9.88 µs at -40 °C) | 10.31 µs | 10.65 µs | ≤ 15 µs | model |
+| Saturated cycles in 200 on a stale preset closed directly, 125 °C | 190 | 187 | 192 | ≥ 10 | model |
+| Reference loss flagged, relock after return | 0.430, 0.005 µs | 0.430, 0.705 µs | 0.430, 0.705 µs | ≤ 1 µs, ≤ 15 µs | model |
+| Bandwidth and peaking after trim, N = 8 | 1.86 MHz, 1.81 dB | 2.08 MHz, 1.81 dB | 1.97 MHz, 1.72 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
+| Bandwidth and peaking after trim, N = 12 | 1.95 MHz, 1.75 dB | 2.00 MHz, 1.73 dB | 2.03 MHz, 1.62 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
 | Largest abs(e) in lock over 20 fractional code positions, N = 8 and 12 | 1 | 1 | 1 | ≤ 1 | model |
 | Integrated jitter, 10 kHz to 50 MHz at 1.2 GHz, an estimate | | 12.6 ps | | ≤ 15 ps | noise, model with the DCO's noise from the schematic |
-| Lock error, cycles 30 to 61 after a 100 ps phase step, N = 12 | 1 step | 1 step | not measured | ≤ 1 step | loop, schematic |
-| Model against transistors, phase step and 0.1% frequency step | 3.5%, 2.6% | 3.0%, 5.9% | not measured | ≤ 20% | loop, schematic and model |
-| Reference spur | -66.7 dBc | -66.0 dBc | not measured | ≤ -30 dBc | loop, schematic |
-| Output duty, closed loop | 47.9% | 49.7% | not measured | 45 to 55% (stretch) | loop, schematic |
-| Analog power at 1.2 GHz, closed loop | 3.37 mW | 3.22 mW | not measured | 9 mW with the logic | loop, schematic |
-| TDC step, from the loop bench's presets | 26.7 ps | 35.2 ps | 21.3 ps in the seeded loop run (doc/notes/loop.md) | | loop, schematic |
+| Lock error, cycles 30 to 61 after a 100 ps phase step, N = 12 | 1 step | 1 step | 1 step | ≤ 1 step | loop, schematic |
+| Model against transistors, phase step and 0.1% frequency step | 4.0%, 3.8% | 2.4%, 3.0% | 4.4%, 7.7% | ≤ 20% | loop, schematic and model |
+| Reference spur | -66.7 dBc | -64.7 dBc | -67.2 dBc | ≤ -30 dBc | loop, schematic |
+| Output duty, closed loop | 47.9% | 49.7% | 47.3% | 45 to 55% (stretch) | loop, schematic |
+| Analog power at 1.2 GHz, closed loop | 3.60 mW | 3.44 mW | 3.87 mW | 9 mW with the logic | loop, schematic |
+| TDC step, from the loop bench's presets | 26.7 ps | 35.2 ps | 21.3 ps | | loop, schematic |
 | Output rise and fall into 200 fF, 20 to 80% | 58, 56 ps | 69, 76 ps | 48, 44 ps | ≤ 100 ps | output_buffer, schematic |
 
-Every block row of the project was met in that run (counter, divider, TDC, retimer and output buffer), and so were the logic bench (8 of 8 required cases) and its reset test. At ff and 125 °C the start-up bench gave no figure: the DCO near 1.2 GHz was still 0.124% off its final frequency at the end of its run, after the start-up copy of the gate line's mirror was added (doc/notes/dco_core.md). At ff the loop bench refused its runs, whose operating point was found only by ngspice's transient search (doc/notes/loop.md). Against CI's previous run (commit debc6ce) the least band overlap at ff and -40 °C fell from 0.329 to 0.267 (band 59) and over the mismatch samples from 0.380 to 0.308, with the start-up copy the only change in the DCO; the cause has not been traced.
+Every block row of the project was met in that run (counter, divider, TDC, retimer and output buffer), and so were the logic bench (8 of 8 required cases) and its reset test. The loop ran at all three corners, each transistor run started from one seed's operating point (doc/notes/loop.md). Three figures miss. The least overlap at ff and -40 °C reads 0.200 at band 59 with the dco bench's 20 ps step limit; at 10 ps the same cell gives 0.429 (scratch runs), so the miss is the step and not the DCO (doc/notes/dco_core.md). At tt and 125 °C the model found no stale lock at N = 8 within 17 µs, because the slide handed over to acquire with the TDC saturated (doc/notes/logic.md). Band 0 after en at ss and -40 °C takes 93.1 ns. The start-up copy now runs all the time, which fixed the ramp at ff and 125 °C and adds about 0.23 mW.
 
-Each bench's CPU minutes a run in that CI run, from the figure each command bench prints, are: loop 106 (tt) and 98 (ss), of which 46 and 42 for each of the two transistor runs; model 6.9 to 9.6 a run, 9 runs; noise 26.3; dco_start 11 to 14 a run, 6 runs; logic 1.7. The deck benches print no CPU figure. In that run each dco run took 78 to 83 minutes of wall time at the lowest priority, the counter runs 33 to 35, the divider 27 to 31, the TDC 9 to 11; run alone the dco bench takes 6 to 8 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). The machine was busy for 696 CPU minutes of the run's 89 minutes, against an aim of 75 minutes, and each loop run took over an hour of wall time, against an aim of 35 minutes (doc/notes/loop.md).
+Each bench's CPU minutes a run in that CI run, from the figure each command bench prints, are: loop 89 (tt), 84 (ss) and 99 (ff), of which 35 to 41 for each of the two transistor runs and 14 to 16 for the presets; model 5.7 to 7.9 a run, 9 runs; noise 24.8; dco_start 8.2 to 11.3 a run, 6 runs; logic 1.7. The deck benches print no CPU figure. In that run each dco run took 75 to 79 minutes of wall time at normal priority beside the loop runs, the counter runs 27 to 29, the divider 23 to 28, the TDC 7 to 10; run alone the dco bench takes about 7 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). The machine was busy for 667 CPU minutes of the run's 85.6 minutes, against an aim of 75, and each loop run took 48 to 58 minutes of wall time, against an aim of 35 (signoff/pending, doc/notes/loop.md).
 
-Not met or not built: the loop at ff, the DCO's start-up at ss and -40 °C after en and at ff and 125 °C, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
+Not met or not built: the overlap at ff and -40 °C as the dco bench reads it, the stale lock at tt and 125 °C, the DCO's start-up after en at ss and -40 °C, CI's time, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
 
 ## Set-up and use
 
@@ -67,7 +67,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (114 CPU minutes and about an hour of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, 32 runs at a time (`-j 32`), so that the loop runs, the longest, start at once and run at a raised scheduling priority.
+`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (89 CPU minutes and 52 minutes of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, 32 runs at a time (`-j 32`), so that the loop runs, the longest, start at once and run at a raised scheduling priority.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 

@@ -39,29 +39,29 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic, in CI's run of commit 0753478:
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic, in CI's run of commit 9309b69:
 
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | Limit |
-|---|---|---|---|
-| Lock error, cycles 30 to 61 after the phase step | 1 step | 1 step | ≤ 1 step |
-| Largest error after the frequency step | 4 steps | 3 steps | |
-| fb periods that are not N = 12 | 0 | 0 | 0 |
-| Reference spur, last 40 cycles | -66.7 dBc | -66.0 dBc | ≤ -30 dBc |
-| Output duty | 47.9% | 49.7% | 45 to 55% (stretch) |
-| Analog power at 1.2 GHz | 3.37 mW | 3.22 mW | 9 mW with the logic |
-| Model against transistors, 60 cycles after each step | 3.5%, 2.6% | 3.0%, 5.9% | ≤ 20% |
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit |
+|---|---|---|---|---|
+| Lock error, cycles 30 to 61 after the phase step | 1 step | 1 step | 1 step | ≤ 1 step |
+| Largest error after the frequency step | 4 steps | 3 steps | 5 steps | |
+| fb periods that are not N = 12 | 0 | 0 | 0 | 0 |
+| Reference spur, last 40 cycles | -66.7 dBc | -64.7 dBc | -67.2 dBc | ≤ -30 dBc |
+| Output duty | 47.9% | 49.7% | 47.3% | 45 to 55% (stretch) |
+| Analog power at 1.2 GHz | 3.60 mW | 3.44 mW | 3.87 mW | 9 mW with the logic |
+| Model against transistors, 60 cycles after each step | 4.0%, 3.8% | 2.4%, 3.0% | 4.4%, 7.7% | ≤ 20% |
 
-The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open. At ff the bench found no operating point for the whole macro with the DCO's starting voltages, so the loop at ff is open (signoff/pending).
+The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open.
 
 ## Blocks
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Bench |
 |---|---|---|---|---|
 | DCO lowest frequency (band 0, fine 0) | 0.372 GHz | 0.347 GHz | 0.425 GHz | dco |
-| DCO highest frequency (band 63, fine 31) | 2.380 GHz | 1.954 GHz | 2.858 GHz | dco |
-| Least band overlap, share of a band's fine range | 0.426 | 0.423 | 0.267 | dco |
+| DCO highest frequency (band 63, fine 31) | 2.381 GHz | 1.954 GHz | 2.858 GHz | dco |
+| Least band overlap, share of a band's fine range | 0.426 | 0.423 | 0.200 (0.429 at a 10 ps step) | dco |
 | DCO gain near 1.2 GHz | 2.48 MHz/code | 1.73 MHz/code | 3.87 MHz/code | dco |
-| DCO and bias power near 1.2 GHz | 1.46 mW | 1.45 mW | 1.49 mW | dco |
+| DCO and bias power near 1.2 GHz | 1.68 mW | 1.68 mW | 1.74 mW | dco |
 | DCO clock duty near 1.2 GHz | 48.4% | 50.4% | 47.8% | dco |
 | TDC step | 26.7 ps | 35.2 ps | 21.3 ps | tdc |
 | Output rise and fall, 20 to 80% | 58 and 56 ps | 69 and 76 ps | 48 and 44 ps | output_buffer |
@@ -69,16 +69,15 @@ The analog power counts vdda and vddd of the macro with the output buffer drivin
 
 ![DCO tuning at the three corners](img/dco_tuning.png)
 
-The plots in doc/img are written by doc/plots.py from the benches' run folders. The DCO and block rows are from CI's run of commit 0753478, in which every block row of the project was met. Over the eight mismatch samples of the dco bench at tt the least overlap was 0.308, against 0.380 in CI's previous run; the least overlap at ff and -40 °C also fell, from 0.329 to 0.267, with the start-up copy the only change in the DCO (doc/notes/dco_core.md). The tuning plot is from CI's previous run.
+The plots in doc/img are written by doc/plots.py from the benches' run folders. The DCO and block rows are from CI's run of commit 9309b69, in which every block row of the project was met. Over the eight mismatch samples of the dco bench at tt the least overlap was 0.352. At ff and -40 °C the bench's 20 ps step limit gives the 2.8 GHz top bands about 18 steps a period, and band 59's overlap scatters with the step grid; the same deck at 10 ps gives 0.429 at band 0 and 0.48 at band 59 (scratch runs, doc/notes/dco_core.md). The tuning plot is from an earlier CI run, before the start-up copy.
 
 ## Start-up
 
-The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and turns off on its own timer about 0.2 µs before the bypass opens. In CI's run of commit 0753478 (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.012 to 0.205 µs after the ramp's end, against 0.3 µs, except at ff and 125 °C, where it was still 0.124% off at the end of the run. After en rises it was within 0.1% in 18 to 41 ns, except band 0 at ss and -40 °C, which took 93 ns. Both misses stand in signoff/pending.
+The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and is cut from the line on its own timer about 0.2 µs before the bypass opens. The copy keeps running into its own diode, about 0.23 mW. In CI's run of commit 9309b69 (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.011 to 0.199 µs after the ramp's end at every corner and both temperature ends, against 0.3 µs. After en rises it was within 0.1% in 12 to 41 ns, except band 0 at ss and -40 °C, which took 93 ns (signoff/pending).
 
-The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.83 to 0.84 µs, a cold start in 9.3 to 9.7 µs and a corrupt or stale preset in 9.7 to 10.4 µs (model bench in CI's run of commit 0753478; doc/notes/model.md).
+The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 µs and a corrupt or stale preset in 7.6 to 10.7 µs (model bench in CI's run of commit 9309b69; doc/notes/model.md). At tt and 125 °C the stale preset at N = 8 found no lock within the run's 17 µs, because the slide handed over to acquire with the TDC saturated (doc/notes/logic.md, signoff/pending).
 
 ## Not yet given
 
-- The loop at ff on transistors (see Closed loop).
 - Power of the logic, which comes from the OpenROAD flow, not built yet.
 - Area. The DCO core is not drawn yet.
