@@ -151,6 +151,25 @@ At ff the phase and frequency runs stayed in the operating point. ngspice's gmin
 
 With the logic's fine registers and fine_code holding the starting code until the first load, CI's run gave at tt and ss: lock_err_steps 1 and 1, held_code_errors 0 and 0, code_mismatches 0 and 0, count_errors 0, close_error_ratio 1.066 and 1.056, correction_ratio 1.076 and 1.07, freq_code_ratio 1.246 and 1.274, dco_start_ppm 25.2 and 31.7, spur -66.73 and -65.95 dBc, duty 47.89% and 49.73%, analog power 3.371 and 3.216 mW, agree_phase 3.51% and 2.96%, agree_freq 2.61% and 5.92%. The bench took 106 and 98 CPU minutes, of which 2762 and 2737 CPU seconds for the tt runs and 2482 and 2515 for the ss runs, at a niceness of -15 beside 31 other runs. At ff the bench refused the phase run, whose operating point came from ngspice's transient search, as intended.
 
+### CI's run of commit 9309b69
+
+The first CI run with the seeded start, and the first in which the loop ran at ff. Every loop row was met at all three corners.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset band, fine, kdco_loop_mhz, K̂ | 12, 8.496, 2.552, 9.574 | 17, 10.201, 1.720, 4.887 | 7, 20.262, 3.746, 17.563 |
+| lock_err_steps, freq_err_max | 1, 4 | 1, 3 | 1, 5 |
+| close_error_ratio, correction_ratio | 1.066, 1.068 | 1.056, 1.072 | 0.853, 0.836 |
+| freq_code_ratio, dco_start_ppm | 1.277, 20.1 | 1.236, 35.0 | 1.223, 37.1 |
+| error and code mismatches, held codes, count errors | 0 | 0 | 0 |
+| spur_dbc, duty_pct, power_analog_mw | -66.68, 47.89, 3.598 | -64.68, 49.73, 3.44 | -67.2, 47.31, 3.871 |
+| agree_phase_pct, agree_freq_pct | 4.01, 3.81 | 2.43, 3.01 | 4.39, 7.74 |
+| loop_phase_cpu_s, loop_frequency_cpu_s | 2179.9, 2260.6 | 2077.8, 2063.1 | 2445.0, 2492.4 |
+| presets_cpu_s, bench_cpu_s | 852.4, 5362.0 | 828.9, 5030.7 | 938.9, 5955.9 |
+| wall time of the bench | 52 minutes | 48 minutes | 58 minutes |
+
+The analog power rose by about 0.23 mW against the previous run, as the DCO's start-up copy now runs all the time (doc/notes/dco_core.md). Each transistor run took 20% less CPU than in the previous CI run at tt, partly because it has no operating point of its own and partly because the machine was less loaded. At ff close_error_ratio and correction_ratio read 0.85 and 0.84, where tt and ss read 1.06 to 1.07; the cause has not been looked into.
+
 ### The seeded start at ff and tt
 
 A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is now the bench's, with the preset sweep in one run again.
