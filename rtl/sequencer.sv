@@ -666,10 +666,20 @@ module sequencer (
                 8'd5: offset <= split_offset;
                 8'd6: offset <= '0;
                 8'd9: begin
-                  state         <= ACQUIRE;
-                  step          <= '0;
-                  run           <= 1'b1;
-                  detect_enable <= 1'b1;
+                  // Acquire holds a saturated phase with its integrator
+                  // frozen, so a centre that leaves fb outside the window
+                  // approaches again, within the slide's timeout.
+                  if (saturated) begin
+                    part            <= 3'd0;
+                    slide           <= 1'b1;
+                    approach_cycles <= '0;
+                    offset          <= slide_offset >> speed_shift;
+                  end else begin
+                    state         <= ACQUIRE;
+                    step          <= '0;
+                    run           <= 1'b1;
+                    detect_enable <= 1'b1;
+                  end
                 end
                 default: ;
               endcase
