@@ -22,7 +22,7 @@ The eight leaf cells are xschem schematics in cells/, joined by hand in spice/ta
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, or from the behavioural model fitted to the schematic's block runs at the same corner; nothing is extracted from a layout yet. The run is CI's `.ci/run` on a clean clone of commit 9309b69 (signoff/taimen.toml, 8 cores), named by its bench.
+Every figure below comes from the schematic with estimated wire loads, or from the behavioural model fitted to the schematic's block runs at the same corner; nothing is extracted from a layout yet. The run is CI's `.ci/run` on a clean clone of commit 9309b69 (signoff/taimen.toml, 8 cores), named by its bench. The three model figures marked * come from `signoff sim` of the model bench at tt on commit 0542682, which mends a slide fault that run found (doc/notes/logic.md).
 
 | Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -35,12 +35,12 @@ Every figure below comes from the schematic with estimated wire loads, or from t
 | DCO within 0.1% after a 1 µs supply ramp, worst of -40 and 125 °C | 0.076 µs | 0.199 µs | 0.012 µs | ≤ 0.3 µs | dco_start, schematic |
 | DCO within 0.1% after en, worst of -40 and 125 °C | 40.9 ns | 93.1 ns | 30.1 ns | ≤ 50 ns | dco_start, schematic |
 | Preset lock, worst of 16 start phases, N = 8 and 12 | 0.825 µs | 0.815 µs | 0.835 µs | ≤ 2 µs (1 µs stretch) | model |
-| Cold lock by band search and trim | 9.32 µs | 9.32 µs | 9.29 µs | ≤ 15 µs | model |
+| Cold lock by band search and trim | 9.38 µs * | 9.32 µs | 9.29 µs | ≤ 15 µs | model |
 | Corrupt preset lock | 10.42 µs | 9.90 µs | 9.90 µs | ≤ 15 µs | model |
-| Stale preset lock, worst of -40 and 125 °C | none at 125 °C, N = 8 (9.88 µs at -40 °C) | 10.31 µs | 10.65 µs | ≤ 15 µs | model |
+| Stale preset lock, worst of -40 and 125 °C | 10.05 µs * | 10.31 µs | 10.65 µs | ≤ 15 µs | model |
 | Saturated cycles in 200 on a stale preset closed directly, 125 °C | 190 | 187 | 192 | ≥ 10 | model |
 | Reference loss flagged, relock after return | 0.430, 0.005 µs | 0.430, 0.705 µs | 0.430, 0.705 µs | ≤ 1 µs, ≤ 15 µs | model |
-| Bandwidth and peaking after trim, N = 8 | 1.86 MHz, 1.81 dB | 2.08 MHz, 1.81 dB | 1.97 MHz, 1.72 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
+| Bandwidth and peaking after trim, N = 8 | 2.00 MHz, 1.67 dB * | 2.08 MHz, 1.81 dB | 1.97 MHz, 1.72 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
 | Bandwidth and peaking after trim, N = 12 | 1.95 MHz, 1.75 dB | 2.00 MHz, 1.73 dB | 2.03 MHz, 1.62 dB | 1.5 to 2.5 MHz, ≤ 2 dB | model |
 | Largest abs(e) in lock over 20 fractional code positions, N = 8 and 12 | 1 | 1 | 1 | ≤ 1 | model |
 | Integrated jitter, 10 kHz to 50 MHz at 1.2 GHz, an estimate | | 12.6 ps | | ≤ 15 ps | noise, model with the DCO's noise from the schematic |
@@ -52,11 +52,11 @@ Every figure below comes from the schematic with estimated wire loads, or from t
 | TDC step, from the loop bench's presets | 26.7 ps | 35.2 ps | 21.3 ps | | loop, schematic |
 | Output rise and fall into 200 fF, 20 to 80% | 58, 56 ps | 69, 76 ps | 48, 44 ps | ≤ 100 ps | output_buffer, schematic |
 
-Every block row of the project was met in that run (counter, divider, TDC, retimer and output buffer), and so were the logic bench (8 of 8 required cases) and its reset test. The loop ran at all three corners, each transistor run started from one seed's operating point (doc/notes/loop.md). Three figures miss. The least overlap at ff and -40 °C reads 0.200 at band 59 with the dco bench's 20 ps step limit; at 10 ps the same cell gives 0.429 (scratch runs), so the miss is the step and not the DCO (doc/notes/dco_core.md). At tt and 125 °C the model found no stale lock at N = 8 within 17 µs, because the slide handed over to acquire with the TDC saturated (doc/notes/logic.md). Band 0 after en at ss and -40 °C takes 93.1 ns. The start-up copy now runs all the time, which fixed the ramp at ff and 125 °C and adds about 0.23 mW.
+Every block row of the project was met in that run (counter, divider, TDC, retimer and output buffer), and so were the logic bench (8 of 8 required cases) and its reset test. The loop ran at all three corners, each transistor run started from one seed's operating point (doc/notes/loop.md). Two figures miss. The least overlap at ff and -40 °C reads 0.200 at band 59 with the dco bench's 20 ps step limit; at 10 ps the same cell gives 0.429 (scratch runs), so the miss is the step and not the DCO (doc/notes/dco_core.md). In that run the model found no stale lock at tt and 125 °C at N = 8 within 17 µs, because the slide handed over to acquire with the TDC saturated; the mended logic locks there in 10.05 µs (model bench at tt, -40, 27 and 125 °C, and at ss and ff, after CI's run). Band 0 after en at ss and -40 °C takes 93.1 ns. The start-up copy now runs all the time, which fixed the ramp at ff and 125 °C and adds about 0.23 mW.
 
 Each bench's CPU minutes a run in that CI run, from the figure each command bench prints, are: loop 89 (tt), 84 (ss) and 99 (ff), of which 35 to 41 for each of the two transistor runs and 14 to 16 for the presets; model 5.7 to 7.9 a run, 9 runs; noise 24.8; dco_start 8.2 to 11.3 a run, 6 runs; logic 1.7. The deck benches print no CPU figure. In that run each dco run took 75 to 79 minutes of wall time at normal priority beside the loop runs, the counter runs 27 to 29, the divider 23 to 28, the TDC 7 to 10; run alone the dco bench takes about 7 CPU minutes a run (17 runs) and the counter 6.5 (doc/notes). The machine was busy for 667 CPU minutes of the run's 85.6 minutes, against an aim of 75, and each loop run took 48 to 58 minutes of wall time, against an aim of 35 (signoff/pending, doc/notes/loop.md).
 
-Not met or not built: the overlap at ff and -40 °C as the dco bench reads it, the stale lock at tt and 125 °C, the DCO's start-up after en at ss and -40 °C, CI's time, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
+Not met or not built: the overlap at ff and -40 °C as the dco bench reads it, the DCO's start-up after en at ss and -40 °C, CI's time, the logic's power and the flow, the register block, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
 
 ## Set-up and use
 

@@ -75,7 +75,7 @@ The plots in doc/img are written by doc/plots.py from the benches' run folders. 
 
 The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and is cut from the line on its own timer about 0.2 µs before the bypass opens. The copy keeps running into its own diode, about 0.23 mW. In CI's run of commit 9309b69 (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.011 to 0.199 µs after the ramp's end at every corner and both temperature ends, against 0.3 µs. After en rises it was within 0.1% in 12 to 41 ns, except band 0 at ss and -40 °C, which took 93 ns (signoff/pending).
 
-The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 µs and a corrupt or stale preset in 9.8 to 10.7 µs, the worse of N = 8 and 12 (model bench in CI's run of commit 9309b69; doc/notes/model.md). At tt and 125 °C the stale preset at N = 8 found no lock within the run's 17 µs, because the slide handed over to acquire with the TDC saturated (doc/notes/logic.md, signoff/pending).
+The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 to 9.4 µs and a corrupt or stale preset in 9.8 to 10.7 µs, the worse of N = 8 and 12 (model bench, signoff sim at tt, ss and ff and both temperature ends on commit 0542682; doc/notes/model.md). That commit mends a slide that handed over to acquire with the TDC saturated, which left the stale preset at tt and 125 °C without lock in CI's run of commit 9309b69 (doc/notes/logic.md).
 
 ## Not yet given
 

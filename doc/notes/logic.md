@@ -275,10 +275,10 @@ A scratch run of the stock OpenROAD flow on sky130hd (slang front end, `SYNTH_AR
 ## Open points
 
 - The slide timeout of 96 cycles bounds the slide; it does not cure its overshoot. With the band-count estimate of K̂ after a search, or the repaired DCO's higher gain in the low bands, the approach can pass the window twice before it is centred, which costs up to about 75 cycles. An approach braked by the uncertainty of K̂ would shorten that, and has not been tried.
-- The slide can hand over to acquire with the TDC still saturated, and acquire then holds the phase outside the window until its timeout. CI's model bench at tt and 125 °C (commit 9309b69, the DCO fitted to the cell with the start-up copy left running) gave no stale lock at N = 8 within its 17 µs. From the run's trace: the count check failed, the search and trim ended at band 2 with the code 0.28% fast, so fb drifted one TDC step a cycle through align and the slide. The slide entered at e = -3, braked at once, and by the end of its measure the phase had drifted to -8. The final centre cancelled the drift (fine 18.5 to 18.04) but not the phase, so acquire began saturated, with the integrator frozen, and timed out after 2 µs. The second search and trim closed, and lock came at 16.98 µs against 15. Every other stale run gave 7.6 to 10.7 µs. The fix, a slide that returns to its approach when the final centre leaves the phase saturated, has not been written or run (signoff/pending).
 
 ## Failures met
 
+- The slide handed over to acquire with the TDC still saturated, and acquire held the phase outside the window with its integrator frozen until its 2 µs timeout. CI's model bench at tt and 125 °C (commit 9309b69, the DCO fitted to the cell with the start-up copy left running) gave no stale lock at N = 8 within its 17 µs. From the run's trace: the count check failed, the search and trim ended at band 2 with the code 0.28% fast, so fb drifted one TDC step a cycle through align and the slide. The slide entered at e = -3 and braked at once, and by the end of its measure the phase had drifted to -8. The final centre cancelled the drift (fine 18.5 to 18.04) but not the phase. The second search and trim closed, and lock came at 16.98 µs against 15. Fix: a final centre that leaves the TDC saturated goes back to the approach, within the slide's timeout. On the fixed logic (commit 0542682, after CI's run) signoff sim of the model bench at tt, ss and ff, each at -40, 27 and 125 °C, met every model row, with the stale lock at tt and 125 °C at 10.05 µs. Against CI's run only tt moved: the cold start 9.315 to 9.375 µs, and after its trim bw_n8 1.857 to 1.995 MHz and peak_n8 1.805 to 1.670 dB. The logic bench passed 32 of 32 cases and the noise bench at ss gave the same figures as CI's run. The loop bench's runs never enter the slide (direct mode), so they were not run again.
 - With the repaired DCO, CI's model bench gave no cold lock at tt, N = 8 (the fallback did not reach track by 17 µs) and no preset lock at ss for one of 16 start phases at N = 12, with a slide timeout of 56 cycles. In both runs the approach overshot the window, ran again at half the speed and was centred, and the timeout fell while the drift was still being measured, so a fine search and a second slide followed. The timeout is now 96 cycles. The same two scenarios, rerun on the model with CI's tables, then locked in 10.15 µs and 1.55 µs.
 - The first version took the code on the falling edge of ckr to meet the plan's delay, and its code path arrived at 32.8 ns against 5 ns at the slow corner. The TDC word settles too late for any datapath to fit in half a cycle, so we moved to three rising-edge stages and sized the gains for 3.2 to 3.45 cycles.
 - With behavioural adders the slack after clock tree synthesis was −4.15 ns, because synthesis built ripple chains. The Kogge-Stone module, one-adder products and `-noabc` brought it to +0.39 ns after global routing.

@@ -265,7 +265,7 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 - The divider's and counter's limits are the rows' 3 GHz and are not simulated by this bench.
 - lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
 - A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
-- Lock is read from e alone: the first cycle after which abs(e) stays within one step for the hold. The sequencer's state is not asked. In CI's run of commit 9309b69 the relock after the reference loss at tt read 0.005 µs, because e stayed within a step while the sequencer went through its restart, check, align and slide, and the run stopped with the window complete and the sequencer in acquire. The other corners read 0.705 µs and the earlier run 1.335 µs at tt. A lock that also needs the sequencer in track would judge the row as a user reads it; it has not been built, since it moves every lock figure of the bench.
+- Lock is read from e alone: the first cycle after which abs(e) stays within one step for the hold. The sequencer's state is not asked. In CI's run of commit 9309b69, and again on commit 0542682, the relock after the reference loss at tt read 0.005 µs, because e stayed within a step while the sequencer went through its restart, check, align and slide, and the run stopped with the window complete and the sequencer in acquire. The other corners read 0.705 µs and the earlier run 1.335 µs at tt. A lock that also needs the sequencer in track would judge the row as a user reads it; it has not been built, since it moves every lock figure of the bench.
 
 ## Cost
 
