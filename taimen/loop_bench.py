@@ -393,24 +393,6 @@ def tdc_figures(blocks):
 
 
 # STARTING VOLTAGES
-def even_frequency(edges, start, stop):
-    """Mean frequency of a clock over the largest even count of whole periods between start
-    and stop.
-
-    At ff alternate periods differ by about 0.1%, so an odd count in a
-    reference cycle (11 periods) reads up to 45 ppm off.
-    """
-    edges = np.asarray(edges, dtype=float)
-    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
-        raise WaveformError("clock edges are not finite and increasing")
-    inside = edges[(edges >= start) & (edges < stop)]
-    periods = inside.size - 1
-    periods -= periods % 2
-    if periods < 2:
-        raise WaveformError(f"{inside.size} clock edges between {start:.4e} and {stop:.4e} s")
-    return periods / (inside[periods] - inside[0])
-
-
 def subckt_nodes(text, name):
     """Internal nodes of a subcircuit in a netlist, in the order they first appear."""
     lines = []
@@ -498,7 +480,9 @@ def starting_voltages(corner, presets):
     windows = np.array([SNAPSHOT_TIME - 4 * REF_PERIOD, SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - 1e-12])
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
-    before, last = (even_frequency(edges, start, stop) for start, stop in zip(windows[:-1], windows[1:]))
+    # At ff alternate periods differ by about 0.1%, so an odd count of them
+    # in a reference cycle (11 periods) reads up to 45 ppm off
+    before, last = measure.window_frequencies(edges, windows, even=True)
     at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
     switched = crossings(data["time"], data[f"v({unit})"], 0.5 * vdd, "rise" if not levels[unit] else "fall")
@@ -904,7 +888,8 @@ class LoopRun:
         if np.any(np.abs(codes - reset_code) > 1e-6):
             raise BenchError(f"{self.name}: the fine lines leave the reset code {reset_code} in "
                              f"reference cycle {START_CYCLE}")
-        return 1e6 * (even_frequency(self.clk, start, stop) / settled_hz - 1)
+        frequency = measure.window_frequencies(self.clk, np.array([start, stop]), even=True)[0]
+        return 1e6 * (frequency / settled_hz - 1)
 
     def launch_delays(self):
         """Median delays of fb and of ckr after the rising clk edge before them, over the closed cycles."""

@@ -160,10 +160,12 @@ def average_power(time, current, volts, start, stop):
     return -volts * charge / (stop - start)
 
 
-def window_frequencies(edges, boundaries):
+def window_frequencies(edges, boundaries, even=False):
     """Mean frequency of a clock inside each window between successive boundaries.
 
-    Each window takes the whole periods between its first and last edge.
+    Each window takes the whole periods between its first and last edge, or
+    with even the largest even count of them, so that alternate periods that
+    differ cancel.
     """
     edges = _finite("clock edges", edges, 2)
     boundaries = _finite("window boundaries", boundaries, 2)
@@ -174,7 +176,10 @@ def window_frequencies(edges, boundaries):
         inside = edges[(edges >= start) & (edges < stop)]
         if inside.size < 3:
             raise WaveformError(f"{inside.size} clock edges between {start:.4e} and {stop:.4e} s")
-        result.append((inside.size - 1) / (inside[-1] - inside[0]))
+        periods = inside.size - 1
+        if even:
+            periods -= periods % 2
+        result.append(periods / (inside[periods] - inside[0]))
     return np.array(result)
 
 

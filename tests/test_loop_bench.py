@@ -568,32 +568,6 @@ def test_seed_deck_guides_the_operating_point_and_the_run_starts_from_every_node
     assert not any(line.startswith(".nodeset") for line in run)
 
 
-def alternating_clock(mean_hz, spread, count, first=1e-9):
-    """Rising edges whose periods alternate spread above and below 1/mean_hz."""
-    periods = (1 + spread * (-1) ** np.arange(count)) / mean_hz
-    return first + np.concatenate(([0.0], np.cumsum(periods)))
-
-
-@pytest.mark.parametrize("parity", [0, 1])
-def test_even_frequency_cancels_alternate_periods_in_either_parity(parity):
-    edges = alternating_clock(1.2e9, 5e-4, 40)[parity:]
-    start, stop = edges[0] - 10e-12, edges[0] - 10e-12 + 10e-9
-    assert 1e6 * (bench.even_frequency(edges, start, stop) / 1.2e9 - 1) == pytest.approx(0.0, abs=1.0)
-    odd = bench.measure.window_frequencies(edges, np.array([start, stop]))[0]
-    assert abs(1e6 * (odd / 1.2e9 - 1)) > 30
-
-
-def test_even_frequency_known_answer_and_short_or_garbled_input():
-    edges = 1e-9 + np.arange(30) / 1.19e9
-    assert bench.even_frequency(edges, 0.0, 20e-9) == pytest.approx(1.19e9, rel=1e-9)
-    with pytest.raises(bench.WaveformError):
-        bench.even_frequency(edges, 0.0, 1e-9 + 1.5 / 1.19e9)
-    with pytest.raises(bench.WaveformError):
-        bench.even_frequency(edges[::-1], 0.0, 20e-9)
-    with pytest.raises(bench.WaveformError):
-        bench.even_frequency(np.array([1e-9, np.nan, 3e-9, 4e-9]), 0.0, 20e-9)
-
-
 class SeedCorner:
     """Runs that fall back on the transient search until the given attempt."""
 

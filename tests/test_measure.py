@@ -287,3 +287,30 @@ def test_agreement_refuses_garbled_input():
         agreement_pct(np.zeros(60), np.ones(60))
     with pytest.raises(WaveformError):
         agreement_pct(np.ones(60), np.full(60, np.nan))
+
+
+def alternating_clock(mean_hz, spread, count, first=1e-9):
+    """Rising edges whose periods alternate spread above and below 1/mean_hz."""
+    periods = (1 + spread * (-1) ** np.arange(count)) / mean_hz
+    return first + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+@pytest.mark.parametrize("parity", [0, 1])
+def test_even_window_cancels_alternate_periods_in_either_parity(parity):
+    edges = alternating_clock(1.2e9, 5e-4, 40)[parity:]
+    window = np.array([edges[0] - 10e-12, edges[0] - 10e-12 + 10e-9])
+    even = window_frequencies(edges, window, even=True)[0]
+    assert 1e6 * (even / 1.2e9 - 1) == pytest.approx(0.0, abs=1.0)
+    odd = window_frequencies(edges, window)[0]
+    assert abs(1e6 * (odd / 1.2e9 - 1)) > 30
+
+
+def test_even_window_known_answer_and_short_or_garbled_input():
+    edges = 1e-9 + np.arange(30) / 1.19e9
+    assert window_frequencies(edges, [0.0, 20e-9], even=True)[0] == pytest.approx(1.19e9, rel=1e-9)
+    with pytest.raises(WaveformError):
+        window_frequencies(edges, [0.0, 1e-9 + 1.5 / 1.19e9], even=True)
+    with pytest.raises(WaveformError):
+        window_frequencies(edges[::-1], [0.0, 20e-9], even=True)
+    with pytest.raises(WaveformError):
+        window_frequencies(np.array([1e-9, np.nan, 3e-9, 4e-9]), [0.0, 20e-9], even=True)
