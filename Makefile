@@ -10,7 +10,7 @@ COSIM := build/logic/taimen_cosim.vvp
 MODEL := build/model/taimen_model.vvp
 LOGIC_RTL := $(filter-out rtl/taimen_cosim.sv,$(RTL))
 
-.PHONY: all build netlists logic model logic-bench loop test check clean
+.PHONY: all build netlists logic model logic-bench loop layout ring-cap test check clean
 
 all: build loop
 
@@ -44,6 +44,26 @@ logic-bench: model
 # MAIN JOB
 loop: build
 	signoff sim $(CONFIG) loop --corner tt
+
+# LAYOUT
+# HEADER_L=0.7 draws the header and its diode at that length and the same W/L,
+# in a folder of its own.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+HEADER_L ?=
+LAYOUT_DIR := build/layout$(if $(HEADER_L),/header_l$(HEADER_L))
+
+layout:
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $(LAYOUT_DIR)/*.mag $(LAYOUT_DIR)/dco_core.drc
+	LAYOUT_DIR=$(LAYOUT_DIR) HEADER_L=$(HEADER_L) $(MAGIC) layout/dco_core.tcl > $(LAYOUT_DIR)/layout.log 2>&1
+	@grep -q '^total ' $(LAYOUT_DIR)/dco_core.drc 2>/dev/null || { tail -5 $(LAYOUT_DIR)/layout.log; echo "layout: no DRC report"; exit 1; }
+	@echo "DRC, full rules:"; cat $(LAYOUT_DIR)/dco_core.drc
+
+# the ring nodes' load from a capacitance-only extraction
+ring-cap: layout build/cells/dco_core.spice
+	@rm -f $(LAYOUT_DIR)/dco_core_c.spice
+	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
+	$(PYTHON) layout/ring_cap.py $(LAYOUT_DIR)/dco_core_c.spice build/cells/dco_core.spice
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -78,6 +78,7 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 | cells/ | leaf cells, xschem |
 | spice/ | the macro's top level, hand-written SPICE |
 | rtl/ | the logic, SystemVerilog |
+| layout/ | the DCO core's layout script (Magic Tcl), its extraction and the ring's load figures |
 | model/ | the behavioural model: real-number DCO, divider, TDC, retimer, edge counter and watchdog divider around the logic, SystemVerilog |
 | benches/ | ngspice benches and the loop bench script |
 | taimen/ | measurement code the benches use |
