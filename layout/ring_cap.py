@@ -175,9 +175,9 @@ def node_report(node, extracted, schematic, wire_estimate, swing=SWING):
     junction = {}
     for model in sorted(set(drawn_junctions) | set(schematic_junctions)):
         drawn = drawn_junctions.get(model, [0.0, 0.0, 0.0])
-        drawing = schematic_junctions.get(model, [0.0, 0.0, 0.0])
-        delta = junction_capacitance(model, drawn[0] - drawing[0], drawn[2] - drawing[2], swing)
-        junction[model] = (drawn, drawing, delta)
+        intended = schematic_junctions.get(model, [0.0, 0.0, 0.0])
+        delta = junction_capacitance(model, drawn[0] - intended[0], drawn[2] - intended[2], swing)
+        junction[model] = (drawn, intended, delta)
     wiring = sum(couplings.values())
     weighted = sum(weights[net] * c for net, c in couplings.items())
     junction_delta = sum(entry[2] for entry in junction.values())
@@ -228,9 +228,9 @@ def main(argv=None):
     print("node  model                        area um2 drawn  schematic  perimeter um drawn  schematic"
           "  isolation edge um drawn  schematic  change fF")
     for row in rows:
-        for model, (drawn, drawing, delta) in row["junction"].items():
-            print(f"{row['node']:4}  {model:27}  {drawn[0]:14.3f}  {drawing[0]:9.3f}  {drawn[1]:18.2f}  {drawing[1]:9.2f}"
-                  f"  {drawn[2]:23.2f}  {drawing[2]:9.2f}  {fF(delta):>9}")
+        for model, (drawn, intended, delta) in row["junction"].items():
+            print(f"{row['node']:4}  {model:27}  {drawn[0]:14.3f}  {intended[0]:9.3f}  {drawn[1]:18.2f}  {intended[1]:9.2f}"
+                  f"  {drawn[2]:23.2f}  {intended[2]:9.2f}  {fF(delta):>9}")
     print()
     print("node  wiring fF  weighted fF  junction fF  schematic wire fF  added fF")
     for row in rows:
