@@ -2,7 +2,7 @@ TDC transfer sweep, fb stepped against ref
 .include $ROOT/build/cells/tdc.spice
 
 .param vdd=1.8
-.param period=1.6n step=8p start=20p count=89
+.param period=1.8n step=8p start=20p count=101
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -14,9 +14,12 @@ Xref_drive ref_source 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4
 
 * FEEDBACK
 * The first pulse lands late enough to set all 16 bits, so the first step of
-* the train clears them all and the bench sees q fall as well as rise.
+* the train clears them all and the bench sees q fall as well as rise. The
+* walk ends at 820 ps, past the last transition at ss and 125 C (about 780 ps),
+* and the 1.8 ns period keeps the falling reference edge out of the lines
+* until then.
 Vfb_train fb_train 0 pulse(0 {vdd} {1n+period+start} 60p 60p 400p {period+step})
-Vfb_first fb_source fb_train pwl(0 0 {1n+0.72n} 0 {1n+0.78n} {vdd} {1n+1.18n} {vdd} {1n+1.24n} 0)
+Vfb_first fb_source fb_train pwl(0 0 {1n+0.84n} 0 {1n+0.90n} {vdd} {1n+1.30n} {vdd} {1n+1.36n} 0)
 Xfb_drive fb_source 0 0 vdrive vdrive fb sky130_fd_sc_hd__clkbuf_4
 
 Xdut vdd 0 ref fb q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0 tdc

@@ -104,6 +104,18 @@ C {devices/lab_pin.sym} 1056 1200 0 1 {name=l69 sig_type=std_logic lab=tap_b[16:
 C {devices/lab_pin.sym} 1016 1170 0 0 {name=l70 sig_type=std_logic lab=tap_b[15:0]}
 C {devices/lab_pin.sym} 1056 1140 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1056 1170 0 1 {name=l72 sig_type=std_logic lab=vdd}
+C {devices/capa.sym} 1336 1170 0 0 {name=Cw_tap_a[15:0] m=1 value=2f}
+C {devices/lab_pin.sym} 1336 1140 0 1 {name=l179 sig_type=std_logic lab=tap_a[15:0]}
+C {devices/lab_pin.sym} 1336 1200 0 1 {name=l180 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1536 1170 0 0 {name=Cw_tap_b[15:0] m=1 value=2f}
+C {devices/lab_pin.sym} 1536 1140 0 1 {name=l181 sig_type=std_logic lab=tap_b[15:0]}
+C {devices/lab_pin.sym} 1536 1200 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1736 1170 0 0 {name=Cw_tap_a[16] m=1 value=0.7f}
+C {devices/lab_pin.sym} 1736 1140 0 1 {name=l183 sig_type=std_logic lab=tap_a[16]}
+C {devices/lab_pin.sym} 1736 1200 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 1936 1170 0 0 {name=Cw_tap_b[16] m=1 value=0.7f}
+C {devices/lab_pin.sym} 1936 1140 0 1 {name=l185 sig_type=std_logic lab=tap_b[16]}
+C {devices/lab_pin.sym} 1936 1200 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {Cross pull-downs keep every tap pair crossing at one level, so odd and even bits match} 0 1350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 139 1440 0 0 {name=MCROSSA[16:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 159 1410 0 1 {name=l73 sig_type=std_logic lab=tap_b[16:0]}
@@ -251,6 +263,8 @@ T {MPASSN, MPASSP: the same size as the split inverter, which gives about the sa
 T {MPREAN to MPREBP: entry stages at a line stage's size, so both copies reach tap 0 with the line's own edge} 180 680 0 0 0.2 0.2 {}
 T {MPREXAN to MPREXBP: minimum, weak against the entry stages they pull into step} 120 950 0 0 0.2 0.2 {}
 T {MLINEAN to MLINEBP: 1.0/2.4 um with the next stage and the cross pull-downs as load set the step, 27 ps at tt, 35 at ss, 22 at ff} 100 1220 0 0 0.2 0.2 {}
+T {Cw_tap_a, Cw_tap_b: stage i of both lines sits above sense amplifier i at its 6 um pitch, so each tap has about 6 um of met1 to the next stage and 10 um down to its amplifier, about 16 um at 0.12 fF/um with its neighbours} 1296 1250 0 0 0.2 0.2 {}
+T {Cw_tap_a[16], Cw_tap_b[16]: the last nodes have the 6 um to the dummy gate and no run to an amplifier} 1296 1290 0 0 0.2 0.2 {}
 T {MCROSSA, MCROSSB: minimum pull-downs, enough to hold every tap crossing near 0.83 V} 100 1490 0 0 0.2 0.2 {}
 T {MENDA, MENDB: a line NMOS as dummy gate, so the last taps see the load of the others} 80 1760 0 0 0.2 0.2 {}
 T {MFBN, MFBP: 1/2 um, about 5 fF on fb} 20 2030 0 0 0.2 0.2 {}
