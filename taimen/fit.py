@@ -43,11 +43,22 @@ DAC_MONITOR = "fine_th_8"        # the one line that the step toggles
 
 # TDC walk: 16 ps a sample from TDC_START, below the first transition of every
 # corner (62 ps at ff and -40 C), to the sample after the last transition,
-# whose word is read before the next fb edge
+# whose word is read before the next fb edge. The last transition lies near
+# 780 ps at ss and 125 C.
+TDC_PERIOD = 1.8e-9               # the tdc bench's reference period
 TDC_WALK = 16e-12
 TDC_START = 40e-12
-TDC_SAMPLES = 45
+TDC_SAMPLES = 52
 TDC_AFTER = 1
+
+# Bisection after the walk: each round samples the middle of every bracket
+# still wider than the resolution, so four rounds take the walk's 16 ps to 1 ps
+TDC_RESOLUTION = 1e-12
+TDC_ROUNDS = 5
+# The first fb edge after the operating point read one more bit than the same
+# offset later (scratch probe, ss, 125 C), so each probe deck starts with a
+# pulse whose word is not used, where the tdc bench puts its first pulse
+TDC_LEAD = 870e-12
 
 DIVIDER_RATIO = 12
 DIVIDER_RESTART = 6               # clock periods before restart rises
@@ -369,23 +380,28 @@ def fit_lag(moment, edges, before_count=4, tail=4):
 
 
 # TDC
-def tdc_deck(corner):
-    """The tdc bench's circuit with a coarser walk that stops a few samples after the last transition."""
+def tdc_body():
+    """The tdc bench's circuit and sources, without its models, supply parameter and control."""
     lines = (ROOT / "benches" / "tdc.sp").read_text().splitlines()
     body = []
     for line in lines[1:lines.index(".control")]:
         if line.lower().startswith((".lib", ".include", ".param vdd", ".csparam")):
             continue
         if line.startswith(".param period="):
-            line = (f".param period=1.6n step={TDC_WALK * 1e12:g}p start={TDC_START * 1e12:g}p "
-                    f"count={TDC_SAMPLES}")
+            line = (f".param period={TDC_PERIOD * 1e9:g}n step={TDC_WALK * 1e12:g}p "
+                    f"start={TDC_START * 1e12:g}p count={TDC_SAMPLES}")
         body.append(line)
+    return body
+
+
+def tdc_deck(corner):
+    """The tdc bench's circuit with a coarser walk that stops a few samples after the last transition."""
     names = " ".join(f"v({name})" for name in tdc_sweep.NAMES)
-    walk = 1.6e-9 + TDC_WALK
+    walk = TDC_PERIOD + TDC_WALK
     control = [
         ".control",
         # the first pulse sets every bit, and the walk's first sample clears them
-        "stop when time > 3.5n",
+        f"stop when time > {1e-9 + 2 * TDC_PERIOD:.6e}",
         "run",
         "delete all",
         f"stop when v(q15) > {0.5 * corner.vdd:g}",
@@ -400,7 +416,88 @@ def tdc_deck(corner):
         ".endc",
         ".end",
     ]
-    return "\n".join([corner.preamble("* TDC thresholds")] + body + control)
+    return "\n".join([corner.preamble("* TDC thresholds")] + tdc_body() + control)
+
+
+def probe_schedule(offsets):
+    """Source offsets of every fb edge of a probe deck: the leading pulse, the probes and one more."""
+    return [TDC_LEAD] + list(offsets) + [TDC_START]
+
+
+def probe_deck(corner, offsets, name):
+    """The tdc bench's circuit with fb at the given source offsets, one a reference period.
+
+    The first reference period only sets the lines up. A leading pulse comes
+    before the probes and one more fb edge after them, so the word of every
+    probe is read like the others.
+    """
+    vdd = corner.vdd
+    body = [line for line in tdc_body() if not line.startswith(("Vfb_train", "Vfb_first", ".tran"))]
+    points = ["0", "0"]
+    schedule = probe_schedule(offsets)
+    for index, offset in enumerate(schedule, start=1):
+        rise = 1e-9 + index * TDC_PERIOD + offset
+        for time, level in ((rise, 0), (rise + 60e-12, vdd), (rise + 460e-12, vdd),
+                            (rise + 520e-12, 0)):
+            points += [f"{time:.6e}", f"{level:g}"]
+    stop = 1e-9 + len(schedule) * TDC_PERIOD + schedule[-1] + 600e-12
+    names = " ".join(f"v({name})" for name in tdc_sweep.NAMES)
+    lines = [corner.preamble(f"* TDC probe {name}")] + body + [
+        wrap(["Vfb_probe", "fb_source", "0", "pwl(" + points[0]] + points[1:-1] + [points[-1] + ")"]),
+        f".tran 10p {stop:.6e}",
+        ".control",
+        "run",
+        "option numdgt=9",
+        f"wrdata {name}.txt {names}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines)
+
+
+def brackets(offsets, ones):
+    """The last offset below and the first at or above each transition to k ones, k = 1 to 16."""
+    offsets, ones = np.asarray(offsets, dtype=float), np.asarray(ones)
+    low, high = np.empty(16), np.empty(16)
+    for count in range(1, 17):
+        below, above = offsets[ones < count], offsets[ones >= count]
+        if below.size == 0 or above.size == 0:
+            raise BenchError(f"the TDC samples do not bracket the transition to {count} ones")
+        low[count - 1], high[count - 1] = below.max(), above.min()
+        if low[count - 1] >= high[count - 1]:
+            raise BenchError(f"the TDC reads fewer than {count} ones at "
+                             f"{low[count - 1] * 1e12:.1f} ps and {count} or more at "
+                             f"{high[count - 1] * 1e12:.1f} ps")
+    return low, high
+
+
+def refine_transitions(offsets, ones, probe, resolution=TDC_RESOLUTION, rounds=TDC_ROUNDS):
+    """The 16 transitions, each within a bracket of at most resolution, by bisection.
+
+    probe(targets) samples the TDC at those offsets and returns the offsets
+    it reached and their ones counts. Every sample of every round bounds
+    every transition, so brackets that overlap are settled together.
+    Returns the transitions (the middle of each bracket), the bracket widths
+    and the rounds taken.
+    """
+    offsets, ones = list(offsets), list(ones)
+    for taken in range(rounds + 1):
+        low, high = brackets(offsets, ones)
+        wide = high - low > resolution * (1 + 1e-9)
+        if not np.any(wide):
+            return 0.5 * (low + high), high - low, taken
+        if taken == rounds:
+            break
+        targets = np.unique(0.5 * (low + high)[wide])
+        reached, counts = (np.asarray(values) for values in probe(targets))
+        if (reached.shape != targets.shape or counts.shape != targets.shape
+                or not np.all(np.isfinite(reached)) or np.any((counts < 0) | (counts > 16))):
+            raise BenchError(f"a TDC probe of {targets.size} offsets returned {reached.size} "
+                             f"offsets and {counts.size} counts that are not all readable")
+        offsets += list(reached)
+        ones += list(counts)
+    raise BenchError(f"the TDC transitions are not within {resolution * 1e12:g} ps "
+                     f"after {rounds} rounds")
 
 
 def line_thresholds(transitions):
@@ -412,18 +509,43 @@ def line_thresholds(transitions):
 
 
 def tdc_thresholds(corner):
-    """The 16 thresholds in seconds, tap 0 first, and the transitions they were fitted to."""
+    """The 16 thresholds in seconds, tap 0 first, and the transitions they were fitted to.
+
+    A walk brackets each transition within 16 ps, and bisection narrows each
+    bracket to 1 ps. The thresholds are the transitions themselves, so the
+    model carries the TDC's own step errors. The third value is the largest
+    distance of a transition from the straight line through them.
+    """
     corner.run("tdc", tdc_deck(corner))
+    level = 0.5 * corner.vdd
     time, waves = read_wrdata(corner.folder / tdc_sweep.DEFAULT_FILE, tdc_sweep.NAMES)
-    result = tdc_sweep.figures(time, waves, 0.5 * corner.vdd)
-    if result["tdc_bubbles"] or result["tdc_disorder"]:
-        raise BenchError(f"the TDC sweep has {result['tdc_bubbles']} bubbles and "
-                         f"{result['tdc_disorder']} samples out of order")
-    transitions = np.array([result[f"tdc_edge{count:02d}_ps"] for count in range(1, 17)]) * 1e-12
-    thresholds, residual = line_thresholds(transitions)
-    if np.any(np.diff(thresholds) <= 0):
-        raise BenchError("the TDC thresholds do not rise")
-    return thresholds, transitions, residual
+    offsets, ones, _, clean = tdc_sweep.sample(time, waves, level)
+    # the walk's own samples, without the pulse that sets every bit
+    walk = TDC_START + TDC_WALK * np.arange(offsets.size - 1)
+    skew = float(np.median(offsets[1:] - walk))
+    rounds = []
+
+    def probe(targets):
+        name = f"tdc_probe{len(rounds) + 1}"
+        scheduled = np.asarray(targets) - skew
+        corner.run(name, probe_deck(corner, scheduled, name))
+        time, waves = read_wrdata(corner.folder / f"{name}.txt", tdc_sweep.NAMES)
+        # the walk's skew for every probe, so the brackets halve exactly
+        reached, counts, _, words = tdc_sweep.sample(time, waves, level,
+                                                     probe_schedule(scheduled)[:-1], skew)
+        reached, counts, words = reached[1:], counts[1:], words[1:]
+        rounds.append(name)
+        if not np.all(words):
+            raise BenchError(f"{name} read {np.count_nonzero(~words)} words that are not a "
+                             "thermometer code")
+        return reached, counts
+
+    if not np.all(clean):
+        raise BenchError(f"the TDC walk read {np.count_nonzero(~clean)} words that are not a "
+                         "thermometer code")
+    transitions, _, _ = refine_transitions(offsets, ones, probe)
+    _, residual = line_thresholds(transitions)
+    return transitions, transitions, residual
 
 
 def write_thresholds(path, thresholds):

@@ -15,14 +15,20 @@ GUARD = 20e-12  # read q this far ahead of the next fb edge
 OUTLIER = 20e-12  # off the straight line of a uniform step
 SCATTER = 3e-12  # rms scatter allowed about that line
 EXTRA = 2  # samples allowed off that line
+SLIP = 3e-12  # a scheduled sample off its schedule
 
 
 class SweepError(WaveformError):
     pass
 
 
-def sample(time, waves, level):
-    """Offset, ones count, resolve time and thermometer flag for each fb edge."""
+def sample(time, waves, level, scheduled=None, skew=None):
+    """Offset, ones count, resolve time and thermometer flag for each fb edge.
+
+    With scheduled, the offsets that the deck's sources set for each sample,
+    the offsets are those plus the drivers' fixed skew, given or read from
+    all samples.
+    """
     ref_edges = crossings(time, waves["ref"], level, "rise")
     fb_edges = crossings(time, waves["fb"], level, "rise")
     if ref_edges.size < 2 or fb_edges.size < 2:
@@ -49,9 +55,26 @@ def sample(time, waves, level):
         ones.append(count)
         resolve.append(settle)
         clean.append(bool(np.all(bits[:count]) and not np.any(bits[count:])))
-    if len(offsets) < 2:
+    if scheduled is not None:
+        offsets = follow_schedule(np.array(offsets), scheduled, skew)
+    elif len(offsets) < 2:
         raise SweepError("fewer than two fb periods to read")
-    return straighten(np.array(offsets)), np.array(ones), np.array(resolve), np.array(clean)
+    else:
+        offsets = straighten(np.array(offsets))
+    return offsets, np.array(ones), np.array(resolve), np.array(clean)
+
+
+def follow_schedule(offsets, scheduled, skew=None):
+    """Scheduled offsets plus the skew of the ref and fb drivers, by default the median over the samples."""
+    scheduled = np.asarray(scheduled, dtype=float)
+    if scheduled.shape != offsets.shape:
+        raise SweepError(f"{offsets.size} fb samples read against {scheduled.size} scheduled")
+    if skew is None:
+        skew = np.median(offsets - scheduled)
+    deviation = offsets - scheduled - skew
+    if np.max(np.abs(deviation)) > SLIP:
+        raise SweepError("fb does not follow its schedule against ref")
+    return scheduled + skew
 
 
 def straighten(offsets):

@@ -117,6 +117,107 @@ def test_line_through_transitions():
     assert residual <= 6.1e-12
 
 
+# A TDC with steps of uneven width, like the schematic's, read at the offsets asked
+KNOWN = 1e-12 * np.array([131.3, 174.8, 217.2, 257.9, 301.4, 344.6, 386.1, 432.7, 473.5,
+                          516.2, 560.9, 601.1, 643.8, 688.4, 731.0, 778.6])
+
+
+def ones_at(offsets, transitions=KNOWN):
+    return np.searchsorted(transitions, np.asarray(offsets), side="right")
+
+
+def walk(transitions=KNOWN):
+    offsets = fit.TDC_START + fit.TDC_WALK * np.arange(fit.TDC_SAMPLES)
+    return offsets, ones_at(offsets, transitions)
+
+
+def test_bisection_finds_known_transitions_to_1_ps():
+    asked = []
+
+    def probe(targets):
+        asked.append(len(targets))
+        return targets, ones_at(targets)
+
+    transitions, widths, rounds = fit.refine_transitions(*walk(), probe)
+    assert np.max(np.abs(transitions - KNOWN)) <= 0.5001e-12
+    assert np.all(widths <= 1.000001e-12)
+    assert rounds == 4 and asked == [16, 16, 16, 16]
+
+
+def test_bisection_takes_samples_where_they_land():
+    # samples that land a little off their targets take one more round
+    def probe(targets):
+        reached = targets + 0.13e-12
+        return reached, ones_at(reached)
+
+    transitions, widths, rounds = fit.refine_transitions(*walk(), probe)
+    assert np.max(np.abs(transitions - KNOWN)) <= 0.5001e-12
+    assert np.all(widths <= 1.000001e-12) and rounds == 5
+
+
+def test_bisection_settles_steps_finer_than_the_walk():
+    fine = 200e-12 + 9e-12 * np.arange(16)
+    transitions, _, _ = fit.refine_transitions(*walk(fine), lambda t: (t, ones_at(t, fine)))
+    assert np.max(np.abs(transitions - fine)) <= 0.5001e-12
+
+
+def test_a_swapped_edge_fails():
+    # a word read on the wrong edge of fb counts down as the offset rises
+    offsets, ones = walk()
+    with pytest.raises(BenchError, match="fewer than"):
+        fit.refine_transitions(offsets, 16 - ones, lambda t: (t, 16 - ones_at(t)))
+    # one probe round whose counts fall against the walk's
+    with pytest.raises(BenchError, match="fewer than"):
+        fit.refine_transitions(offsets, ones, lambda t: (t, 16 - ones_at(t)))
+
+
+def test_garbled_probe_fails():
+    offsets, ones = walk()
+    with pytest.raises(BenchError, match="readable"):
+        fit.refine_transitions(offsets, ones, lambda t: (t[:-1], ones_at(t[:-1])))
+    with pytest.raises(BenchError, match="readable"):
+        fit.refine_transitions(offsets, ones, lambda t: (np.full(t.shape, np.nan), ones_at(t)))
+    with pytest.raises(BenchError, match="readable"):
+        fit.refine_transitions(offsets, ones, lambda t: (t, ones_at(t) + 17))
+
+
+def test_walk_that_misses_the_last_transition_fails():
+    offsets, ones = walk()
+    short = offsets < 700e-12
+    with pytest.raises(BenchError, match="bracket the transition to 15"):
+        fit.refine_transitions(offsets[short], ones[short], lambda t: (t, ones_at(t)))
+
+
+def test_probe_that_never_narrows_fails():
+    offsets, ones = walk()
+    stuck = lambda t: (np.full(t.shape, offsets[0]), np.zeros(t.shape, dtype=int))
+    with pytest.raises(BenchError, match="not within 1 ps"):
+        fit.refine_transitions(offsets, ones, stuck)
+
+
+def test_probe_deck_places_every_fb_edge():
+    offsets = np.array([100e-12, 350e-12, 700e-12])
+    deck = fit.probe_deck(DeckCorner(), offsets, "probe")
+    pwl = " ".join(line.lstrip("+ ") for line in deck.splitlines()
+                   if line.startswith(("Vfb_probe", "+ ")))
+    values = [float(word) for word in pwl.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    rises = [time for time, level, after in zip(times, levels, levels[1:]) if level == 0 and after > 0]
+    expected = 1e-9 + fit.TDC_PERIOD * np.arange(1, 6) + np.array(
+        [fit.TDC_LEAD, *offsets, fit.TDC_START])
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert not any(line.startswith(("Vfb_train", "Vfb_first")) for line in deck.splitlines())
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    assert stop > expected[-1] + 500e-12
+
+
+def test_decks_take_the_benchs_period():
+    bench = (fit.ROOT / "benches" / "tdc.sp").read_text()
+    assert f"period={fit.TDC_PERIOD * 1e9:g}n" in bench
+    # the walk reaches past the last transition at ss
+    assert fit.TDC_START + fit.TDC_WALK * (fit.TDC_SAMPLES - 1) > 800e-12
+
+
 def test_thresholds_file(tmp_path):
     fit.write_thresholds(tmp_path / "th.txt", 1e-12 * (100 + 25 * np.arange(16)))
     values = [float(line) for line in (tmp_path / "th.txt").read_text().splitlines()
