@@ -160,3 +160,39 @@ def test_script_fails_without_supply(tmp_path, monkeypatch):
     path = tmp_path / "tdc_sweep.txt"
     write_wrdata(path, time, waves)
     assert tdc_sweep.main([str(path)]) == 1
+
+
+# SCHEDULED SAMPLES
+SCHEDULE = 1e-12 * np.array([700.0, 131.5, 176.0, 172.5, 640.25, 408.0, 59.0, 760.5])
+SKEW = 9e-12
+
+
+def scheduled_waves(slip=None):
+    offsets = SCHEDULE + SKEW
+    if slip is not None:
+        offsets = offsets.copy()
+        offsets[slip[0]] += slip[1]
+    return synthetic(uniform(), np.append(offsets, 300e-12))
+
+
+def test_scheduled_samples_take_the_drivers_skew():
+    time, waves = scheduled_waves()
+    offsets, ones, _, clean = tdc_sweep.sample(time, waves, VDD / 2, SCHEDULE)
+    assert offsets == pytest.approx(SCHEDULE + SKEW, abs=0.3e-12)
+    assert list(ones) == list(np.searchsorted(uniform(), SCHEDULE + SKEW))
+    assert np.all(clean)
+    # a skew given from the walk is taken as it is
+    offsets, _, _, _ = tdc_sweep.sample(time, waves, VDD / 2, SCHEDULE, skew=9.2e-12)
+    assert offsets == pytest.approx(SCHEDULE + 9.2e-12, abs=1e-18)
+
+
+def test_sample_off_its_schedule_fails():
+    time, waves = scheduled_waves(slip=(3, 6e-12))
+    with pytest.raises(SweepError, match="schedule"):
+        tdc_sweep.sample(time, waves, VDD / 2, SCHEDULE)
+
+
+def test_schedule_of_another_length_fails():
+    time, waves = scheduled_waves()
+    with pytest.raises(SweepError, match="scheduled"):
+        tdc_sweep.sample(time, waves, VDD / 2, SCHEDULE[:-1])
