@@ -22,6 +22,10 @@ module dco_model (
   bit  noisy;
   real frequency_now;      // lagged
   real last_x;
+  real unit_share [31];    // fine unit cell k, in nominal units
+  real sub_share [3];      // sub-LSB cell j, in nominal units
+  real fine_x [32];        // the first c unit cells together
+  real sub_x [8];
 
   // TABLE AND LIMITS
   function automatic void read_table(input string path);
@@ -78,6 +82,62 @@ module dco_model (
     $fclose(file);
   endfunction
 
+  // DAC MISMATCH
+  function automatic real sub_weight(input int j);
+    return 0.125 * (1 << j);
+  endfunction
+
+  // One line a cell, "unit K E" for K = 0 to 30 and "sub J E" for J = 0 to 2,
+  // E the cell's error in nominal fine units. A unit cell within half a unit
+  // of its nominal and a sub-LSB cell within its own weight still add current.
+  function automatic void read_dac_errors(input string path);
+    int    file;
+    int    index;
+    int    units;
+    int    subs;
+    real   value;
+    bit    seen [34];
+    string kind;
+    string line;
+
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "dco_model: cannot open %s", path);
+    units = 0;
+    subs = 0;
+    for (int i = 0; i < 34; i++)
+      seen[i] = 1'b0;
+    while ($fgets(line, file)) begin
+      if (line.len() == 0 || line[0] == "#" || line == "\n")
+        continue;
+      if ($sscanf(line, "%s %d %f", kind, index, value) != 3)
+        $fatal(1, "dco_model: unreadable line in %s: %s", path, line);
+      if (kind == "unit") begin
+        if (index < 0 || index > 30 || seen[index])
+          $fatal(1, "dco_model: %s gives unit cell %0d twice or out of 0 to 30", path, index);
+        if (value <= -0.5 || value >= 0.5)
+          $fatal(1, "dco_model: unit cell %0d error %f lies outside -0.5 to 0.5", index, value);
+        seen[index] = 1'b1;
+        unit_share[index] = 1.0 + value;
+        units++;
+      end else if (kind == "sub") begin
+        if (index < 0 || index > 2 || seen[31 + index])
+          $fatal(1, "dco_model: %s gives sub-LSB cell %0d twice or out of 0 to 2", path, index);
+        if (value <= -sub_weight(index) || value >= sub_weight(index))
+          $fatal(1, "dco_model: sub-LSB cell %0d error %f lies outside its weight %f", index,
+                 value, sub_weight(index));
+        seen[31 + index] = 1'b1;
+        sub_share[index] = sub_weight(index) + value;
+        subs++;
+      end else
+        $fatal(1, "dco_model: %s names a cell kind %s, not unit or sub", path, kind);
+    end
+    $fclose(file);
+    if (units != 31 || subs != 3)
+      $fatal(1, "dco_model: %s gives %0d unit and %0d sub-LSB cells, not 31 and 3", path, units,
+             subs);
+  endfunction
+
   initial begin
     string path;
     real   limit_ghz;
@@ -106,18 +166,32 @@ module dco_model (
     noisy = $value$plusargs("dco_noise=%s", path);
     if (noisy)
       read_noise(path);
+
+    for (int k = 0; k < 31; k++)
+      unit_share[k] = 1.0;
+    for (int j = 0; j < 3; j++)
+      sub_share[j] = sub_weight(j);
+    if ($value$plusargs("dac_errors=%s", path))
+      read_dac_errors(path);
+    fine_x[0] = 0.0;
+    for (int c = 1; c <= 31; c++)
+      fine_x[c] = fine_x[c - 1] + unit_share[c - 1];
+    for (int s = 0; s < 8; s++)
+      sub_x[s] = (s[0] ? sub_share[0] : 0.0) + (s[1] ? sub_share[1] : 0.0)
+                 + (s[2] ? sub_share[2] : 0.0);
   end
 
   // FREQUENCY
-  // x = (16 + E) coarse + ones + sub/8, linear between rows and beyond the
-  // last one along its segment.
+  // x = (16 + E) coarse + the shares of the unit cells that are on and of
+  // the sub-LSB cells, (16 + E) coarse + ones + sub/8 without mismatch, linear
+  // between rows and beyond the last one along its segment.
   function automatic real code_position(input logic [5:0] band, input logic [30:0] cells,
                                         input logic [2:0] sub);
     if ((^{band, cells, sub}) === 1'bx)
       $fatal(1, "dco_model: unknown code at %0t", $realtime);
     if ((cells & (cells + 31'd1)) != 0)
       $fatal(1, "dco_model: fine code %b is not a thermometer code at %0t", cells, $realtime);
-    return (16.0 + unit_error) * band + $countones(cells) + sub / 8.0;
+    return (16.0 + unit_error) * band + fine_x[$countones(cells)] + sub_x[sub];
   endfunction
 
   function automatic real frequency_at(input real x);

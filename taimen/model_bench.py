@@ -41,10 +41,23 @@ REFLOSS_NS = 5000.0
 RELOCK_STOP = 17000.0               # after the reference returns
 
 # 2000 locked cycles in all at each ratio: at each of 20 fractional positions,
-# the 100 cycles that follow the lock window
+# the 100 cycles that follow the lock window, on each die of DAC_SEEDS
 LOCK_ERR_POSITIONS = 20
 LOCK_ERR_CYCLES = 100
 LOCK_ERR_STOP = 5000.0
+
+# DAC MISMATCH
+# Each fine unit cell's step and each sub-LSB cell's step (1/8, 1/4 and 1/2 of
+# a unit), in units of the mean unit of its die. Development figures from a
+# scratch Monte Carlo of the present dco_core with the kit's mismatch models:
+# bias and core at band 12, fine 16, sub 5, the current of every cell at the
+# operating point, 20 samples (seeds 1 to 20) at tt and 27 C, ss and -40 C,
+# ss and 125 C, and ff and -40 C. These are the ss, -40 C figures, the widest
+# spread and the smallest carry of the four, and they serve every corner.
+DAC_UNIT_SIGMA = 0.112
+DAC_SUB_MEAN = (0.1496, 0.2965, 0.5207)
+DAC_SUB_SIGMA = (0.0068, 0.0113, 0.0357)
+DAC_SEEDS = (1, 2, 3, 4)
 
 # Each point fits two modulation periods and 2 us at least. The quantised loop
 # scatters a one-period fit by up to 0.25 dB about a long run's figure, two
@@ -128,6 +141,34 @@ def lock_us(model, name, stop, start_ns=RESET_NS, after_ns=None, **scenario):
         return math.inf, run_trace, events
 
 
+def dac_errors(seed):
+    """Errors of the 31 unit cells and the 3 sub-LSB cells of one die, in nominal fine units."""
+    generator = np.random.default_rng(seed)
+    units = DAC_UNIT_SIGMA * generator.standard_normal(31)
+    nominal = np.array([0.125, 0.25, 0.5])
+    subs = np.array(DAC_SUB_MEAN) - nominal + np.array(DAC_SUB_SIGMA) * generator.standard_normal(3)
+    return units, subs
+
+
+def write_dac_errors(path, units, subs):
+    lines = ["# DAC cell errors in nominal fine units"]
+    lines += [f"unit {index} {value:.5f}" for index, value in enumerate(units)]
+    lines += [f"sub {index} {value:.5f}" for index, value in enumerate(subs)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def die_args(folder, seed):
+    """The plusarg of one die's DAC errors, written into the run folder."""
+    name = f"dac_seed{seed}.txt"
+    write_dac_errors(Path(folder) / name, *dac_errors(seed))
+    return {"dac_errors": name}
+
+
+def carries(units, subs):
+    """Step from fine c with sub 7 to fine c + 1 with sub 0, c = 0 to 30, in nominal units."""
+    return 1.0 + np.asarray(units) - (0.875 + float(np.sum(subs)))
+
+
 # SCENARIOS
 class Scenarios:
     def __init__(self, model, corner_fit, pool):
@@ -201,12 +242,17 @@ class Scenarios:
         flag = trace.flag_delay_ns(run_trace, events, REFLOSS_AT_NS) * 1e-3
         return flag, relock
 
-    def lock_error(self, ratio):
+    def lock_error(self, ratio, seed=None):
         """Largest abs(e) over 100 locked cycles at each of 20 fractional fine-code positions.
 
         The reference frequency moves the lock code to each position, and the
-        preset follows it, so each run starts as a same-corner preset.
+        preset follows it, so each run starts as a same-corner preset. seed
+        draws the DAC errors of one die; the positions and presets are the
+        nominal DAC's, which moves every position of a die by the same part
+        of a code, so the 20 still spread over one code.
         """
+        die = {} if seed is None else die_args(self.model.folder, seed)
+        tag = "" if seed is None else f"_d{seed}"
         coarse, fine128, khat = self.presets[ratio]
         whole = math.floor(16 * coarse + fine128 / 128)
         jobs = []
@@ -215,8 +261,8 @@ class Scenarios:
             target = float(np.interp(x, np.arange(fit.TABLE_ROWS), self.fit.table))
             step = target / (ratio * 1e8) - 1
             args = preset_args(ratio, coarse, int(round((x - 16 * coarse) * 128)), khat)
-            jobs.append(self.pool.submit(self.held_error, f"lock_err_n{ratio}_x{position}",
-                                         freq_step=f"{step:.9e}", freq_step_ns=0, **args))
+            jobs.append(self.pool.submit(self.held_error, f"lock_err_n{ratio}{tag}_x{position}",
+                                         freq_step=f"{step:.9e}", freq_step_ns=0, **args, **die))
         return [job.result() for job in jobs]
 
     def held_error(self, name, **scenario):
@@ -433,11 +479,21 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
                 figures[f"peak_{name}_db"] = trace.peaking_db(frequencies, response)
 
         # LOCK ERROR
-        errors = {ratio: scenarios.lock_error(ratio) for ratio in RATIOS}
-        figures["lock_err_steps"] = max(max(values) for values in errors.values())
-        for ratio, values in errors.items():
-            log(f"largest abs(e) at N = {ratio} over {LOCK_ERR_POSITIONS} fine-code positions: "
-                + " ".join(str(value) for value in values))
+        # with the DAC's mismatch on each die of DAC_SEEDS, the worst die
+        dies = {}
+        for seed in DAC_SEEDS:
+            units, subs = dac_errors(seed)
+            backward = np.count_nonzero(carries(units, subs) < 0)
+            log(f"die {seed}: unit errors {np.min(units):+.3f} to {np.max(units):+.3f}, sub errors "
+                + " ".join(f"{value:+.4f}" for value in subs)
+                + f", {backward} of 31 carries backwards")
+            dies[seed] = {ratio: scenarios.lock_error(ratio, seed) for ratio in RATIOS}
+        figures["lock_err_steps"] = worst(max(values) for errors in dies.values()
+                                          for values in errors.values())
+        for seed, errors in dies.items():
+            for ratio, values in errors.items():
+                log(f"largest abs(e) on die {seed} at N = {ratio} over {LOCK_ERR_POSITIONS} "
+                    "fine-code positions: " + " ".join(str(value) for value in values))
     return finish(figures, model)
 
 
@@ -457,7 +513,7 @@ def report_fit(corner, corner_fit, log):
     table = corner_fit.table
     log(f"DCO table at {corner_fit.temp:g} C: {table[0] / 1e9:.4f} to {table[-1] / 1e9:.4f} GHz")
     log("TDC thresholds (ps): " + " ".join(f"{value * 1e12:.1f}" for value in corner_fit.thresholds)
-        + f", a line through transitions up to {corner_fit.tdc_residual * 1e12:.1f} ps off it")
+        + f", each within 1 ps, up to {corner_fit.tdc_residual * 1e12:.1f} ps off their straight line")
     log(f"DAC lag: " + ", ".join(f"{tau * 1e12:.0f} ps" for tau in corner_fit.dac_taus))
     log(f"divider k {corner_fit.divider_k}, delay {corner_fit.divider_delay * 1e12:.1f} ps; "
         f"retimer delay {corner_fit.retimer_delay * 1e12:.1f} ps")

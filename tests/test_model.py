@@ -167,3 +167,67 @@ def test_thresholds_must_be_sixteen_rising(model, tmp_path):
                   "+mode=0", "+preset_valid=1", "+preset_coarse=20", "+preset_fine128=2048",
                   "+preset_khat256=1640", "+stop_ns=100", "+trace=trace.txt"], folder)
     assert "must rise" in result.stdout + result.stderr
+
+
+# DAC MISMATCH
+def dac_errors_text(units, subs):
+    return ("# unit and sub-LSB cell errors in fine units\n"
+            + "".join(f"unit {k} {value:.4f}\n" for k, value in enumerate(units))
+            + "".join(f"sub {j} {value:.4f}\n" for j, value in enumerate(subs)))
+
+
+UNITS = [0.02 * ((k % 5) - 2) for k in range(31)]
+UNITS[12] = -0.2
+SUBS = [0.01, -0.02, 0.03]
+
+
+@pytest.fixture(scope="module")
+def mismatch_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mismatch")
+    output = folder / "tb.vvp"
+    result = run(["iverilog", "-g2012", "-I", BENCHES, "-o", output, "-s", "tb_dco_mismatch",
+                  BENCHES / "tb_dco_mismatch.sv", ROOT / "model" / "dco_model.sv"], folder)
+    assert result.returncode == 0, result.stderr
+    return output
+
+
+def run_mismatch(bench_image, folder, text, *extra):
+    (folder / "dco.txt").write_text(
+        "# test table\ntemp_c 27\n" + "".join(f"{x} {1e9 + 1e6 * x:.1f}\n" for x in range(1040)))
+    (folder / "dac.txt").write_text(text)
+    result = run(["vvp", "-n", bench_image, "+dco_table=dco.txt", "+temp_c=27", "+dac_tau_ps=0",
+                  "+divider_max_ghz=5", "+counter_max_ghz=5", "+dac_errors=dac.txt", *extra],
+                 folder)
+    return result.stdout + result.stderr
+
+
+def test_dac_errors_move_every_code(mismatch_bench, tmp_path):
+    output = run_mismatch(mismatch_bench, tmp_path, dac_errors_text(UNITS, SUBS))
+    assert "PASS dco_mismatch" in output, output
+
+
+def test_model_reads_the_benchs_draw(mismatch_bench, tmp_path):
+    from taimen import model_bench
+    model_bench.write_dac_errors(tmp_path / "draw.txt", *model_bench.dac_errors(1))
+    output = run_mismatch(mismatch_bench, tmp_path, (tmp_path / "draw.txt").read_text())
+    assert "PASS dco_mismatch" in output, output
+
+
+def test_model_that_ignores_the_errors_fails(mismatch_bench, tmp_path):
+    (tmp_path / "expected.txt").write_text(dac_errors_text(UNITS, SUBS))
+    output = run_mismatch(mismatch_bench, tmp_path, dac_errors_text([0.0] * 31, [0.0] * 3),
+                          "+expected_errors=expected.txt")
+    assert "PASS" not in output and "the carry went the wrong way" in output, output
+
+
+@pytest.mark.parametrize("units, subs, extra, message", [
+    (UNITS[:30], SUBS, "", "gives 30 unit and 3 sub-LSB cells"),
+    (UNITS[:30] + [0.5], SUBS, "", "outside -0.5 to 0.5"),
+    (UNITS, [0.01, -0.25, 0.0], "", "outside its weight"),
+    (UNITS, SUBS, "unit 3 0.01\n", "twice"),
+    (UNITS, SUBS, "unit 4 x\n", "unreadable"),
+    (UNITS, SUBS, "ring 0 0.01\n", "not unit or sub"),
+])
+def test_bad_dac_errors_stop(mismatch_bench, tmp_path, units, subs, extra, message):
+    output = run_mismatch(mismatch_bench, tmp_path, dac_errors_text(units, subs) + extra)
+    assert message in output and "PASS" not in output, output

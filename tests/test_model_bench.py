@@ -120,3 +120,41 @@ def test_pm_gain_refuses_a_run_that_ends_before_its_window():
     with pytest.raises(BenchError):
         model_bench.pm_gain_db(run, 0.3e6)
     assert model_bench.pm_window_ns(0.3e6) > ref[-1] - ref[0] - model_bench.PM_SETTLE_NS
+
+
+# DAC MISMATCH
+def test_dac_errors_repeat_with_their_seed():
+    first = model_bench.dac_errors(3)
+    assert np.array_equal(first[0], model_bench.dac_errors(3)[0])
+    assert not np.array_equal(first[0], model_bench.dac_errors(4)[0])
+    assert first[0].size == 31 and first[1].size == 3
+
+
+def test_dac_errors_have_the_measured_spread():
+    draws = [model_bench.dac_errors(seed) for seed in range(400)]
+    units = np.concatenate([units for units, _ in draws])
+    subs = np.array([subs for _, subs in draws])
+    assert np.std(units) == pytest.approx(model_bench.DAC_UNIT_SIGMA, rel=0.03)
+    nominal = np.array([0.125, 0.25, 0.5])
+    assert np.mean(subs, axis=0) == pytest.approx(np.array(model_bench.DAC_SUB_MEAN) - nominal,
+                                                  abs=0.005)
+    assert np.std(subs, axis=0) == pytest.approx(model_bench.DAC_SUB_SIGMA, rel=0.1)
+
+
+def test_carry_of_a_known_die():
+    units = np.zeros(31)
+    units[5] = -0.2
+    carry = model_bench.carries(units, np.zeros(3))
+    assert carry[0] == pytest.approx(0.125) and carry[5] == pytest.approx(-0.075)
+    # a sub-LSB code 7 worth 0.97 of a unit leaves 0.03
+    assert model_bench.carries(np.zeros(31), [0.02, 0.03, 0.045])[0] == pytest.approx(0.03)
+
+
+def test_dac_errors_file(tmp_path):
+    units, subs = model_bench.dac_errors(1)
+    model_bench.write_dac_errors(tmp_path / "dac.txt", units, subs)
+    lines = [line.split() for line in (tmp_path / "dac.txt").read_text().splitlines()
+             if not line.startswith("#")]
+    assert [line[0] for line in lines] == ["unit"] * 31 + ["sub"] * 3
+    assert [int(line[1]) for line in lines] == list(range(31)) + [0, 1, 2]
+    assert float(lines[4][2]) == pytest.approx(units[4], abs=1e-5)
