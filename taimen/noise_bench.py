@@ -11,19 +11,28 @@ import numpy as np
 
 from taimen import fit, jitter
 from taimen.fit import BenchError
-from taimen.model_bench import MODEL, TRACK, Model, preset_args, pulled_in, trimmed_state
+from taimen.model_bench import (MODEL, TRACK, Model, carries, dac_errors, die_args, preset_args,
+                                pulled_in, trimmed_state)
 from taimen.waveform import WaveformError
 
 RATIO = 12
 BAND = (10e3, 50e6)
-RECORD_CYCLES = 20000         # 200 us, two periods of the band's lower end
-SOURCE_CYCLES = 10000         # one period, for each source alone
+# One period of the band's lower end, 100 us, with a reference up to 1% fast
+RECORD_CYCLES = 10100
+RECORD_PERIODS = 1
 SETTLE_NS = 2000.0            # after the last saturated reading
 PULL_IN_NS = 1500.0
 COLD_STOP_NS = 17000.0
-SEED = 20240                  # source k takes SEED + k
-REFERENCE_SEED = SEED + 99
 NOISE_MARGIN = 1.05           # more periods in a noise file than the run can use
+
+# Lock states: FRACTIONS lock codes evenly spaced over one fine code above the
+# trimmed code, each set by its own reference frequency, on every draw. Draw d
+# takes the DAC errors of die DIES[d], and DCO source k the noise seed
+# SEED + 100 d + k.
+FRACTIONS = 10
+DIES = (1, 2)
+SEED = 20240
+REFERENCE_SEED = 99           # added to the draw's base seed
 
 # Reference profile: a 100 MHz crystal oscillator, phase noise in dBc/Hz
 REFERENCE_PROFILE = ((1e3, -120.0), (10e3, -140.0), (100e3, -150.0), (1e6, -155.0),
@@ -78,7 +87,7 @@ def psd_table(corner, carrier_hz, folder, given=None, codes=None):
 
 
 # RUNS
-def record_jitter(run_trace, cycles=RECORD_CYCLES):
+def record_jitter(run_trace, cycles=RECORD_CYCLES, periods=RECORD_PERIODS):
     """Integrated jitter in s of the fb edges over the given cycles after the loop settles."""
     start = pulled_in(run_trace)
     if np.any(run_trace["state"][start:] != TRACK) or np.any(run_trace["sat"][start:]):
@@ -88,8 +97,42 @@ def record_jitter(run_trace, cycles=RECORD_CYCLES):
     if first + cycles > run_trace["ref_ns"].size:
         raise BenchError(f"the run holds {run_trace['ref_ns'].size - first} settled cycles, "
                          f"not {cycles}")
-    periods = cycles * 10e-9 * BAND[0]
     return jitter.integrated_jitter(run_trace["fb_ns"][window] * 1e-9, *BAND, periods), window
+
+
+def lock_fraction(run_trace, window):
+    """Fractional part of the filter's mean fine code over the record."""
+    return float(np.mean(run_trace["fine128"][window]) / 128.0 % 1.0)
+
+
+def worst_case(values):
+    """Key and value of the largest jitter; a case with no figure (nan) wins."""
+    if not values:
+        raise BenchError("no lock state gave a jitter figure")
+    for key, value in values.items():
+        if not np.isfinite(value):
+            return key, value
+    key = max(values, key=values.get)
+    return key, values[key]
+
+
+def lock_states(table, coarse, fine128, count=FRACTIONS):
+    """Reference offset and preset fine code of count lock codes over the fine code above fine128.
+
+    Code x lies at (k + 0.5)/count of a code above the trimmed code, and the
+    reference runs at the table's frequency there over N, at most one code's
+    worth fast, so each state is a same-corner preset for its own reference.
+    """
+    start = 16 * coarse + fine128 / 128.0
+    states = []
+    for index in range(count):
+        x = start + (index + 0.5) / count
+        fine = x - 16 * coarse
+        if not 0 <= fine <= 31.99:
+            raise BenchError(f"lock code {fine:.3f} leaves band {coarse}")
+        target = float(np.interp(x, np.arange(fit.TABLE_ROWS), table))
+        states.append((target / (RATIO * 1e8) - 1, int(round(fine * 128))))
+    return states
 
 
 def check_reference(run_trace, window, deviations):
@@ -108,57 +151,106 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     folder.mkdir(exist_ok=True)
     model = Model(folder, corner_fit.plusargs(folder), model_path)
     carrier_hz = RATIO * 1e8
+    dies = {die: die_args(folder, die) for die in DIES}
+    for die in DIES:
+        units, subs = dac_errors(die)
+        log(f"die {die}: unit errors {np.min(units):+.3f} to {np.max(units):+.3f}, sub errors "
+            + " ".join(f"{value:+.4f}" for value in subs)
+            + f", {np.count_nonzero(carries(units, subs) < 0)} of 31 carries backwards")
 
-    # trimmed state from a cold start, noiseless
+    # trimmed state of each die from a cold start, noiseless
     coarse, fine128, khat = corner_fit.preset(RATIO)
-    cold_trace, _ = model.run("noise_cold", COLD_STOP_NS,
-                              **preset_args(RATIO, coarse, fine128, khat, valid=0))
-    coarse, fine128, khat = trimmed_state(cold_trace)
-    log(f"trimmed at N = {RATIO}: band {coarse}, fine {fine128 / 128:.4f}, K-hat {khat:.3f}")
-    carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path, (coarse, fine128))
+    trimmed = {}
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {die: pool.submit(model.run, f"noise_cold_d{die}", COLD_STOP_NS,
+                                 **preset_args(RATIO, coarse, fine128, khat, valid=0), **dies[die])
+                for die in DIES}
+        for die, job in jobs.items():
+            trimmed[die] = trimmed_state(job.result()[0])
+            band, code, gain = trimmed[die]
+            log(f"die {die} trimmed at N = {RATIO}: band {band}, fine {code / 128:.4f}, "
+                f"K-hat {gain:.3f}")
+    carrier, offsets, sources = psd_table(corner, carrier_hz, folder, psd_path,
+                                          trimmed[DIES[0]][:2])
     log("block runs, CPU s: " + ", ".join(f"{name} {seconds:.0f}"
                                           for name, seconds in corner.run_seconds.items()))
 
-    # noise files, one a source with its own seed, and their sums
+    # noise files of each draw, one a source with its own seed, and their sums
     run_ns = PULL_IN_NS + SETTLE_NS + (RECORD_CYCLES + 200) * 10.0
-    source_ns = PULL_IN_NS + SETTLE_NS + (SOURCE_CYCLES + 200) * 10.0
     names = list(sources)
-    periods = {name: dco_deviations(offsets, sources[name], carrier, run_ns, SEED + index)
-               for index, name in enumerate(names)}
-    reference = reference_deviations(run_ns, REFERENCE_SEED)
-    cases = {"all": (sum(periods.values()), reference)}
-    for name in names:
-        cases[f"dco_{name}"] = (periods[name], None)
+    draws = {}
+    for draw, die in enumerate(DIES):
+        base = SEED + 100 * draw
+        periods = {name: dco_deviations(offsets, sources[name], carrier, run_ns, base + index)
+                   for index, name in enumerate(names)}
+        reference = reference_deviations(run_ns, base + REFERENCE_SEED)
+        draws[die] = (periods, reference)
+        jitter.write_noise(folder / f"d{die}.dco_noise", sum(periods.values()))
+        jitter.write_noise(folder / f"d{die}.ref_noise", reference)
+
+    # every lock state with every source, on each draw
+    states = {die: lock_states(corner_fit.table, *trimmed[die]) for die in DIES}
+    results, fractions = {}, {}
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {}
+        for die in DIES:
+            band, _, gain = trimmed[die]
+            for index, (offset, code) in enumerate(states[die]):
+                jobs[(die, index)] = pool.submit(
+                    model.run, f"noise_d{die}_f{index}", run_ns,
+                    **preset_args(RATIO, band, code, gain, mode=2), freq_step=f"{offset:.9e}",
+                    freq_step_ns=0, dco_noise=f"d{die}.dco_noise", ref_noise=f"d{die}.ref_noise",
+                    **dies[die])
+        for key, job in jobs.items():
+            run_trace, _ = job.result()
+            value, window = record_jitter(run_trace)
+            check_reference(run_trace, window, draws[key[0]][1])
+            results[key] = value
+            fractions[key] = lock_fraction(run_trace, window)
+    for die in DIES:
+        log(f"die {die}, jitter (ps) at lock fraction: " + ", ".join(
+            f"{fractions[(die, index)]:.3f} {results[(die, index)] * 1e12:.2f}"
+            for index in range(FRACTIONS)))
+    (worst_die, worst_index), worst = worst_case(results)
+    values = np.array(list(results.values()))
+
+    # breakdown at the worst state: each source alone, the reference alone, none
+    band, _, gain = trimmed[worst_die]
+    offset, code = states[worst_die][worst_index]
+    periods, reference = draws[worst_die]
+    cases = {f"dco_{name}": (periods[name], None) for name in names}
     cases["reference"] = (None, reference)
     cases["none"] = (None, None)
-
-    base = preset_args(RATIO, coarse, fine128, khat, mode=2)
-    results = {}
+    breakdown = {}
     with ThreadPoolExecutor(2) as pool:
         jobs = {}
         for case, (dco, ref) in cases.items():
-            extra = {}
+            extra = dict(dies[worst_die])
             if dco is not None:
-                jitter.write_noise(folder / f"{case}.dco_noise", dco)
-                extra["dco_noise"] = f"{case}.dco_noise"
+                jitter.write_noise(folder / f"worst_{case}.dco_noise", dco)
+                extra["dco_noise"] = f"worst_{case}.dco_noise"
             if ref is not None:
-                jitter.write_noise(folder / f"{case}.ref_noise", ref)
-                extra["ref_noise"] = f"{case}.ref_noise"
-            stop = run_ns if case == "all" else source_ns
-            jobs[case] = pool.submit(model.run, f"noise_{case}", stop, **base, **extra)
+                extra["ref_noise"] = f"d{worst_die}.ref_noise"
+            jobs[case] = pool.submit(model.run, f"noise_worst_{case}", run_ns,
+                                     **preset_args(RATIO, band, code, gain, mode=2),
+                                     freq_step=f"{offset:.9e}", freq_step_ns=0, **extra)
         for case, job in jobs.items():
             run_trace, _ = job.result()
-            value, window = record_jitter(run_trace,
-                                          RECORD_CYCLES if case == "all" else SOURCE_CYCLES)
+            value, window = record_jitter(run_trace)
             if cases[case][1] is not None:
                 check_reference(run_trace, window, cases[case][1])
-            results[case] = value
+            breakdown[case] = value
 
-    figures = {"jitter_ps": results["all"] * 1e12}
+    figures = {"jitter_ps": worst * 1e12}
     for name in names:
-        figures[f"jitter_dco_{name}_ps"] = results[f"dco_{name}"] * 1e12
-    figures["jitter_reference_ps"] = results["reference"] * 1e12
-    figures["quantisation_floor_ps"] = results["none"] * 1e12
+        figures[f"jitter_dco_{name}_ps"] = breakdown[f"dco_{name}"] * 1e12
+    figures["jitter_reference_ps"] = breakdown["reference"] * 1e12
+    figures["quantisation_floor_ps"] = breakdown["none"] * 1e12
+    figures["worst_lock_fraction"] = round(fractions[(worst_die, worst_index)], 4)
+    figures["worst_die"] = worst_die
+    figures["jitter_least_ps"] = float(np.min(values)) * 1e12
+    figures["jitter_median_ps"] = float(np.median(values)) * 1e12
+    figures["lock_states"] = len(results)
     figures["block_cpu_s"] = round(corner.cpu_seconds, 1)
     figures["model_cpu_s"] = round(model.cpu_seconds, 1)
     return figures
@@ -187,9 +279,11 @@ def main(argv=None):
     except (BenchError, WaveformError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
-    print("from the behavioural model with seeded noise, an estimate: jitter_ps and its breakdown "
-          "by source (each source alone); quantisation_floor_ps is the noiseless run's TDC and "
-          "code quantisation, which is deterministic and not random jitter")
+    print("from the behavioural model with seeded noise and the DAC's mismatch, an estimate: "
+          f"jitter_ps is the worst of {FRACTIONS} lock fractions on each of {len(DIES)} draws, "
+          "jitter_least_ps and jitter_median_ps their spread, and the breakdown by source "
+          "(each source alone) is taken at the worst; quantisation_floor_ps is the noiseless "
+          "run's TDC and code quantisation there, which is deterministic and not random jitter")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"bench_cpu_s = {corner.cpu_seconds + figures['model_cpu_s']:.1f}")

@@ -77,7 +77,61 @@ def test_record_jitter_refuses_a_loop_that_loses_lock():
     with pytest.raises(BenchError):
         noise_bench.record_jitter(locked(21000, sat_at=15000))
     with pytest.raises(BenchError):
-        noise_bench.record_jitter(locked(15000))
+        noise_bench.record_jitter(locked(9000))
+
+
+def test_record_jitter_of_a_reference_a_little_fast():
+    # one period of 10 kHz at a reference 0.5% fast, as the fastest lock state asks
+    cycles = 10500
+    moments = 10e-9 / 1.005 * np.arange(cycles)
+    run = locked(cycles, fb_error=0.012 * np.sin(2 * np.pi * 1.5e6 * moments))
+    run["ref_ns"] = 25.0 + 10.0 / 1.005 * np.arange(cycles)
+    run["fb_ns"] = run["ref_ns"] + 0.3 + 0.012 * np.sin(2 * np.pi * 1.5e6 * moments)
+    value, _ = noise_bench.record_jitter(run)
+    assert value == pytest.approx(12e-12 / np.sqrt(2), rel=0.02)
+
+
+# WORST LOCK STATE
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_case_takes_the_largest_in_either_order(order):
+    keys = [(1, 0), (1, 1), (2, 0), (2, 1)]
+    values = [9.1e-12, 12.7e-12, 10.4e-12, 11.9e-12]
+    cases = dict(zip(keys[::order], values[::order]))
+    assert noise_bench.worst_case(cases) == ((1, 1), 12.7e-12)
+
+
+def test_worst_case_with_no_figure_fails_the_row():
+    key, value = noise_bench.worst_case({(1, 0): 9e-12, (1, 1): float("nan"), (2, 0): 14e-12})
+    assert key == (1, 1) and np.isnan(value)
+    with pytest.raises(BenchError):
+        noise_bench.worst_case({})
+
+
+def straight_table():
+    return 0.5e9 + 1e6 * np.arange(1040)
+
+
+def test_lock_states_spread_over_one_code():
+    # band 43 at fine 12.25: x = 700.25, so 700.3 to 701.2
+    states = noise_bench.lock_states(straight_table(), 43, 12 * 128 + 32, count=10)
+    offsets = np.array([offset for offset, _ in states])
+    codes = np.array([code for _, code in states]) / 128
+    assert codes == pytest.approx(12.25 + (np.arange(10) + 0.5) / 10, abs=1 / 128)
+    assert np.all(offsets > 0) and np.all(np.diff(offsets) > 0)
+    # the first at x = 700.3, 1.2003 GHz
+    assert offsets[0] * 1.2e9 == pytest.approx(0.3e6, rel=1e-3)
+    fractions = (codes % 1.0)
+    assert np.ptp(np.sort(fractions)) > 0.85
+
+
+def test_lock_states_that_leave_the_band_fail():
+    with pytest.raises(BenchError):
+        noise_bench.lock_states(straight_table(), 43, 31 * 128 + 100, count=10)
+
+
+def test_lock_fraction_of_the_mean_code():
+    run = {"fine128": np.array([16 * 128 + 40, 16 * 128 + 56] * 50)}
+    assert noise_bench.lock_fraction(run, slice(0, 100)) == pytest.approx(48 / 128)
 
 
 def test_reference_noise_that_the_model_ignores_fails():
