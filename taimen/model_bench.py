@@ -47,16 +47,19 @@ LOCK_ERR_CYCLES = 100
 LOCK_ERR_STOP = 5000.0
 
 # DAC MISMATCH
-# Each fine unit cell's step and each sub-LSB cell's step (1/8, 1/4 and 1/2 of
-# a unit), in units of the mean unit of its die. Development figures from a
+# Spread of each fine unit cell's step, and mean and spread of each sub-LSB
+# cell's step (1/8, 1/4 and 1/2 of a unit), in units of the mean unit of its
+# die, at each process corner and temperature. Development figures from a
 # scratch Monte Carlo of the present dco_core with the kit's mismatch models:
 # bias and core at band 12, fine 16, sub 5, the current of every cell at the
-# operating point, 20 samples (seeds 1 to 20) at tt and 27 C, ss and -40 C,
-# ss and 125 C, and ff and -40 C. These are the ss, -40 C figures, the widest
-# spread and the smallest carry of the four, and they serve every corner.
-DAC_UNIT_SIGMA = 0.112
-DAC_SUB_MEAN = (0.1496, 0.2965, 0.5207)
-DAC_SUB_SIGMA = (0.0068, 0.0113, 0.0357)
+# operating point, 20 samples (seeds 1 to 20) at each condition. A run takes
+# the condition of its own process corner nearest its temperature.
+DAC_SPREADS = {
+    ("tt", 27.0): (0.087, (0.1309, 0.2607, 0.5101), (0.0038, 0.0080, 0.0327)),
+    ("ss", -40.0): (0.112, (0.1496, 0.2965, 0.5207), (0.0068, 0.0113, 0.0357)),
+    ("ss", 125.0): (0.071, (0.1218, 0.2452, 0.5009), (0.0036, 0.0068, 0.0217)),
+    ("ff", -40.0): (0.105, (0.1378, 0.2694, 0.5094), (0.0048, 0.0099, 0.0387)),
+}
 DAC_SEEDS = (1, 2, 3, 4)
 
 # Each point fits two modulation periods and 2 us at least. The quantised loop
@@ -141,12 +144,21 @@ def lock_us(model, name, stop, start_ns=RESET_NS, after_ns=None, **scenario):
         return math.inf, run_trace, events
 
 
-def dac_errors(seed):
+def dac_spread(process, temp):
+    """Unit spread, sub-LSB means and sub-LSB spreads measured nearest this corner and temperature."""
+    measured = [key for key in DAC_SPREADS if key[0] == process]
+    if not measured:
+        raise BenchError(f"no DAC mismatch figures for process corner {process}")
+    return DAC_SPREADS[min(measured, key=lambda key: abs(key[1] - temp))]
+
+
+def dac_errors(seed, spread):
     """Errors of the 31 unit cells and the 3 sub-LSB cells of one die, in nominal fine units."""
+    unit_sigma, sub_mean, sub_sigma = spread
     generator = np.random.default_rng(seed)
-    units = DAC_UNIT_SIGMA * generator.standard_normal(31)
+    units = unit_sigma * generator.standard_normal(31)
     nominal = np.array([0.125, 0.25, 0.5])
-    subs = np.array(DAC_SUB_MEAN) - nominal + np.array(DAC_SUB_SIGMA) * generator.standard_normal(3)
+    subs = np.array(sub_mean) - nominal + np.array(sub_sigma) * generator.standard_normal(3)
     return units, subs
 
 
@@ -157,11 +169,18 @@ def write_dac_errors(path, units, subs):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def die_args(folder, seed):
+def die_args(folder, seed, spread):
     """The plusarg of one die's DAC errors, written into the run folder."""
     name = f"dac_seed{seed}.txt"
-    write_dac_errors(Path(folder) / name, *dac_errors(seed))
+    write_dac_errors(Path(folder) / name, *dac_errors(seed, spread))
     return {"dac_errors": name}
+
+
+def describe_die(seed, spread):
+    units, subs = dac_errors(seed, spread)
+    return (f"die {seed}: unit errors {np.min(units):+.3f} to {np.max(units):+.3f}, sub errors "
+            + " ".join(f"{value:+.4f}" for value in subs)
+            + f", {np.count_nonzero(carries(units, subs) < 0)} of 31 carries backwards")
 
 
 def carries(units, subs):
@@ -251,7 +270,7 @@ class Scenarios:
         nominal DAC's, which moves every position of a die by the same part
         of a code, so the 20 still spread over one code.
         """
-        die = {} if seed is None else die_args(self.model.folder, seed)
+        die = {} if seed is None else die_args(self.model.folder, seed, self.fit.dac_spread)
         tag = "" if seed is None else f"_d{seed}"
         coarse, fine128, khat = self.presets[ratio]
         whole = math.floor(16 * coarse + fine128 / 128)
@@ -374,6 +393,7 @@ def failing_as_nan(log, name, compute, *args, pair=False):
 def run_bench(corner, model_path=MODEL, log=print):
     stale_only = at_temperature_end(corner)
     corner_fit = fit.fit_corner(corner)
+    corner_fit.dac_spread = dac_spread(corner.process, corner.temp)
     report_fit(corner, corner_fit, log)
     folder = corner.folder / "model"
     folder.mkdir(exist_ok=True)
@@ -482,11 +502,7 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
         # with the DAC's mismatch on each die of DAC_SEEDS, the worst die
         dies = {}
         for seed in DAC_SEEDS:
-            units, subs = dac_errors(seed)
-            backward = np.count_nonzero(carries(units, subs) < 0)
-            log(f"die {seed}: unit errors {np.min(units):+.3f} to {np.max(units):+.3f}, sub errors "
-                + " ".join(f"{value:+.4f}" for value in subs)
-                + f", {backward} of 31 carries backwards")
+            log(describe_die(seed, corner_fit.dac_spread))
             dies[seed] = {ratio: scenarios.lock_error(ratio, seed) for ratio in RATIOS}
         figures["lock_err_steps"] = worst(max(values) for errors in dies.values()
                                           for values in errors.values())

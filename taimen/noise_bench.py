@@ -11,8 +11,8 @@ import numpy as np
 
 from taimen import fit, jitter
 from taimen.fit import BenchError
-from taimen.model_bench import (MODEL, TRACK, Model, carries, dac_errors, die_args, preset_args,
-                                pulled_in, trimmed_state)
+from taimen.model_bench import (MODEL, TRACK, Model, dac_spread, describe_die, die_args,
+                                preset_args, pulled_in, trimmed_state)
 from taimen.waveform import WaveformError
 
 RATIO = 12
@@ -25,10 +25,9 @@ PULL_IN_NS = 1500.0
 COLD_STOP_NS = 17000.0
 NOISE_MARGIN = 1.05           # more periods in a noise file than the run can use
 
-# Lock states: FRACTIONS lock codes evenly spaced over one fine code above the
-# trimmed code, each set by its own reference frequency, on every draw. Draw d
-# takes the DAC errors of die DIES[d], and DCO source k the noise seed
-# SEED + 100 d + k.
+# Lock states: FRACTIONS lock codes evenly spaced over one fine code, each set
+# by its own reference frequency, on every draw. Draw d takes the DAC errors
+# of die DIES[d], and DCO source k the noise seed SEED + 100 d + k.
 FRACTIONS = 10
 DIES = (1, 2)
 SEED = 20240
@@ -117,21 +116,25 @@ def worst_case(values):
 
 
 def lock_states(table, coarse, fine128, count=FRACTIONS):
-    """Reference offset and preset fine code of count lock codes over the fine code above fine128.
+    """Reference offset and preset fine code of count lock states over one fine code.
 
-    Code x lies at (k + 0.5)/count of a code above the trimmed code, and the
-    reference runs at the table's frequency there over N, at most one code's
-    worth fast, so each state is a same-corner preset for its own reference.
+    State k runs the reference at the table's frequency (k + 0.5)/count of a
+    code above N times 100 MHz, over N, and starts from the trimmed code
+    fine128 moved by the same part of a code. The trimmed code locks at
+    N times 100 MHz on its own die, whose DAC errors move the table's codes
+    by less than a code, so every state has its reference fast and a preset
+    within a code of its lock.
     """
-    start = 16 * coarse + fine128 / 128.0
+    rows = np.arange(fit.TABLE_ROWS)
+    start = float(np.interp(RATIO * 1e8, table, rows))
     states = []
     for index in range(count):
-        x = start + (index + 0.5) / count
-        fine = x - 16 * coarse
-        if not 0 <= fine <= 31.99:
-            raise BenchError(f"lock code {fine:.3f} leaves band {coarse}")
-        target = float(np.interp(x, np.arange(fit.TABLE_ROWS), table))
-        states.append((target / (RATIO * 1e8) - 1, int(round(fine * 128))))
+        step = (index + 0.5) / count
+        code = fine128 + int(round(step * 128))
+        if not 0 <= code <= 31 * 128 + 127:
+            raise BenchError(f"lock code {code / 128:.3f} leaves band {coarse}")
+        target = float(np.interp(start + step, rows, table))
+        states.append((target / (RATIO * 1e8) - 1, code))
     return states
 
 
@@ -151,12 +154,10 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     folder.mkdir(exist_ok=True)
     model = Model(folder, corner_fit.plusargs(folder), model_path)
     carrier_hz = RATIO * 1e8
-    dies = {die: die_args(folder, die) for die in DIES}
+    spread = dac_spread(corner.process, corner.temp)
+    dies = {die: die_args(folder, die, spread) for die in DIES}
     for die in DIES:
-        units, subs = dac_errors(die)
-        log(f"die {die}: unit errors {np.min(units):+.3f} to {np.max(units):+.3f}, sub errors "
-            + " ".join(f"{value:+.4f}" for value in subs)
-            + f", {np.count_nonzero(carries(units, subs) < 0)} of 31 carries backwards")
+        log(describe_die(die, spread))
 
     # trimmed state of each die from a cold start, noiseless
     coarse, fine128, khat = corner_fit.preset(RATIO)
@@ -189,7 +190,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
         jitter.write_noise(folder / f"d{die}.ref_noise", reference)
 
     # every lock state with every source, on each draw
-    states = {die: lock_states(corner_fit.table, *trimmed[die]) for die in DIES}
+    states = {die: lock_states(corner_fit.table, *trimmed[die][:2]) for die in DIES}
     results, fractions = {}, {}
     with ThreadPoolExecutor(2) as pool:
         jobs = {}

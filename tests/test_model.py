@@ -208,7 +208,8 @@ def test_dac_errors_move_every_code(mismatch_bench, tmp_path):
 
 def test_model_reads_the_benchs_draw(mismatch_bench, tmp_path):
     from taimen import model_bench
-    model_bench.write_dac_errors(tmp_path / "draw.txt", *model_bench.dac_errors(1))
+    spread = model_bench.DAC_SPREADS[("ss", -40.0)]
+    model_bench.write_dac_errors(tmp_path / "draw.txt", *model_bench.dac_errors(1, spread))
     output = run_mismatch(mismatch_bench, tmp_path, (tmp_path / "draw.txt").read_text())
     assert "PASS dco_mismatch" in output, output
 

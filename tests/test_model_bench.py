@@ -123,22 +123,37 @@ def test_pm_gain_refuses_a_run_that_ends_before_its_window():
 
 
 # DAC MISMATCH
+SPREAD = model_bench.DAC_SPREADS[("ss", -40.0)]
+
+
 def test_dac_errors_repeat_with_their_seed():
-    first = model_bench.dac_errors(3)
-    assert np.array_equal(first[0], model_bench.dac_errors(3)[0])
-    assert not np.array_equal(first[0], model_bench.dac_errors(4)[0])
+    first = model_bench.dac_errors(3, SPREAD)
+    assert np.array_equal(first[0], model_bench.dac_errors(3, SPREAD)[0])
+    assert not np.array_equal(first[0], model_bench.dac_errors(4, SPREAD)[0])
     assert first[0].size == 31 and first[1].size == 3
 
 
 def test_dac_errors_have_the_measured_spread():
-    draws = [model_bench.dac_errors(seed) for seed in range(400)]
+    draws = [model_bench.dac_errors(seed, SPREAD) for seed in range(400)]
     units = np.concatenate([units for units, _ in draws])
     subs = np.array([subs for _, subs in draws])
-    assert np.std(units) == pytest.approx(model_bench.DAC_UNIT_SIGMA, rel=0.03)
+    unit_sigma, sub_mean, sub_sigma = SPREAD
+    assert np.std(units) == pytest.approx(unit_sigma, rel=0.03)
     nominal = np.array([0.125, 0.25, 0.5])
-    assert np.mean(subs, axis=0) == pytest.approx(np.array(model_bench.DAC_SUB_MEAN) - nominal,
-                                                  abs=0.005)
-    assert np.std(subs, axis=0) == pytest.approx(model_bench.DAC_SUB_SIGMA, rel=0.1)
+    assert np.mean(subs, axis=0) == pytest.approx(np.array(sub_mean) - nominal, abs=0.005)
+    assert np.std(subs, axis=0) == pytest.approx(sub_sigma, rel=0.1)
+
+
+@pytest.mark.parametrize("process, temp, measured", [
+    ("tt", 27.0, ("tt", 27.0)), ("ss", 125.0, ("ss", 125.0)), ("ss", -40.0, ("ss", -40.0)),
+    ("ss", 27.0, ("ss", -40.0)), ("ss", 100.0, ("ss", 125.0)), ("ff", 125.0, ("ff", -40.0))])
+def test_dac_spread_of_the_nearest_condition(process, temp, measured):
+    assert model_bench.dac_spread(process, temp) == model_bench.DAC_SPREADS[measured]
+
+
+def test_dac_spread_of_an_unmeasured_corner_fails():
+    with pytest.raises(BenchError):
+        model_bench.dac_spread("nokit", 27.0)
 
 
 def test_carry_of_a_known_die():
@@ -151,7 +166,7 @@ def test_carry_of_a_known_die():
 
 
 def test_dac_errors_file(tmp_path):
-    units, subs = model_bench.dac_errors(1)
+    units, subs = model_bench.dac_errors(1, SPREAD)
     model_bench.write_dac_errors(tmp_path / "dac.txt", units, subs)
     lines = [line.split() for line in (tmp_path / "dac.txt").read_text().splitlines()
              if not line.startswith("#")]

@@ -112,14 +112,15 @@ def straight_table():
 
 
 def test_lock_states_spread_over_one_code():
-    # band 43 at fine 12.25: x = 700.25, so 700.3 to 701.2
+    # band 43 trimmed at fine 12.25
     states = noise_bench.lock_states(straight_table(), 43, 12 * 128 + 32, count=10)
     offsets = np.array([offset for offset, _ in states])
     codes = np.array([code for _, code in states]) / 128
     assert codes == pytest.approx(12.25 + (np.arange(10) + 0.5) / 10, abs=1 / 128)
     assert np.all(offsets > 0) and np.all(np.diff(offsets) > 0)
-    # the first at x = 700.3, 1.2003 GHz
-    assert offsets[0] * 1.2e9 == pytest.approx(0.3e6, rel=1e-3)
+    # 1.2 GHz lies at x = 700, so the first state runs at x = 700.05
+    assert offsets[0] * 1.2e9 == pytest.approx(0.05e6, rel=1e-3)
+    assert offsets[-1] * 1.2e9 == pytest.approx(0.95e6, rel=1e-3)
     fractions = (codes % 1.0)
     assert np.ptp(np.sort(fractions)) > 0.85
 
