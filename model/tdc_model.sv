@@ -7,7 +7,7 @@ module tdc_model (
   output logic [15:0] q
 );
 
-  localparam real RESOLVE_NS = 0.3;  // bits settle inside 0.41 ns at ss
+  localparam real RESOLVE_NS = 0.3;  // bits settle inside 0.43 ns at ss
   localparam int  HISTORY    = 8;
 
   real threshold_ns [16];

@@ -44,7 +44,7 @@ DAC_MONITOR = "fine_th_8"        # the one line that the step toggles
 # TDC walk: 16 ps a sample from TDC_START, below the first transition of every
 # corner (62 ps at ff and -40 C), to the sample after the last transition,
 # whose word is read before the next fb edge. The last transition lies near
-# 780 ps at ss and 125 C.
+# 770 ps at ss and 125 C.
 TDC_PERIOD = 1.8e-9               # the tdc bench's reference period
 TDC_WALK = 16e-12
 TDC_START = 40e-12

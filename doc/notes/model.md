@@ -29,6 +29,7 @@ The model stops with `$fatal` outside its fit: a run temperature more than 0.5 �
 | `+retimer_delay_ps=D` | clk edge to ckr |
 | `+divider_max_ghz=F`, `+counter_max_ghz=F` | frequency limits of the divider and the counter |
 | `+dco_noise=FILE` | optional, one number a line in fs, added to successive DCO periods |
+| `+dac_errors=FILE` | optional, the DAC's cell errors in nominal fine units, one line `unit K E` for each unit cell K = 0 to 30 and `sub J E` for each sub-LSB cell J = 0 to 2 (1/8, 1/4 and 1/2 of a unit). Code c with sub code s is worth the first c unit cells and the sub-LSB cells of s, each its nominal plus its error. A unit error outside ±0.5, a sub-LSB error as large as its cell's weight, a missing, repeated or unreadable line stops the run |
 | `+ratio=N` | 8 to 12 (the logic takes up to 15) |
 | `+mode=M` | 0 preset with check, 1 search, 2 direct |
 | `+preset_valid=V`, `+preset_coarse=B` | |
@@ -104,7 +105,7 @@ taimen/fit.py fits the model at the corner that signoff gives. Each block runs o
 |---|---|---|---|
 | DCO and bias | 30 codes in one transient at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 95, 89 |
 | DCO and bias | 16 of those codes at 27 °C, where the run is at another temperature | the stored table of the stale presets | none, 37 |
-| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 93, 100 |
+| TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until a sample past the 16th transition, then four probe decks that bisect each transition to 1 ps | `+tdc_thresholds` | 33 + 60, 33 + 55 (walk + probes, commit 93de08e) |
 | divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 27, 21 |
 | retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 7, 6 |
 
@@ -112,7 +113,7 @@ The CPU times are those of the tt and ss runs below, on the shared machine with 
 
 - DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. The run takes them in order of x = 16·coarse + fine, so each code step is small, allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
 - DAC lag. A first-order lag from f0 to f1 loses (f1 − f0)·τ cycles against a step taken at once, so τ is the phase that the edges lost by the end of a 10 ns record over f1 − f0. On transistors the frequency settles within about 1.5 ns of the code edge, but the period in which the code lands is kicked away from both frequencies by the switch gates (752 ps against 735 ps before and 723 ps after, for fine 8 to 24 at tt), and that kick holds most of the lost phase. The bench takes the larger τ of the rising and falling step.
-- TDC. The walk is 16 ps a sample, so each transition is placed within ±8 ps. The 16 thresholds are the straight line through the 16 transitions, and the bench prints the largest distance of a transition from it. The tdc notes show that the transitions scatter about their line by the walk's quantisation and no more.
+- TDC. The walk is 16 ps a sample, which brackets each transition within 16 ps. Four probe decks then halve every bracket in turn. Each holds the middles of the brackets still wider than 1 ps, one fb edge a reference period, after a leading pulse whose word is dropped, and its offsets are read against the driver skew of the walk (the median over the walk's samples). The brackets therefore halve exactly, and each transition ends in a bracket of 1 ps and is placed at its middle. A probe sample more than 3 ps off its schedule, a word that is not a thermometer code, a count that falls as the offset rises, or a bracket still over 1 ps after five rounds stops the fit. The 16 thresholds are the transitions themselves, so the model carries the TDC's own step errors, and the bench prints their largest distance from their straight line. In the noise bench at ss and 125 °C (commit 93de08e, below) the walk took 35 CPU-s and the four probes 53 s, and the transitions lay up to 3.7 ps off their line, against the ±8 ps to which the walk alone places them. Before the probes, the walk alone took 86 to 100 CPU-s on a busier machine. A 1 ps walk would take about 16 times the walk, and a 1 ps walk across each 16 ps bracket 240 samples in one deck, about three times the four probes' 72 reference periods. tests/test_fit.py checks the bisection on synthetic TDCs with known uneven transitions (found to 0.5 ps in four rounds of 16 samples) and steps finer than the walk, and checks that a word read on the wrong fb edge, a probe that returns garbled or missing values, a walk short of the last transition and a probe that never narrows all stop the fit. tests/test_tdc_sweep.py checks the reading of probe samples against their schedule.
 - Divider and retimer. taimen.divider reads k and the clk-to-fb delay. The retimer's delay is from the rising clk edge that makes ckr to ckr, the median over the reference edges.
 - Limits. `+divider_max_ghz` and `+counter_max_ghz` are 3 GHz, the frequency that the rows divider_ratios_fast and counter_fast hold both blocks to at every corner. The bench does not simulate them. counter_fast fails at ss and −40 °C, where the model's counter limit is therefore not shown; the DCO's top band there is 1.57 GHz.
 
@@ -138,7 +139,7 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 | refloss_flag_us, refloss_relock_us | N = 12, locked from a preset, reference stopped low at 3 µs for 5 µs; the flag delay runs from the last reference edge to ref_lost rising in the event log, and the relock time from the reference's return |
 | bw_n8_mhz, bw_n12_mhz, peak_n8_db, peak_n12_db | reference phase modulation 3 TDC steps deep at 0.45 to 3.4 MHz, mode 2 on the band, code and K̂ that the cold start's trim left in track |
 | bw_nN_khat90/110, peak_nN_khat90/110 | the same at 0.7 to 2.7 MHz with K̂ forced to 0.9 and 1.1 of the trimmed value |
-| lock_err_steps | mode 0, 20 reference frequencies that put the lock code at (k + 0.5)/20 of a code, each with its own preset, largest abs(e) over the 100 cycles after the lock window; 2000 locked cycles in all at each ratio |
+| lock_err_steps | mode 0, 20 reference frequencies that put the lock code at (k + 0.5)/20 of a code, each with its own preset, largest abs(e) over the 100 cycles after the lock window; 2000 locked cycles in all at each ratio on each of four dies with the DAC's mismatch (below), the worst die |
 
 - The response of each run is fitted by least squares, over whole modulation periods from 0.5 µs after the TDC first reads unsaturated for 100 cycles, with an offset, a drift and the sinusoid, both for the reference edges and for fb's. The gain is the ratio of the two sinusoids. Each point holds two periods and 2 µs at least. Against a 39 µs run at tt, N = 12, two-period fits scattered by 0.06 dB at 0.7 MHz and 0.26 dB at 2.2 MHz. The bandwidth is the −3 dB crossing, interpolated in log frequency, and the peaking the largest gain, refined by a parabola in log frequency about an inner maximum.
 - The trimmed state is the cold start's last 20 cycles in track. Mode 2 on that state skips the check and the slide, so it closes within 25 cycles and pulls in from saturation in about 1 µs; the modulation runs from the start.
@@ -148,20 +149,37 @@ taimen/model_bench.py is bench `model`. It runs the block runs and fit above, wr
 
 tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the measurements on synthetic traces with known answers, and tests/test_model_scenarios.py runs the scenarios on the model with a synthetic table, and on copies of the RTL with a planted bug (tests/cases/model_bug_*.patch): a filter that never acts must fail the preset starts one or two counts off, a filter of the wrong sign must fail lock_err_steps, and a watchdog that never raises ref_lost must give no flag delay. The tests also check that a run with `+lock_stop_cycles=C` ends C cycles after the 100 cycles of the lock that the full run shows, that `+pull_stop_ns` ends a run T after the pull-in, that mode 2 with the reference placed closes within a TDC step of mid-TDC while a preset about 1% fast saturates at once, and that a phase-modulation run shorter than its window is refused. On the earlier RTL, with the filter's steps at zero, 8 of the 16 start phases at N = 12 still locked, in 0.65 to 0.73 µs, because the slide and the count's correction left the integrator right, and the other 8 never locked. On the present RTL the slide centres fb and measures the drift well enough that the noiseless loop with a dead filter locks from the exact preset at every phase, so preset_lock_us, the worst over the phases alone, no longer fails on that bug. The test that expects it to stays in as a listed miss (an expected failure), and the runs one or two counts off, printed beside the figure but not part of it, catch the bug.
 
+## DAC mismatch
+
+The fine DAC's unit cells and sub-LSB cells carry the kit's mismatch, so a die's fine codes are not evenly spaced, and the carry from fine c with sub 7 to fine c + 1 with sub 0, nominally 1/8 of a unit, goes backwards at some codes on most dies. The model takes one die's errors through `+dac_errors`. The benches draw each die with a fixed seed from normal distributions: every unit cell with the spread of a unit's step about the die's mean unit, and every sub-LSB cell with its own mean and spread (DAC_SPREADS and dac_errors in taimen/model_bench.py). A run takes the figures measured at its own process corner nearest its temperature. Each bench logs every die's range of unit errors, its sub-LSB errors and how many of its 31 carries go backwards.
+
+The figures come from a scratch Monte Carlo of the present dco_core (the cell of commit 13a1af5) with beta_bias, on the schematic, with the kit's mismatch models (the combined library's mismatch sections with the locked passive corners): band 12, fine 16, sub 5, the drain current of every cell at the operating point, 20 samples with seeds 1 to 20. A cell's frequency step is its current times the ring's gain at that code, which is the same for every cell, so the currents give the steps' shares. Figures are in units of the die's mean unit.
+
+| Corner, temperature | Unit step, σ | Sub-LSB steps, mean (σ) | Carry, mean ± σ | Carries below 0 |
+|---|---|---|---|---|
+| tt, 27 °C | 0.087 | 0.131 (0.004), 0.261 (0.008), 0.510 (0.033) | 0.098 ± 0.093 | 13% |
+| ss, -40 °C | 0.112 | 0.150 (0.007), 0.297 (0.011), 0.521 (0.036) | 0.033 ± 0.119 | 40% |
+| ss, 125 °C | 0.071 | 0.122 (0.004), 0.245 (0.007), 0.501 (0.022) | 0.132 ± 0.075 | 3% |
+| ff, -40 °C | 0.105 | 0.138 (0.005), 0.269 (0.010), 0.509 (0.039) | 0.084 ± 0.112 | 22% |
+
+The carries are close to the dco bench's nominal sub_carry (0.113 at tt, 0.040 at ss and -40 °C, 0.136 at ss and 125 °C). These are development figures on the present cell, and the Monte Carlo of the redesigned cell replaces them. lock_err_steps is the worst of four dies (seeds 1 to 4), and the noise bench uses dies 1 and 2.
+
+tests/test_model.py runs tests/rtl/tb_dco_mismatch.sv on the DCO model with a file of errors: the period at six codes from 0 to 30, each with sub codes 0 and 7, against the file, and a carry that goes backwards where the errors say. A model given zero errors while the testbench expects the file's fails it, and a missing, repeated, out-of-range, unreadable or unknown line stops the model. tests/test_model_bench.py checks the draws' spreads, their repeat with a seed, the choice of the nearest measured condition and the carries of a known die.
+
 ## Noise bench
 
-taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at the corner (no 27 °C table), finds the trimmed state from a noiseless cold start at N = 12, and then runs mode 2 on that state with seeded noise, for 20,000 cycles after the loop settles in the run with every source and 10,000 in each run of the breakdown:
+taimen/noise_bench.py is bench `noise`, judged at ss. It runs the block runs at the corner (no 27 °C table). On each of two dies, with the DAC errors of seeds 1 and 2 (below), a noiseless cold start at N = 12 gives the trimmed state. Ten lock states then spread over one fine code. State k runs the reference at the table's frequency (k + 0.5)/10 of a code above N·100 MHz, over N, up to one code fast (0.15% at ss), and starts mode 2 from the die's trimmed code moved up by the same (k + 0.5)/10, so the loop locks with the fractional part of its fine code, which sets the sigma-delta's pattern, at ten places a tenth of a code apart. The trimmed code locks at N·100 MHz on its own die, so each preset lies within a code of its lock, and every reference is fast. The offset moves the carrier by less than a code, so one noise table serves every state. Each state runs with every source, and the breakdown runs at the worst state alone, with that state's die and draws:
 
 | Run | DCO noise | Reference noise | Figure |
 |---|---|---|---|
-| all | every source, summed | the profile below | jitter_ps |
-| one for each DCO source | that source alone | none | jitter_dco_SOURCE_ps |
-| reference | none | the profile | jitter_reference_ps |
-| none | none | none | quantisation_floor_ps |
+| each of 10 lock states on each of 2 dies | every source, summed | the profile below | jitter_ps, the worst; jitter_least_ps and jitter_median_ps |
+| one for each DCO source, at the worst state | that source alone | none | jitter_dco_SOURCE_ps |
+| reference, at the worst state | none | the profile | jitter_reference_ps |
+| none, at the worst state | none | none | quantisation_floor_ps |
 
-The jitter is the RMS time error of the fb edges against their straight line, from a Hann-windowed periodogram of the record summed from 10 kHz to 50 MHz, half the reference rate. The record starts 2 µs after the TDC first reads unsaturated for 100 cycles, and holds two periods of 10 kHz in the run with every source and one in the breakdown. fb's edges are the DCO's every N-th edge, so the figure is the output's absolute jitter sampled at the reference rate. Every figure is an estimate from the model and is printed as one. The noiseless run's figure is the TDC and code quantisation of a loop that limit-cycles, which is deterministic, and it is printed as quantisation_floor_ps, never as random jitter.
+worst_die and worst_lock_fraction name the worst state, the fraction being that of the filter's mean fine code over the record, and the log gives every state's fraction and jitter. The jitter is the RMS time error of the fb edges against their straight line, from a Hann-windowed periodogram of the record summed from 10 kHz to 50 MHz, half the reference rate. The record starts 2 µs after the TDC first reads unsaturated for 100 cycles and holds one period of 10 kHz (10,100 cycles, enough with the reference up to 1% fast) in every run. fb's edges are the DCO's every N-th edge, so the figure is the output's absolute jitter sampled at the reference rate. Every figure is an estimate from the model and is printed as one. The noiseless run's figure is the TDC and code quantisation of a loop that limit-cycles, which is deterministic, and it is printed as quantisation_floor_ps, never as random jitter.
 
-The DCO's noise table comes from taimen.dco_noise at the trimmed state's codes (`estimate(corner, Codes(band, fine, sub))` and `write_table`, as that module stands on the DCO's branch; it is not on this branch, and the call has not run here). `--psd FILE` gives a table in its place. The bench reads this format:
+The DCO's noise table comes from taimen.dco_noise at the first die's trimmed codes (`estimate(corner, Codes(band, fine, sub))` and `write_table`). `--psd FILE` gives a table in its place. The bench reads this format:
 
 ```
 # comments
@@ -172,13 +190,55 @@ offset_hz thermal flicker ...
 1e6 632 632
 ```
 
-The carrier may also stand in a comment (`# carrier_hz 1.2e9`), and the units in a comment that names Hz^2/Hz, as taimen.dco_noise writes them. Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + its column index): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
+The carrier may also stand in a comment (`# carrier_hz 1.2e9`), and the units in a comment that names Hz^2/Hz, as taimen.dco_noise writes them. Each column after offset_hz is one source's one-sided frequency-noise PSD S_f in Hz²/Hz at the carrier, offsets rising. The bench refuses other units, a carrier more than 2% from N·100 MHz, or a negative value. Between rows the PSD is taken straight in log-log, and beyond the ends along the end slopes. Each source is drawn with its own seed (20240 + 100·d + its column index, with d = 0 on the first die and 1 on the second): the fractional frequency y = δf/f0 is shaped in the frequency domain from seeded white noise, once a period, and period k then deviates by −y[k]/f0. The file given to `+dco_noise` holds the deviations in fs, 5% more periods than the run can use.
 
-The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE`. The bench checks that the trace's reference edges carry it.
+The reference is a 100 MHz crystal oscillator of −120 dBc/Hz at 1 kHz, −140 at 10 kHz, −150 at 100 kHz and −155 from 1 MHz, given to the model as edge displacements in fs through `+ref_noise=FILE`, drawn with seed 20339 + 100·d. The bench checks that the trace's reference edges carry it.
+
+tests/test_noise_bench.py checks the worst-picking with unequal values in both orders, and that a state with no figure wins it. It checks that the lock states spread over one code with every reference fast, the jitter of a known wander recorded at a reference 0.5% fast, the lock fraction of a known code, and that a record too short, a loop that saturates and a model that ignores its reference noise all fail.
 
 ## Results
 
 Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner.
+
+### Tap wires, thresholds to 1 ps and DAC mismatch
+
+`signoff sim signoff/taimen.toml model --corner C -j 1` and `signoff sim signoff/taimen.toml noise --corner ss -j 1` on commit 93de08e: the TDC with its tap wires, thresholds from the fit's bisection, lock_err_steps on four dies and the noise bench over 20 lock states on two dies, each with the DAC mismatch of its corner and temperature. The machine was shared with other workers' runs.
+
+| Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Limit |
+|---|---|---|---|---|
+| TDC thresholds, step and middle (ps) | 33.3, 334.6 | 43.2, 451.0 | 26.9, 265.7 | |
+| Largest distance of a transition from the thresholds' line (ps) | 2.5 | 3.7 | 1.3 | |
+| preset_lock_us | 0.945 | 0.746 | 0.825 | ≤ 2 (1 stretch) |
+| cold_lock_us, corrupt_lock_us | 9.465, 9.625 | 9.485, 10.15 | 9.255, 9.885 | ≤ 15 |
+| stale_lock_us at -40 and 125 °C | 9.875, 10.09 | 9.935, 10.25 | 9.875, 9.935 | ≤ 15 |
+| direct_sat_cycles at 125 °C | 188 | 185 | 190 | ≥ 10 |
+| refloss_flag_us, refloss_relock_us | 0.430, 0.005 | 0.430, 0.705 | 0.430, 0.705 | ≤ 1, ≤ 15 |
+| bw and peaking, N = 8 | 1.998 MHz, 1.791 dB | 2.068 MHz, 1.671 dB | 2.076 MHz, 1.700 dB | 1.5 to 2.5, ≤ 2 |
+| bw and peaking, N = 12 | 2.007 MHz, 1.745 dB | 2.006 MHz, 1.711 dB | 2.011 MHz, 1.746 dB | 1.5 to 2.5, ≤ 2 |
+| Carries below 0 on dies 1 to 4 | 7, 7, 5, 7 | 2, 3, 2, 3 | 13, 10, 7, 12 | |
+| lock_err_steps, worst of four dies | 2 (die 4) | 1 | 1 | ≤ 1 |
+| CPU of the command (s), its three temperatures | 568 | 604 | 637 | |
+
+Every row is met at ss and ff. At tt lock_err_steps reads 2, on die 4 at N = 12 and the 18th position, and at most 1 at the other 159 positions of the four dies. That die's carry from fine 8 to 9 goes backwards by 0.063 of a unit (unit cell 8 is 0.140 small, and its sub-LSB code 7 is worth 0.923), and the loop locks at fine 9.01. There e sits at 1 for 70 cycles and reaches 2 twice. The same run with unit cell 8 at its nominal holds abs(e) ≤ 1, and so do all four dies at every position when the sub-LSB cells keep the tt spreads about their nominal 1/8, 1/4 and 1/2 (scratch runs of the bench's own command lines). The miss therefore comes from the present sub-LSB cells, whose code 7 is worth 0.902 of a unit at tt, together with the unit cells' mismatch, which is what the redesigned cells address. refloss_relock_us at tt reads 0.005 µs for the reason given under the limits below.
+
+The noise bench gave these figures at ss and 125 °C, all estimates from the model with the DCO's seeded noise from the schematic:
+
+| Figure | Value |
+|---|---|
+| jitter_ps, the worst of 20 lock states (die 1, lock fraction 0.786) | 14.38 ps (limit 15) |
+| jitter_least_ps, jitter_median_ps | 12.91, 13.70 ps |
+| Die 1, fractions 0.58 to 0.47 | 13.69 to 14.38 ps |
+| Die 2, fractions 0.75 to 0.68 | 12.91 to 13.71 ps |
+| At the worst state, each DCO source alone (ps) | ring_thermal 11.11, ring_flicker 12.57, header 13.22, bank 12.32, mirror 11.83, filter 10.98, bias 11.85, other 11.48 |
+| At the worst state, jitter_reference_ps, quantisation_floor_ps | 11.53, 11.23 ps |
+| block_cpu_s (TDC walk and probes, DCO points, divider, retimer, DCO noise) | 451 (88, 62, 6, 3, 293) |
+| model_cpu_s (32 runs), bench_cpu_s, command user time | 76.6, 527.6, 528.9 s, 5.1 minutes of wall time |
+
+The bench as it stood on commit 13a1af5 (one lock state, one draw, no tap wires, no DAC mismatch) ran the same command on the same machine after these runs and gave jitter_ps 12.61 ps with a quantisation floor of 8.95 ps, 424.8 CPU-s by its own count (391 of block runs, 33.6 of 6 model runs) and 427 s of user time for the command. The present bench therefore costs 24% more CPU, 62 s of it in the TDC's longer walk and its probes and 43 s in the 32 model runs, which each record one period of 10 kHz where the old run with every source recorded two. CI's run of commit 9309b69 took 24.8 CPU minutes for the old bench on a machine with 32 runs on 8 cores.
+
+The quantisation floor at the worst state is 11.2 ps, against 8.95 ps for the one state of the old bench, with its 35 ps step. Each source alone reads near the floor, because it only breaks up the limit cycle, so the breakdown says little about any one source. The lock fraction moves the figure by up to 0.8 ps on one die, and the die moves its median by 0.8 ps (14.06 and 13.25 ps).
+
+An earlier run of the same bench with the ss, -40 °C spreads on both dies (18 and 15 backward carries) stopped before its figures, because its lock states were offset from the die's own trimmed code and some ran the reference slow. Its 20 traces, read afterwards with the band ending at each record's Nyquist frequency, gave 12.6 to 16.6 ps, worst at lock fractions 0.96 and 0.03 next to a backward carry. Sub-LSB cells whose carry stays near 1/8 at every temperature are needed for the jitter row as well as for lock_err_steps.
 
 ### Present RTL at three corners
 
@@ -261,7 +321,8 @@ The noise bench ran once, at ss and 125 °C outside signoff (`python3 benches/ta
 ## Limits of the model bench
 
 - The DAC lag is first order. It gives the phase that a code step costs, which is mostly the switch kick, and not the shape of the frequency within the first two periods.
-- The TDC thresholds lie on a line. A transition's own offset from it is below the walk's resolution.
+- The TDC thresholds are the schematic's transitions, each to 1 ps. The TDC's own mismatch is not in the model.
+- Only lock_err_steps and the noise bench carry the DAC's mismatch. Every other scenario runs on the nominal DAC, and the presets and lock positions are found in the nominal table on every die.
 - The divider's and counter's limits are the rows' 3 GHz and are not simulated by this bench.
 - lock_err_steps holds 100 cycles after lock at each position, 2000 in all a ratio, rather than 2000 at each, to keep the bench's CPU within its budget.
 - A two-period fit of the phase-modulation response scatters by up to about 0.25 dB at the highest frequencies with the modulation's phase against the loop's limit cycle, which moves the bandwidth by about 3%.
@@ -336,6 +397,7 @@ A source alone lies below the quantisation floor (8.99 ps), so its figure reads 
 - A first-order lag fitted by least squares to each period's frequency gave τ near 1.9 ns at tt, and a frequency within 20% of its step 3 ns after it, while the transistors settle within about 1.5 ns. The fit now matches the phase lost, which the loop sees, and the DCO run allows 2 ns after a step.
 - Phase-modulation gains taken by projecting each edge sequence on the sinusoid, after a straight line through the reference edges, swung by up to 6 dB from one period to the next and were biased by 0.5 to 2 dB with two periods (tt, N = 8 and 12). The straight line takes part of the sinusoid over a few periods. The joint fit of offset, drift and sinusoid removed the bias and most of the scatter.
 - The DCO at ss counted two edges in band 63's window of two periods at the slowest corner's frequency, and at ss and −40 °C two in band 1's. The window is now 3 ns at least, and a point is read from one whole period, which a window of two periods at the slowest corner always holds.
+- The first TDC probe decks put the first transition at ss, 125 °C at 114.5 ps, where the tdc bench's walk read no ones at 125 ps and one at 133 ps, because the first fb edge after the operating point read one bit at offsets where every later edge read none (a scratch probe deck read 0 ones from 107 to 127 ps once a pulse had come before). Every transition probed first in its deck could move. Each probe deck now starts with a pulse whose word is dropped, and the first transition came out at 124.5 ps, at the bench's bracket within the time step's accuracy.
 - 20 ps in place of 10 ps of time step in the TDC deck moved the transitions by up to 9 ps at tt, so the TDC keeps 10 ps. In the DCO deck 20 ps moved the frequency by −0.09% at 1.19 GHz and −0.32% at 2.05 GHz and the fine-code gain by 0.4% against 10 ps (scratch runs at tt), and the DCO takes 20 ps.
 - Bypass after the operating point made the DCO deck 40% faster but moved its frequencies by up to 0.37%, unevenly from code to code (scratch run at tt), so it is not used.
 - The divider's block run had restart at 6.5 clk periods and ended 26 periods later, which holds the restart's count and one period of N. The fit needs two periods after the restart's count unless fb rose before restart, and it did so from power-up at 27 and 125 °C but not at −40 °C, where the fit stopped with too few fb edges (first model run at tt and −40 °C on the present RTL). The run now ends 34 periods after restart, and tests/test_fit.py checks that the deck holds three fb edges after it.

@@ -53,7 +53,7 @@ A scratch copy of the 1.2 GHz walk at tt gave the delay against the position of 
 | 0.53 period (443 ps) | 1.83 periods |
 | 0.76 period (637 ps) | 2.06 periods |
 
-In lock the clk edge falls 100 to 180 ps after the reference edge, so at tt ckr rises about 2.4 to 2.5 periods (2 ns) after it. The TDC has resolved 0.8 ns after the reference edge at ss (tdc_mid_ps plus tdc_resolve_ps).
+In lock the clk edge falls 100 to 180 ps after the reference edge, so at tt ckr rises about 2.4 to 2.5 periods (2 ns) after it. With its tap wires the TDC has resolved 0.88 ns after the reference edge at ss (tdc_mid_ps plus tdc_resolve_ps), and 1.2 ns with fb at its last transition, against ckr at 2.07 periods (1.72 ns) at the least. `signoff sim signoff/taimen.toml retimer --corner ss` on commit 93de08e repeated the ss row above (15 CPU-s).
 
 A scratch copy with clk at 0.5 GHz and 2 GHz at tt gave one ckr edge for every reference edge, with delays of 1.69 to 2.61 and 2.10 to 3.01 periods.
 
