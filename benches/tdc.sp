@@ -2,7 +2,7 @@ TDC transfer sweep, fb stepped against ref
 .include $ROOT/build/cells/tdc.spice
 
 .param vdd=1.8
-.param period=1.8n step=8p start=20p count=101
+.param period=1.8n step=8p start=20p count=83
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ Xref_drive ref_source 0 0 vdrive vdrive ref sky130_fd_sc_hd__clkbuf_4
 * FEEDBACK
 * The first pulse lands late enough to set all 16 bits, so the first step of
 * the train clears them all and the bench sees q fall as well as rise. The
-* walk ends at 820 ps, past the last transition at ss and 125 C (about 770 ps),
+* walk ends at 676 ps, past the last transition at ss and 125 C (about 620 ps),
 * and the 1.8 ns period keeps the falling reference edge out of the lines
 * until then.
 Vfb_train fb_train 0 pulse(0 {vdd} {1n+period+start} 60p 60p 400p {period+step})

@@ -10,96 +10,96 @@ C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=ref}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=fb}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=q[15:0]}
 T {ref input, one small gate} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 67 90 0 0 {name=MREFN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 67 90 0 0 {name=MREFN W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 87 60 0 1 {name=l1 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 47 90 0 0 {name=l2 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 87 120 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 87 90 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 294 90 0 0 {name=MREFP W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 294 90 0 0 {name=MREFP W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 314 120 0 1 {name=l5 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 274 90 0 0 {name=l6 sig_type=std_logic lab=ref}
 C {devices/lab_pin.sym} 314 60 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 314 90 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {True and complement, the pass gate matching the inverter delay} 0 270 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 85 360 0 0 {name=MSPLITN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 85 360 0 0 {name=MSPLITN W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 105 330 0 1 {name=l9 sig_type=std_logic lab=split_a}
 C {devices/lab_pin.sym} 65 360 0 0 {name=l10 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 105 390 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 105 360 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 330 360 0 0 {name=MSPLITP W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 330 360 0 0 {name=MSPLITP W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 350 390 0 1 {name=l13 sig_type=std_logic lab=split_a}
 C {devices/lab_pin.sym} 310 360 0 0 {name=l14 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 350 330 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 350 360 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 557 360 0 0 {name=MPASSN W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 557 360 0 0 {name=MPASSN W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 577 330 0 1 {name=l17 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 537 360 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 577 390 0 1 {name=l19 sig_type=std_logic lab=split_b}
 C {devices/lab_pin.sym} 577 360 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 784 360 0 0 {name=MPASSP W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 784 360 0 0 {name=MPASSP W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 804 390 0 1 {name=l21 sig_type=std_logic lab=ref_b}
 C {devices/lab_pin.sym} 764 360 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 804 330 0 1 {name=l23 sig_type=std_logic lab=split_b}
 C {devices/lab_pin.sym} 804 360 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {Three entry stages so the lines reach tap 0 in step} 0 540 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 229 630 0 0 {name=MPREAN[2:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 229 630 0 0 {name=MPREAN[2:0] W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 249 600 0 1 {name=l25 sig_type=std_logic lab=tap_a[0],pre_a2,pre_a1}
 C {devices/lab_pin.sym} 209 630 0 0 {name=l26 sig_type=std_logic lab=pre_a2,pre_a1,split_a}
 C {devices/lab_pin.sym} 249 660 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 249 630 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 696 630 0 0 {name=MPREAP[2:0] W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 696 630 0 0 {name=MPREAP[2:0] W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 716 660 0 1 {name=l29 sig_type=std_logic lab=tap_a[0],pre_a2,pre_a1}
 C {devices/lab_pin.sym} 676 630 0 0 {name=l30 sig_type=std_logic lab=pre_a2,pre_a1,split_a}
 C {devices/lab_pin.sym} 716 600 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 716 630 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1163 630 0 0 {name=MPREBN[2:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1163 630 0 0 {name=MPREBN[2:0] W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1183 600 0 1 {name=l33 sig_type=std_logic lab=tap_b[0],pre_b2,pre_b1}
 C {devices/lab_pin.sym} 1143 630 0 0 {name=l34 sig_type=std_logic lab=pre_b2,pre_b1,split_b}
 C {devices/lab_pin.sym} 1183 660 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1183 630 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1630 630 0 0 {name=MPREBP[2:0] W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1630 630 0 0 {name=MPREBP[2:0] W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1650 660 0 1 {name=l37 sig_type=std_logic lab=tap_b[0],pre_b2,pre_b1}
 C {devices/lab_pin.sym} 1610 630 0 0 {name=l38 sig_type=std_logic lab=pre_b2,pre_b1,split_b}
 C {devices/lab_pin.sym} 1650 600 0 1 {name=l39 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1650 630 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {Weak cross-coupled inverters on the entry stages} 0 810 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 157 900 0 0 {name=MPREXAN[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 157 900 0 0 {name=MPREXAN[1:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 177 870 0 1 {name=l41 sig_type=std_logic lab=pre_b2,pre_b1}
 C {devices/lab_pin.sym} 137 900 0 0 {name=l42 sig_type=std_logic lab=pre_a2,pre_a1}
 C {devices/lab_pin.sym} 177 930 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 177 900 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 474 900 0 0 {name=MPREXAP[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 474 900 0 0 {name=MPREXAP[1:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 494 930 0 1 {name=l45 sig_type=std_logic lab=pre_b2,pre_b1}
 C {devices/lab_pin.sym} 454 900 0 0 {name=l46 sig_type=std_logic lab=pre_a2,pre_a1}
 C {devices/lab_pin.sym} 494 870 0 1 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 494 900 0 1 {name=l48 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 791 900 0 0 {name=MPREXBN[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 791 900 0 0 {name=MPREXBN[1:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 811 870 0 1 {name=l49 sig_type=std_logic lab=pre_a2,pre_a1}
 C {devices/lab_pin.sym} 771 900 0 0 {name=l50 sig_type=std_logic lab=pre_b2,pre_b1}
 C {devices/lab_pin.sym} 811 930 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 811 900 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1108 900 0 0 {name=MPREXBP[1:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1108 900 0 0 {name=MPREXBP[1:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1128 930 0 1 {name=l53 sig_type=std_logic lab=pre_a2,pre_a1}
 C {devices/lab_pin.sym} 1088 900 0 0 {name=l54 sig_type=std_logic lab=pre_b2,pre_b1}
 C {devices/lab_pin.sym} 1128 870 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1128 900 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {Delay lines, 27 ps a step at tt} 0 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 139 1170 0 0 {name=MLINEAN[15:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 139 1170 0 0 {name=MLINEAN[15:0] W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 159 1140 0 1 {name=l57 sig_type=std_logic lab=tap_a[16:1]}
 C {devices/lab_pin.sym} 119 1170 0 0 {name=l58 sig_type=std_logic lab=tap_a[15:0]}
 C {devices/lab_pin.sym} 159 1200 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 159 1170 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 438 1170 0 0 {name=MLINEAP[15:0] W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 438 1170 0 0 {name=MLINEAP[15:0] W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 458 1200 0 1 {name=l61 sig_type=std_logic lab=tap_a[16:1]}
 C {devices/lab_pin.sym} 418 1170 0 0 {name=l62 sig_type=std_logic lab=tap_a[15:0]}
 C {devices/lab_pin.sym} 458 1140 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 458 1170 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 737 1170 0 0 {name=MLINEBN[15:0] W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 737 1170 0 0 {name=MLINEBN[15:0] W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 757 1140 0 1 {name=l65 sig_type=std_logic lab=tap_b[16:1]}
 C {devices/lab_pin.sym} 717 1170 0 0 {name=l66 sig_type=std_logic lab=tap_b[15:0]}
 C {devices/lab_pin.sym} 757 1200 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 757 1170 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1036 1170 0 0 {name=MLINEBP[15:0] W=2.4 L=0.15 nf=1 mult=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1036 1170 0 0 {name=MLINEBP[15:0] W=2.64 L=0.15 nf=1 mult=2 ad=0.3828 as=0.7656 pd=2.93 ps=5.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1056 1200 0 1 {name=l69 sig_type=std_logic lab=tap_b[16:1]}
 C {devices/lab_pin.sym} 1016 1170 0 0 {name=l70 sig_type=std_logic lab=tap_b[15:0]}
 C {devices/lab_pin.sym} 1056 1140 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -117,23 +117,23 @@ C {devices/capa.sym} 1936 1170 0 0 {name=Cw_tap_b[16] m=1 value=0.7f}
 C {devices/lab_pin.sym} 1936 1140 0 1 {name=l185 sig_type=std_logic lab=tap_b[16]}
 C {devices/lab_pin.sym} 1936 1200 0 1 {name=l186 sig_type=std_logic lab=vss}
 T {Cross pull-downs keep every tap pair crossing at one level, so odd and even bits match} 0 1350 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 139 1440 0 0 {name=MCROSSA[16:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 139 1440 0 0 {name=MCROSSA[16:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 159 1410 0 1 {name=l73 sig_type=std_logic lab=tap_b[16:0]}
 C {devices/lab_pin.sym} 119 1440 0 0 {name=l74 sig_type=std_logic lab=tap_a[16:0]}
 C {devices/lab_pin.sym} 159 1470 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 159 1440 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 438 1440 0 0 {name=MCROSSB[16:0] W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 438 1440 0 0 {name=MCROSSB[16:0] W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 458 1410 0 1 {name=l77 sig_type=std_logic lab=tap_a[16:0]}
 C {devices/lab_pin.sym} 418 1440 0 0 {name=l78 sig_type=std_logic lab=tap_b[16:0]}
 C {devices/lab_pin.sym} 458 1470 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 458 1440 0 1 {name=l80 sig_type=std_logic lab=vss}
 T {Last nodes carry a gate like the others} 0 1620 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 121 1710 0 0 {name=MENDA W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 121 1710 0 0 {name=MENDA W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 141 1680 0 1 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 101 1710 0 0 {name=l82 sig_type=std_logic lab=tap_a[16]}
 C {devices/lab_pin.sym} 141 1740 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 141 1710 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 402 1710 0 0 {name=MENDB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 402 1710 0 0 {name=MENDB W=1.1 L=0.15 nf=1 mult=2 ad=0.1595 as=0.319 pd=1.39 ps=2.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 422 1680 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 382 1710 0 0 {name=l86 sig_type=std_logic lab=tap_b[16]}
 C {devices/lab_pin.sym} 422 1740 0 1 {name=l87 sig_type=std_logic lab=vss}
@@ -257,16 +257,16 @@ C {devices/lab_pin.sym} 2252 3300 0 1 {name=l175 sig_type=std_logic lab=stack_b[
 C {devices/lab_pin.sym} 2212 3330 0 0 {name=l176 sig_type=std_logic lab=q[15:0]}
 C {devices/lab_pin.sym} 2252 3360 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2252 3330 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {MREFN, MREFP: minimum inverter, one small gate on ref (about 2 fF)} 20 140 0 0 0.2 0.2 {}
-T {MSPLITN, MSPLITP: a line stage's size (1/2.4 um), so the true copy leaves with the line's edge} 40 410 0 0 0.2 0.2 {}
+T {MREFN, MREFP: 0.84/1.68 um, about 4 fF on ref. At minimum size tap 0 came 89 ps later, with more skew between the copies (scratch deck, tt)} 20 140 0 0 0.2 0.2 {}
+T {MSPLITN, MSPLITP: a line stage's size (two 1.1/2.64 um), so the true copy leaves with the line's edge} 40 410 0 0 0.2 0.2 {}
 T {MPASSN, MPASSP: the same size as the split inverter, which gives about the same delay to the complement copy} 520 410 0 0 0.2 0.2 {}
 T {MPREAN to MPREBP: entry stages at a line stage's size, so both copies reach tap 0 with the line's own edge} 180 680 0 0 0.2 0.2 {}
-T {MPREXAN to MPREXBP: minimum, weak against the entry stages they pull into step} 120 950 0 0 0.2 0.2 {}
-T {MLINEAN to MLINEBP: 1.0/2.4 um with the next stage and the cross pull-downs as load set the step, 27 ps at tt, 35 at ss, 22 at ff} 100 1220 0 0 0.2 0.2 {}
+T {MPREXAN to MPREXBP: 0.84 um, weak against the entry stages they pull into step, about 0.4 of their width} 120 950 0 0 0.2 0.2 {}
+T {MLINEAN to MLINEBP: two 1.1/2.64 um devices, two fingers on a shared drain. Against the next stage, the pull-downs, the sense amplifier and 2 fF of tap wire they set the step, 27 ps at tt, 35 at ss, 21 at ff} 100 1220 0 0 0.2 0.2 {}
 T {Cw_tap_a, Cw_tap_b: stage i of both lines sits above sense amplifier i at its 6 um pitch, so each tap has about 6 um of met1 to the next stage and 10 um down to its amplifier, about 16 um at 0.12 fF/um with its neighbours} 1296 1250 0 0 0.2 0.2 {}
 T {Cw_tap_a[16], Cw_tap_b[16]: the last nodes have the 6 um to the dummy gate and no run to an amplifier} 1296 1290 0 0 0.2 0.2 {}
-T {MCROSSA, MCROSSB: minimum pull-downs, enough to hold every tap crossing near 0.83 V} 100 1490 0 0 0.2 0.2 {}
-T {MENDA, MENDB: a line NMOS as dummy gate, so the last taps see the load of the others} 80 1760 0 0 0.2 0.2 {}
+T {MCROSSA, MCROSSB: 0.84 um, about 0.4 of the line NMOS, which holds every tap crossing near 0.82 V and lets a skew between the lines die out within about six taps} 100 1490 0 0 0.2 0.2 {}
+T {MENDA, MENDB: a line NMOS pair as dummy gate, so the last taps see the load of the others} 80 1760 0 0 0.2 0.2 {}
 T {MFBN, MFBP: 1/2 um, about 5 fF on fb} 20 2030 0 0 0.2 0.2 {}
 T {MSAMPLEN, MSAMPLEP: 4/8 um drive the 16 tails and 15 fF of wire; two stages keep fb to sample near 93 ps at tt} 470 2030 0 0 0.2 0.2 {}
 T {Cw_sample: about 100 um of wire across the 16 sense amplifiers} 908 2060 0 0 0.2 0.2 {}
