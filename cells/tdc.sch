@@ -265,7 +265,7 @@ T {MPREXAN to MPREXBP: 0.84 um, weak against the entry stages they pull into ste
 T {MLINEAN to MLINEBP: two 1.1/2.64 um devices, two fingers on a shared drain. Against the next stage, the pull-downs, the sense amplifier and 2 fF of tap wire they set the step, 27 ps at tt, 35 at ss, 21 at ff} 100 1220 0 0 0.2 0.2 {}
 T {Cw_tap_a, Cw_tap_b: stage i of both lines sits above sense amplifier i at its 6 um pitch, so each tap has about 6 um of met1 to the next stage and 10 um down to its amplifier, about 16 um at 0.12 fF/um with its neighbours} 1296 1250 0 0 0.2 0.2 {}
 T {Cw_tap_a[16], Cw_tap_b[16]: the last nodes have the 6 um to the dummy gate and no run to an amplifier} 1296 1290 0 0 0.2 0.2 {}
-T {MCROSSA, MCROSSB: 0.84 um, about 0.4 of the line NMOS, which holds every tap crossing near 0.82 V and lets a skew between the lines die out within about six taps} 100 1490 0 0 0.2 0.2 {}
+T {MCROSSA, MCROSSB: 0.84 um, about 0.4 of the line NMOS, which holds every tap crossing near 0.83 V and lets a skew between the lines die out within about six taps} 100 1490 0 0 0.2 0.2 {}
 T {MENDA, MENDB: a line NMOS pair as dummy gate, so the last taps see the load of the others} 80 1760 0 0 0.2 0.2 {}
 T {MFBN, MFBP: 1/2 um, about 5 fF on fb} 20 2030 0 0 0.2 0.2 {}
 T {MSAMPLEN, MSAMPLEP: 4/8 um drive the 16 tails and 15 fF of wire; two stages keep fb to sample near 93 ps at tt} 470 2030 0 0 0.2 0.2 {}
