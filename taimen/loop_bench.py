@@ -27,7 +27,15 @@ FIRST_EDGE = 2e-9           # first reference edge
 RESET_FALL = 0.3e-9         # the logic takes its reset values on a falling rst_n
 RESET_RELEASE = 0.5         # reference cycles after the first edge
 INIT_RELEASE = 0.6e-9       # the bench stops forcing the reset values here
-STEPS_PER_PERIOD = 50
+
+# Step limit of every loop deck. At exactly 1/50 of the locked period the
+# DCO's edges locked to the time grid (alternate periods about 0.1% apart at
+# ff), and so did 16.0 ps, 625 steps a reference cycle. 50.63 steps a period
+# (16.459 ps) and 50.58 after the 0.1% step lie at least 0.32/q from every
+# fraction p/q with q up to 12, the periods of one reference cycle. Of five
+# steps from 16.25 to 16.58 ps tried on the starting run at ff it left the
+# least alternation, about 100 ppm against 420 to 600 ppm.
+STEPS_PER_PERIOD = 50.63
 
 # Each run is counted from its first closed sample (cycle 0) and holds
 # CLOSED_CYCLES of them. A sample's code reaches the lines CODE_LAG ckr
@@ -65,6 +73,8 @@ PHASE_STEP = 100e-12        # fb trails the reference by this much more than at 
 FREQUENCY_STEP = 1e-3       # relative reference step at the close
 ALPHA = 0.07                # Kp = ALPHA * N / K-hat, the filter's proportional gain
 LINE_STEP = 0.125           # code resolution on the macro's lines, unit and sub-LSB cells
+GAIN_GROUP = 4              # closed fb periods a point of the DCO's gain
+LINE_READINGS = 100         # readings of the lines a fb period for its mean code
 
 # The model. The divider's restart depth is 3 at every corner (divider bench),
 # and the limits only guard the model, which stays near 1.2 GHz here.
@@ -100,6 +110,11 @@ class Stimulus:
 
 
 STIMULI = (Stimulus("phase", PHASE_STEP, 0.0), Stimulus("frequency", 0.0, FREQUENCY_STEP))
+
+
+def time_step():
+    """The loop decks' step limit, as the decks print it."""
+    return float(f"{1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD):.4e}")
 
 
 def bus(name, high, low=0):
@@ -312,9 +327,9 @@ def macro_sweep(corner, band, fines, name="preset_macro", segment_time=12e-9, se
                    for index, fine in enumerate(fines)]
         lines.append(code_source(f"fine_th_{bit}", changes, vdd))
     # the loop runs' step, so that the presets carry their integration error
-    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
+    step = time_step()
     lines += [
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         f".save v(xana.clk) v({GATE_LINE})",
         ".control",
         "run",
@@ -457,12 +472,12 @@ def starting_voltages(corner, presets):
     for net, level in levels.items():
         changes = [(0.0, level), (SNAPSHOT_TIME, 1 - level)] if net == unit else [(0.0, level)]
         lines.append(code_source(net, changes, vdd))
-    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
+    step = time_step()
     lines += [
         # Every node is saved, since the kit's resistors hold nodes of their
         # own that the netlist does not name, and a run started by uic takes
         # 0 V on any node left out.
-        f".tran {step:.3e} {SNAPSHOT_TIME + DAC_WINDOW:.4e} 0 {step:.3e}",
+        f".tran {step:.4e} {SNAPSHOT_TIME + DAC_WINDOW:.4e} 0 {step:.4e}",
         ".control",
         "run",
         "write start.raw",
@@ -480,8 +495,9 @@ def starting_voltages(corner, presets):
     windows = np.array([SNAPSHOT_TIME - 4 * REF_PERIOD, SNAPSHOT_TIME - 2 * REF_PERIOD, SNAPSHOT_TIME - 1e-12])
     if edges.size < 2 or edges[-1] < SNAPSHOT_TIME:
         raise BenchError("the DCO does not run in the starting run")
-    # At ff alternate periods differ by about 0.1%, so an odd count of them
-    # in a reference cycle (11 periods) reads up to 45 ppm off
+    # An even count of periods, so that alternate periods that differ cancel.
+    # At a step limit of exactly 1/50 of the period they differed by about
+    # 0.1% at ff, and 11 periods read up to 45 ppm off.
     before, last = measure.window_frequencies(edges, windows, even=True)
     at = edges[edges < SNAPSHOT_TIME][-1]
     values = {node: float(np.interp(at, data["time"], data[f"v({node})"])) for node in nodes}
@@ -552,7 +568,7 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus, seed=False):
     last_restart = FIRST_EDGE + RESTART_BY * REF_PERIOD
     # stop at the latest restart, then the close and the closed cycles
     stop = last_restart + (SHIFT_AFTER_RESTART + CLOSE_EDGE + 2 + CLOSED_CYCLES) * REF_PERIOD
-    step = 1.0 / (RATIO * REF_HZ * STEPS_PER_PERIOD)
+    step = time_step()
     release = FIRST_EDGE + RESET_RELEASE * REF_PERIOD
     lines = [
         corner.preamble(f"* Taimen loop, {stimulus.name} step"),
@@ -577,7 +593,7 @@ def loop_deck(corner, presets, middle, gate_dc, initial, stimulus, seed=False):
         wrap([".model logic_cosim d_cosim(simulation=\"ivlng\" delay=10p",
               "sim_args=[" + " ".join(f'"{arg}"' for arg in args) + "])"]),
         logic_drivers(digital, reset_levels(presets), vdd),
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}" + ("" if seed else " uic"),
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}" + ("" if seed else " uic"),
         "" if seed else ".save " + " ".join(SAVED),
         ".control",
         "* OPERATING POINT",
@@ -846,6 +862,24 @@ class LoopRun:
         lines = self.lines[known]
         return int(np.count_nonzero((lines < low - 1e-6) | (lines > low + LINE_STEP + 1e-6)))
 
+    def gain_points(self, lag=0.0, group=GAIN_GROUP):
+        """DCO frequency and mean code on the fine lines over groups of closed fb periods.
+
+        The lines are read lag earlier than the fb edges, so a code step
+        counts from when the DCO has taken it.
+        """
+        edges = self.closed(self.sample_ref + self.phase)
+        if np.any(np.abs(np.diff(edges) - REF_PERIOD) > 0.05 * REF_PERIOD):
+            raise BenchError(f"{self.name}: a closed fb period is more than 5% off the reference's")
+        bounds = edges[::group]
+        readings = group * LINE_READINGS
+        frequencies, codes = [], []
+        for start, stop in zip(bounds[:-1], bounds[1:]):
+            times = start - lag + (np.arange(readings) + 0.5) * (stop - start) / readings
+            frequencies.append(RATIO * group / (stop - start))
+            codes.append(float(np.mean(self.line_code(times))))
+        return np.array(frequencies), np.array(codes)
+
     def lock_code(self):
         """Mean code on the lines over the last LOCK_CODE_CYCLES closed cycles."""
         codes = self.closed(self.trace_code, CLOSED_CYCLES - LOCK_CODE_CYCLES - CODE_LAG,
@@ -985,6 +1019,35 @@ def phase_response(run, lock_offset):
 def lock_offset(run):
     """fb's mean phase against the reference over the last LOCK_CODE_CYCLES closed cycles."""
     return float(np.mean(run.closed(run.phase, CLOSED_CYCLES - LOCK_CODE_CYCLES)))
+
+
+# LOOP GAIN FROM THE RUNS
+def loop_gain(runs, presets, lag=0.0):
+    """The loop's gain from the transistor runs' closed cycles, against the presets' K-hat.
+
+    The DCO's gain is fb's frequency against the mean code on the fine lines,
+    over groups of GAIN_GROUP periods of both runs, and the TDC step is the
+    slope of the thresholds that the runs' phases and errors bracket. From
+    them come the phase drift in TDC steps a cycle per code (K-hat/N by
+    design), its ratio to the presets', and the loop's proportional gain
+    Kp times that drift against ALPHA.
+    """
+    _, _, khat = presets
+    points = [run.gain_points(lag) for run in runs]
+    gain_hz = measure.linear_gain(np.concatenate([codes for _, codes in points]),
+                                  np.concatenate([hertz for hertz, _ in points]), LINE_STEP)
+    phases = np.concatenate([run.closed(run.phase) for run in runs])
+    errors = np.concatenate([run.closed(run.error) for run in runs])
+    inside = ~np.concatenate([run.closed(run.saturated) for run in runs])
+    step = measure.quantiser_step(phases[inside], errors[inside])
+    drift = gain_hz * REF_PERIOD ** 2 / (RATIO * step)
+    return {
+        "kdco_run_mhz": round(gain_hz / 1e6, 4),
+        "tdc_step_run_ps": round(step * 1e12, 3),
+        "drift_run_steps": round(drift, 4),
+        "khat_run_ratio": round(RATIO * drift / khat, 4),
+        "alpha_run": round(ALPHA * RATIO * drift / khat, 4),
+    }
 
 
 # AGREEMENT WITH THE MODEL
@@ -1236,7 +1299,8 @@ def run_loops(corner, presets, middle, gate_dc, starting):
 
 
 def bench(corner):
-    """Figures of the corner, and why the agreement with the model is missing, if it is."""
+    """Figures of the corner, and why the loop's gain or the agreement with the model is
+    missing, if either is."""
     # the fit's DCO and TDC runs, side by side
     with ThreadPoolExecutor(2) as pool:
         dco = pool.submit(fit.dco_run, corner.blocks, fit.DCO_POINTS, corner.temp_c, "dco_points")
@@ -1264,18 +1328,28 @@ def bench(corner):
     figures.update(loop_figures(phase, frequency, presets, gain_hz, step, settled_hz))
     figures["bench_cpu_s"] = round(sum(corner.cpu.values()) + corner.blocks.cpu_seconds, 1)
 
+    # the loop's gain from the runs, printed beside K-hat
+    failures = []
+    try:
+        gain = loop_gain((phase, frequency), presets, dac_tau or 0.0)
+    except (BenchError, WaveformError) as error:
+        gain = {}
+        failures.append(f"the loop's gain from the runs: {error}")
+    at = list(figures).index("khat") + 1
+    figures = dict(list(figures.items())[:at] + list(gain.items()) + list(figures.items())[at:])
+
     divider_delay, retimer_delay = phase.launch_delays()
     figures["divider_delay_ps"] = round(divider_delay * 1e12, 1)
     figures["retimer_delay_ps"] = round(retimer_delay * 1e12, 1)
     if dac_tau is None:
-        return figures, "the starting run gave no DAC lag"
+        return figures, failures + ["the model runs for the agreement: the starting run gave no DAC lag"]
     setting = ModelSetting(points, thresholds, dac_tau, divider_delay, retimer_delay, corner.temp_c,
                            presets, 16 * band + phase.lock_code())
     try:
         figures.update(model_agreement(corner, (phase, frequency), setting))
     except (BenchError, WaveformError, subprocess.TimeoutExpired) as error:
-        return figures, str(error)
-    return figures, None
+        failures.append(f"the model runs for the agreement: {error}")
+    return figures, failures
 
 
 def main(argv=None):
@@ -1295,17 +1369,17 @@ def main(argv=None):
         print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = Corner(args)
-        figures, failure = bench(corner)
+        figures, failures = bench(corner)
     except (BenchError, fit.BenchError, WaveformError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     print("presets and starting voltages: the fit's DCO and TDC runs and the whole macro at this corner")
     print("phase and frequency runs: every leaf cell on transistors, the logic in d_cosim, "
           "from the schematic with estimated wire loads")
+    print("kdco_run_mhz to alpha_run: from the closed cycles of the phase and frequency runs")
     print("agree_phase_pct, agree_freq_pct: the behavioural model against the two runs")
     for name, value in figures.items():
         print(f"{name} = {value}")
-    if failure:
-        print(f"loop bench failed: the model runs for the agreement: {failure}", file=sys.stderr)
-        return 1
-    return 0
+    for failure in failures:
+        print(f"loop bench failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0

@@ -211,6 +211,49 @@ def step_time_constant(edges, step_time, settle, group=12):
     return lag / (1.0 - new_period / old_period)
 
 
+def tdc_transitions(phases, errors):
+    """Bounds of each TDC threshold from sampled phases and the errors read at them.
+
+    For each pair of adjacent errors that both occur, the largest phase read
+    at the lower error and the least at the upper bracket the threshold
+    between them. Returns the upper errors of the pairs and both bounds. A
+    phase read at a lower error above one read at a higher is refused.
+    """
+    phases = _finite("phases", phases, 2)
+    errors = np.asarray(errors)
+    if errors.shape != phases.shape or not np.all(errors == np.round(errors)):
+        raise WaveformError("errors must be whole numbers, one for each phase")
+    levels = np.unique(errors)
+    for lower, upper in zip(levels[:-1], levels[1:]):
+        if phases[errors == lower].max() >= phases[errors == upper].min():
+            raise WaveformError(f"phases read at error {lower:g} reach past those read at {upper:g}")
+    pairs = levels[1:][np.diff(levels) == 1]
+    low = np.array([phases[errors == level - 1].max() for level in pairs])
+    high = np.array([phases[errors == level].min() for level in pairs])
+    return pairs.astype(int), low, high
+
+
+def quantiser_step(phases, errors):
+    """TDC step from sampled phases and their errors: the slope of the midpoints of the
+    bracketed thresholds against their error, from two thresholds at least."""
+    pairs, low, high = tdc_transitions(phases, errors)
+    if pairs.size < 2:
+        raise WaveformError(f"{pairs.size} TDC thresholds bracketed, need two at least")
+    return float(np.polyfit(pairs, 0.5 * (low + high), 1)[0])
+
+
+def linear_gain(codes, values, least_spread):
+    """Slope of values against codes by least squares, once the codes span least_spread."""
+    codes = _finite("codes", codes, 3)
+    values = _finite("values", values, 3)
+    if codes.shape != values.shape:
+        raise WaveformError(f"{codes.size} codes and {values.size} values")
+    if codes.max() - codes.min() < least_spread:
+        raise WaveformError(f"the codes span {codes.max() - codes.min():.4f}, "
+                            f"need {least_spread:g} for a gain")
+    return float(np.polyfit(codes, values, 1)[0])
+
+
 def agreement_pct(transistor, model):
     """RMS of model minus transistor, as a percentage of the transistor response's peak."""
     transistor = _finite("transistor response", transistor, 2)

@@ -25,12 +25,14 @@ EDGE = 20e-12
 
 
 # SYNTHETIC LOOP
-def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False, sign=1, fast=False):
+def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False, sign=1, fast=False,
+                 plant_gain=1.0):
     """A sampled loop like the macro's: reference edges, fb's phase, TDC words, codes.
 
     The code of sample k lands on the lines at ckr edge k + 3. A TDC word
     is a thermometer from q[0] up, or from q[15] down with reverse_nodes; the
-    logic reads the nodes in reverse order with reverse_logic.
+    logic reads the nodes in reverse order with reverse_logic. The DCO's
+    gain is plant_gain times the KDCO that K-hat assumes.
     """
     periods = np.full(SAMPLES, PERIOD)
     if fast:
@@ -56,7 +58,7 @@ def loop_samples(stimulus, dead=False, reverse_nodes=False, reverse_logic=False,
             codes[k] = integrator + sign * KP * error
         if CLOSE <= k < SAMPLES - 1:
             applied = np.floor(codes[k - 3] * 8) / 8
-            frequency = bench.RATIO * bench.REF_HZ + KDCO * (applied - LOCK_CODE)
+            frequency = bench.RATIO * bench.REF_HZ + plant_gain * KDCO * (applied - LOCK_CODE)
             phase[k + 1] = phase[k] + bench.RATIO / frequency - periods[k]
     return ref, phase, ones, logic_error, codes
 
@@ -640,3 +642,55 @@ def test_two_ckr_pulses_before_the_first_reference_edge_fail(working):
     data = with_early_ckr(phase, 2)
     with pytest.raises(bench.BenchError, match="2 ckr edges before"):
         bench.LoopRun("phase", data, trace_of_run(phase), VDD, phase.sample_ref[CLOSE])
+
+
+# LOOP GAIN FROM THE RUNS
+def test_loop_gain_of_a_working_loop_is_the_design(working):
+    gain = bench.loop_gain(working, (17, LOCK_CODE, KHAT))
+    assert gain["kdco_run_mhz"] == pytest.approx(KDCO / 1e6, rel=0.03)
+    assert gain["tdc_step_run_ps"] == pytest.approx(STEP * 1e12, rel=0.05)
+    assert gain["drift_run_steps"] == pytest.approx(KHAT / bench.RATIO, rel=0.06)
+    assert gain["alpha_run"] == pytest.approx(bench.ALPHA, rel=0.06)
+
+
+@pytest.mark.parametrize("plant_gain", [0.8, 1.25])
+def test_loop_gain_reads_a_plant_off_its_k_hat(plant_gain):
+    gain = bench.loop_gain(both_runs(plant_gain=plant_gain), (17, LOCK_CODE, KHAT))
+    assert gain["kdco_run_mhz"] == pytest.approx(plant_gain * KDCO / 1e6, rel=0.03)
+    assert gain["khat_run_ratio"] == pytest.approx(plant_gain, rel=0.06)
+    assert gain["alpha_run"] == pytest.approx(plant_gain * bench.ALPHA, rel=0.06)
+
+
+def test_loop_gain_of_a_dead_loop_fails():
+    with pytest.raises(WaveformError, match="span"):
+        bench.loop_gain(both_runs(dead=True), (17, LOCK_CODE, KHAT))
+
+
+def test_loop_gain_of_a_dco_falling_with_the_code_reads_negative():
+    gain = bench.loop_gain(both_runs(plant_gain=-1.0), (17, LOCK_CODE, KHAT))
+    assert gain["kdco_run_mhz"] < 0
+    assert gain["alpha_run"] < 0
+
+
+def test_loop_gain_with_the_filter_reversed_still_reads_the_dco(working):
+    gain = bench.loop_gain(both_runs(sign=-1), (17, LOCK_CODE, KHAT))
+    assert gain["kdco_run_mhz"] == pytest.approx(KDCO / 1e6, rel=0.03)
+
+
+def test_loop_gain_refuses_a_run_whose_fb_edges_are_lost(working):
+    phase, frequency = working
+    data = dict(phase.data)
+    late = data["time"] > phase.sample_ref[CLOSE + 30]
+    data["v(xana.fb)"] = np.where(late, 0.0, data["v(xana.fb)"])
+    with pytest.raises((bench.BenchError, WaveformError)):
+        broken = bench.LoopRun("phase", data, trace_of_run(phase), VDD, phase.sample_ref[CLOSE])
+        bench.loop_gain((broken, frequency), (17, LOCK_CODE, KHAT))
+
+
+# STEP LIMIT
+@pytest.mark.parametrize("frequency_step", [0.0, bench.FREQUENCY_STEP])
+def test_step_limit_is_no_sub_multiple_of_the_locked_period(frequency_step):
+    ratio = 1.0 / (bench.RATIO * bench.REF_HZ * (1 + frequency_step) * bench.time_step())
+    assert ratio >= 50
+    # distance from every fraction p/q with q up to the periods of a reference cycle
+    assert min(q * abs(q * ratio - round(q * ratio)) for q in range(1, bench.RATIO + 1)) > 0.3

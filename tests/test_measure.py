@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from taimen import measure
 from taimen.measure import (agreement_pct, average_power, duty_cycle, edges_per_period, lock_error,
                             ones_count, reference_spur, sample, step_time_constant, tdc_decode,
                             tdc_errors, tdc_words, window_frequencies)
@@ -314,3 +315,42 @@ def test_even_window_known_answer_and_short_or_garbled_input():
         window_frequencies(edges[::-1], [0.0, 20e-9], even=True)
     with pytest.raises(WaveformError):
         window_frequencies(np.array([1e-9, np.nan, 3e-9, 4e-9]), [0.0, 20e-9], even=True)
+
+
+# LOOP GAIN
+def test_tdc_step_of_a_known_quantiser():
+    phases = np.linspace(-60e-12, 75e-12, 41)
+    errors = np.floor(phases / 20e-12 + 0.5)
+    assert measure.quantiser_step(phases, errors) == pytest.approx(20e-12, rel=0.02)
+    assert measure.quantiser_step(phases[::-1], errors[::-1]) == pytest.approx(20e-12, rel=0.02)
+
+
+def test_tdc_step_refuses_garbled_samples():
+    phases = np.linspace(-60e-12, 75e-12, 41)
+    errors = np.floor(phases / 20e-12 + 0.5)
+    with pytest.raises(WaveformError, match="reach past"):
+        measure.quantiser_step(phases, -errors)
+    with pytest.raises(WaveformError):
+        measure.quantiser_step(np.append(phases, np.nan), np.append(errors, 0))
+    with pytest.raises(WaveformError):
+        measure.quantiser_step(phases, errors[:-1])
+    with pytest.raises(WaveformError, match="need two"):
+        measure.quantiser_step(phases[:5], errors[:5])
+
+
+def test_linear_gain_of_a_known_line_in_either_order():
+    codes = np.array([18.25, 18.5, 18.375, 18.625, 18.4])
+    hertz = 1.2e9 + 3.7e6 * (codes - 18.4)
+    assert measure.linear_gain(codes, hertz, 0.125) == pytest.approx(3.7e6, rel=1e-9)
+    assert measure.linear_gain(codes[::-1], hertz[::-1], 0.125) == pytest.approx(3.7e6, rel=1e-9)
+    assert measure.linear_gain(codes, 1.2e9 - 3.7e6 * (codes - 18.4), 0.125) == pytest.approx(-3.7e6, rel=1e-9)
+
+
+def test_linear_gain_refuses_codes_that_hardly_move_and_garbled_input():
+    codes = np.array([18.25, 18.3, 18.28, 18.26])
+    with pytest.raises(WaveformError, match="span"):
+        measure.linear_gain(codes, 1.2e9 + 3.7e6 * codes, 0.125)
+    with pytest.raises(WaveformError):
+        measure.linear_gain(np.array([18.0, 18.5, 19.0]), np.array([1.2e9, np.nan, 1.21e9]), 0.125)
+    with pytest.raises(WaveformError):
+        measure.linear_gain(np.array([18.0, 18.5, 19.0]), np.array([1.2e9, 1.21e9]), 0.125)
