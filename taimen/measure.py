@@ -216,30 +216,40 @@ def tdc_transitions(phases, errors):
 
     For each pair of adjacent errors that both occur, the largest phase read
     at the lower error and the least at the upper bracket the threshold
-    between them. Returns the upper errors of the pairs and both bounds. A
-    phase read at a lower error above one read at a higher is refused.
+    between them. Returns the upper errors of the pairs and both bounds.
     """
     phases = _finite("phases", phases, 2)
     errors = np.asarray(errors)
     if errors.shape != phases.shape or not np.all(errors == np.round(errors)):
         raise WaveformError("errors must be whole numbers, one for each phase")
     levels = np.unique(errors)
-    for lower, upper in zip(levels[:-1], levels[1:]):
-        if phases[errors == lower].max() >= phases[errors == upper].min():
-            raise WaveformError(f"phases read at error {lower:g} reach past those read at {upper:g}")
     pairs = levels[1:][np.diff(levels) == 1]
     low = np.array([phases[errors == level - 1].max() for level in pairs])
     high = np.array([phases[errors == level].min() for level in pairs])
     return pairs.astype(int), low, high
 
 
-def quantiser_step(phases, errors):
+def quantiser_step(phases, errors, overlap=0.1):
     """TDC step from sampled phases and their errors: the slope of the midpoints of the
-    bracketed thresholds against their error, from two thresholds at least."""
+    bracketed thresholds against their error, from two thresholds at least.
+
+    Samples of the same threshold may straddle it by up to overlap of a
+    step, since a transistor TDC's threshold moves a little with what else
+    switches. A phase read at a lower error further above one read at a
+    higher error is refused.
+    """
     pairs, low, high = tdc_transitions(phases, errors)
     if pairs.size < 2:
         raise WaveformError(f"{pairs.size} TDC thresholds bracketed, need two at least")
-    return float(np.polyfit(pairs, 0.5 * (low + high), 1)[0])
+    step = float(np.polyfit(pairs, 0.5 * (low + high), 1)[0])
+    phases, errors = np.asarray(phases, dtype=float), np.asarray(errors)
+    levels = np.unique(errors)
+    for lower, upper in zip(levels[:-1], levels[1:]):
+        reach = phases[errors == lower].max() - phases[errors == upper].min()
+        if step <= 0 or reach > overlap * step:
+            raise WaveformError(f"phases read at error {lower:g} reach {reach:.3g} s past those read "
+                                f"at {upper:g}, against a step of {step:.3g} s")
+    return step
 
 
 def linear_gain(codes, values, least_spread):

@@ -328,7 +328,7 @@ def test_tdc_step_of_a_known_quantiser():
 def test_tdc_step_refuses_garbled_samples():
     phases = np.linspace(-60e-12, 75e-12, 41)
     errors = np.floor(phases / 20e-12 + 0.5)
-    with pytest.raises(WaveformError, match="reach past"):
+    with pytest.raises(WaveformError, match="reach"):
         measure.quantiser_step(phases, -errors)
     with pytest.raises(WaveformError):
         measure.quantiser_step(np.append(phases, np.nan), np.append(errors, 0))
@@ -354,3 +354,14 @@ def test_linear_gain_refuses_codes_that_hardly_move_and_garbled_input():
         measure.linear_gain(np.array([18.0, 18.5, 19.0]), np.array([1.2e9, np.nan, 1.21e9]), 0.125)
     with pytest.raises(WaveformError):
         measure.linear_gain(np.array([18.0, 18.5, 19.0]), np.array([1.2e9, 1.21e9]), 0.125)
+
+
+def test_tdc_step_takes_thresholds_that_move_a_little():
+    phases = np.arange(-60e-12, 75e-12, 0.25e-12) + 0.1e-12
+    # every other sample sees each threshold 0.6 ps later
+    errors = np.floor((phases - 0.6e-12 * (np.arange(phases.size) % 2)) / 20e-12 + 0.5)
+    _, low, high = measure.tdc_transitions(phases, errors)
+    assert np.all(low > high)
+    assert measure.quantiser_step(phases, errors) == pytest.approx(20e-12, rel=0.01)
+    with pytest.raises(WaveformError, match="reach"):
+        measure.quantiser_step(phases, errors, overlap=0.01)
