@@ -24,17 +24,19 @@ Each logic output drives the macro through sky130_fd_sc_hd__inv_1 after a dac_br
 | lock_err_steps | phase | largest abs(e) over closed cycles 30 to 61, e decoded from the q nodes at each ckr edge | lock_tt, lock_corners |
 | spur_dbc | phase | reference-offset tone of the DCO's phase from its edge times over the last 40 closed cycles | spur |
 | duty_pct, power_analog_mw | phase | clk_out's duty and the power from vdda and vddd over the same 40 cycles | duty, power (with the logic's share) |
-| count_errors | both | fb periods over the closed cycles that do not hold N = 12 DCO periods | 0 | loop_count |
+| count_errors | both | fb periods over the closed cycles that do not hold N = 12 DCO periods | loop_count |
 | error_mismatches | both | samples whose e decoded from the q nodes differs from the logic's own trace, from the third ckr edge after reset | loop_decode |
 | code_mismatches | both | samples whose code on the fine lines lies outside the trace's code and one line step above it (the dither) | loop_code_lines |
 | close_error_ratio | phase | e at the first closed sample over the applied step, 100 ps over the TDC step | loop_close_error |
 | correction_ratio | phase | fine code's move at the first closed sample, positive upward, over Kp times the applied step | loop_correction |
-| freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | 1.249 | loop_freq_correction |
+| freq_code_ratio | both | mean code over the last 20 closed cycles of the frequency-step run less that of the phase-step run, over the code change that 0.1% needs (0.1% of 1.2 GHz over Kdco) | loop_freq_correction |
 | dco_start_ppm | both | DCO frequency in reference cycle 2, whose codes must be those the logic gives in reset, against the starting run's settled frequency at the same codes | loop_start |
+| kdco_run_mhz, tdc_step_run_ps | both | the DCO's gain, fb's frequency against the mean code on the fine lines over groups of 4 closed periods (lines read one DAC lag early), and the TDC step, the slope of the thresholds that the closed samples' phases and errors bracket | |
+| drift_run_steps, khat_run_ratio, alpha_run | both | phase drift in TDC steps a cycle per code from those two (K̂/N by design), its ratio to the preset's K̂/N, and Kp times the drift, the loop's proportional gain against α = 0.07 | |
 | loop_phase_cpu_s, loop_frequency_cpu_s, loop_s_per_cycle | both | CPU of each run and the larger CPU per 10 ns of simulated time | |
-| agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | 3.45, 4.17 | agree_phase, agree_freq |
+| agree_phase_pct, agree_freq_pct | both, and the model | RMS of model minus transistor phase over the 60 cycles from the first closed sample, as a percentage of the transistor response's peak | agree_phase, agree_freq |
 
-The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
+The decode follows the architecture: a word with q[0] low and q[15] high is the falling reference edge, +8, and any other word reads by its ones count less 8. The sign of each correction is fixed by the applied step, not by the measured error. Both steps make fb late, so the code must rise, and the preset runs check that the DCO's frequency rises with the code. Kp is α·N/K̂ with α = 0.07. The close-error and correction ratios read 0.85 at ff from the TDC's quantisation alone, so they cannot see a gain error under about 25%, which the gain figures read directly. A linear loop with the pipeline's delay gives a correction ratio of 1.02 (Kp plus Ki) and a frequency code ratio of about 1.17 over cycles 42 to 61, since the integrator still carries the phase that the step built up.
 
 Until the logic leaves reset its outputs hold the reset codes, with no dither, and these are the codes of the starting run. Cycle 2 (the reference edges at 22 and 32 ns) lies inside that stretch, so its frequency is judged against the starting run's frequency over 60 to 80 ns, which is the same circuit at the same codes once settled. The bench stops if the lines leave the reset codes anywhere in cycle 2.
 
@@ -53,11 +55,11 @@ The phase is fb's rising edge less the reference's, once a cycle, less its lock 
 
 A model run without a step gives the sample on which the model closes and where fb lands there. Each stimulus then moves the model's reference from that sample on (its phase step, and the frequency step at the same edge) so that fb starts as far from its lock value as fb did on transistors, and the runs are made twice, the second time about the model's own lock value. The comparison covers cycles 0 to 59 of each run.
 
-The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio. The same loop with a 5 ns reference from cycle 3 to the restart gives the same figures, and a start check against a settled frequency 40 ppm off in either direction gives 40 ppm, while lines off the reset code in cycle 2 stop the analysis. The model side is tested against the model itself on a linear table: it starts 100 ps from lock after the phase step and within 2 ps of lock at the frequency step, and a model started 60 ps off fails the 20% row against it.
+The analysis is tested on a synthetic sampled loop (tests/test_loop_bench.py). A working loop gives lock within one step, no mismatch and a correction ratio near 1. A dead loop (the code never moves) gives a correction ratio of 0 and a lock error of 4. A TDC word read in reverse order by the logic gives error mismatches and a lock error of 8, and a word reversed on the nodes themselves gives a close-error ratio of 2.1. A filter of the wrong sign gives a negative correction ratio. The same loop with a 5 ns reference from cycle 3 to the restart gives the same figures, and a start check against a settled frequency 40 ppm off in either direction gives 40 ppm, while lines off the reset code in cycle 2 stop the analysis. The gain figures read a synthetic DCO at 0.8, 1 and 1.25 times the gain that K̂ assumes within 1.5%, a DCO that falls with the code gives a negative alpha_run, and a dead loop stops them. The model side is tested against the model itself on a linear table: it starts 100 ps from lock after the phase step and within 2 ps of lock at the frequency step, and a model started 60 ps off fails the 20% row against it.
 
 ## Simulator settings
 
-The decks use trap with a step limit of 1/50 of the DCO's period (16.7 ps), KLU (`.options klu`) and `set xtrtol=7` in .spiceinit, since any XSPICE device otherwise sets trtol to 1 for the whole circuit. Bypass is not used. Each setting was run once against the plain one on the same deck: the phase-step deck at tt with the logic in reset and settle, 102 ns from the operating point (about 10 reference cycles), scratch runs on the schematic. The machine carried four to nine other runs, so the CPU times compare only roughly, and pairs that ran together are the fairest comparison.
+The decks use trap with a step limit of 16.459 ps, 50.63 steps of the locked period (see the step limit below), KLU (`.options klu`) and `set xtrtol=7` in .spiceinit, since any XSPICE device otherwise sets trtol to 1 for the whole circuit. Bypass is not used. Each setting was run once against the plain one on the same deck, at the earlier step limit of 16.7 ps: the phase-step deck at tt with the logic in reset and settle, 102 ns from the operating point (about 10 reference cycles), scratch runs on the schematic. The machine carried four to nine other runs, so the CPU times compare only roughly, and pairs that ran together are the fairest comparison.
 
 | Setting | CPU (s) | Accepted, rejected time points | Frequency over 40 to 100 ns against plain | Cycle-to-cycle frequency |
 |---|---|---|---|---|
@@ -87,6 +89,25 @@ At ff we ran the starting run (the whole macro at the reset codes, 98 ns, scratc
 | 35 | 338 | -299 ppm | -209, -276, -236, -156, -0.9, -0.8 ppm |
 
 At 42 and 35 steps the frequency at one code wanders by more than the start check's 50 ppm, for a CPU saving of 12% or less on a machine carrying other runs. Both are rejected, and every run keeps 50 steps a period.
+
+### Step limit
+
+At exactly 1/50 of the locked period (16.667 ps) the DCO's edges lock to the time grid, and the earlier notes took the result for the circuit. The decks now take 16.459 ps, 50.63 steps of the locked period and 50.58 after the 0.1% step. We ran the starting run at ff (band 7, fine 20.25) at six steps near 50 a period and at a quarter of the chosen one. The 16.667 ps run is the bench's own (`signoff sim signoff/taimen.toml loop --corner ff` at commit 13a1af5, stopped after its starting run), and the others are scratch copies of its deck that save clk alone. At 16.459 ps that deck is the bench's starting run at commit ca0bd79, and both give 1200.0293 MHz. All are from the schematic, at ff (1.89 V, -40 °C).
+
+| Step limit | Steps a period | CPU (s) | Mean change between successive periods, 20 to 80 ns | Period RMS, 50 to 80 ns | Settled frequency against 4.115 ps | 10 ns windows from 20 to 80 ns against the run's own settled frequency |
+|---|---|---|---|---|---|---|
+| 16.667 ps | 49.99 | | 936 ppm | 495 ppm | -463.8 ppm | -44.3, -18.4, -2.1, +0.5, +0.8, +1.5 ppm |
+| 16.577 ps | 50.27 | 165 | 600 ppm | 425 ppm | -473.6 ppm | -36.2, -0.4, -4.1, +10.1, +15.8, +1.9 ppm |
+| 16.459 ps | 50.63 | 163 | 92 ppm | 158 ppm | -457.3 ppm | -69.8, +59.8, +71.8, -0.8, -15.6, -11.3 ppm |
+| 16.354 ps | 50.96 | 193 | 424 ppm | 297 ppm | -470.9 ppm | -116.7, -9.6, +2.6, -12.0, -15.7, +46.2 ppm |
+| 16.312 ps | 51.09 | 191 | 544 ppm | 361 ppm | -440.9 ppm | -165.8, -37.3, -51.6, -34.0, -43.3, +44.9 ppm |
+| 16.254 ps | 51.27 | 168 | 590 ppm | 326 ppm | -459.1 ppm | -78.9, -1.0, -43.4, +36.1, +24.2, +2.3 ppm |
+| 4.115 ps | 202.5 | 450 | 20 ppm | 12 ppm | | -81.6, -16.8, -3.9, -1.2, -0.4, -0.2 ppm |
+
+- 16.459 ps leaves the least scatter from one period to the next, and is kept.
+- Against the quarter step every step near 50 a period reads the settled frequency 441 to 474 ppm low. That is the integration error of trap at trtol 7, and as an absolute difference it misses the check's 50 ppm. Every run of the bench carries it, the presets included, so the loop locks at the preset's code and loop_start compares two runs at the same step. Removing it would take about 150 steps a period, since the error goes with the square of the step, or perhaps trtol 1, which read 390 ppm faster than trtol 7 at tt in the table above for about 1.6 times the CPU.
+- Less that constant, the 60 to 80 ns that give start_settled_mhz lie within 16 ppm of the quarter step. From 30 to 50 ns, while the ring still settles, 16.459 ps reads 60 to 72 ppm high where the quarter step reads -17 to -4 ppm, which moves start_drift_ppm (40 to 60 ns against 60 to 80 ns) to -33.6 ppm against +2.1 ppm.
+- The other half of loop_start is reference cycle 2 of the loop runs. We cut the bench's phase deck at ff (the first run on this step, commit ca0bd79, with its seed and starting voltages) after 36 ns and ran it at 16.459 and 4.115 ps (61 and 141 CPU s). At the quarter step cycle 2 reads +0.3 ppm against the quarter step's settled frequency, and at 16.459 ps -39.7 ppm against its own, which is that run's dco_start_ppm. The seeded start is therefore exact, and nearly all of the 39.7 ppm is the step's, under the check's 50 ppm but close to the row's. The loop deck reads 497 ppm slow against the quarter step where the starting run reads 457 ppm slow, likely because the reference's and the logic's breakpoints restart the time grid every cycle in the loop deck alone.
 
 ## Results
 
@@ -126,78 +147,29 @@ In sim_tt7, on the repaired DCO, the phase step again starts at e = 4, 113.5 ps 
 
 The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It did not move the loop's figures in sim_tt4, since fb's period was taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifted by 30 to 70 ppm over those cycles as the DCO recovered, which set dco_final_scatter_ppm (the largest residual of the start check's fit in those runs). In the present bench the cycle at code 0 is cycle 3, which lasts 5.7 ns before the fast reference begins.
 
-### CI's run at every corner
+### CI's run of commit 9309b69, and ff on the new step
 
-CI's `.ci/run` on a clean clone of commit debc6ce ran the bench at tt, ss and ff on the merged design (repaired DCO, present logic), from the schematic.
+The first CI run with the seeded start, and the first in which the loop ran at ff, with the step limit at 16.667 ps. Every loop row was met at all three corners.
 
-| Figure | tt | ss | ff | Limit |
+| Figure | tt | ss | ff | ff, 16.459 ps |
 |---|---|---|---|---|
-| Preset band, fine code, K̂ | 12, 8.50, 9.58 | 17, 10.62, 5.02 | | |
-| Kdco at the preset, TDC step | 2.55 MHz/code, 26.66 ps | 1.77 MHz/code, 35.20 ps | | |
-| lock_err_steps | 1 | 1 | not measured | ≤ 1 |
-| close_error_ratio, correction_ratio | 1.066, 1.069 | 1.056, 1.069 | | |
-| freq_code_ratio, freq_err_max | 1.245, 5 | 1.325, 3 | | 0.5 to 1.5 |
-| error_mismatches, code_mismatches, count_errors | 0, 0, 0 | 0, 0, 0 | | 0 |
-| held_code_errors | 2 | 2 | | 0 (missed) |
-| dco_start_ppm, start_drift_ppm | 23.2, 18.6 | 31.5, 37.4 | | ≤ 50 |
-| spur_dbc, duty_pct, power_analog_mw | -67.94, 47.88, 3.37 | -65.48, 49.73, 3.22 | | |
-| agree_phase_pct, agree_freq_pct | 3.02, 2.74 | 3.40, 10.89 | | ≤ 20 |
-| CPU of each transistor run, s per cycle | 2973 and 3004 s, 38.9 | 2676 and 2724 s, 35.3 | | |
-| bench_cpu_s, presets_cpu_s | 6817, 839 | 6229, 829 | | |
+| preset band, fine, kdco_loop_mhz, K̂ | 12, 8.496, 2.552, 9.574 | 17, 10.201, 1.720, 4.887 | 7, 20.262, 3.746, 17.563 | 7, 20.2575, 3.7636, 17.6466 |
+| kdco_run_mhz, tdc_step_run_ps | | | | 3.6267, 22.256 |
+| drift_run_steps, khat_run_ratio, alpha_run | | | | 1.3579, 0.9234, 0.0646 |
+| lock_err_steps, freq_err_max | 1, 4 | 1, 3 | 1, 5 | 1, 5 |
+| close_error_ratio, correction_ratio | 1.066, 1.068 | 1.056, 1.072 | 0.853, 0.836 | 0.853, 0.84 |
+| freq_code_ratio, dco_start_ppm | 1.277, 20.1 | 1.236, 35.0 | 1.223, 37.1 | 1.234, 39.7 |
+| start_settled_mhz, start_drift_ppm, dac_tau_ps | | | | 1200.0293, -33.6, 1211.3 |
+| error and code mismatches, held codes, count errors | 0 | 0 | 0 | 0 |
+| spur_dbc, duty_pct, power_analog_mw | -66.68, 47.89, 3.598 | -64.68, 49.73, 3.44 | -67.2, 47.31, 3.871 | -66.84, 47.25, 3.874 |
+| agree_phase_pct, agree_freq_pct | 4.01, 3.81 | 2.43, 3.01 | 4.39, 7.74 | 5.84, 8.64 |
+| loop_phase_cpu_s, loop_frequency_cpu_s | 2179.9, 2260.6 | 2077.8, 2063.1 | 2445.0, 2492.4 | 1344.4, 1385.5 |
+| presets_cpu_s, bench_cpu_s | 852.4, 5362.0 | 828.9, 5030.7 | 938.9, 5955.9 | 415.8, 3197.5 |
+| wall time of the bench | 52 minutes | 48 minutes | 58 minutes | 31 minutes |
 
-At ff the phase and frequency runs stayed in the operating point. ngspice's gmin and source stepping both failed with the starting voltages as `.ic` values, its transient search of the operating point (10 µs by default) finished once and started again, and the two runs had used 62 CPU minutes each with no time point of the transient when they were stopped by hand, 115 minutes into CI's run, so that the rest of the run could report. The figures at ff are therefore missing rather than failed on a measure. The starting run at ff, the same macro without the `.ic` values, found its operating point by true gmin stepping, and so did a scratch `op` of the phase deck. The bench now allows ngspice 10 ns of transient search (`optran 1 1 1 1n 10n 0` in its .spiceinit), so that search no longer holds CI, and it stops and refuses a run as soon as its log shows that search, since the search's end point is no DC solution and every run starts from the operating point. The operating point at ff with the starting voltages is open.
+The analog power rose by about 0.23 mW against CI's run of commit 0753478, as the DCO's start-up copy now runs all the time (doc/notes/dco_core.md). Each transistor run took 20% less CPU than in that run at tt, partly because it has no operating point of its own and partly because the machine was less loaded. At ff close_error_ratio and correction_ratio read 0.85 and 0.84, where tt and ss read 1.06 to 1.07. The TDC's quantisation alone gives that at ff, since 100 ps is 4.69 steps of 21.3 ps and e reads 4.
 
-### CI's run of commit 0753478
-
-With the logic's fine registers and fine_code holding the starting code until the first load, CI's run gave at tt and ss: lock_err_steps 1 and 1, held_code_errors 0 and 0, code_mismatches 0 and 0, count_errors 0, close_error_ratio 1.066 and 1.056, correction_ratio 1.076 and 1.07, freq_code_ratio 1.246 and 1.274, dco_start_ppm 25.2 and 31.7, spur -66.73 and -65.95 dBc, duty 47.89% and 49.73%, analog power 3.371 and 3.216 mW, agree_phase 3.51% and 2.96%, agree_freq 2.61% and 5.92%. The bench took 106 and 98 CPU minutes, of which 2762 and 2737 CPU seconds for the tt runs and 2482 and 2515 for the ss runs, at a niceness of -15 beside 31 other runs. At ff the bench refused the phase run, whose operating point came from ngspice's transient search, as intended.
-
-### CI's run of commit 9309b69
-
-The first CI run with the seeded start, and the first in which the loop ran at ff. Every loop row was met at all three corners.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| preset band, fine, kdco_loop_mhz, K̂ | 12, 8.496, 2.552, 9.574 | 17, 10.201, 1.720, 4.887 | 7, 20.262, 3.746, 17.563 |
-| lock_err_steps, freq_err_max | 1, 4 | 1, 3 | 1, 5 |
-| close_error_ratio, correction_ratio | 1.066, 1.068 | 1.056, 1.072 | 0.853, 0.836 |
-| freq_code_ratio, dco_start_ppm | 1.277, 20.1 | 1.236, 35.0 | 1.223, 37.1 |
-| error and code mismatches, held codes, count errors | 0 | 0 | 0 |
-| spur_dbc, duty_pct, power_analog_mw | -66.68, 47.89, 3.598 | -64.68, 49.73, 3.44 | -67.2, 47.31, 3.871 |
-| agree_phase_pct, agree_freq_pct | 4.01, 3.81 | 2.43, 3.01 | 4.39, 7.74 |
-| loop_phase_cpu_s, loop_frequency_cpu_s | 2179.9, 2260.6 | 2077.8, 2063.1 | 2445.0, 2492.4 |
-| presets_cpu_s, bench_cpu_s | 852.4, 5362.0 | 828.9, 5030.7 | 938.9, 5955.9 |
-| wall time of the bench | 52 minutes | 48 minutes | 58 minutes |
-
-The analog power rose by about 0.23 mW against the previous run, as the DCO's start-up copy now runs all the time (doc/notes/dco_core.md). Each transistor run took 20% less CPU than in the previous CI run at tt, partly because it has no operating point of its own and partly because the machine was less loaded. At ff close_error_ratio and correction_ratio read 0.85 and 0.84, where tt and ss read 1.06 to 1.07; the cause has not been looked into.
-
-### The seeded start at ff and tt
-
-A version of the bench with the seeded start of attempt 3 (see the operating point at ff), which also counts an even number of DCO periods in the start check, ran with `signoff sim signoff/taimen.toml loop --corner ff` (commit 490a909, output build/signoff/taimen.sim.loop) and `--corner tt` (commit f6b1765, output build/signoff/taimen.sim.loop_tt) side by side, from the schematic, with the logic of the merge 2eda3ea, whose fine registers hold the starting code until the filter's first load. The two commits differ only in the seed's fall-back, which ff did not need. Both ran the preset sweep split in two runs, which put the preset between the two runs at both corners and gave a DCO gain 8% low at ff and 43% low at tt (see the failures). Kdco, K̂, and every figure that follows from them (the loop's gains in the logic, the expected code change of freq_code_ratio, the model's DCO table) carry that error, so these runs show the seeded start working at both corners but do not stand as the loop's figures. The split has been taken back and neither corner has been run again. That version is now the bench's, with the preset sweep in one run again.
-
-| Figure | ff | tt | Limit |
-|---|---|---|---|
-| Preset band, fine code, K̂, gate line | 7, 20.2976, 16.2012, 0.9996 V | 12, 8.8857, 5.4229, 1.046 V | |
-| Kdco at the preset, TDC step, TDC middle | 3.4553 MHz/code, 21.327 ps, 221.661 ps | 1.4457 MHz/code, 26.658 ps, 278.558 ps | |
-| dac_tau_ps, divider_delay_ps, retimer_delay_ps | 1355.8, 139.6, 160.1 | 1121.7, 177.0, 213.0 | |
-| start_settled_mhz, start_drift_ppm | 1199.985, 1.2 | 1200.9841, 30.1 | |
-| dco_start_ppm | 39.1 | 13.0 | ≤ 50 |
-| lock_err_steps (phase) | 2 | 2 | ≤ 1 (missed) |
-| close_error_steps, applied_error_steps, close_error_ratio | 4, 4.689, 0.853 | 4, 3.751, 1.066 | 0.5 to 1.5 |
-| correction_codes, correction_ratio | 0.2109, 0.868 | 0.625, 1.076 | ≥ 0.5 |
-| freq_close_error_steps, freq_err_max, lock_code | 0, 5, 20.2387 | 0, 1, 8.4906 | |
-| freq_code_ratio | 1.146 | 0.584 | 0.5 to 1.5 |
-| error_mismatches, code_mismatches, count_errors, held_code_errors | 0, 2, 0, 0 | 0, 2, 0, 0 | 0 (code lines missed) |
-| spur_dbc, duty_pct, power_analog_mw | -72.8, 47.3, 3.629 | -76.79, 47.88, 3.371 | ≤ -30, 45 to 55 |
-| agree_phase_pct, agree_freq_pct, phase_peak_ps, frequency_peak_ps | 3.5, 2.1, 122.46, 134.09 | 10.69, 46.61 (missed), 134.73, 58.22 | ≤ 20 |
-| loop_phase_cpu_s, loop_frequency_cpu_s, cycles each, loop_s_per_cycle | 2855.9, 2862.4, 77.3, 37.04 | 2547.7, 2513.4, 77.8, 32.74 | |
-| presets_cpu_s, bench_cpu_s | 1218.8, 7021.6 | 1109.0, 6347.1 | |
-| wall time: presets and seed, loop runs, bench | 20, 52, 72 minutes | 18, 44, 62 minutes | |
-
-Both ff runs printed dco_en 2.007 V and the gate line 0.999624 V at their first time point (0.99962 V in the preset run), the restart at 122.7 ns and fb's period 9.99896 ns at the shift. The tt runs printed dco_en 1.920 V and the gate line 1.04599 V (1.04599 V in the preset run), and the restart at 127.7 ns, one fast cycle later than in CI's run, with the merged logic. The tt seed needed its second try (see the operating point at ff). The machine carried 12 to 18 runs in the first 20 minutes, and the ff presets took 20 minutes of wall time against 13 in CI's run.
-
-At ff the phase step starts at e = 4 and e reaches 0 by closed cycle 15, then undershoots to -1 from cycle 19 and to -2 over cycles 43 to 47, which sets lock_err_steps to 2. The TDC step at ff is 21.3 ps against 26.7 ps at tt, so -2 is 32 to 43 ps. The fine code falls from 20.43 after the step to 20.24 at the end. The cause of the slow undershoot has not been traced, and the gain error above may take part in it. At tt lock_err_steps is also 2, where CI's run gave 1, and agree_freq_pct (46.61) and freq_code_ratio (0.584) follow the gain that was 43% low.
-
-At ff code_mismatches is 1 in each run, and it is the first compared sample in both (the tt runs, also 2 in all, were not examined): the lines hold the starting code 20.25 while the logic's trace gives 0. Since the merge the fine registers hold the starting code until the filter's first load, as the held-code fix intends (held_code_errors is 0), but the trace's fine128 column still gives the filter's code, which is 0 until that load. The trace, not the lines, is out of step, and the fix belongs in the logic's trace.
+The last column is `signoff sim signoff/taimen.toml loop --corner ff` at commit 962793f, on the 16.459 ps step, with about six other simulations on the machine (a first run at commit ca0bd79 gave the same figures, see the failures). Every loop row holds. From the runs' own samples the DCO's gain in the loop is 3.6% under the preset's and the TDC step 4.4% over the fit's 16 ps walk, so the phase drifts 1.358 TDC steps a cycle per code against K̂/N = 1.471. The loop's gain at ff is therefore 0.923 of design, α 0.0646 against 0.07, which the close-error and correction ratios cannot show. The runs' own samples put the 3 to 4 threshold at 301.11 to 301.20 ps. Against CI's ff run at 16.667 ps, agree_phase_pct and agree_freq_pct rose from 4.39 and 7.74% to 5.84 and 8.64%, which has not been looked into. The CPU is about half of CI's, which ran 32 simulations on the 8 cores.
 
 ## Cost
 
@@ -256,11 +228,13 @@ The seed run takes about 85 CPU seconds (ff) and saves each loop run its own ope
 - With dco_en high at the operating point, the DCO was still 151 ppm fast in reference cycle 2 (sim_tt1), against 50 ppm allowed. The ring starts from its DC balance, and its frequency settles over about 40 ns (a 60 ns scratch run of the whole macro at band 17, fine 18 gave 1.20095 GHz over 5 to 10 ns and 1.19898 GHz from 45 ns on). Fix: the starting voltages. A scratch run of the settings deck with them gave 1.19899, 1.19896, 1.19899 and 1.19894 GHz in cycles 0 to 3, within 30 ppm of its final value.
 - The start was first judged against later cycles with the same codes. The preset's fraction (9/16 at tt) never repeats two whole codes of 18 after the dither starts, so no cycle matched and the bench stopped. Fix: a fit over the dithered codes, linear in the codes before and after each cycle's ckr edge. The fast reference leaves no 10 ns cycles at held codes before the restart, and the fit has gone: cycle 2 holds the reset codes without dither, and the starting run gives the settled frequency at exactly those codes.
 - The first trace line of the earlier logic disagreed with the q nodes, because its TDC register was held in reset until the second ckr edge after rst_n rose and the trace gave that register. The present logic's trace decodes each word itself, but writes one line of unknowns at ckr's first event at the operating point, before the logic is reset. sim_tt3, the same runs as sim_tt4, stopped on that line. Fix: lines before the reset are dropped, and every later line must read.
-- The DAC lag was first taken from each period's frequency after the step, and the step was lost: the periods repeat a pattern of about ±350 ppm every few periods, from the divider's switching. Fix: the phase lost, over whole groups of 12 periods.
+- The DAC lag was first taken from each period's frequency after the step, and the step was lost: the periods repeat a pattern of about ±350 ppm every few periods, which the notes then put down to the divider's switching and which the step limit of exactly 1/50 of the period gives (see the step limit). Fix: the phase lost, over whole groups of 12 periods.
 - The starting run first took its snapshot at 60 ns and judged its settling over two 10 ns windows, which moved by 15 ppm against 20 allowed (sim_tt4), near the windows' own scatter. Fix: the snapshot at 80 ns and 20 ns windows.
 - The whole-macro preset run took a 10 ps step limit and the loop runs 16.7 ps with trtol forced to 1, and the two differ in integration error by a few hundred ppm of frequency (see the settings). Fix: the whole-macro preset run takes the loop runs' step, and both run at trtol 7. The preset at tt moved from 18.22 (earlier bench) to 18.58, and fb's period before the close was 10.0004 ns in sim_tt1.
 
 - With the repaired DCO, sim_tt6 stopped in the presets: band 8, fine codes 10 to 15 gave 1.1179 to 1.1347 GHz on the whole macro, against 1.2 GHz expected from the DCO alone. Cause: the 1 GOhm shunt. Every node of the DCO's new gate-line filter (four 1.7 MOhm resistors into the gate capacitor) leaks to ground through it, and the operating point of the whole macro at the reset codes put the gate line 59 mV low at tt, 73 mV at ss and 48 mV at ff against no shunt. Fix: 1 TOhm, which moves the line by 0.05 to 0.08 mV. With it the whole macro's operating point converges at tt, ss and ff (-40 °C), and so does the loop deck's, with the logic in d_cosim, at ss and at ff (operating points only, scratch runs, 1.16108 V and 1.02614 V on the gate line). Without any shunt the whole macro's operating point at the reset codes also converged at all three corners with the present cells.
+
+- The first ff run on the 16.459 ps step (commit ca0bd79) stopped in its gain figures. A phase read at e = 2 in the frequency-step run lay 0.33 ps above one read at e = 3 in the phase-step run, and the TDC step's estimate refused any overlap. Every row's figure was printed, but the bench exited 1 and signoff took none of them. Fix: a level may reach up to a tenth of a step past the next, which a reversed word (about two steps) still fails.
 
 ## The operating point at ff
 
@@ -295,7 +269,7 @@ In that version's first run at tt the seed with all 184 starting voltages as nod
 ## Open points
 
 - The loop at ff adds about 90 CPU minutes to CI, which then runs well over its 75 minutes (see Cost).
-- At ff alternate DCO periods differ by about 0.1% (±500 ppm about their mean in the starting run, against under ±160 ppm at tt and ±15 ppm at ss, source not traced), so the 11 whole periods of a 10 ns cycle read up to 45 ppm off in the start check. The start check counts an even number of periods.
+- At the step limit every run reads the DCO about 460 ppm slow at ff against a quarter of the step, and loop_start at ff reads about 40 ppm, nearly all of it the step's (see the step limit).
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.
