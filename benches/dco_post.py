@@ -95,7 +95,7 @@ def deck():
         "",
         "* DEVICES UNDER TEST",
         "Xbias vdda 0 pd iref beta_bias",
-        "Xdco vdda 0 iref en " + " ".join(ports) + " clk dco_core",
+        "Xdco vdda 0 pd iref en " + " ".join(ports) + " clk dco_core",
         "Cw_iref iref 0 10f",
         "",
         "* CLOCK LOAD",

@@ -12,7 +12,7 @@
 
 * BIAS AND OSCILLATOR
 xbias vdda vssa bias_pd iref beta_bias
-xdco vdda vssa iref dco_en coarse[5] coarse[4] coarse[3] coarse[2] coarse[1] coarse[0]
+xdco vdda vssa bias_pd iref dco_en coarse[5] coarse[4] coarse[3] coarse[2] coarse[1] coarse[0]
 + fine_th[30] fine_th[29] fine_th[28] fine_th[27] fine_th[26] fine_th[25] fine_th[24]
 + fine_th[23] fine_th[22] fine_th[21] fine_th[20] fine_th[19] fine_th[18] fine_th[17]
 + fine_th[16] fine_th[15] fine_th[14] fine_th[13] fine_th[12] fine_th[11] fine_th[10]

@@ -283,7 +283,7 @@ def probe_cells(corner, extra=KICK_NODES):
 
 def dut(ports, codes, extra, cell="dco_core_probe", bias="beta_bias"):
     """The bias and the core with static codes, each code pin through 1 kOhm."""
-    nets = {"vdd": "vdda", "vss": "0", "iref": "iref", "en": "en", "clk": "clk"}
+    nets = {"vdd": "vdda", "vss": "0", "pd": "pd", "iref": "iref", "en": "en", "clk": "clk"}
     lines = ["Vdda vdda 0 {vdd} ac 1", "Vhigh high 0 {vdd}", "Rpd pd 0 1k", "Ren en high 1k",
              f"Xbias vdda 0 pd iref {bias}", "Cw_iref iref 0 10f"]
     nodes = []

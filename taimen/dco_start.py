@@ -14,7 +14,10 @@ from taimen.waveform import WaveformError, crossings, read_raw
 RAMP = 1e-6
 TOLERANCE = 1e-3               # share of the final frequency
 SPAN = 8                       # periods in each judged window
-STEP = 20e-12                  # as in the dco bench
+STEP = 20e-12                  # the survey's step, and the most that any judged code gets
+STEPS_PER_PERIOD = 50
+GRID_SHIFT = 0.382             # a period holds a whole number of steps plus this
+LEAST_STEP = 2e-12             # the floor of the quarter-step check
 TARGET_HZ = 1.2e9
 SURVEY_BANDS = (0, 8, 16, 24, 32, 48, 63)
 SURVEY_FINE = 16
@@ -28,6 +31,10 @@ EN_PERIODS = 24                # and never fewer periods than this
 AFTER_OPEN = 60e-9             # ramp run after the start-up bypass opens
 RAMP_STOP = 3.5e-6             # a bypass that has not opened by then fails the run
 HANDOVER = 0.8e-6              # the ramp's first part ends here, 0.2 us before any judged window
+PD_RISE = 30e-9                # the clock runs from the operating point before this
+PD_HIGH = 2e-6
+PD_LEAD = 50e-9                # the cycle's first part ends this long before pd falls
+PD_STOP = 3e-6                 # after pd falls; a bypass still closed then fails the run
 COARSE_STEP = 0.5e-9           # step limit of the first part
 EDGE = 80e-12
 SOURCE_OHMS = 1000.0
@@ -75,6 +82,23 @@ def mean_frequency(edges, start, stop, least=8):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def code_step(final_hz, least=STEPS_PER_PERIOD, most=STEP):
+    """Step limit for a clock at final_hz: at least `least` steps a period, at most `most`.
+
+    A period holds a whole number of steps plus GRID_SHIFT, so the edges walk
+    across the time grid instead of locking to it.
+    """
+    if not np.isfinite(final_hz) or final_hz <= 0:
+        raise StartError(f"no step for a clock at {final_hz} Hz")
+    period = 1.0 / final_hz
+    return period / (max(least, int(np.ceil(period / most))) + GRID_SHIFT)
+
+
+def checked_step(step, quarter=False):
+    """The step itself, or for the step check a quarter of it and LEAST_STEP at least."""
+    return max(step / 4, LEAST_STEP) if quarter else step
+
+
 def band_for(frequencies, bands=SURVEY_BANDS, target=TARGET_HZ):
     """The band whose fine-16 frequency lies nearest target, by interpolation of the survey."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -107,9 +131,9 @@ def net_of(port):
     return re.sub(r"\W", "_", port).strip("_")
 
 
-def dut(corner, supply, en, codes_lines):
+def dut(corner, supply, en, codes_lines, pd="0"):
     ports = ports_of(subckt_block(corner.cell_text(), "dco_core")[0])
-    nets = {"vdd": "vdda", "vss": "0", "iref": "iref", "en": "en", "clk": "clk"}
+    nets = {"vdd": "vdda", "vss": "0", "pd": "pd", "iref": "iref", "en": "en", "clk": "clk"}
     nodes = []
     for port in ports:
         if port in nets:
@@ -120,7 +144,7 @@ def dut(corner, supply, en, codes_lines):
             raise StartError(f"dco_core has a port {port} that the bench does not know")
     return [
         f".include {corner.header}", f".include {corner.netlist}",
-        f"Vdda vdda 0 {supply}", "Rpd pd 0 1k", f"Ren en {en} 1k",
+        f"Vdda vdda 0 {supply}", f"Rpd pd {pd} 1k", f"Ren en {en} 1k",
         "Xbias vdda 0 pd iref beta_bias", "Cw_iref iref 0 10f",
         "Xdco " + " ".join(nodes) + " dco_core",
     ] + CLOCK_LOAD + codes_lines
@@ -154,18 +178,18 @@ def survey_deck(corner):
     return "\n".join(lines + tail(stop, "survey")) + "\n"
 
 
-def reference_deck(corner, band, fine, name):
+def reference_deck(corner, band, fine, name, step=STEP):
     lines = [f"* dco start: band {band} fine {fine} from its operating point"] + dut(
         corner, corner.vdd, "vdda", static_codes(band, fine))
-    return "\n".join(lines + tail(REFERENCE_STOP, name)) + "\n"
+    return "\n".join(lines + tail(REFERENCE_STOP, name, step=step)) + "\n"
 
 
-def en_deck(corner, band, fine, name, final_hz=None):
+def en_deck(corner, band, fine, name, final_hz=None, step=STEP):
     run = EN_RUN if final_hz is None else max(EN_RUN, EN_PERIODS / final_hz)
     source = f"Ven en_src 0 pwl(0 0 {EN_AT:.6e} 0 {EN_AT + EDGE:.6e} {corner.vdd:g})"
     lines = [f"* dco start: en rises at {EN_AT * 1e9:g} ns, band {band} fine {fine}", source] + dut(
         corner, corner.vdd, "en_src", static_codes(band, fine))
-    return "\n".join(lines + tail(EN_AT + run, name, kick=False)) + "\n"
+    return "\n".join(lines + tail(EN_AT + run, name, kick=False, step=step)) + "\n"
 
 
 def ramp_supply(corner, start=0.0):
@@ -209,7 +233,7 @@ def initial_conditions(data):
     return cards
 
 
-def ramp_deck(corner, band, fine, name, state):
+def ramp_deck(corner, band, fine, name, state, step=STEP):
     """From HANDOVER on, with state (the .ic cards of the first part); the run ends AFTER_OPEN past the bypass.
 
     The deck's time starts at HANDOVER.
@@ -218,7 +242,7 @@ def ramp_deck(corner, band, fine, name, state):
         corner, ramp_supply(corner, HANDOVER), "vdda", static_codes(band, fine)) + state
     lines += [
         ".options method=trap klu rshunt=1e12",
-        f".tran {STEP:.3e} {RAMP_STOP - HANDOVER:.6e} 0 {STEP:.3e} uic",
+        f".tran {step:.4e} {RAMP_STOP - HANDOVER:.6e} 0 {step:.4e} uic",
         f".save v(clk) v({BYPASS_NET}) v(vdda)",
         ".control",
         f"stop when time > {RAMP - HANDOVER:.6e}",
@@ -237,11 +261,73 @@ def ramp_deck(corner, band, fine, name, state):
     return "\n".join(lines) + "\n"
 
 
-def tail(stop, name, kick=True):
+def pd_source(corner, start=0.0):
+    """pd high for PD_HIGH from PD_RISE, with EDGE edges, as seen from time start on."""
+    fall = PD_RISE + PD_HIGH - start
+    points = [(0.0, 0.0), (PD_RISE - start, 0.0), (PD_RISE + EDGE - start, corner.vdd),
+              (fall, corner.vdd), (fall + EDGE, 0.0)]
+    kept = [(time, level) for time, level in points if time > 0]
+    level_at_start = corner.vdd if start >= PD_RISE + EDGE else 0.0
+    return "Vpd pd_src 0 pwl(0 " + f"{level_at_start:g} " + " ".join(
+        f"{time:.6e} {level:g}" for time, level in kept) + ")"
+
+
+def pd_start_deck(corner, band, fine, name):
+    """The clock from the operating point, then pd high, up to PD_LEAD before pd falls.
+
+    Nothing is judged in this part, so the step is left to the truncation error.
+    """
+    stop = PD_RISE + PD_HIGH - PD_LEAD
+    lines = [f"* dco start: pd high from {PD_RISE * 1e9:g} ns for {PD_HIGH * 1e6:g} us, band {band} fine {fine}",
+             pd_source(corner)] + dut(corner, corner.vdd, "vdda", static_codes(band, fine), pd="pd_src")
+    lines += [
+        ".ic v(xdco.n1)=0",
+        ".options method=trap klu rshunt=1e12",
+        f".tran {COARSE_STEP:.3e} {stop:.6e} {stop - 4 * COARSE_STEP:.6e} {COARSE_STEP:.3e}",
+        ".control",
+        "run",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pd_deck(corner, band, fine, name, state, step=STEP):
+    """From PD_LEAD before pd falls, with state; the run ends AFTER_OPEN past the bypass's new opening.
+
+    The deck's time starts PD_LEAD before pd falls.
+    """
+    start = PD_RISE + PD_HIGH - PD_LEAD
+    lines = [f"* dco start: pd falls at {PD_LEAD * 1e9:g} ns, band {band} fine {fine}",
+             pd_source(corner, start)] + dut(
+        corner, corner.vdd, "vdda", static_codes(band, fine), pd="pd_src") + state
+    lines += [
+        ".options method=trap klu rshunt=1e12",
+        f".tran {step:.4e} {PD_LEAD + PD_STOP:.6e} 0 {step:.4e} uic",
+        f".save v(clk) v({BYPASS_NET}) v(pd)",
+        ".control",
+        f"stop when time > {PD_LEAD + EDGE:.6e}",
+        "run",
+        "delete all",
+        f"stop when v({BYPASS_NET}) < {0.5 * corner.vdd:g}",
+        "resume",
+        f"let tend = time[length(time) - 1] + {AFTER_OPEN:.6e}",
+        "delete all",
+        "stop when time > $&tend",
+        "resume",
+        f"write {name}.raw",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tail(stop, name, kick=True, step=STEP):
     # a noiseless ring can sit at its balance point, so the reference runs start it from n1 low
     return ([".ic v(xdco.n1)=0"] if kick else []) + [
         ".options method=trap klu rshunt=1e12",
-        f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".save v(clk)",
         ".control",
         "run",
@@ -264,52 +350,109 @@ def survey(corner):
     for index in range(len(SURVEY_BANDS)):
         start = (REFERENCE_START + (index - 1) * SURVEY_SEGMENT + SURVEY_SETTLE) if index else 10e-9
         frequencies.append(mean_frequency(edges, start, REFERENCE_START + index * SURVEY_SEGMENT, least=4))
-    return band_for(frequencies)
+    return band_for(frequencies), frequencies
 
 
-def code_case(corner, band, fine, ramp):
-    """Final, en-step and (when asked) ramp figures of one code."""
+def opening(data, after, band):
+    """First fall of the bypass gate after `after`, with the run long enough past it."""
+    opens = crossings(data["time"], data[f"v({BYPASS_NET})"], 0.5 * data["vdd"], "fall")
+    opens = opens[opens > after]
+    if opens.size == 0:
+        raise StartError(f"band {band}: the start-up bypass never opened after {after * 1e6:.3f} us")
+    if data["time"][-1] < opens[0] + 0.9 * AFTER_OPEN:
+        raise StartError(f"band {band}: the run ended {(data['time'][-1] - opens[0]) * 1e9:.0f} ns "
+                         "after the bypass opened")
+    return opens[0]
+
+
+def shifted(corner, name, offset):
+    data, edges = edges_of(corner, name)
+    data["time"] = data["time"] + offset
+    data["vdd"] = corner.vdd
+    return data, edges + offset
+
+
+def code_case(corner, band, fine, ramp, estimate_hz, quarter=False):
+    """Final, en-step and (when asked) ramp and power-down figures of one code.
+
+    A first reference at a step from the survey's estimate gives the period, and
+    every judged run of the code then takes its own step from that period.
+    """
     tag = f"b{band}f{fine}"
-    corner.run(f"reference_{tag}", reference_deck(corner, band, fine, f"reference_{tag}"))
+    first = checked_step(code_step(estimate_hz), quarter)
+    corner.run(f"period_{tag}", reference_deck(corner, band, fine, f"period_{tag}", first))
+    _, edges = edges_of(corner, f"period_{tag}")
+    step = checked_step(code_step(mean_frequency(edges, REFERENCE_START, REFERENCE_STOP)), quarter)
+    corner.run(f"reference_{tag}", reference_deck(corner, band, fine, f"reference_{tag}", step))
     _, edges = edges_of(corner, f"reference_{tag}")
     final = mean_frequency(edges, REFERENCE_START, REFERENCE_STOP)
-    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}", final))
+    corner.run(f"en_{tag}", en_deck(corner, band, fine, f"en_{tag}", final, step))
     _, edges = edges_of(corner, f"en_{tag}")
-    result = {"band": band, "fine": fine, "final_hz": final, "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
+    result = {"band": band, "fine": fine, "final_hz": final, "step_s": step,
+              "en_s": settle_time(edges, final, EN_AT + EDGE / 2)}
+    windows = {"en": (edges, EN_AT + EDGE / 2)}
     if ramp:
         corner.run(f"ramp_start_{tag}", ramp_start_deck(corner, band, fine, f"ramp_start_{tag}"))
         state = initial_conditions(read_raw(corner.folder / f"ramp_start_{tag}.raw"))
-        corner.run(f"ramp_{tag}", ramp_deck(corner, band, fine, f"ramp_{tag}", state))
-        data, edges = edges_of(corner, f"ramp_{tag}")
-        data["time"] = data["time"] + HANDOVER
-        edges = edges + HANDOVER
-        opens = crossings(data["time"], data[f"v({BYPASS_NET})"], 0.5 * corner.vdd, "fall")
-        opens = opens[opens > RAMP]
-        if opens.size == 0:
-            raise StartError(f"band {band}: the start-up bypass never opened after the ramp")
-        if data["time"][-1] < opens[0] + 0.9 * AFTER_OPEN:
-            raise StartError(f"band {band}: the ramp run ended {(data['time'][-1] - opens[0]) * 1e9:.0f} ns "
-                             "after the bypass opened")
+        corner.run(f"ramp_{tag}", ramp_deck(corner, band, fine, f"ramp_{tag}", state, step))
+        data, edges = shifted(corner, f"ramp_{tag}", HANDOVER)
+        result["bypass_open_s"] = opening(data, RAMP, band)
         result["ramp_s"] = settle_time(edges, final, RAMP)
-        result["bypass_open_s"] = opens[0]
+        windows["ramp"] = (edges, RAMP)
+
+        corner.run(f"pd_start_{tag}", pd_start_deck(corner, band, fine, f"pd_start_{tag}"))
+        state = initial_conditions(read_raw(corner.folder / f"pd_start_{tag}.raw"))
+        corner.run(f"pd_{tag}", pd_deck(corner, band, fine, f"pd_{tag}", state, step))
+        fall = PD_RISE + PD_HIGH
+        data, edges = shifted(corner, f"pd_{tag}", fall - PD_LEAD)
+        result["pd_open_s"] = opening(data, fall, band) - fall
+        result["pd_s"] = settle_time(edges, final, fall + EDGE / 2)
+        windows["pd"] = (edges, fall + EDGE / 2)
+    write_windows(corner.folder / f"windows_{tag}.txt", windows)
     return result
 
 
-def run(corner, all_ramps=False, workers=3):
-    band = survey(corner)
+def write_windows(path, windows):
+    """Each judged window's end and frequency, for comparing two runs of the bench."""
+    lines = ["# run end_s frequency_hz"]
+    for run_name, (edges, after) in windows.items():
+        frequency = SPAN / (edges[SPAN:] - edges[:-SPAN])
+        ends = edges[SPAN:]
+        lines += [f"{run_name} {end:.12e} {hertz:.9e}" for end, hertz in zip(ends, frequency) if end > after]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def estimates(frequencies, codes):
+    """A frequency at least as high as each code's, from the survey at fine 16."""
+    by_band = dict(zip(SURVEY_BANDS, frequencies))
+    result = []
+    for band, fine in codes:
+        below = max(b for b in SURVEY_BANDS if b <= band)
+        above = min((b for b in SURVEY_BANDS if b >= band), default=SURVEY_BANDS[-1])
+        # fine 31 lies above fine 16 of its band, by less than a tenth
+        result.append(1.1 * max(by_band[below], by_band[above]))
+    return result
+
+
+def run(corner, all_ramps=False, workers=3, quarter=False):
+    band, frequencies = survey(corner)
     codes = [(0, 0), (band, SURVEY_FINE), (63, 31)]
     with ThreadPoolExecutor(workers) as pool:
-        jobs = [pool.submit(code_case, corner, b, f, all_ramps or (b, f) == (band, SURVEY_FINE)) for b, f in codes]
+        jobs = [pool.submit(code_case, corner, b, f, all_ramps or (b, f) == (band, SURVEY_FINE), estimate, quarter)
+                for (b, f), estimate in zip(codes, estimates(frequencies, codes))]
         return [job.result() for job in jobs]
 
 
 def figures(results):
-    """Worst settling over the codes run, after the ramp's end and after en's edge."""
+    """Worst settling over the codes run, after en's edge, and after the ramp's end or pd's fall."""
     out = {"dco_start_en_ns": max(result["en_s"] for result in results) * 1e9}
     ramps = [result["ramp_s"] for result in results if "ramp_s" in result]
-    if not ramps:
-        raise StartError("no ramp case ran")
-    out["dco_start_ramp_us"] = max(ramps) * 1e6
+    cycles = [result["pd_s"] for result in results if "pd_s" in result]
+    if not ramps or not cycles:
+        raise StartError("no ramp or power-down case ran")
+    out["dco_start_supply_ramp_us"] = max(ramps) * 1e6
+    out["dco_start_power_down_us"] = max(cycles) * 1e6
+    out["dco_start_ramp_us"] = max(out["dco_start_supply_ramp_us"], out["dco_start_power_down_us"])
     return out
 
 
@@ -320,6 +463,8 @@ def main(argv=None):
                         help="ramp band 0 and band 63 too, not only the code near 1.2 GHz")
     parser.add_argument("--workers", type=int, default=int(os.environ.get("TAIMEN_START_WORKERS", "3")),
                         help="simulations at once")
+    parser.add_argument("--quarter-step", action="store_true",
+                        help="run every judged deck at a quarter of its step, 2 ps at least, to check the step")
     parser.add_argument("--folder")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
@@ -329,7 +474,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(args)
-        results = run(corner, args.all_ramps, max(1, args.workers))
+        results = run(corner, args.all_ramps, max(1, args.workers), args.quarter_step)
         out = figures(results)
     except (StartError, RunError, WaveformError) as error:
         print(f"dco_start: {error}", file=sys.stderr)
@@ -337,10 +482,13 @@ def main(argv=None):
     print("schematic with estimated wire loads; final frequency from a run that starts at the operating point")
     for result in results:
         line = (f"band {result['band']} fine {result['fine']}: final {result['final_hz'] / 1e9:.5f} GHz, "
-                f"en {result['en_s'] * 1e9:.1f} ns")
+                f"step {result['step_s'] * 1e12:.3f} ps, en {result['en_s'] * 1e9:.1f} ns")
         if "ramp_s" in result:
             line += (f", ramp {result['ramp_s'] * 1e6:.3f} us after its end, bypass open "
                      f"{result['bypass_open_s'] * 1e6:.3f} us")
+        if "pd_s" in result:
+            line += (f", power-down {result['pd_s'] * 1e6:.3f} us after pd falls, bypass open "
+                     f"{result['pd_open_s'] * 1e6:.3f} us after it")
         print(f"# {line}")
     for name, value in out.items():
         print(f"{name} = {value:.4g}")

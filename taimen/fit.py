@@ -195,7 +195,7 @@ def dco_deck(corner, segments, temp, name):
         corner.preamble(f"* DCO points {name}", temp),
         f"vvdd vdd 0 {vdd:g}",
         "xbias vdd 0 bias_pd iref beta_bias",
-        wrap(["xdco vdd 0 iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
+        wrap(["xdco vdd 0 bias_pd iref dco_en"] + bus("coarse", 5) + bus("fine_th", 30)
              + bus("fine_sub", 2) + ["clk dco_core"]),
         "Cw_iref iref 0 4f",
         "* LOADS OF CLK",

@@ -114,16 +114,95 @@ def test_codes_drive_the_ports():
 
 # FIGURES
 def test_figures_take_the_worst_code_in_either_order():
-    results = [{"en_s": 10e-9, "ramp_s": 0.1e-6}, {"en_s": 30e-9}, {"en_s": 20e-9, "ramp_s": 0.25e-6}]
+    results = [{"en_s": 10e-9, "ramp_s": 0.1e-6, "pd_s": 0.05e-6}, {"en_s": 30e-9},
+               {"en_s": 20e-9, "ramp_s": 0.25e-6, "pd_s": 0.02e-6}]
     for order in (results, results[::-1]):
         out = dco_start.figures(order)
         assert out["dco_start_en_ns"] == pytest.approx(30)
         assert out["dco_start_ramp_us"] == pytest.approx(0.25)
 
 
-def test_figures_without_a_ramp_fail():
+@pytest.mark.parametrize("ramp, cycle", [(0.12e-6, 0.21e-6), (0.21e-6, 0.12e-6)])
+def test_the_ramp_row_takes_the_worse_of_ramp_and_power_down(ramp, cycle):
+    out = dco_start.figures([{"en_s": 10e-9, "ramp_s": ramp, "pd_s": cycle}])
+    assert out["dco_start_supply_ramp_us"] == pytest.approx(ramp * 1e6)
+    assert out["dco_start_power_down_us"] == pytest.approx(cycle * 1e6)
+    assert out["dco_start_ramp_us"] == pytest.approx(0.21)
+
+
+def test_figures_without_a_ramp_or_a_power_down_fail():
     with pytest.raises(StartError):
         dco_start.figures([{"en_s": 10e-9}])
+    with pytest.raises(StartError):
+        dco_start.figures([{"en_s": 10e-9, "ramp_s": 0.1e-6}])
+    with pytest.raises(StartError):
+        dco_start.figures([{"en_s": 10e-9, "pd_s": 0.1e-6}])
+
+
+# POWER-DOWN CYCLE
+def power_down_cycle(tau, error=0.05, restart=40e-9, stop=None):
+    """Edges of a clock that stops while pd is high and, restart after pd falls, settles with tau."""
+    fall = dco_start.PD_RISE + dco_start.PD_HIGH
+    before = edges_with(lambda time: FINAL, start=0.0, stop=dco_start.PD_RISE)
+    after = edges_with(lambda time: FINAL * (1 - error * np.exp(-(time - fall - restart) / tau)),
+                       start=fall + restart, stop=stop or fall + restart + 400e-9)
+    return np.concatenate([before, after]), fall
+
+
+def test_power_down_cycle_known_answer():
+    tau = 20e-9
+    edges, fall = power_down_cycle(tau)
+    # 5% from the restart decays to 0.1% after tau ln 50, and the eight-period window adds about half its length
+    expected = 40e-9 + tau * np.log(50) + 4 / FINAL
+    assert dco_start.settle_time(edges, FINAL, fall + dco_start.EDGE / 2) == pytest.approx(expected, abs=3 / FINAL)
+
+
+def test_power_down_cycle_that_never_settles_fails():
+    edges, fall = power_down_cycle(20e-9, restart=40e-9)
+    with pytest.raises(StartError):
+        dco_start.settle_time(edges, FINAL * 1.003, fall + dco_start.EDGE / 2)
+
+
+def test_a_clock_that_never_restarts_after_pd_fails():
+    edges, fall = power_down_cycle(20e-9)
+    with pytest.raises(StartError):
+        dco_start.settle_time(edges[edges < fall], FINAL, fall + dco_start.EDGE / 2)
+
+
+def test_the_pd_source_holds_the_cycle_in_both_parts():
+    corner = FakeCorner()
+    first = dco_start.pd_source(corner)
+    assert first == (f"Vpd pd_src 0 pwl(0 0 {dco_start.PD_RISE:.6e} 0 {dco_start.PD_RISE + dco_start.EDGE:.6e} 1.71 "
+                     f"{dco_start.PD_RISE + dco_start.PD_HIGH:.6e} 1.71 "
+                     f"{dco_start.PD_RISE + dco_start.PD_HIGH + dco_start.EDGE:.6e} 0)")
+    second = dco_start.pd_source(corner, dco_start.PD_RISE + dco_start.PD_HIGH - dco_start.PD_LEAD)
+    assert second == (f"Vpd pd_src 0 pwl(0 1.71 {dco_start.PD_LEAD:.6e} 1.71 "
+                      f"{dco_start.PD_LEAD + dco_start.EDGE:.6e} 0)")
+    deck = dco_start.pd_deck(corner, 12, 16, "pd", [".ic v(xdco.n1)=0.5"], 16e-12)
+    assert "Rpd pd pd_src 1k" in deck and " uic" in deck and ".tran 1.6000e-11 " in deck
+
+
+# STEP
+@pytest.mark.parametrize("hertz", [0.195e9, 0.8e9, 1.2e9, 2.0e9, 3.1e9])
+def test_a_code_step_gives_fifty_steps_a_period_off_the_grid(hertz):
+    step = dco_start.code_step(hertz)
+    steps = 1 / (hertz * step)
+    assert steps >= 50 and step <= dco_start.STEP * (1 + 1e-9)
+    assert steps - np.floor(steps) == pytest.approx(dco_start.GRID_SHIFT, abs=1e-6)
+
+
+def test_the_step_check_quarters_the_step_down_to_two_ps():
+    assert dco_start.checked_step(16e-12, quarter=True) == pytest.approx(4e-12)
+    assert dco_start.checked_step(6.4e-12, quarter=True) == pytest.approx(2e-12)
+    assert dco_start.checked_step(16e-12) == pytest.approx(16e-12)
+    with pytest.raises(StartError):
+        dco_start.code_step(float("nan"))
+
+
+def test_estimates_lie_above_each_code():
+    frequencies = [0.3e9, 0.9e9, 1.3e9, 1.6e9, 1.8e9, 2.1e9, 2.4e9]
+    low, middle, top = dco_start.estimates(frequencies, [(0, 0), (12, 16), (63, 31)])
+    assert low == pytest.approx(0.33e9) and middle == pytest.approx(1.43e9) and top == pytest.approx(2.64e9)
 
 
 def test_main_without_a_run_folder_fails(monkeypatch, capsys):
@@ -157,7 +236,7 @@ class FakeCorner:
     netlist = "cells.spice"
 
     def cell_text(self):
-        ports = ["vdd", "vss", "iref", "en"] + [f"coarse[{bit}]" for bit in range(5, -1, -1)] + \
+        ports = ["vdd", "vss", "pd", "iref", "en"] + [f"coarse[{bit}]" for bit in range(5, -1, -1)] + \
             [f"fine_th[{index}]" for index in range(30, -1, -1)] + [f"fine_sub[{bit}]" for bit in range(2, -1, -1)]
         return ".subckt dco_core " + " ".join(ports + ["clk"]) + "\n.ends\n"
 
@@ -165,7 +244,7 @@ class FakeCorner:
 def test_the_second_part_of_the_ramp_takes_over_where_the_first_stops():
     corner = FakeCorner()
     first = dco_start.ramp_start_deck(corner, 12, 16, "a")
-    second = dco_start.ramp_deck(corner, 12, 16, "b", [".ic v(xdco.n1)=0.5"])
+    second = dco_start.ramp_deck(corner, 12, 16, "b", [".ic v(xdco.n1)=0.5"], 16e-12)
     level = corner.vdd * dco_start.HANDOVER / dco_start.RAMP
     assert f"Vdda vdda 0 pwl(0 {level:.6g} {dco_start.RAMP - dco_start.HANDOVER:.6e} 1.71)" in second
     assert f".tran {dco_start.COARSE_STEP:.3e} {dco_start.HANDOVER:.6e}" in first
@@ -181,3 +260,12 @@ def test_an_en_run_lasts_its_periods_or_its_least_span():
     fast = dco_start.en_deck(corner, 63, 31, "fast", 2.0e9)
     assert f" {dco_start.EN_AT + dco_start.EN_PERIODS / 0.2e9:.6e} 0 " in slow
     assert f" {dco_start.EN_AT + dco_start.EN_RUN:.6e} 0 " in fast
+
+
+def test_a_port_the_bench_does_not_know_fails():
+    class Unknown(FakeCorner):
+        def cell_text(self):
+            return super().cell_text().replace(" pd ", " pd trim ")
+
+    with pytest.raises(StartError):
+        dco_start.reference_deck(Unknown(), 0, 0, "reference")
