@@ -1,8 +1,8 @@
 # DCO core
 
-The DCO is a current-controlled ring. A current bank sums into a PMOS diode (vbp), a 5:4 header mirrors that current into a virtual supply (vring), and three lvt inverters run between vring and vss. The ring draws exactly the header current, so vring settles where the inverters carry it, and the frequency rises with the current along a smooth, monotonic, concave curve.
+The DCO is a current-controlled ring. A current bank sums into a PMOS diode (vbp), a 3:2 header mirrors that current into a virtual supply (vring), and three lvt inverters run between vring and vss. The ring draws exactly the header current, so vring settles where the inverters carry it, and the frequency rises with the current along a smooth, monotonic, concave curve.
 
-The bank is an NMOS mirror of iref made of equal units: a base of 24 units, a 6-bit binary coarse bank whose LSB is 16 units, 31 unit cells on a thermometer code and three sub-LSB cells of 1/2, 1/4 and 1/8 of a unit. All units share one tail resistor, which takes about 0.3 V and so cuts the gain from the bank's gate line (nbias) to the current about fivefold. Each cell steers its current into vbp or into vdd through a cascode, so a code change moves neither the gate line nor the tail. The gate line sits behind a 10 MOhm poly filter with a corner near 2 kHz, which keeps the bias and its mirror out of the ring's noise, and a start-up bypass shorts that filter from power-up until a timer opens it.
+The bank is an NMOS mirror of iref made of equal units: a base of 24 units, a 6-bit binary coarse bank whose LSB is 16 units, 31 unit cells on a thermometer code and three sub-LSB cells of 1/2, 1/4 and 1/8 of a unit, built as stacks of two, four and eight unit devices. All units share one tail resistor, which takes about 0.23 V at tt and so cuts the gain from the bank's gate line (nbias) to the current about threefold. Each cell steers its current into vbp or into vdd through a cascode, so a code change moves neither the gate line nor the tail. The gate line sits behind a 10 MOhm poly filter, whose corner with the units' own gates lies near 3 kHz, and a start-up bypass shorts that filter from power-up, or from the fall of pd, until a timer opens it.
 
 Each ring node drives an equal small inverter (tap) on vring, so the three stages carry the same load. Tap 3 feeds the clock buffer through a MIM capacitor. The first buffer inverter is held at its trip point by a 200 kOhm poly resistor, which restores the 0 to vring swing to a full 0 to vdd clock, and a NAND and an inverter drive clk.
 
@@ -11,29 +11,36 @@ Each ring node drives an equal small inverter (tap) on vring, so the three stage
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | vdda and vssa in the analog top |
+| pd | in | power-down, active high, tied to beta_bias's pd (bias_pd in the macro). High empties the start-up timer, so the bypass and the start-up copy close again, and its fall starts the core as a power-up does |
 | iref | in | drain of the core's diode-connected PMOS. beta_bias sinks about 21 uA from it at tt |
 | en | in | active high. Low parks the ring and holds clk low, and the bias, the bank and the gate line stay as they are |
 | coarse[5:0] | in | band, binary, coarse[0] is the LSB. Bit k adds 16·2^k units |
 | fine_th[30:0] | in | thermometer fine code, fine_th[k] high turns unit cell k on. Code c is the number of ones |
-| fine_sub[2:0] | in | sub-LSB cells: fine_sub[2] adds 1/2 of a unit, [1] 1/4 and [0] 1/8 |
+| fine_sub[2:0] | in | sub-LSB cells: fine_sub[2] adds 1/2 of a unit, [1] 1/4 and [0] 1/8 (see Mismatch for what they carry) |
 | clk | out | full-swing clock into about 30 fF |
 
-The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, about 1.5 fF for a fine or sub-LSB line and about 50 fF for coarse[5]. The core draws its bank, header and mirror currents whatever en is, so en never disturbs the gate line. pd of beta_bias turns everything off.
+The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, about 1.5 fF for a fine or sub-LSB line and about 100 fF for coarse[5]. The core draws its bank, header and mirror currents whatever en is, so en never disturbs the gate line. pd turns off the bias and with it every current of the core.
 
 ## Design
 
-- Bank units are nfet_01v8, 0.42/2 um, at about 0.36 uA at tt (0.24 to 0.56 uA over the corners). They carry three times the current of the first cut's 0.42/4 units at 0.11 uA on half the gate area, so the bank's thermal noise relative to its current is about a third. A unit sets the DCO's gain: 0.47 uA units put 1.2 GHz at band 12 at ss and gave 4.8 to 5.5 MHz a code at ff, so the unit came down to 0.36 uA.
-- The common tail resistor (RBANK, res_high_po_5p73) and the diode's own tail (three such segments in series under MNB, which carries a third of the bank's current) hold bank and diode at the same density at every corner. The degeneration puts the gate line's sensitivity at 0.12% of the ring current per mV (scratch run, ss, 125 °C), where the undegenerated mirror of the first cut moved about 1% per mV.
-- Cascodes are 0.42/0.5, one a unit, with their gates on vcas, a divider of vdd at 0.8 vdd (five equal xhigh_po segments, 9 uA). A copy of iref fed the cascode gates in an earlier version, which put the bias noise on the unit drains (see the failures below). The cascodes leave each unit at least 0.21 V across it and themselves 0.14 V at ss, 125 °C, band 63, the tightest case.
-- Each coarse bit and each fine or sub cell steers through two minimum NMOS switches on opposite gate edges, from its own local inverter. Coarse switches are one for every 8 units.
-- MCOPY gives the diode 6 times iref, so the gate line slews at about 7 mV/ns while the bypass is closed. The line carries the units' gates and MCNB, a 1000 um² gate capacitor, about 12 pF in all. It settles through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass in series, so the diode alone sets a floor near 36 ns on its time constant.
-- The gate-line filter is four 2.5 MOhm xhigh_po segments (L = 300 um) from the diode (nbias_d) to the line. The line's own gate capacitance is mostly bootstrapped by the degeneration, so MCNB sets the corner.
+- Bank units are nfet_01v8 0.42/4 at about 0.35 uA at tt (0.24 uA at ss, -40 °C to 0.57 uA at ff, 125 °C). Twice the length of the 0.42/2 units they replace brings one unit's mismatch from about 10% to 4.3% at tt (see Mismatch) at the same current, so the gain per code is unchanged. The whole bank takes the longer unit, because the fit's table of frequency against 16·coarse + fine assumes equal units. Larger fine cells alone (sixteen 0.42/2 devices each) were tried and carried 0.85 to 0.94 of a coarse unit, varying with the corner (see Design failures met). The cost is gate area: the units now hold 1786 um² of gate on the line, twice the old units' 893 um², and MNB and MNB2 grow alike.
+- The sub-LSB cells are stacks of the unit device: two in series for a half, four for a quarter and eight for an eighth. A stack of n carries 6 to 18% less than 1/n of a unit, because its inner nodes lift the upper devices' sources, so the nominal carry from sub 7 to the next unit is 0.19 to 0.24 of a unit at the corners instead of 1/8. The error has the same sign at every corner, which keeps the DAC monotonic, and the half, quarter and eighth keep ratios of 2.09 and 2.05 to one another at tt.
+- The common tail resistor (RBANK, res_high_po_5p73, L = 9.3 um) and the diode's own tail (three such segments in series under MNB, which carries a third of the bank's current) hold bank and diode at the same density at every corner. The tail takes 0.23 V at tt and 0.28 V at ss, 125 °C, 0.07 V less than with the old 13.3 um segments, because the longer units need that room (below). With the units' gm of 10.5 per volt the bank's gain from the line falls 3.4-fold.
+- Cascodes are 0.42/0.5, one a unit, with their gates on vcas, a divider of vdd at 0.8 vdd (five equal xhigh_po segments, 9 uA). At band 63 each cascode keeps at least 0.23 V (ss, -40 °C, the tightest) and each unit 0.34 V against its 0.24 V saturation voltage (ss, 125 °C), from operating points of the bank.
+- Each coarse bit and each fine or sub cell steers through two NMOS switches on opposite gate edges, from its own local inverter. The switches are lvt, the coarse ones 0.84 um wide and one for every 8 units. With standard-threshold 0.42 um switches the on switch ran saturated at band 63 and held the cell node about a threshold below vdd, which left the cascode 0.145 V at ss. The lvt switch keeps 0.04 V across it at band 63 (ss, 125 °C), so the cell node follows vbp.
+- MCOPY gives the diode 6 times iref, and the line carries only the units' gates. MCNB, a 1000 um² gate capacitor, was removed, because the longer units' gates already slow the line's start-up (see Design failures met).
+- The gate-line filter is four 2.5 MOhm xhigh_po segments (L = 300 um) from the diode (nbias_d) to the line. Its corner is 3.1 kHz at ss, 125 °C (AC run at band 17, fine 16), against 1.5 kHz with MCNB.
 - The start-up bypass is a transmission gate of lvt devices across the filter. The PMOS (8/0.35, about 2 kOhm at ss, -40 °C) carries the line near its final level, where the NMOS (4/0.15) is nearly off (48 kOhm at ss, -40 °C). The NMOS charges the line while it is below the PMOS threshold and opens slowly with byp while the PMOS still conducts, so it needs no dummy. The PMOS has a half-size dummy on the line whose gate, bypd, comes from its own inverter on bypb, so the dummy turns on with the same edge that turns MBYP off.
-- A start-up copy of the mirror and the diode (MCOPY2, MNB2 and RS0 to RS2, equal to MCOPY, MNB and RD0 to RD2) drives the line through a second bypass PMOS (MBYP2, 8/0.35) after power-up. The line then slews twice as fast and settles through about half the diode impedance. MCOPY2's gate sits on iref and the copy runs all the time, so no switch carries its current or touches iref, and MNB2 keeps MNB's density. A second timer inverter on tmr (MT4, a weak 0.42/4 PMOS against an lvt 0.42/0.5 NMOS) trips at 0.50 to 0.55 V, where MT1 trips at 0.68 to 0.78 V (DC sweeps at ss, tt and ff), so cpyb disconnects the copy from the line about 0.2 us before the bypass opens, while MNB still holds the line through MBYP. MT5's PMOS is 0.42/8, so cpyb rises over tens of nanoseconds and MBYP2's channel charge returns mostly to the held line's drive rather than staying on it, and MBYP2 has no dummy. The copy then keeps running into MNB2, so nbias_s stays at the line's level and the off MBYP2 has almost no voltage across it. It draws 6 times iref after start-up, about 0.23 mW at tt. An earlier version turned the copy off at MCOPY2's gate, which leaked into iref (see Design failures met).
-- The header diode (MBP, 16 fingers) and header (MH, 20 fingers) are pfet_01v8_lvt 4/0.35, sized 1.3 times the first cut's for the larger current.
-- Ring PMOS are pfet_01v8_lvt 8/0.35 and ring NMOS nfet_01v8_lvt 4/0.3, twice the first cut's width and the NMOS at twice its least length, so the ring draws at 1.2 GHz the current that the noise estimate asks for and band 63 still reaches 2.38 GHz at tt.
+- A start-up copy of the mirror and the diode (MCOPY2, MNB2 and RS0 to RS2, equal to MCOPY, MNB and RD0 to RD2) drives the line through a second bypass PMOS (MBYP2, 4/0.35) after power-up. MCOPY2's gate sits on iref and the copy runs all the time, so no switch carries its current or touches iref, and MNB2 keeps MNB's density. A second timer inverter on tmr (MT4, a weak 0.42/4 PMOS against an lvt 0.42/0.5 NMOS) trips below MT1, so cpyb disconnects the copy from the line about 0.2 us before the bypass opens, while MNB still holds the line through MBYP. MT5's PMOS is 0.42/16, so cpyb rises over tens of nanoseconds. With the smaller line, MBYP2 at 8/0.35 and MT5P at 0.42/8 moved the clock 0.11% as the copy let go (ss and ff, 125 °C); at 4/0.35 and 0.42/16 the excursion is under 0.08%. The copy draws 6 times iref, about 0.23 mW at tt.
+- pd empties the timer through MTRST (nfet_01v8 0.42/0.15 from tmr to vss), so while pd is high byp and cpy are high and the bypass and the copy hold the line on the diodes. As pd falls the bias restarts, the line charges through both paths and the timer runs again from 0 V, as after a supply ramp.
+- The header diode (MBP, 8 fingers) and header (MH, 12 fingers) are pfet_01v8_lvt 8/0.7, twice the least length, so MH follows its diode. MH carries 1.6 times the bank near 1.2 GHz at tt, 1.33 times at band 63 at ss, -40 °C and 1.09 times at band 63 at ss, 125 °C, where vring reaches 1.46 V and MH leaves saturation. At band 0 the diode is in weak inversion and MH carries 2.3 times the bank (ff, 125 °C). The old 4/0.35 pair carried 1.76 times at tt and 1.08 at ss and band 63. The larger header gate slows vbp at low currents (see DAC settling).
+- Ring PMOS are pfet_01v8_lvt 8/0.35 and ring NMOS nfet_01v8_lvt 4/0.3, twice the first cut's width and the NMOS at twice its least length, so the ring draws at 1.2 GHz the current that the noise estimate asks for.
 - en low pulls n1 and vring to vss (MSTOP1, MSTOP2 at 4/0.15, which takes the header current). vbp, the bank and the gate line do not move, so en never kicks the filtered line.
-- Wire loads: 3 fF on each ring node, 10 fF on vring, 30 fF on vbp and on the bank tail, 20 fF on nbias_d and vcas, 50 fF on the gate line, 4 fF on each code input.
+- Wire loads: 3 fF on each ring node, 10 fF on vring, 30 fF on vbp and on the bank tail, 20 fF on nbias_d, nbias_s and vcas, 50 fF on the gate line, 4 fF on pd and on each code input.
+
+### Headroom for the layout
+
+Drawing the core adds wire capacitance to the ring nodes, and an extracted ring runs at 0.45 to 0.8 of its schematic. The project row dco_top asks band 63 at fine 31 (sub 0) to reach 1.21 GHz at ss at both temperature ends with an added capacitance on each of n1, n2 and n3 (benches/dco_top.sp, parameter cring). That capacitance is 1.5 times the largest that the drawn ring adds to a node, and 25 fF at least. The drawn ring's capacitance-only extraction (branch ring, commit c34d961, `make ring-cap`, with the header at L = 0.7) adds at most 7.02 fF a node, so 1.5 times that is 10.5 fF and the row uses the 25 fF floor. On the old cell 25 fF gave 1.15 GHz at ss, -40 °C. The range now comes from current, not from more bands: the longer header no longer loses its ratio at band 63, and its 3:2 ratio gives the ring 1.33 times the bank there. The cost is range at the bottom, which the row dco_low leaves (band 0 at most 0.39 GHz), and band 63 at 3.06 to 3.09 GHz at ff, -40 °C on the schematic (dco bench and dco_top deck), just above the 3 GHz at which the counter and divider rows are checked.
 
 ## Bench
 
@@ -57,14 +64,20 @@ The post script fails with no figure when the file is missing or garbled, when t
 
 ## Start-up bench
 
-taimen/dco_start.py (bench dco_start) runs beta_bias and dco_core with the same clock load and code sources. A survey run steps bands 0, 8, 16, 24, 32, 48 and 63 at fine 16 and picks the band nearest 1.2 GHz. For band 0 fine 0, that band at fine 16 and band 63 fine 31 it then runs a reference from the operating point (final frequency, counted from 30 to 90 ns), an en step at 5 ns with the bias up, and for the 1.2 GHz code a 1 us supply ramp from 0 with pd low. The frequency at each rising edge is the mean over the 8 periods that end there, and a figure is the time after the event from which it stays within 0.1% of the final frequency.
+taimen/dco_start.py (bench dco_start) runs beta_bias and dco_core with the same clock load and code sources. A survey run steps bands 0, 8, 16, 24, 32, 48 and 63 at fine 16 with a 20 ps step and picks the band nearest 1.2 GHz. For band 0 fine 0, that band at fine 16 and band 63 fine 31 it then runs a reference from the operating point (final frequency, counted from 30 to 90 ns) and an en step at 5 ns with the bias up. For the 1.2 GHz code it also runs a 1 us supply ramp from 0 with pd low, and a power-down cycle: the clock runs from the operating point, pd (the bias's and the core's) rises at 30 ns, stays high for 2 us and falls. The frequency at each rising edge is the mean over the 8 periods that end there, and a figure is the time after the event (the ramp's end, pd's fall or en's edge) from which it stays within 0.1% of the final frequency.
 
-The ramp runs in two parts. The first runs the ramp up to 0.8 us with the step left to the truncation error (at most 0.5 ns), because the bias and the gate line move on tens of nanoseconds there and no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply ramp shifted to its time and the 20 ps step limit, and runs until 60 ns after the bypass opens (see Cost). The first part takes 11 to 13 CPU-seconds. On the design of run A below at ss, 125 °C, a single ramp run at 20 ps from 0 took 430 CPU-seconds and gave the same figure (0.6154 us), the same bypass time (1.5967 us) and a frequency within 0.008% of the two-part run at every point compared from 1.0 to 1.75 us. Both parts of a close variant took 386 CPU-seconds, so the split saves about a tenth of the ramp run, which is still the longest of the bench.
+Each code's judged runs take the code's own step limit. A first reference run, at a step from the survey's frequency of the nearest bands times 1.1, gives the period T, and the step is T / (n + 0.382), where n is the larger of 50 and T / 20 ps rounded up. A period then holds a whole number of steps plus 0.382, so the edges walk across the time grid instead of locking to it, and no code gets a larger step than the earlier 20 ps (band 0 keeps about 20 ps, see Tried and taken back). The reference is then run again at that step for the final frequency. The steps are 19.9, 16.3 to 16.6 and 6.4 to 9.6 ps for the three codes (Results).
+
+The ramp and the power-down cycle each run in two parts. The first runs to 0.8 us into the ramp, or to 50 ns before pd falls, with the step left to the truncation error (at most 0.5 ns), because no judged window has begun. Its last point holds every node voltage, and the second part starts from them (`.ic` on every node and `uic`) with the supply or pd source shifted to its time and the code's step, and runs until 60 ns after the bypass opens. A bypass that does not open again after pd falls fails the run: the present cell without MTRST, the timer's reset, gives no figure (scratch run at tt, 27 °C). On the design of run A below at ss, 125 °C, a single ramp run at 20 ps from 0 took 430 CPU-seconds and gave the same figure (0.6154 us), the same bypass time (1.5967 us) and a frequency within 0.008% of the two-part run at every point compared from 1.0 to 1.75 us.
 
 | Figure | Row | Limit |
 |---|---|---|
-| dco_start_ramp_us, after the ramp's end | dco_start_ramp | 0.3 us |
+| dco_start_supply_ramp_us, after the ramp's end | | |
+| dco_start_power_down_us, after pd falls | | |
+| dco_start_ramp_us, the worse of the two | dco_start_ramp | 0.3 us |
 | dco_start_en_ns, after en's edge, worst of the three codes | dco_start_en | 50 ns |
+
+The tests (tests/test_dco_start.py) give the settling rule known answers (an exponential from en or from a restart after pd), a clock that never settles or never restarts after pd must fail, the ramp row takes the worse of ramp and power-down in both orders, and the step rule keeps 50 steps a period and the 0.382 offset from 0.195 to 3.1 GHz.
 
 ### Cost
 
@@ -92,7 +105,72 @@ Tried and taken back:
 - Band 0's reference and en runs (a scratch change, the same commands) at 50 steps of the survey's band 0 period (49 ps at tt, -40 °C) saved about 25 CPU-seconds, but band 0's final frequency moved by +199 ppm at tt and by -768 ppm at ss, -40 °C, and its en figure by one period (40.9 to 37.5 ns and 93.1 to 88.0 ns).
 - The survey was left alone, because its interpolated band at ff, -40 °C is 7.476, so a step or segment change could pick band 8.
 
+With the power-down cycle and the per-code steps the bench costs about what it did. On the present cell it took 506, 455 and 375 CPU-seconds at ss, -40 °C, ss, 125 °C and ff, 125 °C, and 407 at ff, -40 °C (one worker, Results), against 508 to 580 CPU-seconds for the bench before at ss, -40 °C (above).
+
+Step check. At ff, -40 °C, the fastest clock, the bench ran once as it stands and once with every judged deck at a quarter of its step, 2 ps at least (`python3 benches/taimen_bench.py dco_start --quarter-step` with --folder, --header and --netlist on scratch folders holding the corner's kit header and the netlist of commit 8d796ae, TAIMEN_START_WORKERS=1; 407 and 1228 CPU-seconds). The final frequencies moved by -0.040% (band 0, 4.98 against 19.93 ps), +0.033% (band 10 fine 16, 4.13 against 16.52 ps) and +0.088% (band 63, 2 against 6.43 ps). Over every judged 8-period window the largest difference was 0.090% (band 63 after en, the same shift as its final frequency), 0.043% after the ramp and 0.063% after pd, all under the figures' 0.1%. The figures moved from 0.0384 to 0.0368 us after the ramp, stayed at 0.133 us after pd, and band 0's en figure moved by one period (36.3 to 39.6 ns).
+
 ## Results
+
+Every figure below comes from the schematic with estimated wire loads, on the netlist of commit 8d796ae, run one at a time with `signoff sim signoff/taimen.toml BENCH --corner C --at temp=T --samples 0` (dco_start with TAIMEN_START_WORKERS=1). CPU is the run's user time on the shared 8-core machine, at most two of our simulations at a time.
+
+| Corner | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | dco_power_mw (at GHz) | duty_pct | window_drift_pct | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 0.2714 | 2.6031 | 0.438 (0) | 2.82 (13) | 1.692 (1.2005) | 48.7 | 2.47 | 166 s |
+| ff, 1.89 V, 125 °C | 0.3854 | 2.7249 | 0.384 (55) | 3.89 (8) | 2.620 (1.2012) | 49.9 | 1.74 | 156 s |
+| ff, 1.89 V, -40 °C | 0.2980 | 3.0603 | 0.406 (57) | 3.63 (10) | 1.754 (1.2014) | 47.8 | 2.61 | 172 s |
+| ss, 1.71 V, -40 °C | 0.1704 | 2.1902 | 0.417 (58) | 1.96 (22) | 1.193 (1.2130) | 46.7 | 5.91 | 179 s |
+| ss, 1.71 V, 125 °C | 0.2552 | 2.0663 | 0.410 (0) | 2.22 (16) | 1.687 (1.1957) | 50.8 | 6.39 | 173 s |
+
+| Corner | sub_step_0 | sub_step_1 | sub_step_2 | sub_carry | DC: eighth, quarter, half, carry |
+|---|---|---|---|---|---|
+| tt, 27 °C | 0.085 | 0.202 | 0.443 | 0.228 | 0.107, 0.220, 0.460, 0.213 |
+| ff, 125 °C | 0.107 | 0.218 | 0.452 | 0.230 | 0.104, 0.215, 0.454, 0.227 |
+| ff, -40 °C | 0.101 | 0.217 | 0.457 | 0.200 | 0.112, 0.227, 0.470, 0.190 |
+| ss, -40 °C | 0.060 | 0.181 | 0.438 | 0.209 | 0.111, 0.225, 0.466, 0.198 |
+| ss, 125 °C | 0.089 | 0.200 | 0.434 | 0.250 | 0.103, 0.212, 0.449, 0.236 |
+
+The DC column holds the same steps from operating points of the bank (scratch deck, band 1, fine 15, the change of MBP's current as each cell turns on), which the ring's settling does not touch. The dco bench reads the sub-LSB steps at band 1 in 3 ns windows after 10 ns for the first, and at ss the slow tail of the first step (see DAC settling) reads sub_step_0 up to 0.05 low. Every carry is positive, and every dco row holds. The closest is dco_overlap at ff, 125 °C, 0.384 at band 55, where the bench's 20 ps step gives about 20 steps a period and the overlap scatters by about 0.03 between two runs of the same cell (0.416 at band 62 on a netlist that differed only in MBYP2 and MT5P, which are off in this run). The core and bias draw 1.692 mW at tt near 1.2 GHz against the 2.2 mW budget.
+
+Over the 8 mismatch samples at tt, 27 °C (`--samples 8 -j 2`, 1492 CPU-seconds for the nine runs) the least sub_carry is 0.187 (sample 7, largest 0.272) and the least overlap 0.410 (largest 0.436). f_low spans 0.259 to 0.285 GHz, f_high 2.54 to 2.69 GHz and kdco 2.65 to 3.06 MHz a code. The rows dco_overlap_mismatch and dco_sub_carry hold.
+
+### Top band with the wire load
+
+`signoff sim signoff/taimen.toml dco_top --corner tt,ss,ff --samples 0 -j 2` runs the row's combinations (cring = 25 fF, -40 and 125 °C), 151 CPU-seconds for the six runs.
+
+| Corner | -40 °C | 125 °C |
+|---|---|---|
+| tt, 1.8 V | 1.624 GHz | 1.578 GHz |
+| ss, 1.71 V | 1.344 GHz | 1.347 GHz |
+| ff, 1.89 V | 1.962 GHz | 1.832 GHz |
+
+The row holds with 11% to spare at ss. The cell before these changes gave 1.148 GHz at ss, -40 °C with the same load (scratch run of the same deck). At ss, band 63 with the load, the ring draws 333 uA (-40 °C) and 427 uA (125 °C) from MH, vring sits at 1.29 and 1.46 V, vbp at 0.80 and 0.91 V, and MH carries 1.33 and 1.09 times the bank. The cascodes keep 0.233 V (-40 °C) and 0.251 V (125 °C) and the units 0.384 and 0.336 V (scratch operating points at band 63, ss).
+
+The deck counts 40 whole periods from 20 ns with a step of T / (n + 0.382), n at least 50, from a first run that gives the period T. At ff, -40 °C with no load, the fastest clock (3.085 GHz, 6.45 ps), the same deck at 2 ps (a quarter of the step is 1.6 ps) reads 0.088% higher, and counting from 40 ns instead of 20 ns moves the figure by 0.005%. At ss, -40 °C with the load it reads 0.010% higher at 2 ps (scratch runs of the deck).
+
+### Start-up
+
+`signoff sim signoff/taimen.toml dco_start --corner C --at temp=T --samples 0`, CPU by the bench's own count. The ff, -40 °C rows come from the normal run of the step check (Start-up bench), the same bench run through its script on signoff's kit header for that corner.
+
+| Corner | Code | Final frequency | Step | After en | After the ramp's end | After pd falls | Bypass opens | CPU |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 °C | band 0 fine 0 | 0.17046 GHz | 19.93 ps | 95.4 ns | | | | 506 s |
+| | band 22 fine 16 | 1.21532 GHz | 16.33 ps | 11.8 ns | 0.124 us | 0.224 us | 1.785 us, 1.008 us after pd | |
+| | band 63 fine 31 | 2.19622 GHz | 9.04 ps | 14.4 ns | | | | |
+| ss, 125 °C | band 0 fine 0 | 0.25521 GHz | 19.95 ps | 43.0 ns | | | | 455 s |
+| | band 16 fine 16 | 1.19579 GHz | 16.60 ps | 7.8 ns | 0.111 us | 0.244 us | 1.598 us, 0.873 us after pd | |
+| | band 63 fine 31 | 2.07474 GHz | 9.57 ps | 4.5 ns | | | | |
+| ff, 125 °C | band 0 fine 0 | 0.38536 GHz | 19.90 ps | 22.6 ns | | | | 375 s |
+| | band 8 fine 16 | 1.20616 GHz | 16.45 ps | 7.5 ns | 0.057 us | 0.139 us | 1.201 us, 0.542 us after pd | |
+| | band 63 fine 31 | 2.74809 GHz | 7.22 ps | 0.0 ns | | | | |
+| ff, -40 °C | band 0 fine 0 | 0.29794 GHz | 19.93 ps | 36.3 ns | | | | 407 s |
+| | band 10 fine 16 | 1.20128 GHz | 16.52 ps | 7.5 ns | 0.038 us | 0.133 us | 1.362 us, 0.634 us after pd | |
+| | band 63 fine 31 | 3.08513 GHz | 6.43 ps | 2.7 ns | | | | |
+
+The ramp row, now the worse of the ramp and the power-down cycle, holds at the four corners run. After pd falls the bias takes about 60 ns to restart, the line charges from where it sank while pd was high (a few hundred millivolts), and at ss, 125 °C it overshoots its final level by about 0.6 mV near 0.2 us (scratch probe), which sets that corner's figure. The en row misses at ss, -40 °C as before (band 0, pending).
+
+### Before these changes
+
+The cell of commit 9309b69 (CI's run of that commit) gave f_low at most 0.744 GHz (ff, 125 °C), f_high at least 1.899 GHz (ss, -40 °C), 1.68 mW at tt near 1.2 GHz, sub_carry 0.040 at ss, -40 °C, and sample 1 of its mismatch run read a sub_carry of -0.110. The tables of the earlier cells follow.
 
 All figures come from the schematic with estimated wire loads, run with `signoff sim signoff/taimen.toml dco --corner C --samples 0 --at temp=T`. CPU is the run's user time on a shared 8-core machine.
 
@@ -129,7 +207,7 @@ The tt and ff dco runs used the deck from before the first window's guess went f
 
 The other corners and temperatures, and the mismatch samples, ran in CI (below). The noise bench ran at ss only.
 
-### CI's run
+#### CI's run
 
 CI's `.ci/run` on a clean clone of commit debc6ce ran the dco bench at every corner and temperature and over the 8 mismatch samples at tt, and the start-up bench at every corner and temperature (schematic with estimated wire loads).
 
@@ -147,7 +225,7 @@ CI's `.ci/run` on a clean clone of commit debc6ce ran the dco bench at every cor
 
 Over the 8 mismatch samples at tt, 27 °C the least overlap was 0.380 (sample 8) and the largest 0.437; f_low spanned 0.344 to 0.388 GHz and kdco 2.33 to 2.64 MHz a code. Every dco row holds. The start-up after the ramp fails at ss at every temperature, and after en at ss and -40 °C only. The core's power at ff and 125 °C, 2.23 mW, is just above the 2.2 mW that the architecture budgets at tt.
 
-### Start-up after the fixes
+#### Start-up after the fixes
 
 `signoff sim signoff/taimen.toml dco_start --corner ss --at temp=T` (TAIMEN_START_WORKERS=1, two such runs at a time on the shared machine), schematic with estimated wire loads. Run A is the design with the start-up copy, MBYP at 16/0.35 and its 8/0.35 dummy on bypd. Run B adds the weak MT2 PMOS and drops the dummy. Run C, the committed design, is run A with MBYP at 8/0.35 and its dummy at 4/0.35.
 
@@ -167,7 +245,7 @@ CPU is the bench's own count. CI's runs of the first design took 1107 CPU-second
 
 The dco bench ran once on run A's design (`signoff sim signoff/taimen.toml dco --corner ss --at temp=-40 --samples 0`, 533 CPU-seconds): f_low_ghz 0.1955, f_high_ghz 1.8994, overlap_min 0.450 (band 1), kdco_mhz 1.49 (band 25), dco_power_mw 1.037 at 1.2095 GHz, duty_pct 46.7, against 0.195, 1.899, 0.450, 1.47, 1.037 and 46.8 before. The start-up devices are off in steady state and only their junctions touch the line.
 
-### Start-up with the copy left running
+#### Start-up with the copy left running
 
 `signoff sim signoff/taimen.toml dco_start --corner C --samples 0 --at temp=T` (TAIMEN_START_WORKERS=1, two simulations at a time), schematic with estimated wire loads. CPU is the bench's own count.
 
@@ -189,26 +267,42 @@ The dco bench ran once on this design at ff, -40 °C (`signoff sim signoff/taime
 
 ## DAC settling
 
-The dco run at tt, 27 °C shows the settling in its own windows. Near 1.2 GHz (bands 11 to 13) the first period counted, 3 ns after the code edge, is within 0.035% of the window's final period. The large steps in the lowest bands are slower. From band 0 fine 31 to band 1 fine 0 the current falls by a quarter, and the first counted period is 1.1% off, within 0.1% only about 7 ns after the edge. From band 1 fine 0 to fine 31 it is 0.5% off at 3 ns. That drift reads f(1,0) high, so it lowers the band 0 overlap that it touches and cannot hide a gap. The architecture's 3 ns settling therefore holds near 1.2 GHz but not for band-sized steps below 0.7 GHz.
+Near 1.2 GHz the bank's step settles within the dco bench's 3 ns (window drift at most 0.52% at bands 8 to 22 at every corner run, most of it the 20 ps step's jitter on the window's end periods). The larger header gate (MBP and MH hold 112 um² of gate on vbp, against 50 um² before) slows vbp where the bank current is small, and band-sized steps in the lowest bands settle later than before. From band 1 fine 0 to fine 31 at ss, -40 °C (scratch step, 20 ps), the period is 8.9% long 5.4 ns after the code edge and 0.7% long at 8 ns, against 1.4% at 5.4 ns on the old cell. Both cells then share a slow tail of 0.2 to 0.05% over 30 ns, the clock restorer's recovery. In the dco bench the first period of a band 1 or 2 window reads 1 to 5% long (window_drift_pct 1.7 to 6.4), which lowers f(b,31) and with it the low bands' overlap, so it cannot hide a gap. The architecture's 3 ns settling therefore holds near 1.2 GHz and not for band-sized steps below about 0.5 GHz.
 
 ## Mismatch
 
-CI's run gave the 8 samples above. The first DCO's mismatch run (0.42/4 units at 0.11 uA) gave a least overlap of 0.391 over 8 samples at tt, 27 °C, at the carries into coarse[5], coarse[4] and coarse[3]. The 0.42/2 units carry three times the current, which should give less spread between units, but that has not been simulated.
+The fine DAC's mismatch comes from a scratch Monte Carlo with the kit's mismatch models (MC_MM_SWITCH = 1, seeds 1 to 60) on the netlist of commit 8d796ae: beta_bias and dco_core at band 1, fine 0, one operating point with each fine or sub-LSB cell turned on alone, each step read as the change of MBP's current. Steps are in units of the same die's mean fine unit, so the spread of iref between dies (6.8% at tt, 9.3% at ss, -40 °C) is left out. The behavioural model carries these figures.
+
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, -40 °C |
+|---|---|---|
+| one fine unit's step, sigma | 0.043 | 0.056 |
+| fine_sub[2] step, mean and sigma | 0.462, 0.013 | 0.468, 0.017 |
+| fine_sub[1] step, mean and sigma | 0.221, 0.005 | 0.226, 0.007 |
+| fine_sub[0] step, mean and sigma | 0.108, 0.002 | 0.111, 0.003 |
+| carry over all 31 codes, mean and sigma | 0.210, 0.046 | 0.195, 0.059 |
+| least carry of 1860 | 0.069 | 0.009 |
+
+The same method on the cell before these changes (0.42/2 units, 24 seeds at tt) gave a carry of 0.101 ± 0.096, as the earlier kit Monte Carlo did (0.121 ± 0.097). A unit of 0.42/8 gave 0.020 at tt, and 0.42/6 gave 0.027, but the longer units ran out of headroom at ss, 125 °C and slowed the line's start-up (see Design failures met). The carry's sigma at ss, -40 °C leaves the mean 3.3 sigma above zero, and at tt 4.6 sigma.
+
+Each run took about 4.6 CPU-seconds a seed. The eight mismatch samples of the dco bench are in Results.
 
 ## Gain
 
-The tuning curve is concave, so the gain is highest in the low bands, and a corner that reaches 1.2 GHz in a lower band shows a larger gain. From the dco runs above:
+The tuning curve is concave, so the gain is highest in the low bands, and a corner that reaches 1.2 GHz in a lower band shows a larger gain. From the dco runs in Results:
 
 | Corner | Band 0 | Band 8 | Band 12 | Band 32 | Band 63 | At 1.2 GHz |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 7.10 | 3.01 | 2.48 | 1.45 | 0.89 | 2.48 MHz, 21 ps |
-| ff, 125 °C | 7.07 | 3.11 | 2.57 | 1.35 | 0.52 | 4.14 MHz, 35 ps |
-| ss, -40 °C | 4.86 | 2.50 | 2.11 | 1.30 | 0.87 | 1.47 MHz, 12 ps |
-| ss, 125 °C | 5.96 | 2.54 | 2.08 | 1.14 | 0.52 | 1.74 MHz, 14 ps |
+| tt, 27 °C | 6.41 | 3.41 | 2.91 | 1.84 | 0.99 | 2.82 MHz, 23 ps |
+| ff, 125 °C | 8.12 | 3.89 | 3.30 | 1.84 | 0.48 | 3.89 MHz, 32 ps |
+| ff, -40 °C | 7.36 | 3.94 | 3.39 | 2.18 | 1.52 | 3.63 MHz, 30 ps |
+| ss, -40 °C | 4.70 | 2.82 | 2.47 | 1.64 | 1.10 | 1.96 MHz, 16 ps |
+| ss, 125 °C | 5.84 | 2.99 | 2.53 | 1.41 | 0.37 | 2.22 MHz, 19 ps |
 
-The band columns are MHz a fine code. The last column gives Kdco by the rule of kdco_mhz and the drift that one fine code causes in one 10 ns reference cycle. One step of fine_sub[0] is an eighth of that (2.6 ps at tt, 4.3 ps at ff, 1.5 ps at ss and -40 °C).
+The band columns are MHz a fine code. The last column gives Kdco by the rule of kdco_mhz and the drift that one fine code causes in one 10 ns reference cycle. Against the old cell the gain near 1.2 GHz rose by 14% at tt and 33% at ss, -40 °C and fell by 6% at ff, 125 °C, because the header's ratio no longer rises in weak inversion at the fast corner and no longer falls at the slow one, so the spread over the corners shrinks from 2.8 to 2.0 times. One step of fine_sub[0] is 0.10 to 0.11 of that (2.5 ps at tt, 3.4 ps at ff, 125 °C).
 
 ## Noise estimate
+
+The estimate and the noise bench's run below are of the cell before the changes of commit 8d796ae (0.42/2 units, MCNB on the line, the 4/0.35 header). The present cell's filter corner is 3.1 kHz instead of 1.5 kHz at ss, 125 °C, and its header and units are longer; its noise has not been estimated yet.
 
 taimen/dco_noise.py estimates the DCO's frequency noise by source, because ngspice has no periodic noise analysis and its devices are silent in transient. Paired charge kicks of opposite sign on n1, n2, n3 and vring in one transient give the impulse sensitivity function of each node. .noise at 32 bias points of the cycle gives the ring devices' noise, and .noise at the operating point gives that of the header, bank, mirror, filter and bias into vring. The kit's poly resistors are noiseless in ngspice's .noise (their body is a voltage-dependent expression), so their 4kT/R is added through their own transfer. The estimate writes a table of one-sided frequency noise by source, which the noise bench reads.
 
@@ -303,16 +397,21 @@ At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by
 
 ## Open points
 
-- Kdco near 1.2 GHz is 1.47 MHz a code at ss, -40 °C, 2.48 at tt and 4.14 at ff, 125 °C, above the first DCO's 0.99, 1.73 and 2.88 and the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by eight.
-- Band-sized DAC steps below 0.7 GHz settle in about 7 ns.
-- The ramp row holds at ff, 125 °C (0.012 us), ss, -40 °C (0.199 us) and tt, 27 °C (0.032 us) on the kept design. ss at 27 and 125 °C, tt at -40 and 125 °C and ff at -40 and 27 °C have not been run on it. In a scratch ramp at ff, 125 °C, on the design before the copy was left running, cpyb rose about 0.17 us before the bypass opened.
-- Band 0 after en at ss, -40 °C still misses 50 ns (see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there. Keeping the ring running while en is low, with en gating the clock through a latch that only opens while b1 is low, would start every band at its final frequency. It changes what en does (the ring and the restorer stay on while en is low), and the start-up bench's en run starts from an operating point with the ring at its balance point and no kick, so it cannot judge that design (see Design failures met).
-- Most corners have not been run on this design (see Results).
-
-- The least band overlap at ff and -40 °C was 0.329 (band 59) in CI's run of commit debc6ce, 0.267 in CI's run of commit 0753478, the first with the start-up copy, and 0.200 in the dco run of the kept design above, against the specification's 0.25. The same deck on the cell of commit 0753478 gives 0.267 again here, so the runs are repeatable. The design with the T switch (Design failures met), whose copy is off, and the kept design, whose copy carries 6 times iref, give the same window frequencies to five digits and the same 0.200. Against the cell of commit 0753478, the window frequencies of bands 54 to 63 differ by -0.10 to +0.06% with no common sign, and at band 59 a fine range of 29.6 MHz turns 0.06% into 0.057 of overlap. The same deck with a 10 ps step in place of 20 ps (scratch runs, 683 and 689 CPU-seconds) gives both cells the same window frequencies within 0.01% and the same least overlap, 0.429 at band 0, and band 59 then overlaps by 0.48. The top bands also read about 0.5% higher there. The miss is therefore the bench's time step at 2.8 GHz (about 18 steps a period) and not the DCO. The bench's 20 ps step would have to come down for the top bands at ff to be judged. The eight mismatch samples have not been run on the kept design.
+- Kdco near 1.2 GHz is 1.96 MHz a code at ss, -40 °C, 2.82 at tt and 3.89 at ff, 125 °C, above the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by about nine.
+- The nominal sub-LSB carry is 0.19 to 0.24 of a unit, not 1/8, by the stacks' own loss (see Design). Units built as two-device stacks would shrink that loss but double the bank's device count; that has not been simulated.
+- Band-sized DAC steps below about 0.5 GHz settle in about 8 ns, a nanosecond or two later than on the old cell.
+- Band 63 reaches 3.06 to 3.09 GHz at ff, -40 °C on the schematic, above the 3 GHz at which the counter and divider are checked. The drawn ring's wire load will lower it.
+- Band 0 after en at ss, -40 °C still misses 50 ns (95.4 ns, pending after three recorded attempts; see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there.
+- Not run on this cell: the dco bench at 27 °C at ss and ff and at -40 and 125 °C at tt, the start-up bench at tt and at 27 °C, and the noise bench. The filter's corner moved from 1.5 to 3.1 kHz and the header and units changed, so the noise estimate below is of the old cell.
 
 ## Design failures met
 
+- Band 63 at fine 31 with 25 fF on each ring node reached 1.15 GHz at ss, -40 °C on the cell of commit 13a1af5 (scratch run of the dco_top deck), against 1.21 GHz. The 4/0.35 header's ratio fell from 1.76 at tt to 1.08 at ss and band 63 (and rose to 5.8 at band 0 at ff, 125 °C, where the diode sat in weak inversion), and the minimum standard-threshold switches ran saturated at band 63, holding the cell node a threshold below vdd and the cascodes at 0.145 V. The header went to 8/0.7 at 3:2 and the switches to lvt, the coarse ones 0.84 wide: 1.34 GHz, cascodes at 0.23 V or more.
+- The start-up timer never re-armed: nothing emptied tmr when pd rose, so after a power-down the bypass stayed open and the line restarted behind the 10 MOhm filter. MTRST now empties tmr while pd is high, and the start-up bench's power-down cycle judges the restart by the ramp row.
+- The sub-LSB carry went backwards on some dies (kit Monte Carlo: 0.121 ± 0.097 of a unit at tt, 0.054 ± 0.120 at ss, -40 °C), because one 0.42/2 unit varies by about 10%, and the long single sub-LSB devices tracked the unit only at tt (sub_carry 0.040 at ss, -40 °C). Units of 0.42/4 and sub-LSB stacks of the unit device give 0.210 ± 0.046 at tt and 0.195 ± 0.059 at ss, -40 °C.
+- Fine cells of sixteen 0.42/2 devices (four stacks of four) carried 0.85 to 0.94 of a coarse unit over the corners (operating points), which breaks the equal units that the fit's table assumes. Dropped for longer units in the whole bank.
+- Units of 0.42/8 gave a carry of 0.189 ± 0.020 at tt (24 seeds), but at ss, 125 °C and band 63 the units ran in triode (0.26 V across them against 0.33 V to saturate), and the line's larger gate slowed the start-up at ss, -40 °C to 0.46 us after the ramp and 0.51 us after pd (signoff run), and 0.31 and 0.37 us with MCNB removed (scratch runs). 0.42/6 gave 0.285 us after pd. Kept: 0.42/4, the tail segments cut from 13.3 to 9.3 um, and no MCNB.
+- With the smaller line, the start-up copy's release moved the clock by +0.11% at ss, 125 °C (0.36 us after the ramp, 0.64 us after pd, signoff run) and at ff, 125 °C (0.40 us after pd, scratch run). MT5P at 0.42/16 alone left 0.08% at ss and 0.11% at ff, and a 34 fF MOS capacitor on cpyb on top of that 0.100% at ff. MCNB at 300 um² gave 0.215 us after pd at ss, 125 °C but 0.252 us at ss, -40 °C. Kept: MBYP2 at 4/0.35 with MT5P at 0.42/16 (0.244 us at ss, 125 °C, 0.139 us at ff, 125 °C).
 - Start-up after the supply ramp at ss (CI's run: 0.453 us at -40 °C, 0.364 us at 27 °C, 0.630 us at 125 °C, against 0.3 us). Probed in a scratch run of the ramp at ss, -40 °C: iref is final by 1.0 us, but the gate line (nbias_d and nbias together) settles with a time constant of 72 ns, because it charges through the diode's own impedance (about 3 kOhm, mostly its degeneration) and the bypass (about 3.7 kOhm, the NMOS half is 48 kOhm there) into about 12 pF. At 125 °C two more effects appear. The operating point's line sits 0.9 mV below nbias_d, because junction leakage of the lvt NMOS bypass and its dummy (about 90 pA) flows through the 10 MOhm filter, so the clock settles 0.065% above the final frequency while the bypass is closed. When the bypass opens, the fast bypb edge turns MBYP off while its dummy, on the slow byp edge, has long been on, and the NMOS dummy turns on with that fast edge, which kicked the clock by a further 0.035%.
 - Second attempt: MBYP at 16/0.35 with an 8/0.35 dummy (scratch single runs at ss). At -40 °C the time constant fell to 48 ns and the clock was within 0.1% 0.32 us after the ramp. At 125 °C the leakage offset fell to 0.57 mV, because the PMOS junctions leak the other way, but the larger PMOS kicked the clock by 0.07% when the bypass opened, and the run failed.
 - Third attempt, kept: no NMOS dummy, the PMOS dummy on its own inverter (bypd) so it switches with MBYP, and the start-up copy of the mirror and diode with its own earlier timer trip (see Design). Turning the copy off with the bypass edge instead gave a 0.15 to 0.3% excursion for about 10 ns at the opening (0.84 us at -40 °C and 0.64 us at 125 °C by the figure's rule). An earlier trip with a fast cpyb edge and a dummy on MBYP2 moved the excursion to the copy's turn-off, 0.107% at -40 °C, and the slow cpyb edge without the dummy brought that down to 0.05% (scratch runs). With these the ramp row held at ss, -40 °C (0.192 us) but not at ss, 125 °C (0.615 us), where the 16/0.35 main bypass's own opening still drove the clock 0.117% off for about 5 ns (signoff run A). MBYP at 8/0.35 with a 4/0.35 dummy (run C) removed that, and the row holds at both ends of ss.
