@@ -23,15 +23,15 @@ OUT = ROOT / "doc" / "img"
 
 
 def tuning(runs, vdd_of):
-    """Band 0 to 63 at fine 0 and 31, one pair of curves a run."""
+    """The bands that the dco bench measures at fine 0 and 31, one pair of curves a run."""
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=110)
     for label, folder in runs:
-        _, table = dco_post.measure(Path(folder) / dco_post.DATA_FILE, vdd_of[label])
-        bands = np.arange(dco_post.BANDS)
+        _, table = dco_post.measure(Path(folder), vdd_of[label])
+        bands = np.array(sorted(table))
         low = np.array([table[band][0] for band in bands]) / 1e9
         high = np.array([table[band][1] for band in bands]) / 1e9
-        line, = axis.plot(bands, low, lw=1, label=f"{label}, fine 0")
-        axis.plot(bands, high, lw=1, ls="--", color=line.get_color(), label=f"{label}, fine 31")
+        line, = axis.plot(bands, low, lw=1, marker=".", label=f"{label}, fine 0")
+        axis.plot(bands, high, lw=1, ls="--", marker=".", color=line.get_color(), label=f"{label}, fine 31")
     axis.axhspan(0.8, 1.2, color="0.9", zorder=0)
     axis.set_xlabel("band (coarse code)")
     axis.set_ylabel("DCO frequency (GHz)")
