@@ -31,9 +31,17 @@ DCO_POINTS = sorted([(0, 0), (1, 0), (33, 0), (49, 0)] + [(band, 31) for band in
 STORED_POINTS = DCO_POINTS[::2] + DCO_POINTS[-1:]
 DCO_SETTLE = 2e-9                 # after each code change; the step settles in 1.5 ns at tt
 DCO_FIRST = 100e-9                # bias and ring start; 20 ns left band 0 without an edge at ss and -40 C
+DCO_RESTART = 20e-9               # a later run's start from its own operating point
 DCO_PERIODS = 2                   # counted at the slowest corner's frequency
 DCO_WINDOW = 3e-9                 # and this long at least
-DCO_STEP = 20e-12                 # 42 steps a period at 1.2 GHz
+# The points run in three transients split by band, each on a step of DCO_STEPS a period at
+# its fastest point as a short run there reads it. A step of a whole fraction of a period
+# locks the ring's edges to the time grid.
+DCO_RUN_TOPS = (8, 30, 63)
+DCO_STEPS = 52.6
+DCO_MIN_STEPS = 50
+DCO_PROBE = 16e-9                 # band 8 at fine 31 rose a second time 6.9 ns in at ss and 125 C
+DCO_PROBE_STEP = 16.3e-12
 
 # DAC step at the end of the run-temperature sweep: fine 8 to 24 and back in band 24
 DAC_BAND = 24
@@ -167,9 +175,9 @@ def slowest_hz(band):
     return 0.15e9 + 1.15e9 * band / 63
 
 
-def dco_schedule(points, dac=False):
+def dco_schedule(points, dac=False, first=DCO_FIRST):
     """(band, fine, start, end) of each segment; the DAC step segments follow when dac is set."""
-    segments, time = [], DCO_FIRST
+    segments, time = [], first
     for band, fine in points:
         length = DCO_SETTLE + max(DCO_PERIODS / slowest_hz(band), DCO_WINDOW)
         segments.append((band, fine, time, time + length))
@@ -181,6 +189,19 @@ def dco_schedule(points, dac=False):
     return segments
 
 
+def dco_runs(points, dac=False):
+    """The points of each transient, in order, and whether it ends with the DAC step."""
+    runs, low = [], -1
+    for top in DCO_RUN_TOPS:
+        members = [point for point in points if low < point[0] <= top]
+        if members:
+            runs.append((members, dac and low < DAC_BAND <= top))
+        low = top
+    if sum(len(members) for members, _ in runs) != len(points):
+        raise BenchError(f"DCO points beyond band {DCO_RUN_TOPS[-1]}")
+    return runs
+
+
 def dco_deck(corner, segments, temp, name):
     """Bias and DCO with clk loaded as in the loop, codes stepped in one transient.
 
@@ -188,6 +209,7 @@ def dco_deck(corner, segments, temp, name):
     3.2 fF, counter 7.4 fF, each the pin charge over the swing of its netlist at
     1.2 GHz) and estimates for the retimer and output buffer. The real divider
     and counter in their place moved band 0 by 0.05% and cost six times the CPU.
+    The step comes from a short run at the fastest code first.
     """
     vdd = corner.vdd
     stop = segments[-1][3]
@@ -205,57 +227,103 @@ def dco_deck(corner, segments, temp, name):
         "ikick 0 xdco.n1 pulse(0 50u 1.5n 20p 20p 50p 1)",
     ]
     starts = [segment[2] if index else 0.0 for index, segment in enumerate(segments)]
+    fastest = max(segments, key=lambda segment: 16 * segment[0] + segment[1])
+    held = []
     for bit, net in enumerate(bus("coarse", 5)):
         levels = [(start, (band >> (5 - bit)) & 1) for start, (band, *_) in zip(starts, segments)]
         lines.append(code_source(net, levels, vdd))
+        held.append((net, (fastest[0] >> (5 - bit)) & 1))
     for bit in range(31):
         levels = [(start, int(fine > bit)) for start, (_, fine, *_) in zip(starts, segments)]
         lines.append(code_source(f"fine_th_{bit}", levels, vdd))
+        held.append((f"fine_th_{bit}", int(fastest[1] > bit)))
     for net, value in [("bias_pd", 0), ("dco_en", 1)] + [(net, 0) for net in bus("fine_sub", 2)]:
         lines.append(code_source(net, [(0.0, value)], vdd))
+    # ngspice sizes its vectors by the stop time over the first value, and steps at the last
+    saved = f"v(clk) v({DAC_MONITOR})"
     lines += [
-        f".tran {DCO_STEP:.3e} {stop:.6e} 0 {DCO_STEP:.3e}",
-        f".save v(clk) v({DAC_MONITOR})",
+        # A later run's operating point at tt overflowed the filter resistor's expression on
+        # its way; 1 TOhm from every node, as in the dco bench, keeps Newton in range.
+        ".options rshunt=1e12",
+        f".param dco_step={DCO_PROBE_STEP:.4g}",
+        f".tran 1n {stop:.6e} 0 {{dco_step}}",
+        f".save {saved}",
         ".control",
+        "* FASTEST CODE",
+    ]
+    # the sources drive kit inverters, so each holds the inverse of its code bit
+    lines += [f"alter @vcode_{net}[pwl] = [ 0 {vdd * (1 - level):g} ]" for net, level in held]
+    lines += [
+        # delete all also drops the .save, and a run then keeps every node
+        "delete all",
+        f"save {saved}",
+        f"stop when time > {DCO_PROBE:.4g}",
         "run",
-        f"write {name}.raw v(clk) v({DAC_MONITOR})",
+        f"meas tran edge_a when v(clk)={0.5 * vdd:g} rise=3",
+        f"meas tran edge_b when v(clk)={0.5 * vdd:g} rise=5",
+        f"let step = (edge_b - edge_a) / 2 / {DCO_STEPS:g}",
+        "* THE POINTS",
+        "alterparam dco_step = $&step",
+        "reset",
+        "delete all",
+        f"save {saved}",
+        "run",
+        f"write {name}.raw {saved}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines)
 
 
+def window_steps(time, edges, start, end):
+    """Time steps a period over the whole periods of a window: its shortest period over its longest step."""
+    inside = edges[(edges > start) & (edges < end)]
+    grid = time[(time >= inside[0]) & (time <= inside[-1])]
+    return np.min(np.diff(inside)) / np.max(np.diff(grid))
+
+
 def dco_run(corner, points, temp, name, dac=False):
     """Frequencies at the points, and the clk and code waves of the DAC step when dac is set."""
-    segments = dco_schedule(points, dac)
-    corner.run(name, dco_deck(corner, segments, temp, name))
-    data = read_raw(corner.folder / f"{name}.raw")
-    edges = crossings(data["time"], data["v(clk)"], 0.5 * corner.vdd, "rise")
-    frequencies = []
-    for band, fine, start, end in segments[:len(points)]:
-        inside = edges[(edges > start + DCO_SETTLE) & (edges < end)]
-        # a window of two periods at the slowest corner holds one whole period at least
-        if inside.size < 2:
-            raise BenchError(f"DCO gave {inside.size} edges at band {band} fine {fine}")
-        period = (inside[-1] - inside[0]) / (inside.size - 1)
-        if end - inside[-1] > 2.5 * period:
-            raise BenchError(f"the DCO stopped in band {band} fine {fine}")
-        frequencies.append(1.0 / period)
-    frequencies = np.array(frequencies)
-    if not dac:
-        return frequencies, None
+    frequencies, steps = [], None
+    for index, (members, with_dac) in enumerate(dco_runs(points, dac)):
+        segments = dco_schedule(members, with_dac, DCO_FIRST if index == 0 else DCO_RESTART)
+        run_name = f"{name}_{index + 1}"
+        corner.run(run_name, dco_deck(corner, segments, temp, run_name))
+        data = read_raw(corner.folder / f"{run_name}.raw")
+        edges = crossings(data["time"], data["v(clk)"], 0.5 * corner.vdd, "rise")
+        for band, fine, start, end in segments[:len(members)]:
+            inside = edges[(edges > start + DCO_SETTLE) & (edges < end)]
+            # a window of two periods at the slowest corner holds one whole period at least
+            if inside.size < 2:
+                raise BenchError(f"DCO gave {inside.size} edges at band {band} fine {fine}")
+            period = (inside[-1] - inside[0]) / (inside.size - 1)
+            if end - inside[-1] > 2.5 * period:
+                raise BenchError(f"the DCO stopped in band {band} fine {fine}")
+            ratio = window_steps(data["time"], edges, start + DCO_SETTLE, end)
+            if ratio < DCO_MIN_STEPS:
+                raise BenchError(f"band {band} fine {fine} ran at {ratio:.1f} time steps a period")
+            frequencies.append(1.0 / period)
+        if with_dac:
+            steps = dac_steps(data, edges, segments[len(members):], corner.vdd)
+    return np.array(frequencies), steps
+
+
+def dac_steps(data, edges, dac_segments, vdd):
+    """(moment of the code edge, clk edges around it) for each step of the DAC segments."""
     code_edges = np.sort(np.concatenate([
-        crossings(data["time"], data[f"v({DAC_MONITOR})"], 0.5 * corner.vdd, "rise"),
-        crossings(data["time"], data[f"v({DAC_MONITOR})"], 0.5 * corner.vdd, "fall")]))
+        crossings(data["time"], data[f"v({DAC_MONITOR})"], 0.5 * vdd, "rise"),
+        crossings(data["time"], data[f"v({DAC_MONITOR})"], 0.5 * vdd, "fall")]))
     steps = []
-    dac_segments = segments[len(points):]
     for before, after in zip(dac_segments[:-1], dac_segments[1:]):
         moment = code_edges[(code_edges > after[2]) & (code_edges < after[2] + 1e-9)]
         if moment.size != 1:
             raise BenchError(f"{DAC_MONITOR} did not switch once at the DAC step at {after[2]:.4g} s")
         inside = edges[(edges > before[2] + DCO_SETTLE) & (edges < after[3])]
+        ratio = window_steps(data["time"], edges, before[2] + DCO_SETTLE, after[3])
+        if ratio < DCO_MIN_STEPS:
+            raise BenchError(f"the DAC step ran at {ratio:.1f} time steps a period")
         steps.append((moment[0], inside))
-    return frequencies, steps
+    return steps
 
 
 def table_x(points):

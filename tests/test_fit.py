@@ -192,3 +192,104 @@ def test_a_run_with_klu_passes(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "Using KLU as Direct Linear Solver")
     text, _ = solver_corner(tmp_path, monkeypatch, klu=True).run("lean", "* deck\n")
     assert "Using KLU" in text
+
+
+# DCO RUNS
+def test_dco_runs_split_the_points_by_band_in_order():
+    runs = fit.dco_runs(fit.DCO_POINTS, dac=True)
+    assert [point for members, _ in runs for point in members] == list(fit.DCO_POINTS)
+    assert [dac for _, dac in runs] == [False, True, False]
+    for (members, _), top in zip(runs, fit.DCO_RUN_TOPS):
+        assert max(band for band, _ in members) <= top
+    stored = fit.dco_runs(fit.STORED_POINTS)
+    assert [point for members, _ in stored for point in members] == list(fit.STORED_POINTS)
+    assert not any(dac for _, dac in stored)
+
+
+def test_dco_deck_takes_its_step_from_the_fastest_code():
+    segments = fit.dco_schedule([(10, 31), (12, 31), (30, 31)], dac=True, first=fit.DCO_RESTART)
+    deck = fit.dco_deck(DeckCorner(), segments, 27.0, "dco_points_2")
+    lines = deck.splitlines()
+    alters = {line.split()[1]: line for line in lines if line.startswith("alter @vcode_")}
+    # band 30 is 011110 and the inverters invert, so a set bit is a source at 0
+    assert alters["@vcode_coarse_5[pwl]"].endswith("[ 0 1.8 ]")
+    assert alters["@vcode_coarse_1[pwl]"].endswith("[ 0 0 ]")
+    assert alters["@vcode_coarse_0[pwl]"].endswith("[ 0 1.8 ]")
+    assert alters["@vcode_fine_th_30[pwl]"].endswith("[ 0 0 ]")
+    assert len(alters) == 6 + 31
+    assert f"let step = (edge_b - edge_a) / 2 / {fit.DCO_STEPS:g}" in lines
+    tran = next(line for line in lines if line.startswith(".tran"))
+    assert tran.split()[1] == "1n" and tran.split()[-1] == "{dco_step}"
+    # every run keeps the saved vectors alone
+    for index, line in enumerate(lines):
+        if line == "delete all":
+            assert lines[index + 1].startswith("save v(clk)")
+
+
+def synthetic_raw(path, time, columns):
+    names = ["time"] + list(columns)
+    header = ["Title: synthetic", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {time.size}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.column_stack([time] + [columns[name] for name in columns]).astype("<f8")
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+
+
+class RawCorner:
+    """Writes for each DCO run the clock of a known tuning curve on a grid of steps a period."""
+
+    vdd = 1.8
+    temp = 27.0
+
+    def __init__(self, folder, steps=60.0, slow_band=None):
+        self.folder = folder
+        self.steps = steps
+        self.slow_band = slow_band
+        self.runs = []
+
+    def preamble(self, title, temp=None):
+        return title
+
+    def run(self, name, deck):
+        index = int(name.rsplit("_", 1)[1]) - 1
+        members, with_dac = fit.dco_runs(fit.DCO_POINTS, dac=True)[index]
+        first = fit.DCO_FIRST if index == 0 else fit.DCO_RESTART
+        segments = fit.dco_schedule(members, with_dac, first)
+        fastest = max(ring(16 * band + fine) for band, fine, *_ in segments)
+        step = 1 / (self.steps * fastest)
+        if self.slow_band in [band for band, _ in members]:
+            step *= 2
+        time = np.arange(0.0, segments[-1][3], step)
+        # the code lands 0.3 ns into each segment, and the clock follows it at once
+        edges = np.array([0.0] + [segment[2] + 0.3e-9 for segment in segments[1:]])
+        which = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(segments) - 1)
+        hertz = np.array([ring(16 * band + fine) for band, fine, *_ in segments])[which]
+        phase = np.concatenate([[0.0], np.cumsum(hertz[:-1] * np.diff(time))])
+        code = np.array([segment[1] for segment in segments])[which]
+        synthetic_raw(self.folder / f"{name}.raw", time,
+                      {"v(clk)": 0.9 + 0.9 * np.sin(2 * np.pi * phase),
+                       f"v({fit.DAC_MONITOR})": 1.8 * (code > 8)})
+        self.runs.append(name)
+        return "", 0.0
+
+
+def test_dco_run_reads_a_known_tuning_curve(tmp_path):
+    corner = RawCorner(tmp_path)
+    frequencies, steps = fit.dco_run(corner, fit.DCO_POINTS, 27.0, "dco_points", dac=True)
+    assert corner.runs == ["dco_points_1", "dco_points_2", "dco_points_3"]
+    assert frequencies == pytest.approx(ring(fit.table_x(fit.DCO_POINTS)), rel=2e-4)
+    assert len(steps) == 2
+    taus = [fit.fit_lag(moment, edges)[0] for moment, edges in steps]
+    assert max(abs(tau) for tau in taus) < 0.02e-9
+
+
+def test_dco_run_refuses_a_window_under_50_steps_a_period(tmp_path):
+    with pytest.raises(BenchError, match="time steps a period"):
+        fit.dco_run(RawCorner(tmp_path, steps=80.0, slow_band=63), fit.DCO_POINTS, 27.0, "dco_points", dac=True)
+
+
+@pytest.mark.parametrize("steps, expected", [(60.0, 60.0), (120.0, 120.0)])
+def test_window_steps_is_the_period_over_the_step(steps, expected):
+    time = np.arange(0, 20e-9, 1 / (steps * 1e9))
+    edges = np.arange(0.5e-9, 20e-9, 1e-9)
+    assert fit.window_steps(time, edges, 2e-9, 12e-9) == pytest.approx(expected, rel=1e-6)
