@@ -37,23 +37,36 @@ The code inputs are full-swing logic levels. Each drives one local inverter and 
 
 ## Bench
 
-benches/dco.sp instantiates beta_bias and dco_core on one supply and steps the codes in one transient of 134 count windows: band 0 at fine 0, the sub-LSB cells in band 1 at fine 15 (sub codes 0, 4, 2, 1 and 7, then fine 16), band 0 at fine 31, and then every other band at fine 0 and 31. benches/dco_post.py holds the schedule, writes the deck (`python3 benches/dco_post.py --deck > benches/dco.sp`) and measures the run. Each code line comes from a PWL source with 80 ps edges behind 1 kOhm. The run starts from the operating point with en high, and an initial condition on n1 starts the ring.
+benches/dco.sp instantiates beta_bias and dco_core on one supply with en high. The clock carries 10 fF of wire, 3.2 fF for the divider and 7.4 fF for the edge counter (the clock-pin charge over the swing of those netlists at 1.2 GHz), and estimates of 3 fF for the retimer and 6 fF for the output buffer. Each code line is a source of 0 or vdd behind 1 kOhm with 80 ps edges, and the fine cells are driven in three groups, so the fine code is 0, 15, 16 or 31. A control loop steps the codes and marks each count window, and benches/dco_post.py reads each window's code back from the code lines and measures the clock.
 
-Each window allows the DAC 3 ns to settle (10 ns before the first sub-LSB window, which follows a doubling of the current) and then counts 3 periods in a band window and 12 in a sub-LSB window. The control block sizes each window from the period that the window before it measured, two periods longer than its count and 4 ns at least, so the time step's jitter on the two end edges stays near 0.02%. The clock load is the capacitors of the first DCO's bench: 10 fF of wire, 3.2 fF for the divider and 7.4 fF for the edge counter (the clock-pin charge over the swing of those netlists at 1.2 GHz), and estimates of 3 fF for the retimer and 6 fF for the output buffer.
+A carry class is the set of bands b whose step to b+1 clears the same number of low ones, so the same bank cells switch at each of its steps. Along a class the overlap follows the smooth tuning curve, so the bench measures each class at its end bands, b = 0, 1, 3, 7, 15, 31, 47, 55, 59, 61 and 62, at f(b,0), f(b,31) and f(b+1,0). The full runs in Cost check this at each corner. The codes run in three transients, each from its own operating point:
+
+| Run | Windows, in order | Start |
+|---|---|---|
+| a | band 0 at fine 0; band 1 at fine 15 with sub 0, 4, 2, 1 and 7, then fine 16; band 0 at fine 31; classes 0 and 1 | 20 ns |
+| m | classes 3 and 7, then the search for the band at 1.2 GHz | 20 ns |
+| b | classes 15, 31, 47, 55, 59, 61 and 62, then band 63 at fine 31 | 30 ns |
+
+The search moves from the measured band whose middle lies nearest 1.2 GHz by the target's place in its fine range over 16 codes, until the target lies within about half a band of a band's middle, and then measures the next band on the target's side, which can hold it nearer its own middle.
+
+Before each run a short transient at the run's fastest code (the top of its last class, and for run m at least 1.38 GHz for the search) reads the period at a 16.3 ps step, and the run steps at 1/54.3 of it. The short run reads up to 3% slow, so the fastest window gets 52 to 55 steps a period. Each window waits 3 ns for the DAC, or 10 ns after a jump of more than one band and before the first sub-LSB window, and then lasts two periods more than its count (3, or 12 in a sub-LSB window) of the last measured period, and 4 ns at least.
+
+Each run restarts the deck's own .tran on its step through alterparam and reset. `delete all` drops the deck's saves with the stop points, and a run started after it kept every node (0.6 to 2 GB), so the saves are repeated before each run.
 
 | Figure | Definition |
 |---|---|
 | f_low_ghz | band 0 at fine 0 |
 | f_high_ghz | band 63 at fine 31 |
-| overlap_min, overlap_band | least over b = 0 to 62 of (f(b,31) - f(b+1,0)) / (f(b,31) - f(b,0)), and that b. A band whose fine range is not positive scores -1 |
-| kdco_mhz, kdco_band | (f(b,31) - f(b,0)) / 31 in the band that holds 1.2 GHz nearest the middle of its range. Not printed when no band holds it |
+| overlap_min, overlap_band | least over the measured bands b of (f(b,31) - f(b+1,0)) / (f(b,31) - f(b,0)), and that b. A band whose fine range is not positive scores -1 |
+| kdco_mhz, kdco_band | (f(b,31) - f(b,0)) / 31 in the measured band that holds 1.2 GHz nearest the middle of its range. Not printed when no measured band holds it |
 | sub_step_0 to sub_step_2 | the step of fine_sub[0] to [2] alone, as a share of one unit's step (ideally 1/8, 1/4, 1/2) |
 | sub_carry | the step from sub code 7 to the next unit, as a share of a unit (ideally 1/8) |
-| dco_power_mw, power_at_ghz | bias and core supply power in the window nearest 1.2 GHz, and that window's frequency |
+| dco_power_mw, power_at_ghz | bias and core supply power over the whole periods of the window nearest 1.2 GHz, and that window's frequency |
 | duty_pct | share of each period that clk is above vdd/2, in the window nearest 1.2 GHz |
 | window_drift_pct | largest change of the period from the first to the last counted period of a window |
+| steps_min | least time steps a period over the windows (shortest period over longest step) |
 
-The post script fails with no figure when the file is missing or garbled, when the marker shows a different number of windows, when a window has too few rising edges or the clock stops early in it, when the code monitors (coarse[5], coarse[0], fine_th[0], fine_th[15] and fine_sub[0]) disagree with the schedule, or when one fine unit does not raise the frequency. Its tests (tests/test_dco_post.py) run it on synthetic clocks of known tuning, and a reversed coarse word (overlap below -1), a dead bank (overlap -1, f_high below 1.2 GHz, no kdco) and a reversed bank (no figures) all fail.
+The power spans whole periods because the ring's charging current swings far above its mean: the previous bench's windows, which ended part way through a period, read up to 2% off. The post script gives no figure when a run file is missing or garbled, a window has too few edges, stops early or changes code, a code is measured twice or a required code is missing, the band next to kdco's band on the target's side is missing, a window has fewer than 50 steps a period, or a fine unit does not raise the frequency. Its tests (tests/test_dco_post.py) use synthetic run files of known tuning, in which a reversed coarse word reads below -1 and a dead bank, a reversed bank and each bad input give no figures, and run the deck in ngspice on behavioural cells with a known tuning line (tests/cases/dco_behavioural.spice).
 
 ## Start-up bench
 
@@ -248,58 +261,43 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 ## Cost
 
-The dco run costs what its time points cost. In a scratch run of the ff, -40 °C deck cut to band 0 and bands 55 to 63 (19 windows), every one of its 9508 time points was 20 ps long (the step limit), none was rejected, Newton took 4.2 iterations a point and loading the devices took 80% of the analysis time. The full deck simulates 1.157 us at ff, -40 °C and 1.199 us at tt, 27 °C, of which 731 and 773 ns are count windows, 406 ns is DAC settling and 20 ns is the start, and it costs about 0.35 CPU-seconds a nanosecond at both corners.
+Nearly every time point lies on the step limit, so a run costs its simulated time over its step. The previous bench (commit 13a1af5) ran all 64 bands at fine 0 and 31 in one transient of 1.16 us at a 20 ps limit, 17.5 steps a period at the top bands at ff, -40 °C, which read 0.36 to 0.81% low with ±0.2% scatter, so band 59's overlap read 0.200 to 0.267 from run to run. This bench simulates 0.57 us at ff, -40 °C, its short runs included. CPU is user time of `ngspice -b` on signoff's decks of the runs below, both benches side by side in scratch folders.
 
-We changed one thing. The deck now saves only the nine vectors that the control block and the post script read (`.save`), where it saved every node before. The waveform file that the post script reads is byte-identical, so every figure is unchanged. The rusage line now asks for the analysis time, because ngspice 45 prints nothing for totcputime. That time follows the wall clock here, so the CPU below is the user and system time of `/usr/bin/time -v signoff sim signoff/taimen.toml dco --corner C --at temp=T --samples 0`. Before is commit a73e9b8 and after is commit a0f8761, both on the netlist of the current schematic, run as side-by-side pairs while about eight other simulations shared the eight cores.
-
-| Corner | CPU before | CPU after | Peak memory before | Peak memory after |
+| Corner | Previous bench | This bench | Ratio | Peak memory, previous and this |
 |---|---|---|---|---|
-| ff, 1.89 V, -40 °C | 433 s | 409 s | 822 MB | 266 MB |
-| tt, 1.8 V, 27 °C | 458 s | 417 s | 842 MB | 267 MB |
+| ff, 1.89 V, -40 °C | 159 s | 111 s | 0.70 | 265, 251 MB |
+| tt, 1.8 V, 27 °C | 162 s | 107 s | 0.66 | 265, 251 MB |
 
-| Corner | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | dco_power_mw (at GHz) | duty_pct | window_drift_pct |
-|---|---|---|---|---|---|---|---|
-| ff, -40 °C | 0.42539 | 2.8577 | 0.26669 (59) | 3.8733 (7) | 1.4950 (1.1838) | 47.762 | 0.96607 |
-| tt, 27 °C | 0.37184 | 2.3802 | 0.42621 (0) | 2.4777 (12) | 1.4558 (1.2160) | 48.410 | 0.88154 |
+The bench's runs on commit a29a3a9, `signoff sim signoff/taimen.toml dco --corner C --at temp=T --samples 0`, one at a time, on the schematic of the present cell (CPU is the user time of the command):
 
-The sub-LSB shares were 0.13519, 0.26338, 0.50320 and 0.096061 (sub_step_0 to 2 and sub_carry) at ff, -40 °C and 0.12306, 0.25360, 0.49825 and 0.11713 at tt, 27 °C, before and after. An earlier pair on a stale netlist of the first cut (units of 0.47 uA) gave the same picture: identical waveforms, 448 against 403 s at ff, -40 °C and 396 against 356 s at tt, 27 °C, and 776 to 791 MB against 259 MB.
+| Corner | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | sub_step_0, 1, 2, sub_carry | dco_power_mw (at GHz) | duty_pct | steps_min | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, -40 °C | 0.4254 | 2.8777 | 0.428 (0) | 3.874 (7) | 0.134, 0.267, 0.502, 0.100 | 1.761 (1.184) | 47.78 | 52.6 | 118 s |
+| tt, 27 °C | 0.3719 | 2.3917 | 0.427 (0) | 2.483 (12) | 0.126, 0.254, 0.500, 0.115 | 1.681 (1.217) | 48.27 | 52.5 | 107 s |
+| ss, 125 °C | 0.3467 | 1.9604 | 0.425 (0) | 1.736 (17) | 0.111, 0.245, 0.503, 0.128 | 1.677 (1.209) | 50.57 | 52.2 | 90 s |
 
-Before measuring we set these tolerances: 0.05% on f_low_ghz, f_high_ghz and power_at_ghz, 0.01 on overlap_min, 0.5% on kdco_mhz and the same kdco_band, 0.5% on dco_power_mw, 0.2 points on duty_pct, 0.01 of a unit on the sub-LSB shares and 0.1 points on window_drift_pct.
+Every dco row holds. On the same cell the previous bench gave 0.200 (band 59), 2.8582 GHz and 1.738 mW at ff, -40 °C; the power now spans whole periods. We hold each check below to these tolerances: 0.1% on f_low_ghz, f_high_ghz and power_at_ghz (under half of one count of the frequency check), 0.01 on overlap_min (the row's margin is 0.17), 0.5% on kdco_mhz and dco_power_mw, 0.01 of a unit on the sub-LSB shares and 0.2 points on duty_pct.
 
-The CPU came down by 6 to 9%, short of the 40% we aimed at. The rest of the cost sits in the count windows and the settling, and the upper bands do not allow either to move:
+**Time grid.** At ff, -40 °C the deck of commit a29a3a9 with every run at a quarter of its step or 2 ps, whichever is larger (run b at 2 ps, 174 steps a period at band 63; scratch copy, 355 CPU-seconds), against the signoff run above. The top bands read 0.07 to 0.08% low at the bench's step, trap's error at 53 steps a period, common to the bands of each overlap.
 
-- With 20 ps steps the period at the upper bands wanders from one cycle to the next by up to about 1% (15 steps a period near 2.8 GHz). The wander is in the simulated clock itself, because a cubic fit through the samples around each crossing leaves it. A 4 ns window averages it only down to about 0.05 to 0.1%, and any change to the run's timing (a shorter window, a shorter start or another step limit) draws a new sample of that error.
-- At ff, -40 °C band 59 spans only 29.6 MHz (2.7519 to 2.7815 GHz), so 0.05% of its frequency is 0.047 of overlap. Re-cutting the windows of the ff, -40 °C run above in the post script alone (one period fewer at each window's end, or one more at its start) moved overlap_min from 0.267 to 0.283 and to 0.240. The latter is below the row's 0.25.
-- The same re-cuts at tt, 27 °C moved overlap_min by less than 0.005 and kept it at band 0. f_low and f_high moved by less than 0.005% at both corners.
+| Figure | Difference, bench less quarter step |
+|---|---|
+| f_low_ghz, f_high_ghz | +0.009%, -0.080% |
+| overlap_min | -0.0001, and at most 0.0025 (band 47) over the class bands |
+| kdco_mhz | -0.10% |
+| sub-LSB shares | at most 0.004 |
+| dco_power_mw, power_at_ghz | -0.26%, -0.02% |
+| duty_pct | -0.02 points |
 
-Re-cut in the same way, the cheaper schedules that we considered gave the following at ff, -40 °C. The windows after a shortened one would also run on a new step grid, which the re-cut does not show.
+**Cut against full.** The full run is the previous bench's deck (every band at fine 0 and 31 in one transient), written by commit 13a1af5's `benches/dco_post.py --deck` with its step at 1/52.6 of band 63's period in the signoff run above, in a scratch folder on signoff's header of that corner. Its least overlap lies at band 0, an end band of class 0, at every corner.
 
-| Change | Simulated time saved | Figures that move beyond the tolerances |
-|---|---|---|
-| 3 ns least window in place of 4 ns | 175 ns (15%) | overlap_min 0.282, frequencies by up to 0.084%, window_drift_pct 1.15 |
-| band 0 windows sized from the period of band 0 (5 periods) | 46 ns (4%) | none in the re-cut (f_low +0.025%) |
-| 8 sub-LSB periods in place of 12 | 47 ns (4%) | none in the re-cut (sub_step_0 0.131 against 0.135) |
-
-Two full runs at ff, -40 °C show the same on the simulator. Each used a scratch deck written by the script of commit a0f8761 with one constant changed, and ran beside the other.
-
-| Run | CPU | overlap_min (band) | f_high_ghz | sub_step_0, sub_step_1 | window_drift_pct |
+| Corner | Full run's step, CPU | Least overlap, full and cut (band) | Largest class-band difference | Largest frequency difference | Other figures |
 |---|---|---|---|---|---|
-| as committed | 409 s | 0.2667 (59) | 2.8577 | 0.1352, 0.2634 | 0.966 |
-| first window 20 ps later (START_NS 20.02) | 413 s | 0.2869 (59) | 2.8577 | 0.1384, 0.2715 | 0.995 |
-| 3 ns least window (MIN_WINDOW_NS 3) | 378 s | 0.3888 (59) | 2.8604 | 0.1352, 0.2634 | 1.108 |
+| ff, -40 °C | 6.61 ps, 382 s | 0.4287, 0.4283 (0) | +0.0044 (31) | 280 ppm | within tolerance; sub shares 0.004 |
+| tt, 27 °C | 7.95 ps, 349 s | 0.4264, 0.4271 (0) | +0.0051 (31) | 350 ppm | within tolerance; sub shares 0.003 |
+| ss, 125 °C | 9.70 ps, 280 s | 0.4235, 0.4251 (0) | +0.0082 (47) | 870 ppm (band 1 fine 0) | within tolerance; sub_carry 0.0086 |
 
-Moving the first window by one time step moved overlap_min by 0.020 and sub_step_1 by 0.008, with f_low and f_high unchanged. The bench's overlap at ff, -40 °C is therefore resolved to about 0.02, twice the tolerance that we set, and no change to the run's timing can be shown to keep it. The 3 ns window saved 8% of the CPU and moved overlap_min by 0.12.
-
-The step limit, not the design, sets most of that scatter. The deck cut to band 0 and bands 55 to 63 ran at ff, -40 °C with three step limits (scratch runs, two at a time). The overlaps are those of bands 55 to 62 in that cut, whose windows follow a different history from the full run's.
-
-| Step limit | CPU | Band 63 at fine 31 | Overlaps of bands 55 to 62 | window_drift_pct |
-|---|---|---|---|---|
-| 20 ps | 76 s | 2.8578 GHz | 0.421 to 0.530 | 0.85 |
-| 20 ps, first window 20 ps later | 70 s | 2.8577 GHz | 0.412 to 0.562 | 1.05 |
-| 10 ps | 107 s | 2.8745 GHz | 0.480 to 0.512 | 0.16 |
-| 5 ps | 210 s | 2.8787 GHz | 0.481 to 0.512 | 0.19 |
-
-At 20 ps the top band reads 0.73% below the 5 ps run and the overlaps scatter by about 0.07 from one draw to the next. At 10 ps they agree with the 5 ps run within 0.003 and band 63 within 0.15%, for 1.4 times the CPU of the 20 ps run. A finer step would make the upper-band figures trustworthy and shorter windows possible, but it changes every printed figure at the upper bands and was not taken here. The full deck at a 10 ps step limit (scratch deck, STEP_PS 10, same command at ff, -40 °C, run alone) took 676 CPU-seconds against 409 s at 20 ps and gave f_low_ghz 0.42536, f_high_ghz 2.8745, overlap_min 0.429 at band 0, kdco_mhz 3.874 (band 7), sub-LSB shares 0.1338, 0.2668, 0.4978 and 0.1028, dco_power_mw 1.4924 and window_drift_pct 0.107. Every overlap of bands 55 to 62 lies between 0.481 and 0.485 there, where the 20 ps run gave 0.267 to 0.562. The 0.267 at band 59 in CI's runs and ours is therefore the step limit's scatter and not the design.
+The class bands right after a jump (31 and 47) differ most: 10 ns after a jump of 15 or 16 bands the clock is still 100 to 230 ppm from where the full run, one band at a time, finds it.
 
 ## Open points
 
