@@ -284,18 +284,20 @@ while pass < 3
   * class, or for run m 15% above the target where that is faster, for the search.
   let probe_band = bands[length(bands) - 1]
   let probe_fine = 31
+  * At ss and -40 C the ring's second rise came 4.2 ns (run a) and 5.2 ns (run m) into the
+  * short run, so each lasts about twice as long as its fourth rise there.
   let floor_hz = 0
   let tper = 7n
-  let probe_len = 12n
+  let probe_len = 20n
   if pass = 1
     let floor_hz = 1.15 * target
     let tper = 1 / f_fine0[2]
-    let probe_len = 8n
+    let probe_len = 14n
   end
   if pass = 2
     let probe_band = 63
     let tper = 1 / f_fine0[8]
-    let probe_len = 6n
+    let probe_len = 10n
   end
 
   * WINDOW LOOP
