@@ -40,7 +40,8 @@ DCO_WINDOW = 3e-9                 # and this long at least
 DCO_RUN_TOPS = (8, 30, 63)
 DCO_STEPS = 52.6
 DCO_MIN_STEPS = 50
-DCO_PROBE = 16e-9                 # band 8 at fine 31 rose a second time 6.9 ns in at ss and 125 C
+DCO_MAX_STEP = 20e-12             # never coarser than the single run of 20 ps was
+DCO_PROBE = 16e-9                 # holds five rises of band 8 at fine 31 at ss and -40 C
 DCO_PROBE_STEP = 16.3e-12
 
 # DAC step at the end of the run-temperature sweep: fine 8 to 24 and back in band 24
@@ -223,8 +224,9 @@ def dco_deck(corner, segments, temp, name):
         "* LOADS OF CLK",
         "Cw_clk clk 0 15f", "Cdivider clk 0 3.2f", "Ccounter clk 0 7.4f",
         "Cretimer clk 0 3f", "Coutput clk 0 6f",
-        "* A pulse into a ring node starts the ring from its balance point",
-        "ikick 0 xdco.n1 pulse(0 50u 1.5n 20p 20p 50p 1)",
+        # A ring node held low for the operating point starts the ring at once; a 50 uA kick
+        # at 1.5 ns left band 8 without a rising edge for 11 ns at ss and -40 C.
+        ".ic v(xdco.n1)=0",
     ]
     starts = [segment[2] if index else 0.0 for index, segment in enumerate(segments)]
     fastest = max(segments, key=lambda segment: 16 * segment[0] + segment[1])
@@ -262,6 +264,9 @@ def dco_deck(corner, segments, temp, name):
         f"meas tran edge_a when v(clk)={0.5 * vdd:g} rise=3",
         f"meas tran edge_b when v(clk)={0.5 * vdd:g} rise=5",
         f"let step = (edge_b - edge_a) / 2 / {DCO_STEPS:g}",
+        f"if step > {DCO_MAX_STEP:.4g}",
+        f"  let step = {DCO_MAX_STEP:.4g}",
+        "end",
         "* THE POINTS",
         "alterparam dco_step = $&step",
         "reset",

@@ -218,6 +218,7 @@ def test_dco_deck_takes_its_step_from_the_fastest_code():
     assert alters["@vcode_fine_th_30[pwl]"].endswith("[ 0 0 ]")
     assert len(alters) == 6 + 31
     assert f"let step = (edge_b - edge_a) / 2 / {fit.DCO_STEPS:g}" in lines
+    assert f"  let step = {fit.DCO_MAX_STEP:.4g}" in lines
     tran = next(line for line in lines if line.startswith(".tran"))
     assert tran.split()[1] == "1n" and tran.split()[-1] == "{dco_step}"
     # every run keeps the saved vectors alone
