@@ -102,15 +102,15 @@ taimen/fit.py fits the model at the corner that signoff gives. Each block runs o
 
 | Block | Run | Parameter | CPU at tt, ss (s) |
 |---|---|---|---|
-| DCO and bias | 30 codes in three transients by band at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 96, 79 |
-| DCO and bias | 16 of those codes at 27 °C in the same split, where the run is at another temperature | the stored table of the stale presets | none, 51 |
+| DCO and bias | 30 codes in three transients by band at the run temperature, then fine 8 to 24 and back in band 24 | `+dco_table`, `+dac_tau_ps` | 98, 83 |
+| DCO and bias | 16 of those codes at 27 °C in the same split, where the run is at another temperature | the stored table of the stale presets | none, 58 |
 | TDC | the tdc bench's circuit, fb walked against the reference 16 ps a sample until three samples past the 16th transition | `+tdc_thresholds` | 93, 100 |
 | divider | N = 12 at 1.2 GHz with one restart, fb loaded by the watchdog divider and 8 fF | `+divider_k`, `+divider_delay_ps` | 27, 21 |
 | retimer | 1.2 GHz clock, six reference edges, ckr into two clkbuf_16 | `+retimer_delay_ps` | 7, 6 |
 
 The CPU times are those of the tt and ss runs below, on the shared machine with a load average of 6 to 8. They moved by up to half with the load from run to run. The DCO rows' come from the runs under Time step of the DCO runs (tt from the scratch run, ss from the model bench), on a lighter load.
 
-- DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. They run in order of x = 16·coarse + fine, so each code step is small, in three transients split by band (0 to 8, 10 to 30 with the DAC step, 33 to 63): the first from power-up with 100 ns for band 0, the others from their own operating points after 20 ns. Each point allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. Each transient first runs 16 ns at its fastest point on a 16.3 ps step, then restarts on 1/52.6 of the period read there (third to fifth rising edge), so every window gets 50 steps a period or more on a step that is no whole fraction of a period. The fit fails on a window or DAC step under 50 steps a period (shortest period over longest step). The DCO decks set rshunt = 1e12, as the dco bench does, because the second transient's operating point at tt overflowed the filter resistor's expression on its way. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
+- DCO. The points are band 0 at fine 0, bands 1, 33 and 49 at fine 0, and 26 bands at fine 31 from band 0 to band 63, denser in the low bands where the curve bends most. They run in order of x = 16·coarse + fine, so each code step is small, in three transients split by band (0 to 8, 10 to 30 with the DAC step, 33 to 63): the first from power-up with 100 ns for band 0, the others from their own operating points after 20 ns. A ring node held low for the operating point (`.ic`) starts each ring at once, as in the dco bench; the 50 uA kick of the single run left band 8 without a rising edge for 11 ns at ss, -40 °C. Each point allows 2 ns for the step and counts two periods at the slowest corner's frequency, or 3 ns if that is longer. Each transient first runs 16 ns at its fastest point on a 16.3 ps step, then restarts on 1/52.6 of the period read there (third to fifth rising edge), and on 20 ps at most, the single run's step, so every window gets 50 steps a period or more on a step that is no whole fraction of a period. The fit fails on a window or DAC step under 50 steps a period (shortest period over longest step). The DCO decks set rshunt = 1e12, as the dco bench does, because the second transient's operating point at tt overflowed the filter resistor's expression on its way. The table is the monotone piecewise cubic (Fritsch and Carlson) through ln f at the points, evaluated at every x from 0 to 1039. The clock carries its next stages as capacitors (divider 3.2 fF, counter 7.4 fF, retimer 3 fF, output buffer 6 fF, wire 15 fF), as in the dco bench, whose notes record that the real divider and counter moved band 0 by 0.05% at six times the CPU.
 - DAC lag. A first-order lag from f0 to f1 loses (f1 − f0)·τ cycles against a step taken at once, so τ is the phase that the edges lost by the end of a 10 ns record over f1 − f0. On transistors the frequency settles within about 1.5 ns of the code edge, but the period in which the code lands is kicked away from both frequencies by the switch gates (752 ps against 735 ps before and 723 ps after, for fine 8 to 24 at tt), and that kick holds most of the lost phase. The bench takes the larger τ of the rising and falling step.
 - TDC. The walk is 16 ps a sample, so each transition is placed within ±8 ps. The 16 thresholds are the straight line through the 16 transitions, and the bench prints the largest distance of a transition from it. The tdc notes show that the transitions scatter about their line by the walk's quantisation and no more.
 - Divider and retimer. taimen.divider reads k and the clk-to-fb delay. The retimer's delay is from the rising clk edge that makes ckr to ckr, the median over the reference edges.
@@ -120,19 +120,20 @@ Presets are found in the fitted table, as the factory calibration would find the
 
 ### Time step of the DCO runs
 
-The single transient of commit 13a1af5 stepped at 20 ps, 42 steps a period at 1.2 GHz and 17 at band 63 at ff, -40 °C. Scratch runs of `fit.dco_run` alone (KLU, on signoff's header of each corner from the dco bench's runs of doc/notes/dco_core.md) compare it with the split runs of commit 8f69f02:
+The single transient of commit 13a1af5 stepped at 20 ps, 42 steps a period at 1.2 GHz and 17 at band 63 at ff, -40 °C. Scratch runs of `fit.dco_run` alone (KLU, on signoff's header of each corner from the dco bench's runs of doc/notes/dco_core.md) compare it with the split runs of this commit:
 
 | Corner | CPU, one run and three | Largest point difference | Below 1.3 GHz | Presets N = 8 to 12 | K̂ | DAC lags, rising and falling |
 |---|---|---|---|---|---|---|
-| ff, -40 °C | 61, 116 s | 0.69% (band 58) | 0.025% | 0.055 codes | 0.39% | 930, 1096 to 1043, 967 ps |
-| tt, 27 °C | 59, 96 s | 0.48% (band 63) | 0.037% | 0.086 codes | 0.33% | 1129, 1038 to 1142, 1067 ps |
-| ss, 125 °C | 54, 84 s | 0.63% (band 33) | 0.065% | 0.164 codes | 0.57% | 1224, 1037 to 1169, 1089 ps |
+| ff, -40 °C | 61, 115 s | 0.69% (band 58) | 0.085% (band 1, fine 0) | 0.047 codes | 0.32% | 930, 1096 to 1085, 977 ps |
+| tt, 27 °C | 59, 98 s | 0.48% (band 63) | 0.36% (band 0, fine 31) | 0.14 codes | 0.39% | 1129, 1038 to 1134, 1043 ps |
+| ss, 125 °C | 54, 90 s | 0.62% (band 33) | 0.21% (band 1, fine 0) | 0.18 codes | 1.0% | 1224, 1037 to 1187, 1106 ps |
+| ss, -40 °C | 50, 74 s | 0.48% (band 33) | 0.27% (band 2, fine 31) | 0.13 codes | 0.37% | 1518, 1349 to 1553, 1369 ps |
 
-The single run read the upper points low, by about 0.1% near 1.5 GHz and up to 0.69% near 2.8 GHz. At ss, 125 °C it read band 33 at fine 0, 2 ns after the carry into coarse[5], 0.77% above its neighbours' trend; the split run starts there from the operating point, and a scratch run that held that code 200 ns read 1.5493 GHz from 40 ns on, the split run's value.
+The single run read the upper points low, by about 0.1% near 1.5 GHz and up to 0.69% near 2.8 GHz. Below 1.3 GHz the differences lie in bands 0 to 2, the first points after the start, which now starts the ring at once. At ss, 125 °C the single run read band 33 at fine 0, 2 ns after the carry into coarse[5], 0.77% above its neighbours' trend; the split run starts there from the operating point, and a scratch run that held that code 200 ns read 1.5493 GHz from 40 ns on, the split run's value.
 
-At ff, -40 °C the split runs against the same decks at a quarter of their steps or 2 ps (scratch runs, 344 CPU-seconds) put every point within 0.080% (band 63) and 0.034% below 1.3 GHz, the presets within 0.09 fine codes and 0.028% of frequency, K̂ within 0.13% and the DAC lags within 21 ps. One count of the frequency check, 0.26%, is what moves a preset by a count, so the split runs hold the presets to about a tenth of one.
+At ff, -40 °C the split runs against the same decks at a quarter of their steps or 2 ps (scratch runs, 352 CPU-seconds) put every point within 0.083% (band 63) and 0.042% below 1.3 GHz, the presets within 0.094 fine codes and 0.030% of frequency, K̂ within 0.09% and the rising DAC lag 27 ps above the quarter step's. One count of the frequency check, 0.26%, is what moves a preset by a count, so the split runs hold the presets to about a tenth of one. The lag reads the phase that a 16-code step loses in 10 ns, so 0.5 ps of edge error is about 40 ps of lag.
 
-The model bench at ss, 125 °C (`signoff sim signoff/taimen.toml model --corner ss --at temp=125`) on commit 8f69f02 and on an export of commit 13a1af5, one after the other: every row holds in both. The presets and their K̂ agree within 0.13 codes and 0.4%, but the trim at N = 8 ended at K̂ 8.086 in place of 8.398, so bw_n8_mhz read 2.250 against 2.083 and peak_n8_db 1.659 against 1.813. cold_lock_us read 9.545 against 9.315, stale_lock_us 10.14 against 10.30, preset_lock_us 0.825 against 0.815, and the N = 12 bandwidth and peaking moved by 0.03 MHz and 0.02 dB. The DAC lag fell from 1224 to 1169 ps. The block runs took 165 against 119 CPU-seconds, of which the DCO runs 130 against 84.
+The model bench at ss, 125 °C (`signoff sim signoff/taimen.toml model --corner ss --at temp=125`) on this commit and on an export of commit 13a1af5, one after the other: every row holds in both. The presets and their K̂ agree within 0.13 codes and 1%, but the trims ended at K̂ 8.727 and 5.234 (N = 8 and 12) in place of 8.398 and 5.109, and the lock figures moved with them: bw_n8_mhz 2.032 against 2.083, bw_n12_mhz 1.942 against 2.003, peak_n8_db 1.828 against 1.813, cold_lock_us 9.475 against 9.315, corrupt_lock_us 9.675 against 9.895, stale_lock_us 9.955 against 10.30 and preset_lock_us 0.825 against 0.815. The stale lock moved beyond the 0.3 us that we allow a change of solver (Cost, below). The trims read the DCO table near their codes, where it moved by up to 0.03% in frequency and 1% in slope, and a 0.1 ps change of the divider's delay once moved a trim by 1% (Cost, below). The block runs took 177 against 119 CPU-seconds, of which the DCO runs 141 against 84.
 
 ### How well 30 points serve
 
