@@ -261,20 +261,22 @@ Without the floor the random part is about 8.8 ps (the root of the difference of
 
 ## Cost
 
-Nearly every time point lies on the step limit, so a run costs its simulated time over its step. The previous bench (commit 13a1af5) ran all 64 bands at fine 0 and 31 in one transient of 1.16 us at a 20 ps limit, 17.5 steps a period at the top bands at ff, -40 °C, which read 0.36 to 0.81% low with ±0.2% scatter, so band 59's overlap read 0.200 to 0.267 from run to run. This bench simulates 0.57 us at ff, -40 °C, its short runs included. CPU is user time of `ngspice -b` on signoff's decks of the runs below, both benches side by side in scratch folders.
+Nearly every time point lies on the step limit, so a run costs its simulated time over its step. The previous bench (commit 13a1af5) ran all 64 bands at fine 0 and 31 in one transient of 1.16 us at a 20 ps limit, 17.5 steps a period at the top bands at ff, -40 °C, which read 0.36 to 0.81% low with ±0.2% scatter, so band 59's overlap read 0.200 to 0.267 from run to run. This bench simulates 0.57 us at ff, -40 °C, its short runs included. CPU is user time of `ngspice -b` on signoff's decks of the runs below, both benches side by side in scratch folders, this one at commit a29a3a9 (commit f4884f7's longer short runs add about 1100 time points).
 
 | Corner | Previous bench | This bench | Ratio | Peak memory, previous and this |
 |---|---|---|---|---|
 | ff, 1.89 V, -40 °C | 159 s | 111 s | 0.70 | 265, 251 MB |
 | tt, 1.8 V, 27 °C | 162 s | 107 s | 0.66 | 265, 251 MB |
 
-The bench's runs on commit a29a3a9, `signoff sim signoff/taimen.toml dco --corner C --at temp=T --samples 0`, one at a time, on the schematic of the present cell (CPU is the user time of the command):
+The bench's runs, `signoff sim signoff/taimen.toml dco --corner C --at temp=T --samples 0`, one at a time, on the schematic of the present cell (CPU is the user time of the command). The first three ran on commit a29a3a9. Commit f4884f7 lengthened the short runs after ss, -40 °C failed, and gave the same figures at ff, -40 °C (119 s); the last two ran on it and on a29a3a9 respectively.
 
 | Corner | f_low_ghz | f_high_ghz | overlap_min (band) | kdco_mhz (band) | sub_step_0, 1, 2, sub_carry | dco_power_mw (at GHz) | duty_pct | steps_min | CPU |
 |---|---|---|---|---|---|---|---|---|---|
 | ff, -40 °C | 0.4254 | 2.8777 | 0.428 (0) | 3.874 (7) | 0.134, 0.267, 0.502, 0.100 | 1.761 (1.184) | 47.78 | 52.6 | 118 s |
 | tt, 27 °C | 0.3719 | 2.3917 | 0.427 (0) | 2.483 (12) | 0.126, 0.254, 0.500, 0.115 | 1.681 (1.217) | 48.27 | 52.5 | 107 s |
 | ss, 125 °C | 0.3467 | 1.9604 | 0.425 (0) | 1.736 (17) | 0.111, 0.245, 0.503, 0.128 | 1.677 (1.209) | 50.57 | 52.2 | 90 s |
+| ss, -40 °C | 0.1954 | 1.9024 | 0.447 (0) | 1.482 (25) | 0.098, 0.252, 0.502, 0.038 | 1.179 (1.210) | 46.68 | 53.5 | 101 s |
+| ff, 125 °C | 0.7441 | 2.6805 | 0.434 (0) | 4.154 (4) | 0.110, 0.235, 0.473, 0.178 | 2.608 (1.198) | 49.91 | 52.1 | 106 s |
 
 Every dco row holds. On the same cell the previous bench gave 0.200 (band 59), 2.8582 GHz and 1.738 mW at ff, -40 °C; the power now spans whole periods. We hold each check below to these tolerances: 0.1% on f_low_ghz, f_high_ghz and power_at_ghz (under half of one count of the frequency check), 0.01 on overlap_min (the row's margin is 0.17), 0.5% on kdco_mhz and dco_power_mw, 0.01 of a unit on the sub-LSB shares and 0.2 points on duty_pct.
 

@@ -120,7 +120,7 @@ Presets are found in the fitted table, as the factory calibration would find the
 
 ### Time step of the DCO runs
 
-The single transient of commit 13a1af5 stepped at 20 ps, 42 steps a period at 1.2 GHz and 17 at band 63 at ff, -40 °C. Scratch runs of `fit.dco_run` alone (KLU, on signoff's header of each corner from the dco bench's runs of doc/notes/dco_core.md) compare it with the split runs of this commit:
+The single transient of commit 13a1af5 stepped at 20 ps, 42 steps a period at 1.2 GHz and 17 at band 63 at ff, -40 °C. Scratch runs of `fit.dco_run` alone (KLU, on signoff's header of each corner from the dco bench's runs of doc/notes/dco_core.md) compare it with the split runs of commit c474f8f:
 
 | Corner | CPU, one run and three | Largest point difference | Below 1.3 GHz | Presets N = 8 to 12 | K̂ | DAC lags, rising and falling |
 |---|---|---|---|---|---|---|
@@ -133,7 +133,7 @@ The single run read the upper points low, by about 0.1% near 1.5 GHz and up to 0
 
 At ff, -40 °C the split runs against the same decks at a quarter of their steps or 2 ps (scratch runs, 352 CPU-seconds) put every point within 0.083% (band 63) and 0.042% below 1.3 GHz, the presets within 0.094 fine codes and 0.030% of frequency, K̂ within 0.09% and the rising DAC lag 27 ps above the quarter step's. One count of the frequency check, 0.26%, is what moves a preset by a count, so the split runs hold the presets to about a tenth of one. The lag reads the phase that a 16-code step loses in 10 ns, so 0.5 ps of edge error is about 40 ps of lag.
 
-The model bench at ss, 125 °C (`signoff sim signoff/taimen.toml model --corner ss --at temp=125`) on this commit and on an export of commit 13a1af5, one after the other: every row holds in both. The presets and their K̂ agree within 0.13 codes and 1%, but the trims ended at K̂ 8.727 and 5.234 (N = 8 and 12) in place of 8.398 and 5.109, and the lock figures moved with them: bw_n8_mhz 2.032 against 2.083, bw_n12_mhz 1.942 against 2.003, peak_n8_db 1.828 against 1.813, cold_lock_us 9.475 against 9.315, corrupt_lock_us 9.675 against 9.895, stale_lock_us 9.955 against 10.30 and preset_lock_us 0.825 against 0.815. The stale lock moved beyond the 0.3 us that we allow a change of solver (Cost, below). The trims read the DCO table near their codes, where it moved by up to 0.03% in frequency and 1% in slope, and a 0.1 ps change of the divider's delay once moved a trim by 1% (Cost, below). The block runs took 177 against 119 CPU-seconds, of which the DCO runs 141 against 84.
+The model bench at ss, 125 °C (`signoff sim signoff/taimen.toml model --corner ss --at temp=125`) on commit c474f8f and on an export of commit 13a1af5, one after the other: every row holds in both. The presets and their K̂ agree within 0.13 codes and 1%, but the trims ended at K̂ 8.727 and 5.234 (N = 8 and 12) in place of 8.398 and 5.109, and the lock figures moved with them: bw_n8_mhz 2.032 against 2.083, bw_n12_mhz 1.942 against 2.003, peak_n8_db 1.828 against 1.813, cold_lock_us 9.475 against 9.315, corrupt_lock_us 9.675 against 9.895, stale_lock_us 9.955 against 10.30 and preset_lock_us 0.825 against 0.815. The stale lock moved beyond the 0.3 us that we allow a change of solver (Cost, below). The trims read the DCO table near their codes, where it moved by up to 0.03% in frequency and 1% in slope, and a 0.1 ps change of the divider's delay once moved a trim by 1% (Cost, below). The block runs took 177 against 119 CPU-seconds, of which the DCO runs 141 against 84.
 
 ### How well 30 points serve
 
