@@ -356,8 +356,8 @@ def test_deck_counts_what_the_post_script_expects():
 def test_deck_instantiates_each_cell_on_one_line():
     lines = [line for line in deck_lines() if line.startswith("X")]
     assert [line.split()[-1] for line in lines] == ["beta_bias", "dco_core"]
-    assert lines[1].split()[1:5] == ["vdda", "0", "iref", "en"]
-    assert len(lines[1].split()) == 1 + 4 + 6 + 31 + 3 + 1 + 1
+    assert lines[1].split()[1:6] == ["vdda", "0", "pd", "iref", "en"]
+    assert len(lines[1].split()) == 1 + 5 + 6 + 31 + 3 + 1 + 1
 
 
 # THE DECK ON BEHAVIOURAL CELLS

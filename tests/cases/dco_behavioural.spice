@@ -6,7 +6,7 @@
 Riref iref vss 100k
 .ends
 
-.subckt dco_core vdd vss iref en coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 sub2 sub1 sub0 clk
+.subckt dco_core vdd vss pd iref en coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 sub2 sub1 sub0 clk
 Bhalf half vss V = 0.5 * v(vdd)
 Bcoarse coarse vss V = {coarse_weight0} * u(v(coarse0) - v(half)) + {coarse_weight1} * u(v(coarse1) - v(half)) + {coarse_weight2} * u(v(coarse2) - v(half)) + {coarse_weight3} * u(v(coarse3) - v(half)) + {coarse_weight4} * u(v(coarse4) - v(half)) + {coarse_weight5} * u(v(coarse5) - v(half))
 Bfine fine vss V = u(v(fine0) - v(half))
