@@ -68,17 +68,15 @@ ring-cap: layout build/cells/dco_core.spice
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Thirty-two runs at once, in the rows' order: the 17 dco runs, the 9 model
-# runs and the noise run, then the three loop runs, the longest, which run at
-# raised priority, and the first two start-up runs. All 55 at once left 0.2 GB
-# of the machine's 24 GB free ten minutes in, when each dco run saved every
-# node (about 800 MB at its end, now under 300 MB). Each loop bench holds
-# about 1 GB in its preset and starting runs. The shorter runs share what the
-# loop runs leave, and their time-outs allow for it.
-SIGNOFF_JOBS := 32
+# Eight runs at once on eight cores, each bench one simulation wide, so no
+# simulation waits for a core. Runs start in the rows' order: the 17 dco runs,
+# the 9 model runs and the noise run come before the three loop runs, the
+# longest. bash's times gives the CPU of signoff and every run it started.
+SIGNOFF_JOBS := 8
 
 check: test
-	signoff run -j $(SIGNOFF_JOBS) $(CONFIG)
+	TAIMEN_WORKERS=1 bash -c 'signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
+	  echo "CPU of the sign-off run (user, system):"; times | tail -1; exit $$status'
 
 clean:
 	rm -rf build

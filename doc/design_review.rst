@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13, and R14 to R16 come from the block and loop runs. R17 to R33 come from a reading of the first closed loop (netlists, RTL, model, measurement code and waveforms, backed by short simulations) and of the revised plan. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
+The plan was reviewed before design work by reading and calculation, with small discrete-time loop models; no circuit was simulated in the review. A second reading of the plan and the specification added R11 to R13, and R14 to R16 come from the block and loop runs. R17 to R33 come from a reading of the first closed loop (netlists, RTL, model, measurement code and waveforms, backed by short simulations) and of the revised plan. R34 to R55 come from a reading of the loop that met its rows on the schematic, backed by runs at ss and ff, and of the third plan. Each fault below is kept with the test or run that covers it today. "Covered" means that a test or a bench in CI exercises the failing case, "partly covered" that only part of it is run, and "planned" that the part it concerns is not built yet and the case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -177,3 +177,113 @@ The plan was reviewed before design work by reading and calculation, with small 
      - medium
      - Restart from the integrator's code and the last trimmed K̂.
      - Covered: the logic bench's stop_mid_slide and stop_mid_trim.
+   * - R34
+     - Band 63 at fine 31 reached 1.90 GHz at ss with no added load and lost 1.2 GHz at about 23 fF a ring node, inside the capacitance that extraction is expected to add. The header's mirror ratio had fallen to 1.08 at ss.
+     - high
+     - Header and its diode at 0.7 um, twice the earlier length, so the header current follows its diode. The ring's stages, taps and header drawn and extracted first (layout/dco_core.tcl), which add at most 7 fF a node.
+     - Covered: dco_top, band 63 with 25 fF added on each ring node at every corner and both temperature ends. The extracted row waits for the layout (signoff/pending).
+   * - R35
+     - The start-up timer never re-armed, so after a power-down cycle the gate line restarted 15.6 mV low with a time constant near 87 us.
+     - high
+     - bias_pd empties the timer, which closes the line's start-up path again.
+     - Covered: dco_start's power-down cycle, judged by dco_start_ramp at every corner and both temperature ends.
+   * - R36
+     - The TDC's tap nets carried no wire load, and the jitter estimate used one lock state and one seed.
+     - high
+     - 2 fF on each tap; the noise bench runs 10 lock fractions on each of two dies and reports the worst; the model takes the TDC's thresholds to 1 ps and the DAC's mismatch.
+     - Covered: jitter (noise bench at ss). The TDC's own mismatch is not in the model.
+   * - R37
+     - The sub-LSB carry went backwards under mismatch on most dies.
+     - medium
+     - Unit cells at 0.42/4 and sub-LSB cells built from stacks of the unit's own device, so the carry stays near 0.2 of a unit at every corner. The model carries the cell's measured mismatch.
+     - Covered: dco_sub_carry over 8 mismatch samples, and lock_err_steps on four dies with the DAC's mismatch at every corner.
+   * - R38
+     - 78% of the bank's current was steered into vdd at tt, the start-up copy took 126 uA, and the header's size reason did not match its operating point.
+     - low
+     - Size reasons that match the measured operating point.
+     - Partly covered: the dco bench prints the core's power near 1.2 GHz and the loop bench the analog power. The power row waits for the logic's share from the flow (signoff/pending).
+   * - R39
+     - Setup at the slow corner did not close as synthesised, and the reset synchroniser drove 929 loads.
+     - high
+     - Pipeline the slide's clamp and the integrator's update; the flow buffers the reset tree.
+     - Planned: flow_setup, with the OpenROAD flow (signoff/pending).
+   * - R40
+     - A ratio written while locked was ignored, or taken at a later band hop with 670 saturated readings.
+     - high
+     - A register block whose apply handshake restarts the sequencer from load.
+     - Planned: the register block and a ratio change through the bus in the logic bench (signoff/pending).
+   * - R41
+     - The search budget lasted the life of the part, so the fourth loss of lock after reset parked in fail.
+     - high
+     - The budget belongs to one loss of lock and is cleared on lock.
+     - Planned: a logic bench case with four losses of lock in one run (signoff/pending).
+   * - R42
+     - locked stayed high for 3.4 to 6.0 us while the reference was lost.
+     - medium
+     - ref_lost clears locked through its synchroniser.
+     - Planned: the reference-stop cases check locked low within the flag time (signoff/pending).
+   * - R43
+     - The dco bench's 20 ps step gave fewer than 50 steps a period above band 4 at ff and -40 °C, so band 59 read an overlap of 0.200 that did not repeat.
+     - high
+     - A hand-written dco bench with three transients, each at 54.3 steps of its fastest period, measuring only the end bands of each carry class; the fit's DCO runs at 52.6 steps a period.
+     - Covered: dco_low, dco_high and dco_overlap at every corner and temperature.
+   * - R44
+     - CI took 86 to 115 minutes of its 120, and CPU a run roughly doubled with 32 jobs on 8 cores.
+     - high
+     - At most as many simulations as cores, each bench one simulation wide; the dco bench cut as in R43.
+     - Partly covered: CI runs eight jobs on eight cores and prints the CPU of the sign-off run. The locked row order starts the loop runs after 27 others, so they cannot run first (ci_time in signoff/pending).
+   * - R45
+     - Presets that still pass the check but sit up to 2.5 counts off lock in up to 1.795 us, and the locked bit rises 0.2 to 0.5 us after e reads lock.
+     - medium
+     - preset_lock stays on exact presets, with the off-preset worst printed beside it; the datasheet gives both times.
+     - Partly covered: the model bench prints the lock time with the preset one and two counts off. The locked bit's time is not printed yet (startup_datasheet in signoff/pending).
+   * - R46
+     - The loop decks' step limit was exactly 1/50 of the 1.2 GHz period, so the DCO's edges locked to the time grid.
+     - medium
+     - A step limit of 16.459 ps, 50.63 steps a period at 1.2 GHz, in every loop deck.
+     - Covered: loop_start, spur and the agree rows at every corner, with the quarter-step check of the starting run in the loop notes.
+   * - R47
+     - The TDC's thresholds came from a 16 ps walk, so the middle was known only to 8 ps at ff, and the loop's gain was not read from the runs.
+     - medium
+     - Thresholds found to 1 ps by bisection; the loop's gain read from the runs' own samples and printed beside K̂.
+     - Covered: agree_phase and agree_freq, and kdco_run_mhz, tdc_step_run_ps and alpha_run printed at every corner.
+   * - R48
+     - The 25 fF headroom load sat mid-range of what extraction adds to a ring.
+     - high
+     - The ring drawn and extracted first; the headroom load is the larger of 25 fF and 1.5 times the extraction's largest node.
+     - Covered: dco_top at 25 fF, which the drawn ring's 7 fF a node keeps at its floor (doc/notes/dco_layout.md).
+   * - R49
+     - A band 63 between 1.200 and 1.203 GHz ends the fine search at N = 12 in cal_fail while a 1.2 GHz row passes.
+     - high
+     - The top row asks for 1.21 GHz, two counts above the target.
+     - Covered: dco_top (1.21 GHz).
+   * - R50
+     - A setting applied while the reference is lost ran the check with the old code on its return.
+     - medium
+     - A pending-apply flag in ckr, cleared only by load, sends hold's exit to load.
+     - Planned: with the register block (signoff/pending).
+   * - R51
+     - An apply did not clear the search count, so a part could park in fail for a ratio it never searched.
+     - medium
+     - An apply clears the search count and cal_fail.
+     - Planned: with the register block (signoff/pending).
+   * - R52
+     - bias_pd was tied low in the logic and no register drove it.
+     - medium
+     - A power-down bit drives bias_pd and dco_en, clears locked and starts from load on release.
+     - Partly covered: dco_start's power-down cycle on transistors. The register bit and its logic bench case wait for the register block (signoff/pending).
+   * - R53
+     - A step limit that is merely not a sub-multiple of the period still admitted steps that lock edges to the grid, and dco_start ran at 41.7 steps a period.
+     - medium
+     - Each deck that reads a frequency or phase is checked once at its fastest corner against a quarter of its step, and dco_start takes at least 50 steps a period in every run.
+     - Covered: the quarter-step records in the DCO, start-up and loop notes; loop_start, the start-up rows and the dco rows.
+   * - R54
+     - A lock time read from e alone counts cycles with the loop open, so a sequencer stuck in hold could pass refloss_relock.
+     - medium
+     - A lock window counts only cycles in track with ref_lost low, and the locked bit's time is printed beside each lock time.
+     - Planned: with the logic's repairs (signoff/pending).
+   * - R55
+     - The bandwidth sweep started at 0.7 MHz, above the peak of a loop with K̂ 10% high.
+     - low
+     - At least 17 points from 0.2 MHz, denser around the peak.
+     - Planned: with the logic's repairs (signoff/pending).

@@ -14,6 +14,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from taimen.spice_run import Corner, RunError, derived_cell, instances, ports_of, subckt_block
+from taimen.spice_run import workers as run_workers
 from taimen.spice_run import wrap_lines as wrap
 from taimen.waveform import WaveformError, crossings, read_raw
 
@@ -577,7 +578,7 @@ def gain_from(output, input_referred):
 
 def estimate(corner, codes, workers=3):
     ports, cells = probe_cells(corner)
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(run_workers(workers)) as pool:
         isf, period, points, vring, notes = measure_isf(corner, ports, cells, codes, pool)
         carrier = 1.0 / period
         ring = pool.submit(ring_sources, corner, isf, points, carrier)

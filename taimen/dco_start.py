@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from taimen.spice_run import Corner, RunError, ports_of, subckt_block
+from taimen.spice_run import Corner, RunError, ports_of, subckt_block, workers
 from taimen.waveform import WaveformError, crossings, read_raw
 
 RAMP = 1e-6
@@ -474,7 +474,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         corner = Corner.from_environment(args)
-        results = run(corner, args.all_ramps, max(1, args.workers), args.quarter_step)
+        results = run(corner, args.all_ramps, workers(max(1, args.workers)), args.quarter_step)
         out = figures(results)
     except (StartError, RunError, WaveformError) as error:
         print(f"dco_start: {error}", file=sys.stderr)

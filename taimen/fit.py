@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import divider, tdc_sweep
-from taimen.spice_run import wrap
+from taimen.spice_run import workers, wrap
 from taimen.waveform import crossings, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,7 +53,7 @@ DAC_MONITOR = "fine_th_8"        # the one line that the step toggles
 # TDC walk: 16 ps a sample from TDC_START, below the first transition of every
 # corner (62 ps at ff and -40 C), to the sample after the last transition,
 # whose word is read before the next fb edge. The last transition lies near
-# 770 ps at ss and 125 C.
+# 626 ps at ss and 125 C.
 TDC_PERIOD = 1.8e-9               # the tdc bench's reference period
 TDC_WALK = 16e-12
 TDC_START = 40e-12
@@ -777,7 +777,7 @@ def fit_corner(corner, stored=True):
             return None
         return dco_run(corner, STORED_POINTS, STORED_TEMP, "dco_points_27")[0]
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         jobs = {"dco": pool.submit(run_dco), "tdc": pool.submit(tdc_thresholds, corner),
                 "stored": pool.submit(run_stored), "divider": pool.submit(divider_fit, corner),
                 "retimer": pool.submit(retimer_delay, corner)}

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from taimen.spice_run import workers
+
 ROOT = Path(__file__).resolve().parents[1]
 
 REF_PERIOD_NS = 10.0
@@ -601,7 +603,7 @@ def build_model(folder, sources):
 
 def run_cases(cases, model, folder, jobs=JOBS):
     scenarios = [scenario for case in cases for scenario in case.scenarios]
-    with ThreadPoolExecutor(jobs) as pool:
+    with ThreadPoolExecutor(workers(jobs)) as pool:
         futures = {scenario.name: pool.submit(run_scenario, model, folder, scenario)
                    for scenario in scenarios}
     outcomes = []

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import fit, measure
-from taimen.spice_run import wrap
+from taimen.spice_run import workers, wrap
 from taimen.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1293,7 +1293,7 @@ def run_loops(corner, presets, middle, gate_dc, starting):
         trace = read_trace(corner.folder / f"{stimulus.name}_trace.txt")
         return LoopRun(stimulus.name, data, trace, corner.vdd, placed, seconds)
 
-    with ThreadPoolExecutor(len(STIMULI)) as pool:
+    with ThreadPoolExecutor(workers(len(STIMULI))) as pool:
         futures = [pool.submit(one, stimulus) for stimulus in STIMULI]
         return [future.result() for future in futures]
 
@@ -1302,7 +1302,7 @@ def bench(corner):
     """Figures of the corner, and why the loop's gain or the agreement with the model is
     missing, if either is."""
     # the fit's DCO and TDC runs, side by side
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         dco = pool.submit(fit.dco_run, corner.blocks, fit.DCO_POINTS, corner.temp_c, "dco_points")
         step, middle, thresholds = pool.submit(tdc_figures, corner.blocks).result()
         alone, _ = dco.result()
@@ -1361,12 +1361,6 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, default=27.0)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
-    # CI starts these runs, the longest, beside some thirty others, and they
-    # must keep a whole core each
-    try:
-        os.nice(-15)
-    except OSError as error:
-        print(f"loop bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = Corner(args)
         figures, failures = bench(corner)

@@ -14,6 +14,7 @@ import numpy as np
 
 from taimen import fit, trace
 from taimen.fit import BenchError
+from taimen.spice_run import workers
 from taimen.waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -422,7 +423,7 @@ def run_scenarios(corner_fit, folder, model_path=MODEL, log=print, stale_only=Fa
     """Every scenario, or with stale_only the stale ones alone, at this corner's fit."""
     model = Model(folder, corner_fit.plusargs(folder), model_path)
     figures = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(workers(WORKERS)) as pool:
         scenarios = Scenarios(model, corner_fit, pool)
         for ratio in RATIOS:
             for kind, presets in (("preset", scenarios.presets), ("stored 27 C preset", scenarios.stored)):

@@ -2,7 +2,6 @@
 
 import argparse
 import importlib
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 from taimen import fit, jitter
 from taimen.fit import BenchError
+from taimen.spice_run import workers
 from taimen.model_bench import (MODEL, TRACK, Model, dac_spread, describe_die, die_args,
                                 preset_args, pulled_in, trimmed_state)
 from taimen.waveform import WaveformError
@@ -72,7 +72,7 @@ def psd_table(corner, carrier_hz, folder, given=None, codes=None):
                                    corner.name)
         try:
             result = source.estimate(noise_corner, source.Codes(coarse, fine128 // 128,
-                                                                (fine128 % 128) // 16), workers=2)
+                                                                (fine128 % 128) // 16), workers=workers(2))
         except (source.NoiseError, runs.RunError) as error:
             raise BenchError(f"DCO noise estimate: {error}") from error
         source.write_table(path, result, corner.name)
@@ -162,7 +162,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     # trimmed state of each die from a cold start, noiseless
     coarse, fine128, khat = corner_fit.preset(RATIO)
     trimmed = {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         jobs = {die: pool.submit(model.run, f"noise_cold_d{die}", COLD_STOP_NS,
                                  **preset_args(RATIO, coarse, fine128, khat, valid=0), **dies[die])
                 for die in DIES}
@@ -192,7 +192,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     # every lock state with every source, on each draw
     states = {die: lock_states(corner_fit.table, *trimmed[die][:2]) for die in DIES}
     results, fractions = {}, {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         jobs = {}
         for die in DIES:
             band, _, gain = trimmed[die]
@@ -223,7 +223,7 @@ def run_bench(corner, model_path=MODEL, psd_path=None, log=print):
     cases["reference"] = (None, reference)
     cases["none"] = (None, None)
     breakdown = {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(workers(2)) as pool:
         jobs = {}
         for case, (dco, ref) in cases.items():
             extra = dict(dies[worst_die])
@@ -268,12 +268,6 @@ def main(argv=None):
     parser.add_argument("--model", default=str(MODEL), help="model image")
     parser.add_argument("--psd", help="DCO noise table to use in place of taimen.dco_noise")
     args = parser.parse_args(argv)
-    # one long chain of runs that CI starts beside the loop runs; it takes
-    # the share of a core that the loop runs leave before the block runs do
-    try:
-        os.nice(-5)
-    except OSError as error:
-        print(f"noise bench at normal priority: {error}", file=sys.stderr)
     try:
         corner = fit.Corner(args.folder, args.header, args.netlist, args.vdd, args.temp, args.corner)
         figures = run_bench(corner, Path(args.model), args.psd)

@@ -29,6 +29,16 @@ class RunError(RuntimeError):
     pass
 
 
+def workers(default):
+    """Runs a bench keeps going at once: default, or fewer where TAIMEN_WORKERS says so."""
+    text = os.environ.get("TAIMEN_WORKERS", "")
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise RunError(f"TAIMEN_WORKERS is {text!r}, not a whole number from 1")
+    return min(default, int(text))
+
+
 class Corner:
     """Where and how a command bench simulates, from signoff's environment or options."""
 

@@ -286,3 +286,18 @@ def test_resistors_get_their_probe():
     assert "Inz_xr2 vss n1 dc 0 ac 1" in text
     found = instances(subckt_block(NETLIST, "ring")[1])
     assert found["xm1"][0] == ["n1", "n3", "vdd", "vdd"]
+
+
+# RUNS AT ONCE
+def test_workers_follow_the_environment(monkeypatch):
+    from taimen.spice_run import RunError, workers
+    monkeypatch.delenv("TAIMEN_WORKERS", raising=False)
+    assert workers(3) == 3
+    monkeypatch.setenv("TAIMEN_WORKERS", "1")
+    assert workers(3) == 1
+    monkeypatch.setenv("TAIMEN_WORKERS", "8")
+    assert workers(2) == 2
+    for text in ("0", "two", "-1"):
+        monkeypatch.setenv("TAIMEN_WORKERS", text)
+        with pytest.raises(RunError):
+            workers(2)

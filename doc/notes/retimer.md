@@ -15,7 +15,7 @@ The retimer resamples the reference on the DCO clock with three static master-sl
 
 - Clock buffer. Two inverters make clk_b and clk_i, each with 3 fF of estimated wire across the three flops. The transmission gates are 0.42 um on both sides, so the clock lines carry about 8 fF each and the cell draws 0.14 mW at 1.2 GHz.
 - Flops. Each is a transmission-gate master-slave flop with an inverter and a gated keeper on both latches, so every node is static and ckr holds if clk stops.
-- Placement. In lock a rising clk edge leaves the divider about 100 to 210 ps before fb (the divider's fb_delay_ps), and fb lands at tdc_mid_ps after the reference edge. That puts a rising clk edge 100 to 180 ps after the reference edge at every corner. A first flop on rising edges would sample right there. The first flop samples on the falling edges instead, which in lock sit 240 ps or more from the reference edge at 1.2 GHz and more at 0.8 GHz.
+- Placement. In lock a rising clk edge leaves the divider about 100 to 210 ps before fb (the divider's fb_delay_ps), and fb lands at tdc_mid_ps after the reference edge. That puts a rising clk edge 99 to 156 ps after the reference edge at every corner (doc/notes/tdc.md). A first flop on rising edges would sample right there. The first flop samples on the falling edges instead, which in lock sit 240 ps or more from the reference edge at 1.2 GHz and more at 0.8 GHz.
 - ckr is driven from the slave node of the third flop through one inverter, to keep the output latency short.
 
 ## Bench
@@ -53,7 +53,7 @@ A scratch copy of the 1.2 GHz walk at tt gave the delay against the position of 
 | 0.53 period (443 ps) | 1.83 periods |
 | 0.76 period (637 ps) | 2.06 periods |
 
-In lock the clk edge falls 100 to 180 ps after the reference edge, so at tt ckr rises about 2.4 to 2.5 periods (2 ns) after it. With its tap wires the TDC has resolved 0.88 ns after the reference edge at ss (tdc_mid_ps plus tdc_resolve_ps), and 1.2 ns with fb at its last transition, against ckr at 2.07 periods (1.72 ns) at the least. `signoff sim signoff/taimen.toml retimer --corner ss` on commit 93de08e repeated the ss row above (15 CPU-s).
+In lock the clk edge falls 99 to 156 ps after the reference edge, so at tt ckr rises about 2.4 to 2.5 periods (2 ns) after it. The resized TDC has resolved 0.74 ns after the reference edge at ss (tdc_mid_ps plus tdc_resolve_ps), and 1.00 ns with fb at its last transition, against ckr at 2.07 periods (1.72 ns) at the least. `signoff sim signoff/taimen.toml retimer --corner ss` on commit 2b9137a repeated the ss row above (16 CPU-s).
 
 A scratch copy with clk at 0.5 GHz and 2 GHz at tt gave one ckr edge for every reference edge, with delays of 1.69 to 2.61 and 2.10 to 3.01 periods.
 
