@@ -68,15 +68,17 @@ ring-cap: layout build/cells/dco_core.spice
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# Eight runs at once on eight cores, each bench one simulation wide, so no
-# simulation waits for a core. Runs start in the rows' order: the 17 dco runs,
-# the 9 model runs and the noise run come before the three loop runs, the
-# longest. bash's times gives the CPU of signoff and every run it started.
-SIGNOFF_JOBS := 8
+# No more simulations at once than the machine's eight cores. Runs start in
+# the rows' order, so the three loop runs, the longest, come after the 17 dco
+# runs, the 9 model runs and the noise run. Each loop bench keeps its two
+# transistor runs side by side, and every other bench runs one simulation at
+# a time: five runs at once, three of them loop runs, make eight simulations.
+# bash's times gives the CPU of signoff and every run it started.
+SIGNOFF_JOBS := 5
 
 check: test
-	TAIMEN_WORKERS=1 bash -c 'signoff run -j $(SIGNOFF_JOBS) $(CONFIG); status=$$?; \
-	  echo "CPU of the sign-off run (user, system):"; times | tail -1; exit $$status'
+	TAIMEN_WORKERS=1 TAIMEN_LOOP_WORKERS=2 bash -c 'signoff run -j $(SIGNOFF_JOBS) $(CONFIG); \
+	  status=$$?; echo "CPU of the sign-off run (user, system):"; times | tail -1; exit $$status'
 
 clean:
 	rm -rf build

@@ -1293,7 +1293,7 @@ def run_loops(corner, presets, middle, gate_dc, starting):
         trace = read_trace(corner.folder / f"{stimulus.name}_trace.txt")
         return LoopRun(stimulus.name, data, trace, corner.vdd, placed, seconds)
 
-    with ThreadPoolExecutor(workers(len(STIMULI))) as pool:
+    with ThreadPoolExecutor(workers(len(STIMULI), "TAIMEN_LOOP_WORKERS")) as pool:
         futures = [pool.submit(one, stimulus) for stimulus in STIMULI]
         return [future.result() for future in futures]
 

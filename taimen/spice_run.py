@@ -29,13 +29,13 @@ class RunError(RuntimeError):
     pass
 
 
-def workers(default):
-    """Runs a bench keeps going at once: default, or fewer where TAIMEN_WORKERS says so."""
-    text = os.environ.get("TAIMEN_WORKERS", "")
+def workers(default, variable="TAIMEN_WORKERS"):
+    """Runs a bench keeps going at once: default, or fewer where the variable says so."""
+    text = os.environ.get(variable, "")
     if not text:
         return default
     if not text.isdigit() or int(text) < 1:
-        raise RunError(f"TAIMEN_WORKERS is {text!r}, not a whole number from 1")
+        raise RunError(f"{variable} is {text!r}, not a whole number from 1")
     return min(default, int(text))
 
 

@@ -301,3 +301,5 @@ def test_workers_follow_the_environment(monkeypatch):
         monkeypatch.setenv("TAIMEN_WORKERS", text)
         with pytest.raises(RunError):
             workers(2)
+    monkeypatch.setenv("TAIMEN_LOOP_WORKERS", "2")
+    assert workers(2, "TAIMEN_LOOP_WORKERS") == 2

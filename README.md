@@ -67,7 +67,7 @@ Two commands set up a fresh machine of this kind (Debian 13 with the EDA tools a
 make build        # netlists of the leaf cells and the logic's d_cosim build
 ```
 
-`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (89 CPU minutes and 52 minutes of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, 32 runs at a time (`-j 32`), so that the loop runs, the longest, start at once and run at a raised scheduling priority.
+`make` runs the main job, the closed loop at the typical corner: the block runs for the presets, the starting run, the two transistor runs and the model's runs (89 CPU minutes and 52 minutes of wall time at tt in CI's run). `make test` runs the tests, and `make check` runs them and then `signoff run signoff/taimen.toml`, whole, five runs at a time (`-j 5`). Each loop bench keeps its two transistor runs side by side (TAIMEN_LOOP_WORKERS=2) and every other bench runs one simulation at a time (TAIMEN_WORKERS=1), so that no more simulations run than the machine's eight cores. It prints the CPU time of the sign-off run at the end. Run alone, the benches keep two or three simulations going at once.
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
 
