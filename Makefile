@@ -10,7 +10,7 @@ COSIM := build/logic/taimen_cosim.vvp
 MODEL := build/model/taimen_model.vvp
 LOGIC_RTL := $(filter-out rtl/taimen_cosim.sv,$(RTL))
 
-.PHONY: all build netlists logic model logic-bench loop layout ring-cap test check clean
+.PHONY: all build netlists logic model logic-bench loop layout ring-cap dac-mismatch test check clean
 
 all: build loop
 
@@ -64,6 +64,16 @@ ring-cap: layout build/cells/dco_core.spice
 	@rm -f $(LAYOUT_DIR)/dco_core_c.spice
 	cd $(LAYOUT_DIR) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract.log 2>&1
 	$(PYTHON) layout/ring_cap.py $(LAYOUT_DIR)/dco_core_c.spice build/cells/dco_core.spice
+
+# fine DAC cell steps over 60 mismatch seeds at four conditions, two runs at a time
+DAC_CONDITIONS := tt:27 ss:-40 ss:125 ff:-40
+
+dac-mismatch: build/cells/beta_bias.spice build/cells/dco_core.spice
+	@for condition in $(DAC_CONDITIONS); do \
+	  corner=$${condition%%:*}; temp=$${condition##*:}; \
+	  $(PYTHON) -m taimen.dac_mismatch --corner $$corner --temp $$temp --seeds 60 --jobs 2 \
+	    --folder build/dac_mismatch/$${corner}_$$temp || exit 1; \
+	done
 
 test: build
 	$(PYTHON) -m pytest -q tests

@@ -50,16 +50,17 @@ LOCK_ERR_STOP = 5000.0
 # DAC MISMATCH
 # Spread of each fine unit cell's step, and mean and spread of each sub-LSB
 # cell's step (1/8, 1/4 and 1/2 of a unit), in units of the mean unit of its
-# die, at each process corner and temperature. Development figures from a
-# scratch Monte Carlo of the present dco_core with the kit's mismatch models:
-# bias and core at band 12, fine 16, sub 5, the current of every cell at the
-# operating point, 20 samples (seeds 1 to 20) at each condition. A run takes
-# the condition of its own process corner nearest its temperature.
+# die, at each process corner and temperature. From `make dac-mismatch`
+# (taimen/dac_mismatch.py) on the dco_core of commit 8d796ae with the kit's
+# mismatch models: bias and core at band 1, fine 0, each cell turned on alone,
+# its step the change of the header diode's current, 60 dies (seeds 1 to 60)
+# at each condition. A run takes the condition of its own process corner
+# nearest its temperature.
 DAC_SPREADS = {
-    ("tt", 27.0): (0.087, (0.1309, 0.2607, 0.5101), (0.0038, 0.0080, 0.0327)),
-    ("ss", -40.0): (0.112, (0.1496, 0.2965, 0.5207), (0.0068, 0.0113, 0.0357)),
-    ("ss", 125.0): (0.071, (0.1218, 0.2452, 0.5009), (0.0036, 0.0068, 0.0217)),
-    ("ff", -40.0): (0.105, (0.1378, 0.2694, 0.5094), (0.0048, 0.0099, 0.0387)),
+    ("tt", 27.0): (0.04409, (0.1077, 0.2206, 0.4615), (0.002263, 0.005053, 0.01329)),
+    ("ss", -40.0): (0.05731, (0.1108, 0.226, 0.4681), (0.002973, 0.006626, 0.01718)),
+    ("ss", 125.0): (0.03476, (0.1033, 0.2127, 0.451), (0.001751, 0.003839, 0.01054)),
+    ("ff", -40.0): (0.05243, (0.1124, 0.2286, 0.4716), (0.002792, 0.006195, 0.01597)),
 }
 DAC_SEEDS = (1, 2, 3, 4)
 

@@ -284,20 +284,23 @@ Near 1.2 GHz the bank's step settles within the dco bench's 3 ns (window drift a
 
 ## Mismatch
 
-The fine DAC's mismatch comes from a scratch Monte Carlo with the kit's mismatch models (MC_MM_SWITCH = 1, seeds 1 to 60) on the netlist of commit 8d796ae: beta_bias and dco_core at band 1, fine 0, one operating point with each fine or sub-LSB cell turned on alone, each step read as the change of MBP's current. Steps are in units of the same die's mean fine unit, so the spread of iref between dies (6.8% at tt, 9.3% at ss, -40 °C) is left out. The behavioural model carries these figures.
+`make dac-mismatch` (taimen/dac_mismatch.py) runs the fine DAC's Monte Carlo with the kit's mismatch models (the combined library's mismatch sections, MC_MM_SWITCH = 1, with the corner's passive corner; seeds 1 to 60) on the netlist of commit 8d796ae: beta_bias and dco_core at band 1, fine 0 with the ring parked, one operating point with each fine or sub-LSB cell turned on alone, each step read as the change of MBP's current. Steps are in units of the same die's mean fine unit, so the spread of iref between dies (6.8% at tt, 9.3% at ss, -40 °C) is left out. The carry is unit c + 1 less the three sub-LSB cells, the step from fine c with sub 7 to fine c + 1 with sub 0. The behavioural model carries these figures (DAC_SPREADS in taimen/model_bench.py).
 
-| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, -40 °C |
-|---|---|---|
-| one fine unit's step, sigma | 0.043 | 0.056 |
-| fine_sub[2] step, mean and sigma | 0.462, 0.013 | 0.468, 0.017 |
-| fine_sub[1] step, mean and sigma | 0.221, 0.005 | 0.226, 0.007 |
-| fine_sub[0] step, mean and sigma | 0.108, 0.002 | 0.111, 0.003 |
-| carry over all 31 codes, mean and sigma | 0.210, 0.046 | 0.195, 0.059 |
-| least carry of 1860 | 0.069 | 0.009 |
+| Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, -40 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C |
+|---|---|---|---|---|
+| one fine unit's step, sigma | 0.044 | 0.057 | 0.035 | 0.052 |
+| fine_sub[2] step, mean and sigma | 0.462, 0.013 | 0.468, 0.017 | 0.451, 0.011 | 0.472, 0.016 |
+| fine_sub[1] step, mean and sigma | 0.221, 0.005 | 0.226, 0.007 | 0.213, 0.004 | 0.229, 0.006 |
+| fine_sub[0] step, mean and sigma | 0.108, 0.002 | 0.111, 0.003 | 0.103, 0.002 | 0.112, 0.003 |
+| carry over all 31 codes, mean and sigma | 0.210, 0.046 | 0.195, 0.059 | 0.233, 0.036 | 0.187, 0.054 |
+| least carry of 1860 (seed 25, fine 11 to 12 at each) | 0.069 | 0.009 | 0.123 | 0.019 |
+| CPU of the 60 seeds | 148 s | 216 s | 153 s | 243 s |
+
+No carry of the 4 × 1860 goes below zero.
 
 The same method on the cell before these changes (0.42/2 units, 24 seeds at tt) gave a carry of 0.101 ± 0.096, as the earlier kit Monte Carlo did (0.121 ± 0.097). A unit of 0.42/8 gave 0.020 at tt, and 0.42/6 gave 0.027, but the longer units ran out of headroom at ss, 125 °C and slowed the line's start-up (see Design failures met). The carry's sigma at ss, -40 °C leaves the mean 3.3 sigma above zero, and at tt 4.6 sigma.
 
-Each run took about 4.6 CPU-seconds a seed. The eight mismatch samples of the dco bench are in Results.
+The eight mismatch samples of the dco bench are in Results.
 
 ## Gain
 
@@ -400,7 +403,7 @@ The class bands right after a jump (31 and 47) differ most: 10 ns after a jump o
 - Kdco near 1.2 GHz is 1.96 MHz a code at ss, -40 °C, 2.82 at tt and 3.89 at ff, 125 °C, above the architecture's 1 to 1.5. The sub-LSB cells divide the step that the loop sees by about nine.
 - The nominal sub-LSB carry is 0.19 to 0.24 of a unit, not 1/8, by the stacks' own loss (see Design). Units built as two-device stacks would shrink that loss but double the bank's device count; that has not been simulated.
 - Band-sized DAC steps below about 0.5 GHz settle in about 8 ns, a nanosecond or two later than on the old cell.
-- Band 63 reaches 3.06 to 3.09 GHz at ff, -40 °C on the schematic, above the 3 GHz at which the counter and divider are checked. The drawn ring's wire load will lower it.
+- Band 63 reaches 3.06 to 3.09 GHz at ff, -40 °C on the schematic, above the 3 GHz at which the rows counter_fast and divider_ratios_fast are checked. There the counter counts right at 3.2 GHz and the divider divides to 4.375 GHz (doc/notes/edge_counter.md, doc/notes/divider.md, scratch runs). The drawn ring's wire load will lower it.
 - Band 0 after en at ss, -40 °C still misses 50 ns (95.4 ns, pending after three recorded attempts; see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there.
 - Not run on this cell: the dco bench at 27 °C at ss and ff and at -40 and 125 °C at tt, the start-up bench at tt and at 27 °C, and the noise bench. The filter's corner moved from 1.5 to 3.1 kHz and the header and units changed, so the noise estimate below is of the old cell.
 

@@ -168,18 +168,18 @@ tests/test_trace.py, tests/test_jitter.py and tests/test_model_bench.py test the
 
 ## DAC mismatch
 
-The fine DAC's unit cells and sub-LSB cells carry the kit's mismatch, so a die's fine codes are not evenly spaced, and the carry from fine c with sub 7 to fine c + 1 with sub 0, nominally 1/8 of a unit, goes backwards at some codes on most dies. The model takes one die's errors through `+dac_errors`. The benches draw each die with a fixed seed from normal distributions: every unit cell with the spread of a unit's step about the die's mean unit, and every sub-LSB cell with its own mean and spread (DAC_SPREADS and dac_errors in taimen/model_bench.py). A run takes the figures measured at its own process corner nearest its temperature. Each bench logs every die's range of unit errors, its sub-LSB errors and how many of its 31 carries go backwards.
+The fine DAC's unit cells and sub-LSB cells carry the kit's mismatch, so a die's fine codes are not evenly spaced, and the carry from fine c with sub 7 to fine c + 1 with sub 0, nominally 0.19 to 0.23 of a unit on the present cell (1/8 by design, plus the stacks' own loss), varies from code to code. The model takes one die's errors through `+dac_errors`. The benches draw each die with a fixed seed from normal distributions: every unit cell with the spread of a unit's step about the die's mean unit, and every sub-LSB cell with its own mean and spread (DAC_SPREADS and dac_errors in taimen/model_bench.py). A run takes the figures measured at its own process corner nearest its temperature. Each bench logs every die's range of unit errors, its sub-LSB errors and how many of its 31 carries go backwards.
 
-The figures come from a scratch Monte Carlo of the present dco_core (the cell of commit 13a1af5) with beta_bias, on the schematic, with the kit's mismatch models (the combined library's mismatch sections with the locked passive corners): band 12, fine 16, sub 5, the drain current of every cell at the operating point, 20 samples with seeds 1 to 20. A cell's frequency step is its current times the ring's gain at that code, which is the same for every cell, so the currents give the steps' shares. Figures are in units of the die's mean unit.
+The figures come from `make dac-mismatch` (taimen/dac_mismatch.py) on the dco_core of commit 8d796ae with beta_bias, on the schematic, with the kit's mismatch models and the corner's passive corner: band 1, fine 0, each cell turned on alone, its step the change of the header diode's current, 60 dies with seeds 1 to 60 at each condition. Figures are in units of the die's mean unit (doc/notes/dco_core.md, Mismatch).
 
-| Corner, temperature | Unit step, σ | Sub-LSB steps, mean (σ) | Carry, mean ± σ | Carries below 0 |
+| Corner, temperature | Unit step, σ | Sub-LSB steps, mean (σ) | Carry, mean ± σ | Least carry, carries below 0 |
 |---|---|---|---|---|
-| tt, 27 °C | 0.087 | 0.131 (0.004), 0.261 (0.008), 0.510 (0.033) | 0.098 ± 0.093 | 13% |
-| ss, -40 °C | 0.112 | 0.150 (0.007), 0.297 (0.011), 0.521 (0.036) | 0.033 ± 0.119 | 40% |
-| ss, 125 °C | 0.071 | 0.122 (0.004), 0.245 (0.007), 0.501 (0.022) | 0.132 ± 0.075 | 3% |
-| ff, -40 °C | 0.105 | 0.138 (0.005), 0.269 (0.010), 0.509 (0.039) | 0.084 ± 0.112 | 22% |
+| tt, 27 °C | 0.044 | 0.108 (0.002), 0.221 (0.005), 0.462 (0.013) | 0.210 ± 0.046 | 0.069, none of 1860 |
+| ss, -40 °C | 0.057 | 0.111 (0.003), 0.226 (0.007), 0.468 (0.017) | 0.195 ± 0.059 | 0.009, none |
+| ss, 125 °C | 0.035 | 0.103 (0.002), 0.213 (0.004), 0.451 (0.011) | 0.233 ± 0.036 | 0.123, none |
+| ff, -40 °C | 0.052 | 0.112 (0.003), 0.229 (0.006), 0.472 (0.016) | 0.187 ± 0.054 | 0.019, none |
 
-The carries are close to the dco bench's nominal sub_carry (0.113 at tt, 0.040 at ss and -40 °C, 0.136 at ss and 125 °C). These are development figures on the present cell, and the Monte Carlo of the redesigned cell replaces them. lock_err_steps is the worst of four dies (seeds 1 to 4), and the noise bench uses dies 1 and 2.
+The cell before the long units and stacked sub-LSB cells (commit 13a1af5, band 12, fine 16, 20 seeds) gave a unit σ of 0.071 to 0.112 and carries below zero on 3 to 40% of its codes. lock_err_steps is the worst of four dies (seeds 1 to 4), and the noise bench uses dies 1 and 2.
 
 tests/test_model.py runs tests/rtl/tb_dco_mismatch.sv on the DCO model with a file of errors: the period at six codes from 0 to 30, each with sub codes 0 and 7, against the file, and a carry that goes backwards where the errors say. A model given zero errors while the testbench expects the file's fails it, and a missing, repeated, out-of-range, unreadable or unknown line stops the model. tests/test_model_bench.py checks the draws' spreads, their repeat with a seed, the choice of the nearest measured condition and the carries of a known die.
 
@@ -216,6 +216,26 @@ tests/test_noise_bench.py checks the worst-picking with unequal values in both o
 ## Results
 
 Every figure below comes from the model, fitted to the schematic with estimated wire loads at its corner.
+
+### The redesigned DAC's mismatch
+
+`signoff sim signoff/taimen.toml model --corner tt` and `signoff sim signoff/taimen.toml noise --corner ss` (TAIMEN_WORKERS = 2 and 3), on the tree of the commit that set DAC_SPREADS from `make dac-mismatch` (see DAC mismatch): the same benches as below, with the long units and stacked sub-LSB cells of commit 8d796ae in the fit's block runs and in the dies' draws.
+
+| Figure | Value |
+|---|---|
+| Carries backwards on the model bench's dies 1 to 4 at tt | 0, 0, 0, 0 of 31 |
+| lock_err_steps at tt, worst of four dies, N = 8 and 12, 20 positions each | 1 (limit 1) |
+| preset_lock_us, cold_lock_us, corrupt_lock_us at tt | 0.825, 9.345, 9.855 |
+| bw and peaking at tt, N = 8 and N = 12 | 2.03 MHz, 1.858 dB; 2.051 MHz, 1.649 dB |
+| jitter_ps at ss, 125 °C, worst of 20 lock states (die 1, lock fraction 0.243), an estimate | 14.7 ps (limit 15) |
+| jitter_least_ps, jitter_median_ps | 11.47, 12.91 ps |
+| Die 1, ten fractions | 13.37 to 14.70 ps |
+| Die 2, ten fractions | 11.47 to 12.45 ps |
+| At the worst state, each DCO source alone (ps) | ring_thermal 9.25, ring_flicker 10.82, header 11.15, bank 11.07, mirror 8.87, filter 10.41, bias 10.33, other 9.45 |
+| At the worst state, jitter_reference_ps, quantisation_floor_ps | 9.20, 9.33 ps |
+| bench_cpu_s of model (its three temperatures) and noise | 190 + 235 + 248; 533 (dco_noise 289) |
+
+The same noise bench with the old cell's spreads (ss, 125 °C: unit sigma 0.071) gave 16.13 ps in CI's run of commit af9460c, worst at lock fraction 0.92 on die 1. Every row of the model bench at tt holds except refloss_relock, which reads 0.005 µs because the lock window counts cycles in which the sequencer is not yet in track (signoff/pending, and Limits of the model bench below). The jitter row holds with 0.3 ps to spare, and the two dies differ by about 2 ps: the estimate leaves little margin.
 
 ### Tap wires, thresholds to 1 ps and DAC mismatch
 
