@@ -30,7 +30,7 @@ restart is retimed by four TSPC flops (s1 to s4) on clk. The rising edge of s1 h
 
 ## Results
 
-Figures come from the schematic with estimated wire loads, run with benches/divider.sp and taimen/divider.py. The bench steps p through 8 to 15 at 1.2 GHz with one restart per ratio, then steps every ratio again at 3 GHz, which is above the highest DCO frequency of every corner (about 1.4 GHz at ss, 2 GHz at tt, 2.5 to 3 GHz at ff). clk comes from a pulse source through sky130_fd_sc_hd__clkbuf_4, p and restart through sky130_fd_sc_hd__buf_2, and fb drives the watchdog divider and 8 fF.
+Figures come from the schematic with estimated wire loads, run with benches/divider.sp and taimen/divider.py. The bench steps p through 8 to 15 at 1.2 GHz with one restart per ratio, then steps every ratio again at 3 GHz. That is above band 63 at fine 31 at every corner but ff at -40 °C, where the DCO reaches 3.09 GHz on the schematic (doc/notes/dco_core.md, Results); the bisection below passes every ratio there up to 4.375 GHz. clk comes from a pulse source through sky130_fd_sc_hd__clkbuf_4, p and restart through sky130_fd_sc_hd__buf_2, and fb drives the watchdog divider and 8 fF.
 
 | Corner | Temperature | ratio_errors | k_cycles | k_spread | fb_delay_ps | ratio_errors_fast | power_mw (1.2 GHz) |
 |---|---|---|---|---|---|---|---|
@@ -42,11 +42,11 @@ fb_delay_ps is the median delay from the clk pin edge that launches fb to fb. Th
 
 The maximum input frequency was found with a scratch deck of the same stimulus and load (fb into 10 fF), stepping every ratio for three fb periods at each frequency of a bisection. A frequency passes when every ratio divides correctly.
 
-| Corner | Temperature | Passes | Fails | Highest DCO frequency |
+| Corner | Temperature | Passes | Fails | DCO at band 63, fine 31 (schematic) |
 |---|---|---|---|---|
-| tt, 1.8 V | 27 °C | 4.0 GHz | 4.25 GHz | about 2 GHz |
-| ss, 1.71 V | 125 °C | 3.0 GHz | 3.25 GHz | about 1.4 GHz |
-| ff, 1.89 V | -40 °C | 4.375 GHz | 4.81 GHz | 2.5 to 3 GHz |
+| tt, 1.8 V | 27 °C | 4.0 GHz | 4.25 GHz | 2.60 GHz |
+| ss, 1.71 V | 125 °C | 3.0 GHz | 3.25 GHz | 2.07 GHz |
+| ff, 1.89 V | -40 °C | 4.375 GHz | 4.81 GHz | 3.09 GHz |
 
 Start-up was checked with scratch decks at tt, 27 °C, N = 13 and 1.2 GHz. After a 10 ns supply ramp, and after a start with every cell at A = X = 1 and the restart flops set, every fb period was 13 clk periods from the first fb edge on.
 

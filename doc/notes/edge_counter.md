@@ -34,7 +34,7 @@ All figures come from the schematic with estimated wire loads, run with benches/
 | ff, 1.89 V | 125 °C | 0 | 0 | 2.0 | 14.6 |
 | ss, 1.71 V | -40 °C | 0 | 0 | 2.5 | 17.6 |
 
-count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above the highest DCO frequency of every corner. The first five rows are of the first front end (a TSPC bit 0 on a gated copy of clk); the tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. The ss row at -40 °C is of the rebuilt front end, run with `signoff sim signoff/taimen.toml counter --corner ss --at temp=-40 --samples 0` (6.5 CPU minutes); the other corners of the rebuilt front end run in CI (rows counter_window and counter_fast). gated_uw at ss and -40 °C includes the clock receiver and the enable retimer, which run on clk at all times.
+count_err is the larger of abs(count - 256) at the two reads, count_fast_err is abs(count - 192) at 3 GHz, settle_ns is the time after en falls from which the count no longer changes (read every 0.5 ns), and gated_uw is the counter's supply power from 5 ns to 400 ns after en falls. The 3 GHz window is above band 63 at fine 31 at every corner but ff at -40 °C, where the DCO reaches 3.09 GHz on the schematic (doc/notes/dco_core.md, Results). The same deck with a 65 ns window at 3.2 GHz (208 edges, step 6.1 ps) counted right there (count_fast_err 0, scratch run through `signoff sim` at ff, -40 °C on commit 941a05d); at ss, -40 °C it counted nothing at 3.2 GHz, where the DCO stops at 2.19 GHz. The first five rows are of the first front end (a TSPC bit 0 on a gated copy of clk); the tt run at -40 °C went through `signoff sim`, the others through the same deck with the kit's corner library. The ss row at -40 °C is of the rebuilt front end, run with `signoff sim signoff/taimen.toml counter --corner ss --at temp=-40 --samples 0` (6.5 CPU minutes); the other corners of the rebuilt front end run in CI (rows counter_window and counter_fast). gated_uw at ss and -40 °C includes the clock receiver and the enable retimer, which run on clk at all times.
 
 ## Open points
 
