@@ -1027,7 +1027,9 @@ def loop_gain(runs, presets, lag=0.0):
 
     The DCO's gain is fb's frequency against the mean code on the fine lines,
     over groups of GAIN_GROUP periods of both runs, and the TDC step is the
-    slope of the thresholds that the runs' phases and errors bracket. From
+    slope of the thresholds that the runs' phases and errors bracket, taken
+    apart for samples that come from below and from above each threshold;
+    the least hysteresis that they show is printed beside it. From
     them come the phase drift in TDC steps a cycle per code (K-hat/N by
     design), its ratio to the presets', and the loop's proportional gain
     Kp times that drift against ALPHA.
@@ -1038,16 +1040,24 @@ def loop_gain(runs, presets, lag=0.0):
                                   np.concatenate([hertz for hertz, _ in points]), LINE_STEP)
     phases = np.concatenate([run.closed(run.phase) for run in runs])
     errors = np.concatenate([run.closed(run.error) for run in runs])
+    # the word read the cycle before each sample, since the TDC's threshold
+    # leans towards its last decision (doc/notes/loop.md, The TDC's memory)
+    previous = np.concatenate([run.closed(np.append(np.nan, run.error[:-1])) for run in runs])
     inside = ~np.concatenate([run.closed(run.saturated) for run in runs])
-    step = measure.quantiser_step(phases[inside], errors[inside])
+    step, hysteresis = measure.quantiser_figures(phases[inside], errors[inside], previous=previous[inside])
     drift = gain_hz * REF_PERIOD ** 2 / (RATIO * step)
-    return {
+    figures = {
         "kdco_run_mhz": round(gain_hz / 1e6, 4),
         "tdc_step_run_ps": round(step * 1e12, 3),
         "drift_run_steps": round(drift, 4),
         "khat_run_ratio": round(RATIO * drift / khat, 4),
         "alpha_run": round(ALPHA * RATIO * drift / khat, 4),
     }
+    if hysteresis is None:
+        print("tdc_hysteresis_run_ps: not measured, no threshold crossed from both sides in the runs")
+    else:
+        figures["tdc_hysteresis_run_ps"] = round(hysteresis * 1e12, 2)
+    return figures
 
 
 # AGREEMENT WITH THE MODEL

@@ -229,7 +229,7 @@ def tdc_transitions(phases, errors):
     return pairs.astype(int), low, high
 
 
-def quantiser_step(phases, errors, overlap=0.1):
+def quantiser_step(phases, errors, overlap=0.1, previous=None):
     """TDC step from sampled phases and their errors: the slope of the midpoints of the
     bracketed thresholds against their error, from two thresholds at least.
 
@@ -237,19 +237,71 @@ def quantiser_step(phases, errors, overlap=0.1):
     step, since a transistor TDC's threshold moves a little with what else
     switches. A phase read at a lower error further above one read at a
     higher error is refused.
+
+    previous, the error read the cycle before each sample, takes each
+    threshold apart for the samples that come to it from below (previous
+    error at most the lower) and from above (at least the upper), since a
+    sampling element that keeps a trace of its last decision moves its
+    threshold towards that decision. Each class must then keep the order
+    above by itself, and the step is the slope common to both classes, each
+    with its own offset. A sample with no previous error (nan) joins neither.
     """
-    pairs, low, high = tdc_transitions(phases, errors)
-    if pairs.size < 2:
-        raise WaveformError(f"{pairs.size} TDC thresholds bracketed, need two at least")
-    step = float(np.polyfit(pairs, 0.5 * (low + high), 1)[0])
-    phases, errors = np.asarray(phases, dtype=float), np.asarray(errors)
+    return quantiser_figures(phases, errors, overlap, previous)[0]
+
+
+def quantiser_figures(phases, errors, overlap=0.1, previous=None):
+    """The step of quantiser_step, and the least hysteresis that the samples show: the
+    most by which a sample that came from below still reads the lower error
+    at a later phase than one that came from above already reads the upper,
+    over every threshold (negative when none does; None with no previous
+    errors, or with no threshold reached from both sides)."""
+    phases = _finite("phases", phases, 2)
+    errors = np.asarray(errors)
+    if errors.shape != phases.shape or not np.all(errors == np.round(errors)):
+        raise WaveformError("errors must be whole numbers, one for each phase")
     levels = np.unique(errors)
-    for lower, upper in zip(levels[:-1], levels[1:]):
-        reach = phases[errors == lower].max() - phases[errors == upper].min()
+    if previous is None:
+        classes = {"all": lambda lower, upper: np.ones(phases.size, dtype=bool)}
+    else:
+        previous = np.asarray(previous, dtype=float)
+        if previous.shape != phases.shape:
+            raise WaveformError(f"{previous.size} previous errors for {phases.size} phases")
+        classes = {"below": lambda lower, upper: previous <= lower,
+                   "above": lambda lower, upper: previous >= upper}
+
+    # bracketed thresholds of each class: (class index, upper error, midpoint)
+    rows, reaches = [], []
+    for index, member in enumerate(classes.values()):
+        for lower, upper in zip(levels[:-1], levels[1:]):
+            inside = member(lower, upper)
+            low, high = phases[inside & (errors == lower)], phases[inside & (errors == upper)]
+            if low.size and high.size:
+                reaches.append((lower, upper, low.max() - high.min()))
+                if upper - lower == 1:
+                    rows.append((index, upper, 0.5 * (low.max() + high.min())))
+    counts = [sum(1 for row in rows if row[0] == index) for index in range(len(classes))]
+    if max(counts, default=0) < 2:
+        raise WaveformError(f"{max(counts, default=0)} TDC thresholds bracketed in one class, need two at least")
+    # one slope, an offset for each class that brackets a threshold
+    used = sorted({row[0] for row in rows})
+    matrix = np.array([[row[1]] + [1.0 if row[0] == index else 0.0 for index in used] for row in rows])
+    step = float(np.linalg.lstsq(matrix, np.array([row[2] for row in rows]), rcond=None)[0][0])
+    for lower, upper, reach in reaches:
         if step <= 0 or reach > overlap * step:
             raise WaveformError(f"phases read at error {lower:g} reach {reach:.3g} s past those read "
                                 f"at {upper:g}, against a step of {step:.3g} s")
-    return step
+    if previous is None:
+        return step, None
+    # a sample from below still at the lower error past one from above already
+    # at the upper shows at least that much hysteresis at that threshold
+    below, above = classes["below"], classes["above"]
+    shown = []
+    for lower, upper in zip(levels[:-1], levels[1:]):
+        late = phases[below(lower, upper) & (errors == lower)]
+        early = phases[above(lower, upper) & (errors == upper)]
+        if late.size and early.size:
+            shown.append(late.max() - early.min())
+    return step, (float(max(shown)) if shown else None)
 
 
 def linear_gain(codes, values, least_spread):

@@ -365,3 +365,63 @@ def test_tdc_step_takes_thresholds_that_move_a_little():
     assert measure.quantiser_step(phases, errors) == pytest.approx(20e-12, rel=0.01)
     with pytest.raises(WaveformError, match="reach"):
         measure.quantiser_step(phases, errors, overlap=0.01)
+
+
+def schmitt_tdc(phases, step, hysteresis):
+    """Errors of a TDC whose thresholds lie hysteresis/2 towards the side it last read."""
+    errors, level = [], 0
+    for phase in phases:
+        while phase > (level + 0.5) * step + 0.5 * hysteresis:
+            level += 1
+        while phase < (level - 0.5) * step - 0.5 * hysteresis:
+            level -= 1
+        errors.append(level)
+    return np.array(errors, dtype=float)
+
+
+def previous_of(errors):
+    return np.append(np.nan, errors[:-1])
+
+
+def test_tdc_step_of_a_quantiser_with_memory_swept_both_ways():
+    up = np.arange(-55e-12, 75e-12, 1.3e-12)
+    phases = np.concatenate([up, up[::-1]])
+    errors = schmitt_tdc(phases, 20e-12, 3e-12)
+    # 3 ps of memory is more than a tenth of the step
+    with pytest.raises(WaveformError, match="reach"):
+        measure.quantiser_step(phases, errors)
+    step, shown = measure.quantiser_figures(phases, errors, previous=previous_of(errors))
+    assert step == pytest.approx(20e-12, rel=0.02)
+    assert 1.5e-12 < shown <= 3e-12
+    # a TDC without memory shows none
+    plain = np.floor(phases / 20e-12 + 0.5)
+    _, shown = measure.quantiser_figures(phases, plain, previous=previous_of(plain))
+    assert shown <= 0
+
+
+def test_tdc_with_memory_still_refuses_a_word_out_of_order():
+    up = np.arange(-55e-12, 75e-12, 1.3e-12)
+    phases = np.concatenate([up, up[::-1]])
+    errors = schmitt_tdc(phases, 20e-12, 3e-12)
+    swapped = errors.copy()
+    swapped[errors == 1], swapped[errors == 2] = 2, 1
+    with pytest.raises(WaveformError, match="reach"):
+        measure.quantiser_figures(phases, swapped, previous=previous_of(swapped))
+    with pytest.raises(WaveformError, match="reach"):
+        measure.quantiser_figures(phases, -errors, previous=-previous_of(errors))
+    with pytest.raises(WaveformError, match="need two"):
+        measure.quantiser_figures(phases, errors, previous=np.full(phases.size, np.nan))
+    with pytest.raises(WaveformError):
+        measure.quantiser_figures(phases, errors, previous=previous_of(errors)[:-1])
+
+
+def test_tdc_memory_not_shown_by_a_one_way_sweep_and_unmeasured_from_one_side():
+    phases = np.arange(-55e-12, 75e-12, 1.3e-12)
+    errors = schmitt_tdc(phases, 20e-12, 3e-12)
+    # swept up only, no threshold is crossed from above, so no memory is shown
+    step, shown = measure.quantiser_figures(phases, errors, previous=previous_of(errors))
+    assert step == pytest.approx(20e-12, rel=0.05)
+    assert shown <= 0
+    # every sample from below: the other side is never read
+    _, shown = measure.quantiser_figures(phases, errors, previous=errors - 1)
+    assert shown is None
