@@ -171,6 +171,26 @@ The analog power rose by about 0.23 mW against CI's run of commit 0753478, as th
 
 The last column is `signoff sim signoff/taimen.toml loop --corner ff` at commit 962793f, on the 16.459 ps step, with about six other simulations on the machine (a first run at commit ca0bd79 gave the same figures, see the failures). Every loop row holds. From the runs' own samples the DCO's gain in the loop is 3.6% under the preset's and the TDC step 4.4% over the fit's 16 ps walk, so the phase drifts 1.358 TDC steps a cycle per code against K̂/N = 1.471. The loop's gain at ff is therefore 0.923 of design, α 0.0646 against 0.07, which the close-error and correction ratios cannot show. The runs' own samples put the 3 to 4 threshold at 301.11 to 301.20 ps. Against CI's ff run at 16.667 ps, agree_phase_pct and agree_freq_pct rose from 4.39 and 7.74% to 5.84 and 8.64%, which has not been looked into. The CPU is about half of CI's, which ran 32 simulations on the 8 cores.
 
+### tt on the present design
+
+`signoff sim signoff/taimen.toml loop --corner tt` on commit ed0613c (TAIMEN_WORKERS = 2, TAIMEN_LOOP_WORKERS = 2, with at most four other simulations on the machine): the DCO of commit 8d796ae, the TDC with its tap wires, the 16.459 ps step and the loop's gain read with the TDC's memory (below). The same bench on commit a6c5c22 gave the same figures and stopped at the loop's gain (see The TDC's memory); CI's run of commit af9460c stopped there too.
+
+| Figure | tt | Limit |
+|---|---|---|
+| preset band, fine, kdco_loop_mhz, K̂ | 13, 15.7467, 2.875, 10.6231 | |
+| kdco_run_mhz, tdc_step_run_ps, tdc_hysteresis_run_ps | 3.0881, 26.525, 3.34 | |
+| drift_run_steps, khat_run_ratio, alpha_run | 0.9702, 1.0959, 0.0767 | |
+| lock_err_steps, freq_err_max | 0, 5 | ≤ 1 |
+| close_error_ratio, correction_ratio, freq_code_ratio | 1.083, 1.096, 1.091 | 0.5 to 1.5 |
+| error and code mismatches, held codes, count errors | 0, 0, 0, 0 | 0 |
+| dco_start_ppm | 23.6 | ≤ 50 |
+| spur_dbc, duty_pct, power_analog_mw | -73.98, 47.86, 3.749 | ≤ -30, 45 to 55 (stretch), 9 with the logic |
+| agree_phase_pct, agree_freq_pct | 8.2, 7.63 | ≤ 20 |
+| loop_phase_cpu_s, loop_frequency_cpu_s, presets_cpu_s, bench_cpu_s | 1069.8, 1072.5, 477.4, 2655.8 | |
+| wall time of the bench | 29 minutes | |
+
+Every loop row holds at tt; power waits for the logic's share (signoff/pending). The run on commit a6c5c22, with at most two other simulations on the machine, took 812 and 760 CPU-seconds for the two transistor runs and 397 for the presets, against 2180 to 2445 for each transistor run in CI's run with 32 jobs on 8 cores. The agreement with the model, 8.2 and 7.6%, is about twice sim_tt7's; the model's TDC has no memory, and the cause has not been looked into.
+
 ## Cost
 
 At tt a reference cycle of the whole macro costs 30 to 35 CPU seconds with KLU and xtrtol = 7 on this machine while it carries six to nine other runs. In sim_tt4 each run simulated 86.2 cycles: 24 before the close (the logic's reset, its gains and its restart, then the shift) and 62 after it. The two runs took 2561 and 2608 CPU seconds, the block runs, the whole-macro preset run and the starting run 825, and the bench 100 CPU minutes and 57 minutes of wall time.
@@ -213,6 +233,10 @@ The seed run takes about 85 CPU seconds (ff) and saves each loop run its own ope
 - The DCO's frequency moves the wrong way for one period after a code step. A step of one fine unit up at band 17 (starting run of sim_tt4) made the next period 0.3% slower, before the frequency rose by the expected 0.14%. The phase lost equals that of a first-order lag of 2.8 ns, which the model takes as its DAC lag, and which adds about 0.3 of a cycle to the loop's delay of 3.2 to 3.45 cycles. The switch gates' charge into the bank and the ring supply is the likely cause. On the repaired DCO a one-unit step at band 8 loses the phase of a 1.08 ns lag (starting run of sim_tt7), and its first periods after the step have not been examined.
 - The sub-LSB cell does the same. With the preset's fraction the dither steps fine_sub[0] every cycle or two. A cycle whose code falls from 18.625 to 18.5 at its ckr edge ran at 1.20030 GHz, faster than either code holds still (1.19990 and 1.20017 GHz), and one whose code rises ran slower than both (sim_tt4, cycles 5 to 20). Over a cycle the step's sign is reversed.
 - The logic's fine lines read code 0 for one reference cycle after it leaves reset (see Results).
+
+### The TDC's memory
+
+At tt the runs' samples straddled the TDC's threshold from 0 to 1 by 3.34 ps, more than the tenth of a step (2.7 ps) that the loop's gain allows, so the bench stopped there on commit a6c5c22 and in CI's run of commit af9460c. The straddle has a pattern. In the frequency run the phase rises through the threshold and reads 0 up to 290.57 ps and 1 from 301.93 ps; in the phase run it falls through it and reads 1 down to 287.24 ps and 0 from 285.93 ps. Taken apart by the word that the TDC read the cycle before, every threshold is cleanly bracketed, while thresholds 0 to 1, 2 to 3 and 4 to 5 lie 3.34, 1.08 and 1.99 ps or more higher for samples that come from below than for those that come from above. The TDC's threshold leans towards its last decision: a hysteresis of at least 0.13 of a step at tt. In the cycles either side of that threshold (phase run 21 to 25, frequency run 0 to 3) q[8] settles within 0.4 ns of fb's edge and holds until the next, 1.7 ns before ckr reads it, so the memory lies in what decides, not in a late read. Its cause has not been traced; the sense amplifiers' input drains, which float at 0.3 to 0.6 V after a decision (doc/notes/tdc.md, Design), and the output latch's load on the amplifier are the candidates. The loop bench now takes each threshold apart by the previous word, keeps the tenth of a step within each class, fits one step to both, and prints the least hysteresis shown as tdc_hysteresis_run_ps (taimen/measure.py, quantiser_figures; tests/test_measure.py covers a swept quantiser with 3 ps of memory, a TDC without memory, two words swapped and a reversed word). The model's TDC has none.
 
 ## Failures on the way, with cause and fix
 
@@ -272,4 +296,5 @@ In that version's first run at tt the seed with all 184 starting voltages as nod
 - At the step limit every run reads the DCO about 460 ppm slow at ff against a quarter of the step, and loop_start at ff reads about 40 ppm, nearly all of it the step's (see the step limit).
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
+- The TDC leans towards its last decision by at least 3.34 ps at tt (see The TDC's memory); neither the TDC bench nor the model shows it, and its cause has not been traced.
 - power: the logic's share comes from the flow, which is not built; the bench prints the analog part.

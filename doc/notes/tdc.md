@@ -101,3 +101,4 @@ The worst state is die 1 at lock fraction 0.786 in both runs.
 - The bench takes 66 to 77 s of CPU, within the two-minute aim on this machine's present load. The parameters step and count set the walk.
 - Mismatch was not simulated. The input devices are at minimum size, and their offset (some tens of mV) moves a threshold by well under 1 ps at the tap slope.
 - The wire from q to the logic is not in the bench. Each q has drive for a few tens of fF.
+- In the closed loop at tt the threshold leans towards the TDC's last decision by at least 3.34 ps, 0.13 of a step (doc/notes/loop.md, The TDC's memory). The bench's walk reads each threshold from one side only and cannot show it. The cause has not been traced; the sense amplifiers' floating input drains (see Design) are a candidate.
