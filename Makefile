@@ -83,12 +83,14 @@ test: build
 # runs, the 9 model runs and the noise run. Each loop bench keeps its two
 # transistor runs side by side, and every other bench runs one simulation at
 # a time: five runs at once, three of them loop runs, make eight simulations.
-# bash's times gives the CPU of signoff and every run it started.
+# bash's times gives the CPU of the shell, then of signoff and every run it
+# started (in a pipe it would run in a subshell with no children).
 SIGNOFF_JOBS := 5
 
 check: test
 	TAIMEN_WORKERS=1 TAIMEN_LOOP_WORKERS=2 bash -c 'signoff run -j $(SIGNOFF_JOBS) $(CONFIG); \
-	  status=$$?; echo "CPU of the sign-off run (user, system):"; times | tail -1; exit $$status'
+	  status=$$?; echo "CPU of the sign-off run (user, system), the shell and then every run:"; \
+	  times; exit $$status'
 
 clean:
 	rm -rf build

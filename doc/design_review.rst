@@ -231,7 +231,7 @@ The plan was reviewed before design work by reading and calculation, with small 
      - CI took 86 to 115 minutes of its 120, and CPU a run roughly doubled with 32 jobs on 8 cores.
      - high
      - At most as many simulations as cores, each bench one simulation wide; the dco bench cut as in R43.
-     - Partly covered: CI runs the sign-off five runs at a time, each loop bench with its two transistor runs side by side and every other bench one simulation wide, so that at most eight simulations run on eight cores, and prints the CPU of the sign-off run. The locked row order starts the loop runs after 27 others, so they cannot run first (ci_time in signoff/pending).
+     - Covered: CI runs the sign-off five runs at a time, each loop bench with its two transistor runs side by side and every other bench one simulation wide, so that at most eight simulations run on eight cores, and prints the CPU of the sign-off run. The locked row order starts the loop runs after 27 others, so they cannot run first; CI's run of commit ed0613c took 53 minutes.
    * - R45
      - Presets that still pass the check but sit up to 2.5 counts off lock in up to 1.795 us, and the locked bit rises 0.2 to 0.5 us after e reads lock.
      - medium

@@ -39,17 +39,21 @@ The logic (rtl/taimen_logic.sv) takes ratio, preset_coarse, preset_fine (5.4 bit
 
 ## Closed loop
 
-The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic, in CI's run of commit 9309b69:
+The loop locks at N = 12 from presets measured at the same corner, with the logic of rtl/ in the loop. The loop bench (doc/notes/loop.md) runs the whole macro on transistors twice from lock, side by side: once after a 100 ps reference phase step and once after a 0.1% reference frequency step, 62 closed cycles each, and the behavioural model runs both steps from the same state. From the schematic, in CI's run of commit ed0613c:
 
 | Figure | tt, 1.8 V, 27 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | Limit |
 |---|---|---|---|---|
-| Lock error, cycles 30 to 61 after the phase step | 1 step | 1 step | 1 step | ≤ 1 step |
-| Largest error after the frequency step | 4 steps | 3 steps | 5 steps | |
+| Lock error, cycles 30 to 61 after the phase step | 0 steps | 1 step | 1 step | ≤ 1 step |
+| Largest error after the frequency step | 5 steps | 4 steps | 6 steps | |
 | fb periods that are not N = 12 | 0 | 0 | 0 | 0 |
-| Reference spur, last 40 cycles | -66.7 dBc | -64.7 dBc | -67.2 dBc | ≤ -30 dBc |
-| Output duty | 47.9% | 49.7% | 47.3% | 45 to 55% (stretch) |
-| Analog power at 1.2 GHz | 3.60 mW | 3.44 mW | 3.87 mW | 9 mW with the logic |
-| Model against transistors, 60 cycles after each step | 4.0%, 3.8% | 2.4%, 3.0% | 4.4%, 7.7% | ≤ 20% |
+| Reference spur, last 40 cycles | -74.0 dBc | -66.7 dBc | -75.1 dBc | ≤ -30 dBc |
+| Output duty | 47.9% | 49.7% | 47.2% | 45 to 55% (stretch) |
+| Analog power at 1.2 GHz | 3.75 mW | 3.59 mW | 4.04 mW | 9 mW with the logic |
+| Model against transistors, 60 cycles after each step | 8.2%, 7.6% | 7.7%, 1.8% | 7.6%, 4.5% | ≤ 20% |
+| Loop gain from the runs against design | 1.096 | 0.951 | 1.094 | |
+| Integrated jitter, 10 kHz to 50 MHz, an estimate (model with the DCO's noise from the schematic, noise bench) | | 14.7 ps | | ≤ 15 ps |
+
+![Both transistor runs at tt](img/lock_transient.png)
 
 The analog power counts vdda and vddd of the macro with the output buffer driving 200 fF. The logic's power comes from the OpenROAD flow, which is not built, so the power row of the specification is open.
 
@@ -57,25 +61,27 @@ The analog power counts vdda and vddd of the macro with the output buffer drivin
 
 | Figure | tt, 27 °C | ss, 125 °C | ff, -40 °C | Bench |
 |---|---|---|---|---|
-| DCO lowest frequency (band 0, fine 0) | 0.372 GHz | 0.347 GHz | 0.425 GHz | dco |
-| DCO highest frequency (band 63, fine 31) | 2.381 GHz | 1.954 GHz | 2.858 GHz | dco |
-| Least band overlap, share of a band's fine range | 0.426 | 0.423 | 0.200 (0.429 at a 10 ps step) | dco |
-| DCO gain near 1.2 GHz | 2.48 MHz/code | 1.73 MHz/code | 3.87 MHz/code | dco |
-| DCO and bias power near 1.2 GHz | 1.68 mW | 1.68 mW | 1.74 mW | dco |
-| DCO clock duty near 1.2 GHz | 48.4% | 50.4% | 47.8% | dco |
-| TDC step | 26.7 ps | 35.2 ps | 21.3 ps | tdc |
+| DCO lowest frequency (band 0, fine 0) | 0.271 GHz | 0.255 GHz | 0.298 GHz | dco |
+| DCO highest frequency (band 63, fine 31) | 2.619 GHz | 2.075 GHz | 3.085 GHz | dco |
+| Least band overlap, share of a band's fine range | 0.439 | 0.403 | 0.432 | dco |
+| Least sub-LSB carry, share of a fine unit | 0.229 | 0.248 | 0.197 | dco |
+| Band 63 with 25 fF more on each ring node | | 1.347 GHz (1.344 at -40 °C) | | dco_top |
+| DCO gain near 1.2 GHz | 2.83 MHz/code | 2.24 MHz/code | 3.63 MHz/code | dco |
+| DCO and bias power near 1.2 GHz | 1.68 mW | 1.69 mW | 1.78 mW | dco |
+| DCO clock duty near 1.2 GHz | 48.7% | 50.7% | 47.8% | dco |
+| TDC step | 27.2 ps | 34.7 ps | 21.3 ps | tdc |
 | Output rise and fall, 20 to 80% | 58 and 56 ps | 69 and 76 ps | 48 and 44 ps | output_buffer |
 | Output duty | 50.5% | 50.3% | 51.0% | output_buffer |
 
 ![DCO tuning at the three corners](img/dco_tuning.png)
 
-The plots in doc/img are written by doc/plots.py from the benches' run folders. The DCO and block rows are from CI's run of commit 9309b69, in which every block row of the project was met. Over the eight mismatch samples of the dco bench at tt the least overlap was 0.352. At ff and -40 °C the bench's 20 ps step limit gives the 2.8 GHz top bands about 18 steps a period, and band 59's overlap scatters with the step grid; the same deck at 10 ps gives 0.429 at band 0 and 0.48 at band 59 (scratch runs, doc/notes/dco_core.md). The tuning plot is from an earlier CI run, before the start-up copy.
+The plots in doc/img are written by doc/plots.py from the run folders of CI's run of commit ed0613c: the dco bench at tt, 27 °C, ss, 125 °C and ff, -40 °C, and the loop bench at tt. The rows above are from CI's run of commit ed0613c, in which every block row of the project was met. Over the eight mismatch samples of the dco bench at tt the least overlap was 0.408 and the least sub-LSB carry 0.188. The fine DAC's Monte Carlo (`make dac-mismatch`, 60 seeds at four conditions) gives a unit cell's step a spread of 3.5 to 5.7% and no carry below zero in 4 × 1860 (doc/notes/dco_core.md).
 
 ## Start-up
 
-The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and is cut from the line on its own timer about 0.2 µs before the bypass opens. The copy keeps running into its own diode, about 0.23 mW. In CI's run of commit 9309b69 (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.011 to 0.199 µs after the ramp's end at every corner and both temperature ends, against 0.3 µs. After en rises it was within 0.1% in 12 to 41 ns, except band 0 at ss and -40 °C, which took 93 ns (signoff/pending).
+The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and is cut from the line on its own timer about 0.2 µs before the bypass opens. The copy keeps running into its own diode, about 0.23 mW. bias_pd empties the timer, so a power-down and release starts the bias as a supply ramp does. In CI's run of commit ed0613c (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.038 to 0.124 µs after the ramp's end and 0.133 to 0.244 µs after bias_pd falls, at every corner and both temperature ends, against 0.3 µs. After en rises it was within 0.1% in 22.6 to 43.0 ns, except band 0 at -40 °C at ss (95.4 ns) and at tt (52.3 ns) (signoff/pending).
 
-The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 to 9.4 µs and a corrupt or stale preset in 9.8 to 10.7 µs, the worse of N = 8 and 12 (model bench, signoff sim at tt, ss and ff and both temperature ends on commit 0542682; doc/notes/model.md). That commit mends a slide that handed over to acquire with the TDC saturated, which left the stale preset at tt and 125 °C without lock in CI's run of commit 9309b69 (doc/notes/logic.md).
+The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 to 9.4 µs and a corrupt or stale preset in 9.8 to 10.4 µs, the worse of N = 8 and 12 (model bench in CI's run of commit ed0613c, both temperature ends at each corner; doc/notes/model.md). The lock times count from e alone, and the time at which the logic's locked bit rises is not given yet (startup_datasheet and logic_repairs in signoff/pending).
 
 ## Not yet given
 

@@ -404,7 +404,7 @@ The class bands right after a jump (31 and 47) differ most: 10 ns after a jump o
 - The nominal sub-LSB carry is 0.19 to 0.24 of a unit, not 1/8, by the stacks' own loss (see Design). Units built as two-device stacks would shrink that loss but double the bank's device count; that has not been simulated.
 - Band-sized DAC steps below about 0.5 GHz settle in about 8 ns, a nanosecond or two later than on the old cell.
 - Band 63 reaches 3.06 to 3.09 GHz at ff, -40 °C on the schematic, above the 3 GHz at which the rows counter_fast and divider_ratios_fast are checked. There the counter counts right at 3.2 GHz and the divider divides to 4.375 GHz (doc/notes/edge_counter.md, doc/notes/divider.md, scratch runs). The drawn ring's wire load will lower it.
-- Band 0 after en at ss, -40 °C still misses 50 ns (95.4 ns, pending after three recorded attempts; see Design failures met). The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there.
+- Band 0 after en at ss, -40 °C still misses 50 ns (95.4 ns, pending after three recorded attempts; see Design failures met), and at tt, -40 °C it now takes 52.3 ns against 40.9 ns on the cell of commit 9309b69 (CI's run of commit ed0613c), not worked on. The restorer's recovery sets it, and the figure's 8-period window alone takes 47 ns there.
 - Not run on this cell: the dco bench at 27 °C at ss and ff and at -40 and 125 °C at tt, the start-up bench at tt and at 27 °C, and the noise bench. The filter's corner moved from 1.5 to 3.1 kHz and the header and units changed, so the noise estimate below is of the old cell.
 
 ## Design failures met

@@ -143,7 +143,7 @@ In sim_tt4 the phase step starts 116 ps from lock (e reads 4), the loop is withi
 
 In sim_tt7, on the repaired DCO, the phase step again starts at e = 4, 113.5 ps from lock, and e falls to 0 by closed cycle 18 and stays within one step from there on. The frequency step peaks at 134.8 ps. Every row of the loop holds at tt except the held codes, which fail exactly as in sim_tt4 because the logic is unchanged. The model follows both runs within 4.2% of their peaks. The analog power rose from 2.56 to 3.66 mW with the wider ring.
 
-![Both transistor runs at tt, sim_tt4](../img/lock_transient.png)
+![Both transistor runs at tt, CI's run of commit ed0613c](../img/lock_transient.png)
 
 The held codes fail in sim_tt4: for one reference cycle after the logic leaves reset (cycles 3 and 4 from the first reference edge) the fine lines read code 0, and the DCO ran 1.5% slow for that cycle. The logic's code registers hold the filter's code, which is 0 until load, for the cycle between the end of its reset synchroniser and load. It did not move the loop's figures in sim_tt4, since fb's period was taken from cycles 7 to 22 and the start check from cycles 2 and 8 on, but the final frequency still drifted by 30 to 70 ppm over those cycles as the DCO recovered, which set dco_final_scatter_ppm (the largest residual of the start check's fit in those runs). In the present bench the cycle at code 0 is cycle 3, which lasts 5.7 ns before the fast reference begins.
 
@@ -292,7 +292,7 @@ In that version's first run at tt the seed with all 184 starting voltages as nod
 
 ## Open points
 
-- The loop at ff adds about 90 CPU minutes to CI, which then runs well over its 75 minutes (see Cost).
+- The three loop runs take 52 to 61 CPU minutes each and 30 to 36 minutes of wall time in CI's run of commit ed0613c, which took 53 minutes in all on 8 cores; they start after 27 other runs, in the rows' order (see Cost).
 - At the step limit every run reads the DCO about 460 ppm slow at ff against a quarter of the step, and loop_start at ff reads about 40 ppm, nearly all of it the step's (see the step limit).
 - CPU: see Cost.
 - The held codes: the logic's reset release (see Results).
