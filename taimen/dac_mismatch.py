@@ -21,6 +21,8 @@ from pathlib import Path
 
 import numpy as np
 
+from taimen.spice_run import FAILURE_MARKERS, SPICEINIT
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "taimen.limits.toml"
 CELLS = ROOT / "build" / "cells"
@@ -30,7 +32,6 @@ BAND = 1
 UNITS = 31
 SUBS = 3
 MBP_CURRENT = "@m.xdco.xmbp.msky130_fd_pr__pfet_01v8_lvt[id]"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
 
 
 class MismatchError(RuntimeError):
@@ -126,8 +127,9 @@ def run_seed(folder, header, seed, vdd, temp):
                                    stdout=output, stderr=errors)
         _, status, usage = os.wait4(process.pid, 0)
     text = log.read_text(errors="replace")
-    failed = re.compile(r"^\s*(Error|error:|Fatal)|Timestep too small|simulation\(s\) aborted", re.M)
-    if os.waitstatus_to_exitcode(status) != 0 or failed.search(text + messages.read_text(errors="replace")):
+    both = text + messages.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or any(
+            marker in both for marker in FAILURE_MARKERS + ("simulation(s) aborted",)):
         raise MismatchError(f"ngspice failed on seed {seed}, see {log} and {messages}")
     values = dict(re.findall(r"^(\w+) = (\S+)$", text, re.M))
     try:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import divider, tdc_sweep
-from taimen.spice_run import workers, wrap
+from taimen.spice_run import SPICEINIT, workers, wrap
 from taimen.waveform import crossings, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,9 +117,7 @@ class Corner:
         self.cpu_seconds = 0.0
         self.run_seconds = {}
         self.lock = threading.Lock()
-        # the kit's settings, as signoff runs its own decks, and one thread a run
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
 
     def preamble(self, title, temp=None):
         lines = [

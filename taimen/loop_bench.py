@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from taimen import fit, measure
-from taimen.spice_run import workers, wrap
+from taimen.spice_run import SPICEINIT, workers, wrap
 from taimen.waveform import WaveformError, crossings, read_raw
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -153,9 +153,7 @@ class Corner:
         # 10 ns of transient search, not ngspice's 10 us, and log_problem
         # refuses the run. At ff the loop deck's 10 us search ran the whole
         # macro for over 50 CPU minutes.
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
-            "set xtrtol=7\noptran 1 1 1 1n 10n 0\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "set xtrtol=7\noptran 1 1 1 1n 10n 0\n")
 
     def preamble(self, title):
         return "\n".join([

@@ -229,7 +229,7 @@ def tdc_transitions(phases, errors):
     return pairs.astype(int), low, high
 
 
-def quantiser_step(phases, errors, overlap=0.1, previous=None):
+def quantiser_step(phases, errors, overlap=0.1):
     """TDC step from sampled phases and their errors: the slope of the midpoints of the
     bracketed thresholds against their error, from two thresholds at least.
 
@@ -237,24 +237,26 @@ def quantiser_step(phases, errors, overlap=0.1, previous=None):
     step, since a transistor TDC's threshold moves a little with what else
     switches. A phase read at a lower error further above one read at a
     higher error is refused.
+    """
+    return quantiser_figures(phases, errors, overlap)[0]
+
+
+def quantiser_figures(phases, errors, overlap=0.1, previous=None):
+    """The step of quantiser_step, and the least hysteresis that the samples show.
 
     previous, the error read the cycle before each sample, takes each
     threshold apart for the samples that come to it from below (previous
     error at most the lower) and from above (at least the upper), since a
     sampling element that keeps a trace of its last decision moves its
-    threshold towards that decision. Each class must then keep the order
-    above by itself, and the step is the slope common to both classes, each
-    with its own offset. A sample with no previous error (nan) joins neither.
+    threshold towards that decision. Each class must then keep the order of
+    quantiser_step by itself, and the step is the slope common to both
+    classes, each with its own offset. A sample with no previous error (nan)
+    joins neither. The hysteresis shown is the most by which a sample that
+    came from below still reads the lower error at a later phase than one
+    that came from above already reads the upper, over every threshold
+    (negative when none does; None with no previous errors, or with no
+    threshold reached from both sides).
     """
-    return quantiser_figures(phases, errors, overlap, previous)[0]
-
-
-def quantiser_figures(phases, errors, overlap=0.1, previous=None):
-    """The step of quantiser_step, and the least hysteresis that the samples show: the
-    most by which a sample that came from below still reads the lower error
-    at a later phase than one that came from above already reads the upper,
-    over every threshold (negative when none does; None with no previous
-    errors, or with no threshold reached from both sides)."""
     phases = _finite("phases", phases, 2)
     errors = np.asarray(errors)
     if errors.shape != phases.shape or not np.all(errors == np.round(errors)):

@@ -72,7 +72,7 @@ def psd_table(corner, carrier_hz, folder, given=None, codes=None):
                                    corner.name)
         try:
             result = source.estimate(noise_corner, source.Codes(coarse, fine128 // 128,
-                                                                (fine128 % 128) // 16), workers=workers(2))
+                                                                (fine128 % 128) // 16), workers=2)
         except (source.NoiseError, runs.RunError) as error:
             raise BenchError(f"DCO noise estimate: {error}") from error
         source.write_table(path, result, corner.name)

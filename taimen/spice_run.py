@@ -6,6 +6,9 @@ import subprocess
 import threading
 from pathlib import Path
 
+# one thread a run, and the kit's settings as signoff runs its own decks
+# (the kit's long PMOS needs nomodcheck at ss and 125 C)
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
 FAILURE_MARKERS = ("Error:", "error:", "FATAL", "Timestep too small", "can not be reused")
 
 
@@ -56,9 +59,7 @@ class Corner:
         self.name = name
         self.cpu_seconds = 0.0
         self.lock = threading.Lock()
-        # one thread a run, and the kit's long PMOS needs nomodcheck at ss and 125 C
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
 
     @classmethod
     def from_environment(cls, args):
