@@ -59,7 +59,7 @@ Every block row of the project was met in that run (counter, divider, TDC, retim
 
 The fine DAC's mismatch comes from `make dac-mismatch`, 60 seeds at tt, 27 °C, ss at -40 and 125 °C and ff at -40 °C: a unit cell's step spreads by 3.5 to 5.7% and no carry of 4 × 1860 goes below zero (doc/notes/dco_core.md, Mismatch).
 
-CPU minutes a run in that CI run, from the figure each command bench prints: loop 55.5 (tt), 51.8 (ss) and 61.3 (ff), of which 22 to 26 for each of the two transistor runs and 7 to 9 for the presets; model 3.5 to 5.4 a run, 9 runs; noise 9.5; dco_start 6.4 to 8.8 a run, 6 runs; logic 0.6. The deck benches print no CPU figure; from their run folders' file times a dco run took about 1.7 minutes of wall time (17 runs), dco_top 0.5 to 0.6 (6), the counter 2.5 to 2.9 (6), the divider 2.7 to 3.2 (3), the TDC 1.1 to 1.5 (3) and the retimer 0.3 to 0.4 (3). Each loop run took 30 to 36 minutes of wall time. That run's CPU sum was not printed, since `times` ran in a pipe. CI's run of commit eb18431, which adds these figures to the docs and prints the sum, gave every figure above unchanged in 61.7 minutes; its sign-off run took 372 minutes of user CPU and 2.8 of system time, the loop 58.7 to 68.5 CPU minutes a corner, model 4.4 to 7.3 a run, noise 12.7 and dco_start 6.6 to 10.0.
+CI's last run, of commit f2b0cd0 (the same benches, with their ngspice settings kept in one place), gave every figure above unchanged, passed its tests (533, one expected failure) and ended SIGNOFF OPEN in 57.9 minutes on 8 cores, at most eight simulations at once. Its sign-off run took 342 minutes of user CPU and 2.6 of system time. CPU minutes a run in that run, from the figure each command bench prints: loop 52.7 (tt), 51.3 (ss) and 56.2 (ff), of which 20 to 22 for each of the two transistor runs and 10 to 11 for the presets; model 5.1 to 6.9 a run, 9 runs; noise 12.0; dco_start 5.7 to 9.6 a run, 6 runs; logic 1.0. The deck benches print no CPU figure; from their run folders' file times a dco run took 2.0 to 2.8 minutes of wall time (17 runs), dco_top 0.5 (6), the counter 2.3 to 2.6 (6), the divider 2.6 to 2.8 (3), the TDC 1.1 to 1.4 (3) and the retimer 0.3 (3). Each loop run took 32 to 35 minutes of wall time. The runs of commits ed0613c (53 minutes, its CPU sum not printed, since `times` then ran in a pipe) and eb18431 (61.7 minutes, 372 CPU minutes) gave the same figures.
 
 Not met or not built: the DCO's start-up after en at ss and tt at -40 °C, the logic's power and the flow, the register block and the logic's repairs, the layout and the fault runs. Each stands in signoff/pending with its reason and best figure.
 
