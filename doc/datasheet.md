@@ -22,7 +22,7 @@ This is a first-cut datasheet. Every figure below comes from the schematic with 
 | vddd, vssd | supply | divider, counter, TDC, retimer, output buffer |
 | ref | in | reference clock |
 | clk_out | out | buffered DCO clock |
-| bias_pd | in | high powers the bias down |
+| bias_pd | in | high powers the bias and the DCO down, except the DCO's cascode divider, which keeps drawing about 9 µA from vdda at tt (doc/notes/dco_core.md, Ports) |
 | dco_en | in | high runs the DCO |
 | coarse[5:0] | in | band, binary |
 | fine_th[30:0] | in | fine code, thermometer |
@@ -80,6 +80,8 @@ The plots in doc/img are written by doc/plots.py from the run folders of CI's ru
 ## Start-up
 
 The bias and the DCO start from the supply alone. A start-up bypass shorts the bank's gate-line filter from power-up until a timer opens it 1.2 to 1.9 µs after a 1 µs supply ramp starts. dco_en parks only the ring, so the bias, the bank and the filtered gate line stay up while it is low. A start-up copy of the gate line's mirror and diode drives the line beside the bypass after power-up and is cut from the line on its own timer about 0.2 µs before the bypass opens. The copy keeps running into its own diode, about 0.23 mW. bias_pd empties the timer, so a power-down and release starts the bias as a supply ramp does. In CI's run of commit ed0613c (dco_start bench, schematic) the DCO near 1.2 GHz was within 0.1% of its settled frequency 0.038 to 0.124 µs after the ramp's end and 0.133 to 0.244 µs after bias_pd falls, at every corner and both temperature ends, against 0.3 µs. After en rises it was within 0.1% in 22.6 to 43.0 ns, except band 0 at -40 °C at ss (95.4 ns) and at tt (52.3 ns) (signoff/pending).
+
+These start-up figures hold for a 1 µs supply ramp, the only ramp that the dco_start bench runs. The start-up timer runs from the supply's first rise, not from the end of the ramp, so after a slower ramp the bypass opens while the supply is still rising. The gate line then settles through the 10 MOhm filter on its time constant of about 80 µs (doc/notes/dco_core.md, Design failures met), and a 100 µs ramp leaves the DCO far outside 0.1% of its final frequency for a long time after the ramp's end. Hold the logic's rst_n low until the DCO has settled: the sequencer's preset check passes only within 2 counts of N·W, so a check made while the DCO is still more than about 0.5% off fails and the sequencer falls back to the band search while the DCO still drifts.
 
 The sequencer starts from the presets, or falls back to a band search. In the model fitted at each corner, a preset locks in 0.82 to 0.84 µs, a cold start in 9.3 to 9.4 µs and a corrupt or stale preset in 9.8 to 10.4 µs, the worse of N = 8 and 12 (model bench in CI's run of commit ed0613c, both temperature ends at each corner; doc/notes/model.md). The lock times count from e alone, and the time at which the logic's locked bit rises is not given yet (startup_datasheet and logic_repairs in signoff/pending).
 

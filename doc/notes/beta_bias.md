@@ -7,7 +7,7 @@ The bias is a self-biased beta multiplier. M1 is a diode-connected NMOS and M2, 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | vdda and vssa in the analog top |
-| pd | in | power-down, active high. Turns off the bias and with it the DCO current |
+| pd | in | power-down, active high. Turns off the bias and with it the DCO's reference current, iref |
 | iref | out | sinks about 20 uA. The DCO core holds it near 1.0 V at tt |
 
 ## Operation

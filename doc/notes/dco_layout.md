@@ -2,6 +2,8 @@
 
 The DCO core is drawn by one Magic Tcl script, layout/dco_core.tcl. Its first part holds the ring: the three lvt stages with their tap inverters, the header MH and its diode MBP, the vring and vbp nets and the ring's wiring. Devices come from the kit's own Magic generators (`magic::gencell_makecell` on the `sky130::..._draw` procedures) and everything else is plain rectangles. The rest of the core (bank, filter, start-up, MSTOP1 and MSTOP2, clock buffer) will extend the same script. Until then this part serves to measure the capacitance that drawing adds to each ring node, which sets the DCO's headroom load.
 
+The drawn header does not yet match the schematic. MH is drawn with 20 fingers and MBP with 16 (5:4), where dco_core has MH at 12 and MBP at 8 fingers of 8/0.7 (3:2). The top cell has no pd, iref or en, so it cannot be extracted and compared with dco_core: the LVS match under Checks is against a hand-written netlist of the drawn devices only. The layout stays in signoff/pending as not built.
+
 ## Floorplan
 
 ```
