@@ -19,7 +19,7 @@ Each ring node drives an equal small inverter (tap) on vring, so the three stage
 | fine_sub[2:0] | in | sub-LSB cells: fine_sub[2] adds 1/2 of a unit, [1] 1/4 and [0] 1/8 (see Mismatch for what they carry) |
 | clk | out | full-swing clock into about 30 fF |
 
-The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, about 1.5 fF for a fine or sub-LSB line and about 100 fF for coarse[5]. The core draws its bank, header and mirror currents whatever en is, so en never disturbs the gate line. pd turns off the bias and with it every current of the core except the cascode divider (RCASA and RCASB0 to RCASB3, which hold vcas at 0.8 vdd), which pd does not switch and which keeps drawing about 9 uA at tt. No bench of the project reads the supply current with pd high.
+The code inputs are full-swing logic levels. Each drives one local inverter and one switch gate per cell, about 1.5 fF for a fine or sub-LSB line and about 100 fF for coarse[5]. The core draws its bank, header and mirror currents whatever en is, so en never disturbs the gate line. pd turns off the bias and with it every current of the core but one: pd does not switch the cascode divider (RCASA and RCASB0 to RCASB3), which holds vcas at 0.8 vdd and keeps drawing about 9 uA at tt. No bench of the project reads the supply current with pd high.
 
 ## Design
 
